@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The findings below came from the design review of the plan and from a second review of it. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One window, qmax and resolution for every cell. The glitch Qcrit of an inverter grows as exp(window/tau_f), so a latch's window makes the inverter read ``none``, and a wide bracket gives steps coarser than the replay tolerance.
+     - high
+     - The spec gives window, qmax and resolution for each cell. The resolution must be at most a third of the absolute replay tolerance, the step count is ceil(log2(qmax/resolution)), and a Qcrit above qmax/2 is an error in the report.
+     - ``tests/spec.test`` (qmax and resolution limits), ``tests/qcrit.test`` (qmax/2), the replay rows of ``signoff/amber.toml``
+   * - R2
+     - A strike that never flips prints ``none``. Counted as no failure it hides a swapped polarity, and mapped to qmax it breaks the search.
+     - high
+     - ``none`` means Qcrit above qmax. The cell list marks each strike ``flip`` or ``hold``, and ``none`` on a ``flip`` strike is an error in the report. The spec's polarity must move the node away from its stored level.
+     - the planted fault ``polarity_swapped_one_node``, ``tests/qcrit.test``. DICE single-node strikes: ``upset:build:cell_amber_dice_1``
+   * - R3
+     - A disagreement flag on point estimates fires on nearly every strike when Monte Carlo sees no failure.
+     - high
+     - Estimates are compared as intervals, a Monte Carlo run with no failure giving its Clopper-Pearson upper bound.
+     - not built: ``upset:build:findings_report``
+   * - R4
+     - SSS at 50 to 200 samples per scale is noise, and the s = 0 extrapolation fault would crash on +Inf plus -Inf.
+     - high
+     - SSS is proven on the exact tables and on analytic sampling at 10^5 per scale. A non-finite value is a reported result.
+     - not built: ``upset:build:estimator_sss``, ``upset:build:fault_sss_zero_extrapolation``
+   * - R5
+     - The cache key misses included text, so a changed model or netlist serves stale results.
+     - high
+     - Netlists are written into the deck, and the deck header carries the SHA-256 of every file that it includes, the flattened models and the kit files behind them among them.
+     - ``tests/deck.test`` (an edited included file changes the key), ``tests/pool.test``
+   * - R6
+     - The controls' special_nfet_01v8 draws live AGAUSS values through ``corners/tt.spice``, so the same deck gives a new answer on each run.
+     - high
+     - The flattener follows every include of the section, turns each mismatch AGAUSS into a named per-instance parameter and each process AGAUSS into 0, and fails if one remains.
+     - ``tests/kit.test``. Repeated runs and nominal equivalence on a control: ``upset:build:cell_dfxtp_1_control``
+   * - R7
+     - Random WCP starts miss the critical path in the ten-path case.
+     - high
+     - Starts at the origin, then both signs of the most sensitive axes, then seeded random starts. A seed that misses beta = 5 stays in as a listed miss.
+     - not built: ``upset:build:estimator_wcp``
+   * - R8
+     - A WCP search on DICE re-runs whole-cell decks and does not fit in CI.
+     - high
+     - A search deck carries only the strike being searched.
+     - not built: ``upset:build:estimator_wcp``, ``upset:build:cell_amber_dice_1``
+   * - R9
+     - The Monte Carlo interval alone cannot catch a WCP value that is off by a factor of 2.
+     - high
+     - The WCP value is also held to 200 mean-shifted importance samples within a factor of 1.5.
+     - not built: ``upset:build:importance_sampling``
+   * - R10
+     - The flip-flop deck budget is too low for sixteen strikes.
+     - high
+     - The flip-flop strikes only the loop that holds in each clock phase, and CI runs it at nominal Qcrit only.
+     - not built: ``upset:build:cell_amber_dfrtp_1``
+   * - S1
+     - The WCP search gives p = Phi(-beta) near 0 or 0.5 when the nominal cell already fails Qspec, while the true p is near 1.
+     - high
+     - When g(0) < 0 the search looks for the nearest point with g >= 0 and gives beta a negative sign, tested on an analytic case with p above 0.5.
+     - not built: ``upset:build:wcp_nominal_failure``
+   * - S2
+     - No check compares the size of the mismatch with the kit's, so a zeroed mismatch term or a lost factor passes every other test.
+     - high
+     - For nfet_01v8 and pfet_01v8, mm_vth0 = +1 and -1 on one instance are compared with a calculation from the kit's own slope expression.
+     - ``tests/kit.test``. The controls' mm_toxe, mm_vth0 and mm_voff: ``upset:build:control_mismatch_size``
+   * - S3
+     - A DICE strike that must not flip also passes when the strike does nothing (wrong polarity or wrong node).
+     - high
+     - The spec's polarity is checked against the stored level of each struck node. A must-not-flip strike will also have to cross VDD/2 at qmax and recover, and the bench will replay that charge.
+     - polarity: ``tests/qcrit.test``. Crossing and replay: ``upset:build:dice_must_not_flip_crossing``

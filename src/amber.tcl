@@ -1,0 +1,21 @@
+# amber package
+package require Tcl 8.6
+package provide amber 0.1
+
+namespace eval amber {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Return a path below the project root
+proc amber::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+foreach amber_part {units spec cells kit deck pool qcrit pending cli} {
+    set amber_file [file join [file dirname [info script]] $amber_part.tcl]
+    if {[file exists $amber_file]} {
+        source $amber_file
+    }
+}
+unset amber_part amber_file

@@ -1,0 +1,297 @@
+# Cell list reader
+
+namespace eval amber::cells {
+    variable rails {VGND VNB VPB VPWR}
+    variable devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+}
+
+proc amber::cells::fail {file line message} {
+    return -code error -errorcode {AMBER CELLS} "$file:$line: $message"
+}
+
+# Split Tcl text into commands with their first line numbers
+# The text is read as data, so no substitution is ever evaluated.
+proc amber::cells::commands {file text first} {
+    set result {}
+    set pending ""
+    set start $first
+    set number [expr {$first - 1}]
+    foreach line [split $text \n] {
+        incr number
+        if {$pending eq ""} {
+            set start $number
+            if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} {
+                continue
+            }
+        }
+        append pending $line \n
+        if {![info complete $pending]} {
+            continue
+        }
+        if {[catch {llength $pending}]} {
+            fail $file $start "cannot read the command as a list"
+        }
+        lappend result [list $start [string trim $pending]]
+        set pending ""
+    }
+    if {$pending ne ""} {
+        fail $file $start "unfinished command"
+    }
+    return $result
+}
+
+# Return the default cell list
+proc amber::cells::default_file {} {
+    return [amber::path cells cells.tcl]
+}
+
+# Read the cell list into a dict keyed by cell name
+proc amber::cells::load {{file ""}} {
+    if {$file eq ""} {
+        set file [default_file]
+    }
+    set file [file normalize $file]
+    if {![file readable $file]} {
+        return -code error -errorcode {AMBER CELLS} "cell list $file cannot be read"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+
+    set cells [dict create]
+    foreach command [commands $file $text 1] {
+        lassign $command line words
+        if {[lindex $words 0] ne "cell" || [llength $words] != 3} {
+            fail $file $line "expected 'cell NAME BODY', got '[lindex $words 0]'"
+        }
+        set name [lindex $words 1]
+        if {[dict exists $cells $name]} {
+            fail $file $line "cell $name is listed twice"
+        }
+        dict set cells $name [read_cell $file $line $name [lindex $words 2]]
+    }
+    if {[dict size $cells] == 0} {
+        fail $file 1 "no cell is listed"
+    }
+    return $cells
+}
+
+# Read one cell body and check it against its netlist
+proc amber::cells::read_cell {file line name body} {
+    set cell [dict create name $name line $line states {} strikes {}]
+    foreach command [commands $file $body $line] {
+        lassign $command at words
+        set words [string map {\n " "} $words]
+        set verb [lindex $words 0]
+        switch -- $verb {
+            netlist - kind {
+                if {[llength $words] != 2} {
+                    fail $file $at "$verb takes one value"
+                }
+                dict set cell $verb [lindex $words 1]
+            }
+            inputs - outputs - storage {
+                if {[llength $words] != 2 || [llength [lindex $words 1]] == 0} {
+                    fail $file $at "$verb takes one list of node names"
+                }
+                dict set cell $verb [lindex $words 1]
+            }
+            state {
+                read_state $file $at cell $words
+            }
+            strike {
+                read_strike $file $at cell $words
+            }
+            default {
+                fail $file $at "unknown cell entry '$verb'"
+            }
+        }
+    }
+    foreach key {netlist kind inputs outputs storage} {
+        if {![dict exists $cell $key]} {
+            fail $file $line "cell $name has no $key entry"
+        }
+    }
+    check_cell $file $line cell
+    return $cell
+}
+
+proc amber::cells::read_state {file at cellvar words} {
+    upvar 1 $cellvar cell
+    set state [lindex $words 1]
+    if {[llength $words] != 6 || [lindex $words 2] ne "-inputs" || [lindex $words 4] ne "-holds"} {
+        fail $file $at "expected 'state NAME -inputs {PIN LEVEL ...} -holds {NODE LEVEL ...}'"
+    }
+    if {[dict exists $cell states $state]} {
+        fail $file $at "state $state is listed twice"
+    }
+    foreach key {inputs holds} list [list [lindex $words 3] [lindex $words 5]] {
+        if {[llength $list] % 2 != 0 || [llength $list] == 0} {
+            fail $file $at "state $state: $key needs node and level pairs"
+        }
+        foreach {node level} $list {
+            if {$level ni {0 1}} {
+                fail $file $at "state $state: level '$level' of $node is not 0 or 1"
+            }
+        }
+    }
+    dict set cell states $state [dict create inputs [lindex $words 3] holds [lindex $words 5] line $at]
+}
+
+proc amber::cells::read_strike {file at cellvar words} {
+    upvar 1 $cellvar cell
+    if {[llength $words] != 5 || [lindex $words 3] ne "-expect"} {
+        fail $file $at "expected 'strike STATE NODE -expect flip|hold'"
+    }
+    lassign $words - state nodes - expect
+    if {$expect ni {flip hold}} {
+        fail $file $at "strike expectation '$expect' is not flip or hold"
+    }
+    if {[llength $nodes] < 1 || [llength $nodes] > 2 || [llength [lsort -unique $nodes]] != [llength $nodes]} {
+        fail $file $at "a strike names one node or a pair of two different nodes"
+    }
+    foreach strike [dict get $cell strikes] {
+        if {[dict get $strike state] eq $state && [dict get $strike nodes] eq $nodes} {
+            fail $file $at "strike $state $nodes is listed twice"
+        }
+    }
+    dict lappend cell strikes [dict create state $state nodes $nodes expect $expect line $at]
+}
+
+# Check states, strikes and the netlist of one cell
+proc amber::cells::check_cell {file line cellvar} {
+    upvar 1 $cellvar cell
+    variable rails
+    variable devices
+    set name [dict get $cell name]
+
+    # Read the netlist
+    set path [file join [file dirname $file] [dict get $cell netlist]]
+    dict set cell path $path
+    if {![file readable $path]} {
+        fail $file $line "netlist $path of $name cannot be read"
+    }
+    set netlist [read_netlist $path $name]
+    dict set cell text [dict get $netlist text]
+    dict set cell devices [dict get $netlist devices]
+
+    # Check the kit port order
+    set ports [concat [dict get $cell inputs] $rails [dict get $cell outputs]]
+    dict set cell ports $ports
+    if {[dict get $netlist ports] ne $ports} {
+        fail $path [dict get $netlist line] "ports of $name are '[dict get $netlist ports]', expected '$ports' (inputs, VGND VNB VPB VPWR, outputs)"
+    }
+
+    # Check that storage nodes exist
+    set nodes [dict get $netlist nodes]
+    foreach node [dict get $cell storage] {
+        if {$node ni $nodes} {
+            fail $file $line "storage node $node of $name is not in its netlist"
+        }
+    }
+
+    # Check states
+    if {[dict size [dict get $cell states]] == 0} {
+        fail $file $line "cell $name has no state"
+    }
+    dict for {state entry} [dict get $cell states] {
+        set given [lsort [dict keys [dict get $entry inputs]]]
+        if {$given ne [lsort [dict get $cell inputs]]} {
+            fail $file [dict get $entry line] "state $state must set every input of $name exactly once ([dict get $cell inputs])"
+        }
+        foreach node [dict keys [dict get $entry holds]] {
+            if {$node ni [dict get $cell storage]} {
+                fail $file [dict get $entry line] "state $state holds $node, which is not a storage node of $name"
+            }
+        }
+    }
+
+    # Check strikes
+    if {[llength [dict get $cell strikes]] == 0} {
+        fail $file $line "cell $name has no strike"
+    }
+    foreach strike [dict get $cell strikes] {
+        set state [dict get $strike state]
+        if {![dict exists $cell states $state]} {
+            fail $file [dict get $strike line] "strike names unknown state $state of $name"
+        }
+        foreach node [dict get $strike nodes] {
+            if {![dict exists $cell states $state holds $node]} {
+                fail $file [dict get $strike line] "strike on $node in state $state: the state gives no stored level for $node"
+            }
+        }
+    }
+}
+
+# Read a cell netlist: ports, devices and nodes
+proc amber::cells::read_netlist {path name} {
+    variable devices
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set ports {}
+    set nodes {}
+    set list {}
+    set inside 0
+    set header 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set verb [string tolower [lindex $words 0]]
+        if {$verb eq ".subckt"} {
+            if {[lindex $words 1] ne $name} {
+                fail $path $number "subcircuit [lindex $words 1] is not $name"
+            }
+            set ports [lrange $words 2 end]
+            set nodes $ports
+            set inside 1
+            set header $number
+            continue
+        }
+        if {[string match .ends* $verb]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            fail $path $number "line outside the subcircuit of $name"
+        }
+        if {![string match -nocase x* [lindex $words 0]] || [llength $words] < 6} {
+            fail $path $number "expected a device instance 'XNAME D G S B MODEL w=.. l=..'"
+        }
+        set model [lindex $words 5]
+        if {$model ni $devices} {
+            fail $path $number "device model $model is not one of $devices"
+        }
+        set params [dict create]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^(\w+)=([0-9.eE+-]+)$} $word -> key value] || ![string is double -strict $value]} {
+                fail $path $number "device parameter '$word' is not KEY=NUMBER"
+            }
+            dict set params [string tolower $key] $value
+        }
+        if {![dict exists $params w] || ![dict exists $params l]} {
+            fail $path $number "device [lindex $words 0] needs w and l"
+        }
+        lappend list [dict create name [lindex $words 0] model $model pins [lrange $words 1 4] params $params]
+        foreach node [lrange $words 1 4] {
+            if {$node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    if {$header == 0} {
+        fail $path 1 "no .subckt $name"
+    }
+    if {$inside} {
+        fail $path $number "subcircuit $name has no .ends"
+    }
+    if {[llength $list] == 0} {
+        fail $path $header "subcircuit $name has no device"
+    }
+    return [dict create text $text ports $ports nodes $nodes devices $list line $header]
+}

@@ -1,0 +1,296 @@
+# Qcrit deck writer
+
+namespace eval amber::deck {
+    variable ngspice_version ""
+    variable hash_memo [dict create]
+}
+
+proc amber::deck::fail {message} {
+    return -code error -errorcode {AMBER DECK} $message
+}
+
+# Read a template and fill its placeholders
+proc amber::deck::fill {name values} {
+    set path [amber::path templates $name]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set map {}
+    dict for {key value} $values {
+        lappend map @${key}@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        fail "template $name: placeholder $left has no value"
+    }
+    return $text
+}
+
+# Format a number for a SPICE deck
+proc amber::deck::number {value} {
+    return [format %.6g $value]
+}
+
+# Return the ngspice version line once per process
+proc amber::deck::ngspice_version {} {
+    variable ngspice_version
+    if {$ngspice_version eq ""} {
+        if {[auto_execok ngspice] eq ""} {
+            fail "ngspice is not on PATH"
+        }
+        catch {exec ngspice -v 2>@1} output
+        if {![regexp {ngspice-(\S+)} $output -> version]} {
+            fail "cannot read the ngspice version from: $output"
+        }
+        set ngspice_version ngspice-$version
+    }
+    return $ngspice_version
+}
+
+# Hash a file, memoised by path, size and modification time
+proc amber::deck::file_hash {path} {
+    variable hash_memo
+    file stat $path info
+    set id [list $path $info(size) $info(mtime)]
+    if {![dict exists $hash_memo $id]} {
+        dict set hash_memo $id [amber::kit::file_sha256 $path]
+    }
+    return [dict get $hash_memo $id]
+}
+
+# List every file that a model file includes, itself first
+# A `.lib FILE SECTION` line is followed into that section only.
+proc amber::deck::include_closure {path {section ""}} {
+    set seen [list]
+    set queue [list [list [file normalize $path] $section]]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue item]
+        lassign $item file part
+        if {[lsearch -exact $seen $file] < 0} {
+            lappend seen $file
+        }
+        if {![file readable $file]} {
+            fail "included file $file cannot be read"
+        }
+        set channel [open $file r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set inside [expr {$part eq ""}]
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            set verb [string tolower [lindex $words 0]]
+            if {$part ne ""} {
+                if {$verb eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $part} {
+                    set inside 1
+                    continue
+                }
+                if {$verb eq ".endl"} {
+                    set inside 0
+                    continue
+                }
+            }
+            if {!$inside} {
+                continue
+            }
+            if {$verb eq ".include" || ($verb eq ".lib" && [llength $words] == 3)} {
+                set target [string trim [lindex $words 1] {"'}]
+                if {[file pathtype $target] ne "absolute"} {
+                    set target [file join [file dirname $file] $target]
+                }
+                set target [file normalize $target]
+                set sub [expr {$verb eq ".lib" ? [lindex $words 2] : ""}]
+                if {[lsearch -exact $seen $target] < 0 || $sub ne ""} {
+                    lappend queue [list $target $sub]
+                }
+            }
+        }
+    }
+    return $seen
+}
+
+# Write the model lines and the hash block of a deck
+# models is {flat FILE} for the flattened section or {lib FILE SECTION} for the kit's own library.
+proc amber::deck::model_lines {models} {
+    lassign $models kind file section
+    set file [file normalize $file]
+    switch -- $kind {
+        flat {
+            set line ".include \"$file\""
+            set files [include_closure $file]
+        }
+        lib {
+            set line ".lib \"$file\" $section"
+            set files [include_closure $file $section]
+        }
+        default {
+            fail "unknown model kind $kind"
+        }
+    }
+    set hashes {}
+    foreach path $files {
+        lappend hashes "*sha256 [file_hash $path] $path"
+    }
+    return [list $line [join $hashes \n]]
+}
+
+# Add per-instance mismatch values to a netlist
+# mismatch is a dict of instance name to a dict of parameter values.
+proc amber::deck::netlist_text {cell mismatch} {
+    set lines {}
+    foreach line [split [string trimright [dict get $cell text]] \n] {
+        set name [lindex [regexp -all -inline {\S+} $line] 0]
+        if {$name ne "" && [dict exists $mismatch $name]} {
+            dict for {param value} [dict get $mismatch $name] {
+                append line " $param=[number $value]"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Return the deck node of a cell node
+proc amber::deck::node {cell name} {
+    if {$name in [dict get $cell ports]} {
+        return $name
+    }
+    return xdut.$name
+}
+
+# Return the strike source instance of a node
+proc amber::deck::source_name {node} {
+    return iau_s_[string map {. _} [string tolower $node]]
+}
+
+# Return the current sense source of a node
+proc amber::deck::sense_name {node} {
+    return vau_k_[string map {. _} [string tolower $node]]
+}
+
+# Write the Qcrit deck of one cell
+# strikes is a list of dicts: state nodes polarity observe (as the spec gives them).
+proc amber::deck::qcrit {spec cell strikes models args} {
+    set options [dict merge {-mismatch {}} $args]
+    set name [dict get $cell name]
+    set vdd [dict get $spec corner supply]
+    set pulse [dict get $spec pulse]
+    set limits [dict get $spec cells $name]
+    set tdelay [dict get $pulse delay]
+    set rise [dict get $pulse rise]
+    set fall [dict get $pulse fall]
+    set tstop [expr {$tdelay + [dict get $limits window]}]
+    set qmax [dict get $limits qmax]
+    set steps [steps $qmax [dict get $limits resolution]]
+    set shape "[number $tdelay] [number $rise] [number $tdelay] [number $fall]"
+
+    lassign [model_lines $models] model_line hashes
+
+    # Tie the ports
+    set pins {}
+    set inputs {}
+    foreach port [dict get $cell ports] {
+        switch -- $port {
+            VGND - VNB { lappend pins 0 }
+            VPB - VPWR { lappend pins au_vpwr }
+            default { lappend pins $port }
+        }
+    }
+    foreach pin [dict get $cell inputs] {
+        lappend inputs "Vau_in_$pin $pin 0 0"
+    }
+
+    # Declare one source for each struck node
+    set sources {}
+    set declared {}
+    foreach strike $strikes {
+        foreach node [dict get $strike nodes] {
+            set deck_node [node $cell $node]
+            if {$deck_node ni $declared} {
+                lappend declared $deck_node
+                set sense [sense_name $deck_node]
+                set inner au_n_[string map {. _} [string tolower $deck_node]]
+                lappend sources "[source_name $deck_node] $deck_node $inner EXP(0 0 $shape)"
+                lappend sources "$sense $inner 0 0"
+            }
+        }
+    }
+
+    # Write one bisection block for each strike
+    set blocks {}
+    set expect {}
+    foreach strike $strikes {
+        set state [dict get $strike state]
+        set levels [dict get $cell states $state]
+        set set_inputs {}
+        dict for {pin level} [dict get $levels inputs] {
+            lappend set_inputs "alter vau_in_[string tolower $pin] dc = [number [expr {$level * $vdd}]]"
+        }
+        set sign [expr {[dict get $strike polarity] eq "sink" ? 1 : -1}]
+        set init {}
+        set set_amplitude {}
+        set clear {}
+        set index 0
+        foreach node [dict get $strike nodes] {
+            incr index
+            set source [source_name [node $cell $node]]
+            lappend init "let au_amp$index = 0"
+            lappend set_amplitude "  let au_amp$index = $sign * au_amp"
+            lappend set_amplitude "  alter @$source\[exp\] = \[ 0 \$&au_amp$index $shape \]"
+            lappend clear "alter @$source\[exp\] = \[ 0 0 $shape \]"
+        }
+        set observe [dict get $strike observe]
+        set held [dict get $levels holds $observe]
+        set strike_name [join [dict get $strike nodes] +]
+        lappend expect [list $strike_name $state]
+        lappend blocks [fill qcrit_strike.sp [dict create \
+            STRIKE $strike_name \
+            STATE $state \
+            SET_INPUTS [join $set_inputs \n] \
+            QMAX [number $qmax] \
+            STEPS $steps \
+            INIT_AMPLITUDE [join $init \n] \
+            TAU_SPAN [number [expr {$fall - $rise}]] \
+            SET_AMPLITUDE [join $set_amplitude \n] \
+            TSTEP [number [dict get $spec timestep]] \
+            TSTOP [number $tstop] \
+            TDELAY [number $tdelay] \
+            OBSERVE [node $cell $observe] \
+            HELD [number [expr {$held * $vdd}]] \
+            HOLD_BAND [number [expr {0.1 * $vdd}]] \
+            FLIP_TEST [expr {$held ? "lt" : "gt"}] \
+            HALF [number [expr {$vdd / 2.0}]] \
+            CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \
+            SENSE [sense_name [node $cell [lindex [dict get $strike nodes] 0]]] \
+            SENSE_SIGN $sign \
+            CLEAR_AMPLITUDE [join $clear \n]]]
+    }
+
+    set text [fill qcrit.sp [dict create \
+        CELL $name \
+        MODELS_KIND [lindex $models 0] \
+        SECTION [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}] \
+        NGSPICE [ngspice_version] \
+        HASHES $hashes \
+        MODELS $model_line \
+        TEMP [number [dict get $spec corner temp]] \
+        NETLIST [netlist_text $cell [dict get $options -mismatch]] \
+        VDD [number $vdd] \
+        INPUTS [join $inputs \n] \
+        PORTS [join $pins] \
+        SOURCES [join $sources \n] \
+        STRIKES [join $blocks \n]]]
+    return [dict create deck $text expect $expect label $name steps $steps]
+}
+
+# Return the bisection step count for a bracket and a resolution
+proc amber::deck::steps {qmax resolution} {
+    if {!($qmax > 0) || !($resolution > 0) || $resolution >= $qmax} {
+        fail "cannot bisect \[0, $qmax\] to a resolution of $resolution"
+    }
+    return [expr {int(ceil(log($qmax / $resolution) / log(2)))}]
+}
+
+# Return the charge of a strike source at a current amplitude
+proc amber::deck::strike_charge {amplitude rise fall} {
+    return [expr {$amplitude * ($fall - $rise)}]
+}

@@ -1,0 +1,250 @@
+# Nominal Qcrit of the listed cells
+
+namespace eval amber::qcrit {
+    # ngspice's integral of the strike current must match the bisected charge this closely
+    variable charge_tolerance 0.01
+}
+
+proc amber::qcrit::fail {message} {
+    return -code error -errorcode {AMBER QCRIT} $message
+}
+
+# Join the spec's strikes with the cell list
+# Returns a dict of cell name to a list of strikes with their expectation.
+proc amber::qcrit::plan {spec cells {only {}}} {
+    set file [dict get $spec file]
+    set plan [dict create]
+    foreach strike [dict get $spec strikes] {
+        set name [dict get $strike cell]
+        if {[llength $only] > 0 && $name ni $only} {
+            continue
+        }
+        set where "$file:[dict get $strike line]"
+        if {![dict exists $cells $name]} {
+            fail "$where: cell $name is not in the cell list"
+        }
+        set cell [dict get $cells $name]
+        set state [dict get $strike state]
+        set nodes [dict get $strike nodes]
+        set listed {}
+        foreach entry [dict get $cell strikes] {
+            if {[dict get $entry state] eq $state && [lsort [dict get $entry nodes]] eq [lsort $nodes]} {
+                set listed $entry
+            }
+        }
+        if {$listed eq ""} {
+            fail "$where: strike on [join $nodes +] in state $state is not in the cell list of $name"
+        }
+
+        # Check the polarity against the stored level
+        set polarity [dict get $strike polarity]
+        foreach node $nodes {
+            set level [dict get $cell states $state holds $node]
+            set wanted [expr {$level ? "sink" : "source"}]
+            if {$polarity ne $wanted} {
+                fail "$where: $polarity on $node, which stores $level in state $state; only $wanted moves it towards the other level"
+            }
+        }
+        set observe [dict get $strike observe]
+        if {![dict exists $cell states $state holds $observe]} {
+            fail "$where: observed node $observe has no stored level in state $state of $name"
+        }
+        dict set strike expect [dict get $listed expect]
+        dict lappend plan $name $strike
+    }
+    foreach name $only {
+        if {![dict exists $plan $name]} {
+            fail "$file: no strike of cell $name"
+        }
+    }
+    if {[dict size $plan] == 0} {
+        fail "$file: no strike to run"
+    }
+    return $plan
+}
+
+# Judge one measured strike and return its report row
+proc amber::qcrit::judge {spec name strike result} {
+    variable charge_tolerance
+    set limits [dict get $spec cells $name]
+    set qmax [dict get $limits qmax]
+    set resolution [dict get $limits resolution]
+    set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
+    set value [dict get $result qcrit $pair]
+    lassign [dict get $result bracket $pair] low high steps
+    set row [dict create cell $name strike [lindex $pair 0] state [lindex $pair 1] \
+        expect [dict get $strike expect] qcrit $value low $low high $high steps $steps \
+        charge "" key [dict get $result key] errors {}]
+    set errors {}
+
+    if {$value eq "none"} {
+        if {[dict get $strike expect] eq "flip"} {
+            lappend errors "must flip but reads none (no flip at qmax [amber::units::format_fc $qmax] fC)"
+        }
+        dict set row errors $errors
+        return $row
+    }
+
+    if {[dict get $strike expect] eq "hold"} {
+        lappend errors "must hold but flips at [amber::units::format_fc $value] fC"
+    }
+    if {$value > $qmax / 2.0} {
+        lappend errors "Qcrit [amber::units::format_fc $value] fC is above qmax/2 ([amber::units::format_fc [expr {$qmax / 2.0}]] fC)"
+    }
+    if {!($low <= $value && $value <= $high) || $high - $low > $resolution} {
+        lappend errors "bracket [amber::units::format_fc $low] .. [amber::units::format_fc $high] fC does not hold Qcrit to the resolution"
+    }
+    if {![dict exists $result charge $pair]} {
+        lappend errors "no charge integral was printed"
+    } else {
+        set charge [dict get $result charge $pair]
+        dict set row charge $charge
+        if {[charge_error $charge $value] > $charge_tolerance} {
+            lappend errors "ngspice's integral of the strike current, [amber::units::format_fc $charge] fC, differs from Qcrit by more than [expr {$charge_tolerance * 100}]%"
+        }
+    }
+    dict set row errors $errors
+    return $row
+}
+
+# Return the relative difference of the integrated charge from Qcrit
+proc amber::qcrit::charge_error {charge qcrit} {
+    if {!($qcrit > 0)} {
+        return Inf
+    }
+    return [expr {abs($charge - $qcrit) / $qcrit}]
+}
+
+# Format the report table
+proc amber::qcrit::report {spec rows} {
+    set corner [dict get $spec corner]
+    set pulse [dict get $spec pulse]
+    set lines {}
+    lappend lines [format "Qcrit at %s, %s V, %s C; pulse rise %s ps, fall %s ps, delay %s ps" \
+        [dict get $corner section] [dict get $corner supply] [dict get $corner temp] \
+        [format %g [expr {[dict get $pulse rise] * 1e12}]] \
+        [format %g [expr {[dict get $pulse fall] * 1e12}]] \
+        [format %g [expr {[dict get $pulse delay] * 1e12}]]]
+    lappend lines ""
+    set header [format "%-14s %-6s %-5s %-6s %10s %5s %21s %10s  %s" \
+        cell strike state expect "Qcrit fC" steps "bracket fC" "charge fC" deck]
+    lappend lines $header
+    lappend lines [string repeat - [string length $header]]
+    set errors {}
+    foreach row $rows {
+        set value [dict get $row qcrit]
+        if {$value eq "none"} {
+            set shown none
+            set bracket "[amber::units::format_fc [dict get $row low]] .. none"
+        } else {
+            set shown [amber::units::format_fc $value]
+            set bracket "[amber::units::format_fc [dict get $row low]] .. [amber::units::format_fc [dict get $row high]]"
+        }
+        set charge [expr {[dict get $row charge] eq "" ? "-" : [amber::units::format_fc [dict get $row charge]]}]
+        lappend lines [format "%-14s %-6s %-5s %-6s %10s %5s %21s %10s  %s" \
+            [dict get $row cell] [dict get $row strike] [dict get $row state] [dict get $row expect] \
+            $shown [dict get $row steps] $bracket $charge [dict get $row key]]
+        foreach error [dict get $row errors] {
+            lappend errors "ERROR [dict get $row cell] [dict get $row strike] [dict get $row state]: $error"
+        }
+    }
+    if {[llength $errors] > 0} {
+        lappend lines ""
+        lappend lines {*}$errors
+    }
+    return [join $lines \n]
+}
+
+# Write the replay values for the signoff benches
+proc amber::qcrit::replay_text {spec rows} {
+    set pulse [dict get $spec pulse]
+    set lines [list "* Qcrit replay values in fC, written by bin/amber-upset qcrit"]
+    lappend lines ".param au_tau_r = [amber::deck::number [dict get $pulse rise]]"
+    lappend lines ".param au_tau_f = [amber::deck::number [dict get $pulse fall]]"
+    lappend lines ".param au_td = [amber::deck::number [dict get $pulse delay]]"
+    dict for {name limits} [dict get $spec cells] {
+        lappend lines ".param au_window_[string tolower $name] = [amber::deck::number [dict get $limits window]]"
+    }
+    foreach row $rows {
+        set name [string tolower "q_[dict get $row cell]_[string map {+ _} [dict get $row strike]]_[dict get $row state]"]
+        lappend lines ".param $name = [amber::units::format_fc [dict get $row qcrit]]"
+    }
+    return [join $lines \n]\n
+}
+
+# Write a file through a temporary name
+proc amber::qcrit::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Flatten the models of the spec's corner
+proc amber::qcrit::models {spec} {
+    set section [dict get $spec corner section]_mm
+    set top [amber::kit::flatten $section [amber::path build models]]
+    return [list flat $top]
+}
+
+# Measure and report nominal Qcrit
+# Returns a dict: rows, report text, error count.
+proc amber::qcrit::run {args} {
+    set options [dict merge [dict create -spec "" -cells "" -jobs "" -only {} -models "" -out ""] $args]
+    set spec_file [dict get $options -spec]
+    if {$spec_file eq ""} {
+        set spec_file [amber::spec::default_file]
+    }
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [amber::path build qcrit]
+    }
+    set replay [file join $out replay.spice]
+    file delete -force $replay [file join $out report.txt]
+
+    set spec [amber::spec::load $spec_file]
+    set cells [amber::cells::load [dict get $options -cells]]
+    set plan [plan $spec $cells [dict get $options -only]]
+    set models [dict get $options -models]
+    if {$models eq ""} {
+        set models [models $spec]
+    }
+
+    # Write one deck for each cell
+    set jobs {}
+    dict for {name strikes} $plan {
+        lappend jobs [amber::deck::qcrit $spec [dict get $cells $name] $strikes $models]
+    }
+
+    # Run the decks
+    set pool_options [list -progress amber::qcrit::progress]
+    if {[dict get $options -jobs] ne ""} {
+        lappend pool_options -jobs [dict get $options -jobs]
+    }
+    set results [amber::pool::run $jobs {*}$pool_options]
+
+    # Judge every strike
+    set rows {}
+    set count 0
+    foreach {name strikes} $plan result $results {
+        foreach strike $strikes {
+            set row [judge $spec $name $strike $result]
+            incr count [llength [dict get $row errors]]
+            lappend rows $row
+        }
+    }
+
+    set text [report $spec $rows]
+    write_file [file join $out report.txt] $text\n
+    if {$count == 0} {
+        write_file $replay [replay_text $spec $rows]
+    }
+    return [dict create rows $rows report $text errors $count replay $replay]
+}
+
+# Print pool progress
+proc amber::qcrit::progress {event label key} {
+    puts stderr "qcrit: $event $label [string range $key 0 11]"
+}

@@ -1,0 +1,477 @@
+# Spec file reader
+
+namespace eval amber::spec {
+    variable commands {
+        corner pulse timestep replay qspec cell strike
+        sigma_targets disagree_factor samples
+    }
+    variable reading {}
+}
+
+# Return the shipped spec file
+proc amber::spec::default_file {} {
+    return [amber::path spec sky130A_tt.spec]
+}
+
+# Return the Qspec of a cell
+proc amber::spec::qspec {spec cell} {
+    set qspec [dict get $spec qspec]
+    if {[dict exists $qspec cells $cell]} {
+        return [dict get $qspec cells $cell]
+    }
+    return [dict get $qspec default]
+}
+
+# Read a spec file into a dict
+proc amber::spec::load {file} {
+    variable commands
+    variable reading
+
+    # Read the file
+    set file [file normalize $file]
+    if {![file isfile $file]} {
+        return -code error -errorcode {AMBER SPEC} "spec file $file does not exist"
+    }
+    if {[catch {
+        set channel [open $file r]
+        try {
+            fconfigure $channel -encoding utf-8
+            set text [read $channel]
+        } finally {
+            close $channel
+        }
+    } message]} {
+        return -code error -errorcode {AMBER SPEC} "cannot read spec file $file ($message)"
+    }
+    set lines [split $text \n]
+    if {[lindex $lines end] eq {}} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set last [expr {max(1, [llength $lines])}]
+
+    # Build an interpreter that knows only the spec commands
+    set interp [interp create -safe]
+    try {
+        $interp eval {
+            foreach variable [info globals] {
+                unset $variable
+            }
+        }
+        foreach command [$interp eval {info commands}] {
+            $interp hide $command
+        }
+        $interp invokehidden namespace delete {*}[$interp invokehidden namespace children ::]
+        foreach command $commands {
+            $interp alias $command [namespace current]::read_$command
+        }
+
+        # Evaluate one complete command at a time
+        set reading [dict create line 0 seen {} qspec_cells {} cells {} strikes {}]
+        set chunk {}
+        set first 0
+        set number 0
+        foreach line $lines {
+            incr number
+            if {$chunk eq {}} {
+                set first $number
+                set chunk $line
+            } else {
+                append chunk \n $line
+            }
+            if {![info complete $chunk\n]} {
+                continue
+            }
+            dict set reading line $first
+            if {[catch {$interp eval $chunk} message options]} {
+                Fail $file $first [Explain $message $options]
+            }
+            set chunk {}
+        }
+        if {$chunk ne {}} {
+            Fail $file $first "command is not complete at the end of the file"
+        }
+
+        # Check the whole file
+        return [Finish $file $last]
+    } finally {
+        interp delete $interp
+        set reading {}
+    }
+}
+
+# Throw a spec error at a line
+proc amber::spec::Fail {file line message} {
+    return -code error -level 2 -errorcode {AMBER SPEC} "$file:$line: $message"
+}
+
+# Throw a spec error from a spec command
+proc amber::spec::Error {message} {
+    return -code error -level 2 -errorcode {AMBER SPEC} $message
+}
+
+# Reword an error from the spec interpreter
+proc amber::spec::Explain {message options} {
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 2] eq {TCL LOOKUP COMMAND}} {
+        return "unknown command \"[lindex $code 3]\""
+    }
+    if {[lrange $code 0 2] eq {TCL LOOKUP VARNAME}} {
+        return "unknown variable \"[lindex $code 3]\""
+    }
+    return $message
+}
+
+# Record an entry that may be given only once
+proc amber::spec::Once {name} {
+    variable reading
+    set line [dict get $reading line]
+    if {[dict exists $reading seen $name]} {
+        Error "$name given again, first at line [dict get $reading seen $name]"
+    }
+    dict set reading seen $name $line
+    return $line
+}
+
+# Split option words against the allowed options
+proc amber::spec::Options {command words allowed {optional {}}} {
+    if {[llength $words] % 2 != 0} {
+        Error "option [lindex $words end] of $command has no value"
+    }
+    set options {}
+    foreach {option value} $words {
+        if {$option ni $allowed && $option ni $optional} {
+            Error "unknown option \"$option\" of $command, expected [join [concat $allowed $optional]]"
+        }
+        if {[dict exists $options $option]} {
+            Error "option $option of $command given twice"
+        }
+        dict set options $option $value
+    }
+    foreach option $allowed {
+        if {![dict exists $options $option]} {
+            Error "$command needs option $option"
+        }
+    }
+    return $options
+}
+
+# Parse a value with a unit
+proc amber::spec::Value {label text dimension} {
+    if {[catch {amber::units::parse $text $dimension} value]} {
+        Error "$label $value"
+    }
+    return $value
+}
+
+# Parse a value that must be positive
+proc amber::spec::Positive {label text dimension} {
+    set value [Value $label $text $dimension]
+    if {$value <= 0} {
+        Error "$label $text must be greater than zero"
+    }
+    return $value
+}
+
+# Parse a count
+proc amber::spec::Count {label text {least 0}} {
+    if {[catch {amber::units::count $text} value]} {
+        Error "$label $value"
+    }
+    if {$value < $least} {
+        Error "$label $text must be at least $least"
+    }
+    return $value
+}
+
+# Check a plain name for a section, cell, state or node
+proc amber::spec::Name {label text} {
+    if {![regexp {^[A-Za-z0-9_]+$} $text]} {
+        Error "$label \"$text\" is not a plain name of letters, digits and underscores"
+    }
+    return $text
+}
+
+# Take the positional word before the options of a command
+proc amber::spec::Leading {command words what} {
+    if {[llength $words] == 0 || [string match -* [lindex $words 0]]} {
+        Error "$command needs $what before its options"
+    }
+    return [lindex $words 0]
+}
+
+# Read the corner entry
+proc amber::spec::read_corner {args} {
+    variable reading
+    set line [Once corner]
+    set section [Name "corner section" [Leading corner $args "a model section"]]
+    set options [Options corner [lrange $args 1 end] {-supply -temp}]
+    set supply [Positive -supply [dict get $options -supply] voltage]
+    set text [dict get $options -temp]
+    set temp [Value -temp $text temperature]
+    if {$temp <= -273.15} {
+        Error "-temp $text is not above absolute zero"
+    }
+    dict set reading spec corner [dict create section $section supply $supply temp $temp line $line]
+    return
+}
+
+# Read the pulse entry
+proc amber::spec::read_pulse {args} {
+    variable reading
+    set line [Once pulse]
+    set options [Options pulse $args {-rise -fall -delay}]
+    foreach name {rise fall delay} {
+        set $name [Positive -$name [dict get $options -$name] time]
+    }
+    if {$rise >= $fall} {
+        Error "-rise [dict get $options -rise] must be shorter than -fall [dict get $options -fall]"
+    }
+    dict set reading spec pulse [dict create rise $rise fall $fall delay $delay line $line]
+    return
+}
+
+# Read the timestep entry
+proc amber::spec::read_timestep {args} {
+    variable reading
+    Once timestep
+    if {[llength $args] != 1} {
+        Error "timestep needs exactly one value"
+    }
+    dict set reading spec timestep [Positive timestep [lindex $args 0] time]
+    return
+}
+
+# Read the replay tolerance
+proc amber::spec::read_replay {args} {
+    variable reading
+    Once replay
+    set options [Options replay $args {-relative -absolute}]
+    set text [dict get $options -relative]
+    set relative [Positive -relative $text fraction]
+    if {$relative >= 1.0} {
+        Error "-relative $text must be below 100%"
+    }
+    set absolute [Positive -absolute [dict get $options -absolute] charge]
+    dict set reading spec replay [dict create relative $relative absolute $absolute]
+    dict set reading absolute_text [dict get $options -absolute]
+    return
+}
+
+# Read the default or a per-cell Qspec
+proc amber::spec::read_qspec {args} {
+    variable reading
+    if {[llength $args] == 0} {
+        Error "qspec needs a charge"
+    }
+    set text [lindex $args 0]
+    set options [Options qspec [lrange $args 1 end] {} {-cell}]
+    set value [Positive qspec $text charge]
+    if {![dict exists $options -cell]} {
+        Once qspec
+        dict set reading spec qspec default $value
+        return
+    }
+    set cell [Name "qspec -cell" [dict get $options -cell]]
+    set line [Once "qspec -cell $cell"]
+    dict set reading qspec_cells $cell [dict create value $value line $line]
+    return
+}
+
+# Read a cell entry
+proc amber::spec::read_cell {args} {
+    variable reading
+    set cell [Name cell [Leading cell $args "a cell name"]]
+    set line [Once "cell $cell"]
+    set options [Options cell [lrange $args 1 end] {-window -qmax -resolution}]
+    set window [Positive -window [dict get $options -window] time]
+    set qmax [Positive -qmax [dict get $options -qmax] charge]
+    set resolution [Positive -resolution [dict get $options -resolution] charge]
+    if {$resolution >= $qmax} {
+        Error "-resolution [dict get $options -resolution] must be below -qmax [dict get $options -qmax]"
+    }
+    dict set reading cells $cell [dict create window $window qmax $qmax \
+        resolution $resolution line $line]
+    return
+}
+
+# Read a strike entry
+proc amber::spec::read_strike {args} {
+    variable reading
+    set line [dict get $reading line]
+    set cell [Name strike [Leading strike $args "a cell name"]]
+    set options [Options strike [lrange $args 1 end] {-state -node -polarity -observe}]
+    set state [Name -state [dict get $options -state]]
+    set observe [Name -observe [dict get $options -observe]]
+
+    # Check the struck node or node pair
+    set text [dict get $options -node]
+    if {[catch {llength $text} count] || $count < 1 || $count > 2} {
+        Error "-node \"$text\" must be one node name or a pair of two"
+    }
+    foreach node $text {
+        Name -node $node
+    }
+    if {$count == 2 && [lindex $text 0] eq [lindex $text 1]} {
+        Error "-node pair \"$text\" names the same node twice"
+    }
+    set polarity [dict get $options -polarity]
+    if {$polarity ni {sink source}} {
+        Error "-polarity \"$polarity\" must be sink or source"
+    }
+
+    # Refuse a repeated strike
+    set key [list $cell $state [lsort $text]]
+    foreach strike [dict get $reading strikes] {
+        if {[list [dict get $strike cell] [dict get $strike state] [lsort [dict get $strike nodes]]] eq $key} {
+            Error "strike of $cell state $state node $text given again, first at line [dict get $strike line]"
+        }
+    }
+    dict lappend reading strikes [dict create cell $cell state $state nodes [list {*}$text] \
+        polarity $polarity observe $observe line $line]
+    return
+}
+
+# Read the sigma targets
+proc amber::spec::read_sigma_targets {args} {
+    variable reading
+    Once sigma_targets
+    if {[llength $args] == 0} {
+        Error "sigma_targets needs at least one value"
+    }
+    set targets {}
+    foreach text $args {
+        set target [Positive sigma_targets $text sigma]
+        if {[llength $targets] > 0 && $target <= [lindex $targets end]} {
+            Error "sigma_targets $text must be above the target before it"
+        }
+        lappend targets $target
+    }
+    dict set reading spec sigma_targets $targets
+    return
+}
+
+# Read the disagreement factor
+proc amber::spec::read_disagree_factor {args} {
+    variable reading
+    Once disagree_factor
+    if {[llength $args] != 1} {
+        Error "disagree_factor needs exactly one value"
+    }
+    set text [lindex $args 0]
+    set factor [Value disagree_factor $text ratio]
+    if {$factor <= 1.0} {
+        Error "disagree_factor $text must be greater than 1x"
+    }
+    dict set reading spec disagree_factor $factor
+    return
+}
+
+# Read the sample counts
+proc amber::spec::read_samples {args} {
+    variable reading
+    Once samples
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed}]
+    set mc [Count -mc [dict get $options -mc] 1]
+    set count [Count -sss_count [dict get $options -sss_count] 1]
+    set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
+    set seed [Count -seed [dict get $options -seed]]
+
+    # Check the scale list
+    set text [dict get $options -sss_scales]
+    if {[catch {llength $text} length] || $length == 0} {
+        Error "-sss_scales \"$text\" must be a list of one or more counts"
+    }
+    set scales {}
+    foreach item $text {
+        set scale [Count -sss_scales $item 2]
+        if {[llength $scales] > 0 && $scale <= [lindex $scales end]} {
+            Error "-sss_scales $item must be above the scale before it"
+        }
+        lappend scales $scale
+    }
+    dict set reading spec samples [dict create mc $mc sss_scales $scales \
+        sss_count $count wcp_starts $starts seed $seed]
+    return
+}
+
+# Check entries that depend on each other and assemble the spec
+proc amber::spec::Finish {file last} {
+    variable commands
+    variable reading
+
+    # Check for missing entries
+    set seen [dict get $reading seen]
+    foreach name $commands {
+        switch -- $name {
+            cell {set present [expr {[dict size [dict get $reading cells]] > 0}]}
+            strike {set present [expr {[llength [dict get $reading strikes]] > 0}]}
+            default {set present [dict exists $seen $name]}
+        }
+        if {!$present} {
+            Fail $file $last "missing entry $name"
+        }
+    }
+
+    # Collect problems between entries, then report the first by line
+    set problems {}
+    set cells [dict get $reading cells]
+    set default [dict get $reading spec qspec default]
+    set cell_qspecs {}
+    dict for {cell entry} [dict get $reading qspec_cells] {
+        if {![dict exists $cells $cell]} {
+            lappend problems [list [dict get $entry line] "qspec -cell names $cell, which has no cell entry"]
+            continue
+        }
+        dict set cell_qspecs $cell [dict get $entry value]
+    }
+    set absolute [dict get $reading spec replay absolute]
+    set absolute_text [dict get $reading absolute_text]
+    dict for {cell entry} $cells {
+        set line [dict get $entry line]
+        set qspec $default
+        if {[dict exists $cell_qspecs $cell]} {
+            set qspec [dict get $cell_qspecs $cell]
+        }
+        set qmax [dict get $entry qmax]
+        if {$qmax < 2.0 * $qspec} {
+            lappend problems [list $line "qmax [Charge $qmax] of $cell is below twice Qspec [Charge $qspec]"]
+        }
+
+        # Allow a relative slack of 1e-9 because a third is not exact in binary
+        set resolution [dict get $entry resolution]
+        if {3.0 * $resolution > $absolute * (1.0 + 1e-9)} {
+            lappend problems [list $line "resolution [Charge $resolution] of $cell is above a third\
+                of the replay absolute tolerance $absolute_text ([Charge [expr {$absolute / 3.0}]])"]
+        }
+    }
+    foreach strike [dict get $reading strikes] {
+        set cell [dict get $strike cell]
+        if {![dict exists $cells $cell]} {
+            lappend problems [list [dict get $strike line] "strike names $cell, which has no cell entry"]
+        }
+    }
+    if {[llength $problems] > 0} {
+        lassign [lindex [lsort -integer -index 0 $problems] 0] line message
+        Fail $file $line $message
+    }
+
+    # Assemble the result
+    set spec [dict get $reading spec]
+    return [dict create \
+        file $file \
+        corner [dict get $spec corner] \
+        pulse [dict get $spec pulse] \
+        timestep [dict get $spec timestep] \
+        replay [dict get $spec replay] \
+        qspec [dict create default $default cells $cell_qspecs] \
+        cells $cells \
+        strikes [dict get $reading strikes] \
+        sigma_targets [dict get $spec sigma_targets] \
+        disagree_factor [dict get $spec disagree_factor] \
+        samples [dict get $spec samples]]
+}
+
+# Format a charge for a message
+proc amber::spec::Charge {coulombs} {
+    return "[amber::units::format_fc $coulombs]fC"
+}

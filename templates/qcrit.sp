@@ -1,0 +1,32 @@
+* amber-upset Qcrit deck for @CELL@
+*cell @CELL@
+*models @MODELS_KIND@ @SECTION@
+*ngspice @NGSPICE@
+@HASHES@
+*spiceinit set ngbehavior=hsa
+*spiceinit set ng_nomodcheck
+*spiceinit set num_threads=1
+
+@MODELS@
+.temp @TEMP@
+
+* cell netlist
+@NETLIST@
+
+* supplies and inputs
+Vau_vpwr au_vpwr 0 @VDD@
+@INPUTS@
+
+* device under strike
+Xdut @PORTS@ @CELL@
+
+* strike sources
+@SOURCES@
+
+.control
+set num_threads=1
+let au_done = 0
+@STRIKES@
+echo amber_done $&au_done
+.endc
+.end

@@ -1,0 +1,5 @@
+* amber_inv_1 for the reader tests
+.subckt amber_inv_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends amber_inv_1

@@ -1,0 +1,3 @@
+* Top file that reaches the sectioned library
+.lib "library.lib" tt
+.param au_test_top = 1

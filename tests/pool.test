@@ -1,0 +1,534 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+configure -verbose {body pass error}
+
+set cases [file join $::amber_test_root tests cases pool]
+set good_expect {{Y a0} {Y a1} {N1+N2 a0}}
+
+# Read a case deck
+proc case_deck {name} {
+    set chan [open [file join $::cases $name.sp] r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# Replace text in a deck and insist that it was there
+proc variant {deck from to} {
+    if {[string first $from $deck] < 0} {
+        error "variant: '$from' is not in the deck"
+    }
+    return [string map [list $from $to] $deck]
+}
+
+# Build one job
+proc job {deck label {expect {}}} {
+    if {$expect eq ""} {
+        set expect $::good_expect
+    }
+    return [dict create deck $deck expect $expect label $label]
+}
+
+# Record progress events
+proc note_event {event label key} {
+    lappend ::events [list $event $label $key]
+}
+
+# Run jobs with a scratch cache and run folder
+proc pool_run {dir jobs args} {
+    set ::events {}
+    return [amber::pool::run $jobs -jobs 1 -cache [file join $dir cache] \
+            -runs [file join $dir run] -progress note_event {*}$args]
+}
+
+# Run one deck that must fail and return the message
+proc pool_failure {dir deck {expect {}}} {
+    set code [catch {pool_run $dir [list [job $deck case $expect]]} message options]
+    if {$code == 0} {
+        return "no failure"
+    }
+    set key [amber::pool::key $deck]
+    set folder [file join $dir run $key]
+    if {[dict get $options -errorcode] ne {AMBER POOL}} {
+        return "wrong error code [dict get $options -errorcode]: $message"
+    }
+    if {[string first "(run folder $folder)" $message] < 0} {
+        return "message does not name the run folder: $message"
+    }
+    if {[file exists [file join $dir cache $key]]} {
+        return "a cache entry was written"
+    }
+    if {![file isfile [file join $folder deck.sp]]} {
+        return "the run folder was not kept"
+    }
+    return $message
+}
+
+# Read a whole file
+proc slurp {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# Write a whole file
+proc spill {path text} {
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
+# Count how many runs were going at most
+proc most_running {events} {
+    set running 0
+    set most 0
+    foreach event $events {
+        switch -- [lindex $event 0] {
+            started {
+                incr running
+                set most [expr {max($most, $running)}]
+            }
+            finished -
+            failed {
+                incr running -1
+            }
+        }
+    }
+    return $most
+}
+
+# Drop the end line of a result
+proc drop_end {text} {
+    return [join [lrange [split [string trimright $text \n] \n] 0 end-1] \n]\n
+}
+
+puts "pool: good runs and the cache"
+
+test pool-run-1 {a good deck runs and its result is parsed} -body {
+    set dir [scratch pool-run-1]
+    set deck [case_deck good]
+    set result [lindex [pool_run $dir [list [job $deck good]]] 0]
+    set key [amber::pool::key $deck]
+    list [expr {[dict get $result key] eq $key}] [dict get $result cached] \
+            [expr {[dict get $result dir] eq [file join $dir cache $key]}] \
+            [expr {[dict get $result qcrit {Y a0}] == 1.00586e-14}] \
+            [expr {[dict get $result qcrit {Y a1}] == 2.5e-15}] \
+            [dict get $result qcrit {N1+N2 a0}] \
+            [dict get $result bracket {Y a1}] [dict get $result bracket {N1+N2 a0}] \
+            [dict get $result done] [lsort [dict keys [dict get $result qcrit]]] \
+            [expr {$::events eq [list [list started good $key] [list finished good $key]]}]
+} -result {1 0 1 1 1 none {2.4e-15 2.6e-15 5} {5e-13 none 0} 3 {{N1+N2 a0} {Y a0} {Y a1}} 1}
+
+test pool-run-2 {the cache entry holds the deck, the log and a result that ends with its key} -body {
+    set dir [scratch pool-run-2]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    pool_run $dir [list [job $deck good]]
+    set entry [file join $dir cache $key]
+    set lines [split [string trimright [slurp [file join $entry result]] \n] \n]
+    list [expr {[slurp [file join $entry deck.sp]] eq $deck}] \
+            [string match "*Compatibility modes selected: hs a*" [slurp [file join $entry out.log]]] \
+            [slurp [file join $entry .spiceinit]] \
+            [expr {[lindex $lines end] eq "end $key"}] [lrange $lines 0 end-1] \
+            [file exists [file join $dir run $key]]
+} -result {1 1 {set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+} 1 {{qcrit Y a0 1.00586E-14} {bracket Y a0 9.8e-15 1.03e-14 6} {qcrit Y a1 2.5e-15} {bracket Y a1 2.4e-15 2.6e-15 5} {qcrit N1+N2 a0 none} {bracket N1+N2 a0 5e-13 none 0} {done 3}} 0}
+
+test pool-run-3 {a second call reads the cache and starts no ngspice} -body {
+    set dir [scratch pool-run-3]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    set first [lindex [pool_run $dir [list [job $deck good]]] 0]
+    file delete -force [file join $dir run]
+    set second [lindex [pool_run $dir [list [job $deck good]]] 0]
+    list [dict get $second cached] [expr {$::events eq [list [list cached good $key]]}] \
+            [glob -nocomplain -directory [file join $dir run] *] \
+            [expr {[dict remove $first cached] eq [dict remove $second cached]}]
+} -result {1 1 {} 1}
+
+test pool-run-4 {read_entry returns what the run returned} -body {
+    set dir [scratch pool-run-4]
+    set deck [case_deck good]
+    set result [lindex [pool_run $dir [list [job $deck good]]] 0]
+    set entry [amber::pool::read_entry [dict get $result dir]]
+    list [dict get $entry cached] [expr {[dict remove $entry cached] eq [dict remove $result cached]}]
+} -result {1 1}
+
+test pool-run-5 {identical decks in one call run once} -body {
+    set dir [scratch pool-run-5]
+    set deck [case_deck good]
+    set results [pool_run $dir [list [job $deck first] [job $deck second]]]
+    set started [lsearch -all -inline -index 0 $::events started]
+    set finished [lsearch -all -inline -index 0 $::events finished]
+    list [llength $started] [lsort [lmap event $finished {lindex $event 1}]] \
+            [expr {[lindex $results 0] eq [lindex $results 1]}]
+} -result {1 {first second} 1}
+
+test pool-run-6 {none values parse, including a none qcrit beside a numeric bracket low end} -body {
+    set dir [scratch pool-run-6]
+    set deck [variant [case_deck good] "echo bracket N1+N2 a0 = 5e-13 none 0" \
+            "echo bracket N1+N2 a0 = 7.5E-13 none 0"]
+    set result [lindex [pool_run $dir [list [job $deck none]]] 0]
+    list [dict get $result qcrit {N1+N2 a0}] [dict get $result bracket {N1+N2 a0}]
+} -result {none {7.5e-13 none 0}}
+
+test pool-run-7 {a cache entry with another expected set is an error} -body {
+    set dir [scratch pool-run-7]
+    set deck [case_deck good]
+    pool_run $dir [list [job $deck good]]
+    pool_run $dir [list [job $deck fewer {{Y a0} {Y a1}}]]
+} -returnCodes error -match glob -result "pool: cache entry */cache/* does not match job 'fewer': unexpected pair N1+N2 a0"
+
+# Copy a finished entry into the cache as soon as the run starts
+proc plant_entry {event label key} {
+    if {$event eq "started"} {
+        file copy {*}$::plant
+    }
+}
+
+test pool-run-8 {an entry that appears while the deck runs is checked and used} -body {
+    set dir [scratch pool-run-8]
+    set other [scratch pool-run-8-other]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    pool_run $other [list [job $deck good]]
+    set ::plant [list [file join $other cache $key] [file join $dir cache $key]]
+    set result [lindex [amber::pool::run [list [job $deck good]] -jobs 1 \
+            -cache [file join $dir cache] -runs [file join $dir run] -progress plant_entry] 0]
+    list [dict get $result cached] [expr {[dict get $result dir] eq [file join $dir cache $key]}] \
+            [file exists [file join $dir run $key]] [file isfile [file join $dir cache $key result]]
+} -result {0 1 0 1}
+
+test pool-run-9 {a broken entry that appears while the deck runs fails the job} -body {
+    set dir [scratch pool-run-9]
+    set other [scratch pool-run-9-other]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    pool_run $other [list [job $deck good]]
+    set result [file join $other cache $key result]
+    spill $result [drop_end [slurp $result]]
+    set ::plant [list [file join $other cache $key] [file join $dir cache $key]]
+    list [catch {amber::pool::run [list [job $deck good]] -jobs 1 -cache [file join $dir cache] \
+            -runs [file join $dir run] -progress plant_entry} message] $message \
+            [file isfile [file join $dir run $key out.log]]
+} -match glob -result {1 {pool: 1 of 1 jobs failed
+  good: cache entry */pool-run-9/cache/* is broken: the result is truncated (no end line) (run folder */pool-run-9/run/*)} 1}
+
+test pool-run-10 {the default job count is the number of cores as Python counts them} -body {
+    expr {[amber::pool::Cores] == [python_check {import os; print(os.cpu_count())}]}
+} -result 1
+
+test pool-run-11 {expected pairs written with extra spaces still match} -body {
+    set dir [scratch pool-run-11]
+    set result [lindex [pool_run $dir [list [job [case_deck good] spaced {{Y  a0} { Y a1 } {N1+N2	a0}}]]] 0]
+    dict get $result done
+} -result 3
+
+puts "pool: keys"
+
+test pool-key-1 {the same text gives the same key and one changed character changes it} -body {
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    list [regexp {^[0-9a-f]{64}$} $key] [expr {[amber::pool::key $deck] eq $key}] \
+            [expr {[amber::pool::key [variant $deck 2.5e-15 2.6e-15]] ne $key}] \
+            [expr {[amber::pool::key "$deck "] ne $key}]
+} -result {1 1 1 1}
+
+test pool-key-2 {decks that differ only in a header hash line get different keys} -body {
+    set deck [case_deck good]
+    set first [variant $deck "*spiceinit set num_threads=1\n" \
+            "*spiceinit set num_threads=1\n* include cell.spice sha256 [string repeat 0 64]\n"]
+    set second [variant $deck "*spiceinit set num_threads=1\n" \
+            "*spiceinit set num_threads=1\n* include cell.spice sha256 [string repeat 0 63]1\n"]
+    expr {[amber::pool::key $first] ne [amber::pool::key $second]}
+} -result 1
+
+test pool-key-3 {the key is the SHA-256 of the deck file as Python computes it} -body {
+    set dir [scratch pool-key-3]
+    set deck [case_deck good]
+    set result [lindex [pool_run $dir [list [job $deck good]]] 0]
+    set digest [python_check {
+import hashlib, sys
+with open(sys.argv[1], "rb") as deck:
+    print(hashlib.sha256(deck.read()).hexdigest())
+} [file join [dict get $result dir] deck.sp]]
+    expr {$digest eq [dict get $result key]}
+} -result 1
+
+puts "pool: broken cache entries"
+
+# Build a cache entry, damage its result and call the pool again
+proc damaged_entry {name edit} {
+    set dir [scratch $name]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    pool_run $dir [list [job $deck good]]
+    set result [file join $dir cache $key result]
+    spill $result [{*}$edit [slurp $result]]
+    set code [catch {pool_run $dir [list [job $deck good]]} message options]
+    set entry [file normalize [file join $dir cache $key]]
+    set direct [catch {amber::pool::read_entry $entry} direct_message]
+    return [list $code [dict get $options -errorcode] \
+            [expr {[string first "cache entry $entry " $message] >= 0}] \
+            [expr {$direct_message eq $message}] [file isfile $result] \
+            [llength [lsearch -all -index 0 $::events started]] $message]
+}
+
+# Garble the first qcrit line of a result
+proc garble {text} {
+    return [regsub {qcrit Y a0 \S+} $text {qcrit Y}]
+}
+
+# Put a bad number on the first qcrit line of a result
+proc bad_number {text} {
+    return [regsub {qcrit Y a0 \S+} $text {qcrit Y a0 1.2.3}]
+}
+
+# Name another key on the end line of a result
+proc other_key {text} {
+    return [regsub {end \S+} $text "end [string repeat f 64]"]
+}
+
+# Drop the done line of a result
+proc drop_done {text} {
+    return [regsub {done 3\n} $text {}]
+}
+
+test pool-entry-1 {a result without its end line is an error naming the entry} -body {
+    damaged_entry pool-entry-1 drop_end
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is truncated (no end line)}}
+
+test pool-entry-2 {a result with a garbled line is an error naming the entry} -body {
+    damaged_entry pool-entry-2 garble
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*cannot parse the line 'qcrit Y'}}
+
+test pool-entry-3 {a result whose end line names another key is an error naming the entry} -body {
+    damaged_entry pool-entry-3 other_key
+} -match glob -result "1 {AMBER POOL} 1 1 1 0 {*ends with key [string repeat f 64] instead of *}"
+
+test pool-entry-4 {a result with a bad number is an error naming the entry} -body {
+    damaged_entry pool-entry-4 bad_number
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*value '1.2.3' is not a number*}}
+
+test pool-entry-5 {a result without its done line is an error naming the entry} -body {
+    damaged_entry pool-entry-5 drop_done
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*the done count is missing}}
+
+test pool-entry-6 {an entry without its result file is an error naming the entry} -body {
+    set dir [scratch pool-entry-6]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    pool_run $dir [list [job $deck good]]
+    file delete [file join $dir cache $key result]
+    pool_run $dir [list [job $deck good]]
+} -returnCodes error -match glob -result "pool: cache entry */cache/* lacks result"
+
+test pool-entry-7 {an entry holding another deck is an error naming the entry} -body {
+    set dir [scratch pool-entry-7]
+    set deck [case_deck good]
+    set key [amber::pool::key $deck]
+    pool_run $dir [list [job $deck good]]
+    spill [file join $dir cache $key deck.sp] [variant $deck 2.5e-15 2.6e-15]
+    pool_run $dir [list [job $deck good]]
+} -returnCodes error -match glob -result "pool: cache entry */cache/* holds another deck than job 'good'"
+
+test pool-entry-8 {read_entry of a missing folder is an error} -body {
+    amber::pool::read_entry [file join [scratch pool-entry-8] nothing]
+} -returnCodes error -match glob -result "pool: cache entry */nothing lacks deck.sp"
+
+puts "pool: failed runs"
+
+test pool-fail-1 {an ngspice error line fails the job} -body {
+    pool_failure [scratch pool-fail-1] [case_deck error] {{Y a0}}
+} -match glob -result "pool: 1 of 1 jobs failed\n  case: ngspice reported 'Error: measure  au_vend *' (run folder *)"
+
+test pool-fail-2 {a non-zero exit status fails the job} -body {
+    pool_failure [scratch pool-fail-2] [variant [case_deck good] ".endc" "quit 3\n.endc"]
+} -match glob -result "*case: ngspice exited with status 3 (run folder *)"
+
+test pool-fail-3 {a missing qcrit line fails the job} -body {
+    set deck [variant [case_deck good] "echo qcrit Y a1 = 2.5e-15\n" ""]
+    pool_failure [scratch pool-fail-3] [variant $deck "amber_done 3" "amber_done 2"]
+} -match glob -result "*case: no qcrit line for Y a1 (run folder *)"
+
+test pool-fail-4 {a missing bracket line fails the job} -body {
+    pool_failure [scratch pool-fail-4] [variant [case_deck good] "echo bracket Y a1 = 2.4e-15 2.6e-15 5\n" ""]
+} -match glob -result "*case: no bracket line for Y a1 (run folder *)"
+
+test pool-fail-5 {a duplicate qcrit line fails the job} -body {
+    pool_failure [scratch pool-fail-5] [variant [case_deck good] "echo amber_done 3" \
+            "echo qcrit Y a1 = 2.6e-15\necho amber_done 3"]
+} -match glob -result "*case: qcrit Y a1 appears twice (run folder *)"
+
+test pool-fail-6 {a duplicate bracket line fails the job} -body {
+    pool_failure [scratch pool-fail-6] [variant [case_deck good] "echo amber_done 3" \
+            "echo bracket Y a1 = 2.4e-15 2.6e-15 5\necho amber_done 3"]
+} -match glob -result "*case: bracket Y a1 appears twice (run folder *)"
+
+test pool-fail-7 {an unexpected pair fails the job} -body {
+    pool_failure [scratch pool-fail-7] [variant [case_deck good] "echo amber_done 3" \
+            "echo qcrit Y a2 = 3e-15\necho bracket Y a2 = 2.9e-15 3.1e-15 5\necho amber_done 4"]
+} -match glob -result "*case: unexpected pair Y a2 (run folder *)"
+
+test pool-fail-8 {a missing amber_done line fails the job} -body {
+    pool_failure [scratch pool-fail-8] [variant [case_deck good] "echo amber_done 3\n" ""]
+} -match glob -result "*case: amber_done is missing (run folder *)"
+
+test pool-fail-9 {an amber_done count one above fails the job} -body {
+    pool_failure [scratch pool-fail-9] [variant [case_deck good] "amber_done 3" "amber_done 4"]
+} -match glob -result "*case: amber_done says 4 but 3 qcrit lines were printed (run folder *)"
+
+test pool-fail-10 {an amber_done count one below fails the job} -body {
+    pool_failure [scratch pool-fail-10] [variant [case_deck good] "amber_done 3" "amber_done 2"]
+} -match glob -result "*case: amber_done says 2 but 3 qcrit lines were printed (run folder *)"
+
+test pool-fail-11 {a second amber_done line fails the job} -body {
+    pool_failure [scratch pool-fail-11] [variant [case_deck good] "echo amber_done 3" \
+            "echo amber_done 3\necho amber_done 3"]
+} -match glob -result "*case: amber_done appears twice (run folder *)"
+
+test pool-fail-12 {an unparsable qcrit value fails the job} -body {
+    pool_failure [scratch pool-fail-12] [variant [case_deck good] {$&q_y_a0} 1.2.3]
+} -match glob -result "*case: value '1.2.3' is not a number in line 'qcrit Y a0 = 1.2.3' (run folder *)"
+
+test pool-fail-13 {a value past the largest double fails the job} -body {
+    pool_failure [scratch pool-fail-13] [variant [case_deck good] "qcrit Y a1 = 2.5e-15" "qcrit Y a1 = 1e309"]
+} -match glob -result "*case: value '1e309' is not a number in line 'qcrit Y a1 = 1e309' (run folder *)"
+
+test pool-fail-14 {a none low end of a bracket fails the job} -body {
+    pool_failure [scratch pool-fail-14] [variant [case_deck good] "a0 = 5e-13 none 0" "a0 = none none 0"]
+} -match glob -result "*case: value 'none' is not a number in line 'bracket N1+N2 a0 = none none 0' (run folder *)"
+
+test pool-fail-15 {a fractional step count fails the job} -body {
+    pool_failure [scratch pool-fail-15] [variant [case_deck good] "2.6e-15 5" "2.6e-15 5.5"]
+} -match glob -result "*case: count '5.5' is not a whole number in line 'bracket Y a1 = 2.4e-15 2.6e-15 5.5' (run folder *)"
+
+test pool-fail-16 {a qcrit line without a value fails the job} -body {
+    pool_failure [scratch pool-fail-16] [variant [case_deck good] "qcrit Y a1 = 2.5e-15" "qcrit Y a1 ="]
+} -match glob -result "*case: cannot parse the line 'qcrit Y a1 =' (run folder *)"
+
+test pool-fail-17 {a none qcrit with a numeric bracket high end fails the job} -body {
+    pool_failure [scratch pool-fail-17] [variant [case_deck good] "a0 = 5e-13 none 0" "a0 = 5e-13 6e-13 0"]
+} -match glob -result "*case: qcrit N1+N2 a0 is 'none' but its bracket ends at '6e-13' (run folder *)"
+
+test pool-fail-18 {a numeric qcrit with a none bracket high end fails the job} -body {
+    pool_failure [scratch pool-fail-18] [variant [case_deck good] "2.4e-15 2.6e-15 5" "2.4e-15 none 5"]
+} -match glob -result "*case: qcrit Y a1 is '2.5e-15' but its bracket ends at 'none' (run folder *)"
+
+test pool-fail-19 {a missing ngspice fails every job} -setup {
+    set saved_path $env(PATH)
+} -body {
+    set dir [scratch pool-fail-19]
+    set env(PATH) [file join $dir empty]
+    pool_failure $dir [case_deck good]
+} -cleanup {
+    set env(PATH) $saved_path
+} -match glob -result "*case: ngspice was not found on PATH (run folder *)"
+
+test pool-fail-20 {a failed job reports the failed event} -body {
+    set dir [scratch pool-fail-20]
+    set deck [variant [case_deck good] "amber_done 3" "amber_done 4"]
+    catch {pool_run $dir [list [job $deck case]]}
+    lmap event $::events {lrange $event 0 1}
+} -result {{started case} {failed case}}
+
+puts "pool: refused jobs and options"
+
+test pool-refuse-1 {a deck without the num_threads line is refused before it runs} -body {
+    set dir [scratch pool-refuse-1]
+    set deck [variant [case_deck good] "*spiceinit set num_threads=1\n" ""]
+    list [catch {pool_run $dir [list [job $deck nothreads]]} message] $message \
+            [glob -nocomplain -directory [file join $dir run] *]
+} -result {1 {pool: deck of job 'nothreads' lacks the header line '*spiceinit set num_threads=1'} {}}
+
+test pool-refuse-2 {a deck with two threads is refused} -body {
+    set deck [variant [case_deck good] "num_threads=1" "num_threads=2"]
+    pool_run [scratch pool-refuse-2] [list [job $deck twothreads]]
+} -returnCodes error -result {pool: deck of job 'twothreads' sets num_threads=2, but every ngspice run must use one thread}
+
+test pool-refuse-3 {a num_threads line below the header is not counted} -body {
+    set deck [variant [case_deck good] "*spiceinit set num_threads=1\n" ""]
+    set deck [variant $deck "v1 a 0 1\n" "v1 a 0 1\n*spiceinit set num_threads=1\n"]
+    pool_run [scratch pool-refuse-3] [list [job $deck late]]
+} -returnCodes error -result {pool: deck of job 'late' lacks the header line '*spiceinit set num_threads=1'}
+
+test pool-refuse-4 {a job without expect is refused} -body {
+    pool_run [scratch pool-refuse-4] [list [dict create deck [case_deck good] label bare]]
+} -returnCodes error -result {pool: job 0 has no 'expect'}
+
+test pool-refuse-5 {a job with an empty expect is refused} -body {
+    pool_run [scratch pool-refuse-5] [list [dict create deck [case_deck good] expect {} label empty]]
+} -returnCodes error -result {pool: job 'empty' expects no (strike, state) pairs}
+
+test pool-refuse-6 {a malformed expected pair is refused} -body {
+    pool_run [scratch pool-refuse-6] [list [job [case_deck good] odd {{Y a0} {Y}}]]
+} -returnCodes error -result {pool: job 'odd' has a malformed expected pair 'Y'}
+
+test pool-refuse-7 {an expected pair given twice is refused} -body {
+    pool_run [scratch pool-refuse-7] [list [job [case_deck good] twice {{Y a0} {Y a0}}]]
+} -returnCodes error -result {pool: job 'twice' expects the pair 'Y a0' twice}
+
+test pool-refuse-8 {a job that is not a dict is refused} -body {
+    pool_run [scratch pool-refuse-8] [list {deck}]
+} -returnCodes error -result {pool: job 0 is not a dict}
+
+test pool-refuse-9 {-jobs 0 is refused} -body {
+    pool_run [scratch pool-refuse-9] [list [job [case_deck good] good]] -jobs 0
+} -returnCodes error -result {pool: -jobs must be a whole number of at least 1, got '0'}
+
+test pool-refuse-10 {an unknown option is refused} -body {
+    pool_run [scratch pool-refuse-10] [list [job [case_deck good] good]] -threads 2
+} -returnCodes error -result {pool: unknown option '-threads', expected -jobs, -cache, -runs or -progress}
+
+# Fail on every progress event
+proc broken_progress {args} {
+    error broken
+}
+
+test pool-refuse-11 {a failing progress command is reported after the runs} -body {
+    set dir [scratch pool-refuse-11]
+    set deck [case_deck good]
+    list [catch {amber::pool::run [list [job $deck good]] -jobs 1 -cache [file join $dir cache] \
+            -runs [file join $dir run] -progress broken_progress} message] $message \
+            [file isfile [file join $dir cache [amber::pool::key $deck] result]]
+} -result {1 {pool: the progress command failed: broken} 1}
+
+puts "pool: parallel runs"
+
+test pool-parallel-1 {-jobs 2 keeps at most two runs going and returns results in job order} -body {
+    set dir [scratch pool-parallel-1]
+    set jobs {}
+    set keys {}
+    foreach index {1 2 3 4} {
+        set deck [variant [case_deck good] "* pool case with three strikes" "* pool case $index"]
+        lappend jobs [job $deck deck$index]
+        lappend keys [amber::pool::key $deck]
+    }
+    set results [pool_run $dir $jobs -jobs 2]
+    list [most_running $::events] [expr {[lmap result $results {dict get $result key}] eq $keys}] \
+            [llength [lsearch -all -index 0 $::events finished]]
+} -result {2 1 4}
+
+test pool-parallel-2 {two failing jobs among good ones are both named and the good ones are cached} -body {
+    set dir [scratch pool-parallel-2]
+    set jobs {}
+    set good_keys {}
+    foreach index {1 2 3 4} {
+        set deck [variant [case_deck good] "* pool case with three strikes" "* pool case $index"]
+        lappend jobs [job $deck deck$index]
+        lappend good_keys [amber::pool::key $deck]
+    }
+    set broken [variant [case_deck good] "echo amber_done 3\n" ""]
+    set jobs [linsert $jobs 1 [job $broken nodone]]
+    lappend jobs [job [case_deck error] errorline {{Y a0}}]
+    set code [catch {pool_run $dir $jobs -jobs 2} message]
+    set cached [lmap key $good_keys {file isfile [file join $dir cache $key result]}]
+    set nodone [file join $dir run [amber::pool::key $broken]]
+    set errorline [file join $dir run [amber::pool::key [case_deck error]]]
+    list $code $cached [most_running $::events] [regexp -all -line {^  } $message] \
+            [string match "pool: 2 of 6 jobs failed\n  nodone: amber_done is missing (run folder $nodone)\n  errorline: ngspice reported 'Error: *' (run folder $errorline)" $message]
+} -result {1 {1 1 1 1} 2 2 1}
+
+cleanupTests

@@ -1,0 +1,230 @@
+# Nominal Qcrit tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set spec [amber::spec::load [amber::spec::default_file]]
+set cells [amber::cells::load]
+
+# Write a spec variant with lines replaced and return its path
+proc spec_variant {name replacements} {
+    set channel [open [amber::spec::default_file] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach {pattern line} $replacements {
+        set index [lsearch -regexp $lines $pattern]
+        if {$index < 0} {
+            error "no line matches $pattern"
+        }
+        lset lines $index $line
+    }
+    set path [file join [scratch qcrit-$name] variant.spec]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Return the line number of the first line matching a pattern
+proc line_of {file pattern} {
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [expr {[lsearch -regexp $lines $pattern] + 1}]
+}
+
+# Return a measured result dict for one strike of amber_inv_1
+proc fake_result {value low high steps {charge ""}} {
+    set result [dict create key k0 qcrit [list {Y a0} $value] bracket [list {Y a0} [list $low $high $steps]] charge {}]
+    if {$charge ne ""} {
+        dict set result charge [list {Y a0} $charge]
+    }
+    return $result
+}
+
+set strike_a0 {cell amber_inv_1 state a0 nodes Y polarity sink observe Y expect flip line 1}
+
+puts "qcrit: plan"
+
+test qcrit-plan-1 {the shipped spec joins with the cell list} -body {
+    set plan [amber::qcrit::plan $spec $cells]
+    set expects {}
+    dict for {name strikes} $plan {
+        foreach strike $strikes {
+            lappend expects [dict get $strike expect]
+        }
+    }
+    list [dict keys $plan] [llength [dict get $plan amber_nand2_1]] [lsort -unique $expects]
+} -result {{amber_inv_1 amber_inv_4 amber_nand2_1} 4 flip}
+
+test qcrit-plan-2 {a sink strike on a node that stores 0 fails at the spec line} -body {
+    set file [spec_variant sink_on_zero {{-state a1 -node Y -polarity source} {strike amber_inv_1 -state a1 -node Y -polarity sink -observe Y}}]
+    set line [line_of $file {-state a1 -node Y -polarity sink}]
+    list [catch {amber::qcrit::plan [amber::spec::load $file] $cells} message] \
+        [string match "*variant.spec:$line: sink on Y, which stores 0 in state a1*" $message]
+} -result {1 1}
+
+test qcrit-plan-3 {a source strike on a node that stores 1 fails} -body {
+    set file [spec_variant source_on_one {{amber_inv_4 -state a0} {strike amber_inv_4 -state a0 -node Y -polarity source -observe Y}}]
+    list [catch {amber::qcrit::plan [amber::spec::load $file] $cells} message] \
+        [string match "*source on Y, which stores 1 in state a0*" $message]
+} -result {1 1}
+
+test qcrit-plan-4 {a strike that the cell list does not hold fails} -body {
+    set file [spec_variant unlisted {{amber_nand2_1 -state b11} {strike amber_nand2_1 -state b11 -node MID -polarity source -observe Y}}]
+    list [catch {amber::qcrit::plan [amber::spec::load $file] $cells} message] \
+        [string match "*strike on MID in state b11 is not in the cell list of amber_nand2_1*" $message]
+} -result {1 1}
+
+test qcrit-plan-5 {a cell of the spec that is missing from the cell list fails} -body {
+    set list [file join [scratch qcrit-cells] cells.tcl]
+    file copy -force [amber::path cells amber_inv_1.sp] [file join [file dirname $list] amber_inv_1.sp]
+    set channel [open $list w]
+    puts $channel "cell amber_inv_1 {
+        netlist amber_inv_1.sp
+        kind inverter
+        inputs A
+        outputs Y
+        storage Y
+        state a0 -inputs {A 0} -holds {Y 1}
+        state a1 -inputs {A 1} -holds {Y 0}
+        strike a0 Y -expect flip
+        strike a1 Y -expect flip
+    }"
+    close $channel
+    list [catch {amber::qcrit::plan $spec [amber::cells::load $list]} message] \
+        [string match "*cell amber_inv_4 is not in the cell list" $message]
+} -result {1 1}
+
+test qcrit-plan-6 {-only keeps one cell and an unknown one fails} -body {
+    list [dict keys [amber::qcrit::plan $spec $cells amber_inv_4]] \
+        [catch {amber::qcrit::plan $spec $cells {amber_inv_4 nokit_cell}} message] $message
+} -match glob -result {amber_inv_4 1 {*no strike of cell nokit_cell}}
+
+puts "qcrit: judging a measured strike"
+
+test qcrit-judge-1 {a finite Qcrit inside its bracket passes} -body {
+    dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.481e-15]] errors
+} -result {}
+
+test qcrit-judge-2 {none on a strike that must flip is an error} -body {
+    dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result none 60e-15 none 0]] errors
+} -result {{must flip but reads none (no flip at qmax 60 fC)}}
+
+test qcrit-judge-3 {none on a strike that must hold passes and a flip fails} -body {
+    set hold [dict replace $strike_a0 expect hold]
+    list [dict get [amber::qcrit::judge $spec amber_inv_1 $hold [fake_result none 60e-15 none 0]] errors] \
+        [dict get [amber::qcrit::judge $spec amber_inv_1 $hold [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.48e-15]] errors]
+} -result {{} {{must hold but flips at 14.48 fC}}}
+
+test qcrit-judge-4 {Qcrit just above qmax/2 is an error and just below is not} -body {
+    list [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 30.001e-15 29.995e-15 30.005e-15 12 30.001e-15]] errors] \
+        [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 29.999e-15 29.99e-15 30.0e-15 12 29.999e-15]] errors]
+} -result {{{Qcrit 30.001 fC is above qmax/2 (30 fC)}} {}}
+
+test qcrit-judge-5 {a bracket just wider than the resolution is an error} -body {
+    list [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.48e-15 14.469e-15 14.4901e-15 12 14.48e-15]] errors] \
+        [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.48e-15 14.47e-15 14.4899e-15 12 14.48e-15]] errors] \
+        [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.50e-15 14.47e-15 14.49e-15 12 14.50e-15]] errors]
+} -result {{{bracket 14.469 .. 14.4901 fC does not hold Qcrit to the resolution}} {} {{bracket 14.47 .. 14.49 fC does not hold Qcrit to the resolution}}}
+
+test qcrit-judge-6 {an integrated charge just over 1% away is an error, on either side} -body {
+    set q 14.48e-15
+    list [llength [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result $q 14.47e-15 14.49e-15 12 [expr {$q * 1.0101}]]] errors]] \
+        [llength [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result $q 14.47e-15 14.49e-15 12 [expr {$q * 0.9899}]]] errors]] \
+        [llength [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result $q 14.47e-15 14.49e-15 12 [expr {$q * 1.0099}]]] errors]] \
+        [llength [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result $q 14.47e-15 14.49e-15 12 [expr {$q * 0.9901}]]] errors]] \
+        [dict get [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result $q 14.47e-15 14.49e-15 12]] errors]
+} -result {1 1 0 0 {{no charge integral was printed}}}
+
+test qcrit-judge-7 {charge_error of a zero Qcrit is infinite, not a Tcl error} -body {
+    list [amber::qcrit::charge_error 1e-15 0.0] [expr {abs([amber::qcrit::charge_error 1.1e-15 1e-15] - 0.1) < 1e-12}]
+} -result {Inf 1}
+
+puts "qcrit: report and replay values"
+
+test qcrit-report-1 {the report prints values in fC, the bracket, steps and key} -body {
+    set row [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.481e-15]]
+    set text [amber::qcrit::report $spec [list $row]]
+    list [regexp {amber_inv_1\s+Y\s+a0\s+flip\s+14.48\s+12\s+14.47 .. 14.49\s+14.481\s+k0} $text] \
+        [string match "*ERROR*" $text]
+} -result {1 0}
+
+test qcrit-report-2 {an error is printed plainly under the table} -body {
+    set row [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result none 60e-15 none 0]]
+    lindex [split [amber::qcrit::report $spec [list $row]] \n] end
+} -result {ERROR amber_inv_1 Y a0: must flip but reads none (no flip at qmax 60 fC)}
+
+test qcrit-replay-1 {replay values are written in fC and the pulse in seconds} -body {
+    set row [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.481e-15]]
+    set text [amber::qcrit::replay_text $spec [list $row]]
+    list [regexp -line {^\.param q_amber_inv_1_y_a0 = 14\.48$} $text] \
+        [regexp -line {^\.param au_tau_f = 5e-11$} $text] \
+        [regexp -line {^\.param au_window_amber_nand2_1 = 5e-11$} $text]
+} -result {1 1 1}
+
+puts "qcrit: ngspice runs (amber_inv_1, flattened and kit models)"
+
+set models [amber::qcrit::models $spec]
+set inv [dict get $cells amber_inv_1]
+set inv_strikes [dict get [amber::qcrit::plan $spec $cells amber_inv_1] amber_inv_1]
+
+test qcrit-run-1 {every strike of amber_inv_1 gives a finite Qcrit and a matching integral} -body {
+    set cache [scratch qcrit-run]
+    set result [lindex [amber::pool::run [list [amber::deck::qcrit $spec $inv $inv_strikes $models]] \
+        -jobs 2 -cache $cache/cache -runs $cache/runs] 0]
+    set rows {}
+    foreach strike $inv_strikes {
+        set row [amber::qcrit::judge $spec amber_inv_1 $strike $result]
+        puts "  [dict get $row state]: Qcrit [amber::units::format_fc [dict get $row qcrit]] fC, charge [amber::units::format_fc [dict get $row charge]] fC"
+        lappend rows [list [string is double -strict [dict get $row qcrit]] [dict get $row steps] [dict get $row errors]]
+    }
+    set rows
+} -result {{1 12 {}} {1 12 {}}}
+
+test qcrit-run-2 {the same deck run twice gives the same result text} -body {
+    set deck [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] $models]
+    set first [scratch qcrit-twice-1]
+    set second [scratch qcrit-twice-2]
+    set one [lindex [amber::pool::run [list $deck] -jobs 1 -cache $first/cache -runs $first/runs] 0]
+    set two [lindex [amber::pool::run [list $deck] -jobs 1 -cache $second/cache -runs $second/runs] 0]
+    set texts {}
+    foreach entry [list $one $two] {
+        set channel [open [file join [dict get $entry dir] result]]
+        lappend texts [read $channel]
+        close $channel
+    }
+    list [expr {[lindex $texts 0] eq [lindex $texts 1]}] [dict get $one cached] [dict get $two cached]
+} -result {1 0 0}
+
+test qcrit-run-3 {Qcrit through the kit's .lib tt and through the flattened tt_mm agree within the resolution} -body {
+    set deck_flat [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] $models]
+    set deck_lib [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] [list lib [amber::kit::lib_file] tt]]
+    set scratch [scratch qcrit-lib]
+    lassign [amber::pool::run [list $deck_flat $deck_lib] -jobs 2 -cache $scratch/cache -runs $scratch/runs] flat lib
+    set difference [expr {abs([dict get $flat qcrit {Y a0}] - [dict get $lib qcrit {Y a0}])}]
+    puts "  flattened [amber::units::format_fc [dict get $flat qcrit {Y a0}]] fC, .lib tt [amber::units::format_fc [dict get $lib qcrit {Y a0}]] fC"
+    expr {$difference <= [dict get $spec cells amber_inv_1 resolution]}
+} -result 1
+
+test qcrit-run-4 {the strike charge I(tau_f - tau_r) matches ngspice's integral at a hand-set amplitude} -body {
+    # Drive 100 uA into a grounded 0 V sense source, with the deck's own source lines
+    set deck [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] $models]
+    set text [dict get $deck deck]
+    set rise [dict get $spec pulse rise]
+    set fall [dict get $spec pulse fall]
+    set amplitude 1e-4
+    set hand [expr {$amplitude * ($fall - $rise)}]
+    set lines [list "* strike charge check" {*}[regexp -all -inline -line {^\*spiceinit .*$} $text]]
+    lappend lines {*}[regexp -all -inline -line {^(?:iau_s_y|vau_k_y) .*$} $text]
+    lappend lines "vau_y Y 0 0.9" ".control" \
+        "alter @iau_s_y\[exp\] = \[ 0 $amplitude [dict get $spec pulse delay] $rise [dict get $spec pulse delay] $fall \]" \
+        "tran 0.5p 1.1n 0 0.5p" "meas tran au_qint integ i(vau_k_y) from=0 to=1.1n" \
+        "echo qcrit Y a0 = \$&au_qint" "echo bracket Y a0 = 0 \$&au_qint 0" "echo amber_done 1" ".endc" ".end"
+    set scratch [scratch qcrit-charge]
+    set result [lindex [amber::pool::run [list [dict create deck [join $lines \n] expect {{Y a0}} label charge]] \
+        -jobs 1 -cache $scratch/cache -runs $scratch/runs] 0]
+    set integral [dict get $result qcrit {Y a0}]
+    puts "  hand I(tau_f - tau_r) [amber::units::format_fc $hand] fC, ngspice integral [amber::units::format_fc $integral] fC"
+    expr {abs($integral - $hand) / $hand < 0.005}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,441 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cases [file join $::amber_test_root tests cases spec]
+set dir [scratch spec]
+set base [file join $cases base.spec]
+
+# Write a copy of the base spec with lines replaced or appended
+proc variant {name edits} {
+    set channel [open $::base r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    foreach {number text} $edits {
+        if {$number > [llength $lines]} {
+            lappend lines $text
+        } else {
+            lset lines [expr {$number - 1}] $text
+        }
+    }
+    set file [file join $::dir $name.spec]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $file
+}
+
+# Load a spec and return its error code and message, with the path shown as FILE
+proc load_error {file} {
+    if {![catch {amber::spec::load $file} message options]} {
+        return loaded
+    }
+    return [list [dict get $options -errorcode] [string map [list $file FILE] $message]]
+}
+
+# Load a variant of the base spec and return its error
+proc variant_error {name edits} {
+    return [load_error [variant $name $edits]]
+}
+
+# Load a variant of the base spec and return the spec
+proc variant_spec {name edits} {
+    return [amber::spec::load [variant $name $edits]]
+}
+
+# Tell whether two numbers agree to a relative 1e-12
+proc close_to {actual expected} {
+    return [expr {abs($actual - $expected) <= 1e-12 * abs($expected)}]
+}
+
+puts "spec.test: units"
+
+test units-1.1 {every unit of every dimension round-trips} -body {
+    set table {
+        time {fs -15 ps -12 ns -9 us -6 ms -3 s 0}
+        charge {aC -18 fC -15 pC -12 nC -9 C 0}
+        voltage {uV -6 mV -3 V 0}
+        temperature {degC 0}
+        fraction {% -2}
+        sigma {sigma 0}
+        ratio {x 0}
+    }
+    set bad {}
+    dict for {dimension units} $table {
+        dict for {unit exponent} $units {
+            set value [amber::units::parse 1.5$unit $dimension]
+            if {![close_to $value [expr {1.5 * pow(10, $exponent)}]]} {
+                lappend bad 1.5$unit=$value
+            }
+            if {![close_to [expr {$value / pow(10, $exponent)}] 1.5]} {
+                lappend bad back:1.5$unit
+            }
+            foreach other [dict keys $table] {
+                if {$other ne $dimension && ![catch {amber::units::parse 1.5$unit $other}]} {
+                    lappend bad $unit:$other
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test units-1.2 {values are rounded once from the decimal text} -body {
+    list [expr {[amber::units::parse 0.02fC charge] == 2e-17}] \
+        [expr {[amber::units::parse 1e3fs time] == 1e-12}] \
+        [expr {[amber::units::parse 0.5ps time] == 5e-13}] \
+        [expr {[amber::units::parse .5ns time] == 5e-10}] \
+        [expr {[amber::units::parse 3% fraction] == 0.03}] \
+        [amber::units::parse -5mV voltage] \
+        [amber::units::parse 25degC temperature]
+} -result {1 1 1 1 1 -0.005 25.0}
+
+test units-1.3 {a bare number fails} -body {
+    catch {amber::units::parse 5 time} message options
+    list [dict get $options -errorcode] $message
+} -result {{AMBER UNIT} {"5" has no unit, expected a time in fs ps ns us ms s}}
+
+test units-1.4 {an unknown unit fails} -body {
+    catch {amber::units::parse 5pz charge} message options
+    list [dict get $options -errorcode] $message
+} -result {{AMBER UNIT} {"5pz" has an unknown unit "pz", expected a charge in aC fC pC nC C}}
+
+test units-1.5 {units are case-sensitive} -body {
+    catch {amber::units::parse 5FC charge} message
+    set message
+} -result {"5FC" has an unknown unit "FC", expected a charge in aC fC pC nC C}
+
+test units-1.6 {a unit of the wrong dimension fails} -body {
+    catch {amber::units::parse 5ps charge} message options
+    list [dict get $options -errorcode] $message
+} -result {{AMBER UNIT} {"5ps" is a time, expected a charge in aC fC pC nC C}}
+
+test units-1.7 {garbled numbers fail} -body {
+    set messages {}
+    foreach value {1.2.3fC fC {} {5 fC} 0x10fC} {
+        catch {amber::units::parse $value charge} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {"1.2.3fC" is not a number with a unit, expected a charge in aC fC pC nC C
+"fC" is not a number with a unit, expected a charge in aC fC pC nC C
+"" is not a number with a unit, expected a charge in aC fC pC nC C
+"5 fC" is not a number with a unit, expected a charge in aC fC pC nC C
+"0x10fC" is not a number with a unit, expected a charge in aC fC pC nC C}
+
+test units-1.8 {a value too large for a double fails} -body {
+    catch {amber::units::parse 1e999fC charge} message
+    set message
+} -result {"1e999fC" is not a charge of finite size}
+
+test units-1.9 {an unknown dimension fails} -body {
+    catch {amber::units::parse 5ps length} message options
+    list [dict get $options -errorcode] $message
+} -result {{AMBER UNIT} {unknown dimension "length", expected one of time charge voltage temperature fraction sigma ratio}}
+
+test units-2.1 {format_fc gives six significant digits in fC} -body {
+    list [amber::units::format_fc 1.234567e-14] [amber::units::format_fc 5e-15] \
+        [amber::units::format_fc 2e-17] [amber::units::format_fc -1.5e-15]
+} -result {12.3457 5 0.02 -1.5}
+
+test units-2.2 {format_fc refuses a non-number} -body {
+    set messages {}
+    foreach value {abc {} NaN Inf} {
+        catch {amber::units::format_fc $value} message options
+        lappend messages [dict get $options -errorcode] $message
+    }
+    set messages
+} -result {{AMBER UNIT} {"abc" is not a finite charge in coulombs} {AMBER UNIT} {"" is not a finite charge in coulombs} {AMBER UNIT} {"NaN" is not a finite charge in coulombs} {AMBER UNIT} {"Inf" is not a finite charge in coulombs}}
+
+test units-3.1 {counts are plain non-negative integers} -body {
+    list [amber::units::count 0] [amber::units::count 200] [amber::units::count 007]
+} -result {0 200 7}
+
+test units-3.2 {a count with a unit, a sign or a fraction fails} -body {
+    set messages {}
+    foreach value {200x 2.5 -1 {} 1e3} {
+        catch {amber::units::count $value} message options
+        lappend messages [dict get $options -errorcode] $message
+    }
+    set messages
+} -result {{AMBER UNIT} {"200x" is not a count, expected a plain non-negative integer} {AMBER UNIT} {"2.5" is not a count, expected a plain non-negative integer} {AMBER UNIT} {"-1" is not a count, expected a plain non-negative integer} {AMBER UNIT} {"" is not a count, expected a plain non-negative integer} {AMBER UNIT} {"1e3" is not a count, expected a plain non-negative integer}}
+
+puts "spec.test: shipped spec"
+
+test spec-1.1 {the shipped spec loads with its values in SI units} -body {
+    set spec [amber::spec::load [amber::spec::default_file]]
+    list [dict get $spec file] \
+        [dict get $spec corner section] [dict get $spec corner supply] [dict get $spec corner temp] \
+        [dict get $spec pulse rise] [dict get $spec pulse fall] [dict get $spec pulse delay] \
+        [dict get $spec timestep] [dict get $spec replay] \
+        [dict get $spec qspec] [amber::spec::qspec $spec amber_inv_4] [amber::spec::qspec $spec amber_inv_1] \
+        [dict keys [dict get $spec cells]] \
+        [dict get $spec cells amber_inv_1 qmax] [dict get $spec cells amber_inv_4 qmax] \
+        [dict get $spec cells amber_nand2_1 resolution] [dict get $spec cells amber_nand2_1 window] \
+        [dict get $spec sigma_targets] [dict get $spec disagree_factor] [dict get $spec samples]
+} -result [list [amber::path spec sky130A_tt.spec] \
+    tt 1.8 25.0 5e-12 5e-11 2e-11 5e-13 {relative 0.03 absolute 1e-16} \
+    {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
+    {amber_inv_1 amber_inv_4 amber_nand2_1} 6e-14 2.4e-13 2e-17 5e-11 \
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 200 wcp_starts 6 seed 1}]
+
+test spec-1.2 {the shipped spec lists its strikes in file order} -body {
+    set spec [amber::spec::load [amber::spec::default_file]]
+    set rows {}
+    foreach strike [dict get $spec strikes] {
+        lappend rows [dict get $strike cell]/[dict get $strike state]/[dict get $strike nodes]/[dict get $strike polarity]/[dict get $strike observe]
+    }
+    set rows
+} -result {amber_inv_1/a0/Y/sink/Y amber_inv_1/a1/Y/source/Y amber_inv_4/a0/Y/sink/Y amber_inv_4/a1/Y/source/Y amber_nand2_1/b00/Y/sink/Y amber_nand2_1/b01/Y/sink/Y amber_nand2_1/b10/Y/sink/Y amber_nand2_1/b11/Y/source/Y}
+
+test spec-1.3 {the base case loads with its lines recorded} -body {
+    set spec [amber::spec::load $base]
+    list [dict get $spec corner line] [dict get $spec pulse line] \
+        [dict get $spec cells amber_inv_1 line] [dict get [lindex [dict get $spec strikes] 0] line]
+} -result {2 3 7 8}
+
+puts "spec.test: values with units"
+
+test spec-2.1 {a bare number fails at its line} -body {
+    variant_error bare {4 {timestep 5}}
+} -result {{AMBER SPEC} {FILE:4: timestep "5" has no unit, expected a time in fs ps ns us ms s}}
+
+test spec-2.2 {an unknown unit fails at its line} -body {
+    variant_error unknown_unit {7 {cell amber_inv_1 -window 50ps -qmax 40pz -resolution 0.02fC}}
+} -result {{AMBER SPEC} {FILE:7: -qmax "40pz" has an unknown unit "pz", expected a charge in aC fC pC nC C}}
+
+test spec-2.3 {a unit of the wrong dimension fails at its line} -body {
+    variant_error wrong_dimension {6 {qspec 5ps}}
+} -result {{AMBER SPEC} {FILE:6: qspec "5ps" is a time, expected a charge in aC fC pC nC C}}
+
+test spec-2.4 {a garbled number fails at its line} -body {
+    variant_error garbled {2 {corner tt -supply 1.2.3V -temp 25degC}}
+} -result {{AMBER SPEC} {FILE:2: -supply "1.2.3V" is not a number with a unit, expected a voltage in uV mV V}}
+
+test spec-2.5 {an infinite value fails} -body {
+    variant_error infinite {3 {pulse -rise 5ps -fall 1e999ps -delay 20ps}}
+} -result {{AMBER SPEC} {FILE:3: -fall "1e999ps" is not a time of finite size}}
+
+test spec-2.6 {zero and negative values fail where a positive one is due} -body {
+    list [variant_error zero_timestep {4 {timestep 0ps}}] \
+        [variant_error negative_delay {3 {pulse -rise 5ps -fall 50ps -delay -1ps}}] \
+        [variant_error zero_qspec {6 {qspec 0fC}}] \
+        [variant_error negative_supply {2 {corner tt -supply -1.8V -temp 25degC}}]
+} -result {{{AMBER SPEC} {FILE:4: timestep 0ps must be greater than zero}} {{AMBER SPEC} {FILE:3: -delay -1ps must be greater than zero}} {{AMBER SPEC} {FILE:6: qspec 0fC must be greater than zero}} {{AMBER SPEC} {FILE:2: -supply -1.8V must be greater than zero}}}
+
+test spec-2.7 {a temperature must lie above absolute zero} -body {
+    list [variant_error cold {2 {corner tt -supply 1.8V -temp -273.15degC}}] \
+        [dict get [variant_spec cool {2 {corner tt -supply 1.8V -temp -273.14degC}}] corner temp]
+} -result {{{AMBER SPEC} {FILE:2: -temp -273.15degC is not above absolute zero}} -273.14}
+
+puts "spec.test: interpreter"
+
+test spec-3.1 {an unknown command fails at its line} -body {
+    variant_error set {1 {set x 1}}
+} -result {{AMBER SPEC} {FILE:1: unknown command "set"}}
+
+test spec-3.2 {command substitution finds no commands} -body {
+    list [variant_error exec {7 {cell [exec ls] -window 50ps -qmax 40fC -resolution 0.02fC}}] \
+        [variant_error expr {4 {timestep [expr 1]ps}}] \
+        [variant_error mathop {4 {timestep [tcl::mathop::+ 1 2]ps}}] \
+        [variant_error namespace {9 {sigma_targets [namespace current]}}]
+} -result {{{AMBER SPEC} {FILE:7: unknown command "exec"}} {{AMBER SPEC} {FILE:4: unknown command "expr"}} {{AMBER SPEC} {FILE:4: unknown command "tcl::mathop::+"}} {{AMBER SPEC} {FILE:9: unknown command "namespace"}}}
+
+test spec-3.3 {variables are not known} -body {
+    variant_error variable {7 {cell $tcl_version -window 50ps -qmax 40fC -resolution 0.02fC}}
+} -result {{AMBER SPEC} {FILE:7: unknown variable "tcl_version"}}
+
+test spec-3.4 {garbled Tcl fails at its line} -body {
+    variant_error quote {2 {corner tt -supply "1.8V"x -temp 25degC}}
+} -result {{AMBER SPEC} {FILE:2: extra characters after close-quote}}
+
+test spec-3.5 {commands over several lines keep their first line numbers} -body {
+    load_error [file join $cases multiline.spec]
+} -result {{AMBER SPEC} {FILE:16: qspec given again, first at line 7}}
+
+test spec-3.6 {commands over several lines load} -body {
+    set channel [open [file join $cases multiline.spec] r]
+    set lines [lrange [split [string trimright [read $channel] \n] \n] 0 end-1]
+    close $channel
+    set file [file join $dir multiline_good.spec]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    set spec [amber::spec::load $file]
+    list [dict get $spec corner line] [dict get $spec timestep] \
+        [dict get [lindex [dict get $spec strikes] 0] nodes] [dict get $spec samples sss_scales]
+} -result {2 5e-13 {Y A} {2 3 4 5 6}}
+
+test spec-3.7 {an unclosed command fails at its first line} -body {
+    load_error [file join $cases unclosed.spec]
+} -result {{AMBER SPEC} {FILE:3: command is not complete at the end of the file}}
+
+test spec-3.8 {a missing file fails clearly} -body {
+    set file [file join $dir absent.spec]
+    catch {amber::spec::load $file} message options
+    list [dict get $options -errorcode] [string map [list $file FILE] $message]
+} -result {{AMBER SPEC} {spec file FILE does not exist}}
+
+test spec-3.9 {a folder in place of the file fails clearly} -body {
+    catch {amber::spec::load $dir} message options
+    list [dict get $options -errorcode] [string map [list $dir FOLDER] $message]
+} -result {{AMBER SPEC} {spec file FOLDER does not exist}}
+
+puts "spec.test: entries"
+
+test spec-4.1 {a missing corner is reported at the last line} -body {
+    variant_error no_corner {2 {# no corner}}
+} -result {{AMBER SPEC} {FILE:11: missing entry corner}}
+
+test spec-4.2 {a missing strike is reported at the last line} -body {
+    variant_error no_strike {8 {}}
+} -result {{AMBER SPEC} {FILE:11: missing entry strike}}
+
+test spec-4.3 {other missing entries are reported} -body {
+    list [variant_error no_cell {7 {} 8 {}}] [variant_error no_samples {11 {}}] \
+        [variant_error no_qspec {6 {}}] [variant_error no_replay {5 {}}]
+} -result {{{AMBER SPEC} {FILE:11: missing entry cell}} {{AMBER SPEC} {FILE:11: missing entry samples}} {{AMBER SPEC} {FILE:11: missing entry qspec}} {{AMBER SPEC} {FILE:11: missing entry replay}}}
+
+test spec-4.4 {an empty file misses its first entry} -body {
+    set file [file join $dir empty.spec]
+    close [open $file w]
+    load_error $file
+} -result {{AMBER SPEC} {FILE:1: missing entry corner}}
+
+test spec-4.5 {a repeated entry fails at its second line} -body {
+    list [variant_error corner_twice {12 {corner ff -supply 1.95V -temp 100degC}}] \
+        [variant_error qspec_twice {12 {qspec 6fC}}] \
+        [variant_error cell_twice {12 {cell amber_inv_1 -window 50ps -qmax 40fC -resolution 0.02fC}}] \
+        [variant_error cell_qspec_twice {12 {qspec 6fC -cell amber_inv_1} 13 {qspec 7fC -cell amber_inv_1}}]
+} -result {{{AMBER SPEC} {FILE:12: corner given again, first at line 2}} {{AMBER SPEC} {FILE:12: qspec given again, first at line 6}} {{AMBER SPEC} {FILE:12: cell amber_inv_1 given again, first at line 7}} {{AMBER SPEC} {FILE:13: qspec -cell amber_inv_1 given again, first at line 12}}}
+
+test spec-4.6 {unknown, repeated, missing and valueless options fail} -body {
+    list [variant_error unknown_option {4 {replay -relative 3% -absolute 0.1fC -extra 1x}}] \
+        [variant_error repeated_option {3 {pulse -rise 5ps -rise 6ps -fall 50ps -delay 20ps}}] \
+        [variant_error missing_option {3 {pulse -rise 5ps -fall 50ps}}] \
+        [variant_error valueless_option {3 {pulse -rise 5ps -fall 50ps -delay}}] \
+        [variant_error no_section {2 {corner -supply 1.8V -temp 25degC}}]
+} -result {{{AMBER SPEC} {FILE:4: unknown option "-extra" of replay, expected -relative -absolute}} {{AMBER SPEC} {FILE:3: option -rise of pulse given twice}} {{AMBER SPEC} {FILE:3: pulse needs option -delay}} {{AMBER SPEC} {FILE:3: option -delay of pulse has no value}} {{AMBER SPEC} {FILE:2: corner needs a model section before its options}}}
+
+test spec-4.7 {a name with spaces or punctuation fails} -body {
+    list [variant_error spaced_section {2 {corner {t t} -supply 1.8V -temp 25degC}}] \
+        [variant_error dotted_cell {7 {cell amber.inv -window 50ps -qmax 40fC -resolution 0.02fC}}]
+} -result {{{AMBER SPEC} {FILE:2: corner section "t t" is not a plain name of letters, digits and underscores}} {{AMBER SPEC} {FILE:7: cell "amber.inv" is not a plain name of letters, digits and underscores}}}
+
+puts "spec.test: pulse, replay and sampling limits"
+
+test spec-5.1 {the rise must be shorter than the fall} -body {
+    list [variant_error rise_equal {3 {pulse -rise 50ps -fall 50ps -delay 20ps}}] \
+        [dict get [variant_spec rise_below {3 {pulse -rise 49.9ps -fall 50ps -delay 20ps}}] pulse rise]
+} -result {{{AMBER SPEC} {FILE:3: -rise 50ps must be shorter than -fall 50ps}} 4.99e-11}
+
+test spec-5.2 {the relative tolerance must lie between 0% and 100%} -body {
+    list [variant_error relative_full {5 {replay -relative 100% -absolute 0.1fC}}] \
+        [variant_error relative_zero {5 {replay -relative 0% -absolute 0.1fC}}] \
+        [dict get [variant_spec relative_high {5 {replay -relative 99.9% -absolute 0.1fC}}] replay relative]
+} -result {{{AMBER SPEC} {FILE:5: -relative 100% must be below 100%}} {{AMBER SPEC} {FILE:5: -relative 0% must be greater than zero}} 0.999}
+
+test spec-5.3 {sigma targets must be positive and ascending} -body {
+    list [variant_error sigma_descending {9 {sigma_targets 5sigma 4sigma}}] \
+        [variant_error sigma_equal {9 {sigma_targets 4sigma 4sigma}}] \
+        [variant_error sigma_zero {9 {sigma_targets 0sigma 4sigma}}] \
+        [variant_error sigma_none {9 {sigma_targets}}] \
+        [dict get [variant_spec sigma_one {9 {sigma_targets 4.5sigma}}] sigma_targets]
+} -result {{{AMBER SPEC} {FILE:9: sigma_targets 4sigma must be above the target before it}} {{AMBER SPEC} {FILE:9: sigma_targets 4sigma must be above the target before it}} {{AMBER SPEC} {FILE:9: sigma_targets 0sigma must be greater than zero}} {{AMBER SPEC} {FILE:9: sigma_targets needs at least one value}} 4.5}
+
+test spec-5.4 {the disagreement factor must exceed 1x} -body {
+    list [variant_error factor_one {10 {disagree_factor 1x}}] \
+        [dict get [variant_spec factor_above {10 {disagree_factor 1.01x}}] disagree_factor]
+} -result {{{AMBER SPEC} {FILE:10: disagree_factor 1x must be greater than 1x}} 1.01}
+
+test spec-5.5 {sample counts must be positive integers without units} -body {
+    list [variant_error mc_zero {11 {samples -mc 0 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
+        [variant_error mc_fraction {11 {samples -mc 2.5 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
+        [variant_error mc_unit {11 {samples -mc 200x -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
+        [dict get [variant_spec seed_zero {11 {samples -mc 1 -sss_scales {2} -sss_count 1 -wcp_starts 1 -seed 0}}] samples]
+} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0}}
+
+test spec-5.6 {scales must be at least 2, unique and ascending} -body {
+    list [variant_error scale_one {11 {samples -mc 200 -sss_scales {1 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
+        [variant_error scale_equal {11 {samples -mc 200 -sss_scales {2 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
+        [variant_error scale_descending {11 {samples -mc 200 -sss_scales {3 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
+        [variant_error scale_none {11 {samples -mc 200 -sss_scales {} -sss_count 200 -wcp_starts 6 -seed 1}}]
+} -result {{{AMBER SPEC} {FILE:11: -sss_scales 1 must be at least 2}} {{AMBER SPEC} {FILE:11: -sss_scales 2 must be above the scale before it}} {{AMBER SPEC} {FILE:11: -sss_scales 2 must be above the scale before it}} {{AMBER SPEC} {FILE:11: -sss_scales "" must be a list of one or more counts}}}
+
+test spec-5.7 {a scale list that is not a Tcl list fails} -body {
+    variant_error scale_garbled [list 11 "samples -mc 200 -sss_scales \"2 \\\{3\" -sss_count 200 -wcp_starts 6 -seed 1"]
+} -result [list {AMBER SPEC} "FILE:11: -sss_scales \"2 \{3\" must be a list of one or more counts"]
+
+puts "spec.test: cell limits"
+
+test spec-6.1 {qmax just below twice Qspec fails at the cell line} -body {
+    variant_error qmax_below {7 {cell amber_inv_1 -window 50ps -qmax 9.999fC -resolution 0.02fC}}
+} -result {{AMBER SPEC} {FILE:7: qmax 9.999fC of amber_inv_1 is below twice Qspec 5fC}}
+
+test spec-6.2 {qmax exactly twice Qspec passes} -body {
+    dict get [variant_spec qmax_twice {7 {cell amber_inv_1 -window 50ps -qmax 10fC -resolution 0.02fC}}] cells amber_inv_1 qmax
+} -result 1e-14
+
+test spec-6.3 {resolution just above a third of the absolute tolerance fails} -body {
+    variant_error resolution_above {7 {cell amber_inv_1 -window 50ps -qmax 40fC -resolution 0.0334fC}}
+} -result {{AMBER SPEC} {FILE:7: resolution 0.0334fC of amber_inv_1 is above a third of the replay absolute tolerance 0.1fC (0.0333333fC)}}
+
+test spec-6.4 {resolution just below a third of the absolute tolerance passes} -body {
+    dict get [variant_spec resolution_below {7 {cell amber_inv_1 -window 50ps -qmax 40fC -resolution 0.0333fC}}] cells amber_inv_1 resolution
+} -result 3.33e-17
+
+test spec-6.5 {resolution exactly a third of the absolute tolerance passes} -body {
+    dict get [variant_spec resolution_third {5 {replay -relative 3% -absolute 0.3fC} 7 {cell amber_inv_1 -window 50ps -qmax 40fC -resolution 0.1fC}}] cells amber_inv_1 resolution
+} -result 1e-16
+
+test spec-6.6 {a replay entry after the cell still bounds its resolution} -body {
+    variant_error replay_after {5 {} 7 {cell amber_inv_1 -window 50ps -qmax 40fC -resolution 0.05fC} 12 {replay -relative 3% -absolute 0.1fC}}
+} -result {{AMBER SPEC} {FILE:7: resolution 0.05fC of amber_inv_1 is above a third of the replay absolute tolerance 0.1fC (0.0333333fC)}}
+
+test spec-6.7 {the resolution must be below qmax and every value positive} -body {
+    list [variant_error resolution_qmax {7 {cell amber_inv_1 -window 50ps -qmax 40fC -resolution 40fC}}] \
+        [variant_error window_zero {7 {cell amber_inv_1 -window 0ps -qmax 40fC -resolution 0.02fC}}]
+} -result {{{AMBER SPEC} {FILE:7: -resolution 40fC must be below -qmax 40fC}} {{AMBER SPEC} {FILE:7: -window 0ps must be greater than zero}}}
+
+test spec-6.8 {a per-cell Qspec raises the qmax bound} -body {
+    list [variant_error cell_qspec_below {7 {cell amber_inv_1 -window 50ps -qmax 39.99fC -resolution 0.02fC} 12 {qspec 20fC -cell amber_inv_1}}] \
+        [amber::spec::qspec [variant_spec cell_qspec_twice {12 {qspec 20fC -cell amber_inv_1}}] amber_inv_1]
+} -result {{{AMBER SPEC} {FILE:7: qmax 39.99fC of amber_inv_1 is below twice Qspec 20fC}} 2e-14}
+
+test spec-6.9 {a per-cell Qspec of an unknown cell fails at its own line} -body {
+    variant_error cell_qspec_unknown {12 {qspec 20fC -cell amber_inv_9}}
+} -result {{AMBER SPEC} {FILE:12: qspec -cell names amber_inv_9, which has no cell entry}}
+
+puts "spec.test: strikes"
+
+test spec-7.1 {a strike of an unknown cell fails at its own line} -body {
+    variant_error strike_unknown {12 {strike amber_inv_9 -state a0 -node Y -polarity sink -observe Y}}
+} -result {{AMBER SPEC} {FILE:12: strike names amber_inv_9, which has no cell entry}}
+
+test spec-7.2 {a strike may come before its cell} -body {
+    set spec [variant_spec strike_first {1 {strike amber_inv_4 -state a1 -node Y -polarity source -observe Y} 12 {cell amber_inv_4 -window 50ps -qmax 160fC -resolution 0.02fC}}]
+    list [dict get [lindex [dict get $spec strikes] 0] cell] [dict get [lindex [dict get $spec strikes] 0] line] \
+        [dict keys [dict get $spec cells]]
+} -result {amber_inv_4 1 {amber_inv_1 amber_inv_4}}
+
+test spec-7.3 {the first problem by line is reported in either order} -body {
+    list [variant_error order_qspec_first {12 {qspec 20fC -cell nocell} 13 {strike nocell -state a0 -node Y -polarity sink -observe Y}}] \
+        [variant_error order_strike_first {12 {strike nocell -state a0 -node Y -polarity sink -observe Y} 13 {qspec 20fC -cell nocell}}]
+} -result {{{AMBER SPEC} {FILE:12: qspec -cell names nocell, which has no cell entry}} {{AMBER SPEC} {FILE:12: strike names nocell, which has no cell entry}}}
+
+test spec-7.4 {a polarity other than sink or source fails} -body {
+    variant_error polarity {8 {strike amber_inv_1 -state a0 -node Y -polarity both -observe Y}}
+} -result {{AMBER SPEC} {FILE:8: -polarity "both" must be sink or source}}
+
+test spec-7.5 {a node pair must name two different nodes} -body {
+    list [variant_error pair_equal {8 {strike amber_inv_1 -state a0 -node {Y Y} -polarity sink -observe Y}}] \
+        [variant_error pair_three {8 {strike amber_inv_1 -state a0 -node {Y A B} -polarity sink -observe Y}}] \
+        [variant_error pair_none {8 {strike amber_inv_1 -state a0 -node {} -polarity sink -observe Y}}] \
+        [dict get [lindex [dict get [variant_spec pair_good {8 {strike amber_inv_1 -state a0 -node {Y A} -polarity sink -observe Y}}] strikes] 0] nodes]
+} -result {{{AMBER SPEC} {FILE:8: -node pair "Y Y" names the same node twice}} {{AMBER SPEC} {FILE:8: -node "Y A B" must be one node name or a pair of two}} {{AMBER SPEC} {FILE:8: -node "" must be one node name or a pair of two}} {Y A}}
+
+test spec-7.6 {a repeated strike fails at its second line} -body {
+    list [variant_error strike_twice {12 {strike amber_inv_1 -state a0 -node Y -polarity source -observe Y}}] \
+        [variant_error pair_twice {8 {strike amber_inv_1 -state a0 -node {Y A} -polarity sink -observe Y} 12 {strike amber_inv_1 -state a0 -node {A Y} -polarity sink -observe Y}}] \
+        [llength [dict get [variant_spec strike_other_state {12 {strike amber_inv_1 -state a1 -node Y -polarity source -observe Y}}] strikes]]
+} -result {{{AMBER SPEC} {FILE:12: strike of amber_inv_1 state a0 node Y given again, first at line 8}} {{AMBER SPEC} {FILE:12: strike of amber_inv_1 state a0 node A Y given again, first at line 8}} 2}
+
+cleanupTests

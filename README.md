@@ -1,0 +1,76 @@
+# amber-upset
+
+amber-upset finds the critical charge (Qcrit) of small sky130A storage cells: the least charge that a double-exponential strike current must carry to flip a stored node and keep it flipped at the end of the cell's window. It writes one ngspice deck for each cell, runs the decks through a pool of `ngspice -b` jobs and reduces what they print to a report. Every number in the report comes from one of those runs, and each run is cached under the SHA-256 of its deck text, so you can trace a figure back to the deck that made it.
+
+The cells are transistor netlists of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in the kit's port order (inputs, VGND VNB VPB VPWR, outputs). The models come from the `tt_mm` section of the kit's `libs.tech/combined/sky130.lib.spice`, flattened into `build/models/` with every mismatch draw turned into a per-instance parameter that defaults to 0.
+
+## Set-up
+
+You need Tcl 8.6 with tcllib, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`). `.ci/run` installs the Debian and Python packages and fails with a clear message when one of the tools is missing.
+
+Run the main job on the shipped spec (`spec/sky130A_tt.spec` is used when you name no spec):
+
+    bin/amber-upset run
+
+Run the tests:
+
+    tclsh tests/all.tcl
+
+The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `bin/amber-upset run` | every stage that is built, now the nominal Qcrit |
+| `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
+| `bin/amber-upset pending` | prints `signoff/pending` and fails if an accuracy check stands on it |
+
+| Option | Meaning |
+|---|---|
+| `-spec FILE` | the spec file to read |
+| `-jobs N` | ngspice processes at once (default: the core count) |
+| `-cells LIST` | only these cells of the spec |
+
+`qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. A cache entry whose `result` does not end with `end KEY`, or whose lines do not parse, is an error that names the entry. Delete the entry to run it again.
+
+## Spec file
+
+The spec file is a Tcl script that is read in a safe interpreter knowing only the commands below. Every value carries its unit (`5ps`, `2.5fC`, `1.8V`, `25degC`, `3%`, `5sigma`, `2x`). A bare number, an unknown unit or command, or a missing entry stops the run with the file and line.
+
+| Command | Meaning |
+|---|---|
+| `corner tt -supply 1.8V -temp 25degC` | model section, supply and temperature |
+| `pulse -rise 5ps -fall 50ps -delay 20ps` | time constants of the strike and its start |
+| `timestep 0.5ps` | transient step and largest internal step of the Qcrit decks |
+| `replay -relative 3% -absolute 0.1fC` | the replay tolerance, the larger of the two |
+| `qspec 5fC ?-cell NAME?` | the charge limit, with optional per-cell values |
+| `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
+| `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
+| `sigma_targets`, `disagree_factor`, `samples` | settings of the estimators |
+
+qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
+
+## Cell list
+
+`cells/cells.tcl` names each cell, its netlist, pins, storage nodes, states and strikes. A state gives the input levels and the level that each storage node must hold before the strike. Each strike is marked `flip` (it must flip below qmax) or `hold` (it must never flip). The spec's polarity must move the struck node away from its stored level: `sink` for a node at 1 and `source` for a node at 0.
+
+| Cell | Kind | Storage node | States |
+|---|---|---|---|
+| amber_inv_1 | inverter, 0.65/1.0 um | Y | a0 (A=0), a1 (A=1) |
+| amber_inv_4 | inverter, four fingers | Y | a0, a1 |
+| amber_nand2_1 | 2-input NAND | Y | b00, b01, b10, b11 |
+
+## Measurement
+
+One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node holds its stored level within 10% of the supply.
+
+After the bisection the deck runs the strike once more at Qcrit to 20 fall time constants and integrates the current through a 0 V sense source. That integral is a second calculation of the charge, and a difference of more than 1% from Qcrit is an error in the report.
+
+## Replay in signoff
+
+Each cell has a hand-written bench in `benches/` that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
+
+## Open items
+
+`signoff/pending` lists every part of the specification that is not built yet, one row each with its reason. Rows keyed `upset:build:...` name parts that do not exist yet. A row whose check is an accuracy check (arcs, reference, timed paths, unseen points, the kit median) would excuse a measured miss, and `bin/amber-upset pending` fails when one is present. No release is made while the list holds a row.
