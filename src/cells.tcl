@@ -129,6 +129,9 @@ proc amber::cells::read_state {file at cellvar words} {
         if {[llength $list] % 2 != 0 || [llength $list] == 0} {
             fail $file $at "state $state: $key needs node and level pairs"
         }
+        if {[dict size $list] * 2 != [llength $list]} {
+            fail $file $at "state $state: $key names a node twice"
+        }
         foreach {node level} $list {
             if {$level ni {0 1}} {
                 fail $file $at "state $state: level '$level' of $node is not 0 or 1"
@@ -151,7 +154,7 @@ proc amber::cells::read_strike {file at cellvar words} {
         fail $file $at "a strike names one node or a pair of two different nodes"
     }
     foreach strike [dict get $cell strikes] {
-        if {[dict get $strike state] eq $state && [dict get $strike nodes] eq $nodes} {
+        if {[dict get $strike state] eq $state && [lsort [dict get $strike nodes]] eq [lsort $nodes]} {
             fail $file $at "strike $state $nodes is listed twice"
         }
     }

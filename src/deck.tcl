@@ -2,7 +2,6 @@
 
 namespace eval amber::deck {
     variable ngspice_version ""
-    variable hash_memo [dict create]
 }
 
 proc amber::deck::fail {message} {
@@ -45,17 +44,6 @@ proc amber::deck::ngspice_version {} {
         set ngspice_version ngspice-$version
     }
     return $ngspice_version
-}
-
-# Hash a file, memoised by path, size and modification time
-proc amber::deck::file_hash {path} {
-    variable hash_memo
-    file stat $path info
-    set id [list $path $info(size) $info(mtime)]
-    if {![dict exists $hash_memo $id]} {
-        dict set hash_memo $id [amber::kit::file_sha256 $path]
-    }
-    return [dict get $hash_memo $id]
 }
 
 # List every file that a model file includes, itself first
@@ -128,7 +116,7 @@ proc amber::deck::model_lines {models} {
     }
     set hashes {}
     foreach path $files {
-        lappend hashes "*sha256 [file_hash $path] $path"
+        lappend hashes "*sha256 [amber::kit::file_sha256 $path] $path"
     }
     return [list $line [join $hashes \n]]
 }

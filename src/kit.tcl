@@ -371,10 +371,14 @@ proc amber::kit::is_number {text value} {
 }
 
 # Derive the base of a mismatch parameter name
-proc amber::kit::mismatch_base {terms target} {
+proc amber::kit::mismatch_base {terms target subckt} {
+    set suffix _[string tolower $subckt]
     foreach term $terms {
         if {[regexp -nocase {\msw_mm_(\w+)} $term -> rest]} {
             set rest [string tolower $rest]
+            if {[string match *?$suffix $rest]} {
+                return [string range $rest 0 end-[string length $suffix]]
+            }
             set cut [string first _sky130_ $rest]
             if {$cut > 0} {
                 return [string range $rest 0 [expr {$cut - 1}]]
@@ -407,6 +411,7 @@ proc amber::kit::parse {path lines offset kitroot} {
     set draws {}
     set subckts {}
     set stack {}
+    set suspects {}
     set card -1
     set cards 0
     set index -1
@@ -461,6 +466,9 @@ proc amber::kit::parse {path lines offset kitroot} {
         if {![regexp -nocase {gauss|unif|limit} $line]} {
             continue
         }
+        if {[string match -nocase *agauss* $line]} {
+            lappend suspects $index
+        }
 
         # Classify every random call on the line
         set pattern {(?:^|[^A-Za-z0-9_])((agauss|gauss|aunif|unif|limit)\s*\()}
@@ -497,7 +505,8 @@ proc amber::kit::parse {path lines offset kitroot} {
                     if {$function ni {agauss gauss}} {
                         fail "$where: mismatch $label is not a Gaussian draw, the flattener handles only AGAUSS and GAUSS"
                     }
-                    set base [mismatch_base $terms [assigned_name $line $start]]
+                    set subckt [dict get $subckts [lindex $stack end] name]
+                    set base [mismatch_base $terms [assigned_name $line $start] $subckt]
                     if {$base eq ""} {
                         fail "$where: cannot name the mismatch $label, it scales no sw_mm_ parameter and assigns none"
                     }
@@ -568,10 +577,18 @@ proc amber::kit::parse {path lines offset kitroot} {
             lappend changes {*}[brace_changes $line {*}$range]
         }
         set line [apply_changes $line $changes]
-        if {[regexp -nocase {agauss|(^|[^A-Za-z0-9_])(gauss|aunif|unif|limit)\s*\(} $line]} {
+        if {[regexp -nocase {(^|[^A-Za-z0-9_])(gauss|aunif|unif|limit)\s*\(} $line]} {
             fail "$path:[expr {$index + $offset + 1}]: a random call remains after rewriting"
         }
         dict set edits $index $line
+    }
+
+    # Refuse any AGAUSS that is left
+    foreach index $suspects {
+        set line [expr {[dict exists $edits $index] ? [dict get $edits $index] : [lindex $lines $index]}]
+        if {[string match -nocase *agauss* $line]} {
+            fail "$path:[expr {$index + $offset + 1}]: AGAUSS remains after rewriting"
+        }
     }
 
     # Declare the new parameters on each .subckt line

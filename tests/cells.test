@@ -162,7 +162,7 @@ test cells-state-1 {a state that misses an input fails at the state line} -body 
 
 test cells-state-2 {a state that repeats an input fails at the state line} -body {
     variant_error repeat cells.tcl {"state b00 -inputs {A 0 B 0}" "state b00 -inputs {A 0 B 0 A 1}"}
-} -result {{AMBER CELLS} {DIR/cells.tcl:21: state b00 must set every input of amber_nand2_1 exactly once (A B)}}
+} -result {{AMBER CELLS} {DIR/cells.tcl:21: state b00: inputs names a node twice}}
 
 test cells-state-3 {a state that sets a pin which is not an input fails} -body {
     variant_error extra cells.tcl {"state b00 -inputs {A 0 B 0}" "state b00 -inputs {A 0 B 0 C 1}"}

@@ -531,4 +531,82 @@ test pool-parallel-2 {two failing jobs among good ones are both named and the go
             [string match "pool: 2 of 6 jobs failed\n  nodone: amber_done is missing (run folder $nodone)\n  errorline: ngspice reported 'Error: *' (run folder $errorline)" $message]
 } -result {1 {1 1 1 1} 2 2 1}
 
+puts "pool: charge lines"
+
+# Add echo lines to the good deck just before its done count
+proc charge_deck {lines} {
+    set echoes [join [lmap line $lines {string cat "echo " $line}] \n]
+    return [variant [case_deck good] "echo amber_done 3" "$echoes\necho amber_done 3"]
+}
+
+# Add lines to a result just before its done line
+proc add_result_lines {lines text} {
+    return [string map [list "done 3\n" "[join $lines \n]\ndone 3\n"] $text]
+}
+
+test pool-charge-1 {charge lines beside numeric qcrit values parse into the charge dict} -body {
+    set dir [scratch pool-charge-1]
+    set deck [charge_deck {{charge Y a0 = 1.0061e-14} {charge Y a1 = 2.49E-15}}]
+    set result [lindex [pool_run $dir [list [job $deck charged]]] 0]
+    set charge [dict get $result charge]
+    list [lsort [dict keys $charge]] [expr {[dict get $charge {Y a0}] == 1.0061e-14}] \
+            [expr {[dict get $charge {Y a1}] == 2.49e-15}] [dict get $result done]
+} -result {{{Y a0} {Y a1}} 1 1 3}
+
+test pool-charge-2 {charge lines survive a cache round trip} -body {
+    set dir [scratch pool-charge-2]
+    set deck [charge_deck {{charge Y a0 = 1.0061e-14} {charge Y a1 = 2.49E-15}}]
+    set first [lindex [pool_run $dir [list [job $deck charged]]] 0]
+    set second [lindex [pool_run $dir [list [job $deck charged]]] 0]
+    set entry [amber::pool::read_entry [dict get $first dir]]
+    set stored [lsearch -all -inline -glob [split [slurp [file join [dict get $first dir] result]] \n] {charge *}]
+    list [dict get $second cached] [expr {[dict get $second charge] eq [dict get $first charge]}] \
+            [expr {[dict get $entry charge] eq [dict get $first charge]}] $stored
+} -result {1 1 1 {{charge Y a0 1.0061e-14} {charge Y a1 2.49E-15}}}
+
+test pool-charge-3 {a deck without charge lines gives an empty charge dict} -body {
+    set result [lindex [pool_run [scratch pool-charge-3] [list [job [case_deck good] good]]] 0]
+    dict get $result charge
+} -result {}
+
+test pool-charge-4 {a charge line for a none qcrit fails the job} -body {
+    pool_failure [scratch pool-charge-4] [charge_deck {{charge N1+N2 a0 = 5e-13}}]
+} -match glob -result "*case: charge N1+N2 a0 has no measured qcrit beside it (run folder *)"
+
+test pool-charge-5 {a duplicate charge line fails the job} -body {
+    pool_failure [scratch pool-charge-5] [charge_deck {{charge Y a0 = 1.0061e-14} {charge Y a0 = 1.0061e-14}}]
+} -match glob -result "*case: charge Y a0 appears twice (run folder *)"
+
+test pool-charge-6 {an unparsable charge value fails the job} -body {
+    pool_failure [scratch pool-charge-6] [charge_deck {{charge Y a0 = 1.0.61e-14}}]
+} -match glob -result "*case: value '1.0.61e-14' is not a number in line 'charge Y a0 = 1.0.61e-14' (run folder *)"
+
+test pool-charge-7 {a none charge value fails the job} -body {
+    pool_failure [scratch pool-charge-7] [charge_deck {{charge Y a1 = none}}]
+} -match glob -result "*case: value 'none' is not a number in line 'charge Y a1 = none' (run folder *)"
+
+test pool-charge-8 {a charge line without a value fails the job} -body {
+    pool_failure [scratch pool-charge-8] [charge_deck {{charge Y a1 =}}]
+} -match glob -result "*case: cannot parse the line 'charge Y a1 =' (run folder *)"
+
+test pool-charge-9 {a charge for an unexpected pair fails the job} -body {
+    pool_failure [scratch pool-charge-9] [charge_deck {{charge Y a2 = 3e-15}}]
+} -match glob -result "*case: unexpected pair Y a2 (run folder *)"
+
+test pool-charge-10 {a cached charge without its qcrit is an error naming the entry} -body {
+    damaged_entry pool-charge-10 {add_result_lines {{charge Y a2 3e-15}}}
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is broken: charge Y a2 has no measured qcrit beside it}}
+
+test pool-charge-11 {a cached charge beside a none qcrit is an error naming the entry} -body {
+    damaged_entry pool-charge-11 {add_result_lines {{charge N1+N2 a0 5e-13}}}
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is broken: charge N1+N2 a0 has no measured qcrit beside it}}
+
+test pool-charge-12 {a cached charge with a bad number is an error naming the entry} -body {
+    damaged_entry pool-charge-12 {add_result_lines {{charge Y a0 1.0.61e-14}}}
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*value '1.0.61e-14' is not a number*}}
+
+test pool-charge-13 {a cached charge given twice is an error naming the entry} -body {
+    damaged_entry pool-charge-13 {add_result_lines {{charge Y a0 1.0061e-14} {charge Y a0 1.0061e-14}}}
+} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is broken: charge Y a0 appears twice}}
+
 cleanupTests

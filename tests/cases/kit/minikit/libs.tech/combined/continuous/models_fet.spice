@@ -1,0 +1,20 @@
+* Miniature FET models
+
+.subckt  mini_nfet  d g s b  mult=1
++
+.param  l = 1 w = 1
++ swx_vth = {sw_vth0_nfet+sw_mm_vth0_mini_nfet*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+* + deltox = sw_mm_tox*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
+Mmini_nfet  d g s b nmodel l = {l} w = {w}
++ delvto = {swx_vth*(0.008*8/l+0.992)}
+.model nmodel nmos level = 54
++ lint = {1.0e-8-sw_polycd}
+.ends mini_nfet
+
+.subckt  mini_pfet  d g s b  mult=1
+.param  l = 1 w = 1
+Mmini_pfet  d g s b pmodel l = {l} w = {w}
++ delvto = {sw_vth0_pfet*(0.02*8/l+0.98)+sw_mm_vth0_mini_pfet*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.model pmodel pmos level = 54
++ vth0 = '-0.4+sw_mm_vth0_mini_pfet*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,0.5,1)'
+.ends mini_pfet

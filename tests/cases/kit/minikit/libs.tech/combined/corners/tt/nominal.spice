@@ -1,0 +1,2 @@
+* Miniature nominal parameters
+.param sw_special_rotweak = 0

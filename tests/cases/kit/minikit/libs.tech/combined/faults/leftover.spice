@@ -1,0 +1,2 @@
+* AGAUSS that is not a call
+.param agauss_count = 2

@@ -1,0 +1,2 @@
+* Library call inside a reached file
+.lib "../sky130.lib.spice" ss

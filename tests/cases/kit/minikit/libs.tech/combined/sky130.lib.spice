@@ -1,0 +1,46 @@
+* Miniature sky130 model library for the flattener tests
+
+* Typical corner with mismatch (tt_mm)
+.lib tt_mm
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.param mismatch_factor=1
+
+.include continuous/parameters_tt.spice
+.include continuous/models_fet.spice
+
+* Discrete models
+.include corners/tt.spice
+.endl tt_mm
+
+* Slow corner without draws (ss)
+.lib ss
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include continuous/parameters_ss.spice
+.endl ss
+
+* Draw under neither switch
+.lib no_switch
+.include faults/no_switch.spice
+.endl no_switch
+
+* Mismatch draw outside a subcircuit
+.lib outside
+.include faults/outside.spice
+.endl outside
+
+* Include of a missing file
+.lib missing_include
+.include faults/missing_include.spice
+.endl missing_include
+
+* Library call inside a reached file
+.lib nested_lib
+.include faults/nested_lib.spice
+.endl nested_lib
+
+* AGAUSS that is not a call
+.lib leftover
+.include faults/leftover.spice
+.endl leftover
