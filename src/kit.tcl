@@ -463,6 +463,7 @@ proc amber::kit::parse {path lines offset kitroot} {
             }
         }
 
+        # Skip lines without random calls
         if {![regexp -nocase {gauss|unif|limit} $line]} {
             continue
         }
@@ -553,6 +554,8 @@ proc amber::kit::parse {path lines offset kitroot} {
     }
 
     # Apply the replacements and brace every bare value that held a draw
+    # ngspice reads a value such as {A} + B whole only while its line holds a
+    # random call, so a rewritten value that is not one group is put in braces.
     set byline {}
     foreach replacement $replacements {
         dict lappend byline [lindex $replacement 0] $replacement
@@ -592,6 +595,8 @@ proc amber::kit::parse {path lines offset kitroot} {
     }
 
     # Declare the new parameters on each .subckt line
+    # ngspice passes an instance parameter into a subcircuit only if the
+    # .subckt line declares it.
     set mismatch {}
     dict for {id params} $added {
         set index [dict get $subckts $id line]
@@ -691,22 +696,31 @@ proc amber::kit::apply_changes {line changes} {
 
 # Return the text that replaces one mismatch draw
 proc amber::kit::draw_text {function arguments name} {
-    lassign $arguments nominal variation sigma
+    lassign [lmap argument $arguments {operand $argument}] nominal variation sigma
+    set scaled [expr {[is_number $sigma 1] ? "$variation*$name" : "$variation/$sigma*$name"}]
     if {$function eq "gauss"} {
-        return "(($nominal)*(1+($variation)/($sigma)*$name))"
+        return "($nominal*(1+$scaled))"
     }
-    if {[is_number $nominal 0] && [is_number $sigma 1]} {
-        if {[is_number $variation 1]} {
+    if {[is_number $nominal 0]} {
+        if {[is_number $variation 1] && [is_number $sigma 1]} {
             return $name
         }
-        return "($variation*$name)"
+        return "($scaled)"
     }
-    return "($nominal+($variation)/($sigma)*$name)"
+    return "($nominal+$scaled)"
+}
+
+# Return an argument as an operand, in parentheses unless it is a plain word
+proc amber::kit::operand {text} {
+    if {[regexp {^[A-Za-z0-9_.]+$} $text]} {
+        return $text
+    }
+    return "($text)"
 }
 
 # Return the name at a position in the sequence of one base
-proc amber::kit::sequence_name {lines subckts id base position sequencesName} {
-    upvar 1 $sequencesName sequences
+proc amber::kit::sequence_name {lines subckts id base position sequence_variable} {
+    upvar 1 $sequence_variable sequences
     set key [list $id $base]
     set sequence [expr {[dict exists $sequences $key] ? [dict get $sequences $key] : {}}]
     set taken {}
@@ -736,8 +750,8 @@ proc amber::kit::sequence_name {lines subckts id base position sequencesName} {
 }
 
 # Load one reached file and everything it includes
-proc amber::kit::visit {path kitroot graphName chain} {
-    upvar 1 $graphName graph
+proc amber::kit::visit {path kitroot graph_variable chain} {
+    upvar 1 $graph_variable graph
     if {$path in $chain} {
         fail "include cycle: [join [concat $chain [list $path]] { -> }]"
     }
@@ -868,6 +882,8 @@ proc amber::kit::flatten {section outdir {kitroot ""}} {
     }
 
     # Hash the kit files and the flattener itself
+    # The flattener is hashed too, so that output of an older flattener is
+    # never reused.
     set kitfiles [list $lib]
     foreach include [dict get $parsed includes] {
         foreach path [reached $graph [lindex $include 1]] {

@@ -44,3 +44,27 @@
 .lib leftover
 .include faults/leftover.spice
 .endl leftover
+
+* Draw under both switches
+.lib both_switches
+.include faults/both_switches.spice
+.endl both_switches
+
+* AGAUSS call with two arguments
+.lib short_call
+.include faults/short_call.spice
+.endl short_call
+
+* Subcircuit without .ends
+.lib open_subckt
+.include faults/open_subckt.spice
+.endl open_subckt
+
+* Uniform mismatch draw
+.lib uniform
+.include faults/uniform.spice
+.endl uniform
+
+* Section without .endl, which must stay last
+.lib no_end
+.include continuous/parameters_ss.spice

@@ -18,3 +18,8 @@ Mmini_pfet  d g s b pmodel l = {l} w = {w}
 .model pmodel pmos level = 54
 + vth0 = '-0.4+sw_mm_vth0_mini_pfet*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,0.5,1)'
 .ends mini_pfet
+
+.subckt  mini_res  r0 r1  mult=1
+.param  w = 1 l = 1
+Rmini_res r0 r1 r = {500*l/w*(1+MC_MM_SWITCH*(GAUSS(1,0.02,1)-1))}
+.ends mini_res

@@ -1,3 +1,3 @@
-* Miniature models shared by every corner
+* Miniature models for every corner
 .option scale=1.0u
 .include "tt/nominal.spice"
