@@ -175,10 +175,17 @@ test qcrit-run-1 {every strike of amber_inv_1 gives a finite Qcrit and a matchin
     foreach strike $inv_strikes {
         set row [amber::qcrit::judge $spec amber_inv_1 $strike $result]
         puts "  [dict get $row state]: Qcrit [amber::units::format_fc [dict get $row qcrit]] fC, charge [amber::units::format_fc [dict get $row charge]] fC"
-        lappend rows [list [string is double -strict [dict get $row qcrit]] [dict get $row steps] [dict get $row errors]]
+        # Compare the bracket with qmax / 2^steps and Qcrit with its midpoint, by hand
+        # ngspice's echo prints 6 significant digits, so each end may be off by 5e-6 of its value.
+        set width [expr {[dict get $row high] - [dict get $row low]}]
+        set hand [expr {[dict get $spec cells amber_inv_1 qmax] / 2.0 ** [dict get $row steps]}]
+        set middle [expr {([dict get $row high] + [dict get $row low]) / 2.0}]
+        set printed [expr {1e-5 * [dict get $row high]}]
+        lappend rows [list [string is double -strict [dict get $row qcrit]] [dict get $row steps] [dict get $row errors] \
+            [expr {abs($width - $hand) <= $printed}] [expr {abs([dict get $row qcrit] - $middle) <= $printed}]]
     }
     set rows
-} -result {{1 12 {}} {1 12 {}}}
+} -result {{1 12 {} 1 1} {1 12 {} 1 1}}
 
 test qcrit-run-2 {the same deck run twice gives the same result text} -body {
     set deck [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] $models]
