@@ -224,47 +224,34 @@ proc amber::kit::operand_gap {line index} {
 
 # Find the boundary of the product term left of index
 proc amber::kit::term_left {line index} {
-    set depth 0
-    for {set i [expr {$index - 1}]} {$i >= 0} {incr i -1} {
-        set char [string index $line $i]
-        if {$char in {) \} ]}} {
-            incr depth
-            continue
-        }
-        if {$char in {( \{ [}} {
-            if {$depth == 0} {
-                return $i
-            }
-            incr depth -1
-            continue
-        }
-        if {$depth > 0} {
-            continue
-        }
-        if {$char in {, = ' \" < > ? : & |}} {
-            return $i
-        }
-        if {$char in {+ -} && [additive $line $i]} {
-            return $i
-        }
-        if {[string is space $char] && [operand_gap $line $i]} {
-            return $i
-        }
-    }
-    return -1
+    return [term_edge $line $index -1]
 }
 
 # Find the boundary of the product term right of index
 proc amber::kit::term_right {line index} {
-    set depth 0
+    return [term_edge $line $index 1]
+}
+
+# Walk from index in one direction to the edge of its product term
+proc amber::kit::term_edge {line index step} {
     set length [string length $line]
-    for {set i [expr {$index + 1}]} {$i < $length} {incr i} {
+    if {$step < 0} {
+        set inward {) \} ]}
+        set outward {( \{ [}
+        set edge -1
+    } else {
+        set inward {( \{ [}
+        set outward {) \} ]}
+        set edge $length
+    }
+    set depth 0
+    for {set i [expr {$index + $step}]} {$i >= 0 && $i < $length} {incr i $step} {
         set char [string index $line $i]
-        if {$char in {( \{ [}} {
+        if {$char in $inward} {
             incr depth
             continue
         }
-        if {$char in {) \} ]}} {
+        if {$char in $outward} {
             if {$depth == 0} {
                 return $i
             }
@@ -284,7 +271,7 @@ proc amber::kit::term_right {line index} {
             return $i
         }
     }
-    return $length
+    return $edge
 }
 
 # Tell whether a switch multiplies a term at its top level

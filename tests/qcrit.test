@@ -175,7 +175,7 @@ test qcrit-run-1 {every strike of amber_inv_1 gives a finite Qcrit and a matchin
     foreach strike $inv_strikes {
         set row [amber::qcrit::judge $spec amber_inv_1 $strike $result]
         puts "  [dict get $row state]: Qcrit [amber::units::format_fc [dict get $row qcrit]] fC, charge [amber::units::format_fc [dict get $row charge]] fC"
-        # Compare the bracket with qmax / 2^steps and Qcrit with its midpoint, by hand
+        # Compare the bracket width with qmax / 2^steps and Qcrit with the bracket midpoint
         # ngspice's echo prints 6 significant digits, so each end may be off by 5e-6 of its value.
         set width [expr {[dict get $row high] - [dict get $row low]}]
         set hand [expr {[dict get $spec cells amber_inv_1 qmax] / 2.0 ** [dict get $row steps]}]
@@ -233,5 +233,17 @@ test qcrit-run-4 {the strike charge I(tau_f - tau_r) matches ngspice's integral 
     puts "  hand I(tau_f - tau_r) [amber::units::format_fc $hand] fC, ngspice integral [amber::units::format_fc $integral] fC"
     expr {abs($integral - $hand) / $hand < 0.005}
 } -result 1
+
+test qcrit-run-5 {a state that the inputs do not hold fails the job with the deck's own error line} -body {
+    # Claim that Y stores 0 with A = 0, which the inverter cannot hold
+    set wrong [dict get $cells amber_inv_1]
+    dict set wrong states a0 holds Y 0
+    set strike [dict create cell amber_inv_1 state a0 nodes Y polarity source observe Y expect flip line 1]
+    set deck [amber::deck::qcrit $spec $wrong [list $strike] $models]
+    set scratch [scratch qcrit-state]
+    list [catch {amber::pool::run [list $deck] -jobs 1 -cache $scratch/cache -runs $scratch/runs} message] \
+        [string match "*state a0 is not held on Y before the strike*" $message] \
+        [llength [glob -nocomplain -directory $scratch/cache *]]
+} -result {1 1 0}
 
 cleanupTests

@@ -67,6 +67,23 @@ One deck holds one cell and every (strike, state) of it. Its `.control` block se
 
 After the bisection the deck runs the strike once more at Qcrit to 20 fall time constants and integrates the current through a 0 V sense source. That integral is a second calculation of the charge, and a difference of more than 1% from Qcrit is an error in the report.
 
+## Results
+
+`bin/amber-upset run` on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, window 50 ps, resolution 0.02 fC, outputs unloaded) gave:
+
+| Cell | Strike | State | Qcrit (fC) | Steps | Bracket (fC) | Integrated charge (fC) |
+|---|---|---|---|---|---|---|
+| amber_inv_1 | Y | a0 | 14.48 | 12 | 14.4727 .. 14.4873 | 14.4809 |
+| amber_inv_1 | Y | a1 | 25.1147 | 12 | 25.1074 .. 25.1221 | 25.1163 |
+| amber_inv_4 | Y | a0 | 57.9419 | 14 | 57.9346 .. 57.9492 | 57.9457 |
+| amber_inv_4 | Y | a1 | 100.437 | 14 | 100.43 .. 100.444 | 100.443 |
+| amber_nand2_1 | Y | b00 | 30.459 | 12 | 30.4492 .. 30.4687 | 30.4609 |
+| amber_nand2_1 | Y | b01 | 13.877 | 12 | 13.8672 .. 13.8867 | 13.8779 |
+| amber_nand2_1 | Y | b10 | 13.6426 | 12 | 13.6328 .. 13.6523 | 13.6434 |
+| amber_nand2_1 | Y | b11 | 14.3066 | 12 | 14.2969 .. 14.3164 | 14.3076 |
+
+A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 nearly double its Qcrit over b01 and b10. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`).
+
 ## Replay in signoff
 
 Each cell has a hand-written bench in `benches/` that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
