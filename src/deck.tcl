@@ -237,7 +237,7 @@ proc amber::deck::qcrit {spec cell strikes models args} {
             QMAX [number $qmax] \
             STEPS $steps \
             INIT_AMPLITUDE [join $init \n] \
-            TAU_SPAN [number [expr {$fall - $rise}]] \
+            TAU_SPAN [number [strike_charge 1.0 $rise $fall]] \
             SET_AMPLITUDE [join $set_amplitude \n] \
             TSTEP [number [dict get $spec timestep]] \
             TSTOP [number $tstop] \
@@ -279,6 +279,7 @@ proc amber::deck::steps {qmax resolution} {
 }
 
 # Return the charge of a strike source at a current amplitude
+# The deck divides the bisected charge by the charge of one ampere.
 proc amber::deck::strike_charge {amplitude rise fall} {
     return [expr {$amplitude * ($fall - $rise)}]
 }
