@@ -12,10 +12,7 @@ proc amber::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach amber_part {units spec cells kit deck pool qcrit pending cli} {
-    set amber_file [file join [file dirname [info script]] $amber_part.tcl]
-    if {[file exists $amber_file]} {
-        source $amber_file
-    }
+foreach amber_part {units spec cells kit deck pool qcrit pending random stats limit analytic mc sss wcp importance cli} {
+    source [file join [file dirname [info script]] $amber_part.tcl]
 }
-unset amber_part amber_file
+unset amber_part

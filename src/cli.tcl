@@ -1,18 +1,26 @@
 # Command line
 
 namespace eval amber::cli {
+    variable factor 1.5
     variable usage {usage: amber-upset COMMAND ?options?
 
 commands:
-  run     every built stage on the spec (now: qcrit)
+  run     every built stage on the spec's cells (now: qcrit)
   qcrit   nominal Qcrit of every strike in the spec
+  mc      brute Monte Carlo on a path case (-case)
+  sss     scaled-sigma sampling on a path case (-case)
+  wcp     worst-case point and importance sampling on a path case (-case)
   pending print signoff/pending; fails if an accuracy check stands on it
   help    this text
 
-options:
+options (each may also be written with two dashes, as in --case):
   -spec FILE    spec file (default: spec/sky130A_tt.spec)
   -jobs N       ngspice processes at once (default: the core count)
-  -cells LIST   only these cells of the spec}
+  -cells LIST   only these cells of the spec
+  -case NAME    a path case of the spec (one-path, ten-path)
+  -limit TIME   the path case's delay limit instead of the spec's (30ps)
+  -seed N       seed instead of the spec's path_samples seed
+  -samples N    Monte Carlo count, or count per scale for sss}
 }
 
 # Parse command options into a dict
@@ -20,15 +28,24 @@ proc amber::cli::options {words} {
     set options [dict create]
     while {[llength $words] > 0} {
         set words [lassign $words flag]
-        if {$flag ni {-spec -jobs -cells}} {
+        if {[string match --?* $flag]} {
+            set flag [string range $flag 1 end]
+        }
+        if {$flag ni {-spec -jobs -cells -case -limit -seed -samples}} {
             return -code error -errorcode {AMBER USAGE} "unknown option '$flag'"
         }
         if {[llength $words] == 0} {
             return -code error -errorcode {AMBER USAGE} "option $flag needs a value"
         }
         set words [lassign $words value]
-        if {$flag eq "-jobs" && (![string is integer -strict $value] || $value < 1)} {
-            return -code error -errorcode {AMBER USAGE} "-jobs takes a count of at least 1, not '$value'"
+        if {$flag in {-jobs -samples} && (![regexp {^[0-9]+$} $value] || [scan $value %d] < 1)} {
+            return -code error -errorcode {AMBER USAGE} "$flag takes a count of at least 1, not '$value'"
+        }
+        if {$flag eq "-seed" && (![regexp {^[0-9]{1,10}$} $value] || [scan $value %d] >= 2**32)} {
+            return -code error -errorcode {AMBER USAGE} "-seed takes a count below 2^32, not '$value'"
+        }
+        if {$flag in {-jobs -samples -seed}} {
+            set value [scan $value %d]
         }
         dict set options $flag $value
     }
@@ -55,6 +72,144 @@ proc amber::cli::qcrit {options} {
     return 0
 }
 
+# Print the path case of a command and return its spec, case and limit state
+proc amber::cli::PathCase {command options} {
+    if {![dict exists $options -case]} {
+        return -code error -errorcode {AMBER USAGE} \
+            "$command runs on a path case of the spec for now; give -case one-path or -case ten-path"
+    }
+    foreach flag {-jobs -cells} {
+        if {[dict exists $options $flag]} {
+            return -code error -errorcode {AMBER USAGE} "$flag does not apply to a path case"
+        }
+    }
+    set file [expr {[dict exists $options -spec] ? [dict get $options -spec] : [amber::spec::default_file]}]
+    set spec [amber::spec::load $file]
+    set case [amber::spec::path_case $spec [dict get $options -case]]
+    if {[dict exists $options -limit]} {
+        if {[catch {amber::units::parse [dict get $options -limit] time} limit]} {
+            return -code error -errorcode {AMBER USAGE} "-limit $limit"
+        }
+        dict set case limit $limit
+    }
+    if {[dict exists $options -seed]} {
+        dict set spec path_samples seed [dict get $options -seed]
+    }
+
+    # Describe the case and its exact p
+    set paths [expr {1 + [dict get $case more]}]
+    set text "Path case [dict get $case name]: $paths path[expr {$paths > 1 ? "s" : ""}]"
+    append text [format ", mean %g ps, sigma %g ps" [expr {[dict get $case mean] * 1e12}] \
+        [expr {[dict get $case sigma] * 1e12}]]
+    if {[dict get $case more] > 0} {
+        append text [format " (%d more at %g ps)" [dict get $case more] [expr {[dict get $case more_sigma] * 1e12}]]
+    }
+    append text [format ", limit %g ps" [expr {[dict get $case limit] * 1e12}]]
+    puts $text
+    set exact [amber::analytic::exact $case]
+    puts [format "  %-22s %.4g (%s)" "exact p" $exact [Sigma $exact]]
+    return [list $spec $case [amber::analytic::state $case] $exact]
+}
+
+# Format the equivalent sigma of a probability
+proc amber::cli::Sigma {p} {
+    if {$p <= 0.0 || $p >= 1.0} {
+        return "no equivalent sigma"
+    }
+    return [format "%.3f sigma" [amber::stats::tail_sigma $p]]
+}
+
+# Run Monte Carlo on a path case
+proc amber::cli::mc {options} {
+    set started [clock milliseconds]
+    lassign [PathCase mc $options] spec case state exact
+    set samples [dict get $spec path_samples]
+    set count [expr {[dict exists $options -samples] ? [dict get $options -samples] : [dict get $samples mc]}]
+    set result [amber::mc::run $state $count [dict get $samples seed]]
+    puts [amber::mc::report $result]
+    set covered [expr {[dict get $result lower] <= $exact && $exact <= [dict get $result upper]}]
+    puts [format "  %-22s %s" "exact p in interval" [expr {$covered ? "yes" : "no"}]]
+    puts [format "stage mc: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return 0
+}
+
+# Run scaled-sigma sampling on a path case, and fit the exact table too
+proc amber::cli::sss {options} {
+    set started [clock milliseconds]
+    lassign [PathCase sss $options] spec case state exact
+    set samples [dict get $spec path_samples]
+    set scales [dict get $samples sss_scales]
+    set count [expr {[dict exists $options -samples] ? [dict get $options -samples] : [dict get $samples sss_count]}]
+
+    # Fit the exact table
+    set rates [lmap row [amber::analytic::table $case $scales] {lindex $row 1}]
+    set table [amber::sss::extrapolate $scales $rates]
+    puts "  exact table"
+    foreach scale $scales rate $rates {
+        puts [format "  %-6s %.5g" $scale $rate]
+    }
+    puts [amber::sss::Summary $table]
+    Ratio [dict get $table status] [dict get $table p] $exact
+
+    # Sample every scale
+    set result [amber::sss::run $state $scales $count [dict get $samples bootstrap] [dict get $samples seed]]
+    puts [amber::sss::report $result]
+    puts "  streams of the scales: [join [lmap scale $scales {amber::sss::stream_of $scale}] {, }] (seed [dict get $samples seed])"
+    Ratio [dict get $result status] [dict get $result p] $exact
+    puts [format "stage sss: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return 0
+}
+
+# Print an estimate's ratio to the exact p
+proc amber::cli::Ratio {status p exact} {
+    if {$status ne "estimated"} {
+        return
+    }
+    set ratio [expr {$p / $exact}]
+    set sense {}
+    if {$ratio < 0.99} {
+        set sense " (optimistic)"
+    } elseif {$ratio > 1.01} {
+        set sense " (pessimistic)"
+    }
+    puts [format "  %-22s %.4g%s" "ratio to exact p" $ratio $sense]
+}
+
+# Run the worst-case point search and importance sampling on a path case
+proc amber::cli::wcp {options} {
+    variable factor
+    set started [clock milliseconds]
+    if {[dict exists $options -samples]} {
+        return -code error -errorcode {AMBER USAGE} "-samples does not apply to wcp; the spec's path_samples -importance sets its count"
+    }
+    lassign [PathCase wcp $options] spec case state exact
+    set samples [dict get $spec path_samples]
+    set seed [dict get $samples seed]
+    set settings [dict merge [dict get $spec path_search] [dict create seed $seed stream 2]]
+    set result [amber::wcp::search $state $settings]
+    puts [amber::wcp::report $result $state]
+    if {[dict get $result status] ne "estimated"} {
+        puts "wcp: the search was not estimated, so importance sampling cannot hold it"
+        return 1
+    }
+    Ratio estimated [dict get $result p] $exact
+
+    # Hold the WCP value to importance sampling at the worst-case point
+    set count [dict get $samples importance]
+    set sampled [amber::importance::estimate $state [dict get $result point] $count $seed 3]
+    set compared [amber::importance::compare [dict get $sampled p] [dict get $result p] $factor]
+    puts [format "  %-22s %.4g +- %.2g (%d samples, %d failing, seed %d, stream %d)" \
+        "importance sampling" [dict get $sampled p] [dict get $sampled stderr] $count \
+        [dict get $sampled failures] $seed [dict get $sampled stream]]
+    puts [format "  %-22s %.4g" "ratio to WCP p" [dict get $compared ratio]]
+    puts [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {![dict get $compared within]} {
+        puts "wcp: importance sampling differs from the WCP p by more than a factor of $factor"
+        return 1
+    }
+    return 0
+}
+
 # Dispatch a command line and return the exit code
 proc amber::cli::main {argv} {
     variable usage
@@ -67,7 +222,15 @@ proc amber::cli::main {argv} {
         set options [options $words]
         switch -- $command {
             run - qcrit {
+                foreach flag {-case -limit -seed -samples} {
+                    if {[dict exists $options $flag]} {
+                        return -code error -errorcode {AMBER USAGE} "$flag does not apply to $command"
+                    }
+                }
                 set code [qcrit $options]
+            }
+            mc - sss - wcp {
+                set code [$command $options]
             }
             pending {
                 set code [amber::pending::gate]

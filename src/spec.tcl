@@ -5,6 +5,7 @@ namespace eval amber::spec {
         corner pulse timestep replay qspec cell strike
         sigma_targets disagree_factor samples
     }
+    variable optional {path_case path_samples path_search}
     variable reading {}
 }
 
@@ -25,6 +26,7 @@ proc amber::spec::qspec {spec cell} {
 # Read a spec file into a dict
 proc amber::spec::load {file} {
     variable commands
+    variable optional
     variable reading
 
     # Read the file
@@ -61,12 +63,12 @@ proc amber::spec::load {file} {
             $interp hide $command
         }
         $interp invokehidden namespace delete {*}[$interp invokehidden namespace children ::]
-        foreach command $commands {
+        foreach command [concat $commands $optional] {
             $interp alias $command [namespace current]::read_$command
         }
 
         # Evaluate one complete command at a time
-        set reading [dict create line 0 seen {} qspec_cells {} cells {} strikes {}]
+        set reading [dict create line 0 seen {} qspec_cells {} cells {} strikes {} path_cases {}]
         set chunk {}
         set first 0
         set number 0
@@ -376,22 +378,109 @@ proc amber::spec::read_samples {args} {
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
     set seed [Count -seed [dict get $options -seed]]
 
-    # Check the scale list
-    set text [dict get $options -sss_scales]
+    set scales [Scales [dict get $options -sss_scales]]
+    dict set reading spec samples [dict create mc $mc sss_scales $scales \
+        sss_count $count wcp_starts $starts seed $seed]
+    return
+}
+
+# Parse an ascending list of SSS scales
+proc amber::spec::Scales {text} {
     if {[catch {llength $text} length] || $length == 0} {
         Error "-sss_scales \"$text\" must be a list of one or more counts"
     }
     set scales {}
     foreach item $text {
         set scale [Count -sss_scales $item 2]
-        if {[llength $scales] > 0 && $scale <= [lindex $scales end]} {
+        if {$scale in $scales} {
+            Error "-sss_scales $item is repeated"
+        }
+        if {[llength $scales] > 0 && $scale < [lindex $scales end]} {
             Error "-sss_scales $item must be above the scale before it"
         }
         lappend scales $scale
     }
-    dict set reading spec samples [dict create mc $mc sss_scales $scales \
-        sss_count $count wcp_starts $starts seed $seed]
+    return $scales
+}
+
+# Read an analytic path case
+proc amber::spec::read_path_case {args} {
+    variable reading
+    set name [Leading path_case $args "a case name"]
+    if {![regexp {^[A-Za-z0-9_-]+$} $name]} {
+        Error "path_case \"$name\" is not a plain name of letters, digits, underscores and hyphens"
+    }
+    set line [Once "path_case $name"]
+    set options [Options path_case [lrange $args 1 end] {-mean -sigma -limit} {-more -more_sigma}]
+    set mean [Value -mean [dict get $options -mean] time]
+    set sigma [Positive -sigma [dict get $options -sigma] time]
+    set limit [Value -limit [dict get $options -limit] time]
+
+    # Take the further paths as a pair of options
+    set more 0
+    set more_sigma $sigma
+    if {[dict exists $options -more] != [dict exists $options -more_sigma]} {
+        Error "path_case options -more and -more_sigma must be given together"
+    }
+    if {[dict exists $options -more]} {
+        set more [Count -more [dict get $options -more] 1]
+        set more_sigma [Positive -more_sigma [dict get $options -more_sigma] time]
+    }
+    dict set reading path_cases $name [dict create name $name mean $mean sigma $sigma \
+        limit $limit more $more more_sigma $more_sigma line $line]
     return
+}
+
+# Read the sample counts of the path cases
+proc amber::spec::read_path_samples {args} {
+    variable reading
+    Once path_samples
+    set options [Options path_samples $args {-mc -sss_scales -sss_count -bootstrap -importance -seed}]
+    set mc [Count -mc [dict get $options -mc] 1]
+    set scales [Scales [dict get $options -sss_scales]]
+    set count [Count -sss_count [dict get $options -sss_count] 1]
+    set bootstrap [Count -bootstrap [dict get $options -bootstrap] 1]
+    set importance [Count -importance [dict get $options -importance] 1]
+    set seed [Count -seed [dict get $options -seed]]
+    dict set reading spec path_samples [dict create mc $mc sss_scales $scales sss_count $count \
+        bootstrap $bootstrap importance $importance seed $seed]
+    return
+}
+
+# Read the worst-case point settings of the path cases
+proc amber::spec::read_path_search {args} {
+    variable reading
+    Once path_search
+    set options [Options path_search $args {-starts -axes -step -iterations -tolerance -angle}]
+    set starts [Count -starts [dict get $options -starts] 1]
+    set axes [Count -axes [dict get $options -axes]]
+    if {1 + 2 * $axes > $starts} {
+        Error "-axes $axes needs at least [expr {1 + 2 * $axes}] starts, not $starts"
+    }
+    set step [Positive -step [dict get $options -step] sigma]
+    set iterations [Count -iterations [dict get $options -iterations] 1]
+    set tolerance [Positive -tolerance [dict get $options -tolerance] sigma]
+    set text [dict get $options -angle]
+    set angle [Positive -angle $text angle]
+    if {$angle >= 180.0} {
+        Error "-angle $text must be below 180deg"
+    }
+    dict set reading spec path_search [dict create starts $starts axes $axes step $step \
+        iterations $iterations tolerance $tolerance angle $angle]
+    return
+}
+
+# Return an analytic path case of a spec
+proc amber::spec::path_case {spec name} {
+    if {![dict exists $spec path_cases $name]} {
+        set known [dict keys [dict get $spec path_cases]]
+        if {[llength $known] == 0} {
+            set known none
+        }
+        return -code error -errorcode {AMBER SPEC} \
+            "spec [dict get $spec file] has no path_case $name (cases: [join $known {, }])"
+    }
+    return [dict get $spec path_cases $name]
 }
 
 # Check entries that depend on each other and assemble the spec
@@ -409,6 +498,15 @@ proc amber::spec::Finish {file last} {
         }
         if {!$present} {
             Fail $file $last "missing entry $name"
+        }
+    }
+
+    # Require the path settings once a path case is given
+    if {[dict size [dict get $reading path_cases]] > 0} {
+        foreach name {path_samples path_search} {
+            if {![dict exists $seen $name]} {
+                Fail $file $last "missing entry $name, which the path cases need"
+            }
         }
     }
 
@@ -468,7 +566,10 @@ proc amber::spec::Finish {file last} {
         strikes [dict get $reading strikes] \
         sigma_targets [dict get $spec sigma_targets] \
         disagree_factor [dict get $spec disagree_factor] \
-        samples [dict get $spec samples]]
+        samples [dict get $spec samples] \
+        path_cases [dict get $reading path_cases] \
+        path_samples [expr {[dict exists $spec path_samples] ? [dict get $spec path_samples] : {}}] \
+        path_search [expr {[dict exists $spec path_search] ? [dict get $spec path_search] : {}}]]
 }
 
 # Format a charge for a message

@@ -9,11 +9,12 @@ namespace eval amber::units {
         fraction    {% -2}
         sigma       {sigma 0}
         ratio       {x 0}
+        angle       {deg 0}
     }
     variable nouns {
         time "a time" charge "a charge" voltage "a voltage"
         temperature "a temperature" fraction "a fraction"
-        sigma "a sigma level" ratio "a ratio"
+        sigma "a sigma level" ratio "a ratio" angle "an angle"
     }
 }
 

@@ -41,4 +41,42 @@ test cli-6 {pending prints the list and exits 0 on the project's own list} -body
     list $code [string match "pending: * row(s)*" $output]
 } -result {0 1}
 
+puts "cli: path cases"
+
+test cli-7 {two-dash options are taken and a garbled seed or sample count is refused} -body {
+    list [amber::cli::options {--case one-path --seed 3 -samples 010}] \
+        [catch {amber::cli::options {--seed -1}} message] $message \
+        [catch {amber::cli::options {--samples 0}} message] $message \
+        [catch {amber::cli::options {--seed 4294967296}} message] $message
+} -result {{-case one-path -seed 3 -samples 10} 1 {-seed takes a count below 2^32, not '-1'} 1 {-samples takes a count of at least 1, not '0'} 1 {-seed takes a count below 2^32, not '4294967296'}}
+
+test cli-8 {mc on a path case prints the exact p, the interval and the seed} -body {
+    lassign [cli mc --case one-path --limit 30ps --samples 400 --seed 2] code output
+    puts $output
+    list $code [regexp {exact p +0\.02275 } $output] [regexp {samples +400 \(seed 2, stream 1\)} $output] \
+        [regexp {95% interval +[0-9.e-]+ \.\. [0-9.e-]+ \(Clopper-Pearson\)} $output]
+} -result {0 1 1 1}
+
+test cli-9 {sss on a path case prints the exact-table fit and the sampled estimate} -body {
+    lassign [cli sss --case ten-path --samples 300] code output
+    puts $output
+    list $code [regexp {a = 1\.282, b = -0\.4885, c = -20\.58} $output] \
+        [regexp {ratio to exact p +0\.01438 \(optimistic\)} $output] [regexp {streams of the scales: 102, 103, 104, 105, 106 \(seed 1\)} $output]
+} -result {0 1 1 1}
+
+test cli-10 {wcp on a path case prints beta 5 and the importance-sampling ratio} -body {
+    lassign [cli wcp --case one-path] code output
+    puts $output
+    list $code [regexp {importance sampling +[0-9.e-]+} $output] [regexp {ratio to WCP p +[0-9.]+} $output]
+} -result {0 1 1}
+
+test cli-11 {a path command without a case, with an unknown case or with -jobs is refused} -body {
+    set results {}
+    foreach words {{mc} {sss --case nokit-path} {wcp --case one-path -jobs 2} {qcrit --case one-path} {mc --case one-path --limit 30}} {
+        lassign [cli {*}$words] code output
+        lappend results $code [string map [list [amber::spec::default_file] FILE] [lindex [split $output \n] 0]]
+    }
+    set results
+} -result {2 {amber-upset: mc runs on a path case of the spec for now; give -case one-path or -case ten-path} 2 {amber-upset: spec FILE has no path_case nokit-path (cases: one-path, ten-path)} 2 {amber-upset: -jobs does not apply to a path case} 2 {amber-upset: -case does not apply to qcrit} 2 {amber-upset: -limit "30" has no unit, expected a time in fs ps ns us ms s}}
+
 cleanupTests

@@ -21,3 +21,34 @@ proc python_check {script args} {
     set python [expr {[info exists ::env(AMBER_PYTHON)] ? $::env(AMBER_PYTHON) : "python3"}]
     return [exec $python -c $script {*}$args]
 }
+
+# Compare the misses that a test found with its rows upset:miss:CHECK.ITEM in signoff/pending
+# A found miss without a row, or a row whose miss did not occur, is returned for the test to fail on.
+proc listed_misses {check found} {
+    set listed {}
+    foreach row [amber::pending::load] {
+        if {[dict get $row name] eq "upset" && [dict get $row check] eq "miss"} {
+            set item [dict get $row item]
+            if {[string match $check.* $item]} {
+                dict set listed [string range $item [string length $check.] end] [dict get $row reason]
+            }
+        }
+    }
+    set unlisted {}
+    foreach {item text} $found {
+        if {[dict exists $listed $item]} {
+            puts "  listed miss $check.$item: $text"
+        } else {
+            puts "  MISS NOT LISTED $check.$item: $text"
+            lappend unlisted $item
+        }
+    }
+    set stale {}
+    foreach item [dict keys $listed] {
+        if {![dict exists $found $item]} {
+            puts "  LISTED MISS DID NOT OCCUR $check.$item"
+            lappend stale $item
+        }
+    }
+    return [list $unlisted $stale]
+}

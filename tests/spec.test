@@ -57,6 +57,7 @@ test units-1.1 {every unit of every dimension round-trips} -body {
         fraction {% -2}
         sigma {sigma 0}
         ratio {x 0}
+        angle {deg 0}
     }
     set bad {}
     dict for {dimension units} $table {
@@ -129,7 +130,7 @@ test units-1.8 {a value too large for a double fails} -body {
 test units-1.9 {an unknown dimension fails} -body {
     catch {amber::units::parse 5ps length} message options
     list [dict get $options -errorcode] $message
-} -result {{AMBER UNIT} {unknown dimension "length", expected one of time charge voltage temperature fraction sigma ratio}}
+} -result {{AMBER UNIT} {unknown dimension "length", expected one of time charge voltage temperature fraction sigma ratio angle}}
 
 test units-2.1 {format_fc gives six significant digits in fC} -body {
     list [amber::units::format_fc 1.234567e-14] [amber::units::format_fc 5e-15] \
@@ -358,7 +359,7 @@ test spec-5.6 {scales must be at least 2, unique and ascending} -body {
         [variant_error scale_equal {11 {samples -mc 200 -sss_scales {2 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [variant_error scale_descending {11 {samples -mc 200 -sss_scales {3 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [variant_error scale_none {11 {samples -mc 200 -sss_scales {} -sss_count 200 -wcp_starts 6 -seed 1}}]
-} -result {{{AMBER SPEC} {FILE:11: -sss_scales 1 must be at least 2}} {{AMBER SPEC} {FILE:11: -sss_scales 2 must be above the scale before it}} {{AMBER SPEC} {FILE:11: -sss_scales 2 must be above the scale before it}} {{AMBER SPEC} {FILE:11: -sss_scales "" must be a list of one or more counts}}}
+} -result {{{AMBER SPEC} {FILE:11: -sss_scales 1 must be at least 2}} {{AMBER SPEC} {FILE:11: -sss_scales 2 is repeated}} {{AMBER SPEC} {FILE:11: -sss_scales 2 must be above the scale before it}} {{AMBER SPEC} {FILE:11: -sss_scales "" must be a list of one or more counts}}}
 
 test spec-5.7 {a scale list that is not a Tcl list fails} -body {
     variant_error scale_garbled [list 11 "samples -mc 200 -sss_scales \"2 \\\{3\" -sss_count 200 -wcp_starts 6 -seed 1"]
@@ -437,5 +438,72 @@ test spec-7.6 {a repeated strike fails at its second line} -body {
         [variant_error pair_twice {8 {strike amber_inv_1 -state a0 -node {Y A} -polarity sink -observe Y} 12 {strike amber_inv_1 -state a0 -node {A Y} -polarity sink -observe Y}}] \
         [llength [dict get [variant_spec strike_other_state {12 {strike amber_inv_1 -state a1 -node Y -polarity source -observe Y}}] strikes]]
 } -result {{{AMBER SPEC} {FILE:12: strike of amber_inv_1 state a0 node Y given again, first at line 8}} {{AMBER SPEC} {FILE:12: strike of amber_inv_1 state a0 node A Y given again, first at line 8}} 2}
+
+puts "spec.test: path cases"
+
+# Lines that give both path cases and their settings
+set path_lines {
+    12 {path_case one-path -mean 20ps -sigma 5ps -limit 45ps}
+    13 {path_case ten-path -mean 20ps -sigma 5ps -limit 45ps -more 10 -more_sigma 4ps}
+    14 {path_samples -mc 1000 -sss_scales {2 3 4 5 6} -sss_count 100000 -bootstrap 1000 -importance 200 -seed 1}
+    15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}
+}
+
+# Load the base spec with the path lines, some of them replaced
+proc path_variant {name edits} {
+    set lines [dict merge $::path_lines $edits]
+    set kept {}
+    dict for {number text} $lines {
+        if {$text ne {}} {
+            lappend kept $number $text
+        }
+    }
+    return [variant $name $kept]
+}
+
+test spec-8.1 {the shipped spec holds both path cases in SI units} -body {
+    set spec [amber::spec::load [amber::spec::default_file]]
+    list [dict keys [dict get $spec path_cases]] \
+        [dict remove [amber::spec::path_case $spec ten-path] line] \
+        [dict get $spec path_samples] [dict get $spec path_search]
+} -result {{one-path ten-path} {name ten-path mean 2e-11 sigma 5e-12 limit 4.5e-11 more 10 more_sigma 4e-12} {mc 100000 sss_scales {2 3 4 5 6} sss_count 100000 bootstrap 1000 importance 200 seed 1} {starts 6 axes 2 step 0.001 iterations 50 tolerance 1e-6 angle 10.0}}
+
+test spec-8.2 {a one-path case has no further paths} -body {
+    set spec [amber::spec::load [path_variant paths {}]]
+    dict remove [amber::spec::path_case $spec one-path] line
+} -result {name one-path mean 2e-11 sigma 5e-12 limit 4.5e-11 more 0 more_sigma 5e-12}
+
+test spec-8.3 {a negative sigma, a missing limit and a lone -more fail at their lines} -body {
+    list [load_error [path_variant negative_sigma {12 {path_case one-path -mean 20ps -sigma -5ps -limit 45ps}}]] \
+        [load_error [path_variant no_limit {12 {path_case one-path -mean 20ps -sigma 5ps}}]] \
+        [load_error [path_variant lone_more {13 {path_case ten-path -mean 20ps -sigma 5ps -limit 45ps -more 10}}]] \
+        [load_error [path_variant bare_limit {12 {path_case one-path -mean 20ps -sigma 5ps -limit 45}}]]
+} -result {{{AMBER SPEC} {FILE:12: -sigma -5ps must be greater than zero}} {{AMBER SPEC} {FILE:12: path_case needs option -limit}} {{AMBER SPEC} {FILE:13: path_case options -more and -more_sigma must be given together}} {{AMBER SPEC} {FILE:12: -limit "45" has no unit, expected a time in fs ps ns us ms s}}}
+
+test spec-8.4 {an empty or repeated scale list of the path samples fails} -body {
+    list [load_error [path_variant empty_scales {14 {path_samples -mc 1000 -sss_scales {} -sss_count 100000 -bootstrap 1000 -importance 200 -seed 1}}]] \
+        [load_error [path_variant repeated_scales {14 {path_samples -mc 1000 -sss_scales {2 3 3 4} -sss_count 100000 -bootstrap 1000 -importance 200 -seed 1}}]]
+} -result {{{AMBER SPEC} {FILE:14: -sss_scales "" must be a list of one or more counts}} {{AMBER SPEC} {FILE:14: -sss_scales 3 is repeated}}}
+
+test spec-8.5 {path cases need their samples and search settings} -body {
+    list [load_error [path_variant no_samples {14 {}}]] [load_error [path_variant no_search {15 {}}]]
+} -result {{{AMBER SPEC} {FILE:14: missing entry path_samples, which the path cases need}} {{AMBER SPEC} {FILE:14: missing entry path_search, which the path cases need}}}
+
+test spec-8.6 {axis starts must fit in the start count, and the angle below 180 degrees} -body {
+    list [load_error [path_variant few_starts {15 {path_search -starts 4 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}}]] \
+        [dict get [amber::spec::load [path_variant just_enough {15 {path_search -starts 5 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}}]] path_search starts] \
+        [load_error [path_variant wide_angle {15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 180deg}}]] \
+        [load_error [path_variant step_unit {15 {path_search -starts 6 -axes 2 -step 0.001ps -iterations 50 -tolerance 1e-6sigma -angle 10deg}}]]
+} -result {{{AMBER SPEC} {FILE:15: -axes 2 needs at least 5 starts, not 4}} 5 {{AMBER SPEC} {FILE:15: -angle 180deg must be below 180deg}} {{AMBER SPEC} {FILE:15: -step "0.001ps" is a time, expected a sigma level in sigma}}}
+
+test spec-8.7 {an unknown case name fails with the cases the spec has} -body {
+    set spec [amber::spec::load [path_variant cases {}]]
+    list [catch {amber::spec::path_case $spec nokit-path} message] [string map [list [dict get $spec file] FILE] $message] \
+        [catch {amber::spec::path_case [amber::spec::load $base] one-path} message] [string map [list $base FILE] $message]
+} -result {1 {spec FILE has no path_case nokit-path (cases: one-path, ten-path)} 1 {spec FILE has no path_case one-path (cases: none)}}
+
+test spec-8.8 {a case given twice fails at its second line} -body {
+    load_error [path_variant twice {13 {path_case one-path -mean 20ps -sigma 5ps -limit 45ps}}]
+} -result {{AMBER SPEC} {FILE:13: path_case one-path given again, first at line 12}}
 
 cleanupTests

@@ -1,0 +1,243 @@
+# Scaled-sigma sampling
+
+namespace eval amber::sss {
+    variable bootstrap_stream 99
+    variable decades 2
+}
+
+# Throw an SSS error
+proc amber::sss::Fail {message} {
+    return -code error -level 2 -errorcode {AMBER SSS} $message
+}
+
+# Check a scale list against the values given for it
+proc amber::sss::Check {scales values what} {
+    if {[catch {llength $scales} length] || $length == 0} {
+        Fail "the scale list \"$scales\" must hold one or more scales"
+    }
+    if {[catch {llength $values} count] || $count != $length} {
+        Fail "$length scales need $length $what, not \"$values\""
+    }
+    set seen {}
+    foreach scale $scales {
+        if {![amber::units::finite $scale] || $scale <= 0} {
+            Fail "scale \"$scale\" must be a positive number"
+        }
+        if {[expr {double($scale)}] in $seen} {
+            Fail "scale $scale is repeated in \"$scales\""
+        }
+        lappend seen [expr {double($scale)}]
+    }
+}
+
+# Return the stream that samples one scale
+proc amber::sss::stream_of {scale} {
+    if {![string is entier -strict $scale] || $scale < 1 || $scale > 1000} {
+        Fail "sampled scale \"$scale\" must be a whole number from 1 to 1000"
+    }
+    return [expr {100 + $scale}]
+}
+
+# Evaluate the fitted log p at a scale, empty when it is not finite
+proc amber::sss::Model {fit scale} {
+    dict with fit {
+        if {[catch {expr {$a + $b * log($scale) + $c / ($scale * $scale)}} value]} {
+            return {}
+        }
+    }
+    if {![amber::units::finite $value]} {
+        return {}
+    }
+    return $value
+}
+
+# Fit log p = a + b log s + c/s^2 over the scales with failures and extrapolate
+proc amber::sss::extrapolate {scales rates} {
+    Check $scales $rates rates
+    foreach rate $rates {
+        if {![amber::units::finite $rate] || $rate < 0 || $rate > 1} {
+            Fail "rate \"$rate\" must be a number from 0 to 1"
+        }
+    }
+    set result [dict create status {not estimated} reason {} scales $scales rates $rates \
+        used {} a {} b {} c {} p {}]
+
+    # Fit over the scales that saw failures
+    set used {}
+    set rows {}
+    set values {}
+    foreach scale $scales rate $rates {
+        if {$rate > 0} {
+            lappend used $scale
+            lappend rows [list 1.0 [expr {log($scale)}] [expr {1.0 / ($scale * $scale)}]]
+            lappend values [expr {log($rate)}]
+        }
+    }
+    dict set result used $used
+    if {[llength $used] < 3} {
+        dict set result reason "failures at [llength $used] of [llength $scales] scales, and the fit needs three"
+        return $result
+    }
+    if {[catch {amber::stats::least_squares $rows $values} coefficients options]} {
+        if {[lrange [dict get $options -errorcode] 0 2] ne {AMBER STATS SINGULAR}} {
+            return -options $options $coefficients
+        }
+        dict set result reason "the fit is singular ($coefficients)"
+        return $result
+    }
+    lassign $coefficients a b c
+    set fit [dict create a $a b $b c $c]
+    dict set result a $a
+    dict set result b $b
+    dict set result c $c
+
+    # Evaluate the model at s = 1
+    set scale 1.0
+    set logp [Model $fit $scale]
+    if {$logp eq {}} {
+        dict set result reason "the fitted model is not finite at s = [format %g $scale]"
+        return $result
+    }
+    set p [expr {exp($logp)}]
+    if {$p > 1.0} {
+        dict set result p $p
+        dict set result reason "p = [format %.6g $p] is above 1"
+        return $result
+    }
+    dict set result p $p
+    dict set result status estimated
+    return $result
+}
+
+# Return why an interval is too wide to estimate, or an empty string
+proc amber::sss::Width {lower upper} {
+    variable decades
+    if {$lower <= 0 || $upper > $lower * 10.0 ** $decades} {
+        return "the bootstrap interval [format %.4g $lower] .. [format %.4g $upper] spans more than $decades decades"
+    }
+    return {}
+}
+
+# Refit counts drawn from the measured rates and return the interval of p
+proc amber::sss::bootstrap {scales counts samples refits seed {confidence 0.95}} {
+    variable bootstrap_stream
+    set random [amber::random::stream $seed $bootstrap_stream]
+    set estimates {}
+    set failed 0
+    set first {}
+    for {set refit 0} {$refit < $refits} {incr refit} {
+        set rates {}
+        foreach count $counts {
+            set drawn [amber::stats::binomial random $samples [expr {double($count) / $samples}]]
+            lappend rates [expr {double($drawn) / $samples}]
+        }
+        set fit [extrapolate $scales $rates]
+        if {[dict get $fit status] eq "estimated"} {
+            lappend estimates [dict get $fit p]
+        } else {
+            incr failed
+            if {$first eq {}} {
+                set first [dict get $fit reason]
+            }
+        }
+    }
+    if {$failed > 0} {
+        return [dict create status {not estimated} \
+            reason "$failed of $refits refits were not estimated, the first because $first"]
+    }
+    set tail [expr {(1.0 - $confidence) / 2.0}]
+    return [dict create status estimated reason {} \
+        lower [amber::stats::percentile $estimates $tail] \
+        upper [amber::stats::percentile $estimates [expr {1.0 - $tail}]]]
+}
+
+# Estimate p from failure counts at each scale, with a bootstrap interval
+proc amber::sss::estimate {scales counts samples refits seed} {
+    variable bootstrap_stream
+    foreach {label value least} [list samples $samples 1 refits $refits 1] {
+        if {![string is entier -strict $value] || $value < $least} {
+            Fail "$label \"$value\" must be a whole number of at least $least"
+        }
+    }
+    Check $scales $counts counts
+    foreach count $counts {
+        if {![string is entier -strict $count] || $count < 0 || $count > $samples} {
+            Fail "failure count \"$count\" must be a whole number from 0 to $samples"
+        }
+    }
+    set rates [lmap count $counts {expr {double($count) / $samples}}]
+    set result [extrapolate $scales $rates]
+    dict set result counts $counts
+    dict set result samples $samples
+    dict set result refits $refits
+    dict set result seed $seed
+    dict set result stream $bootstrap_stream
+    dict set result lower {}
+    dict set result upper {}
+    if {[dict get $result status] ne "estimated"} {
+        return $result
+    }
+
+    # Bound the estimate and judge the interval width
+    set interval [bootstrap $scales $counts $samples $refits $seed]
+    dict set result status {not estimated}
+    if {[dict get $interval status] ne "estimated"} {
+        dict set result reason [dict get $interval reason]
+        return $result
+    }
+    dict set result lower [dict get $interval lower]
+    dict set result upper [dict get $interval upper]
+    set wide [Width [dict get $interval lower] [dict get $interval upper]]
+    if {$wide ne {}} {
+        dict set result reason $wide
+        return $result
+    }
+    dict set result status estimated
+    return $result
+}
+
+# Sample every scale and estimate p
+proc amber::sss::run {state scales samples refits seed} {
+    Check $scales $scales scales
+    set counts {}
+    foreach scale $scales {
+        lappend counts [amber::mc::failures $state $samples $scale $seed [stream_of $scale]]
+    }
+    set result [estimate $scales $counts $samples $refits $seed]
+    dict set result name [dict get $state name]
+    return $result
+}
+
+# Format an SSS result
+proc amber::sss::report {result} {
+    set lines [list "Scaled-sigma sampling on [dict get $result name]"]
+    lappend lines [format "  %-6s %-9s %-9s %s" scale samples failures p(s)]
+    set samples [dict get $result samples]
+    foreach scale [dict get $result scales] count [dict get $result counts] {
+        lappend lines [format "  %-6s %-9d %-9d %.5g" $scale $samples $count \
+            [expr {double($count) / $samples}]]
+    }
+    lappend lines [Summary $result]
+    if {[dict get $result lower] ne {}} {
+        lappend lines [format "  %-22s %.4g .. %.4g (bootstrap, %d refits, seed %d, stream %d)" \
+            "95% interval" [dict get $result lower] [dict get $result upper] \
+            [dict get $result refits] [dict get $result seed] [dict get $result stream]]
+    }
+    return [join $lines \n]
+}
+
+# Format the fit and the extrapolated p of a result
+proc amber::sss::Summary {result} {
+    set lines {}
+    if {[dict get $result a] ne {}} {
+        lappend lines [format "  %-22s a = %.4g, b = %.4g, c = %.4g over scales %s" fit \
+            [dict get $result a] [dict get $result b] [dict get $result c] [dict get $result used]]
+    }
+    if {[dict get $result status] eq "estimated"} {
+        set p [dict get $result p]
+        lappend lines [format "  %-22s %.4g (%.3f sigma)" "p = exp(a + c)" $p [amber::stats::tail_sigma $p]]
+    } else {
+        lappend lines [format "  %-22s not estimated: %s" "p = exp(a + c)" [dict get $result reason]]
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,344 @@
+# Worst-case point search
+
+namespace eval amber::wcp {}
+
+# Throw a search error
+proc amber::wcp::Fail {message} {
+    return -code error -level 2 -errorcode {AMBER WCP} $message
+}
+
+# Check the settings and return them as numbers
+proc amber::wcp::Settings {settings} {
+    if {[catch {dict size $settings}]} {
+        Fail "settings \"$settings\" are not a dict"
+    }
+    foreach key {starts axes step iterations tolerance angle seed stream} {
+        if {![dict exists $settings $key]} {
+            Fail "setting $key is missing"
+        }
+    }
+
+    # Read the counts
+    foreach {key least} {starts 1 axes 0 iterations 1} {
+        set value [dict get $settings $key]
+        if {![regexp {^[0-9]{1,9}$} $value] || [scan $value %d] < $least} {
+            Fail "setting $key \"$value\" must be a count of at least $least"
+        }
+        dict set settings $key [scan $value %d]
+    }
+    set axes [dict get $settings axes]
+    set starts [dict get $settings starts]
+    if {1 + 2 * $axes > $starts} {
+        Fail "setting axes $axes needs [expr {1 + 2 * $axes}] starts, but starts is $starts"
+    }
+
+    # Read the numbers
+    foreach {key high} {step Inf tolerance Inf angle 180} {
+        set value [dict get $settings $key]
+        if {![amber::units::finite $value] || $value <= 0 || $value >= $high} {
+            set range [expr {$high eq "Inf" ? "above 0" : "between 0 and $high, both excluded"}]
+            Fail "setting $key \"$value\" must be a number $range"
+        }
+        dict set settings $key [expr {double($value)}]
+    }
+    if {[catch {amber::random::stream [dict get $settings seed] [dict get $settings stream]} message]} {
+        Fail "setting $message"
+    }
+    return $settings
+}
+
+# Return the dot product of two vectors
+proc amber::wcp::Dot {first second} {
+    set sum 0.0
+    foreach a $first b $second {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
+# Return the length of a vector
+proc amber::wcp::Norm {vector} {
+    return [expr {sqrt([Dot $vector $vector])}]
+}
+
+# Evaluate one batch and count it
+proc amber::wcp::Evaluate {state points tallyVar} {
+    upvar 1 $tallyVar tally
+    dict incr tally batches
+    dict incr tally evaluations [llength $points]
+    return [amber::limit::evaluate $state $points]
+}
+
+# Return g and its forward-difference gradient at a point
+proc amber::wcp::Gradient {state point step tallyVar} {
+    upvar 1 $tallyVar tally
+    set points [list $point]
+    for {set index 0} {$index < [llength $point]} {incr index} {
+        lappend points [lreplace $point $index $index [expr {[lindex $point $index] + $step}]]
+    }
+    set values [Evaluate $state $points tally]
+    set g [lindex $values 0]
+    set gradient [lmap value [lrange $values 1 end] {expr {($value - $g) / $step}}]
+    return [list $g $gradient]
+}
+
+# Walk HL-RF steps from a start
+# FIRST holds g and the gradient at the start when they are already known.
+proc amber::wcp::Walk {state settings point first tallyVar} {
+    upvar 1 $tallyVar tally
+    set step [dict get $settings step]
+    set tolerance [dict get $settings tolerance]
+    set iterations [dict get $settings iterations]
+    for {set iteration 1} {$iteration <= $iterations} {incr iteration} {
+        if {$iteration == 1 && $first ne {}} {
+            lassign $first g gradient
+        } else {
+            lassign [Gradient $state $point $step tally] g gradient
+        }
+
+        # Step to the nearest point of the linearised boundary
+        set squared [Dot $gradient $gradient]
+        if {$squared == 0} {
+            return [dict create status "not estimated" reason "zero gradient at iteration $iteration" \
+                iterations $iteration point $point]
+        }
+        set scale [expr {([Dot $gradient $point] - $g) / $squared}]
+        set next [lmap component $gradient {expr {$scale * $component}}]
+        if {![amber::units::finite $squared] || ![amber::units::finite [Dot $next $next]]} {
+            return [dict create status "not estimated" reason "step at iteration $iteration is not a finite number" \
+                iterations $iteration point $point]
+        }
+        set norm [expr {sqrt($squared)}]
+        set moved [Norm [lmap a $next b $point {expr {$a - $b}}]]
+        set point $next
+        if {$moved > $tolerance || abs($g) / $norm > $tolerance} {
+            continue
+        }
+
+        # Accept the end point only if a fresh evaluation puts it on the boundary
+        set g [lindex [Evaluate $state [list $point] tally] 0]
+        set offset [expr {abs($g) / $norm}]
+        if {$offset > $tolerance} {
+            return [dict create status "not converged" \
+                reason "end point is [format %.3g $offset] sigma off the boundary on a fresh evaluation" \
+                iterations $iteration point $point]
+        }
+        return [dict create status converged reason {} iterations $iteration point $point]
+    }
+    return [dict create status "not converged" reason "iteration limit $iterations reached" \
+        iterations $iterations point $point]
+}
+
+# Return the index of the least of a list of values, ties to the lower index
+proc amber::wcp::least {distances} {
+    if {[catch {llength $distances} count] || $count == 0} {
+        Fail "no distance to pick the least from"
+    }
+    set best 0
+    set index 0
+    foreach distance $distances {
+        if {![amber::units::finite $distance]} {
+            Fail "distance \"$distance\" is not a finite number"
+        }
+        if {$distance < [lindex $distances $best]} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# Return the variables whose share of the squared distance exceeds 10%, largest first
+proc amber::wcp::Dominant {variables point} {
+    set squared [Dot $point $point]
+    if {$squared == 0} {
+        return {}
+    }
+    set shares {}
+    foreach name $variables component $point {
+        set share [expr {$component * $component / $squared}]
+        if {$share > 0.1} {
+            lappend shares [list $name $share]
+        }
+    }
+    return [lsort -real -decreasing -index 1 $shares]
+}
+
+# Tell whether two points lie within the region angle of each other
+# A point within the tolerance of the origin has no direction, so it matches only another such point.
+proc amber::wcp::Within {first second cosine tolerance} {
+    set a [Norm $first]
+    set b [Norm $second]
+    if {$a <= $tolerance || $b <= $tolerance} {
+        return [expr {$a <= $tolerance && $b <= $tolerance}]
+    }
+    return [expr {[Dot $first $second] >= $cosine * $a * $b}]
+}
+
+# Group the converged starts into regions, nearest first
+proc amber::wcp::Regions {starts variables angle tolerance} {
+    set order {}
+    set index 0
+    foreach entry $starts {
+        if {[dict get $entry status] eq "converged"} {
+            lappend order [list $index [dict get $entry distance]]
+        }
+        incr index
+    }
+    set cosine [expr {cos($angle * acos(-1) / 180.0)}]
+    set regions {}
+    foreach pair [lsort -real -index 1 $order] {
+        lassign $pair member distance
+        set point [dict get [lindex $starts $member] point]
+        set joined 0
+        for {set region 0} {$region < [llength $regions] && !$joined} {incr region} {
+            set entry [lindex $regions $region]
+            if {[Within [dict get $entry point] $point $cosine $tolerance]} {
+                dict lappend entry starts $member
+                lset regions $region $entry
+                set joined 1
+            }
+        }
+        if {!$joined} {
+            lappend regions [dict create beta [dict get [lindex $starts $member] beta] point $point \
+                distance $distance starts [list $member] dominant [Dominant $variables $point]]
+        }
+    }
+    return $regions
+}
+
+# Search the worst-case point of a limit state from several starts
+proc amber::wcp::search {state settings} {
+    set settings [Settings $settings]
+    set step [dict get $settings step]
+    set variables [dict get $state variables]
+    set dimension [amber::limit::dimension $state]
+    set tally {evaluations 0 batches 0}
+    set result [dict create status "not estimated" reason {} g0 {} gradient0 {} starts {} regions {} \
+        global {} beta {} p {} point {} dominant {} evaluations 0 batches 0 \
+        seed [dict get $settings seed] stream [dict get $settings stream]]
+
+    # Evaluate the origin and its gradient
+    set origin [lrepeat $dimension 0.0]
+    lassign [Gradient $state $origin $step tally] g0 gradient0
+    dict set result g0 $g0
+    dict set result gradient0 $gradient0
+    if {[Dot $gradient0 $gradient0] == 0} {
+        dict set result reason "the gradient at the origin is zero in every variable"
+        return [dict merge $result $tally]
+    }
+
+    # Place the starts on the steepest axes
+    set plan [list [list origin origin $origin]]
+    set slopes {}
+    set index 0
+    foreach component $gradient0 {
+        if {$component != 0} {
+            lappend slopes [list $index [expr {abs($component)}]]
+        }
+        incr index
+    }
+    set slopes [lsort -real -decreasing -index 1 $slopes]
+    foreach slope [lrange $slopes 0 [dict get $settings axes]-1] {
+        lassign $slope index size
+        set reach [expr {abs($g0) / $size}]
+        foreach sign {+ -} distance [list $reach [expr {-$reach}]] {
+            lappend plan [list axis $sign[lindex $variables $index] [lreplace $origin $index $index $distance]]
+        }
+    }
+
+    # Draw the random starts
+    set random [amber::random::stream [dict get $settings seed] [dict get $settings stream]]
+    set count [expr {[dict get $settings starts] - [llength $plan]}]
+    set normals [amber::random::normals random [expr {$count * $dimension}]]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend plan [list random "random [expr {$index + 1}]" \
+            [lrange $normals [expr {$index * $dimension}] [expr {($index + 1) * $dimension - 1}]]]
+    }
+
+    # Walk from every start
+    set sign [expr {$g0 >= 0 ? 1 : -1}]
+    set starts {}
+    foreach entry $plan {
+        lassign $entry kind label start
+        set first [expr {$kind eq "origin" ? [list $g0 $gradient0] : {}}]
+        set walk [Walk $state $settings $start $first tally]
+        dict set walk distance {}
+        dict set walk beta {}
+        if {[dict get $walk status] eq "converged"} {
+            set distance [Norm [dict get $walk point]]
+            dict set walk distance $distance
+            dict set walk beta [expr {$sign * $distance}]
+        }
+        lappend starts [dict merge [dict create kind $kind label $label start $start] $walk]
+    }
+    dict set result starts $starts
+    dict set result evaluations [dict get $tally evaluations]
+    dict set result batches [dict get $tally batches]
+
+    # Group the converged starts
+    set regions [Regions $starts $variables [dict get $settings angle] [dict get $settings tolerance]]
+    if {[llength $regions] == 0} {
+        dict set result reason "no start converged"
+        return $result
+    }
+    dict set result regions $regions
+
+    # Report the nearest region
+    set global [least [lmap region $regions {dict get $region distance}]]
+    set chosen [lindex $regions $global]
+    dict set result status estimated
+    dict set result global $global
+    dict set result beta [dict get $chosen beta]
+    dict set result p [amber::stats::normal_tail [dict get $chosen beta]]
+    dict set result point [dict get $chosen point]
+    dict set result dominant [dict get $chosen dominant]
+    return $result
+}
+
+# Format the dominant variables with their shares in percent
+proc amber::wcp::Shares {dominant} {
+    set words {}
+    foreach pair $dominant {
+        lassign $pair name share
+        lappend words [format "%s %.1f%%" $name [expr {100 * $share}]]
+    }
+    return [join $words ", "]
+}
+
+# Return a plain-text report of a search
+proc amber::wcp::report {result state} {
+    set lines [list "Worst-case point search of [dict get $state name], dimension [amber::limit::dimension $state]"]
+    lappend lines [format "%-12s %-7s %10s  %s" start kind iterations result]
+    foreach entry [dict get $result starts] {
+        set outcome [dict get $entry status]
+        if {$outcome eq "converged"} {
+            set outcome "beta [format %.6g [dict get $entry beta]]"
+        } elseif {[dict get $entry reason] ne {}} {
+            append outcome ", [dict get $entry reason]"
+        }
+        lappend lines [format "%-12s %-7s %10d  %s" [dict get $entry label] [dict get $entry kind] \
+            [dict get $entry iterations] $outcome]
+    }
+
+    # List the regions
+    set number 0
+    foreach region [dict get $result regions] {
+        incr number
+        set labels [lmap member [dict get $region starts] {dict get [lindex [dict get $result starts] $member] label}]
+        lappend lines [format "region %d: beta %.6g, dominant %s, starts %s" $number [dict get $region beta] \
+            [Shares [dict get $region dominant]] [join $labels ", "]]
+    }
+
+    # Give the global result and the counts
+    if {[dict get $result status] eq "estimated"} {
+        lappend lines [format "global: region %d, beta %.6g, p %.4g, dominant %s" \
+            [expr {[dict get $result global] + 1}] [dict get $result beta] [dict get $result p] \
+            [Shares [dict get $result dominant]]]
+    } else {
+        lappend lines "global: not estimated, [dict get $result reason]"
+    }
+    lappend lines "[dict get $result evaluations] g evaluations in [dict get $result batches] batches,\
+        seed [dict get $result seed], stream [dict get $result stream]"
+    return [join $lines \n]
+}

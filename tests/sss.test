@@ -1,0 +1,162 @@
+# Scaled-sigma sampling tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set spec [amber::spec::load [amber::spec::default_file]]
+set one [amber::spec::path_case $spec one-path]
+set ten [amber::spec::path_case $spec ten-path]
+set scales {2 3 4 5 6}
+
+# Return the exact rates of a case at the scales
+proc exact_rates {case} {
+    return [lmap row [amber::analytic::table $case $::scales] {lindex $row 1}]
+}
+
+# Return numpy's least-squares a, b, c and exp(a + c) for a table
+proc numpy_fit {rates} {
+    return [python_check {
+import sys
+import numpy as np
+scales = np.array([2.0, 3.0, 4.0, 5.0, 6.0])
+rates = np.array([float(value) for value in sys.argv[1:]])
+design = np.column_stack([np.ones_like(scales), np.log(scales), 1.0 / scales**2])
+(a, b, c), *_ = np.linalg.lstsq(design, np.log(rates), rcond=None)
+print(repr(float(a)), repr(float(b)), repr(float(c)), repr(float(np.exp(a + c))))
+} {*}[lmap rate $rates {format %.17g $rate}]]
+}
+
+# Tell whether every pair of numbers agrees to a relative tolerance
+proc all_near {actual expected tolerance} {
+    foreach value $actual reference $expected {
+        if {abs($value - $reference) > $tolerance * abs($reference)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Return a table of rates that follows the model exactly
+proc model_rates {a b c} {
+    return [lmap scale $::scales {expr {exp($a + $b * log($scale) + $c / ($scale * $scale))}}]
+}
+
+puts "sss: fit on the exact tables"
+
+test sss-1.1 {the one-path exact-table fit and its p at s = 1 agree with numpy} -body {
+    set fit [amber::sss::extrapolate $scales [exact_rates $one]]
+    set ours [list [dict get $fit a] [dict get $fit b] [dict get $fit c] [dict get $fit p]]
+    set numpy [numpy_fit [exact_rates $one]]
+    puts [format "  one-path  a %.6g  b %.6g  c %.6g  p %s  (numpy p %.6g)" {*}[lrange $ours 0 2] \
+        [expr {[dict get $fit status] eq "estimated" ? [format %.6g [dict get $fit p]] : "not estimated: [dict get $fit reason]"}] \
+        [lindex $numpy 3]]
+    puts "  the reference document prints a = -2.079, b = 0.477, c = -13.34 and p = 2.017E-7 for comparison"
+    list [dict get $fit status] [all_near $ours $numpy 1e-9]
+} -result {estimated 1}
+
+test sss-1.2 {the ten-path exact-table fit and its p at s = 1 agree with numpy} -body {
+    set fit [amber::sss::extrapolate $scales [exact_rates $ten]]
+    set ours [list [dict get $fit a] [dict get $fit b] [dict get $fit c] [dict get $fit p]]
+    set numpy [numpy_fit [exact_rates $ten]]
+    puts [format "  ten-path  a %.6g  b %.6g  c %.6g  p %.6g  (numpy p %.6g)" {*}$ours [lindex $numpy 3]]
+    puts "  the reference document prints p = 4.152E-9 for comparison"
+    list [dict get $fit status] [all_near $ours $numpy 1e-9]
+} -result {estimated 1}
+
+test sss-1.3 {SSS is optimistic on the ten-path exact table} -body {
+    set ratios {}
+    foreach case [list $one $ten] {
+        set fit [amber::sss::extrapolate $scales [exact_rates $case]]
+        set ratio [expr {[dict get $fit p] / [amber::analytic::exact $case]}]
+        puts [format "  %s  SSS p %.4g  exact p %.4g  ratio %.4g" [dict get $case name] \
+            [dict get $fit p] [amber::analytic::exact $case] $ratio]
+        lappend ratios $ratio
+    }
+    lassign $ratios one_ratio ten_ratio
+    list [expr {$ten_ratio < 0.1}] [expr {$ten_ratio < $one_ratio}]
+} -result {1 1}
+
+puts "sss: limits of the estimate"
+
+test sss-2.1 {two scales with failures are not estimated and three are} -body {
+    set two [amber::sss::extrapolate $scales {0 0 0 0.1 0.2}]
+    set three [amber::sss::extrapolate $scales [lreplace [exact_rates $one] 0 1 0 0]]
+    list [dict get $two status] [dict get $two reason] [dict get $two used] \
+        [dict get $three status] [dict get $three used]
+} -result {{not estimated} {failures at 2 of 5 scales, and the fit needs three} {5 6} estimated {4 5 6}}
+
+test sss-2.2 {p just above 1 is not estimated and just below is} -body {
+    set above [amber::sss::extrapolate $scales [model_rates [expr {1e-4 - 1.0}] 0.0 1.0]]
+    set below [amber::sss::extrapolate $scales [model_rates [expr {-1e-4 - 1.0}] 0.0 1.0]]
+    list [dict get $above status] [dict get $above reason] [dict get $below status] \
+        [format %.6f [dict get $below p]]
+} -result {{not estimated} {p = 1.0001 is above 1} estimated 0.999900}
+
+test sss-2.3 {an interval just over two decades is too wide and one just under is not} -body {
+    list [amber::sss::Width 1e-9 1.0001e-7] [amber::sss::Width 1e-9 0.9999e-7] \
+        [amber::sss::Width 0.0 1e-9]
+} -result {{the bootstrap interval 1e-09 .. 1e-07 spans more than 2 decades} {} {the bootstrap interval 0 .. 1e-09 spans more than 2 decades}}
+
+test sss-2.4 {a model that is not finite reads as empty, never as a Tcl error} -body {
+    list [amber::sss::Model {a -2.0 b 0.5 c -13.0} 0.0] [amber::sss::Model {a -2.0 b -0.5 c -13.0} 0.0] \
+        [format %.6g [amber::sss::Model {a -2.0 b 0.5 c -13.0} 1.0]]
+} -result {{} {} -15}
+
+puts "sss: garbled input"
+
+test sss-3.1 {an empty, repeated or garbled scale list fails} -body {
+    list [catch {amber::sss::extrapolate {} {}} message] $message \
+        [catch {amber::sss::extrapolate {2 3 3} {0.1 0.2 0.3}} message] $message \
+        [catch {amber::sss::extrapolate {2 3 0} {0.1 0.2 0.3}} message] $message \
+        [catch {amber::sss::extrapolate "2 \{3" {0.1 0.2}} message] $message
+} -result [list 1 {the scale list "" must hold one or more scales} 1 {scale 3 is repeated in "2 3 3"} 1 {scale "0" must be a positive number} 1 "the scale list \"2 \{3\" must hold one or more scales"]
+
+test sss-3.2 {rates, counts and lengths out of range fail} -body {
+    list [catch {amber::sss::extrapolate {2 3 4} {0.1 0.2}} message] $message \
+        [catch {amber::sss::extrapolate {2 3 4} {0.1 0.2 1.5}} message] $message \
+        [catch {amber::sss::extrapolate {2 3 4} {0.1 0.2 NaN}} message] $message \
+        [catch {amber::sss::estimate {2 3 4} {1 2 201} 200 10 1} message] $message \
+        [catch {amber::sss::estimate {2 3 4} {1 2 3} 0 10 1} message] $message \
+        [catch {amber::sss::estimate {2 3 4} {1 2 3} 200 0 1} message] $message
+} -result {1 {3 scales need 3 rates, not "0.1 0.2"} 1 {rate "1.5" must be a number from 0 to 1} 1 {rate "NaN" must be a number from 0 to 1} 1 {failure count "201" must be a whole number from 0 to 200} 1 {samples "0" must be a whole number of at least 1} 1 {refits "0" must be a whole number of at least 1}}
+
+puts "sss: bootstrap interval"
+
+# Counts of the ten-path case at 1e5 samples per scale, rounded from the exact table
+set ten_counts [lmap rate [exact_rates $ten] {expr {round($rate * 100000)}}]
+
+test sss-4.1 {the bootstrap interval agrees with a numpy bootstrap of the same counts} -body {
+    set result [amber::sss::estimate $scales $ten_counts 100000 1000 1]
+    set numpy [python_check {
+import sys
+import numpy as np
+scales = np.array([2.0, 3.0, 4.0, 5.0, 6.0])
+counts = np.array([int(value) for value in sys.argv[1:]])
+design = np.column_stack([np.ones_like(scales), np.log(scales), 1.0 / scales**2])
+generator = np.random.default_rng(7)
+drawn = generator.binomial(100000, counts / 100000.0, size=(20000, 5))
+estimates = []
+for row in drawn:
+    (a, b, c), *_ = np.linalg.lstsq(design, np.log(row / 100000.0), rcond=None)
+    estimates.append(np.exp(a + c))
+print(repr(float(np.percentile(estimates, 2.5))), repr(float(np.percentile(estimates, 97.5))))
+} {*}$ten_counts]
+    puts [format "  ours %.4g .. %.4g (1000 refits)  numpy %.4g .. %.4g (20000 refits)  p %.4g" \
+        [dict get $result lower] [dict get $result upper] {*}$numpy [dict get $result p]]
+    list [dict get $result status] \
+        [all_near [list [dict get $result lower] [dict get $result upper]] $numpy 0.15] \
+        [expr {[dict get $result lower] < [dict get $result p] && [dict get $result p] < [dict get $result upper]}]
+} -result {estimated 1 1}
+
+test sss-4.2 {refits that lose a scale's failures leave the interval not estimated} -body {
+    set result [amber::sss::estimate $scales {0 0 1 3 6} 200 200 1]
+    list [dict get $result status] [string match "* of 200 refits were not estimated, the first because *" \
+        [dict get $result reason]]
+} -result {{not estimated} 1}
+
+test sss-4.3 {the same seed gives the same interval} -body {
+    set first [amber::sss::estimate $scales $ten_counts 100000 50 3]
+    set second [amber::sss::estimate $scales $ten_counts 100000 50 3]
+    list [expr {[dict get $first lower] == [dict get $second lower]}] \
+        [expr {[dict get $first upper] == [dict get $second upper]}] [dict get $first stream]
+} -result {1 1 99}
+
+cleanupTests

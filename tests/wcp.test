@@ -1,0 +1,298 @@
+# Worst-case point search tests
+source [file join [file dirname [info script]] common.tcl]
+
+set settings {starts 6 axes 2 step 0.001 iterations 50 tolerance 1e-6 angle 10 seed 1 stream 2}
+set one_path {name one-path mean 20e-12 sigma 5e-12 limit 45e-12 more 0 more_sigma 4e-12}
+set ten_path {name ten-path mean 20e-12 sigma 5e-12 limit 45e-12 more 10 more_sigma 4e-12}
+
+# Search a case with the shared settings and some changed
+proc search_case {case args} {
+    return [amber::wcp::search [amber::analytic::state $case] [dict merge $::settings $args]]
+}
+
+# Return the error code and message of a script
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Count the calls and points seen by an evaluator
+proc counting {command points} {
+    incr ::seen_batches
+    incr ::seen_points [llength $points]
+    return [{*}$command $points]
+}
+
+# Return the same value at every point
+proc constant {value points} {
+    return [lrepeat [llength $points] $value]
+}
+
+# Return g = 2 - z0, moved off the boundary on every single-point batch
+proc shifted {points} {
+    set values [lmap point $points {expr {2.0 - [lindex $point 0]}}]
+    if {[llength $points] == 1} {
+        set values [lmap value $values {expr {$value + 1e-3}}]
+    }
+    return $values
+}
+
+# Return a word where a number belongs
+proc garbled {points} {
+    return [lrepeat [llength $points] slow]
+}
+
+# Return one value too few
+proc short {points} {
+    return [lrepeat [expr {[llength $points] - 1}] 1.0]
+}
+
+# Build a converged start at a point
+proc converged {point} {
+    set distance [expr {sqrt([amber::wcp::Dot $point $point])}]
+    return [dict create status converged point $point distance $distance beta $distance]
+}
+
+puts "wcp.test: one path"
+
+test wcp-one-1 {the one-path search finds beta 5} -body {
+    set result [search_case $one_path]
+    puts "one-path: beta [dict get $result beta], p [dict get $result p]"
+    list [dict get $result status] [expr {abs([dict get $result beta] - 5.0) <= 1e-6}]
+} -result {estimated 1}
+
+test wcp-one-2 {p agrees with Q(5) from scipy} -body {
+    set result [search_case $one_path]
+    set tail [python_check {from scipy.stats import norm; print(repr(float(norm.sf(5.0))))}]
+    puts "one-path: p [dict get $result p], scipy Q(5) $tail"
+    expr {abs([dict get $result p] / $tail - 1.0) <= 1e-5}
+} -result 1
+
+test wcp-one-3 {path0 holds the whole distance} -body {
+    set dominant [dict get [search_case $one_path] dominant]
+    puts "one-path: dominant $dominant"
+    list [llength $dominant] [lindex $dominant 0 0] [expr {[lindex $dominant 0 1] == 1.0}]
+} -result {1 path0 1}
+
+test wcp-one-4 {g0 over the gradient length is 5 by hand, and the search agrees} -body {
+    set result [search_case $one_path]
+    set linear [expr {[dict get $result g0] / abs([lindex [dict get $result gradient0] 0])}]
+    puts "one-path: g0 [dict get $result g0], gradient0 [dict get $result gradient0], ratio $linear"
+
+    # Slack 25 ps over sigma 5 ps
+    list [expr {abs($linear - 25.0 / 5.0) <= 1e-9}] [expr {abs([dict get $result beta] - $linear) <= 1e-6}]
+} -result {1 1}
+
+test wcp-one-5 {the counts equal the points and batches the evaluator sees} -body {
+    set state [amber::analytic::state $one_path]
+    dict set state evaluate [list counting [dict get $state evaluate]]
+    set ::seen_batches 0
+    set ::seen_points 0
+    set result [amber::wcp::search $state $settings]
+    puts "one-path: [dict get $result evaluations] evaluations in [dict get $result batches] batches,\
+        evaluator saw $::seen_points in $::seen_batches"
+    list [expr {[dict get $result evaluations] == $::seen_points}] \
+        [expr {[dict get $result batches] == $::seen_batches}] [expr {$::seen_points > 0}]
+} -result {1 1 1}
+
+test wcp-one-6 {starts come in the order origin, axes and random, the random ones from the stream} -body {
+    set result [search_case $one_path]
+    set random [amber::random::stream 1 2]
+    set normals [amber::random::normals random 3]
+    set starts [dict get $result starts]
+    list [lmap entry $starts {dict get $entry kind}] [lmap entry $starts {dict get $entry label}] \
+        [lmap entry [lrange $starts 0 2] {format %.6f [dict get $entry start]}] \
+        [expr {[lmap entry [lrange $starts 3 end] {dict get $entry start}] eq $normals}]
+} -result {{origin axis axis random random random} {origin +path0 -path0 {random 1} {random 2} {random 3}} {0.000000 5.000000 -5.000000} 1}
+
+test wcp-one-7 {the report gives the starts, the regions and the global result} -body {
+    set state [amber::analytic::state $one_path]
+    set text [amber::wcp::report [amber::wcp::search $state $settings] $state]
+    puts $text
+    list [regexp -line {^origin\s+origin\s+2\s+beta 5$} $text] \
+        [regexp -line {^region 1: beta 5, dominant path0 100.0%, starts origin, } $text] \
+        [regexp -line {^global: region 1, beta 5, p 2.867e-07, dominant path0 100.0%$} $text] \
+        [regexp -line {^28 g evaluations in 17 batches, seed 1, stream 2$} $text]
+} -result {1 1 1 1}
+
+puts "wcp.test: ten paths"
+
+test wcp-ten-1 {the gradient at the origin and the steepest axes, ties to the lower index} -body {
+    set result [search_case $ten_path]
+    set gradient [dict get $result gradient0]
+    puts "ten-path: gradient0 $gradient"
+    list [expr {abs([lindex $gradient 0] + 5e-12) <= 1e-20}] \
+        [expr {[lmap value [lrange $gradient 1 end] {expr {abs($value + 4e-12) <= 1e-20}}] eq [lrepeat 10 1]}] \
+        [lmap entry [dict get $result starts] {dict get $entry label}]
+} -result {1 1 {origin +path0 -path0 +path1 -path1 {random 1}}}
+
+test wcp-ten-2 {every seed from 1 to 10 finds beta 5 and reports beta 6.25 as other regions} -body {
+    set found {}
+    set lacking {}
+    foreach seed {1 2 3 4 5 6 7 8 9 10} {
+        set result [search_case $ten_path seed $seed]
+        set counts {0 0 0}
+        foreach entry [dict get $result starts] {
+            set beta [dict get $entry beta]
+            if {$beta ne {} && abs($beta - 5.0) <= 1e-6} {
+                lset counts 0 [expr {[lindex $counts 0] + 1}]
+            } elseif {$beta ne {} && abs($beta - 6.25) <= 1e-6} {
+                lset counts 1 [expr {[lindex $counts 1] + 1}]
+            } else {
+                lset counts 2 [expr {[lindex $counts 2] + 1}]
+            }
+        }
+        set others 0
+        set index 0
+        foreach region [dict get $result regions] {
+            if {$index != [dict get $result global] && abs([dict get $region beta] - 6.25) <= 1e-6} {
+                incr others
+            }
+            incr index
+        }
+        puts "ten-path seed $seed: global beta [dict get $result beta], starts at 5, 6.25 and elsewhere: $counts,\
+            other regions at 6.25: $others"
+        if {!([dict get $result beta] ne {} && abs([dict get $result beta] - 5.0) <= 1e-6)} {
+            dict set found seed_$seed "global beta [dict get $result beta]"
+        }
+        if {$others == 0} {
+            lappend lacking $seed
+        }
+    }
+    list [listed_misses wcp_ten_path_global $found] $lacking
+} -result {{{} {}} {}}
+
+puts "wcp.test: least"
+
+test wcp-least-1 {the least of unequal values in either order} -body {
+    list [amber::wcp::least {3.0 1.0 2.0}] [amber::wcp::least {1.0 3.0}] [amber::wcp::least {3.0 1.0}]
+} -result {1 0 1}
+
+test wcp-least-2 {a tie goes to the lower index} -body {
+    amber::wcp::least {2.0 1.5 1.5}
+} -result 1
+
+test wcp-least-3 {an empty list fails} -body {
+    failure {amber::wcp::least {}}
+} -result {{AMBER WCP} {no distance to pick the least from}}
+
+test wcp-least-4 {a word among the distances fails} -body {
+    failure {amber::wcp::least {1.0 far}}
+} -result {{AMBER WCP} {distance "far" is not a finite number}}
+
+puts "wcp.test: regions"
+
+test wcp-regions-1 {points 9.9 degrees apart share a region in either order} -body {
+    set angle [expr {9.9 * acos(-1) / 180.0}]
+    set near [converged {5.0 0.0}]
+    set far [converged [list [expr {5.5 * cos($angle)}] [expr {5.5 * sin($angle)}]]]
+    list [lmap region [amber::wcp::Regions [list $near $far] {a b} 10.0 1e-6] {dict get $region starts}] \
+        [lmap region [amber::wcp::Regions [list $far $near] {a b} 10.0 1e-6] {dict get $region starts}] \
+        [lmap region [amber::wcp::Regions [list $far $near] {a b} 10.0 1e-6] {dict get $region beta}]
+} -result {{{0 1}} {{1 0}} 5.0}
+
+test wcp-regions-2 {points 10.1 degrees apart open two regions, the nearer first} -body {
+    set angle [expr {10.1 * acos(-1) / 180.0}]
+    set near [converged {5.0 0.0}]
+    set far [converged [list [expr {5.5 * cos($angle)}] [expr {5.5 * sin($angle)}]]]
+    list [lmap region [amber::wcp::Regions [list $near $far] {a b} 10.0 1e-6] {dict get $region starts}] \
+        [lmap region [amber::wcp::Regions [list $far $near] {a b} 10.0 1e-6] {dict get $region starts}]
+} -result {{0 1} {1 0}}
+
+test wcp-regions-3 {a boundary through the origin gives beta 0 and p 0.5} -body {
+    set result [search_case {name edge mean 20e-12 sigma 5e-12 limit 20e-12 more 0 more_sigma 4e-12}]
+    puts "edge: beta [dict get $result beta], p [dict get $result p], regions [llength [dict get $result regions]]"
+    list [dict get $result status] [expr {abs([dict get $result beta]) <= 1e-6}] \
+        [expr {abs([dict get $result p] - 0.5) <= 1e-6}] [llength [dict get $result regions]] [dict get $result dominant]
+} -result {estimated 1 1 1 {}}
+
+puts "wcp.test: iteration limit"
+
+test wcp-limit-1 {the origin start converges with exactly n iterations and not with n - 1} -body {
+    set found [lindex [dict get [search_case $one_path starts 1 axes 0] starts] 0]
+    set count [dict get $found iterations]
+    set enough [search_case $one_path starts 1 axes 0 iterations $count]
+    set fewer [search_case $one_path starts 1 axes 0 iterations [expr {$count - 1}]]
+    set last [lindex [dict get $fewer starts] 0]
+    puts "one-path origin: converges in $count iterations, with [expr {$count - 1}]:\
+        [dict get $last status] at {[dict get $last point]}"
+    list [expr {$count >= 2}] [dict get [lindex [dict get $enough starts] 0] status] \
+        [expr {abs([dict get $enough beta] - 5.0) <= 1e-6}] \
+        [dict get $last status] [expr {[dict get $last iterations] == $count - 1}] \
+        [expr {abs([lindex [dict get $last point] 0] - 5.0) <= 1e-9}] [dict get $last beta] \
+        [dict get $fewer status] [dict get $fewer reason] [dict get $fewer beta]
+} -result {1 converged 1 {not converged} 1 1 {} {not estimated} {no start converged} {}}
+
+test wcp-limit-2 {an end point off the boundary on its fresh evaluation is not accepted} -body {
+    set state [amber::limit::create shifted z0 shifted]
+    set result [amber::wcp::search $state [dict merge $settings {starts 1 axes 0}]]
+    set entry [lindex [dict get $result starts] 0]
+    puts "shifted: [dict get $entry status], [dict get $entry reason]"
+    list [dict get $entry status] [dict get $entry reason] [dict get $result status]
+} -result {{not converged} {end point is 0.001 sigma off the boundary on a fresh evaluation} {not estimated}}
+
+puts "wcp.test: degenerate and nominal cases"
+
+test wcp-zero-1 {a constant evaluator reads not estimated} -body {
+    set state [amber::limit::create flat {z0 z1} {constant 1e-12}]
+    set result [amber::wcp::search $state $settings]
+    puts "flat: [dict get $result status], [dict get $result reason]"
+    list [dict get $result status] [dict get $result reason] [dict get $result beta] [dict get $result p] \
+        [dict get $result starts] [dict get $result evaluations] [dict get $result batches]
+} -result {{not estimated} {the gradient at the origin is zero in every variable} {} {} {} 3 1}
+
+test wcp-nominal-1 {a 15 ps limit gives beta -1 and p = Phi(1)} -body {
+    set case {name nominal mean 20e-12 sigma 5e-12 limit 15e-12 more 0 more_sigma 4e-12}
+    set result [search_case $case]
+    set phi [python_check {from scipy.stats import norm; print(repr(float(norm.cdf(1.0))))}]
+    set exact [amber::analytic::exact $case]
+    puts "nominal: beta [dict get $result beta], p [dict get $result p], scipy $phi, exact $exact"
+    list [expr {abs([dict get $result beta] + 1.0) <= 1e-6}] [format %.4f [dict get $result p]] \
+        [expr {abs([dict get $result p] - $phi) <= 1e-6}] [expr {abs([dict get $result p] - $exact) <= 1e-6}]
+} -result {1 0.8413 1 1}
+
+puts "wcp.test: garbled input"
+
+test wcp-garbled-1 {a word from the evaluator fails with the limit state's message} -body {
+    failure {amber::wcp::search [amber::limit::create slow {z0 z1} garbled] $settings}
+} -result {{AMBER LIMIT} {limit state slow returned "slow" at point {0.0 0.0}, which is not a finite number}}
+
+test wcp-garbled-2 {one value too few fails with the limit state's message} -body {
+    failure {amber::wcp::search [amber::limit::create short {z0 z1} short] $settings}
+} -result {{AMBER LIMIT} {limit state short returned 2 values for 3 points}}
+
+test wcp-settings-1 {garbled, missing and just-out-of-range settings name their key} -body {
+    set state [amber::analytic::state $one_path]
+    set messages {}
+    foreach {key value} {
+        starts 0 axes 3 axes -1 step 0 step fine iterations 0 tolerance 0 tolerance NaN
+        angle 0 angle 180 seed one stream 4294967296
+    } {
+        lappend messages [failure {amber::wcp::search $state [dict replace $settings $key $value]}]
+    }
+    lappend messages [failure {amber::wcp::search $state [dict remove $settings tolerance]}]
+    lappend messages [failure {amber::wcp::search $state "starts"}]
+    join $messages \n
+} -result {{AMBER WCP} {setting starts "0" must be a count of at least 1}
+{AMBER WCP} {setting axes 3 needs 7 starts, but starts is 6}
+{AMBER WCP} {setting axes "-1" must be a count of at least 0}
+{AMBER WCP} {setting step "0" must be a number above 0}
+{AMBER WCP} {setting step "fine" must be a number above 0}
+{AMBER WCP} {setting iterations "0" must be a count of at least 1}
+{AMBER WCP} {setting tolerance "0" must be a number above 0}
+{AMBER WCP} {setting tolerance "NaN" must be a number above 0}
+{AMBER WCP} {setting angle "0" must be a number between 0 and 180, both excluded}
+{AMBER WCP} {setting angle "180" must be a number between 0 and 180, both excluded}
+{AMBER WCP} {setting seed "one" must be an integer from 0 to 4294967295}
+{AMBER WCP} {setting stream "4294967296" must be an integer from 0 to 4294967295}
+{AMBER WCP} {setting tolerance is missing}
+{AMBER WCP} {settings "starts" are not a dict}}
+
+test wcp-settings-2 {the least settings at each limit run} -body {
+    set result [search_case $one_path starts 1 axes 0 iterations 2 angle 0.001]
+    list [dict get $result status] [llength [dict get $result starts]]
+} -result {estimated 1}
+
+cleanupTests
