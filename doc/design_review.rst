@@ -26,12 +26,12 @@ The findings below came from the design review of the plan and from a second rev
      - A disagreement flag on point estimates fires on nearly every strike when Monte Carlo sees no failure.
      - high
      - Estimates are compared as intervals, a Monte Carlo run with no failure giving its Clopper-Pearson upper bound.
-     - not built: ``upset:build:findings_report``
+     - the interval with no failure and with all failures: ``tests/stats.test`` (stats-cp-1, stats-cp-2), ``tests/mc.test`` (mc-1.4). The flag itself: ``upset:build:findings_report``
    * - R4
      - SSS at 50 to 200 samples per scale is noise, and the s = 0 extrapolation fault would crash on +Inf plus -Inf.
      - high
      - SSS is proven on the exact tables and on analytic sampling at 10^5 per scale. A non-finite value is a reported result.
-     - not built: ``upset:build:estimator_sss``, ``upset:build:fault_sss_zero_extrapolation``
+     - ``tests/sss.test`` (exact-table fits against numpy, the limits of the estimate, the bootstrap against numpy), ``tests/sss_sampling.test`` (optimism on ten-path samples for seeds 1 to 4), the planted fault ``sss_zero_extrapolation``. On decks: ``upset:build:deck_sss``
    * - R5
      - The cache key misses included text, so a changed model or netlist serves stale results.
      - high
@@ -46,17 +46,17 @@ The findings below came from the design review of the plan and from a second rev
      - Random WCP starts miss the critical path in the ten-path case.
      - high
      - Starts at the origin, then both signs of the most sensitive axes, then seeded random starts. A seed that misses beta = 5 stays in as a listed miss.
-     - not built: ``upset:build:estimator_wcp``
+     - ``tests/wcp.test`` (wcp-ten-2, seeds 1 to 10, no miss). On decks: ``upset:build:deck_wcp``
    * - R8
      - A WCP search on DICE re-runs whole-cell decks and does not fit in CI.
      - high
      - A search deck carries only the strike being searched.
-     - not built: ``upset:build:estimator_wcp``, ``upset:build:cell_amber_dice_1``
+     - not built: ``upset:build:deck_wcp``, ``upset:build:cell_amber_dice_1``
    * - R9
      - The Monte Carlo interval alone cannot catch a WCP value that is off by a factor of 2.
      - high
      - The WCP value is also held to 200 mean-shifted importance samples within a factor of 1.5.
-     - not built: ``upset:build:importance_sampling``
+     - ``tests/importance.test`` on both path cases, and ``bin/amber-upset wcp``, which fails when the two differ by more. On decks: ``upset:build:deck_importance_sampling``
    * - R10
      - The flip-flop deck budget is too low for sixteen strikes.
      - high
@@ -66,7 +66,7 @@ The findings below came from the design review of the plan and from a second rev
      - The WCP search gives p = Phi(-beta) near 0 or 0.5 when the nominal cell already fails Qspec, while the true p is near 1.
      - high
      - When g(0) < 0 the search looks for the nearest point with g >= 0 and gives beta a negative sign, tested on an analytic case with p above 0.5.
-     - not built: ``upset:build:wcp_nominal_failure``
+     - ``tests/wcp.test`` (wcp-nominal-1, the one-path case with a 15 ps limit). On a cell: ``upset:build:wcp_nominal_failure``
    * - S2
      - No check compares the size of the mismatch with the kit's, so a zeroed mismatch term or a lost factor passes every other test.
      - high

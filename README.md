@@ -24,6 +24,9 @@ The test runner ends with a line `N passed, N failed` and exits non-zero on any 
 |---|---|
 | `bin/amber-upset run` | every stage that is built, now the nominal Qcrit |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
+| `bin/amber-upset mc -case NAME` | brute Monte Carlo on a path case of the spec |
+| `bin/amber-upset sss -case NAME` | scaled-sigma sampling on a path case, with the fit of its exact table |
+| `bin/amber-upset wcp -case NAME` | worst-case point search on a path case, held to importance sampling |
 | `bin/amber-upset pending` | prints `signoff/pending` and fails if an accuracy check stands on it |
 
 | Option | Meaning |
@@ -31,6 +34,12 @@ The test runner ends with a line `N passed, N failed` and exits non-zero on any 
 | `-spec FILE` | the spec file to read |
 | `-jobs N` | ngspice processes at once (default: the core count) |
 | `-cells LIST` | only these cells of the spec |
+| `-case NAME` | the path case of `mc`, `sss` and `wcp` (`one-path`, `ten-path`) |
+| `-limit TIME` | a delay limit instead of the path case's own (`30ps`) |
+| `-seed N` | a seed instead of the spec's `path_samples -seed` |
+| `-samples N` | the Monte Carlo count, or the count per scale of `sss` |
+
+Every option can also be written with two dashes (`--case one-path`).
 
 `qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. A cache entry whose `result` does not end with `end KEY`, or whose lines do not parse, is an error that names the entry. Delete the entry to run it again.
 
@@ -47,7 +56,10 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `qspec 5fC ?-cell NAME?` | the charge limit, with optional per-cell values |
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
-| `sigma_targets`, `disagree_factor`, `samples` | settings of the estimators |
+| `sigma_targets`, `disagree_factor`, `samples` | settings of the estimators on the cells |
+| `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
+| `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
+| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg` | worst-case point settings of the path cases |
 
 qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
 
@@ -83,6 +95,46 @@ After the bisection the deck runs the strike once more at Qcrit to 20 fall time 
 | amber_nand2_1 | Y | b11 | 14.3066 | 12 | 14.2969 .. 14.3164 | 14.3076 |
 
 A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 nearly double its Qcrit over b01 and b10. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`).
+
+## Failure probability
+
+The estimators share one limit state g(z) of a vector z of independent standard normal variables, and a sample fails when g(z) < 0. The path cases of the reference document "MunEDA mocks both Solido HSMC and Cadence SSS for lame Monte Carlo (ESNUG 575, Item 2)", section 3, give a g with a closed-form failure probability, so every estimator is checked against the exact value before it runs on decks. The one-path case is a delay of 20 ps + 5 ps z0 against a 45 ps limit. The ten-path case adds ten paths of the same mean with a sigma of 4 ps, and g is the limit minus the largest delay.
+
+| Estimator | Method | Result |
+|---|---|---|
+| Monte Carlo | N samples of z ~ N(0, I) | p, failure count, 95% Clopper-Pearson interval |
+| scaled-sigma sampling (SSS) | N samples of z ~ N(0, s^2 I) at each scale s, least-squares fit of log p = a + b log s + c/s^2 over the scales with failures | a, b, c, p = exp(a + c), 95% percentile bootstrap interval from binomial redraws of the counts |
+| worst-case point (WCP) | HL-RF steps with forward differences from the origin, then both signs of the axes that are steepest at the origin, then random starts | beta of each start, failure regions, global beta, p = Phi(-beta), variables with more than 10% of beta^2 |
+| importance sampling | samples of z ~ N(u*, I) around the global worst-case point u*, each failure weighted by the density ratio | p and its standard error, held to the WCP p within a factor of 1.5 |
+
+An estimate is a value or "not estimated" with its reason, never a Tcl error. SSS is not estimated with failures at fewer than three scales, a fit that is singular or not finite at s = 1, a p above 1, a refit of the bootstrap that is itself not estimated, or an interval wider than two decades. A WCP start that reaches the iteration limit, or whose end point lies off the boundary on a fresh evaluation, is reported as not converged and gives no beta. When g(0) < 0 the nominal point already fails, beta is negative and p is above one half. `bin/amber-upset wcp` exits 1 when importance sampling and the WCP p differ by more than a factor of 1.5.
+
+The samples come from the project's own generator, so a seed gives the same z on every machine. It is MRG32k3a, whose six state words are taken from SplitMix64 started at seed * 2^32 + stream, and normal values are made from pairs of uniforms by Box-Muller. Each use draws from its own stream:
+
+| Stream | Use |
+|---|---|
+| 1 | Monte Carlo |
+| 2 | random WCP starts |
+| 3 | importance sampling |
+| 99 | SSS bootstrap redraws |
+| 100 + s | SSS samples at scale s |
+
+### Path case results
+
+These came from the commands shown, on the shipped spec (10^5 samples, 1000 bootstrap refits, seed 1).
+
+| Figure | one-path | ten-path | Command |
+|---|---|---|---|
+| exact p | 2.867e-7 (5.000 sigma) | 2.887e-7 (4.999 sigma) | every command |
+| Monte Carlo | 0 failures, interval 0 .. 3.689e-5 | 0 failures, interval 0 .. 3.689e-5 | `bin/amber-upset mc --case NAME` |
+| SSS on the exact table | a = -2.079, b = 0.4771, c = -13.34, p = 2.017e-7 | a = 1.282, b = -0.4885, c = -20.58, p = 4.152e-9 | `bin/amber-upset sss --case NAME` |
+| SSS on samples | 2.228e-7, interval 1.167e-7 .. 4.085e-7 | 3.675e-9, interval 2.492e-9 .. 5.272e-9 | `bin/amber-upset sss --case NAME` |
+| WCP | beta 5, one region | beta 5, with regions at 6.25 on path1 and path9 | `bin/amber-upset wcp --case NAME` |
+| importance sampling | 3.274e-7, 1.142 times the WCP p | 3.053e-7, 1.065 times the WCP p | `bin/amber-upset wcp --case NAME` |
+
+SSS is optimistic by a factor of about 70 on the ten-path case, on the exact table and on samples alike, because the further paths raise p at the large scales where they matter and the fit carries that curvature down to s = 1. `tests/sss_sampling.test` repeats the sampled fit for seeds 1 to 4 (ratios to the exact p from 0.0127 to 0.0150 on ten-path). On the ten-path case the -path0 start sits where paths 1 to 10 tie, every forward difference sees the full slope, and the walk creeps towards the point where all ten fail at once until the iteration limit stops it.
+
+A test case that fails stays in the suite as a listed miss, with a row `upset:miss:CHECK.ITEM` in `signoff/pending`. The test fails when a miss occurs without its row and when a row stands without its miss. The one listed now is the reference document's ten-path value at s = 5, printed as 0.72454 where the recomputed 0.7245453 rounds to 0.72455.
 
 ## Replay in signoff
 
