@@ -91,11 +91,12 @@ test analytic-2.1 {g at hand-worked points of the ten-path case} -body {
     set origin [lrepeat 11 0.0]
     set critical [lreplace $origin 0 0 1.0]
     set third [lreplace $origin 3 3 7.0]
-    set both [lreplace $critical 3 3 1.5]
-    lmap value [amber::limit::evaluate $state [list $origin $critical $third $both]] {
+    set later [lreplace $critical 3 3 1.5]
+    set earlier [lreplace [lreplace $origin 0 0 2.0] 3 3 1.0]
+    lmap value [amber::limit::evaluate $state [list $origin $critical $third $later $earlier]] {
         format %.6g [expr {$value * 1e12}]
     }
-} -result {25 20 -3 19}
+} -result {25 20 -3 19 15}
 
 test analytic-2.2 {the variables are named by path, the critical path first} -body {
     set state [amber::analytic::state $ten]

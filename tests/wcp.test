@@ -49,6 +49,12 @@ proc short {points} {
     return [lrepeat [expr {[llength $points] - 1}] 1.0]
 }
 
+# Return g = 3 sqrt(a^2 + b^2) - (a z0 + b z1), a plane at distance 3 along (a, b)
+proc plane {a b points} {
+    set reach [expr {3.0 * sqrt($a * $a + $b * $b)}]
+    return [lmap point $points {expr {$reach - $a * [lindex $point 0] - $b * [lindex $point 1]}}]
+}
+
 # Build a converged start at a point
 proc converged {point} {
     set distance [expr {sqrt([amber::wcp::Dot $point $point])}]
@@ -163,6 +169,18 @@ test wcp-ten-2 {every seed from 1 to 10 finds beta 5 and reports beta 6.25 as ot
     }
     list [listed_misses wcp_ten_path_global $found] $lacking
 } -result {{{} {}} {}}
+
+test wcp-plane-1 {a plane gives beta 3 and shares a^2 and b^2 over their sum by hand, largest first in both orders} -body {
+    set rows {}
+    foreach {a b} {1.0 2.0 2.0 1.0} {
+        set state [amber::limit::create plane {x y} [list plane $a $b]]
+        set result [amber::wcp::search $state $::settings]
+        puts "plane $a $b: beta [dict get $result beta], dominant [dict get $result dominant]"
+        lappend rows [format %.6f [dict get $result beta]] \
+            [lmap pair [dict get $result dominant] {list [lindex $pair 0] [format %.6f [lindex $pair 1]]}]
+    }
+    set rows
+} -result {3.000000 {{y 0.800000} {x 0.200000}} 3.000000 {{x 0.800000} {y 0.200000}}}
 
 puts "wcp.test: least"
 
