@@ -185,7 +185,7 @@ proc amber::cli::wcp {options} {
     lassign [PathCase wcp $options] spec case state exact
     set samples [dict get $spec path_samples]
     set seed [dict get $samples seed]
-    set settings [dict merge [dict get $spec path_search] [dict create seed $seed stream 2]]
+    set settings [dict merge [dict get $spec path_search] [dict create seed $seed stream $amber::wcp::stream]]
     set result [amber::wcp::search $state $settings]
     puts [amber::wcp::report $result $state]
     if {[dict get $result status] ne "estimated"} {
@@ -196,7 +196,7 @@ proc amber::cli::wcp {options} {
 
     # Hold the WCP value to importance sampling at the worst-case point
     set count [dict get $samples importance]
-    set sampled [amber::importance::estimate $state [dict get $result point] $count $seed 3]
+    set sampled [amber::importance::estimate $state [dict get $result point] $count $seed $amber::importance::stream]
     set compared [amber::importance::compare [dict get $sampled p] [dict get $result p] $factor]
     puts [format "  %-22s %.4g +- %.2g (%d samples, %d failing, seed %d, stream %d)" \
         "importance sampling" [dict get $sampled p] [dict get $sampled stderr] $count \

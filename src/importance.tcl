@@ -1,6 +1,8 @@
 # Mean-shifted importance sampling
 
-namespace eval amber::importance {}
+namespace eval amber::importance {
+    variable stream 3
+}
 
 # Throw an importance-sampling error
 proc amber::importance::Fail {message} {

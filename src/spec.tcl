@@ -185,6 +185,15 @@ proc amber::spec::Count {label text {least 0}} {
     return $value
 }
 
+# Parse a seed of the random streams
+proc amber::spec::Seed {text} {
+    set value [Count -seed $text]
+    if {$value >= 2**32} {
+        Error "-seed $text must be below 2^32"
+    }
+    return $value
+}
+
 # Check a plain name for a section, cell, state or node
 proc amber::spec::Name {label text} {
     if {![regexp {^[A-Za-z0-9_]+$} $text]} {
@@ -376,7 +385,7 @@ proc amber::spec::read_samples {args} {
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
-    set seed [Count -seed [dict get $options -seed]]
+    set seed [Seed [dict get $options -seed]]
 
     set scales [Scales [dict get $options -sss_scales]]
     dict set reading spec samples [dict create mc $mc sss_scales $scales \
@@ -440,8 +449,8 @@ proc amber::spec::read_path_samples {args} {
     set scales [Scales [dict get $options -sss_scales]]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set bootstrap [Count -bootstrap [dict get $options -bootstrap] 1]
-    set importance [Count -importance [dict get $options -importance] 1]
-    set seed [Count -seed [dict get $options -seed]]
+    set importance [Count -importance [dict get $options -importance] 2]
+    set seed [Seed [dict get $options -seed]]
     dict set reading spec path_samples [dict create mc $mc sss_scales $scales sss_count $count \
         bootstrap $bootstrap importance $importance seed $seed]
     return

@@ -1,6 +1,8 @@
 # Worst-case point search
 
-namespace eval amber::wcp {}
+namespace eval amber::wcp {
+    variable stream 2
+}
 
 # Throw a search error
 proc amber::wcp::Fail {message} {

@@ -506,4 +506,11 @@ test spec-8.8 {a case given twice fails at its second line} -body {
     load_error [path_variant twice {13 {path_case one-path -mean 20ps -sigma 5ps -limit 45ps}}]
 } -result {{AMBER SPEC} {FILE:13: path_case one-path given again, first at line 12}}
 
+test spec-8.9 {importance sampling needs two samples and a seed must be below 2^32} -body {
+    list [load_error [path_variant one_sample {14 {path_samples -mc 1000 -sss_scales {2 3} -sss_count 100 -bootstrap 10 -importance 1 -seed 1}}]] \
+        [dict get [amber::spec::load [path_variant two_samples {14 {path_samples -mc 1000 -sss_scales {2 3} -sss_count 100 -bootstrap 10 -importance 2 -seed 4294967295}}]] path_samples importance] \
+        [load_error [path_variant wide_seed {14 {path_samples -mc 1000 -sss_scales {2 3} -sss_count 100 -bootstrap 10 -importance 2 -seed 4294967296}}]] \
+        [variant_error cell_seed {11 {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 4294967296}}]
+} -result {{{AMBER SPEC} {FILE:14: -importance 1 must be at least 2}} 2 {{AMBER SPEC} {FILE:14: -seed 4294967296 must be below 2^32}} {{AMBER SPEC} {FILE:11: -seed 4294967296 must be below 2^32}}}
+
 cleanupTests
