@@ -1,0 +1,305 @@
+# Timed path tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cases [file join $::amber_test_root tests cases timing]
+set hand [file join $cases hand_tt_025C_1v80.lib]
+set liberty_dir [file join $::amber_test_root build liberty]
+set library [file join $liberty_dir amber_tt_025C_1v80.lib]
+
+# Run a script that must fail and return its error code and message
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no failure"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Write a variant of the hand-made library and insist that the change was made
+proc hand_variant {name from to} {
+    set channel [open $::hand r]
+    set text [read $channel]
+    close $channel
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "hand_variant: '$from' is not in the hand-made library"
+    }
+    set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    set path [file join [scratch timing-$name] $name.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Format a delay in ps
+proc ps {seconds} {
+    return [format %.2f [expr {$seconds * 1e12}]]
+}
+
+puts "timing.test: OpenSTA output"
+
+set good_output "path rise = 0.164346\npath fall = 0.212442\n"
+
+test timing-parse-1 {the path lines are read in ns and returned in seconds} -body {
+    set delays [amber::timing::parse $good_output]
+    list [expr {abs([dict get $delays rise] - 1.64346e-10) < 1e-20}] \
+        [expr {abs([dict get $delays fall] - 2.12442e-10) < 1e-20}]
+} -result {1 1}
+
+test timing-parse-2 {a warning line fails and is named} -body {
+    failure {amber::timing::parse "Warning 1294: chain.lib line 85, port C not found.\n$good_output"}
+} -result {{AMBER TIMING} {OpenSTA reported 'Warning 1294: chain.lib line 85, port C not found.'}}
+
+test timing-parse-3 {an error line in any case fails and is named} -body {
+    failure {amber::timing::parse "${good_output}ERROR: something went wrong\n"}
+} -result {{AMBER TIMING} {OpenSTA reported 'ERROR: something went wrong'}}
+
+test timing-parse-4 {a missing fall line fails} -body {
+    failure {amber::timing::parse "path rise = 0.164346\n"}
+} -result {{AMBER TIMING} {OpenSTA printed no fall path}}
+
+test timing-parse-5 {a missing rise line fails} -body {
+    failure {amber::timing::parse "path fall = 0.212442\n"}
+} -result {{AMBER TIMING} {OpenSTA printed no rise path}}
+
+test timing-parse-6 {a repeated rise line fails} -body {
+    failure {amber::timing::parse "${good_output}path rise = 0.1\n"}
+} -result {{AMBER TIMING} {OpenSTA printed the rise path twice, again in 'path rise = 0.1'}}
+
+test timing-parse-7 {a garbled number fails} -body {
+    failure {amber::timing::parse "path rise = 0.16x346\npath fall = 0.212442\n"}
+} -result {{AMBER TIMING} {OpenSTA printed '0.16x346', not a number, in 'path rise = 0.16x346'}}
+
+test timing-parse-8 {a number too large for a double fails} -body {
+    failure {amber::timing::parse "path rise = 1e999\npath fall = 0.212442\n"}
+} -result {{AMBER TIMING} {OpenSTA printed '1e999', not a number, in 'path rise = 1e999'}}
+
+test timing-parse-9 {a failed exit fails even with both path lines} -body {
+    failure {amber::timing::parse $good_output 1}
+} -result {{AMBER TIMING} {OpenSTA exited with status 1}}
+
+test timing-parse-10 {a stray line fails} -body {
+    failure {amber::timing::parse "${good_output}slack 0.1\n"}
+} -result {{AMBER TIMING} {OpenSTA printed 'slack 0.1', expected 'path rise = DELAY' or 'path fall = DELAY'}}
+
+test timing-parse-11 {no output at all fails} -body {
+    failure {amber::timing::parse ""}
+} -result {{AMBER TIMING} {OpenSTA printed no rise path}}
+
+puts "timing.test: compare"
+
+test timing-compare-1 {the error is |sta - spice| / spice, by hand} -body {
+    set result [amber::timing::compare {rise 150e-12 fall 100e-12} {rise 120e-12 fall 125e-12} -relative 0.5]
+    list [format %.12f [dict get $result rise error]] [format %.12f [dict get $result fall error]] \
+        [dict get $result rise sta] [dict get $result fall spice]
+} -result {0.250000000000 0.200000000000 150e-12 125e-12}
+
+test timing-compare-2 {sta 10.1% above spice on the rise fails and names the edge} -body {
+    failure {amber::timing::compare {rise 110.1e-12 fall 100e-12} {rise 100e-12 fall 100e-12}}
+} -result {{AMBER TIMING} {rise path: OpenSTA 110.1 ps, ngspice 100 ps, 10.10% apart, more than 10%}}
+
+test timing-compare-3 {sta 10.1% below spice on the fall fails and names the edge} -body {
+    failure {amber::timing::compare {rise 100e-12 fall 89.9e-12} {rise 100e-12 fall 100e-12}}
+} -result {{AMBER TIMING} {fall path: OpenSTA 89.9 ps, ngspice 100 ps, 10.10% apart, more than 10%}}
+
+test timing-compare-4 {sta 9.9% above or below spice passes} -body {
+    set above [amber::timing::compare {rise 109.9e-12 fall 109.9e-12} {rise 100e-12 fall 100e-12}]
+    set below [amber::timing::compare {rise 90.1e-12 fall 90.1e-12} {rise 100e-12 fall 100e-12}]
+    list [format %.4f [dict get $above rise error]] [format %.4f [dict get $below fall error]]
+} -result {0.0990 0.0990}
+
+test timing-compare-5 {both edges past the bound are both named} -body {
+    lindex [failure {amber::timing::compare {rise 120e-12 fall 80e-12} {rise 100e-12 fall 100e-12}}] 1
+} -result "rise path: OpenSTA 120 ps, ngspice 100 ps, 20.00% apart, more than 10%\nfall path: OpenSTA 80 ps, ngspice 100 ps, 20.00% apart, more than 10%"
+
+test timing-compare-6 {a missing, non-finite or non-positive delay fails} -body {
+    set good {rise 100e-12 fall 100e-12}
+    list [failure {amber::timing::compare {rise 100e-12} $good}] \
+        [failure {amber::timing::compare $good {rise Inf fall 100e-12}}] \
+        [failure {amber::timing::compare $good {rise 100e-12 fall NaN}}] \
+        [failure {amber::timing::compare {rise 0 fall 100e-12} $good}] \
+        [failure {amber::timing::compare $good {rise -1e-12 fall 100e-12}}] \
+        [failure {amber::timing::compare "rise \{" $good}]
+} -result {{{AMBER TIMING} {the OpenSTA fall delay is missing}} {{AMBER TIMING} {the ngspice rise delay 'Inf' is not a finite positive number}} {{AMBER TIMING} {the ngspice fall delay 'NaN' is not a finite positive number}} {{AMBER TIMING} {the OpenSTA rise delay '0' is not a finite positive number}} {{AMBER TIMING} {the ngspice rise delay '-1e-12' is not a finite positive number}} {{AMBER TIMING} {the OpenSTA rise delay is missing}}}
+
+test timing-compare-7 {a tighter bound is taken and a garbled one fails} -body {
+    list [lindex [failure {amber::timing::compare {rise 106e-12 fall 100e-12} {rise 100e-12 fall 100e-12} -relative 0.05}] 1] \
+        [failure {amber::timing::compare {rise 1 fall 1} {rise 1 fall 1} -relative 5%}]
+} -result {{rise path: OpenSTA 106 ps, ngspice 100 ps, 6.00% apart, more than 5%} {{AMBER TIMING} {-relative '5%' is not a finite positive number}}}
+
+puts "timing.test: ngspice path records"
+
+test timing-records-1 {one rise and one fall record pass} -body {
+    amber::timing::check_records {{path {rise} {1.48139E-10}} {path {fall} {1.78953E-10}}}
+} -result {}
+
+test timing-records-2 {a missing, repeated or none edge fails} -body {
+    list [failure {amber::timing::check_records {{path {rise} {1.48139E-10}}}}] \
+        [failure {amber::timing::check_records {{path {rise} {1e-10}} {path {rise} {2e-10}} {path {fall} {1e-10}}}}] \
+        [failure {amber::timing::check_records {{path {rise} {none}} {path {fall} {1e-10}}}}] \
+        [failure {amber::timing::check_records {}}] \
+        [failure {amber::timing::check_records {{path {up} {1e-10}} {path {fall} {1e-10}}}}]
+} -result {{{AMBER TIMING} {no fall path was printed}} {{AMBER TIMING} {the rise path is printed twice}} {{AMBER TIMING} {the rise path reads 'none', not a delay}} {{AMBER TIMING} {no rise path was printed}} {{AMBER TIMING} {'path {up} {1e-10}' is not a path record of a rise or a fall}}}
+
+puts "timing.test: options"
+
+test timing-options-1 {a garbled, negative or unknown option fails} -body {
+    list [failure {amber::timing::sta [list $hand] -transition 100ps}] \
+        [failure {amber::timing::sta [list $hand] -load -20e-15}] \
+        [failure {amber::timing::sta [list $hand] -slew 1e-10}] \
+        [failure {amber::timing::sta [list $hand] -load}]
+} -result {{{AMBER TIMING} {-transition '100ps' is not a finite positive number}} {{AMBER TIMING} {-load '-20e-15' is not a finite positive number}} {{AMBER TIMING} {unknown option '-slew', expected -transition or -load}} {{AMBER TIMING} {options must come in pairs, got '-load'}}}
+
+puts "timing.test: OpenSTA on the hand-made library"
+
+test timing-hand-1 {the hand-made library reads with no warning} -body {
+    amber::timing::check_liberty [list $hand]
+} -result [list $hand]
+
+test timing-hand-2 {the chain delays match a bilinear lookup of the hand-made tables} -body {
+    set delays [amber::timing::sta [list $hand]]
+    puts "  hand-made library: rise [ps [dict get $delays rise]] ps, fall [ps [dict get $delays fall]] ps"
+
+    # Walk the chain in Python with the tables, pin loads and the stated transition and load
+    set expected [python_check {
+import sys
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+slews = [0.01, 0.5]
+loads = [0.0005, 0.1]
+tables = {
+    "amber_inv_1": {"cell_rise": [[.02, .6], [.12, .75]], "rise_transition": [[.02, 1.0], [.15, 1.05]],
+                    "cell_fall": [[.015, .4], [.09, .5]], "fall_transition": [[.015, .6], [.12, .65]]},
+    "amber_nand2_1": {"cell_rise": [[.022, .62], [.13, .78]], "rise_transition": [[.022, 1.02], [.16, 1.08]],
+                      "cell_fall": [[.025, .7], [.14, .82]], "fall_transition": [[.025, 1.1], [.18, 1.15]]},
+    "amber_inv_4": {"cell_rise": [[.015, .17], [.1, .28]], "rise_transition": [[.015, .26], [.12, .32]],
+                    "cell_fall": [[.012, .11], [.08, .2]], "fall_transition": [[.012, .16], [.1, .21]]},
+}
+transition = float(sys.argv[1]) * 1e9
+load = float(sys.argv[2]) * 1e12
+chain = [("amber_inv_1", 0.0024), ("amber_nand2_1", 0.009), ("amber_inv_4", load)]
+def look(cell, table, slew, cap):
+    return float(RegularGridInterpolator((slews, loads), np.array(tables[cell][table]))([slew, cap])[0])
+for start in ("rise", "fall"):
+    edge, slew, total = start, transition, 0.0
+    for cell, cap in chain:
+        edge = "fall" if edge == "rise" else "rise"
+        total += look(cell, "cell_" + edge, slew, cap)
+        slew = look(cell, edge + "_transition", slew, cap)
+    print(repr(total * 1e-9))
+} $amber::timing::transition $amber::timing::load]
+    lassign $expected rise fall
+    puts "  Python lookup: rise [ps $rise] ps, fall [ps $fall] ps"
+
+    # OpenSTA prints six decimals in ns, so allow 1e-15 s
+    list [expr {abs([dict get $delays rise] - $rise) < 1e-15}] [expr {abs([dict get $delays fall] - $fall) < 1e-15}]
+} -result {1 1}
+
+test timing-hand-3 {a library that makes OpenSTA warn is caught when read and when timed} -body {
+    set broken [hand_variant related_pin {related_pin : "A";} {related_pin : "C";}]
+    list [failure {amber::timing::check_liberty [list $broken]}] [failure {amber::timing::sta [list $broken]}]
+} -match regexp -result {^\{\{AMBER TIMING\} \{OpenSTA reported 'Warning \d+: \S+related_pin.lib line \d+, port C not found.'\}\} \{\{AMBER TIMING\} \{OpenSTA reported 'Warning \d+: \S+related_pin.lib line \d+, port C not found.'\}\}$}
+
+test timing-hand-4 {a missing library or none at all fails} -body {
+    set missing [file join [scratch timing-missing] absent.lib]
+    list [failure {amber::timing::sta [list $missing]}] [lindex [failure {amber::timing::check_liberty [list $missing]}] 0] \
+        [failure {amber::timing::sta {}}] [failure {amber::timing::check_liberty {}}]
+} -result [list [list {AMBER TIMING} "Liberty file [file join $::amber_test_root build test timing-missing absent.lib] cannot be read"] {AMBER TIMING} {{AMBER TIMING} {no Liberty file to time the chain with}} {{AMBER TIMING} {no Liberty file to read}}]
+
+test timing-hand-5 {sta missing from PATH fails} -body {
+    set path $::env(PATH)
+    set ::env(PATH) [scratch timing-no-sta]
+    array unset ::auto_execs
+    try {
+        failure {amber::timing::sta [list $hand]}
+    } finally {
+        set ::env(PATH) $path
+        array unset ::auto_execs
+    }
+} -result {{AMBER TIMING} {OpenSTA (sta) is not on PATH}}
+
+puts "timing.test: Liberty files under build/liberty"
+
+test timing-liberty-1 {OpenSTA reads every Liberty file under build/liberty with no warning} -body {
+    if {![file isdirectory $liberty_dir]} {
+        error "there is no folder $liberty_dir, so run bin/amber-upset liberty"
+    }
+    set files [lsort [glob -nocomplain -directory $liberty_dir *.lib]]
+    if {[llength $files] == 0} {
+        error "there is no Liberty file in $liberty_dir"
+    }
+    foreach file $files {
+        amber::timing::check_liberty [list $file]
+        puts "  read with no warning: $file"
+    }
+    expr {$library in $files}
+} -result 1
+puts "timing.test: the chain deck"
+
+set spec [amber::spec::load [amber::spec::default_file]]
+set models [amber::qcrit::models $spec]
+
+# Read the kit's Liberty header
+proc kit_header {} {
+    return [amber::header::read [amber::header::kit_file]]
+}
+
+test timing-deck-1 {the deck drives in with the kit's ramp at the stated transition} -body {
+    set job [amber::timing::chain_deck $spec $models [kit_header]]
+    set deck [dict get $job deck]
+
+    # The kit's ramp takes transition / 0.6 for the full swing, so 50% is at 83.33 ps and 100% at 166.67 ps after the 100 ps settling delay
+    list [regexp -line {^Vau_in in 0 PWL\(0 0 1e-10 0 1\.83333e-10 0\.9 2\.66667e-10 1\.8\)$} $deck] \
+        [regexp -line {^alter @vau_in\[pwl\] = \[ 0 1\.8 1e-10 1\.8 1\.83333e-10 0\.9 2\.66667e-10 0 \]$} $deck] \
+        [regexp -line {^Xstage2 first au_vpwr 0 0 au_vpwr au_vpwr second amber_nand2_1$} $deck] \
+        [regexp -line {^Cau_load out 0 2e-14$} $deck] \
+        [regexp -line {trig v\(in\) val=0\.9 rise=1 targ v\(out\) val=0\.9 td=1e-10 fall=1$} $deck] \
+        [dict get $job records] [dict get $job label]
+} -result {1 1 1 1 1 path amber_chain}
+
+test timing-deck-2 {an output that never crosses fails the job with a clear message} -body {
+    set job [amber::timing::chain_deck $spec $models [kit_header] -load 1e-9]
+    set dir [scratch timing-deck-stuck]
+    failure {amber::pool::run [list $job] -jobs 1 -cache $dir/cache -runs $dir/runs}
+} -match glob -result {{AMBER POOL} {*amber_chain: *au_rise*}}
+
+puts "timing.test: the timed path against ngspice"
+
+set figures {}
+
+# Time the chain once in OpenSTA and once in ngspice
+proc path_figures {} {
+    if {$::figures eq ""} {
+        set sta [amber::timing::sta [list $::library]]
+        set job [amber::timing::chain_deck $::spec $::models [kit_header]]
+        set dir [scratch timing-path]
+        set entry [lindex [amber::pool::run [list $job] -jobs 1 -cache $dir/cache -runs $dir/runs] 0]
+        set spice [amber::timing::delays $entry]
+        foreach edge {rise fall} {
+            puts "  $edge path: OpenSTA [ps [dict get $sta $edge]] ps, ngspice [ps [dict get $spice $edge]] ps"
+        }
+        set ::figures [list $sta $spice]
+    }
+    return $::figures
+}
+
+test timing-path-1 {the characterised library times both edges of the chain within 10% of ngspice} -body {
+    lassign [path_figures] sta spice
+    set result [amber::timing::compare $sta $spice]
+    foreach edge {rise fall} {
+        puts "  $edge path error [format %.2f [expr {[dict get $result $edge error] * 100}]]%"
+    }
+    dict keys $result
+} -result {rise fall}
+
+test timing-path-2 {a swapped edge fails the compare in both directions} -body {
+    lassign [path_figures] sta spice
+    set rise [dict get $spice rise]
+    set fall [dict get $spice fall]
+    puts "  ngspice rise and fall differ by [format %.1f [expr {abs($rise - $fall) / $fall * 100}]]% of the fall and [format %.1f [expr {abs($rise - $fall) / $rise * 100}]]% of the rise"
+    lassign [failure {amber::timing::compare $sta [dict create rise $fall fall $rise]}] code message
+    puts "  swapped: [join [split $message \n] {; }]"
+    list $code [regexp -line {^rise path: } $message] [regexp -line {^fall path: } $message]
+} -result {{AMBER TIMING} 1 1}
+
+cleanupTests
