@@ -1,0 +1,179 @@
+# Yosys mapping tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require json
+
+set small [file join $::amber_test_root tests cases yosys small.v]
+set hand [file join $::amber_test_root tests cases timing hand_tt_025C_1v80.lib]
+set library [file join $::amber_test_root build liberty amber_tt_025C_1v80.lib]
+set allowed {amber_inv_1 amber_inv_4 amber_nand2_1}
+
+# Run a script that must fail and return its error code and message
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no failure"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Read a whole file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a whole file
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Check the stat -json text of a mapped design and return its cell counts by type
+proc mapped_cells {text} {
+    if {[catch {json::json2dict $text} stat]} {
+        error "the Yosys statistics are not JSON: $stat"
+    }
+    foreach key {num_cells num_cells_by_type} {
+        if {![dict exists $stat design $key]} {
+            error "the Yosys statistics have no design $key"
+        }
+    }
+    set counts [dict get $stat design num_cells_by_type]
+    set total 0
+    dict for {type count} $counts {
+        if {$type ni $::allowed} {
+            error "the design is mapped to $count of $type, which is none of [join $::allowed {, }]"
+        }
+        if {![string is entier -strict $count] || $count < 1} {
+            error "the design is mapped to '$count' of $type"
+        }
+        incr total $count
+    }
+    if {$total != [dict get $stat design num_cells]} {
+        error "the Yosys statistics count [dict get $stat design num_cells] cells but list $total by type"
+    }
+    if {$total == 0} {
+        error "the design is mapped to no cell"
+    }
+    return $counts
+}
+
+# Map the small design onto a library with Yosys and ABC and return its cell counts by type
+# Yosys runs with TERM=xterm and TMPDIR=/tmp because its ABC hangs under a dumb terminal or a long TMPDIR.
+proc map_small {name library} {
+    if {![file isfile $library]} {
+        error "Liberty file $library does not exist"
+    }
+    if {[auto_execok yosys] eq ""} {
+        error "yosys is not on PATH"
+    }
+    set dir [scratch yosys-$name]
+    set stat [file join $dir stat.json]
+    set script [join [list "read_verilog $::small" "synth -top amber_small" "abc -liberty $library" \
+        "tee -q -o $stat stat -json -liberty $library"] "; "]
+    if {[catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -l [file join $dir yosys.log] -p $script 2>@1} output]} {
+        error "yosys could not map [file tail $::small] onto $library:\n[regsub {\nchild process exited abnormally$} $output {}]"
+    }
+    if {![file isfile $stat]} {
+        error "yosys wrote no statistics to $stat"
+    }
+    return [mapped_cells [slurp $stat]]
+}
+
+# Write a hand-made library with one text replaced and insist that it was there
+proc hand_variant {name from to} {
+    set text [slurp $::hand]
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "hand_variant: '$from' is not in the hand-made library"
+    }
+    set path [file join [scratch yosys-lib-$name] $name.lib]
+    spill $path [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    return $path
+}
+
+# Return stat -json text with the given cells by type
+proc stat_text {total counts} {
+    set types {}
+    dict for {type count} $counts {
+        lappend types "\"$type\": $count"
+    }
+    return "{\"design\": {\"num_cells\": $total, \"num_cells_by_type\": {[join $types {, }]}}}"
+}
+
+puts "yosys.test: statistics"
+
+test yosys-stat-1 {amber cells are counted by type} -body {
+    mapped_cells [stat_text 8 {amber_inv_1 4 amber_nand2_1 4}]
+} -result {amber_inv_1 4 amber_nand2_1 4}
+
+test yosys-stat-2 {a cell of another type fails, whether listed first or last} -body {
+    list [failure {mapped_cells [stat_text 3 {amber_inv_1 2 {$_NOT_} 1}]}] \
+        [failure {mapped_cells [stat_text 3 {pad_buf 1 amber_nand2_1 2}]}]
+} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1}}}
+
+test yosys-stat-3 {no cell at all fails} -body {
+    failure {mapped_cells [stat_text 0 {}]}
+} -result {NONE {the design is mapped to no cell}}
+
+test yosys-stat-4 {a total that disagrees with the counts by type fails} -body {
+    failure {mapped_cells [stat_text 9 {amber_inv_1 4 amber_nand2_1 4}]}
+} -result {NONE {the Yosys statistics count 9 cells but list 8 by type}}
+
+test yosys-stat-5 {garbled or incomplete statistics fail} -body {
+    lassign [failure {mapped_cells {{"design": {"num_cells": 8 "x": 1}}}}] code message
+    list $code [string match {the Yosys statistics are not JSON: *} $message] \
+        [failure {mapped_cells {{"design": {"num_cells": 2}}}}]
+} -result {NONE 1 {NONE {the Yosys statistics have no design num_cells_by_type}}}
+
+puts "yosys.test: mapping onto the hand-made library"
+
+test yosys-hand-1 {the small design maps onto the three hand-made cells} -body {
+    set counts [map_small hand $hand]
+    puts "  hand-made library: $counts"
+    expr {[llength $counts] > 0}
+} -result 1
+
+# Add a buffer that is too large to be picked, because ABC refuses a library of fewer than three function classes
+set buffer_cell {
+    cell ("pad_buf") {
+        area : 100000;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0020000000;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "A";
+        }
+    }
+}
+
+test yosys-hand-2 {with a third function class the small design maps onto the amber cells only} -body {
+    set padded [hand_variant padded "\n\}" "\n$buffer_cell\}"]
+    set counts [map_small padded $padded]
+    puts "  hand-made library with a buffer: $counts"
+    expr {[llength $counts] > 0}
+} -result 1
+
+test yosys-hand-3 {a library without the NAND function fails clearly} -body {
+    set inverters [hand_variant inverters {function : "(!A) | (!B)";} {}]
+    failure {map_small inverters $inverters}
+} -match glob -result "NONE {yosys could not map small.v onto *inverters.lib:\n*Library with only 1 cell classes cannot be used.*}"
+
+test yosys-hand-4 {a missing library fails} -body {
+    set missing [file join [scratch yosys-missing] absent.lib]
+    failure {map_small missing $missing}
+} -result [list NONE "Liberty file [file join $::amber_test_root build test yosys-missing absent.lib] does not exist"]
+
+puts "yosys.test: mapping onto the characterised library"
+
+test yosys-map-1 {the small design maps onto the characterised amber cells only} -body {
+    set counts [map_small amber $library]
+    puts "  [file tail $library]: $counts"
+    expr {[llength $counts] > 0}
+} -result 1
+
+cleanupTests
