@@ -1,9 +1,14 @@
 # Timed path against ngspice
 
 namespace eval amber::timing {
+    # Stated input transition and output load
     variable transition 100e-12
     variable load 20e-15
+
+    # Bound on whole timed paths against ngspice
     variable bound 0.1
+
+    # Transient before and after the input edge
     variable settle 100e-12
     variable window 1e-9
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -42,7 +47,7 @@ proc amber::timing::Options {arguments} {
         if {![dict exists $options $name]} {
             Fail "unknown option '$name', expected -transition or -load"
         }
-        dict set options $name [Positive "$name" $value]
+        dict set options $name [Positive $name $value]
     }
     return $options
 }
