@@ -140,6 +140,10 @@ A test case that fails stays in the suite as a listed miss, with a row `upset:mi
 
 Each cell has a hand-written bench in `benches/` that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
 
+## Liberty header
+
+The Liberty library of the amber cells takes its library-level header from the kit's `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time up to its first `cell (` line. It copies the delay model, the units (time, voltage, current, capacitive load, leakage power, pulling resistance), the input, output and slew thresholds of both edges, `slew_derate_from_library`, the nominal process, voltage and temperature, the default operating conditions and their `operating_conditions` group, the `voltage_map` entries of VPWR, VGND, VPB and VNB, and the normalized driver waveform with the `lu_table_template` that it names. A field that is missing, repeated or garbled stops the run with the file and line, and a missing field is reported at the line where the header ends. The input waveform for a table transition is the driver waveform's row at that transition, interpolated between rows, and stretched so that its time between the slew thresholds equals the transition times `slew_derate_from_library`.
+
 ## Open items
 
 `signoff/pending` lists every part of the specification that is not built yet, one row each with its reason. Rows keyed `upset:build:...` name parts that do not exist yet. A row whose check is an accuracy check (arcs, reference, timed paths, unseen points, the kit median) would excuse a measured miss, and `bin/amber-upset pending` fails when one is present. No release is made while the list holds a row.
