@@ -267,7 +267,8 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         PORTS [join $pins] \
         SOURCES [join $sources \n] \
         STRIKES [join $blocks \n]]]
-    return [dict create deck $text expect $expect label $name steps $steps]
+    return [dict create deck $text label $name records {qcrit bracket charge} \
+        check [list amber::qcrit::check $expect] expect $expect steps $steps]
 }
 
 # Return the bisection step count for a bracket and a resolution

@@ -3,10 +3,9 @@ package require sha256
 
 namespace eval amber::pool {
     variable calls 0
-    variable word {[A-Za-z0-9_.]+}
-    variable strike {[A-Za-z0-9_.]+(?:\+[A-Za-z0-9_.]+)?}
+    variable name {[A-Za-z_][A-Za-z0-9_]*}
+    variable token {[A-Za-z0-9_.+-]+}
     variable number {[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable count {[0-9]{1,9}}
 }
 
 # Raise a pool error
@@ -111,56 +110,102 @@ proc amber::pool::CheckThreads {label settings} {
     }
 }
 
-# Check the expected pairs of a job
-proc amber::pool::CheckExpect {label expect} {
-    variable word
-    variable strike
-    if {[catch {llength $expect} size] || $size == 0} {
-        Fail "job '$label' expects no (strike, state) pairs"
+# Check the record names and the check command of a job
+proc amber::pool::CheckJob {label job} {
+    variable name
+    set names [dict get $job records]
+    if {[catch {llength $names} size] || $size == 0} {
+        Fail "job '$label' declares no record names"
     }
-    set seen {}
-    foreach pair $expect {
-        if {[catch {llength $pair} size] || $size != 2
-                || ![regexp "^${strike}\$" [lindex $pair 0]]
-                || ![regexp "^${word}\$" [lindex $pair 1]]} {
-            Fail "job '$label' has a malformed expected pair '$pair'"
+    foreach item $names {
+        if {![regexp "^${name}\$" $item] || $item in {amber_done end}} {
+            Fail "job '$label' has a malformed record name '$item'"
         }
-        if {[dict exists $seen [list {*}$pair]]} {
-            Fail "job '$label' expects the pair '$pair' twice"
+        if {[llength [lsearch -all -exact $names $item]] > 1} {
+            Fail "job '$label' declares the record name '$item' twice"
         }
-        dict set seen [list {*}$pair] 1
     }
-    return [dict keys $seen]
+    if {[dict exists $job check] && ([catch {llength [dict get $job check]} size] || $size == 0)} {
+        Fail "job '$label' has a check that is not a command prefix"
+    }
 }
 
-# Check one number as printed by ngspice
-proc amber::pool::Value {text line allowNone} {
+# Convert one printed value to a double or the word none
+proc amber::pool::value {text} {
     variable number
-    if {$allowNone && $text eq "none"} {
-        return $text
+    if {$text eq "none"} {
+        return none
     }
     if {![regexp "^${number}\$" $text] || [scan $text %g value] != 1
             || !(abs($value) <= 1.7976931348623157e308)} {
-        Reject "value '$text' is not a number in line '$line'"
+        Fail "value '$text' is not a number"
     }
-    return $text
+    return $value
 }
 
-# Check one step or line count
-proc amber::pool::Count {text line} {
-    variable count
-    if {![regexp "^${count}\$" $text]} {
-        Reject "count '$text' is not a whole number in line '$line'"
+# Turn printed lines into records and the done count
+# Without names every line but amber_done is a record, as in a result file.
+proc amber::pool::Parse {lines names} {
+    variable name
+    variable token
+    set records {}
+    set seen {}
+    set done ""
+    foreach line $lines {
+        set line [string trim $line]
+        regexp {^\S*} $line head
+
+        # Take the closing count
+        if {$head eq "amber_done"} {
+            if {![regexp {^amber_done\s+(\S+)$} $line -> total]} {
+                Reject "cannot parse the line '$line'"
+            }
+            if {![regexp {^[0-9]{1,9}$} $total]} {
+                Reject "count '$total' is not a whole number in line '$line'"
+            }
+            if {$done ne ""} {
+                Reject "amber_done appears twice"
+            }
+            set done [scan $total %d]
+            continue
+        }
+
+        # Skip ngspice's own lines
+        if {[llength $names] > 0 && $head ni $names} {
+            continue
+        }
+
+        # Split a record into its name, keys and values
+        if {![regexp "^(${name})((?:\\s+${token})*)\\s+=((?:\\s+\\S+)+)\$" $line -> head keys values]} {
+            Reject "cannot parse the line '$line'"
+        }
+        set keys [regexp -all -inline {\S+} $keys]
+        set values [regexp -all -inline {\S+} $values]
+        foreach item $values {
+            if {[catch {value $item}]} {
+                Reject "value '$item' is not a number in line '$line'"
+            }
+        }
+        set identity [list $head {*}$keys]
+        if {[dict exists $seen $identity]} {
+            Reject "[join $identity] appears twice"
+        }
+        dict set seen $identity 1
+        lappend records [list $head $keys $values]
     }
-    return $text
+
+    # Compare the done count with the record lines
+    if {$done eq ""} {
+        Reject "amber_done is missing"
+    }
+    if {$done != [llength $records]} {
+        Reject "amber_done says $done but [llength $records] record lines were printed"
+    }
+    return [list $records $done]
 }
 
-# Turn ngspice output into result records
-proc amber::pool::Analyse {lines status} {
-    variable word
-    variable strike
-
-    # Stop at the first line that reports an error
+# Check ngspice's output and parse its records
+proc amber::pool::Analyse {lines status names} {
     foreach line $lines {
         if {[regexp -nocase {\merror\M} $line]} {
             Reject "ngspice reported '[string trim $line]'"
@@ -169,241 +214,80 @@ proc amber::pool::Analyse {lines status} {
     if {$status ne ""} {
         Reject $status
     }
-
-    # Parse the lines echoed by the deck
-    set records {}
-    set done {}
-    foreach line $lines {
-        set line [string trim $line]
-        set head [lindex [split $line] 0]
-        switch -exact -- $head {
-            qcrit {
-                if {![regexp "^qcrit\\s+(${strike})\\s+(${word})\\s+=\\s+(\\S+)\$" $line \
-                        -> name state value]} {
-                    Reject "cannot parse the line '$line'"
-                }
-                lappend records [list qcrit $name $state [Value $value $line 1]]
-            }
-            charge {
-                if {![regexp "^charge\\s+(${strike})\\s+(${word})\\s+=\\s+(\\S+)\$" $line \
-                        -> name state value]} {
-                    Reject "cannot parse the line '$line'"
-                }
-                lappend records [list charge $name $state [Value $value $line 0]]
-            }
-            bracket {
-                if {![regexp "^bracket\\s+(${strike})\\s+(${word})\\s+=\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" \
-                        $line -> name state low high steps]} {
-                    Reject "cannot parse the line '$line'"
-                }
-                lappend records [list bracket $name $state [Value $low $line 0] \
-                        [Value $high $line 1] [Count $steps $line]]
-            }
-            amber_done {
-                if {![regexp {^amber_done\s+(\S+)$} $line -> total]} {
-                    Reject "cannot parse the line '$line'"
-                }
-                if {$done ne ""} {
-                    Reject "amber_done appears twice"
-                }
-                set done [list done [Count $total $line]]
-            }
-        }
-    }
-    if {$done eq ""} {
-        Reject "amber_done is missing"
-    }
-    lappend records $done
-    return $records
-}
-
-# Check that the records agree with each other and with the expected pairs
-proc amber::pool::CheckRecords {records {expect {}}} {
-    set qcrit {}
-    set bracket {}
-    set charge {}
-    set done {}
-
-    # Index the records and refuse duplicates
-    foreach record $records {
-        set kind [lindex $record 0]
-        set pair [lrange $record 1 2]
-        switch -exact -- $kind {
-            qcrit -
-            bracket -
-            charge {
-                if {[dict exists [set $kind] $pair]} {
-                    Reject "$kind $pair appears twice"
-                }
-                dict set $kind $pair [lrange $record 3 end]
-            }
-            done {
-                if {$done ne ""} {
-                    Reject "done appears twice"
-                }
-                set done [lindex $record 1]
-            }
-        }
-    }
-
-    # Compare with the expected pairs
-    if {[llength $expect] > 0} {
-        foreach pair $expect {
-            if {![dict exists $qcrit $pair]} {
-                Reject "no qcrit line for $pair"
-            }
-            if {![dict exists $bracket $pair]} {
-                Reject "no bracket line for $pair"
-            }
-        }
-        foreach pair [concat [dict keys $qcrit] [dict keys $bracket] [dict keys $charge]] {
-            if {$pair ni $expect} {
-                Reject "unexpected pair $pair"
-            }
-        }
-    }
-
-    # Pair every qcrit with its bracket
-    dict for {pair value} $qcrit {
-        if {![dict exists $bracket $pair]} {
-            Reject "qcrit $pair has no bracket line"
-        }
-        set high [lindex [dict get $bracket $pair] 1]
-        if {($value eq "none") != ($high eq "none")} {
-            Reject "qcrit $pair is '$value' but its bracket ends at '$high'"
-        }
-    }
-    foreach pair [dict keys $bracket] {
-        if {![dict exists $qcrit $pair]} {
-            Reject "bracket $pair has no qcrit line"
-        }
-    }
-
-    # Allow a charge line only beside a measured Qcrit
-    foreach pair [dict keys $charge] {
-        if {![dict exists $qcrit $pair] || [dict get $qcrit $pair] eq "none"} {
-            Reject "charge $pair has no measured qcrit beside it"
-        }
-    }
-
-    # Compare the done count
-    if {$done eq ""} {
-        Reject "the done count is missing"
-    }
-    if {[scan $done %d] != [dict size $qcrit]} {
-        Reject "amber_done says $done but [dict size $qcrit] qcrit lines were printed"
-    }
+    return [Parse $lines $names]
 }
 
 # Format the result file of an entry
-proc amber::pool::ResultText {key records} {
+proc amber::pool::ResultText {key records done} {
     set text ""
     foreach record $records {
-        append text [join $record " "] \n
+        lassign $record head keys values
+        append text [join [list $head {*}$keys = {*}$values]] \n
     }
-    append text "end $key" \n
-    return $text
+    return "${text}amber_done $done\nend $key\n"
 }
 
 # Parse the result file of an entry
 proc amber::pool::ParseResult {text key} {
-    variable word
-    variable strike
     set lines [split [string trimright $text \n] \n]
-
-    # Check the end line before anything else
-    set last [lindex $lines end]
-    if {![regexp {^end\s+(\S+)$} $last -> found]} {
+    if {![regexp {^end\s+(\S+)$} [lindex $lines end] -> found]} {
         Reject "the result is truncated (no end line)"
     }
     if {$found ne $key} {
         Reject "the result ends with key $found instead of $key"
     }
-
-    # Parse every other line
-    set records {}
-    foreach line [lrange $lines 0 end-1] {
-        if {[regexp "^qcrit (${strike}) (${word}) (\\S+)\$" $line -> name state value]} {
-            lappend records [list qcrit $name $state [Value $value $line 1]]
-        } elseif {[regexp "^charge (${strike}) (${word}) (\\S+)\$" $line -> name state value]} {
-            lappend records [list charge $name $state [Value $value $line 0]]
-        } elseif {[regexp "^bracket (${strike}) (${word}) (\\S+) (\\S+) (\\S+)\$" $line \
-                -> name state low high steps]} {
-            lappend records [list bracket $name $state [Value $low $line 0] \
-                    [Value $high $line 1] [Count $steps $line]]
-        } elseif {[regexp {^done (\S+)$} $line -> total]} {
-            lappend records [list done [Count $total $line]]
-        } else {
-            Reject "cannot parse the line '$line'"
-        }
-    }
-    return $records
+    return [Parse [lrange $lines 0 end-1] {}]
 }
 
-# Convert a stored number
-proc amber::pool::Number {text} {
-    if {$text eq "none"} {
-        return none
-    }
-    scan $text %g value
-    return $value
-}
-
-# Build the result dict of a job
-proc amber::pool::Entry {key cached dir records} {
-    set qcrit {}
-    set bracket {}
-    set charge {}
-    set done 0
-    foreach record $records {
-        switch -exact -- [lindex $record 0] {
-            qcrit {
-                lassign $record - name state value
-                dict set qcrit [list $name $state] [Number $value]
-            }
-            bracket {
-                lassign $record - name state low high steps
-                dict set bracket [list $name $state] \
-                        [list [Number $low] [Number $high] [scan $steps %d]]
-            }
-            charge {
-                lassign $record - name state value
-                dict set charge [list $name $state] [Number $value]
-            }
-            done {
-                set done [scan [lindex $record 1] %d]
-            }
-        }
-    }
-    return [dict create key $key cached $cached dir $dir qcrit $qcrit \
-            bracket $bracket charge $charge done $done]
-}
-
-# Read and check the records of a cache entry
-proc amber::pool::ReadRecords {dir} {
-    set key [file tail $dir]
-    foreach name {deck.sp out.log result} {
-        if {![file isfile [file join $dir $name]]} {
-            Fail "cache entry $dir lacks $name"
+# Read and parse the result of a cache entry
+proc amber::pool::ReadEntry {dir} {
+    foreach file {deck.sp out.log result} {
+        if {![file isfile [file join $dir $file]]} {
+            Fail "cache entry $dir lacks $file"
         }
     }
     if {[catch {ReadText [file join $dir result]} text]} {
         Fail "cannot read cache entry $dir: $text"
     }
-    if {[catch {
-        set records [ParseResult $text $key]
-        CheckRecords $records
-    } reason]} {
-        Fail "cache entry $dir is broken: $reason"
+    if {[catch {ParseResult $text [file tail $dir]} parsed]} {
+        Fail "cache entry $dir is broken: $parsed"
     }
-    return $records
+    return $parsed
+}
+
+# Build the result dict of a job
+proc amber::pool::Entry {key cached dir parsed} {
+    lassign $parsed records done
+    return [dict create key $key cached $cached dir $dir records $records done $done]
 }
 
 # Return the result dict of a cache entry
 proc amber::pool::read_entry {dir} {
     set dir [file normalize $dir]
-    set records [ReadRecords $dir]
-    return [Entry [file tail $dir] 1 $dir $records]
+    return [Entry [file tail $dir] 1 $dir [ReadEntry $dir]]
+}
+
+# Return a dict from keys to values for one record name of a result
+proc amber::pool::records {entry name} {
+    set found {}
+    foreach record [dict get $entry records] {
+        if {[lindex $record 0] eq $name} {
+            dict set found [lindex $record 1] [lindex $record 2]
+        }
+    }
+    return $found
+}
+
+# Refuse records that a job does not declare or that its check rejects
+proc amber::pool::Accept {job records} {
+    foreach record $records {
+        if {[lindex $record 0] ni [dict get $job records]} {
+            Reject "record name '[lindex $record 0]' is not declared by the job"
+        }
+    }
+    if {[dict exists $job check]} {
+        uplevel #0 [linsert [dict get $job check] end $records]
+    }
 }
 
 # Report progress to the caller
@@ -434,11 +318,11 @@ proc amber::pool::Start {id key} {
         WriteText [file join $dir deck.sp] $deck
         WriteText [file join $dir .spiceinit] [join [Spiceinit $deck] \n]\n
     } message]} {
-        Record $id $key "cannot prepare the run folder: $message"
+        Failed $id $key "cannot prepare the run folder: $message"
         return
     }
     if {$state(ngspice) eq ""} {
-        Record $id $key "ngspice was not found on PATH"
+        Failed $id $key "ngspice was not found on PATH"
         return
     }
 
@@ -449,7 +333,7 @@ proc amber::pool::Start {id key} {
         set chan [open |[list $state(ngspice) -b deck.sp < /dev/null 2>@1] r]
     } message]} {
         cd $home
-        Record $id $key "cannot start ngspice: $message"
+        Failed $id $key "cannot start ngspice: $message"
         return
     }
     cd $home
@@ -509,33 +393,34 @@ proc amber::pool::Finish {id key lines status} {
     set entry [file join $state(cache) $key]
     if {[catch {
         WriteText [file join $dir out.log] [join $lines \n]\n
-        set records [Analyse $lines $status]
+        set first $state(job,[lindex $state(jobs,$key) 0])
+        set parsed [Analyse $lines $status [dict get $first records]]
         foreach index $state(jobs,$key) {
-            CheckRecords $records [dict get $state(job,$index) expect]
+            Accept $state(job,$index) [lindex $parsed 0]
         }
 
         # Publish the result file, then the whole folder, each with one rename
         set part [file join $dir result.part]
-        WriteText $part [ResultText $key $records]
+        WriteText $part [ResultText $key {*}$parsed]
         file rename -force $part [file join $dir result]
         if {[file exists $entry]} {
-            ReadRecords $entry
+            ReadEntry $entry
             file delete -force $dir
         } else {
             file rename $dir $entry
         }
     } reason]} {
-        Record $id $key [regsub {^pool: } $reason {}]
+        Failed $id $key [regsub {^pool: } $reason {}]
         return
     }
     foreach index $state(jobs,$key) {
-        set state(result,$index) [Entry $key 0 $entry $records]
+        set state(result,$index) [Entry $key 0 $entry $parsed]
         Progress $id finished [dict get $state(job,$index) label] $key
     }
 }
 
-# Record a failed run against every job that shares its deck
-proc amber::pool::Record {id key reason} {
+# Mark a failed run against every job that shares its deck
+proc amber::pool::Failed {id key reason} {
     upvar #0 [namespace current]::call$id state
     set dir [file join $state(runs) $key]
     foreach index $state(jobs,$key) {
@@ -582,14 +467,14 @@ proc amber::pool::run {jobs args} {
         if {[catch {dict size $job}]} {
             Fail "job $index is not a dict"
         }
-        foreach field {deck expect label} {
+        foreach field {deck label records} {
             if {![dict exists $job $field]} {
                 Fail "job $index has no '$field'"
             }
         }
         set label [dict get $job label]
         set deck [dict get $job deck]
-        dict set job expect [CheckExpect $label [dict get $job expect]]
+        CheckJob $label $job
         CheckThreads $label [Spiceinit $deck]
         dict set job key [key $deck]
         lappend checked $job
@@ -615,17 +500,23 @@ proc amber::pool::run {jobs args} {
             set state(job,$index) $job
             set entry [file join $cache $key]
             if {[file exists $entry]} {
-                set records [ReadRecords $entry]
+                set parsed [ReadEntry $entry]
                 if {[ReadText [file join $entry deck.sp]] ne [dict get $job deck]} {
                     Fail "cache entry $entry holds another deck than job '$label'"
                 }
-                if {[catch {CheckRecords $records [dict get $job expect]} reason]} {
+                if {[catch {Accept $job [lindex $parsed 0]} reason]} {
                     Fail "cache entry $entry does not match job '$label': $reason"
                 }
-                set state(result,$index) [Entry $key 1 $entry $records]
+                set state(result,$index) [Entry $key 1 $entry $parsed]
                 Progress $id cached $label $key
             } else {
-                if {![info exists state(jobs,$key)]} {
+                # Parse a shared deck once, so its jobs must declare the same records
+                if {[info exists state(jobs,$key)]} {
+                    set first $state(job,[lindex $state(jobs,$key) 0])
+                    if {[lsort [dict get $first records]] ne [lsort [dict get $job records]]} {
+                        Fail "job '$label' runs the deck of job '[dict get $first label]' but declares other records"
+                    }
+                } else {
                     lappend state(queue) $key
                 }
                 lappend state(jobs,$key) $index

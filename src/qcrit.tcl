@@ -9,6 +9,80 @@ proc amber::qcrit::fail {message} {
     return -code error -errorcode {AMBER QCRIT} $message
 }
 
+# Refuse a pool result with a reason
+proc amber::qcrit::Reject {reason} {
+    return -code error -errorcode {AMBER QCRIT REJECT} $reason
+}
+
+# Refuse pool records that do not answer the expected (strike, state) pairs
+proc amber::qcrit::check {expect records} {
+    # Check the expected pairs
+    if {[catch {llength $expect} size] || $size == 0} {
+        Reject "no (strike, state) pair is expected"
+    }
+    set pairs {}
+    foreach pair $expect {
+        if {[catch {llength $pair} size] || $size != 2
+                || ![regexp {^[A-Za-z0-9_.]+(?:\+[A-Za-z0-9_.]+)?$} [lindex $pair 0]]
+                || ![regexp {^[A-Za-z0-9_.]+$} [lindex $pair 1]]} {
+            Reject "malformed expected pair '$pair'"
+        }
+        set pair [list {*}$pair]
+        if {$pair in $pairs} {
+            Reject "the pair '$pair' is expected twice"
+        }
+        lappend pairs $pair
+    }
+
+    # Check each line on its own
+    set sizes {qcrit 1 bracket 3 charge 1}
+    set found {qcrit {} bracket {} charge {}}
+    foreach record $records {
+        lassign $record name keys values
+        set line [join [list $name {*}$keys = {*}$values]]
+        if {![dict exists $sizes $name]} {
+            Reject "unexpected line '$line'"
+        }
+        if {$keys ni $pairs} {
+            Reject "unexpected pair $keys"
+        }
+        if {[dict exists $found $name $keys]} {
+            Reject "$name $keys appears twice"
+        }
+        if {[llength $values] != [dict get $sizes $name]} {
+            Reject "line '$line' holds [llength $values] values instead of [dict get $sizes $name]"
+        }
+        if {$name ne "qcrit" && [lindex $values 0] eq "none"} {
+            Reject "value 'none' is not a number in line '$line'"
+        }
+        if {$name eq "bracket" && ![regexp {^[0-9]{1,9}$} [lindex $values 2]]} {
+            Reject "count '[lindex $values 2]' is not a whole number in line '$line'"
+        }
+        dict set found $name $keys $values
+    }
+
+    # Pair every expected strike with its qcrit and bracket
+    foreach pair $pairs {
+        foreach name {qcrit bracket} {
+            if {![dict exists $found $name $pair]} {
+                Reject "no $name line for $pair"
+            }
+        }
+        set value [lindex [dict get $found qcrit $pair] 0]
+        set high [lindex [dict get $found bracket $pair] 1]
+        if {($value eq "none") != ($high eq "none")} {
+            Reject "qcrit $pair is '$value' but its bracket ends at '$high'"
+        }
+    }
+
+    # Allow a charge only beside a measured Qcrit
+    foreach pair [dict keys [dict get $found charge]] {
+        if {[dict get $found qcrit $pair] eq "none"} {
+            Reject "charge $pair has no measured qcrit beside it"
+        }
+    }
+}
+
 # Join the spec's strikes with the cell list
 # Returns a dict of cell name to a list of strikes with their expectation.
 proc amber::qcrit::plan {spec cells {only {}}} {
@@ -70,8 +144,12 @@ proc amber::qcrit::judge {spec name strike result} {
     set qmax [dict get $limits qmax]
     set resolution [dict get $limits resolution]
     set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
-    set value [dict get $result qcrit $pair]
-    lassign [dict get $result bracket $pair] low high steps
+    set value [amber::pool::value [lindex [dict get [amber::pool::records $result qcrit] $pair] 0]]
+    lassign [dict get [amber::pool::records $result bracket] $pair] low high steps
+    set low [amber::pool::value $low]
+    set high [amber::pool::value $high]
+    set steps [scan $steps %d]
+    set charges [amber::pool::records $result charge]
     set row [dict create cell $name strike [lindex $pair 0] state [lindex $pair 1] \
         expect [dict get $strike expect] qcrit $value low $low high $high steps $steps \
         charge "" key [dict get $result key] errors {}]
@@ -94,10 +172,10 @@ proc amber::qcrit::judge {spec name strike result} {
     if {!($low <= $value && $value <= $high) || $high - $low > $resolution} {
         lappend errors "bracket [amber::units::format_fc $low] .. [amber::units::format_fc $high] fC does not hold Qcrit to the resolution"
     }
-    if {![dict exists $result charge $pair]} {
+    if {![dict exists $charges $pair]} {
         lappend errors "no charge integral was printed"
     } else {
-        set charge [dict get $result charge $pair]
+        set charge [amber::pool::value [lindex [dict get $charges $pair] 0]]
         dict set row charge $charge
         if {[charge_error $charge $value] > $charge_tolerance} {
             lappend errors "ngspice's integral of the strike current, [amber::units::format_fc $charge] fC, differs from Qcrit by more than [expr {$charge_tolerance * 100}]%"

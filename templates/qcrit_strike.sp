@@ -54,9 +54,10 @@ end
 if au_none eq 1
   echo qcrit @STRIKE@ @STATE@ = none
   echo bracket @STRIKE@ @STATE@ = $&au_hi none 0
+  let au_done = au_done + 2
 else
   echo qcrit @STRIKE@ @STATE@ = $&au_q
   echo bracket @STRIKE@ @STATE@ = $&au_lo $&au_hi @STEPS@
   echo charge @STRIKE@ @STATE@ = $&au_charge
+  let au_done = au_done + 3
 end
-let au_done = au_done + 1

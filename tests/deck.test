@@ -46,8 +46,11 @@ proc strike_block {deck strike state} {
     if {$first < 0} {
         error "strike_block: no block for $strike in state $state"
     }
-    set last [lsearch -exact -start $first $lines "let au_done = au_done + 1"]
-    return [lrange $lines $first $last]
+    set next [lsearch -regexp -start [expr {$first + 1}] $lines {^(?:\* strike |echo amber_done )}]
+    if {$next < 0} {
+        error "strike_block: the block for $strike in state $state has no end"
+    }
+    return [lrange $lines $first [expr {$next - 1}]]
 }
 
 # Return the comment lines at the head of a deck
@@ -397,6 +400,30 @@ print(numpy.trapezoid(current, time))
     list [expr {abs($ours - $theirs) <= 1e-6 * abs($ours)}] \
         [matching [join [strike_block [dict get [inv_deck] deck] Y a0] \n] {*let au_amp = au_q*}]
 } -result {1 {{  let au_amp = au_q / 4.5e-11} {  let au_amp = au_q / 4.5e-11}}}
+
+# Count the echo lines and the done increments of each branch of a block's report
+proc done_counts {block} {
+    set first [lsearch -exact $block "if au_none eq 1"]
+    set counts {}
+    foreach branch [list [lrange $block $first end] [lrange $block [lsearch -exact -start $first $block else] end]] {
+        set stop [lsearch -regexp -start 1 $branch {^(?:else|end)$}]
+        set branch [lrange $branch 1 [expr {$stop - 1}]]
+        set added [lsearch -inline -regexp $branch {let au_done = au_done \+}]
+        lappend counts [llength [lsearch -all -glob $branch {  echo *}]] [lindex $added end]
+    }
+    return $counts
+}
+
+test deck-strike-13 {au_done grows by the record lines each branch echoes, two for none and three for a measured strike} -body {
+    set deck [dict get [inv_deck] deck]
+    list [done_counts [strike_block $deck Y a0]] [done_counts [strike_block $deck Y a1]] \
+        [matching $deck {echo amber_done *}]
+} -result {{2 2 3 3} {2 2 3 3} {{echo amber_done $&au_done}}}
+
+test deck-strike-14 {the job declares the Qcrit record names and the Qcrit check of its pairs} -body {
+    set result [inv_deck]
+    list [dict get $result records] [dict get $result check]
+} -result {{qcrit bracket charge} {amber::qcrit::check {{Y a0} {Y a1}}}}
 
 puts "deck.test: internal nodes and pairs"
 

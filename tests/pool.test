@@ -20,12 +20,23 @@ proc variant {deck from to} {
     return [string map [list $from $to] $deck]
 }
 
-# Build one job
+# Build one Qcrit job
 proc job {deck label {expect {}}} {
     if {$expect eq ""} {
         set expect $::good_expect
     }
-    return [dict create deck $deck expect $expect label $label]
+    return [dict create deck $deck label $label records {qcrit bracket charge} \
+            check [list amber::qcrit::check $expect]]
+}
+
+# Return the values of one record as printed
+proc printed {result name keys} {
+    return [dict get [amber::pool::records $result $name] $keys]
+}
+
+# Return the first value of one record as a number
+proc number {result name keys} {
+    return [amber::pool::value [lindex [printed $result $name $keys] 0]]
 }
 
 # Record progress events
@@ -111,13 +122,14 @@ test pool-run-1 {a good deck runs and its result is parsed} -body {
     set key [amber::pool::key $deck]
     list [expr {[dict get $result key] eq $key}] [dict get $result cached] \
             [expr {[dict get $result dir] eq [file join $dir cache $key]}] \
-            [expr {[dict get $result qcrit {Y a0}] == 1.00586e-14}] \
-            [expr {[dict get $result qcrit {Y a1}] == 2.5e-15}] \
-            [dict get $result qcrit {N1+N2 a0}] \
-            [dict get $result bracket {Y a1}] [dict get $result bracket {N1+N2 a0}] \
-            [dict get $result done] [lsort [dict keys [dict get $result qcrit]]] \
+            [expr {[number $result qcrit {Y a0}] == 1.00586e-14}] \
+            [expr {[number $result qcrit {Y a1}] == 2.5e-15}] \
+            [printed $result qcrit {N1+N2 a0}] \
+            [printed $result bracket {Y a1}] [printed $result bracket {N1+N2 a0}] \
+            [dict get $result done] [lsort [dict keys [amber::pool::records $result qcrit]]] \
+            [lmap record [dict get $result records] {lindex $record 0}] \
             [expr {$::events eq [list [list started good $key] [list finished good $key]]}]
-} -result {1 0 1 1 1 none {2.4e-15 2.6e-15 5} {5e-13 none 0} 3 {{N1+N2 a0} {Y a0} {Y a1}} 1}
+} -result {1 0 1 1 1 none {2.4e-15 2.6e-15 5} {5e-13 none 0} 6 {{N1+N2 a0} {Y a0} {Y a1}} {qcrit bracket qcrit bracket qcrit bracket} 1}
 
 test pool-run-2 {the cache entry holds the deck, the log and a result that ends with its key} -body {
     set dir [scratch pool-run-2]
@@ -134,7 +146,7 @@ test pool-run-2 {the cache entry holds the deck, the log and a result that ends 
 } -result {1 1 {set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
-} 1 {{qcrit Y a0 1.00586E-14} {bracket Y a0 9.8e-15 1.03e-14 6} {qcrit Y a1 2.5e-15} {bracket Y a1 2.4e-15 2.6e-15 5} {qcrit N1+N2 a0 none} {bracket N1+N2 a0 5e-13 none 0} {done 3}} 0}
+} 1 {{qcrit Y a0 = 1.00586E-14} {bracket Y a0 = 9.8e-15 1.03e-14 6} {qcrit Y a1 = 2.5e-15} {bracket Y a1 = 2.4e-15 2.6e-15 5} {qcrit N1+N2 a0 = none} {bracket N1+N2 a0 = 5e-13 none 0} {amber_done 6}} 0}
 
 test pool-run-3 {a second call reads the cache and starts no ngspice} -body {
     set dir [scratch pool-run-3]
@@ -171,8 +183,9 @@ test pool-run-6 {none values parse, including a none qcrit beside a numeric brac
     set deck [variant [case_deck good] "echo bracket N1+N2 a0 = 5e-13 none 0" \
             "echo bracket N1+N2 a0 = 7.5E-13 none 0"]
     set result [lindex [pool_run $dir [list [job $deck none]]] 0]
-    list [dict get $result qcrit {N1+N2 a0}] [dict get $result bracket {N1+N2 a0}]
-} -result {none {7.5e-13 none 0}}
+    list [printed $result qcrit {N1+N2 a0}] [printed $result bracket {N1+N2 a0}] \
+            [lmap text [printed $result bracket {N1+N2 a0}] {amber::pool::value $text}]
+} -result {none {7.5E-13 none 0} {7.5e-13 none 0.0}}
 
 test pool-run-7 {a cache entry with another expected set is an error} -body {
     set dir [scratch pool-run-7]
@@ -224,7 +237,7 @@ test pool-run-11 {expected pairs written with extra spaces still match} -body {
     set dir [scratch pool-run-11]
     set result [lindex [pool_run $dir [list [job [case_deck good] spaced {{Y  a0} { Y a1 } {N1+N2	a0}}]]] 0]
     dict get $result done
-} -result 3
+} -result 6
 
 puts "pool: keys"
 
@@ -269,21 +282,25 @@ proc damaged_entry {name edit} {
     spill $result [{*}$edit [slurp $result]]
     set code [catch {pool_run $dir [list [job $deck good]]} message options]
     set entry [file normalize [file join $dir cache $key]]
-    set direct [catch {amber::pool::read_entry $entry} direct_message]
+    if {![catch {amber::pool::read_entry $entry} direct_message]} {
+        set direct read
+    } else {
+        set direct [expr {$direct_message eq $message ? "same" : "other"}]
+    }
     return [list $code [dict get $options -errorcode] \
             [expr {[string first "cache entry $entry " $message] >= 0}] \
-            [expr {$direct_message eq $message}] [file isfile $result] \
+            $direct [file isfile $result] \
             [llength [lsearch -all -index 0 $::events started]] $message]
 }
 
 # Garble the first qcrit line of a result
 proc garble {text} {
-    return [regsub {qcrit Y a0 \S+} $text {qcrit Y}]
+    return [regsub {qcrit Y a0 = \S+} $text {qcrit Y}]
 }
 
 # Put a bad number on the first qcrit line of a result
 proc bad_number {text} {
-    return [regsub {qcrit Y a0 \S+} $text {qcrit Y a0 1.2.3}]
+    return [regsub {qcrit Y a0 = \S+} $text {qcrit Y a0 = 1.2.3}]
 }
 
 # Name another key on the end line of a result
@@ -293,28 +310,38 @@ proc other_key {text} {
 
 # Drop the done line of a result
 proc drop_done {text} {
-    return [regsub {done 3\n} $text {}]
+    return [regsub {amber_done 6\n} $text {}]
+}
+
+# Add lines to a result and count them in its done line
+proc add_result_lines {lines text} {
+    return [string map [list "amber_done 6\n" "[join $lines \n]\namber_done [expr {6 + [llength $lines]}]\n"] $text]
+}
+
+# Raise the done count of a result by one
+proc raise_done {text} {
+    return [regsub {amber_done 6\n} $text "amber_done 7\n"]
 }
 
 test pool-entry-1 {a result without its end line is an error naming the entry} -body {
     damaged_entry pool-entry-1 drop_end
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is truncated (no end line)}}
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*is truncated (no end line)}}
 
 test pool-entry-2 {a result with a garbled line is an error naming the entry} -body {
     damaged_entry pool-entry-2 garble
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*cannot parse the line 'qcrit Y'}}
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*cannot parse the line 'qcrit Y'}}
 
 test pool-entry-3 {a result whose end line names another key is an error naming the entry} -body {
     damaged_entry pool-entry-3 other_key
-} -match glob -result "1 {AMBER POOL} 1 1 1 0 {*ends with key [string repeat f 64] instead of *}"
+} -match glob -result "1 {AMBER POOL} 1 same 1 0 {*ends with key [string repeat f 64] instead of *}"
 
 test pool-entry-4 {a result with a bad number is an error naming the entry} -body {
     damaged_entry pool-entry-4 bad_number
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*value '1.2.3' is not a number*}}
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*value '1.2.3' is not a number*}}
 
 test pool-entry-5 {a result without its done line is an error naming the entry} -body {
     damaged_entry pool-entry-5 drop_done
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*the done count is missing}}
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*is broken: amber_done is missing}}
 
 test pool-entry-6 {an entry without its result file is an error naming the entry} -body {
     set dir [scratch pool-entry-6]
@@ -338,6 +365,14 @@ test pool-entry-8 {read_entry of a missing folder is an error} -body {
     amber::pool::read_entry [file join [scratch pool-entry-8] nothing]
 } -returnCodes error -match glob -result "pool: cache entry */nothing lacks deck.sp"
 
+test pool-entry-9 {a result whose count differs from its record lines is an error naming the entry} -body {
+    damaged_entry pool-entry-9 raise_done
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*is broken: amber_done says 7 but 6 record lines were printed}}
+
+test pool-entry-10 {a cached record that the job does not declare is an error naming the entry} -body {
+    damaged_entry pool-entry-10 {add_result_lines {{other Y a0 = 1}}}
+} -match glob -result {1 {AMBER POOL} 1 read 1 0 {*does not match job 'good': record name 'other' is not declared by the job}}
+
 puts "pool: failed runs"
 
 test pool-fail-1 {an ngspice error line fails the job} -body {
@@ -350,43 +385,44 @@ test pool-fail-2 {a non-zero exit status fails the job} -body {
 
 test pool-fail-3 {a missing qcrit line fails the job} -body {
     set deck [variant [case_deck good] "echo qcrit Y a1 = 2.5e-15\n" ""]
-    pool_failure [scratch pool-fail-3] [variant $deck "amber_done 3" "amber_done 2"]
+    pool_failure [scratch pool-fail-3] [variant $deck "amber_done 6" "amber_done 5"]
 } -match glob -result "*case: no qcrit line for Y a1 (run folder *)"
 
 test pool-fail-4 {a missing bracket line fails the job} -body {
-    pool_failure [scratch pool-fail-4] [variant [case_deck good] "echo bracket Y a1 = 2.4e-15 2.6e-15 5\n" ""]
+    set deck [variant [case_deck good] "echo bracket Y a1 = 2.4e-15 2.6e-15 5\n" ""]
+    pool_failure [scratch pool-fail-4] [variant $deck "amber_done 6" "amber_done 5"]
 } -match glob -result "*case: no bracket line for Y a1 (run folder *)"
 
 test pool-fail-5 {a duplicate qcrit line fails the job} -body {
-    pool_failure [scratch pool-fail-5] [variant [case_deck good] "echo amber_done 3" \
-            "echo qcrit Y a1 = 2.6e-15\necho amber_done 3"]
+    pool_failure [scratch pool-fail-5] [variant [case_deck good] "echo amber_done 6" \
+            "echo qcrit Y a1 = 2.6e-15\necho amber_done 7"]
 } -match glob -result "*case: qcrit Y a1 appears twice (run folder *)"
 
 test pool-fail-6 {a duplicate bracket line fails the job} -body {
-    pool_failure [scratch pool-fail-6] [variant [case_deck good] "echo amber_done 3" \
-            "echo bracket Y a1 = 2.4e-15 2.6e-15 5\necho amber_done 3"]
+    pool_failure [scratch pool-fail-6] [variant [case_deck good] "echo amber_done 6" \
+            "echo bracket Y a1 = 2.4e-15 2.6e-15 5\necho amber_done 7"]
 } -match glob -result "*case: bracket Y a1 appears twice (run folder *)"
 
 test pool-fail-7 {an unexpected pair fails the job} -body {
-    pool_failure [scratch pool-fail-7] [variant [case_deck good] "echo amber_done 3" \
-            "echo qcrit Y a2 = 3e-15\necho bracket Y a2 = 2.9e-15 3.1e-15 5\necho amber_done 4"]
+    pool_failure [scratch pool-fail-7] [variant [case_deck good] "echo amber_done 6" \
+            "echo qcrit Y a2 = 3e-15\necho bracket Y a2 = 2.9e-15 3.1e-15 5\necho amber_done 8"]
 } -match glob -result "*case: unexpected pair Y a2 (run folder *)"
 
 test pool-fail-8 {a missing amber_done line fails the job} -body {
-    pool_failure [scratch pool-fail-8] [variant [case_deck good] "echo amber_done 3\n" ""]
+    pool_failure [scratch pool-fail-8] [variant [case_deck good] "echo amber_done 6\n" ""]
 } -match glob -result "*case: amber_done is missing (run folder *)"
 
 test pool-fail-9 {an amber_done count one above fails the job} -body {
-    pool_failure [scratch pool-fail-9] [variant [case_deck good] "amber_done 3" "amber_done 4"]
-} -match glob -result "*case: amber_done says 4 but 3 qcrit lines were printed (run folder *)"
+    pool_failure [scratch pool-fail-9] [variant [case_deck good] "amber_done 6" "amber_done 7"]
+} -match glob -result "*case: amber_done says 7 but 6 record lines were printed (run folder *)"
 
 test pool-fail-10 {an amber_done count one below fails the job} -body {
-    pool_failure [scratch pool-fail-10] [variant [case_deck good] "amber_done 3" "amber_done 2"]
-} -match glob -result "*case: amber_done says 2 but 3 qcrit lines were printed (run folder *)"
+    pool_failure [scratch pool-fail-10] [variant [case_deck good] "amber_done 6" "amber_done 5"]
+} -match glob -result "*case: amber_done says 5 but 6 record lines were printed (run folder *)"
 
 test pool-fail-11 {a second amber_done line fails the job} -body {
-    pool_failure [scratch pool-fail-11] [variant [case_deck good] "echo amber_done 3" \
-            "echo amber_done 3\necho amber_done 3"]
+    pool_failure [scratch pool-fail-11] [variant [case_deck good] "echo amber_done 6" \
+            "echo amber_done 6\necho amber_done 6"]
 } -match glob -result "*case: amber_done appears twice (run folder *)"
 
 test pool-fail-12 {an unparsable qcrit value fails the job} -body {
@@ -429,7 +465,7 @@ test pool-fail-19 {a missing ngspice fails every job} -setup {
 
 test pool-fail-20 {a failed job reports the failed event} -body {
     set dir [scratch pool-fail-20]
-    set deck [variant [case_deck good] "amber_done 3" "amber_done 4"]
+    set deck [variant [case_deck good] "amber_done 6" "amber_done 7"]
     catch {pool_run $dir [list [job $deck case]]}
     lmap event $::events {lrange $event 0 1}
 } -result {{started case} {failed case}}
@@ -454,21 +490,26 @@ test pool-refuse-3 {a num_threads line below the header is not counted} -body {
     pool_run [scratch pool-refuse-3] [list [job $deck late]]
 } -returnCodes error -result {pool: deck of job 'late' lacks the header line '*spiceinit set num_threads=1'}
 
-test pool-refuse-4 {a job without expect is refused} -body {
+test pool-refuse-4 {a job without records is refused} -body {
     pool_run [scratch pool-refuse-4] [list [dict create deck [case_deck good] label bare]]
-} -returnCodes error -result {pool: job 0 has no 'expect'}
+} -returnCodes error -result {pool: job 0 has no 'records'}
 
-test pool-refuse-5 {a job with an empty expect is refused} -body {
-    pool_run [scratch pool-refuse-5] [list [dict create deck [case_deck good] expect {} label empty]]
-} -returnCodes error -result {pool: job 'empty' expects no (strike, state) pairs}
+test pool-refuse-5 {a job with an empty record list is refused} -body {
+    pool_run [scratch pool-refuse-5] [list [dict create deck [case_deck good] records {} label empty]]
+} -returnCodes error -result {pool: job 'empty' declares no record names}
 
-test pool-refuse-6 {a malformed expected pair is refused} -body {
-    pool_run [scratch pool-refuse-6] [list [job [case_deck good] odd {{Y a0} {Y}}]]
-} -returnCodes error -result {pool: job 'odd' has a malformed expected pair 'Y'}
+test pool-refuse-6 {a malformed record name is refused} -body {
+    set deck [case_deck good]
+    lmap names {{qcrit 2nd} {qcrit bra-cket} {qcrit amber_done} {qcrit end} "qcrit \{"} {
+        set dir [scratch pool-refuse-6]
+        list [catch {pool_run $dir [list [dict create deck $deck records $names label odd]]} message] $message \
+                [glob -nocomplain -directory [file join $dir run] *]
+    }
+} -result {{1 {pool: job 'odd' has a malformed record name '2nd'} {}} {1 {pool: job 'odd' has a malformed record name 'bra-cket'} {}} {1 {pool: job 'odd' has a malformed record name 'amber_done'} {}} {1 {pool: job 'odd' has a malformed record name 'end'} {}} {1 {pool: job 'odd' declares no record names} {}}}
 
-test pool-refuse-7 {an expected pair given twice is refused} -body {
-    pool_run [scratch pool-refuse-7] [list [job [case_deck good] twice {{Y a0} {Y a0}}]]
-} -returnCodes error -result {pool: job 'twice' expects the pair 'Y a0' twice}
+test pool-refuse-7 {a record name given twice is refused} -body {
+    pool_run [scratch pool-refuse-7] [list [dict create deck [case_deck good] records {qcrit bracket qcrit} label twice]]
+} -returnCodes error -result {pool: job 'twice' declares the record name 'qcrit' twice}
 
 test pool-refuse-8 {a job that is not a dict is refused} -body {
     pool_run [scratch pool-refuse-8] [list {deck}]
@@ -495,6 +536,47 @@ test pool-refuse-11 {a failing progress command is reported after the runs} -bod
             [file isfile [file join $dir cache [amber::pool::key $deck] result]]
 } -result {1 {pool: the progress command failed: broken} 1}
 
+test pool-refuse-12 {a check that is not a command prefix is refused before anything runs} -body {
+    set deck [case_deck good]
+    lmap check [list "amber::qcrit::check \{" {}] {
+        set dir [scratch pool-refuse-12]
+        list [catch {pool_run $dir [list [dict create deck $deck records {qcrit bracket} check $check label odd]]} message] \
+                $message [glob -nocomplain -directory [file join $dir run] *]
+    }
+} -result {{1 {pool: job 'odd' has a check that is not a command prefix} {}} {1 {pool: job 'odd' has a check that is not a command prefix} {}}}
+
+test pool-refuse-13 {jobs that share a deck but declare other records are refused} -body {
+    set deck [case_deck good]
+    pool_run [scratch pool-refuse-13] [list [job $deck first] \
+            [dict create deck $deck records {qcrit bracket} label second]]
+} -returnCodes error -result {pool: job 'second' runs the deck of job 'first' but declares other records}
+
+test pool-refuse-14 {jobs that share a deck and list the same records in another order are not refused and run it once} -body {
+    set deck [case_deck good]
+    set dir [scratch pool-refuse-14]
+    set results [pool_run $dir [list [job $deck first] \
+            [dict create deck $deck records {charge qcrit bracket} label second]]]
+    list [llength [lsearch -all -index 0 $::events started]] \
+            [expr {[dict get [lindex $results 0] records] eq [dict get [lindex $results 1] records]}]
+} -result {1 1}
+
+puts "pool: expected pairs through the Qcrit check"
+
+test pool-expect-1 {a job with an empty expect fails in the Qcrit check} -body {
+    set job [dict create deck [case_deck good] label case records {qcrit bracket charge} \
+            check {amber::qcrit::check {}}]
+    list [catch {pool_run [scratch pool-expect-1] [list $job]} message] $message
+} -match glob -result {1 {pool: 1 of 1 jobs failed
+  case: no (strike, state) pair is expected (run folder *)}}
+
+test pool-expect-2 {a malformed expected pair fails in the Qcrit check} -body {
+    pool_failure [scratch pool-expect-2] [case_deck good] {{Y a0} {Y}}
+} -match glob -result "*case: malformed expected pair 'Y' (run folder *)"
+
+test pool-expect-3 {an expected pair given twice fails in the Qcrit check} -body {
+    pool_failure [scratch pool-expect-3] [case_deck good] {{Y a0} {Y a0}}
+} -match glob -result "*case: the pair 'Y a0' is expected twice (run folder *)"
+
 puts "pool: parallel runs"
 
 test pool-parallel-1 {-jobs 2 keeps at most two runs going and returns results in job order} -body {
@@ -520,7 +602,7 @@ test pool-parallel-2 {two failing jobs among good ones are both named and the go
         lappend jobs [job $deck deck$index]
         lappend good_keys [amber::pool::key $deck]
     }
-    set broken [variant [case_deck good] "echo amber_done 3\n" ""]
+    set broken [variant [case_deck good] "echo amber_done 6\n" ""]
     set jobs [linsert $jobs 1 [job $broken nodone]]
     lappend jobs [job [case_deck error] errorline {{Y a0}}]
     set code [catch {pool_run $dir $jobs -jobs 2} message]
@@ -533,25 +615,20 @@ test pool-parallel-2 {two failing jobs among good ones are both named and the go
 
 puts "pool: charge lines"
 
-# Add echo lines to the good deck just before its done count
+# Add echo lines to the good deck and count them in its done line
 proc charge_deck {lines} {
     set echoes [join [lmap line $lines {string cat "echo " $line}] \n]
-    return [variant [case_deck good] "echo amber_done 3" "$echoes\necho amber_done 3"]
-}
-
-# Add lines to a result just before its done line
-proc add_result_lines {lines text} {
-    return [string map [list "done 3\n" "[join $lines \n]\ndone 3\n"] $text]
+    return [variant [case_deck good] "echo amber_done 6" "$echoes\necho amber_done [expr {6 + [llength $lines]}]"]
 }
 
 test pool-charge-1 {charge lines beside numeric qcrit values parse into the charge dict} -body {
     set dir [scratch pool-charge-1]
     set deck [charge_deck {{charge Y a0 = 1.0061e-14} {charge Y a1 = 2.49E-15}}]
     set result [lindex [pool_run $dir [list [job $deck charged]]] 0]
-    set charge [dict get $result charge]
-    list [lsort [dict keys $charge]] [expr {[dict get $charge {Y a0}] == 1.0061e-14}] \
-            [expr {[dict get $charge {Y a1}] == 2.49e-15}] [dict get $result done]
-} -result {{{Y a0} {Y a1}} 1 1 3}
+    list [lsort [dict keys [amber::pool::records $result charge]]] \
+            [expr {[number $result charge {Y a0}] == 1.0061e-14}] \
+            [expr {[number $result charge {Y a1}] == 2.49e-15}] [dict get $result done]
+} -result {{{Y a0} {Y a1}} 1 1 8}
 
 test pool-charge-2 {charge lines survive a cache round trip} -body {
     set dir [scratch pool-charge-2]
@@ -560,13 +637,13 @@ test pool-charge-2 {charge lines survive a cache round trip} -body {
     set second [lindex [pool_run $dir [list [job $deck charged]]] 0]
     set entry [amber::pool::read_entry [dict get $first dir]]
     set stored [lsearch -all -inline -glob [split [slurp [file join [dict get $first dir] result]] \n] {charge *}]
-    list [dict get $second cached] [expr {[dict get $second charge] eq [dict get $first charge]}] \
-            [expr {[dict get $entry charge] eq [dict get $first charge]}] $stored
-} -result {1 1 1 {{charge Y a0 1.0061e-14} {charge Y a1 2.49E-15}}}
+    list [dict get $second cached] [expr {[dict get $second records] eq [dict get $first records]}] \
+            [expr {[dict get $entry records] eq [dict get $first records]}] $stored
+} -result {1 1 1 {{charge Y a0 = 1.0061e-14} {charge Y a1 = 2.49E-15}}}
 
 test pool-charge-3 {a deck without charge lines gives an empty charge dict} -body {
     set result [lindex [pool_run [scratch pool-charge-3] [list [job [case_deck good] good]]] 0]
-    dict get $result charge
+    amber::pool::records $result charge
 } -result {}
 
 test pool-charge-4 {a charge line for a none qcrit fails the job} -body {
@@ -594,19 +671,125 @@ test pool-charge-9 {a charge for an unexpected pair fails the job} -body {
 } -match glob -result "*case: unexpected pair Y a2 (run folder *)"
 
 test pool-charge-10 {a cached charge without its qcrit is an error naming the entry} -body {
-    damaged_entry pool-charge-10 {add_result_lines {{charge Y a2 3e-15}}}
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is broken: charge Y a2 has no measured qcrit beside it}}
+    damaged_entry pool-charge-10 {add_result_lines {{charge Y a2 = 3e-15}}}
+} -match glob -result {1 {AMBER POOL} 1 read 1 0 {*does not match job 'good': unexpected pair Y a2}}
 
 test pool-charge-11 {a cached charge beside a none qcrit is an error naming the entry} -body {
-    damaged_entry pool-charge-11 {add_result_lines {{charge N1+N2 a0 5e-13}}}
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is broken: charge N1+N2 a0 has no measured qcrit beside it}}
+    damaged_entry pool-charge-11 {add_result_lines {{charge N1+N2 a0 = 5e-13}}}
+} -match glob -result {1 {AMBER POOL} 1 read 1 0 {*does not match job 'good': charge N1+N2 a0 has no measured qcrit beside it}}
 
 test pool-charge-12 {a cached charge with a bad number is an error naming the entry} -body {
-    damaged_entry pool-charge-12 {add_result_lines {{charge Y a0 1.0.61e-14}}}
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*value '1.0.61e-14' is not a number*}}
+    damaged_entry pool-charge-12 {add_result_lines {{charge Y a0 = 1.0.61e-14}}}
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*value '1.0.61e-14' is not a number*}}
 
 test pool-charge-13 {a cached charge given twice is an error naming the entry} -body {
-    damaged_entry pool-charge-13 {add_result_lines {{charge Y a0 1.0061e-14} {charge Y a0 1.0061e-14}}}
-} -match glob -result {1 {AMBER POOL} 1 1 1 0 {*is broken: charge Y a0 appears twice}}
+    damaged_entry pool-charge-13 {add_result_lines {{charge Y a0 = 1.0061e-14} {charge Y a0 = 1.0061e-14}}}
+} -match glob -result {1 {AMBER POOL} 1 same 1 0 {*is broken: charge Y a0 appears twice}}
+
+puts "pool: generic records"
+
+set generic_deck [case_deck generic]
+
+# Build one job of the generic case
+proc generic_job {deck args} {
+    return [dict create deck $deck label generic records {flag span} {*}$args]
+}
+
+# Remember the records that a check was given
+proc keep_records {records} {
+    set ::kept $records
+}
+
+# Refuse every result
+proc refuse_span {reason records} {
+    error $reason
+}
+
+test pool-generic-1 {a job without a check is accepted and zero keys and several values parse} -body {
+    set result [lindex [pool_run [scratch pool-generic-1] [list [generic_job $generic_deck]]] 0]
+    list [dict get $result records] [dict get $result done] [amber::pool::records $result flag] \
+            [amber::pool::records $result span] [amber::pool::records $result other]
+} -result {{{flag {} 1} {span {lo hi} {2.5e-9 1 none}}} 2 {{} 1} {{lo hi} {2.5e-9 1 none}} {}}
+
+test pool-generic-2 {lines under names the job does not declare, the meas result among them, are ignored} -body {
+    set result [lindex [pool_run [scratch pool-generic-2] [list [generic_job $generic_deck]]] 0]
+    set log [split [slurp [file join [dict get $result dir] out.log]] \n]
+    list [llength [lsearch -all -regexp $log {^au_x\s+=\s+1\.0+e\+00$}]] [lsearch -all -inline $log {other *}] \
+            [lsort -unique [lmap record [dict get $result records] {lindex $record 0}]]
+} -result {1 {{other lo = 1}} {flag span}}
+
+test pool-generic-3 {a none value in a generic record is kept as none and converts to none} -body {
+    set result [lindex [pool_run [scratch pool-generic-3] [list [generic_job $generic_deck]]] 0]
+    set values [dict get [amber::pool::records $result span] {lo hi}]
+    list [lindex $values 2] [lmap text $values {amber::pool::value $text}]
+} -result {none {2.5e-9 1.0 none}}
+
+test pool-generic-4 {a repeated name with the same keys fails and with other keys does not} -body {
+    set twice [variant $generic_deck "echo flag = 1\n" "echo flag = 1\necho flag = 2\n"]
+    set other [variant $generic_deck "echo flag = 1\n" "echo flag = 1\necho span lo = 3\n"]
+    set other [variant $other "amber_done 2" "amber_done 3"]
+    set result [lindex [pool_run [scratch pool-generic-4] [list [generic_job $other]]] 0]
+    set code [catch {pool_run [scratch pool-generic-4-twice] [list [generic_job $twice]]} message]
+    list $code [string match "*generic: flag appears twice (run folder *)" $message] \
+            [dict keys [amber::pool::records $result span]]
+} -result {1 1 {lo {lo hi}}}
+
+test pool-generic-5 {a count of only the qcrit lines fails the job} -body {
+    pool_failure [scratch pool-generic-5] [variant [case_deck good] "amber_done 6" "amber_done 3"]
+} -match glob -result "*case: amber_done says 3 but 6 record lines were printed (run folder *)"
+
+test pool-generic-6 {malformed lines under a declared name fail the job} -body {
+    lmap {from to} {
+        "echo flag = 1" "echo flag =1"
+        "echo flag = 1" "echo flag ="
+        "echo flag = 1" "echo flag a=b = 1"
+        "echo flag = 1" "echo flag = 1 nan"
+        "echo flag = 1" "echo flag = 1 +inf"
+        "echo amber_done 2" "echo amber_done 2.0"
+        "echo amber_done 2" "echo amber_done"
+    } {
+        set dir [scratch pool-generic-6]
+        catch {pool_run $dir [list [generic_job [variant $::generic_deck $from $to]]]} message
+        regsub { \(run folder .*} [lindex [split $message \n] 1] {}
+    }
+} -result {{  generic: cannot parse the line 'flag =1'} {  generic: cannot parse the line 'flag ='} {  generic: cannot parse the line 'flag a=b = 1'} {  generic: value 'nan' is not a number in line 'flag = 1 nan'} {  generic: value '+inf' is not a number in line 'flag = 1 +inf'} {  generic: count '2.0' is not a whole number in line 'amber_done 2.0'} {  generic: cannot parse the line 'amber_done'}}
+
+test pool-generic-7 {the check is called with the parsed records and its error fails the job with its reason} -body {
+    set dir [scratch pool-generic-7]
+    set ::kept {}
+    set result [lindex [pool_run $dir [list [generic_job $generic_deck check keep_records]]] 0]
+    set kept $::kept
+    set deck [variant $generic_deck "* pool case with generic records" "* pool case refused"]
+    set code [catch {pool_run $dir [list [generic_job $deck check {refuse_span {span is too wide}}]]} message]
+    list [expr {$kept eq [dict get $result records]}] $code \
+            [string match "pool: 1 of 1 jobs failed\n  generic: span is too wide (run folder *)" $message] \
+            [file exists [file join $dir cache [amber::pool::key $deck]]]
+} -result {1 1 1 0}
+
+test pool-generic-8 {a check that refuses a cache entry is an error naming the entry} -body {
+    set dir [scratch pool-generic-8]
+    pool_run $dir [list [generic_job $generic_deck]]
+    set entry [file join $dir cache [amber::pool::key $generic_deck]]
+    list [catch {pool_run $dir [list [generic_job $generic_deck check {refuse_span {span is too wide}}]]} message] \
+            [expr {$message eq "pool: cache entry $entry does not match job 'generic': span is too wide"}] \
+            [llength [lsearch -all -index 0 $::events started]]
+} -result {1 1 0}
+
+puts "pool: values"
+
+test pool-value-1 {printed values convert to the same doubles as Python reads} -body {
+    set texts {1.00586E-14 -.5e3 +7. 2.5e-15 0 1.7976931348623157e308 4.9e-324 -0.000125}
+    set theirs [python_check {
+import sys
+print(" ".join(repr(float(text)) for text in sys.argv[1:]))
+} {*}$texts]
+    list [lmap text $texts their $theirs {expr {[amber::pool::value $text] == $their}}] [amber::pool::value none]
+} -result {{1 1 1 1 1 1 1 1} none}
+
+test pool-value-2 {values past the largest double and text that is not a number are refused} -body {
+    lmap text {1.8e308 -1.8e308 nan inf 1.2.3 {} 0x10 1e NONE} {
+        list [catch {amber::pool::value $text} message options] [dict get $options -errorcode] $message
+    }
+} -result {{1 {AMBER POOL} {pool: value '1.8e308' is not a number}} {1 {AMBER POOL} {pool: value '-1.8e308' is not a number}} {1 {AMBER POOL} {pool: value 'nan' is not a number}} {1 {AMBER POOL} {pool: value 'inf' is not a number}} {1 {AMBER POOL} {pool: value '1.2.3' is not a number}} {1 {AMBER POOL} {pool: value '' is not a number}} {1 {AMBER POOL} {pool: value '0x10' is not a number}} {1 {AMBER POOL} {pool: value '1e' is not a number}} {1 {AMBER POOL} {pool: value 'NONE' is not a number}}}
 
 cleanupTests

@@ -33,11 +33,16 @@ proc line_of {file pattern} {
 
 # Return a measured result dict for one strike of amber_inv_1
 proc fake_result {value low high steps {charge ""}} {
-    set result [dict create key k0 qcrit [list {Y a0} $value] bracket [list {Y a0} [list $low $high $steps]] charge {}]
+    set records [list [list qcrit {Y a0} [list $value]] [list bracket {Y a0} [list $low $high $steps]]]
     if {$charge ne ""} {
-        dict set result charge [list {Y a0} $charge]
+        lappend records [list charge {Y a0} [list $charge]]
     }
-    return $result
+    return [dict create key k0 records $records done [llength $records]]
+}
+
+# Return the first value of one record of a pool result as a number
+proc record_value {result name pair} {
+    return [amber::pool::value [lindex [dict get [amber::pool::records $result $name] $pair] 0]]
 }
 
 set strike_a0 {cell amber_inv_1 state a0 nodes Y polarity sink observe Y expect flip line 1}
@@ -207,8 +212,10 @@ test qcrit-run-3 {Qcrit through the kit's .lib tt and through the flattened tt_m
     set deck_lib [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] [list lib [amber::kit::lib_file] tt]]
     set scratch [scratch qcrit-lib]
     lassign [amber::pool::run [list $deck_flat $deck_lib] -jobs 2 -cache $scratch/cache -runs $scratch/runs] flat lib
-    set difference [expr {abs([dict get $flat qcrit {Y a0}] - [dict get $lib qcrit {Y a0}])}]
-    puts "  flattened [amber::units::format_fc [dict get $flat qcrit {Y a0}]] fC, .lib tt [amber::units::format_fc [dict get $lib qcrit {Y a0}]] fC"
+    set flat_qcrit [record_value $flat qcrit {Y a0}]
+    set lib_qcrit [record_value $lib qcrit {Y a0}]
+    set difference [expr {abs($flat_qcrit - $lib_qcrit)}]
+    puts "  flattened [amber::units::format_fc $flat_qcrit] fC, .lib tt [amber::units::format_fc $lib_qcrit] fC"
     expr {$difference <= [dict get $spec cells amber_inv_1 resolution]}
 } -result 1
 
@@ -225,11 +232,11 @@ test qcrit-run-4 {the strike charge I(tau_f - tau_r) matches ngspice's integral 
     lappend lines "vau_y Y 0 0.9" ".control" \
         "alter @iau_s_y\[exp\] = \[ 0 $amplitude [dict get $spec pulse delay] $rise [dict get $spec pulse delay] $fall \]" \
         "tran 0.5p 1.1n 0 0.5p" "meas tran au_qint integ i(vau_k_y) from=0 to=1.1n" \
-        "echo qcrit Y a0 = \$&au_qint" "echo bracket Y a0 = 0 \$&au_qint 0" "echo amber_done 1" ".endc" ".end"
+        "echo qcrit Y a0 = \$&au_qint" "echo bracket Y a0 = 0 \$&au_qint 0" "echo amber_done 2" ".endc" ".end"
     set scratch [scratch qcrit-charge]
-    set result [lindex [amber::pool::run [list [dict create deck [join $lines \n] expect {{Y a0}} label charge]] \
-        -jobs 1 -cache $scratch/cache -runs $scratch/runs] 0]
-    set integral [dict get $result qcrit {Y a0}]
+    set job [dict create deck [join $lines \n] label charge records {qcrit bracket} check {amber::qcrit::check {{Y a0}}}]
+    set result [lindex [amber::pool::run [list $job] -jobs 1 -cache $scratch/cache -runs $scratch/runs] 0]
+    set integral [record_value $result qcrit {Y a0}]
     puts "  hand I(tau_f - tau_r) [amber::units::format_fc $hand] fC, ngspice integral [amber::units::format_fc $integral] fC"
     expr {abs($integral - $hand) / $hand < 0.005}
 } -result 1
@@ -245,5 +252,50 @@ test qcrit-run-5 {a state that the inputs do not hold fails the job with the dec
         [string match "*state a0 is not held on Y before the strike*" $message] \
         [llength [glob -nocomplain -directory $scratch/cache *]]
 } -result {1 1 0}
+
+test qcrit-run-6 {a strike that does not flip at qmax prints a none qcrit and bracket that the pool counts and accepts} -body {
+    # Shrink qmax so that the first transient cannot flip Y
+    set small $spec
+    dict set small cells amber_inv_1 qmax 2e-16
+    dict set small cells amber_inv_1 resolution 1e-16
+    set deck [amber::deck::qcrit $small $inv [lrange $inv_strikes 0 0] $models]
+    set scratch [scratch qcrit-none]
+    set result [lindex [amber::pool::run [list $deck] -jobs 1 -cache $scratch/cache -runs $scratch/runs] 0]
+    set row [amber::qcrit::judge $small amber_inv_1 [lindex $inv_strikes 0] $result]
+    list [dict get $result records] [dict get $result done] [dict get $row qcrit] [dict get $row errors]
+} -result {{{qcrit {Y a0} none} {bracket {Y a0} {2E-16 none 0}}} 2 none {{must flip but reads none (no flip at qmax 0.2 fC)}}}
+
+puts "qcrit: the check of pool records"
+
+# Build pool records from lines written as ngspice echoes them
+proc lines_records {lines} {
+    lmap line $lines {
+        regexp {^(\S+) (\S+) (\S+) = (.*)$} $line -> name strike state values
+        list $name [list $strike $state] $values
+    }
+}
+
+set good_lines {{qcrit Y a0 = 1.4e-14} {bracket Y a0 = 1.39e-14 1.41e-14 12} {charge Y a0 = 1.401e-14}
+    {qcrit Y a1 = none} {bracket Y a1 = 6e-14 none 0}}
+
+test qcrit-check-1 {records that answer every expected pair pass} -body {
+    amber::qcrit::check {{Y a0} {Y a1}} [lines_records $good_lines]
+} -result {}
+
+test qcrit-check-2 {value counts other than one on qcrit and charge and three on bracket are refused} -body {
+    lmap {index line} {
+        0 {qcrit Y a0 = 1.4e-14 1.5e-14}
+        1 {bracket Y a0 = 1.39e-14 1.41e-14}
+        1 {bracket Y a0 = 1.39e-14 1.41e-14 12 13}
+        2 {charge Y a0 = 1.401e-14 1.402e-14}
+    } {
+        list [catch {amber::qcrit::check {{Y a0} {Y a1}} [lines_records [lreplace $good_lines $index $index $line]]} message options] \
+            [dict get $options -errorcode] $message
+    }
+} -result {{1 {AMBER QCRIT REJECT} {line 'qcrit Y a0 = 1.4e-14 1.5e-14' holds 2 values instead of 1}} {1 {AMBER QCRIT REJECT} {line 'bracket Y a0 = 1.39e-14 1.41e-14' holds 2 values instead of 3}} {1 {AMBER QCRIT REJECT} {line 'bracket Y a0 = 1.39e-14 1.41e-14 12 13' holds 4 values instead of 3}} {1 {AMBER QCRIT REJECT} {line 'charge Y a0 = 1.401e-14 1.402e-14' holds 2 values instead of 1}}}
+
+test qcrit-check-3 {a record of another name is refused} -body {
+    amber::qcrit::check {{Y a0} {Y a1}} [lines_records [linsert $good_lines 0 {span Y a0 = 1}]]
+} -returnCodes error -result {unexpected line 'span Y a0 = 1'}
 
 cleanupTests

@@ -8,6 +8,6 @@ tran 0.1n 20n
 meas tran au_vend when v(a)=5 rise=1
 echo qcrit Y a0 = 1e-14
 echo bracket Y a0 = 9e-15 1.1e-14 4
-echo amber_done 1
+echo amber_done 2
 .endc
 .end

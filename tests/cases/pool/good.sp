@@ -13,6 +13,6 @@ echo qcrit Y a1 = 2.5e-15
 echo bracket Y a1 = 2.4e-15 2.6e-15 5
 echo qcrit N1+N2 a0 = none
 echo bracket N1+N2 a0 = 5e-13 none 0
-echo amber_done 3
+echo amber_done 6
 .endc
 .end

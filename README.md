@@ -41,7 +41,7 @@ The test runner ends with a line `N passed, N failed` and exits non-zero on any 
 
 Every option can also be written with two dashes (`--case one-path`).
 
-`qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. A cache entry whose `result` does not end with `end KEY`, or whose lines do not parse, is an error that names the entry. Delete the entry to run it again.
+`qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. `result` holds the record lines that the deck printed (`qcrit Y a0 = 1.448E-14`), then `amber_done N` with N the number of those lines, then `end KEY`. A cache entry whose `result` does not end with `end KEY`, whose lines do not parse or whose count is wrong is an error that names the entry. Delete the entry to run it again.
 
 ## Spec file
 
