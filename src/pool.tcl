@@ -40,21 +40,17 @@ proc amber::pool::ReadText {path} {
     return $text
 }
 
-# Count the cores of this machine
+# Count the cores that this process may run on
+# nproc honours the CPU affinity mask, which /proc/cpuinfo does not.
 proc amber::pool::Cores {} {
-    if {![catch {ReadText /proc/cpuinfo} text]} {
-        set cores [regexp -all -line {^processor\s*:} $text]
-        if {$cores > 0} {
-            return $cores
-        }
+    if {[catch {exec nproc} output]} {
+        Fail "cannot count the cores with nproc ($output), so give -jobs"
     }
-    if {![catch {exec nproc} output]} {
-        set output [string trim $output]
-        if {[string is integer -strict $output] && $output > 0} {
-            return $output
-        }
+    set output [string trim $output]
+    if {![regexp {^[0-9]{1,6}$} $output] || [scan $output %d] < 1} {
+        Fail "nproc printed '$output' instead of a core count, so give -jobs"
     }
-    Fail "cannot count the cores from /proc/cpuinfo or nproc, so give -jobs"
+    return [scan $output %d]
 }
 
 # Find ngspice on the search path

@@ -229,8 +229,8 @@ test pool-run-9 {a broken entry that appears while the deck runs fails the job} 
 } -match glob -result {1 {pool: 1 of 1 jobs failed
   good: cache entry */pool-run-9/cache/* is broken: the result is truncated (no end line) (run folder */pool-run-9/run/*)} 1}
 
-test pool-run-10 {the default job count is the number of cores as Python counts them} -body {
-    expr {[amber::pool::Cores] == [python_check {import os; print(os.cpu_count())}]}
+test pool-run-10 {the default job count is the size of the affinity mask as Python reads it} -body {
+    expr {[amber::pool::Cores] == [python_check {import os; print(len(os.sched_getaffinity(0)))}]}
 } -result 1
 
 test pool-run-11 {expected pairs written with extra spaces still match} -body {
@@ -238,6 +238,63 @@ test pool-run-11 {expected pairs written with extra spaces still match} -body {
     set result [lindex [pool_run $dir [list [job [case_deck good] spaced {{Y  a0} { Y a1 } {N1+N2	a0}}]]] 0]
     dict get $result done
 } -result 6
+
+# Write a program that prints a fixed text
+proc fake_program {dir name text} {
+    set path [file join $dir $name]
+    spill $path "#!/bin/sh\necho '$text'\n"
+    file attributes $path -permissions 0755
+}
+
+test pool-run-12 {the default job count under taskset -c 0 is one, and one run goes at a time} -body {
+    if {[auto_execok taskset] eq ""} {
+        error "taskset (util-linux) is not on PATH"
+    }
+    set dir [scratch pool-run-12]
+    set decks [lmap index {1 2} {variant [case_deck good] "* pool case with three strikes" "* pool case $index"}]
+    set script [file join $dir child.tcl]
+    spill $script {
+        lassign $argv root dir decks expect
+        source [file join $root tests common.tcl]
+        set running 0
+        set most 0
+        proc note {event label key} {
+            if {$event eq "started"} {
+                set ::most [expr {max($::most, [incr ::running])}]
+            } else {
+                incr ::running -1
+            }
+        }
+        set jobs [lmap deck $decks {dict create deck $deck label child records {qcrit bracket charge} \
+                check [list amber::qcrit::check $expect]}]
+        amber::pool::run $jobs -cache [file join $dir cache] -runs [file join $dir run] -progress note
+        puts "[amber::pool::Cores] $most"
+    }
+    exec taskset -c 0 [info nameofexecutable] $script $::amber_test_root $dir $decks $::good_expect
+} -result {1 1}
+
+test pool-run-13 {an nproc that prints no core count fails with a request for -jobs} -setup {
+    set saved_path $env(PATH)
+} -body {
+    set dir [scratch pool-run-13]
+    set env(PATH) $dir
+    lmap text {eight 0 {}} {
+        fake_program $dir nproc $text
+        list [catch {amber::pool::run {} -cache [file join $dir cache] -runs [file join $dir run]} message] $message
+    }
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {{1 {pool: nproc printed 'eight' instead of a core count, so give -jobs}} {1 {pool: nproc printed '0' instead of a core count, so give -jobs}} {1 {pool: nproc printed '' instead of a core count, so give -jobs}}}
+
+test pool-run-14 {a missing nproc fails with a request for -jobs} -setup {
+    set saved_path $env(PATH)
+} -body {
+    set dir [scratch pool-run-14]
+    set env(PATH) $dir
+    amber::pool::run {} -cache [file join $dir cache] -runs [file join $dir run]
+} -cleanup {
+    set env(PATH) $saved_path
+} -returnCodes error -match glob -result {pool: cannot count the cores with nproc (*), so give -jobs}
 
 puts "pool: keys"
 

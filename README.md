@@ -32,7 +32,7 @@ The test runner ends with a line `N passed, N failed` and exits non-zero on any 
 | Option | Meaning |
 |---|---|
 | `-spec FILE` | the spec file to read |
-| `-jobs N` | ngspice processes at once (default: the core count) |
+| `-jobs N` | ngspice processes at once (default: the cores that `nproc` counts in the CPU affinity mask) |
 | `-cells LIST` | only these cells of the spec |
 | `-case NAME` | the path case of `mc`, `sss` and `wcp` (`one-path`, `ten-path`) |
 | `-limit TIME` | a delay limit instead of the path case's own (`30ps`) |
