@@ -1,5 +1,4 @@
 # ngspice job pool and result cache
-package require sha256
 
 namespace eval amber::pool {
     variable calls 0
@@ -20,7 +19,21 @@ proc amber::pool::Reject {reason} {
 
 # Return the cache key of a deck
 proc amber::pool::key {text} {
-    return [sha2::sha256 -hex [encoding convertto utf-8 $text]]
+    if {[catch {
+        set chan [open |[list sha256sum -] r+]
+        fconfigure $chan -translation binary
+        puts -nonewline $chan [encoding convertto utf-8 $text]
+        chan close $chan write
+        set output [read $chan]
+        close $chan
+    } message]} {
+        catch {close $chan}
+        Fail "cannot hash the deck with sha256sum: $message"
+    }
+    if {![regexp {^([0-9a-f]{64}) } $output -> digest]} {
+        Fail "sha256sum printed '$output' instead of a digest"
+    }
+    return $digest
 }
 
 # Write text exactly as given

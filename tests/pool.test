@@ -327,6 +327,21 @@ with open(sys.argv[1], "rb") as deck:
     expr {$digest eq [dict get $result key]}
 } -result 1
 
+test pool-key-4 {the key of a deck with a non-ASCII comment is the SHA-256 of its UTF-8 file} -body {
+    set dir [scratch pool-key-4]
+    set deck [variant [case_deck good] "* pool case with three strikes\n" \
+            "* pool case with three strikes\n* charge in \u00b5C, r\u00e9sum\u00e9 \u2713\n"]
+    set result [lindex [pool_run $dir [list [job $deck utf8]]] 0]
+    set python [python_check {
+import hashlib, sys
+with open(sys.argv[1], "rb") as deck:
+    data = deck.read()
+print(hashlib.sha256(data).hexdigest(), "\u00b5C, r\u00e9sum\u00e9 \u2713".encode("utf-8") in data)
+} [file join [dict get $result dir] deck.sp]]
+    list [expr {[lindex $python 0] eq [dict get $result key]}] [lindex $python 1] \
+            [expr {[amber::pool::key $deck] ne [amber::pool::key [case_deck good]]}]
+} -result {1 True 1}
+
 puts "pool: broken cache entries"
 
 # Build a cache entry, damage its result and call the pool again
@@ -514,7 +529,9 @@ test pool-fail-19 {a missing ngspice fails every job} -setup {
     set saved_path $env(PATH)
 } -body {
     set dir [scratch pool-fail-19]
-    set env(PATH) [file join $dir empty]
+    file mkdir [file join $dir bin]
+    file link -symbolic [file join $dir bin sha256sum] [auto_execok sha256sum]
+    set env(PATH) [file join $dir bin]
     pool_failure $dir [case_deck good]
 } -cleanup {
     set env(PATH) $saved_path
