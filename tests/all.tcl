@@ -1,6 +1,10 @@
 # Test runner
 # Each test file runs in its own tclsh, and a file that prints no tcltest total counts as failed.
 set here [file dirname [file normalize [info script]]]
+
+# Check the tools and the checkers' Python
+source [file join $here setup.tcl]
+
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $argv] > 0} {
     set picked {}
