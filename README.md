@@ -6,7 +6,9 @@ The cells are transistor netlists of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr
 
 ## Set-up
 
-You need Tcl 8.6 with tcllib, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`). `.ci/run` installs the Debian and Python packages and fails with a clear message when one of the tools is missing.
+You need Tcl 8.6 with tcllib, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, util-linux's `taskset`, `patch`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`).
+
+Before it runs any test, `tclsh tests/all.tcl` installs numpy and scipy with pip when the checkers' Python (`$AMBER_PYTHON`, else `python3`) lacks them. It installs no other tool, and it stops with a message naming every tool that is not on PATH. `.ci/run` installs the Debian packages tcl, coreutils, util-linux and patch before it runs the tests.
 
 Run the main job on the shipped spec (`spec/sky130A_tt.spec` is used when you name no spec):
 
