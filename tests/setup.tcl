@@ -48,7 +48,7 @@ namespace eval setup {
     if {[llength $absent] > 0} {
         if {![info exists ::env(PIP_CACHE_DIR)] && !([info exists ::env(HOME)] && [file isdirectory $::env(HOME)] && [file writable $::env(HOME)])} {
             set ::env(PIP_CACHE_DIR) [file join $root build cache pip]
-            puts "set-up: HOME is not writable, so pip caches in $::env(PIP_CACHE_DIR)"
+            puts "set-up: HOME is unset, empty or not writable, so pip caches in $::env(PIP_CACHE_DIR)"
         }
         puts "set-up: $python lacks [join $absent { and }], installing numpy and scipy with pip"
         flush stdout

@@ -98,9 +98,10 @@ test setup-4 {an empty PATH is refused, naming every tool} -body {
 test setup-5 {a missing scipy is installed with pip, with the cache under build when HOME is empty} -body {
     set python [fake_python install {"numpy 1.26.4" "scipy missing"} {"numpy 1.26.4" "scipy 1.11.4"}]
     lassign [run_setup [list -u PIP_CACHE_DIR PATH=$all_tools AMBER_PYTHON=$python HOME=]] status output
-    list $status [regexp {lacks scipy, installing numpy and scipy with pip} $output] \
+    list $status [regexp {HOME is unset, empty or not writable, so pip caches in \S+/build/cache/pip} $output] \
+        [regexp {lacks scipy, installing numpy and scipy with pip} $output] \
         [regexp {has numpy 1.26.4 and scipy 1.11.4} $output] [pip_record $python]
-} -result {0 1 1 {-m pip install --quiet --disable-pip-version-check numpy scipy cache=ROOT/build/cache/pip}}
+} -result {0 1 1 1 {-m pip install --quiet --disable-pip-version-check numpy scipy cache=ROOT/build/cache/pip}}
 
 test setup-6 {a writable HOME or a given PIP_CACHE_DIR keeps pip's own cache} -body {
     set home [scratch setup/home]
