@@ -15,7 +15,7 @@ commands:
 
 options (each may also be written with two dashes, as in --case):
   -spec FILE    spec file (default: spec/sky130A_tt.spec)
-  -jobs N       ngspice processes at once (default: the core count)
+  -jobs N       ngspice processes at once (default: what nproc gives)
   -cells LIST   only these cells of the spec
   -case NAME    a path case of the spec (one-path, ten-path)
   -limit TIME   the path case's delay limit instead of the spec's (30ps)

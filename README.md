@@ -6,7 +6,7 @@ The cells are transistor netlists of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr
 
 ## Set-up
 
-You need Tcl 8.6 with tcllib, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, util-linux's `taskset`, `patch`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`).
+You need Tcl 8.6, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, util-linux's `taskset`, `patch`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`).
 
 Before it runs any test, `tclsh tests/all.tcl` installs numpy and scipy with pip when the checkers' Python (`$AMBER_PYTHON`, else `python3`) lacks them. It installs no other tool, and it stops with a message naming every tool that is not on PATH. `.ci/run` installs the Debian packages tcl, coreutils, util-linux and patch before it runs the tests.
 
