@@ -6,7 +6,9 @@ The cells are transistor netlists of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr
 
 ## Set-up
 
-You need Tcl 8.6 with tcllib, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`). `.ci/run` installs the Debian and Python packages and fails with a clear message when one of the tools is missing.
+You need Tcl 8.6, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, util-linux's `taskset`, `patch`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`).
+
+Before it runs any test, `tclsh tests/all.tcl` installs numpy and scipy with pip when the checkers' Python (`$AMBER_PYTHON`, else `python3`) lacks them. It installs no other tool, and it stops with a message naming every tool that is not on PATH. `.ci/run` installs the Debian packages tcl, coreutils, util-linux and patch before it runs the tests.
 
 Run the main job on the shipped spec (`spec/sky130A_tt.spec` is used when you name no spec):
 
@@ -32,7 +34,7 @@ The test runner ends with a line `N passed, N failed` and exits non-zero on any 
 | Option | Meaning |
 |---|---|
 | `-spec FILE` | the spec file to read |
-| `-jobs N` | ngspice processes at once (default: the core count) |
+| `-jobs N` | ngspice processes at once (default: the cores that `nproc` counts in the CPU affinity mask) |
 | `-cells LIST` | only these cells of the spec |
 | `-case NAME` | the path case of `mc`, `sss` and `wcp` (`one-path`, `ten-path`) |
 | `-limit TIME` | a delay limit instead of the path case's own (`30ps`) |
@@ -41,7 +43,7 @@ The test runner ends with a line `N passed, N failed` and exits non-zero on any 
 
 Every option can also be written with two dashes (`--case one-path`).
 
-`qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. A cache entry whose `result` does not end with `end KEY`, or whose lines do not parse, is an error that names the entry. Delete the entry to run it again.
+`qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. `result` holds the record lines that the deck printed (`qcrit Y a0 = 1.448E-14`), then `amber_done N` with N the number of those lines, then `end KEY`. A cache entry whose `result` does not end with `end KEY`, whose lines do not parse or whose count is wrong is an error that names the entry. Delete the entry to run it again.
 
 ## Spec file
 
@@ -139,6 +141,10 @@ A test case that fails stays in the suite as a listed miss, with a row `upset:mi
 ## Replay in signoff
 
 Each cell has a hand-written bench in `benches/` that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
+
+## Liberty header
+
+The Liberty library of the amber cells takes its library-level header from the kit's `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time up to its first `cell (` line. It copies the delay model, the units (time, voltage, current, capacitive load, leakage power, pulling resistance), the input, output and slew thresholds of both edges, `slew_derate_from_library`, the nominal process, voltage and temperature, the default operating conditions and their `operating_conditions` group, the `voltage_map` entries of VPWR, VGND, VPB and VNB, and the normalized driver waveform with the `lu_table_template` that it names. A field that is missing, repeated or garbled stops the run with the file and line, and a missing field is reported at the line where the header ends. The input waveform for a table transition is the driver waveform's row at that transition, interpolated between rows, and stretched so that its time between the slew thresholds equals the transition times `slew_derate_from_library`.
 
 ## Open items
 
