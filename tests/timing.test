@@ -265,22 +265,20 @@ test timing-deck-2 {an output that never crosses fails the job with a clear mess
 
 puts "timing.test: the timed path against ngspice"
 
-set figures {}
+set spice_figures {}
 
-# Time the chain once in OpenSTA and once in ngspice
+# Time the chain once in ngspice, then in OpenSTA
 proc path_figures {} {
-    if {$::figures eq ""} {
-        set sta [amber::timing::sta [list $::library]]
+    if {$::spice_figures eq ""} {
         set job [amber::timing::chain_deck $::spec $::models [kit_header]]
         set dir [scratch timing-path]
         set entry [lindex [amber::pool::run [list $job] -jobs 1 -cache $dir/cache -runs $dir/runs] 0]
-        set spice [amber::timing::delays $entry]
-        foreach edge {rise fall} {
-            puts "  $edge path: OpenSTA [ps [dict get $sta $edge]] ps, ngspice [ps [dict get $spice $edge]] ps"
-        }
-        set ::figures [list $sta $spice]
+        set ::spice_figures [amber::timing::delays $entry]
+        puts "  ngspice: rise [ps [dict get $::spice_figures rise]] ps, fall [ps [dict get $::spice_figures fall]] ps"
     }
-    return $::figures
+    set sta [amber::timing::sta [list $::library]]
+    puts "  OpenSTA: rise [ps [dict get $sta rise]] ps, fall [ps [dict get $sta fall]] ps"
+    return [list $sta $::spice_figures]
 }
 
 test timing-path-1 {the characterised library times both edges of the chain within 10% of ngspice} -body {
@@ -294,6 +292,8 @@ test timing-path-1 {the characterised library times both edges of the chain with
 
 test timing-path-2 {a swapped edge fails the compare in both directions} -body {
     lassign [path_figures] sta spice
+
+    # Show that the chain's own edges differ by more than the bound, so that a swap can be caught
     set rise [dict get $spice rise]
     set fall [dict get $spice fall]
     puts "  ngspice rise and fall differ by [format %.1f [expr {abs($rise - $fall) / $fall * 100}]]% of the fall and [format %.1f [expr {abs($rise - $fall) / $rise * 100}]]% of the rise"

@@ -1,6 +1,5 @@
 # Yosys mapping tests
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-package require json
 
 set small [file join $::amber_test_root tests cases yosys small.v]
 set hand [file join $::amber_test_root tests cases timing hand_tt_025C_1v80.lib]
@@ -32,27 +31,29 @@ proc spill {path text} {
 
 # Check the stat -json text of a mapped design and return its cell counts by type
 proc mapped_cells {text} {
-    if {[catch {json::json2dict $text} stat]} {
-        error "the Yosys statistics are not JSON: $stat"
+    if {![regexp {"design":\s*\{[^{}]*"num_cells":\s*(\S+?),[^{}]*"num_cells_by_type":\s*\{([^{}]*)\}} $text -> cells types]} {
+        error "the Yosys statistics have no design cell counts"
     }
-    foreach key {num_cells num_cells_by_type} {
-        if {![dict exists $stat design $key]} {
-            error "the Yosys statistics have no design $key"
-        }
-    }
-    set counts [dict get $stat design num_cells_by_type]
+    set counts {}
     set total 0
-    dict for {type count} $counts {
+    foreach item [split $types ,] {
+        if {[string trim $item] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*"([^"]+)":\s*(\S+)\s*$} $item -> type count]} {
+            error "the Yosys statistics list '[string trim $item]' as a cell count"
+        }
         if {$type ni $::allowed} {
             error "the design is mapped to $count of $type, which is none of [join $::allowed {, }]"
         }
         if {![string is entier -strict $count] || $count < 1} {
             error "the design is mapped to '$count' of $type"
         }
+        dict set counts $type $count
         incr total $count
     }
-    if {$total != [dict get $stat design num_cells]} {
-        error "the Yosys statistics count [dict get $stat design num_cells] cells but list $total by type"
+    if {![string is entier -strict $cells] || $total != $cells} {
+        error "the Yosys statistics count $cells cells but list $total by type"
     }
     if {$total == 0} {
         error "the design is mapped to no cell"
@@ -123,10 +124,10 @@ test yosys-stat-4 {a total that disagrees with the counts by type fails} -body {
 } -result {NONE {the Yosys statistics count 9 cells but list 8 by type}}
 
 test yosys-stat-5 {garbled or incomplete statistics fail} -body {
-    lassign [failure {mapped_cells {{"design": {"num_cells": 8 "x": 1}}}}] code message
-    list $code [string match {the Yosys statistics are not JSON: *} $message] \
-        [failure {mapped_cells {{"design": {"num_cells": 2}}}}]
-} -result {NONE 1 {NONE {the Yosys statistics have no design num_cells_by_type}}}
+    list [failure {mapped_cells {{"design": {"num_cells": 2}}}}] \
+        [failure {mapped_cells [stat_text 2 {amber_inv_1 two}]}] \
+        [failure {mapped_cells {{"design": {"num_cells": 2, "num_cells_by_type": {amber_inv_1: 2}}}}}]
+} -result {{NONE {the Yosys statistics have no design cell counts}} {NONE {the design is mapped to 'two' of amber_inv_1}} {NONE {the Yosys statistics list 'amber_inv_1: 2' as a cell count}}}
 
 puts "yosys.test: mapping onto the hand-made library"
 
