@@ -155,31 +155,17 @@ proc amber::timing::sta {libs args} {
     return [parse $text $status]
 }
 
-# Write the PWL points of one input edge
+# Write the PWL points of one input edge after the settling delay
+# Returns the points and the time the edge takes.
 proc amber::timing::Wave {header transition edge vdd} {
     variable settle
     set points [amber::header::ramp $header $transition $edge]
-    if {[llength $points] < 2} {
-        Fail "the driver waveform of a $edge edge has [llength $points] points"
-    }
-    set previous -1
-    set wave {}
+    set wave [list 0 [amber::deck::number [expr {[lindex $points 0 1] * $vdd}]]]
     foreach point $points {
-        if {[llength $point] != 2} {
-            Fail "driver waveform point '$point' is not a time and a fraction"
-        }
         lassign $point time fraction
-        if {![amber::units::finite $time] || ![amber::units::finite $fraction] || $time <= $previous} {
-            Fail "driver waveform point '$point' is not finite or not later than the one before"
-        }
-        if {$previous < 0} {
-            lappend wave 0 [amber::deck::number [expr {$fraction * $vdd}]]
-        }
-        lappend wave [amber::deck::number [expr {$settle + $time}]] \
-            [amber::deck::number [expr {$fraction * $vdd}]]
-        set previous $time
+        lappend wave [amber::deck::number [expr {$settle + $time}]] [amber::deck::number [expr {$fraction * $vdd}]]
     }
-    return [list [join $wave] $previous]
+    return [list [join $wave] [lindex $points end 0]]
 }
 
 # Connect one stage of the chain in the cell's port order
