@@ -5,6 +5,8 @@ cell amber_inv_1 {
     kind inverter
     inputs A
     outputs Y
+    function Y !A
+    drive 1
     storage Y
     state a0 -inputs {A 0} -holds {Y 1}
     state a1 -inputs {A 1} -holds {Y 0}
@@ -17,6 +19,8 @@ cell amber_inv_4 {
     kind inverter
     inputs A
     outputs Y
+    function Y !A
+    drive 4
     storage Y
     state a0 -inputs {A 0} -holds {Y 1}
     state a1 -inputs {A 1} -holds {Y 0}
@@ -29,6 +33,8 @@ cell amber_nand2_1 {
     kind nand2
     inputs {A B}
     outputs Y
+    function Y !(A&B)
+    drive 1
     storage Y
     state b00 -inputs {A 0 B 0} -holds {Y 1}
     state b01 -inputs {A 0 B 1} -holds {Y 1}

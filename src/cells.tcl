@@ -78,7 +78,7 @@ proc amber::cells::load {{file ""}} {
 
 # Read one cell body and check it against its netlist
 proc amber::cells::read_cell {file line name body} {
-    set cell [dict create name $name line $line states {} strikes {}]
+    set cell [dict create name $name line $line states {} strikes {} functions {}]
     foreach command [commands $file $body $line] {
         lassign $command at words
         set words [string map {\n " "} $words]
@@ -98,6 +98,22 @@ proc amber::cells::read_cell {file line name body} {
             }
             state {
                 read_state $file $at cell $words
+            }
+            function {
+                if {[llength $words] != 3} {
+                    fail $file $at "expected 'function OUTPUT EXPRESSION'"
+                }
+                lassign $words - output expression
+                if {[dict exists $cell functions $output]} {
+                    fail $file $at "function of $output is listed twice"
+                }
+                dict set cell functions $output [dict create text $expression line $at]
+            }
+            drive {
+                if {[llength $words] != 2 || ![regexp {^[1-9][0-9]{0,2}$} [lindex $words 1]]} {
+                    fail $file $at "drive takes one whole number from 1 to 999"
+                }
+                dict set cell drive [lindex $words 1]
             }
             strike {
                 read_strike $file $at cell $words
@@ -183,6 +199,16 @@ proc amber::cells::check_cell {file line cellvar} {
     dict set cell ports $ports
     if {[dict get $netlist ports] ne $ports} {
         fail $path [dict get $netlist line] "ports of $name are '[dict get $netlist ports]', expected '$ports' (inputs, VGND VNB VPB VPWR, outputs)"
+    }
+
+    # Check the output functions
+    dict for {output entry} [dict get $cell functions] {
+        if {$output ni [dict get $cell outputs]} {
+            fail $file [dict get $entry line] "function names $output, which is not an output of $name"
+        }
+        if {[catch {expression [dict get $entry text] [dict get $cell inputs]} reason]} {
+            fail $file [dict get $entry line] "function of $output: $reason"
+        }
     }
 
     # Check that storage nodes exist
@@ -297,4 +323,44 @@ proc amber::cells::read_netlist {path name} {
         fail $path $header "subcircuit $name has no device"
     }
     return [dict create text $text ports $ports nodes $nodes devices $list line $header]
+}
+
+# Turn a Liberty function into a Tcl expression over input levels
+# Only pin names, !, &, |, ^ and parentheses are accepted, so the result is safe for expr.
+proc amber::cells::expression {text inputs} {
+    set result ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]|\S} $text] {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                if {$token ni $inputs} {
+                    return -code error -errorcode {AMBER CELLS} "'$token' is not an input ($inputs)"
+                }
+                append result " \$level($token)"
+            }
+            {^&$} { append result " &&" }
+            {^\|$} { append result " ||" }
+            {^[!^()]$} { append result " $token" }
+            default {
+                return -code error -errorcode {AMBER CELLS} "'$token' is not a pin name or one of ! & | ^ ( )"
+            }
+        }
+    }
+    if {[string trim $result] eq ""} {
+        return -code error -errorcode {AMBER CELLS} "the function is empty"
+    }
+    array set level {}
+    foreach pin $inputs {
+        set level($pin) 0
+    }
+    if {[catch {expr $result} value]} {
+        return -code error -errorcode {AMBER CELLS} "'$text' is not a well-formed function"
+    }
+    return $result
+}
+
+# Evaluate an output function at a dict of input levels
+proc amber::cells::evaluate {cell output levels} {
+    set text [dict get $cell functions $output text]
+    array set level $levels
+    return [expr [expression $text [dict get $cell inputs]] ? 1 : 0]
 }

@@ -5,8 +5,9 @@ namespace eval amber::cli {
     variable usage {usage: amber-upset COMMAND ?options?
 
 commands:
-  run     every built stage on the spec's cells (now: qcrit)
+  run     every built stage on the spec's cells (now: qcrit and liberty)
   qcrit   nominal Qcrit of every strike in the spec
+  liberty Liberty tables of the spec's combinational cells
   mc      brute Monte Carlo on a path case (-case)
   sss     scaled-sigma sampling on a path case (-case)
   wcp     worst-case point and importance sampling on a path case (-case)
@@ -69,6 +70,20 @@ proc amber::cli::qcrit {options} {
         return 1
     }
     puts "qcrit: replay values in [dict get $result replay]"
+    return 0
+}
+
+# Run the Liberty stage and print its report
+proc amber::cli::liberty {options} {
+    set arguments [list]
+    foreach {flag key} {-spec -spec -jobs -jobs -cells -cells} {
+        if {[dict exists $options $flag]} {
+            lappend arguments $key [dict get $options $flag]
+        }
+    }
+    set result [amber::liberty::run {*}$arguments]
+    puts [dict get $result report]
+    puts "liberty: library in [dict get $result library]"
     return 0
 }
 
@@ -221,13 +236,20 @@ proc amber::cli::main {argv} {
     if {[catch {
         set options [options $words]
         switch -- $command {
-            run - qcrit {
+            run - qcrit - liberty {
                 foreach flag {-case -limit -seed -samples} {
                     if {[dict exists $options $flag]} {
                         return -code error -errorcode {AMBER USAGE} "$flag does not apply to $command"
                     }
                 }
-                set code [qcrit $options]
+                if {$command eq "liberty"} {
+                    set code [liberty $options]
+                } else {
+                    set code [qcrit $options]
+                    if {$command eq "run" && $code == 0} {
+                        set code [liberty $options]
+                    }
+                }
             }
             mc - sss - wcp {
                 set code [$command $options]

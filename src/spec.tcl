@@ -5,7 +5,7 @@ namespace eval amber::spec {
         corner pulse timestep replay qspec cell strike
         sigma_targets disagree_factor samples
     }
-    variable optional {path_case path_samples path_search}
+    variable optional {path_case path_samples path_search liberty}
     variable reading {}
 }
 
@@ -492,6 +492,36 @@ proc amber::spec::path_case {spec name} {
     return [dict get $spec path_cases $name]
 }
 
+# Read the Liberty grid and measurement settings
+proc amber::spec::read_liberty {args} {
+    variable reading
+    set line [Once liberty]
+    set options [Options liberty $args {-transition -load -points -added -relative -absolute -timestep -pin_transition}]
+    foreach {option dimension} {-transition time -load capacitance} {
+        set text [dict get $options $option]
+        if {[catch {llength $text} count] || $count != 2} {
+            Error "$option \"$text\" must be a first and a last value"
+        }
+        set range {}
+        foreach item $text {
+            lappend range [Positive $option $item $dimension]
+        }
+        if {[lindex $range 1] <= [lindex $range 0]} {
+            Error "$option \"$text\" must rise from the first value to the last"
+        }
+        set [string range $option 1 end] $range
+    }
+    set points [Count -points [dict get $options -points] 2]
+    set added [Count -added [dict get $options -added]]
+    set relative [Positive -relative [dict get $options -relative] fraction]
+    set absolute [Positive -absolute [dict get $options -absolute] time]
+    set timestep [Positive -timestep [dict get $options -timestep] time]
+    set pin [Positive -pin_transition [dict get $options -pin_transition] time]
+    dict set reading spec liberty [dict create transition $transition load $load points $points \
+        added $added relative $relative absolute $absolute timestep $timestep pin_transition $pin line $line]
+    return
+}
+
 # Check entries that depend on each other and assemble the spec
 proc amber::spec::Finish {file last} {
     variable commands
@@ -578,7 +608,8 @@ proc amber::spec::Finish {file last} {
         samples [dict get $spec samples] \
         path_cases [dict get $reading path_cases] \
         path_samples [expr {[dict exists $spec path_samples] ? [dict get $spec path_samples] : {}}] \
-        path_search [expr {[dict exists $spec path_search] ? [dict get $spec path_search] : {}}]]
+        path_search [expr {[dict exists $spec path_search] ? [dict get $spec path_search] : {}}] \
+        liberty [expr {[dict exists $spec liberty] ? [dict get $spec liberty] : {}}]]
 }
 
 # Format a charge for a message

@@ -5,6 +5,7 @@ namespace eval amber::units {
         time        {fs -15 ps -12 ns -9 us -6 ms -3 s 0}
         charge      {aC -18 fC -15 pC -12 nC -9 C 0}
         voltage     {uV -6 mV -3 V 0}
+        capacitance {aF -18 fF -15 pF -12 nF -9 F 0}
         temperature {degC 0}
         fraction    {% -2}
         sigma       {sigma 0}
@@ -12,7 +13,7 @@ namespace eval amber::units {
         angle       {deg 0}
     }
     variable nouns {
-        time "a time" charge "a charge" voltage "a voltage"
+        time "a time" charge "a charge" voltage "a voltage" capacitance "a capacitance"
         temperature "a temperature" fraction "a fraction"
         sigma "a sigma level" ratio "a ratio" angle "an angle"
     }

@@ -1,0 +1,306 @@
+# Liberty writer
+
+namespace eval amber::liberty {
+    variable library amber_tt_025C_1v80
+    variable site_width 0.46
+    variable row_height 2.72
+    variable template amber_delay
+    variable pg_pins {
+        VGND primary_ground
+        VNB pwell
+        VPB nwell
+        VPWR primary_power
+    }
+}
+
+proc amber::liberty::Fail {message} {
+    return -code error -errorcode {AMBER LIBERTY} $message
+}
+
+# Return the area of a cell in square micrometres
+# One site for each transistor of the fuller diffusion row, plus one, at the hd row height.
+proc amber::liberty::area {cell} {
+    variable site_width
+    variable row_height
+    set counts {nfet 0 pfet 0}
+    foreach device [dict get $cell devices] {
+        if {![regexp {__(nfet|pfet)_} [dict get $device model] -> kind]} {
+            Fail "[dict get $cell name]: device [dict get $device name] is neither an nfet nor a pfet"
+        }
+        dict incr counts $kind
+    }
+    set sites [expr {max([dict get $counts nfet], [dict get $counts pfet]) + 1}]
+    return [expr {$sites * $site_width * $row_height}]
+}
+
+# Format a number for Liberty
+proc amber::liberty::Number {value} {
+    if {![amber::units::finite $value]} {
+        Fail "value '$value' is not a finite number"
+    }
+    return [format %.6g $value]
+}
+
+# Format a list of numbers in library units
+proc amber::liberty::Row {values scale} {
+    return "\"[join [lmap value $values {Number [expr {$value / $scale}]}] {, }]\""
+}
+
+# Write one table group
+proc amber::liberty::Table {name xs ys table scale factor time capacitance} {
+    variable template
+    amber::grid::check_axis "input transition" $xs transition
+    amber::grid::check_axis load $ys load
+    set lines [list "$name (\"$template\") \{"]
+    lappend lines "    index_1 ([Row $xs $time]);"
+    lappend lines "    index_2 ([Row $ys $capacitance]);"
+    set rows [lmap row $table {Row [lmap value $row {expr {$value * $factor}}] $scale}]
+    lappend lines "    values ([join $rows ", \\\n        "]);"
+    lappend lines "\}"
+    return $lines
+}
+
+# Indent a list of lines
+proc amber::liberty::Indent {lines {depth 1}} {
+    set pad [string repeat "    " $depth]
+    return [lmap line $lines {expr {$line eq "" ? "" : "$pad$line"}}]
+}
+
+# Write the group of one cell
+proc amber::liberty::Cell {header cell arcs capacitance} {
+    variable pg_pins
+    set name [dict get $cell name]
+    set time [amber::header::scale $header time]
+    set farad [amber::header::scale $header capacitance]
+    set derate [dict get $header attributes slew_derate_from_library number]
+
+    set lines [list "cell (\"$name\") \{"]
+    lappend lines "    area : [Number [area $cell]];"
+    foreach {pin type} $pg_pins {
+        lappend lines "    pg_pin (\"$pin\") \{" "        pg_type : \"$type\";" \
+            "        voltage_name : \"$pin\";" "    \}"
+    }
+
+    # Inputs
+    foreach pin [dict get $cell inputs] {
+        if {![dict exists $capacitance $pin rise] || ![dict exists $capacitance $pin fall]} {
+            Fail "$name: input $pin has no measured capacitance"
+        }
+        set rise [dict get $capacitance $pin rise]
+        set fall [dict get $capacitance $pin fall]
+        lappend lines "    pin (\"$pin\") \{" \
+            "        direction : \"input\";" \
+            "        capacitance : [Number [expr {($rise + $fall) / 2.0 / $farad}]];" \
+            "        rise_capacitance : [Number [expr {$rise / $farad}]];" \
+            "        fall_capacitance : [Number [expr {$fall / $farad}]];" \
+            "        related_power_pin : \"VPWR\";" \
+            "        related_ground_pin : \"VGND\";" \
+            "    \}"
+    }
+
+    # Outputs with one timing group for each related pin
+    foreach output [dict get $cell outputs] {
+        if {![dict exists $cell functions $output]} {
+            Fail "$name: output $output has no function"
+        }
+        set loads {}
+        set groups {}
+        foreach pin [dict get $cell inputs] {
+            set tables {}
+            set sense ""
+            foreach edge {rise fall} {
+                set found {}
+                dict for {label entry} $arcs {
+                    set arc [dict get $entry arc]
+                    if {[dict get $arc cell] eq $name && [dict get $arc output] eq $output
+                            && [dict get $arc pin] eq $pin && [dict get $arc edge] eq $edge} {
+                        set found $entry
+                    }
+                }
+                if {$found eq ""} {
+                    continue
+                }
+                set sense [dict get $found arc sense]
+                lappend loads [lindex [dict get $found ys] end]
+                # Table a transition as the threshold time over the derate
+                lappend tables [list cell_$edge [dict get $found xs] [dict get $found ys] \
+                    [dict get $found delay] 1.0] \
+                    [list ${edge}_transition [dict get $found xs] [dict get $found ys] \
+                    [dict get $found slew] [expr {1.0 / $derate}]]
+            }
+            if {[llength $tables] == 0} {
+                continue
+            }
+            if {[llength $tables] != 4} {
+                Fail "$name: arc $pin to $output has only one output edge"
+            }
+            set group [list "timing () \{" "    related_pin : \"$pin\";" \
+                "    timing_sense : \"$sense\";" "    timing_type : \"combinational\";"]
+            foreach table [lsort -index 0 $tables] {
+                lassign $table kind xs ys values factor
+                lappend group {*}[Indent [Table $kind $xs $ys $values $time $factor $time $farad]]
+            }
+            lappend group "\}"
+            lappend groups {*}[Indent $group 2]
+        }
+        if {[llength $groups] == 0} {
+            Fail "$name: output $output has no arc"
+        }
+        lappend lines "    pin (\"$output\") \{" \
+            "        direction : \"output\";" \
+            "        function : \"[dict get $cell functions $output text]\";" \
+            "        max_capacitance : [Number [expr {[tcl::mathfunc::min {*}$loads] / $farad}]];" \
+            "        related_power_pin : \"VPWR\";" \
+            "        related_ground_pin : \"VGND\";" \
+            {*}$groups \
+            "    \}"
+    }
+    lappend lines "\}"
+    return $lines
+}
+
+# Write the whole library text
+proc amber::liberty::text {header cells arcs capacitances generator} {
+    variable library
+    variable template
+    set lines [list "/* $generator */" "library (\"$library\") \{"]
+    lappend lines {*}[Indent [amber::header::lines $header]]
+    lappend lines {*}[Indent [list "lu_table_template (\"$template\") \{" \
+        "    variable_1 : \"input_net_transition\";" \
+        "    variable_2 : \"total_output_net_capacitance\";" \
+        "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "\}"]]
+    foreach cell $cells {
+        lappend lines {*}[Indent [Cell $header $cell $arcs [dict get $capacitances [dict get $cell name]]]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# Characterise the cells and write the library and its report
+proc amber::liberty::run {args} {
+    variable library
+    set options [dict merge {-spec "" -cells {} -jobs "" -out "" -header "" -models ""} $args]
+    set started [clock milliseconds]
+    set spec_file [dict get $options -spec]
+    if {$spec_file eq ""} {
+        set spec_file [amber::spec::default_file]
+    }
+    set spec [amber::spec::load $spec_file]
+    if {[dict size [dict get $spec liberty]] == 0} {
+        Fail "spec $spec_file has no liberty entry"
+    }
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [amber::path build liberty]
+    }
+    set header_file [dict get $options -header]
+    if {$header_file eq ""} {
+        set header_file [amber::header::kit_file]
+    }
+    set header [amber::header::read $header_file]
+    set models [dict get $options -models]
+    if {$models eq ""} {
+        set models [amber::qcrit::models $spec]
+    }
+
+    # Take the spec's cells that have a function
+    set listed [amber::cells::load]
+    set cells {}
+    foreach name [dict keys [dict get $spec cells]] {
+        if {[llength [dict get $options -cells]] > 0 && $name ni [dict get $options -cells]} {
+            continue
+        }
+        if {![dict exists $listed $name]} {
+            Fail "cell $name of the spec is not in the cell list"
+        }
+        set cell [dict get $listed $name]
+        if {[dict size [dict get $cell functions]] > 0} {
+            lappend cells $cell
+        }
+    }
+    foreach name [dict get $options -cells] {
+        if {$name ni [lmap cell $cells {dict get $cell name}]} {
+            Fail "cell $name is not a combinational cell of the spec"
+        }
+    }
+    if {[llength $cells] == 0} {
+        Fail "no cell of the spec has a function to characterise"
+    }
+    set pool [list -progress amber::liberty::progress]
+    if {[dict get $options -jobs] ne ""} {
+        lappend pool -jobs [dict get $options -jobs]
+    }
+
+    # Measure the arcs and the input capacitances
+    set arcs [amber::arcs::characterise $spec $models $header $cells {*}$pool]
+    set jobs [lmap cell $cells {amber::arcs::pin_deck $spec $models $header $cell}]
+    set capacitances {}
+    foreach cell $cells entry [amber::pool::run $jobs {*}$pool] {
+        dict set capacitances [dict get $cell name] \
+            [amber::arcs::capacitances $entry [dict get $spec corner supply]]
+        dict set pins [dict get $cell name] [dict get $entry key]
+    }
+
+    # Write the library and the report
+    file mkdir $out
+    set path [file join $out $library.lib]
+    set generator "Written by bin/amber-upset liberty from the project's own ngspice runs; header fields from [file tail $header_file]"
+    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set report [report $spec $header_file $cells $arcs $capacitances $pins $seconds]
+    amber::qcrit::write_file [file join $out report.txt] $report\n
+    return [dict create library $path report $report arcs $arcs capacitances $capacitances]
+}
+
+# Format the Liberty report
+proc amber::liberty::report {spec header_file cells arcs capacitances pins seconds} {
+    variable library
+    set settings [dict get $spec liberty]
+    set lines [list "Liberty $library, header fields from $header_file"]
+    lappend lines [format "grid %d x %d geometric, refined where a midpoint misses %g%% or %g ps, at most %d added points per axis" \
+        [dict get $settings points] [dict get $settings points] [expr {[dict get $settings relative] * 100}] \
+        [expr {[dict get $settings absolute] * 1e12}] [dict get $settings added]]
+    lappend lines ""
+    set format "%-26s %-6s %-7s %6s %5s %10s  %-24s %-24s %s"
+    set head [format $format arc grid added rounds decks transients "worst delay midpoint" "worst slew midpoint" left]
+    lappend lines $head [string repeat - [string length $head]]
+    set decks 0
+    set transients 0
+    dict for {label entry} $arcs {
+        set cells_shown [format %dx%d [llength [dict get $entry xs]] [llength [dict get $entry ys]]]
+        set added "[dict get $entry added x]+[dict get $entry added y]"
+        set figures {}
+        foreach name {delay slew} {
+            set worst [dict get $entry worst $name]
+            lappend figures [format "%.2f of bound (%+.3g ps)" [dict get $worst ratio] \
+                [expr {[dict get $worst error] * 1e12}]]
+        }
+        lappend lines [format $format $label $cells_shown $added [dict get $entry rounds] \
+            [llength [dict get $entry decks]] [dict get $entry transients] {*}$figures \
+            [llength [dict get $entry misses]]]
+        incr decks [llength [dict get $entry decks]]
+        incr transients [dict get $entry transients]
+    }
+    lappend lines ""
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set text [format "%-14s area %.4g um2" $name [area $cell]]
+        dict for {pin edges} [dict get $capacitances $name] {
+            append text [format ", %s rise %.4g fF fall %.4g fF" $pin \
+                [expr {[dict get $edges rise] * 1e15}] [expr {[dict get $edges fall] * 1e15}]]
+        }
+        lappend lines "$text (deck [string range [dict get $pins $name] 0 11])"
+        incr decks
+        incr transients [expr {2 * [llength [dict get $cell inputs]]}]
+    }
+    lappend lines ""
+    lappend lines [format "liberty: %d decks, %d transients, %.1f s" $decks $transients $seconds]
+    return [join $lines \n]
+}
+
+# Print pool progress
+proc amber::liberty::progress {event label key} {
+    puts stderr "liberty: $event $label [string range $key 0 11]"
+}

@@ -1,0 +1,195 @@
+# Arc and Liberty tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+configure -verbose {body pass error}
+
+set spec [amber::spec::load [amber::spec::default_file]]
+set cells [amber::cells::load]
+set models [amber::qcrit::models $spec]
+set kit_header [amber::header::read [amber::header::kit_file]]
+set library [amber::path build liberty amber_tt_025C_1v80.lib]
+
+# Run jobs in a scratch cache
+proc run_jobs {name jobs} {
+    set dir [scratch liberty-$name]
+    return [amber::pool::run $jobs -jobs 2 -cache [file join $dir cache] -runs [file join $dir run]]
+}
+
+# Return a cell dict for a netlist written in the test
+proc test_cell {name text function} {
+    return [dict create name $name ports {A VGND VNB VPB VPWR Y} inputs A outputs Y drive 1 \
+        text $text functions [dict create Y [dict create text $function line 0]] devices {}]
+}
+
+# Read the library that the Liberty stage wrote
+proc library_text {} {
+    if {![file isfile $::library]} {
+        error "no library at $::library: run bin/amber-upset liberty first"
+    }
+    set chan [open $::library r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# Arcs from functions
+test liberty-arcs-1 {an inverter has a rise and a fall arc, each driven by the opposite input edge} -body {
+    lmap arc [amber::arcs::arcs [dict get $cells amber_inv_1]] {
+        list [dict get $arc pin] [dict get $arc input_edge] [dict get $arc edge] [dict get $arc sense] [dict get $arc side]
+    }
+} -result {{A fall rise negative_unate {}} {A rise fall negative_unate {}}}
+
+test liberty-arcs-2 {each NAND input is timed with the other input at 1} -body {
+    lmap arc [amber::arcs::arcs [dict get $cells amber_nand2_1]] {
+        list [dict get $arc pin] [dict get $arc edge] [dict get $arc side] [dict get $arc sense]
+    }
+} -result {{A rise {B 1} negative_unate} {A fall {B 1} negative_unate} {B rise {A 1} negative_unate} {B fall {A 1} negative_unate}}
+
+test liberty-arcs-3 {a buffer function gives positive_unate arcs driven by the same edge} -body {
+    set cell [test_cell amber_buffer "" A]
+    lmap arc [amber::arcs::arcs $cell] {list [dict get $arc input_edge] [dict get $arc edge] [dict get $arc sense]}
+} -result {{rise rise positive_unate} {fall fall positive_unate}}
+
+test liberty-arcs-4 {a function whose pin acts in two side states is refused} -body {
+    set cell [test_cell amber_xor "" "A^B"]
+    dict set cell inputs {A B}
+    list [catch {amber::arcs::arcs $cell} message] $message
+} -result {1 {amber_xor: A moves Y in 2 side states; only cells with one are characterised}}
+
+# Measurement against a closed form
+# A ramp of length T into R and C crosses a level where T v/V = t - tau (1 - exp(-t/tau)) while the ramp
+# lasts, and where v/V = 1 - tau/T (exp(T/tau) - 1) exp(-t/tau) after it.
+proc rc_level {t ramp tau} {
+    if {$t <= $ramp} {
+        return [expr {($t - $tau * (1.0 - exp(-$t / $tau))) / $ramp}]
+    }
+    return [expr {1.0 - $tau / $ramp * (exp($ramp / $tau) - 1.0) * exp(-$t / $tau)}]
+}
+
+# Find the time a level is crossed by bisection
+proc rc_crossing {level ramp tau} {
+    set low 0.0
+    set high [expr {$ramp + 20.0 * $tau}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[rc_level $middle $ramp $tau] < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+test liberty-measure-1 {delay and 20-80% slew of a ramp through 10 kohm and 15 fF agree with the closed form within 1%} -body {
+    set text ".subckt amber_rc A VGND VNB VPB VPWR Y\nR1 A Y 10k\nC1 Y VGND 10f\n.ends amber_rc"
+    set cell [test_cell amber_rc $text A]
+    set arc [lindex [amber::arcs::arcs $cell] 0]
+    set job [amber::arcs::deck $spec $models $kit_header $cell $arc {{6e-11 5e-15}}]
+    set values [amber::arcs::values [lindex [run_jobs rc [list $job]] 0]]
+    set measured [dict get $values {6e-11 5e-15}]
+
+    # Work the same figures out from the closed form
+    set ramp [expr {6e-11 / 0.6}]
+    set tau [expr {10e3 * 15e-15}]
+    set delay [expr {[rc_crossing 0.5 $ramp $tau] - $ramp / 2.0}]
+    set slew [expr {[rc_crossing 0.8 $ramp $tau] - [rc_crossing 0.2 $ramp $tau]}]
+    puts [format "  delay %.4g ps by hand, %.4g ps measured; slew %.4g ps by hand, %.4g ps measured" \
+        [expr {$delay * 1e12}] [expr {[dict get $measured delay] * 1e12}] \
+        [expr {$slew * 1e12}] [expr {[dict get $measured slew] * 1e12}]]
+    list [expr {abs([dict get $measured delay] / $delay - 1.0) < 0.01}] \
+        [expr {abs([dict get $measured slew] / $slew - 1.0) < 0.01}]
+} -result {1 1}
+
+test liberty-measure-2 {an arc whose output never crosses its threshold fails the job, with no value} -body {
+    set cell [dict get $cells amber_nand2_1]
+    set arc [lindex [amber::arcs::arcs $cell] 1]
+    dict set arc side {B 0}
+    set job [amber::arcs::deck $spec $models $kit_header $cell $arc {{1e-10 1e-14}}]
+    set code [catch {run_jobs never [list $job]} message]
+    list $code [regexp {amber_nand2_1 A->Y fall: ngspice reported 'Error: measure\s+au_delay} $message]
+} -result {1 1}
+
+test liberty-measure-3 {a negative load is refused before any deck is written} -body {
+    set cell [dict get $cells amber_inv_1]
+    set arc [lindex [amber::arcs::arcs $cell] 0]
+    list [catch {amber::arcs::deck $spec $models $kit_header $cell $arc {{1e-10 -1e-15}}} message] $message
+} -result {1 {amber_inv_1 A->Y rise: point slew 1e-10, load -1e-15 is not a positive transition and a load of at least 0}}
+
+test liberty-measure-4 {the header case with input thresholds at 40% gives different measured delays} -body {
+    set case [amber::header::read [file join $::amber_test_root tests cases header input_threshold_40.lib]]
+    set cell [dict get $cells amber_inv_1]
+    set delays {}
+    foreach header [list $kit_header $case] {
+        set jobs [lmap arc [amber::arcs::arcs $cell] {amber::arcs::deck $spec $models $header $cell $arc {{2e-10 1e-14}}}]
+        foreach entry [run_jobs threshold $jobs] {
+            lappend delays [dict get [amber::arcs::values $entry] {2e-10 1e-14} delay]
+        }
+    }
+    lassign $delays kit_rise kit_fall case_rise case_fall
+    puts [format "  kit: rise %.4g ps fall %.4g ps; 40%% case: rise %.4g ps fall %.4g ps" \
+        [expr {$kit_rise * 1e12}] [expr {$kit_fall * 1e12}] [expr {$case_rise * 1e12}] [expr {$case_fall * 1e12}]]
+    list [expr {abs($case_rise - $kit_rise) > 5e-12}] [expr {abs($case_fall - $kit_fall) > 5e-12}]
+} -result {1 1}
+
+test liberty-measure-5 {a record for a point the deck does not hold is refused} -body {
+    list [catch {amber::arcs::check {{1e-10 1e-14}} {{delay {1e-10 1e-14} 1e-11} {slew {1e-10 1e-14} 1e-11} {delay {2e-10 1e-14} 1e-11}}} message] $message
+} -result {1 {delay at 2e-10 1e-14 is not a point of the deck}}
+
+test liberty-measure-6 {a point without its slew record is refused} -body {
+    list [catch {amber::arcs::check {{1e-10 1e-14}} {{delay {1e-10 1e-14} 1e-11}}} message] $message
+} -result {1 {no slew record at 1e-10 1e-14}}
+
+# Area rule
+test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row plus one, at 2.72 um} -body {
+    lmap name {amber_inv_1 amber_inv_4 amber_nand2_1} {
+        set cell [dict get $cells $name]
+        set n 0
+        set p 0
+        foreach device [dict get $cell devices] {
+            if {[string match *nfet* [dict get $device model]]} {incr n} else {incr p}
+        }
+        set hand [expr {(max($n, $p) + 1) * 0.46 * 2.72}]
+        format "%s %.4f %.4f" $name $hand [amber::liberty::area $cell]
+    }
+} -result {{amber_inv_1 2.5024 2.5024} {amber_inv_4 6.2560 6.2560} {amber_nand2_1 3.7536 3.7536}}
+
+# The written library
+test liberty-file-1 {the written library names its generator first and holds the three cells} -body {
+    set text [library_text]
+    list [string match "/\\* Written by bin/amber-upset liberty*" $text] \
+        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1)"\)} $text]
+} -result {1 3}
+
+test liberty-file-2 {functions and timing senses are written as the cell list gives them} -body {
+    set text [library_text]
+    list [regexp -all {function : "!A";} $text] [regexp -all {function : "!\(A&B\)";} $text] \
+        [regexp -all {timing_sense : "negative_unate";} $text] [regexp -all {timing_sense : "positive_unate";} $text]
+} -result {2 1 4 0}
+
+test liberty-file-3 {every table's index increases and every value row has one entry per load} -body {
+    set text [library_text]
+    set tables 0
+    foreach {- index1 index2 values} [regexp -all -inline {index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);} $text] {
+        set xs [split [string map {" " ""} $index1] ,]
+        set ys [split [string map {" " ""} $index2] ,]
+        amber::grid::check_axis index_1 $xs transition
+        amber::grid::check_axis index_2 $ys load
+        set rows [regexp -all -inline {"[^"]*"} $values]
+        if {[llength $rows] != [llength $xs]} {
+            error "table has [llength $rows] rows for [llength $xs] transitions"
+        }
+        foreach row $rows {
+            if {[llength [split $row ,]] != [llength $ys]} {
+                error "row $row does not have [llength $ys] entries"
+            }
+        }
+        incr tables
+    }
+    set tables
+} -result 16
+
+test liberty-file-4 {a table with an index that does not increase is refused by the writer} -body {
+    list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1e-9 1.0 1e-9 1e-12} message] $message
+} -result {1 {input transition index is not increasing at position 2: 1e-11 after 1e-11}}
+
+cleanupTests
