@@ -83,18 +83,18 @@ test cells-shipped-5 {a device keeps its pins, model and sizes} -body {
 test cells-shipped-6 {states of the inverter carry their levels and lines} -body {
     set states [dict get [amber::cells::load] amber_inv_1 states]
     lmap state [dict keys $states] {list $state {*}[dict values [dict get $states $state]]}
-} -result {{a0 {A 0} {Y 1} 9} {a1 {A 1} {Y 0} 10}}
+} -result {{a0 {A 0} {Y 1} 11} {a1 {A 1} {Y 0} 12}}
 
 test cells-shipped-7 {strikes of the NAND carry their states, nodes, expectations and lines} -body {
     pick [dict get [amber::cells::load] amber_nand2_1 strikes] {state nodes expect line}
-} -result {{b00 Y flip 37} {b01 Y flip 38} {b10 Y flip 39} {b11 Y flip 40}}
+} -result {{b00 Y flip 43} {b01 Y flip 44} {b10 Y flip 45} {b11 Y flip 46}}
 
 test cells-shipped-8 {cell lines, kinds and storage nodes} -body {
     set cells [amber::cells::load]
     lmap name [dict keys $cells] {
         list [dict get $cells $name line] [dict get $cells $name kind] [dict get $cells $name storage]
     }
-} -result {{3 inverter Y} {15 inverter Y} {27 nand2 Y}}
+} -result {{3 inverter Y} {17 inverter Y} {31 nand2 Y}}
 
 test cells-shipped-9 {the default file is the shipped list} -body {
     expr {[amber::cells::load] eq [amber::cells::load [amber::cells::default_file]]}
@@ -231,12 +231,12 @@ test cells-list-1 {a missing cell list file fails} -body {
 } -result {1 {AMBER CELLS} 1}
 
 test cells-list-2 {an unfinished brace fails at the line where its command starts} -body {
-    variant_error brace cells.tcl {"    strike b11 {Y MID} -expect hold\n\}" "    strike b11 {Y MID} -expect hold\n"}
+    variant_error brace cells.tcl {"    drive 1\n\}" "    drive 1\n"}
 } -result {{AMBER CELLS} {DIR/cells.tcl:15: unfinished command}}
 
 test cells-list-3 {an unknown cell entry fails at its line} -body {
-    variant_error entry cells.tcl {"    kind inverter\n" "    kind inverter\n    drive 4\n"}
-} -result {{AMBER CELLS} {DIR/cells.tcl:6: unknown cell entry 'drive'}}
+    variant_error entry cells.tcl {"    kind inverter\n" "    kind inverter\n    height 4\n"}
+} -result {{AMBER CELLS} {DIR/cells.tcl:6: unknown cell entry 'height'}}
 
 test cells-list-4 {a cell listed twice fails at its second line} -body {
     variant_error twice cells.tcl {"cell amber_nand2_1 \{" "cell amber_inv_1 \{"}
@@ -282,5 +282,39 @@ test cells-data-4 {a variable reference stays literal} -body {
     set list [variant variable cells.tcl {"kind inverter" "kind \$env(HOME)"}]
     dict get [amber::cells::load $list] amber_inv_1 kind
 } -result {$env(HOME)}
+
+# Functions and drive strength
+test cells-function-1 {a function is evaluated at every input vector} -body {
+    set cell [dict get [amber::cells::load [file join $cases cells.tcl]] amber_nand2_1]
+    set values {}
+    foreach a {0 1} {
+        foreach b {0 1} {
+            lappend values [amber::cells::evaluate $cell Y [list A $a B $b]]
+        }
+    }
+    list $values [dict get $cell drive]
+} -result {{1 1 1 0} 1}
+
+test cells-function-2 {a function over a pin that is not an input fails at its line} -body {
+    variant_error unknown_pin cells.tcl {{function Y !(A&B)} {function Y !(A&C)}}
+} -result {{AMBER CELLS} {DIR/cells.tcl:26: function of Y: 'C' is not an input (A B)}}
+
+test cells-function-3 {an unbalanced function fails at its line} -body {
+    variant_error unbalanced cells.tcl {{function Y !(A&B)} {function Y !(A&B}}
+} -result {{AMBER CELLS} {DIR/cells.tcl:26: function of Y: '!(A&B' is not a well-formed function}}
+
+test cells-function-4 {a Tcl command in a function is refused as a token, never run} -body {
+    variant_error command cells.tcl {{function Y !(A&B)} {function Y {[exit]}}}
+} -result {{AMBER CELLS} {DIR/cells.tcl:26: function of Y: '[' is not a pin name or one of ! & | ^ ( )}}
+
+test cells-function-5 {a function of an output the cell does not have fails} -body {
+    variant_error no_output cells.tcl {{function Y !(A&B)} {function Z !(A&B)}}
+} -result {{AMBER CELLS} {DIR/cells.tcl:26: function names Z, which is not an output of amber_nand2_1}}
+
+test cells-drive-1 {a drive strength of 0 or a fraction fails, 1 and 999 pass} -body {
+    list [variant_error drive0 cells.tcl {{drive 1} {drive 0}}] \
+        [variant_error drive_fraction cells.tcl {{drive 1} {drive 1.5}}] \
+        [load_error [variant drive999 cells.tcl {{drive 1} {drive 999}}]]
+} -result {{{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}} {{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}} loaded}
 
 cleanupTests

@@ -139,6 +139,14 @@ test liberty-measure-6 {a point without its slew record is refused} -body {
     list [catch {amber::arcs::check {{1e-10 1e-14}} {{delay {1e-10 1e-14} 1e-11}}} message] $message
 } -result {1 {no slew record at 1e-10 1e-14}}
 
+test liberty-measure-7 {input capacitance of 5 fF to ground plus a 0.5 fF load behind 1 kohm reads 5.5 fF on both edges} -body {
+    set text ".subckt amber_rc A VGND VNB VPB VPWR Y\nC1 A VGND 5f\nR1 A Y 1k\n.ends amber_rc"
+    set cell [test_cell amber_rc $text A]
+    set entry [lindex [run_jobs pin [list [amber::arcs::pin_deck $spec $models $kit_header $cell]]] 0]
+    set values [amber::arcs::capacitances $entry [dict get $spec corner supply]]
+    lmap edge {rise fall} {format %.4f [expr {[dict get $values A $edge] * 1e15}]}
+} -result {5.5000 5.5000}
+
 # Area rule
 test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row plus one, at 2.72 um} -body {
     lmap name {amber_inv_1 amber_inv_4 amber_nand2_1} {

@@ -130,7 +130,7 @@ test units-1.8 {a value too large for a double fails} -body {
 test units-1.9 {an unknown dimension fails} -body {
     catch {amber::units::parse 5ps length} message options
     list [dict get $options -errorcode] $message
-} -result {{AMBER UNIT} {unknown dimension "length", expected one of time charge voltage temperature fraction sigma ratio angle}}
+} -result {{AMBER UNIT} {unknown dimension "length", expected one of time charge voltage capacitance temperature fraction sigma ratio angle}}
 
 test units-2.1 {format_fc gives six significant digits in fC} -body {
     list [amber::units::format_fc 1.234567e-14] [amber::units::format_fc 5e-15] \
@@ -512,5 +512,30 @@ test spec-8.9 {importance sampling needs two samples and a seed must be below 2^
         [load_error [path_variant wide_seed {14 {path_samples -mc 1000 -sss_scales {2 3} -sss_count 100 -bootstrap 10 -importance 2 -seed 4294967296}}]] \
         [variant_error cell_seed {11 {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 4294967296}}]
 } -result {{{AMBER SPEC} {FILE:14: -importance 1 must be at least 2}} 2 {{AMBER SPEC} {FILE:14: -seed 4294967296 must be below 2^32}} {{AMBER SPEC} {FILE:11: -seed 4294967296 must be below 2^32}}}
+
+# Liberty settings
+set liberty_line {liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps}
+
+test spec-9.1 {the liberty entry is read into SI values} -body {
+    set spec [variant_spec liberty [list 12 $liberty_line]]
+    dict remove [dict get $spec liberty] line
+} -result {transition {1e-11 1.5e-9} load {5e-16 1.8e-13} points 7 added 12 relative 0.02 absolute 1e-12 timestep 1e-12 pin_transition 1e-10}
+
+test spec-9.2 {a range that does not rise, a load without its unit and a single point fail at the line} -body {
+    list [variant_error falling [list 12 [string map {{10ps 1.5ns} {1.5ns 1.5ns}} $liberty_line]]] \
+        [variant_error bare_load [list 12 [string map {0.5fF 0.5} $liberty_line]]] \
+        [variant_error one_point [list 12 [string map {{-points 7} {-points 1}} $liberty_line]]] \
+        [variant_error load_time [list 12 [string map {180fF 180ps} $liberty_line]]]
+} -result {{{AMBER SPEC} {FILE:12: -transition "1.5ns 1.5ns" must rise from the first value to the last}} {{AMBER SPEC} {FILE:12: -load "0.5" has no unit, expected a capacitance in aF fF pF nF F}} {{AMBER SPEC} {FILE:12: -points 1 must be at least 2}} {{AMBER SPEC} {FILE:12: -load "180ps" is a time, expected a capacitance in aF fF pF nF F}}}
+
+test spec-9.3 {a negative load and a range of three values fail} -body {
+    list [variant_error negative [list 12 [string map {0.5fF -0.5fF} $liberty_line]]] \
+        [variant_error three [list 12 [string map {{10ps 1.5ns} {10ps 1ns 1.5ns}} $liberty_line]]]
+} -result {{{AMBER SPEC} {FILE:12: -load -0.5fF must be greater than zero}} {{AMBER SPEC} {FILE:12: -transition "10ps 1ns 1.5ns" must be a first and a last value}}}
+
+test spec-9.4 {a spec without the liberty entry loads, and the Liberty stage then refuses it} -body {
+    set spec [amber::spec::load $base]
+    list [dict get $spec liberty] [catch {amber::liberty::run -spec $base} message] [string map [list $base FILE] $message]
+} -result {{} 1 {spec FILE has no liberty entry}}
 
 cleanupTests

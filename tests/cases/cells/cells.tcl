@@ -23,4 +23,6 @@ cell amber_nand2_1 {
     strike b00 Y -expect flip
     strike b11 Y -expect flip
     strike b11 {Y MID} -expect hold
+    function Y !(A&B)
+    drive 1
 }
