@@ -1,13 +1,14 @@
 # Timing arcs and input capacitance
 
 namespace eval amber::arcs {
-    # Drive resistance per unit of drive strength that sizes each transient
-    # It is above every cell's own, so a run ends well after the output has crossed its last threshold.
+    # Drive resistance per unit of drive strength that bounds each transient
+    # A run stops once the output is halfway past its last slew threshold, so the bound only has to be
+    # above every cell's own resistance.
     variable resistance 10e3
     variable settle 50e-12
 
-    # Time steps across the faster of the input ramp and the output's fastest swing
-    # The resistance is below every cell's own, so the step never outgrows the output edge.
+    # Time steps across the output's fastest swing, whatever the input ramp
+    # The resistance is below every cell's own, and a buffer's output edge stays fast under a slow input.
     variable fast_resistance 2e3
     variable steps 100
 }
@@ -109,7 +110,15 @@ proc amber::arcs::key {slew load} {
     return [list [amber::deck::number $slew] [amber::deck::number $load]]
 }
 
+# Write the model lines and hash block once for every deck of a run
+proc amber::arcs::models {models} {
+    lassign [amber::deck::model_lines $models] line hashes
+    set section [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}]
+    return [dict create kind [lindex $models 0] section $section line $line hashes $hashes]
+}
+
 # Write the deck of one arc at a list of {slew load} points
+# models is what amber::arcs::models returns.
 proc amber::arcs::deck {spec models header cell arc points} {
     variable resistance
     variable settle
@@ -125,7 +134,6 @@ proc amber::arcs::deck {spec models header cell arc points} {
     if {[llength $points] == 0} {
         Fail "[label $arc]: no point to run"
     }
-    lassign [amber::deck::model_lines $models] model_line hashes
 
     # Hold the side inputs
     set sides {}
@@ -150,8 +158,8 @@ proc amber::arcs::deck {spec models header cell arc points} {
         }
         lappend keys $key
         set span [Span $header $slew $input]
-        set stop [expr {$settle + 2.0 * $span + 3.0 * $resistance / $drive * $load + 50e-12}]
-        set step [expr {max([dict get $settings timestep], ($span + $fast_resistance / $drive * $load) / $steps)}]
+        set stop [expr {$settle + $span + 3.0 * $resistance / $drive * $load + 50e-12}]
+        set step [expr {max([dict get $settings timestep], ($fast_resistance / $drive * $load) / $steps)}]
         lappend blocks [amber::deck::fill arc_point.sp [dict create \
             SLEW [lindex $key 0] \
             LOAD [lindex $key 1] \
@@ -165,6 +173,8 @@ proc amber::arcs::deck {spec models header cell arc points} {
             IN_LEVEL [amber::deck::number [expr {[amber::header::threshold $header input $input] * $vdd}]] \
             OUT_LEVEL [amber::deck::number [expr {[amber::header::threshold $header output $edge] * $vdd}]] \
             SLEW_FROM [amber::deck::number [expr {$from * $vdd}]] \
+            STOP_TEST [expr {$edge eq "rise" ? "gt" : "lt"}] \
+            STOP_LEVEL [amber::deck::number [expr {($edge eq "rise" ? (1.0 + $high) / 2.0 : $low / 2.0) * $vdd}]] \
             SLEW_TO [amber::deck::number [expr {$to * $vdd}]]]]
     }
 
@@ -176,11 +186,11 @@ proc amber::arcs::deck {spec models header cell arc points} {
         EDGE $edge \
         INPUT_EDGE $input \
         SIDE $side_text \
-        MODELS_KIND [lindex $models 0] \
-        SECTION [Section $models] \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
         NGSPICE [amber::deck::ngspice_version] \
-        HASHES $hashes \
-        MODELS $model_line \
+        HASHES [dict get $models hashes] \
+        MODELS [dict get $models line] \
         TEMP [amber::deck::number [dict get $spec corner temp]] \
         NETLIST [string trimright [dict get $cell text]] \
         VDD [amber::deck::number $vdd] \
@@ -190,14 +200,6 @@ proc amber::arcs::deck {spec models header cell arc points} {
         POINTS [join $blocks \n]]]
     return [dict create deck $text label [label $arc] records {delay slew} \
         check [list amber::arcs::check $keys]]
-}
-
-# Return the model section named in a deck header
-proc amber::arcs::Section {models} {
-    if {[lindex $models 0] eq "lib"} {
-        return [lindex $models 2]
-    }
-    return [file rootname [file tail [lindex $models 1]]]
 }
 
 # Refuse arc records that do not give one delay and one slew at each point
@@ -247,7 +249,6 @@ proc amber::arcs::pin_deck {spec models header cell} {
     set settings [dict get $spec liberty]
     set slew [dict get $settings pin_transition]
     set load [lindex [dict get $settings load] 0]
-    lassign [amber::deck::model_lines $models] model_line hashes
 
     # Drive every input from its own source
     set inputs {}
@@ -293,11 +294,11 @@ proc amber::arcs::pin_deck {spec models header cell} {
 
     set text [amber::deck::fill pin.sp [dict create \
         CELL [dict get $cell name] \
-        MODELS_KIND [lindex $models 0] \
-        SECTION [Section $models] \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
         NGSPICE [amber::deck::ngspice_version] \
-        HASHES $hashes \
-        MODELS $model_line \
+        HASHES [dict get $models hashes] \
+        MODELS [dict get $models line] \
         TEMP [amber::deck::number [dict get $spec corner temp]] \
         NETLIST [string trimright [dict get $cell text]] \
         VDD [amber::deck::number $vdd] \

@@ -48,10 +48,9 @@ proc amber::liberty::Row {values scale} {
 
 # Write one table group
 proc amber::liberty::Table {name xs ys table scale factor time capacitance} {
-    variable template
     amber::grid::check_axis "input transition" $xs transition
     amber::grid::check_axis load $ys load
-    set lines [list "$name (\"$template\") \{"]
+    set lines [list "$name (\"[Template [llength $xs] [llength $ys]]\") \{"]
     lappend lines "    index_1 ([Row $xs $time]);"
     lappend lines "    index_2 ([Row $ys $capacitance]);"
     set rows [lmap row $table {Row [lmap value $row {expr {$value * $factor}}] $scale}]
@@ -159,18 +158,41 @@ proc amber::liberty::Cell {header cell arcs capacitance} {
     return $lines
 }
 
+# Name the template of a table shape
+proc amber::liberty::Template {rows columns} {
+    variable template
+    return ${template}_${rows}_$columns
+}
+
+# List 1 to a count as a template index
+proc amber::liberty::Count {count} {
+    set values {}
+    for {set value 1} {$value <= $count} {incr value} {
+        lappend values $value
+    }
+    return [join $values {, }]
+}
+
 # Write the whole library text
 proc amber::liberty::text {header cells arcs capacitances generator} {
     variable library
-    variable template
     set lines [list "/* $generator */" "library (\"$library\") \{"]
     lappend lines {*}[Indent [amber::header::lines $header]]
-    lappend lines {*}[Indent [list "lu_table_template (\"$template\") \{" \
-        "    variable_1 : \"input_net_transition\";" \
-        "    variable_2 : \"total_output_net_capacitance\";" \
-        "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
-        "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \
-        "\}"]]
+
+    # Declare one template for each table shape, because ABC wants a table's index as long as its template's
+    set shapes {}
+    dict for {label entry} $arcs {
+        dict set shapes [list [llength [dict get $entry xs]] [llength [dict get $entry ys]]] 1
+    }
+    foreach shape [lsort -integer -index 0 [lsort -integer -index 1 [dict keys $shapes]]] {
+        lassign $shape rows columns
+        lappend lines {*}[Indent [list "lu_table_template (\"[Template $rows $columns]\") \{" \
+            "    variable_1 : \"input_net_transition\";" \
+            "    variable_2 : \"total_output_net_capacitance\";" \
+            "    index_1 (\"[Count $rows]\");" \
+            "    index_2 (\"[Count $columns]\");" \
+            "\}"]]
+    }
     foreach cell $cells {
         lappend lines {*}[Indent [Cell $header $cell $arcs [dict get $capacitances [dict get $cell name]]]]
     }
@@ -204,6 +226,7 @@ proc amber::liberty::run {args} {
     if {$models eq ""} {
         set models [amber::qcrit::models $spec]
     }
+    set models [amber::arcs::models $models]
 
     # Take the spec's cells that have a function
     set listed [amber::cells::load]

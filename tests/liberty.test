@@ -4,7 +4,7 @@ configure -verbose {body pass error}
 
 set spec [amber::spec::load [amber::spec::default_file]]
 set cells [amber::cells::load]
-set models [amber::qcrit::models $spec]
+set models [amber::arcs::models [amber::qcrit::models $spec]]
 set kit_header [amber::header::read [amber::header::kit_file]]
 set library [amber::path build liberty amber_tt_025C_1v80.lib]
 
