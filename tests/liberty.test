@@ -149,7 +149,7 @@ test liberty-measure-7 {input capacitance of 5 fF to ground plus a 0.5 fF load b
 
 # Area rule
 test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row plus one, at 2.72 um} -body {
-    lmap name {amber_inv_1 amber_inv_4 amber_nand2_1} {
+    lmap name {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} {
         set cell [dict get $cells $name]
         set n 0
         set p 0
@@ -159,20 +159,21 @@ test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row p
         set hand [expr {(max($n, $p) + 1) * 0.46 * 2.72}]
         format "%s %.4f %.4f" $name $hand [amber::liberty::area $cell]
     }
-} -result {{amber_inv_1 2.5024 2.5024} {amber_inv_4 6.2560 6.2560} {amber_nand2_1 3.7536 3.7536}}
+} -result {{amber_inv_1 2.5024 2.5024} {amber_inv_4 6.2560 6.2560} {amber_nand2_1 3.7536 3.7536} {amber_nor2_1 3.7536 3.7536} {amber_buf_1 3.7536 3.7536}}
 
 # The written library
-test liberty-file-1 {the written library names its generator first and holds the three cells} -body {
+test liberty-file-1 {the written library names its generator first and holds the five cells} -body {
     set text [library_text]
     list [string match "/\\* Written by bin/amber-upset liberty*" $text] \
-        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1)"\)} $text]
-} -result {1 3}
+        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1|nor2_1|buf_1)"\)} $text]
+} -result {1 5}
 
 test liberty-file-2 {functions and timing senses are written as the cell list gives them} -body {
     set text [library_text]
     list [regexp -all {function : "!A";} $text] [regexp -all {function : "!\(A&B\)";} $text] \
+        [regexp -all {function : "!\(A\|B\)";} $text] [regexp -all {function : "A";} $text] \
         [regexp -all {timing_sense : "negative_unate";} $text] [regexp -all {timing_sense : "positive_unate";} $text]
-} -result {2 1 4 0}
+} -result {2 1 1 1 6 1}
 
 test liberty-file-3 {every table's index increases and every value row has one entry per load} -body {
     set text [library_text]
@@ -194,7 +195,7 @@ test liberty-file-3 {every table's index increases and every value row has one e
         incr tables
     }
     set tables
-} -result 16
+} -result 28
 
 test liberty-file-4 {a table with an index that does not increase is refused by the writer} -body {
     list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1e-9 1.0 1e-9 1e-12} message] $message
