@@ -248,8 +248,8 @@ test timing-deck-0 {a stage with a port left open or a cell not in the list fail
     set cells [amber::cells::load]
     list [amber::timing::Stage $cells stage2 amber_nand2_1 {A first B au_vpwr Y second}] \
         [failure {amber::timing::Stage $cells stage2 amber_nand2_1 {A first Y second}}] \
-        [failure {amber::timing::Stage $cells stage2 amber_nor2_1 {A first B au_vpwr Y second}}]
-} -result {{Xstage2 first au_vpwr 0 0 au_vpwr au_vpwr second amber_nand2_1} {{AMBER TIMING} {port B of amber_nand2_1 has no net in the chain}} {{AMBER TIMING} {cell amber_nor2_1 is not in the cell list}}}
+        [failure {amber::timing::Stage $cells stage2 amber_xor2_1 {A first B au_vpwr Y second}}]
+} -result {{Xstage2 first au_vpwr 0 0 au_vpwr au_vpwr second amber_nand2_1} {{AMBER TIMING} {port B of amber_nand2_1 has no net in the chain}} {{AMBER TIMING} {cell amber_xor2_1 is not in the cell list}}}
 
 test timing-deck-1 {the deck drives in with the kit's ramp at the stated transition} -body {
     set job [amber::timing::chain_deck $spec $models [kit_header]]

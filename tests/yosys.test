@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set small [file join $::amber_test_root tests cases yosys small.v]
 set hand [file join $::amber_test_root tests cases timing hand_tt_025C_1v80.lib]
 set library [file join $::amber_test_root build liberty amber_tt_025C_1v80.lib]
-set allowed {amber_inv_1 amber_inv_4 amber_nand2_1}
+set allowed {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1}
 
 # Run a script that must fail and return its error code and message
 proc failure {script} {
@@ -113,7 +113,7 @@ test yosys-stat-1 {amber cells are counted by type} -body {
 test yosys-stat-2 {a cell of another type fails, whether listed first or last} -body {
     list [failure {mapped_cells [stat_text 3 {amber_inv_1 2 {$_NOT_} 1}]}] \
         [failure {mapped_cells [stat_text 3 {pad_buf 1 amber_nand2_1 2}]}]
-} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1}}}
+} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1}}}
 
 test yosys-stat-3 {no cell at all fails} -body {
     failure {mapped_cells [stat_text 0 {}]}
@@ -131,11 +131,10 @@ test yosys-stat-5 {garbled or incomplete statistics fail} -body {
 
 puts "yosys.test: mapping onto the hand-made library"
 
-test yosys-hand-1 {the small design maps onto the three hand-made cells} -body {
-    set counts [map_small hand $hand]
-    puts "  hand-made library: $counts"
-    expr {[llength $counts] > 0}
-} -result 1
+# The hand-made library holds two function classes, and ABC's read_lib takes no fewer than three
+test yosys-hand-1 {ABC's refusal of the two-class hand-made library is reported with its reason} -body {
+    failure {map_small hand $hand}
+} -match glob -result "NONE {yosys could not map small.v onto *hand_tt_025C_1v80.lib:\n*Library with only 2 cell classes cannot be used.*}"
 
 # Add a buffer that is too large to be picked, because ABC refuses a library of fewer than three function classes
 set buffer_cell {
