@@ -77,3 +77,44 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - The spec's polarity is checked against the stored level of each struck node. A must-not-flip strike will also have to cross VDD/2 at qmax and recover, and the bench will replay that charge.
      - polarity: ``tests/qcrit.test``. Crossing and replay: ``upset:build:dice_must_not_flip_crossing``
+   * - T5
+     - Arc decks cannot pass the pool, which reads only Qcrit lines, checks (strike, state) pairs and compares the done count with the Qcrit lines.
+     - medium
+     - The pool reads one generic record form (a name, its keys, ``=``, its values) of the names that a job declares, and a closing count of every record line. The measurement that writes a deck hands the pool a check of its records, so the Qcrit meaning lives in ``amber::qcrit::check`` and the arc meaning in ``amber::arcs::check``. Every rejection test of the pool was kept.
+     - ``tests/pool.test`` (the kept rejection tests, the generic records, a check that refuses a fresh result and a cache entry), ``tests/qcrit.test`` (the Qcrit check), ``tests/liberty.test`` (arc and capacitance decks through the pool)
+   * - T5a
+     - A 2% grid-refinement test never settles where a delay passes near zero.
+     - medium
+     - A midpoint misses when it differs from the bilinear value by more than 2% of the direct value or 1 ps, whichever is larger.
+     - ``tests/grid.test`` (a near-zero delay that only the relative bound would flag, and 2.1% against 1.9% at 150 ps), the Liberty report (every final midpoint within the bound)
+   * - L1
+     - ABC's ``read_lib`` refuses a library of fewer than three function classes, and its default mapper ``&nf`` crashed on the inverters, NAND and NOR without a buffer, so ``abc -liberty`` could not map onto the three planned cells.
+     - high
+     - The library also holds amber_nor2_1 and amber_buf_1, each with its Qcrit strikes, replay bench and arcs.
+     - ``tests/yosys.test`` (the refusal of a two-class library is reported with ABC's reason, and the small design maps onto amber cells only)
+   * - L2
+     - ABC asserted on a table whose index is longer than that of its ``lu_table_template``, so one template of seven points could not serve refined tables.
+     - high
+     - The writer declares one template for each table shape.
+     - ``tests/yosys.test`` (yosys-map-1), signoff's ``liberty`` check (Yosys reads the files)
+   * - L3
+     - A transient step taken from the input ramp was too coarse for a buffer, whose output edge stays fast under a slow input. On amber_buf_1 at a 1.5 ns transition and 0.5 fF it misread a 36.8 ps slew as 43.4 ps.
+     - high
+     - The step is 1 ps or a hundredth of 2 kohm over the drive strength times the load, whichever is larger, whatever the input ramp.
+     - ``tests/liberty.test`` (liberty-measure-8, that point against the same deck with a 0.25 ps step)
+   * - L4
+     - With at most four added points on each axis, midpoints of every arc still missed by up to 1.8 times the 2%-or-1-ps bound.
+     - medium
+     - The spec allows twelve added points on each axis, and every arc now ends with no miss.
+     - the Liberty report of ``bin/amber-upset liberty``
+   * - L5
+     - The input waveform was to be stretched so that its threshold time times ``slew_derate_from_library`` equals the table transition, which is the inverse of Liberty's definition.
+     - medium
+     - The threshold time is the table transition times the derate, as OpenSTA takes it, and a tabled transition is the measured threshold time over the derate.
+     - ``tests/header.test`` (a header case with 10/90 thresholds and a derate of 0.5)
+   * - L6
+     - A 1 ps step on every point and transients sized for a 10 kohm drive made the Liberty stage take 2.5 minutes on 2 cores, over its 2-minute target.
+     - medium
+     - Each transient stops once the output is halfway past its last slew threshold, the step follows the output edge, and the model lines and hash block are written once for every deck of a run.
+     - the liberty stage time printed by ``.ci/run``
+

@@ -147,6 +147,30 @@ test liberty-measure-7 {input capacitance of 5 fF to ground plus a 0.5 fF load b
     lmap edge {rise fall} {format %.4f [expr {[dict get $values A $edge] * 1e15}]}
 } -result {5.5000 5.5000}
 
+test liberty-measure-8 {a buffer's fast output under a slow input reads within 1% of a run with a 0.25 ps step} -body {
+    set cell [dict get $cells amber_buf_1]
+    set arc [lindex [amber::arcs::arcs $cell] 0]
+    set job [amber::arcs::deck $spec $models $kit_header $cell $arc {{1.5e-9 5e-16}}]
+
+    # Rerun the same deck with its transient step replaced
+    set fine $job
+    if {![regsub -line {^tran \S+ } [dict get $job deck] {tran 2.5e-13 } text]} {
+        error "the deck has no tran line"
+    }
+    dict set fine deck $text
+    set figures {}
+    foreach entry [run_jobs step [list $job $fine]] {
+        lappend figures [dict get [amber::arcs::values $entry] {1.5e-09 5e-16}]
+    }
+    lassign $figures coarse reference
+    puts [format "  delay %.4g ps against %.4g ps; slew %.4g ps against %.4g ps" \
+        [expr {[dict get $coarse delay] * 1e12}] [expr {[dict get $reference delay] * 1e12}] \
+        [expr {[dict get $coarse slew] * 1e12}] [expr {[dict get $reference slew] * 1e12}]]
+    lmap name {delay slew} {
+        expr {abs([dict get $coarse $name] / [dict get $reference $name] - 1.0) < 0.01}
+    }
+} -result {1 1}
+
 # Area rule
 test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row plus one, at 2.72 um} -body {
     lmap name {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} {

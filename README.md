@@ -1,6 +1,6 @@
 # amber-upset
 
-amber-upset finds the critical charge (Qcrit) of small sky130A storage cells: the least charge that a double-exponential strike current must carry to flip a stored node and keep it flipped at the end of the cell's window. It writes one ngspice deck for each cell, runs the decks through a pool of `ngspice -b` jobs and reduces what they print to a report. Every number in the report comes from one of those runs, and each run is cached under the SHA-256 of its deck text, so you can trace a figure back to the deck that made it.
+amber-upset finds the critical charge (Qcrit) of small sky130A storage cells: the least charge that a double-exponential strike current must carry to flip a stored node and keep it flipped at the end of the cell's window. It also writes a Liberty library of the same cells, which OpenSTA and Yosys read. It writes one ngspice deck for each cell and measurement, runs the decks through a pool of `ngspice -b` jobs and reduces what they print to a report. Every number in the report comes from one of those runs, and each run is cached under the SHA-256 of its deck text, so you can trace a figure back to the deck that made it.
 
 The cells are transistor netlists of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in the kit's port order (inputs, VGND VNB VPB VPWR, outputs). The models come from the `tt_mm` section of the kit's `libs.tech/combined/sky130.lib.spice`, flattened into `build/models/` with every mismatch draw turned into a per-instance parameter that defaults to 0.
 
@@ -18,14 +18,15 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+The tests read the library that `bin/amber-upset run` writes, so run the main job first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `bin/amber-upset run` | every stage that is built, now the nominal Qcrit |
+| `bin/amber-upset run` | every stage that is built, now the nominal Qcrit and the Liberty library |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
+| `bin/amber-upset liberty` | the Liberty library of the spec's combinational cells, with its report |
 | `bin/amber-upset mc -case NAME` | brute Monte Carlo on a path case of the spec |
 | `bin/amber-upset sss -case NAME` | scaled-sigma sampling on a path case, with the fit of its exact table |
 | `bin/amber-upset wcp -case NAME` | worst-case point search on a path case, held to importance sampling |
@@ -62,18 +63,21 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
 | `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
 | `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg` | worst-case point settings of the path cases |
+| `liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps` | grid and measurement settings of the Liberty tables (see Liberty) |
 
 qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
 
 ## Cell list
 
-`cells/cells.tcl` names each cell, its netlist, pins, storage nodes, states and strikes. A state gives the input levels and the level that each storage node must hold before the strike. Each strike is marked `flip` (it must flip below qmax) or `hold` (it must never flip). The spec's polarity must move the struck node away from its stored level: `sink` for a node at 1 and `source` for a node at 0.
+`cells/cells.tcl` names each cell, its netlist, pins, storage nodes, states and strikes, and for a combinational cell its Liberty function of each output (`function Y !(A&B)`, with `!`, `&`, `|`, `^` and parentheses) and its drive strength (`drive 4`). A state gives the input levels and the level that each storage node must hold before the strike. Each strike is marked `flip` (it must flip below qmax) or `hold` (it must never flip). The spec's polarity must move the struck node away from its stored level: `sink` for a node at 1 and `source` for a node at 0.
 
 | Cell | Kind | Storage node | States |
 |---|---|---|---|
 | amber_inv_1 | inverter, 0.65/1.0 um | Y | a0 (A=0), a1 (A=1) |
 | amber_inv_4 | inverter, four fingers | Y | a0, a1 |
 | amber_nand2_1 | 2-input NAND | Y | b00, b01, b10, b11 |
+| amber_nor2_1 | 2-input NOR, series pull-up | Y | n00, n01, n10, n11 |
+| amber_buf_1 | buffer, 0.42/0.65 um into 0.65/1.0 um | N (inner), Y | a0 (N=1, Y=0), a1 |
 
 ## Measurement
 
@@ -83,7 +87,7 @@ After the bisection the deck runs the strike once more at Qcrit to 20 fall time 
 
 ## Results
 
-`bin/amber-upset run` on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, window 50 ps, resolution 0.02 fC, outputs unloaded) gave:
+`bin/amber-upset qcrit` on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, window 50 ps, resolution 0.02 fC, outputs unloaded) gave:
 
 | Cell | Strike | State | Qcrit (fC) | Steps | Bracket (fC) | Integrated charge (fC) |
 |---|---|---|---|---|---|---|
@@ -95,8 +99,16 @@ After the bisection the deck runs the strike once more at Qcrit to 20 fall time 
 | amber_nand2_1 | Y | b01 | 13.877 | 12 | 13.8672 .. 13.8867 | 13.8779 |
 | amber_nand2_1 | Y | b10 | 13.6426 | 12 | 13.6328 .. 13.6523 | 13.6434 |
 | amber_nand2_1 | Y | b11 | 14.3066 | 12 | 14.2969 .. 14.3164 | 14.3076 |
+| amber_nor2_1 | Y | n00 | 7.229 | 13 | 7.22168 .. 7.23633 | 7.22949 |
+| amber_nor2_1 | Y | n01 | 24.2065 | 13 | 24.1992 .. 24.2139 | 24.2081 |
+| amber_nor2_1 | Y | n10 | 24.1626 | 13 | 24.1553 .. 24.1699 | 24.1642 |
+| amber_nor2_1 | Y | n11 | 53.4595 | 13 | 53.4521 .. 53.4668 | 53.463 |
+| amber_buf_1 | N | a0 | 10.2246 | 12 | 10.2148 .. 10.2344 | 10.2253 |
+| amber_buf_1 | Y | a0 | 25.498 | 12 | 25.4883 .. 25.5078 | 25.4997 |
+| amber_buf_1 | N | a1 | 16.5918 | 12 | 16.582 .. 16.6016 | 16.5929 |
+| amber_buf_1 | Y | a1 | 14.4043 | 12 | 14.3945 .. 14.4141 | 14.4052 |
 
-A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 nearly double its Qcrit over b01 and b10. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`).
+A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 nearly double its Qcrit over b01 and b10, and the NOR mirrors it: its series pull-up gives the lowest Qcrit of the list (n00), while both pull-downs on in n11 give more than twice that of n01 and n10. The inner node of the buffer is held by its smaller first stage. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`).
 
 ## Failure probability
 
@@ -140,11 +152,70 @@ A test case that fails stays in the suite as a listed miss, with a row `upset:mi
 
 ## Replay in signoff
 
-Each cell has a hand-written bench in `benches/` that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
+Each cell has a bench of its own in `benches/`, written apart from the deck writer, that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
 
-## Liberty header
+## Liberty
 
-The Liberty library of the amber cells takes its library-level header from the kit's `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time up to its first `cell (` line. It copies the delay model, the units (time, voltage, current, capacitive load, leakage power, pulling resistance), the input, output and slew thresholds of both edges, `slew_derate_from_library`, the nominal process, voltage and temperature, the default operating conditions and their `operating_conditions` group, the `voltage_map` entries of VPWR, VGND, VPB and VNB, and the normalized driver waveform with the `lu_table_template` that it names. A field that is missing, repeated or garbled stops the run with the file and line, and a missing field is reported at the line where the header ends. The input waveform for a table transition is the driver waveform's row at that transition, interpolated between rows, and stretched so that its time between the slew thresholds equals the transition times `slew_derate_from_library`.
+`bin/amber-upset liberty` writes `build/liberty/amber_tt_025C_1v80.lib`, one library of every spec cell that has a function, and `build/liberty/report.txt`. A copy of the library is committed as `liberty/amber_tt_025C_1v80.lib`, and signoff's `rebuilt` check holds it to the one just built. You read it in OpenSTA as any other library:
+
+    read_liberty build/liberty/amber_tt_025C_1v80.lib
+    read_verilog sta/chain.v
+    link_design amber_chain
+
+`sta/time_chain.tcl` does that for the timed-path check below, and `sta/read_liberty.tcl` reads each file alone. The cells carry `pg_pin` groups for VGND, VNB, VPB and VPWR, whose voltages come from the header's `voltage_map`.
+
+### Header
+
+The library-level header is read at run time from the kit's `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, up to its first `cell (` line, so no cell group or table of the kit is read. It gives the delay model, the units (time, voltage, current, capacitive load, leakage power, pulling resistance), the input, output and slew thresholds of both edges, `slew_derate_from_library`, the nominal process, voltage and temperature, the default operating conditions and their `operating_conditions` group, the `voltage_map` entries of VPWR, VGND, VPB and VNB, and the normalized driver waveform with the `lu_table_template` that it names. A field that is missing, repeated or garbled stops the run with the file and line, and a missing field is reported at the line where the header ends.
+
+### Tables
+
+Each arc is a related pin, an output edge and a side state, the levels of the other inputs at which the pin moves the output. The side state and `timing_sense` follow from the function, so a NAND input is timed with the other input at 1 and a NOR input with the other at 0. One deck measures one arc at a list of points of input transition and output load. Its `.control` block sets the input waveform and the load capacitor with `alter` for each point, runs a transient and measures `cell_rise` or `cell_fall` between the input and output delay thresholds and `rise_transition` or `fall_transition` between the slew thresholds. A transition is tabled as the threshold time divided by `slew_derate_from_library`.
+
+The input waveform of a transition is the driver waveform's row at that transition, interpolated between rows, stretched so that its time between the slew thresholds equals the transition times the derate. Each transient stops once the output is halfway past its last slew threshold, and its step is 1 ps or a hundredth of 2 kohm over the drive strength times the load, whichever is larger. A point whose output never crosses a threshold fails its deck with ngspice's measurement error, and no value is written for it.
+
+The grid starts as 7 geometric transitions from 10 ps to 1.5 ns by 7 geometric loads from 0.5 fF to 180 fF times the drive strength. Every round runs the new grid points and the midpoints of every interval (along each axis and at each cell's centre), and compares each midpoint with the bilinear value of the table. Where one differs by more than 2% of the direct value or 1 ps, whichever is larger, the interval's midpoint joins its axis, worst first, up to 12 added points on each axis. These settings are the spec's `liberty` entry:
+
+| Option | Meaning |
+|---|---|
+| `-transition {10ps 1.5ns}` | first and last input transition of the starting grid |
+| `-load {0.5fF 180fF}` | first load, and the last load for a drive strength of 1 |
+| `-points 7` | points of each starting axis |
+| `-added 12` | most added points on each axis |
+| `-relative 2% -absolute 1ps` | the midpoint test |
+| `-timestep 1ps` | the least transient step of the arc decks |
+| `-pin_transition 100ps` | the input transition of the capacitance decks |
+
+Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
+
+### Results
+
+`bin/amber-upset liberty -jobs 4` on the shipped spec gave the grids below. Every midpoint of the final grids is within the 2%-or-1-ps test (the worst is given as a share of that bound). The last two columns come from `signoff run signoff/amber.toml`, which simulates each table again at one grid point and one point between grid points with the library's thresholds and driver waveform (report.json, arcs items), and give the point of each arc that is furthest from its 5%-or-2-ps bound.
+
+| Arc | Grid | Added points | Worst midpoint delay, slew | signoff worst point | signoff error |
+|---|---|---|---|---|---|
+| amber_inv_1 A to Y rise | 13 x 14 | 6 + 7 | 1.00, 0.87 | delay between points | -2.73 ps (0.27%) |
+| amber_inv_1 A to Y fall | 15 x 17 | 8 + 10 | 0.70, 0.65 | slew between points | -2.34 ps (0.89%) |
+| amber_inv_4 A to Y rise | 17 x 16 | 10 + 9 | 0.71, 0.87 | slew on the grid | -0.95 ps (0.55%) |
+| amber_inv_4 A to Y fall | 16 x 18 | 9 + 11 | 0.72, 0.76 | slew on the grid | -0.46 ps (0.48%) |
+| amber_nand2_1 A to Y rise | 13 x 14 | 6 + 7 | 0.99, 0.81 | slew on the grid | -0.20 ps (0.50%) |
+| amber_nand2_1 A to Y fall | 12 x 15 | 5 + 8 | 0.93, 0.77 | slew between points | -0.81 ps (0.27%) |
+| amber_nand2_1 B to Y rise | 11 x 13 | 4 + 6 | 0.98, 0.88 | slew on the grid | -0.06 ps (0.25%) |
+| amber_nand2_1 B to Y fall | 13 x 15 | 6 + 8 | 0.78, 0.54 | delay between points | -2.15 ps (0.91%) |
+| amber_nor2_1 A to Y rise | 11 x 12 | 4 + 5 | 0.67, 0.67 | slew between points | -2.78 ps (1.12%) |
+| amber_nor2_1 A to Y fall | 14 x 14 | 7 + 7 | 0.78, 0.72 | delay between points | -2.91 ps (0.63%) |
+| amber_nor2_1 B to Y rise | 11 x 12 | 4 + 5 | 0.90, 0.96 | slew between points | -3.99 ps (0.19%) |
+| amber_nor2_1 B to Y fall | 14 x 18 | 7 + 11 | 0.69, 0.70 | slew between points | -0.91 ps (0.80%) |
+| amber_buf_1 A to Y rise | 10 x 8 | 3 + 1 | 0.99, 0.93 | delay between points | -0.20 ps (0.27%) |
+| amber_buf_1 A to Y fall | 10 x 10 | 3 + 3 | 0.89, 0.63 | delay between points | -1.05 ps (0.78%) |
+
+The stage ran 43 decks and 9632 transients. Its time is printed on the report's last line and by `.ci/run`'s liberty stage. The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4 and 1.39 fF for amber_buf_1. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
+
+### Timed path and mapping
+
+`tests/timing.test` times a chain amber_inv_1, amber_nand2_1 (B tied to 1), amber_inv_4 in OpenSTA with a 100 ps input transition and a 20 fF load, and runs the same chain once in ngspice with the same driver waveform and load. The path delays must agree within 10% on both edges, and the test also checks that comparing one edge of OpenSTA with the other edge of ngspice fails. The run gave 152.06 ps in OpenSTA against 148.14 ps in ngspice for a rising input (2.65%) and 183.10 ps against 178.95 ps for a falling input (2.32%).
+
+`tests/yosys.test` maps a small design (`tests/cases/yosys/small.v`) with `abc -liberty` onto the library and requires every mapped cell to be an amber cell. ABC's `read_lib` refuses a library of fewer than three function classes, and its default mapper crashes without a buffer, which is one reason the library holds amber_nor2_1 and amber_buf_1 beside the inverters and the NAND. The small design maps to one amber_inv_1, three amber_nand2_1 and one amber_nor2_1.
 
 ## Open items
 
