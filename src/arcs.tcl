@@ -92,17 +92,19 @@ proc amber::arcs::Span {header slew edge} {
     return [lindex [amber::header::ramp $header $slew $edge] end 0]
 }
 
-# Tie the ports of a cell for a deck
-proc amber::arcs::Ports {cell} {
-    set pins {}
-    foreach port [dict get $cell ports] {
-        switch -- $port {
-            VGND - VNB { lappend pins 0 }
-            VPB - VPWR { lappend pins au_vpwr }
-            default { lappend pins $port }
-        }
-    }
-    return $pins
+# Return the template values that every deck of a cell shares
+proc amber::arcs::Common {spec models cell} {
+    return [dict create \
+        CELL [dict get $cell name] \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
+        NGSPICE [amber::deck::ngspice_version] \
+        HASHES [dict get $models hashes] \
+        MODELS [dict get $models line] \
+        TEMP [amber::deck::number [dict get $spec corner temp]] \
+        NETLIST [string trimright [dict get $cell text]] \
+        VDD [amber::deck::number [dict get $spec corner supply]] \
+        PORTS [join [amber::deck::ports $cell]]]
 }
 
 # Return the key of a point as the deck prints it
@@ -179,25 +181,15 @@ proc amber::arcs::deck {spec models header cell arc points} {
     }
 
     set side_text [expr {[dict size [dict get $arc side]] ? [join [dict get $arc side]] : "no side input"}]
-    set text [amber::deck::fill arc.sp [dict create \
-        CELL [dict get $cell name] \
+    set text [amber::deck::fill arc.sp [dict merge [Common $spec $models $cell] [dict create \
         PIN $pin \
         OUTPUT $output \
         EDGE $edge \
         INPUT_EDGE $input \
         SIDE $side_text \
-        MODELS_KIND [dict get $models kind] \
-        SECTION [dict get $models section] \
-        NGSPICE [amber::deck::ngspice_version] \
-        HASHES [dict get $models hashes] \
-        MODELS [dict get $models line] \
-        TEMP [amber::deck::number [dict get $spec corner temp]] \
-        NETLIST [string trimright [dict get $cell text]] \
-        VDD [amber::deck::number $vdd] \
         SIDES [join $sides \n] \
         START [amber::deck::number [expr {$input eq "rise" ? 0.0 : $vdd}]] \
-        PORTS [join [Ports $cell]] \
-        POINTS [join $blocks \n]]]
+        POINTS [join $blocks \n]]]]
     return [dict create deck $text label [label $arc] records {delay slew} \
         check [list amber::arcs::check $keys]]
 }
@@ -292,20 +284,10 @@ proc amber::arcs::pin_deck {spec models header cell} {
         }
     }
 
-    set text [amber::deck::fill pin.sp [dict create \
-        CELL [dict get $cell name] \
-        MODELS_KIND [dict get $models kind] \
-        SECTION [dict get $models section] \
-        NGSPICE [amber::deck::ngspice_version] \
-        HASHES [dict get $models hashes] \
-        MODELS [dict get $models line] \
-        TEMP [amber::deck::number [dict get $spec corner temp]] \
-        NETLIST [string trimright [dict get $cell text]] \
-        VDD [amber::deck::number $vdd] \
+    set text [amber::deck::fill pin.sp [dict merge [Common $spec $models $cell] [dict create \
         INPUTS [join $inputs \n] \
         LOADS [join $loads \n] \
-        PORTS [join [Ports $cell]] \
-        EDGES [join $blocks \n]]]
+        EDGES [join $blocks \n]]]]
     return [dict create deck $text label "[dict get $cell name] input capacitance" records {charge} \
         check [list amber::arcs::check_charges $keys]]
 }

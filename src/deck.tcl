@@ -137,6 +137,19 @@ proc amber::deck::netlist_text {cell mismatch} {
     return [join $lines \n]
 }
 
+# Tie a cell's rails to ground and the supply node and keep its other ports
+proc amber::deck::ports {cell} {
+    set pins {}
+    foreach port [dict get $cell ports] {
+        switch -- $port {
+            VGND - VNB { lappend pins 0 }
+            VPB - VPWR { lappend pins au_vpwr }
+            default { lappend pins $port }
+        }
+    }
+    return $pins
+}
+
 # Return the deck node of a cell node
 proc amber::deck::node {cell name} {
     if {$name in [dict get $cell ports]} {
@@ -174,15 +187,8 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     lassign [model_lines $models] model_line hashes
 
     # Tie the ports
-    set pins {}
+    set pins [ports $cell]
     set inputs {}
-    foreach port [dict get $cell ports] {
-        switch -- $port {
-            VGND - VNB { lappend pins 0 }
-            VPB - VPWR { lappend pins au_vpwr }
-            default { lappend pins $port }
-        }
-    }
     foreach pin [dict get $cell inputs] {
         lappend inputs "Vau_in_$pin $pin 0 0"
     }
