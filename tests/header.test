@@ -213,6 +213,24 @@ test header-kit-fields {every written field equals the kit's} -body {
     lindex [split $output \n] end
 } -result "compared [llength $field_keys] fields, 0 differ, 0 extra"
 
+test header-library-fields {the library that the Liberty stage wrote carries every kit field unchanged} -body {
+    set library [amber::path build liberty amber_tt_025C_1v80.lib]
+    if {![file isfile $library]} {
+        error "no library at $library: run bin/amber-upset liberty first"
+    }
+    set output [python_check $field_check $kit $library {*}$field_keys]
+    puts $output
+
+    # Allow only the delay templates as fields of the library's own
+    set own {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+): written but not expected$} $line -> key] && ![string match lu_table_template(amber_delay_*)* $key]} {
+            lappend own $key
+        }
+    }
+    list [regexp -line "^compared [llength $field_keys] fields, 0 differ, \\d+ extra\$" $output] $own
+} -result {1 {}}
+
 test header-kit-end {reading stops at the first cell line} -body {
     list [dict get $kit_header end] [expr {[line_of $kit "cell ("] == [dict get $kit_header end]}]
 } -result {163 1}
