@@ -118,3 +118,8 @@ The findings below came from the design review of the plan and from a second rev
      - Each transient stops once the output is halfway past its last slew threshold, the step follows the output edge, and the model lines and hash block are written once for every deck of a run.
      - the liberty stage time printed by ``.ci/run``
 
+   * - L7
+     - ``bin/amber-upset qcrit`` deleted the last replay values before it read its spec, so a run with a spec that cannot be read (as ``tests/cli.test`` makes) left the signoff benches without their input.
+     - medium
+     - The replay values and report are deleted only after the spec, the cell list and the plan are read, and CI runs the Qcrit stage after the tests.
+     - ``tests/qcrit.test`` (qcrit-run-7)

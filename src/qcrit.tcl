@@ -280,11 +280,12 @@ proc amber::qcrit::run {args} {
         set out [amber::path build qcrit]
     }
     set replay [file join $out replay.spice]
-    file delete -force $replay [file join $out report.txt]
-
     set spec [amber::spec::load $spec_file]
     set cells [amber::cells::load [dict get $options -cells]]
     set plan [plan $spec $cells [dict get $options -only]]
+
+    # Drop the last results only once this run can measure
+    file delete -force $replay [file join $out report.txt]
     set models [dict get $options -models]
     if {$models eq ""} {
         set models [models $spec]

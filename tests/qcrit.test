@@ -298,4 +298,14 @@ test qcrit-check-3 {a record of another name is refused} -body {
     amber::qcrit::check {{Y a0} {Y a1}} [lines_records [linsert $good_lines 0 {span Y a0 = 1}]]
 } -returnCodes error -result {unexpected line 'span Y a0 = 1'}
 
+test qcrit-run-7 {a spec that cannot be read leaves the last replay values in place} -body {
+    set out [scratch qcrit-keep]
+    set replay [file join $out replay.spice]
+    set chan [open $replay w]
+    puts $chan "* earlier replay values"
+    close $chan
+    set code [catch {amber::qcrit::run -spec [file join $out missing.spec] -out $out} message]
+    list $code [file exists $replay]
+} -result {1 1}
+
 cleanupTests
