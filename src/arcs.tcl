@@ -112,15 +112,8 @@ proc amber::arcs::key {slew load} {
     return [list [amber::deck::number $slew] [amber::deck::number $load]]
 }
 
-# Write the model lines and hash block once for every deck of a run
-proc amber::arcs::models {models} {
-    lassign [amber::deck::model_lines $models] line hashes
-    set section [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}]
-    return [dict create kind [lindex $models 0] section $section line $line hashes $hashes]
-}
-
 # Write the deck of one arc at a list of {slew load} points
-# models is what amber::arcs::models returns.
+# models is what amber::deck::models returns.
 proc amber::arcs::deck {spec models header cell arc points} {
     variable resistance
     variable settle
@@ -351,6 +344,13 @@ proc amber::arcs::characterise {spec models header cells args} {
         }
     }
 
+    set pool {}
+    foreach option {-jobs -progress} {
+        if {[dict get $options $option] ne ""} {
+            lappend pool $option [dict get $options $option]
+        }
+    }
+
     # Run each round's new points, then split the intervals that miss
     while 1 {
         set jobs {}
@@ -374,12 +374,6 @@ proc amber::arcs::characterise {spec models header cells args} {
         }
         if {[llength $jobs] == 0} {
             break
-        }
-        set pool {}
-        foreach option {-jobs -progress} {
-            if {[dict get $options $option] ne ""} {
-                lappend pool $option [dict get $options $option]
-            }
         }
         foreach name $labels entry [amber::pool::run $jobs {*}$pool] {
             set state [dict get $states $name]

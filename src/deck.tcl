@@ -121,6 +121,14 @@ proc amber::deck::model_lines {models} {
     return [list $line [join $hashes \n]]
 }
 
+# Return the model kind, section, model line and hash block of a run's decks
+# A run writes these once and hands them to every deck it makes, because hashing the kit files is slow.
+proc amber::deck::models {models} {
+    lassign [model_lines $models] line hashes
+    set section [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}]
+    return [dict create kind [lindex $models 0] section $section line $line hashes $hashes]
+}
+
 # Add per-instance mismatch values to a netlist
 # mismatch is a dict of instance name to a dict of parameter values.
 proc amber::deck::netlist_text {cell mismatch} {
@@ -184,7 +192,7 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     set steps [steps $qmax [dict get $limits resolution]]
     set shape "[number $tdelay] [number $rise] [number $tdelay] [number $fall]"
 
-    lassign [model_lines $models] model_line hashes
+    set fields [models $models]
 
     # Tie the ports
     set pins [ports $cell]
@@ -261,11 +269,11 @@ proc amber::deck::qcrit {spec cell strikes models args} {
 
     set text [fill qcrit.sp [dict create \
         CELL $name \
-        MODELS_KIND [lindex $models 0] \
-        SECTION [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}] \
+        MODELS_KIND [dict get $fields kind] \
+        SECTION [dict get $fields section] \
         NGSPICE [ngspice_version] \
-        HASHES $hashes \
-        MODELS $model_line \
+        HASHES [dict get $fields hashes] \
+        MODELS [dict get $fields line] \
         TEMP [number [dict get $spec corner temp]] \
         NETLIST [netlist_text $cell [dict get $options -mismatch]] \
         VDD [number $vdd] \

@@ -47,13 +47,13 @@ proc amber::liberty::Row {values scale} {
 }
 
 # Write one table group
-proc amber::liberty::Table {name xs ys table scale factor time capacitance} {
+proc amber::liberty::Table {name xs ys table factor time capacitance} {
     amber::grid::check_axis "input transition" $xs transition
     amber::grid::check_axis load $ys load
     set lines [list "$name (\"[Template [llength $xs] [llength $ys]]\") \{"]
     lappend lines "    index_1 ([Row $xs $time]);"
     lappend lines "    index_2 ([Row $ys $capacitance]);"
-    set rows [lmap row $table {Row [lmap value $row {expr {$value * $factor}}] $scale}]
+    set rows [lmap row $table {Row [lmap value $row {expr {$value * $factor}}] $time}]
     lappend lines "    values ([join $rows ", \\\n        "]);"
     lappend lines "\}"
     return $lines
@@ -137,7 +137,7 @@ proc amber::liberty::Cell {header cell arcs capacitance} {
                 "    timing_sense : \"$sense\";" "    timing_type : \"combinational\";"]
             foreach table [lsort -index 0 $tables] {
                 lassign $table kind xs ys values factor
-                lappend group {*}[Indent [Table $kind $xs $ys $values $time $factor $time $farad]]
+                lappend group {*}[Indent [Table $kind $xs $ys $values $factor $time $farad]]
             }
             lappend group "\}"
             lappend groups {*}[Indent $group 2]
@@ -226,7 +226,7 @@ proc amber::liberty::run {args} {
     if {$models eq ""} {
         set models [amber::qcrit::models $spec]
     }
-    set models [amber::arcs::models $models]
+    set models [amber::deck::models $models]
 
     # Take the spec's cells that have a function
     set listed [amber::cells::load]

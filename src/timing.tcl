@@ -174,16 +174,13 @@ proc amber::timing::Stage {cells instance name nets} {
         Fail "cell $name is not in the cell list"
     }
     set pins {}
-    foreach port [dict get $cells $name ports] {
-        switch -- $port {
-            VGND - VNB { lappend pins 0 }
-            VPB - VPWR { lappend pins au_vpwr }
-            default {
-                if {![dict exists $nets $port]} {
-                    Fail "port $port of $name has no net in the chain"
-                }
-                lappend pins [dict get $nets $port]
-            }
+    foreach pin [amber::deck::ports [dict get $cells $name]] {
+        if {$pin in {0 au_vpwr}} {
+            lappend pins $pin
+        } elseif {[dict exists $nets $pin]} {
+            lappend pins [dict get $nets $pin]
+        } else {
+            Fail "port $pin of $name has no net in the chain"
         }
     }
     return "X$instance [join $pins] $name"
@@ -198,7 +195,7 @@ proc amber::timing::chain_deck {spec models header args} {
     set options [Options $args]
     set vdd [dict get $spec corner supply]
     set cells [amber::cells::load]
-    lassign [amber::deck::model_lines $models] model_line hashes
+    set fields [amber::deck::models $models]
 
     # Place the cells
     set netlists {}
@@ -224,11 +221,11 @@ proc amber::timing::chain_deck {spec models header args} {
 
     set text [amber::deck::fill chain.sp [dict merge $values [dict create \
         CELLS [join [lmap {instance name nets} $stages {set name}]] \
-        MODELS_KIND [lindex $models 0] \
-        SECTION [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}] \
+        MODELS_KIND [dict get $fields kind] \
+        SECTION [dict get $fields section] \
         NGSPICE [amber::deck::ngspice_version] \
-        HASHES $hashes \
-        MODELS $model_line \
+        HASHES [dict get $fields hashes] \
+        MODELS [dict get $fields line] \
         TEMP [amber::deck::number [dict get $spec corner temp]] \
         NETLISTS [join $netlists \n] \
         VDD [amber::deck::number $vdd] \

@@ -311,10 +311,11 @@ test cells-function-5 {a function of an output the cell does not have fails} -bo
     variant_error no_output cells.tcl {{function Y !(A&B)} {function Z !(A&B)}}
 } -result {{AMBER CELLS} {DIR/cells.tcl:26: function names Z, which is not an output of amber_nand2_1}}
 
-test cells-drive-1 {a drive strength of 0 or a fraction fails, 1 and 999 pass} -body {
+test cells-drive-1 {a drive strength of 0, a fraction or 1000 fails, 999 passes} -body {
     list [variant_error drive0 cells.tcl {{drive 1} {drive 0}}] \
         [variant_error drive_fraction cells.tcl {{drive 1} {drive 1.5}}] \
-        [load_error [variant drive999 cells.tcl {{drive 1} {drive 999}}]]
-} -result {{{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}} {{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}} loaded}
+        [load_error [variant drive999 cells.tcl {{drive 1} {drive 999}}]] \
+        [variant_error drive1000 cells.tcl {{drive 1} {drive 1000}}]
+} -result {{{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}} {{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}} loaded {{AMBER CELLS} {DIR/cells.tcl:27: drive takes one whole number from 1 to 999}}}
 
 cleanupTests

@@ -4,7 +4,7 @@ configure -verbose {body pass error}
 
 set spec [amber::spec::load [amber::spec::default_file]]
 set cells [amber::cells::load]
-set models [amber::arcs::models [amber::qcrit::models $spec]]
+set models [amber::deck::models [amber::qcrit::models $spec]]
 set kit_header [amber::header::read [amber::header::kit_file]]
 set library [amber::path build liberty amber_tt_025C_1v80.lib]
 
@@ -109,11 +109,15 @@ test liberty-measure-2 {an arc whose output never crosses its threshold fails th
     list $code [regexp {amber_nand2_1 A->Y fall: ngspice reported 'Error: measure\s+au_delay} $message]
 } -result {1 1}
 
-test liberty-measure-3 {a negative load is refused before any deck is written} -body {
+test liberty-measure-3 {a negative load and a transition of 0 are refused before any deck is written, a load of 0 is not} -body {
     set cell [dict get $cells amber_inv_1]
     set arc [lindex [amber::arcs::arcs $cell] 0]
-    list [catch {amber::arcs::deck $spec $models $kit_header $cell $arc {{1e-10 -1e-15}}} message] $message
-} -result {1 {amber_inv_1 A->Y rise: point slew 1e-10, load -1e-15 is not a positive transition and a load of at least 0}}
+    set results {}
+    foreach point {{1e-10 -1e-15} {0 1e-15}} {
+        lappend results [catch {amber::arcs::deck $spec $models $kit_header $cell $arc [list $point]} message] $message
+    }
+    lappend results [catch {amber::arcs::deck $spec $models $kit_header $cell $arc {{1e-10 0}}}]
+} -result {1 {amber_inv_1 A->Y rise: point slew 1e-10, load -1e-15 is not a positive transition and a load of at least 0} 1 {amber_inv_1 A->Y rise: point slew 0, load 1e-15 is not a positive transition and a load of at least 0} 0}
 
 test liberty-measure-4 {the header case with input thresholds at 40% gives different measured delays} -body {
     set case [amber::header::read [file join $::amber_test_root tests cases header input_threshold_40.lib]]
@@ -171,6 +175,43 @@ test liberty-measure-8 {a buffer's fast output under a slow input reads within 1
     }
 } -result {1 1}
 
+test liberty-measure-9 {a none delay, a slew of zero and a record of two values are refused} -body {
+    set key {1e-10 1e-14}
+    lmap records [list \
+        [list [list delay $key none] [list slew $key 1e-11]] \
+        [list [list delay $key 1e-11] [list slew $key 0]] \
+        [list [list delay $key {1e-11 2e-11}] [list slew $key 1e-11]]] {
+        list [catch {amber::arcs::check [list $key] $records} message] $message
+    }
+} -result {{1 {delay at 1e-10 1e-14 reads none}} {1 {slew at 1e-10 1e-14 is 0.0, not a positive time}} {1 {delay at 1e-10 1e-14 has 2 values instead of one}}}
+
+test liberty-measure-10 {a charge record that is missing, none or of an unknown pin is refused} -body {
+    set keys {{A rise} {A fall}}
+    lmap records [list \
+        [list [list charge {A rise} -4e-15]] \
+        [list [list charge {A rise} -4e-15] [list charge {A fall} none]] \
+        [list [list charge {A rise} -4e-15] [list charge {A fall} 4e-15] [list charge {B rise} -4e-15]]] {
+        list [catch {amber::arcs::check_charges $keys $records} message] $message
+    }
+} -result {{1 {no charge record at A fall}} {1 {charge at A fall is not one number}} {1 {charge at B rise is not a pin and edge of the deck}}}
+
+test liberty-measure-11 {a charge drawn with the wrong sign for its edge is no capacitance} -body {
+    set entry [dict create records {{charge {A rise} 3.6e-15} {charge {A fall} 3.6e-15}}]
+    list [catch {amber::arcs::capacitances $entry 1.8} message] $message
+} -result {1 {input A drew a charge of 3.6e-15 C on its rise edge, which is no positive capacitance}}
+
+test liberty-worst-1 {the worst midpoint is the largest error over its bound, in both orders} -body {
+    set settings {relative 0.02 absolute 1e-12}
+    set table {{10e-12 10e-12} {10e-12 10e-12}}
+    set small {x 1.5e-11 y 0 xi 0 yi {}}
+    set large {x 1.5e-11 y 1e-15 xi 0 yi {}}
+    lmap order [list [list $small 10.5e-12 $large 8e-12] [list $large 8e-12 $small 10.5e-12]] {
+        lassign $order first one second two
+        set worst [amber::arcs::Worst {1e-11 2e-11} {0 1e-15} $table [list $first $second] [list $one $two] $settings]
+        format "%.3g %.3g %g" [dict get $worst ratio] [dict get $worst error] [dict get $worst y]
+    }
+} -result {{2 2e-12 1e-15} {2 2e-12 1e-15}}
+
 # Area rule
 test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row plus one, at 2.72 um} -body {
     lmap name {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} {
@@ -222,7 +263,7 @@ test liberty-file-3 {every table's index increases and every value row has one e
 } -result 28
 
 test liberty-file-4 {a table with an index that does not increase is refused by the writer} -body {
-    list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1e-9 1.0 1e-9 1e-12} message] $message
+    list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1.0 1e-9 1e-12} message] $message
 } -result {1 {input transition index is not increasing at position 2: 1e-11 after 1e-11}}
 
 cleanupTests

@@ -533,6 +533,12 @@ test spec-9.3 {a negative load and a range of three values fail} -body {
         [variant_error three [list 12 [string map {{10ps 1.5ns} {10ps 1ns 1.5ns}} $liberty_line]]]
 } -result {{{AMBER SPEC} {FILE:12: -load -0.5fF must be greater than zero}} {{AMBER SPEC} {FILE:12: -transition "10ps 1ns 1.5ns" must be a first and a last value}}}
 
+test spec-9.5 {a relative bound of 0% and a negative count of added points fail, 0 added points are read} -body {
+    list [variant_error zero_relative [list 12 [string map {{-relative 2%} {-relative 0%}} $liberty_line]]] \
+        [variant_error negative_added [list 12 [string map {{-added 12} {-added -1}} $liberty_line]]] \
+        [dict get [variant_spec no_added [list 12 [string map {{-added 12} {-added 0}} $liberty_line]]] liberty added]
+} -result {{{AMBER SPEC} {FILE:12: -relative 0% must be greater than zero}} {{AMBER SPEC} {FILE:12: -added "-1" is not a count, expected a plain non-negative integer}} 0}
+
 test spec-9.4 {a spec without the liberty entry loads, and the Liberty stage then refuses it} -body {
     set spec [amber::spec::load $base]
     list [dict get $spec liberty] [catch {amber::liberty::run -spec $base} message] [string map [list $base FILE] $message]
