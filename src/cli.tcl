@@ -8,8 +8,8 @@ commands:
   run     every built stage on the spec's cells (now: qcrit and liberty)
   qcrit   nominal Qcrit of every strike in the spec
   liberty Liberty tables of the spec's combinational cells
-  mc      brute Monte Carlo on a path case (-case)
-  sss     scaled-sigma sampling on a path case (-case)
+  mc      brute Monte Carlo on the spec's cell decks, or on a path case (-case)
+  sss     scaled-sigma sampling on the proof cells' decks, or on a path case (-case)
   wcp     worst-case point and importance sampling on a path case (-case)
   pending print signoff/pending; fails if an accuracy check stands on it
   help    this text
@@ -20,7 +20,7 @@ options (each may also be written with two dashes, as in --case):
   -cells LIST   only these cells of the spec
   -case NAME    a path case of the spec (one-path, ten-path)
   -limit TIME   the path case's delay limit instead of the spec's (30ps)
-  -seed N       seed instead of the spec's path_samples seed
+  -seed N       seed instead of the spec's samples (or path_samples) seed
   -samples N    Monte Carlo count, or count per scale for sss}
 }
 
@@ -134,8 +134,27 @@ proc amber::cli::Sigma {p} {
     return [format "%.3f sigma" [amber::stats::tail_sigma $p]]
 }
 
-# Run Monte Carlo on a path case
+# Pass a sampling command on to the cell decks
+proc amber::cli::Cells {command options} {
+    if {[dict exists $options -limit]} {
+        return -code error -errorcode {AMBER USAGE} "-limit applies only to a path case"
+    }
+    set arguments {}
+    foreach flag {-spec -jobs -cells -samples -seed} {
+        if {[dict exists $options $flag]} {
+            lappend arguments $flag [dict get $options $flag]
+        }
+    }
+    set result [amber::sample::$command {*}$arguments]
+    puts [dict get $result report]
+    return 0
+}
+
+# Run Monte Carlo on a path case or on the cell decks
 proc amber::cli::mc {options} {
+    if {![dict exists $options -case]} {
+        return [Cells mc $options]
+    }
     set started [clock milliseconds]
     lassign [PathCase mc $options] spec case state exact
     set samples [dict get $spec path_samples]
@@ -148,8 +167,11 @@ proc amber::cli::mc {options} {
     return 0
 }
 
-# Run scaled-sigma sampling on a path case, and fit the exact table too
+# Run scaled-sigma sampling on a path case, and fit the exact table too, or on the cell decks
 proc amber::cli::sss {options} {
+    if {![dict exists $options -case]} {
+        return [Cells sss $options]
+    }
     set started [clock milliseconds]
     lassign [PathCase sss $options] spec case state exact
     set samples [dict get $spec path_samples]

@@ -178,8 +178,10 @@ proc amber::deck::sense_name {node} {
 
 # Write the Qcrit deck of one cell
 # strikes is a list of dicts: state nodes polarity observe (as the spec gives them).
+# With -nominal (a dict of strike and state pairs to charges) the deck is a sample deck, whose
+# bracket starts at -bracket times the nominal Qcrit on either side and widens by doubling.
 proc amber::deck::qcrit {spec cell strikes models args} {
-    set options [dict merge {-mismatch {}} $args]
+    set options [dict merge {-mismatch {} -nominal {} -bracket {}} $args]
     set name [dict get $cell name]
     set vdd [dict get $spec corner supply]
     set pulse [dict get $spec pulse]
@@ -189,10 +191,21 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     set fall [dict get $pulse fall]
     set tstop [expr {$tdelay + [dict get $limits window]}]
     set qmax [dict get $limits qmax]
-    set steps [steps $qmax [dict get $limits resolution]]
+    set resolution [dict get $limits resolution]
+    set steps [steps $qmax $resolution]
     set shape "[number $tdelay] [number $rise] [number $tdelay] [number $fall]"
+    set sample [expr {[dict size [dict get $options -nominal]] > 0}]
+    if {$sample} {
+        set fraction [dict get $options -bracket]
+        if {![string is double -strict $fraction] || !($fraction > 0) || $fraction >= 1} {
+            fail "the starting bracket of a sample deck must be a fraction between 0 and 1, not '$fraction'"
+        }
+    }
 
-    set fields [models $models]
+    set fields $models
+    if {![dict exists $models line]} {
+        set fields [models $models]
+    }
 
     # Tie the ports
     set pins [ports $cell]
@@ -243,8 +256,9 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         set observe [dict get $strike observe]
         set held [dict get $levels holds $observe]
         set strike_name [join [dict get $strike nodes] +]
-        lappend expect [list $strike_name $state]
-        lappend blocks [fill qcrit_strike.sp [dict create \
+        set pair [list $strike_name $state]
+        lappend expect $pair
+        set values [dict create \
             STRIKE $strike_name \
             STATE $state \
             SET_INPUTS [join $set_inputs \n] \
@@ -264,7 +278,25 @@ proc amber::deck::qcrit {spec cell strikes models args} {
             CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \
             SENSE [sense_name [node $cell [lindex [dict get $strike nodes] 0]]] \
             SENSE_SIGN $sign \
-            CLEAR_AMPLITUDE [join $clear \n]]]
+            CLEAR_AMPLITUDE [join $clear \n]]
+        if {!$sample} {
+            lappend blocks [fill qcrit_strike.sp $values]
+            continue
+        }
+
+        # Start a sample's bracket around the nominal value
+        if {![dict exists $options -nominal $pair]} {
+            fail "no nominal Qcrit of $name $strike_name $state to start the sample bracket from"
+        }
+        set nominal [dict get $options -nominal $pair]
+        if {![string is double -strict $nominal] || !($nominal > 0) || $nominal > $qmax / 2.0} {
+            fail "nominal Qcrit '$nominal' of $name $strike_name $state is not a charge in (0, qmax/2\]"
+        }
+        lassign [sample_bracket $nominal $fraction $qmax] low high width rises falls
+        dict set values RUN [fill sample_run.sp $values]
+        lappend blocks [fill sample_strike.sp [dict merge $values [dict create \
+            NOMINAL [number $nominal] LOW [number $low] HIGH [number $high] WIDTH [number $width] \
+            RISES $rises FALLS $falls RESOLUTION [number $resolution]]]]
     }
 
     set text [fill qcrit.sp [dict create \
@@ -281,8 +313,30 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         PORTS [join $pins] \
         SOURCES [join $sources \n] \
         STRIKES [join $blocks \n]]]
+    if {$sample} {
+        return [dict create deck $text label $name records {qcrit bracket widen} \
+            check [list amber::sample::check $expect] expect $expect steps $steps]
+    }
     return [dict create deck $text label $name records {qcrit bracket charge} \
         check [list amber::qcrit::check $expect] expect $expect steps $steps]
+}
+
+# Return the starting bracket of a sample and the counts of its widening loops
+# The top doubles its distance from the nominal value until it reaches qmax, and the
+# bottom until it reaches zero, so both loops end within their counts.
+proc amber::deck::sample_bracket {nominal fraction qmax} {
+    set width [expr {$fraction * $nominal}]
+    set low [expr {$nominal - $width}]
+    set high [expr {min($nominal + $width, $qmax)}]
+    set rises 1
+    while {$nominal + $width * 2 ** ($rises - 1) < $qmax} {
+        incr rises
+    }
+    set falls 1
+    while {$nominal - $width * 2 ** ($falls - 1) > 0} {
+        incr falls
+    }
+    return [list $low $high $width $rises $falls]
 }
 
 # Return the bisection step count for a bracket and a resolution

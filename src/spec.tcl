@@ -5,7 +5,7 @@ namespace eval amber::spec {
         corner pulse timestep replay qspec cell strike
         sigma_targets disagree_factor samples
     }
-    variable optional {path_case path_samples path_search liberty}
+    variable optional {path_case path_samples path_search liberty proof}
     variable reading {}
 }
 
@@ -68,7 +68,7 @@ proc amber::spec::load {file} {
         }
 
         # Evaluate one complete command at a time
-        set reading [dict create line 0 seen {} qspec_cells {} cells {} strikes {} path_cases {}]
+        set reading [dict create line 0 seen {} qspec_cells {} cells {} strikes {} path_cases {} proofs {}]
         set chunk {}
         set first 0
         set number 0
@@ -381,15 +381,53 @@ proc amber::spec::read_disagree_factor {args} {
 proc amber::spec::read_samples {args} {
     variable reading
     Once samples
-    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed}]
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket}]
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
     set seed [Seed [dict get $options -seed]]
 
     set scales [Scales [dict get $options -sss_scales]]
-    dict set reading spec samples [dict create mc $mc sss_scales $scales \
-        sss_count $count wcp_starts $starts seed $seed]
+    set samples [dict create mc $mc sss_scales $scales sss_count $count wcp_starts $starts seed $seed]
+
+    # Read the settings of the cell decks
+    if {[dict exists $options -bootstrap]} {
+        dict set samples bootstrap [Count -bootstrap [dict get $options -bootstrap] 1]
+    }
+    if {[dict exists $options -bracket]} {
+        set bracket [Value -bracket [dict get $options -bracket] fraction]
+        if {!($bracket > 0) || $bracket >= 1} {
+            Error "-bracket [dict get $options -bracket] must lie above 0% and below 100%"
+        }
+        dict set samples bracket $bracket
+    }
+    dict set reading spec samples $samples
+    return
+}
+
+# Read a proof point, a strike's own Qspec where p is a few percent
+proc amber::spec::read_proof {args} {
+    variable reading
+    set line [dict get $reading line]
+    set cell [Name proof [Leading proof $args "a cell name"]]
+    set options [Options proof [lrange $args 1 end] {-state -node -qspec}]
+    set state [Name -state [dict get $options -state]]
+    set text [dict get $options -node]
+    if {[catch {llength $text} count] || $count < 1 || $count > 2} {
+        Error "-node \"$text\" must be one node name or a pair of two"
+    }
+    foreach node $text {
+        Name -node $node
+    }
+    set qspec [Positive -qspec [dict get $options -qspec] charge]
+    foreach proof [dict get $reading proofs] {
+        if {[dict get $proof cell] eq $cell && [dict get $proof state] eq $state
+                && [lsort [dict get $proof nodes]] eq [lsort $text]} {
+            Error "proof of $cell state $state node $text given again, first at line [dict get $proof line]"
+        }
+    }
+    dict lappend reading proofs [dict create cell $cell state $state nodes [list {*}$text] \
+        qspec $qspec line $line]
     return
 }
 
@@ -587,6 +625,23 @@ proc amber::spec::Finish {file last} {
             lappend problems [list [dict get $strike line] "strike names $cell, which has no cell entry"]
         }
     }
+    foreach proof [dict get $reading proofs] {
+        set cell [dict get $proof cell]
+        set found 0
+        foreach strike [dict get $reading strikes] {
+            if {[dict get $strike cell] eq $cell && [dict get $strike state] eq [dict get $proof state]
+                    && [lsort [dict get $strike nodes]] eq [lsort [dict get $proof nodes]]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend problems [list [dict get $proof line] "proof names no strike of the spec\
+                ($cell state [dict get $proof state] node [dict get $proof nodes])"]
+        } elseif {[dict get $cells $cell qmax] < 2.0 * [dict get $proof qspec]} {
+            lappend problems [list [dict get $proof line] "qmax [Charge [dict get $cells $cell qmax]] of $cell\
+                is below twice the proof Qspec [Charge [dict get $proof qspec]]"]
+        }
+    }
     if {[llength $problems] > 0} {
         lassign [lindex [lsort -integer -index 0 $problems] 0] line message
         Fail $file $line $message
@@ -609,7 +664,8 @@ proc amber::spec::Finish {file last} {
         path_cases [dict get $reading path_cases] \
         path_samples [expr {[dict exists $spec path_samples] ? [dict get $spec path_samples] : {}}] \
         path_search [expr {[dict exists $spec path_search] ? [dict get $spec path_search] : {}}] \
-        liberty [expr {[dict exists $spec liberty] ? [dict get $spec liberty] : {}}]]
+        liberty [expr {[dict exists $spec liberty] ? [dict get $spec liberty] : {}}] \
+        proofs [dict get $reading proofs]]
 }
 
 # Format a charge for a message

@@ -70,13 +70,13 @@ test cli-10 {wcp on a path case prints beta 5 and the importance-sampling ratio}
     list $code [regexp {importance sampling +[0-9.e-]+} $output] [regexp {ratio to WCP p +[0-9.]+} $output]
 } -result {0 1 1}
 
-test cli-11 {a path command without a case, with an unknown case or with -jobs is refused} -body {
+test cli-11 {wcp without a case, mc with a limit but no case, an unknown case or -jobs on a path case is refused} -body {
     set results {}
-    foreach words {{mc} {sss --case nokit-path} {wcp --case one-path -jobs 2} {qcrit --case one-path} {mc --case one-path --limit 30}} {
+    foreach words {{wcp} {mc --limit 30ps} {sss --case nokit-path} {wcp --case one-path -jobs 2} {qcrit --case one-path} {mc --case one-path --limit 30}} {
         lassign [cli {*}$words] code output
         lappend results $code [string map [list [amber::spec::default_file] FILE] [lindex [split $output \n] 0]]
     }
     set results
-} -result {2 {amber-upset: mc runs on a path case of the spec for now; give -case one-path or -case ten-path} 2 {amber-upset: spec FILE has no path_case nokit-path (cases: one-path, ten-path)} 2 {amber-upset: -jobs does not apply to a path case} 2 {amber-upset: -case does not apply to qcrit} 2 {amber-upset: -limit "30" has no unit, expected a time in fs ps ns us ms s}}
+} -result {2 {amber-upset: wcp runs on a path case of the spec for now; give -case one-path or -case ten-path} 2 {amber-upset: -limit applies only to a path case} 2 {amber-upset: spec FILE has no path_case nokit-path (cases: one-path, ten-path)} 2 {amber-upset: -jobs does not apply to a path case} 2 {amber-upset: -case does not apply to qcrit} 2 {amber-upset: -limit "30" has no unit, expected a time in fs ps ns us ms s}}
 
 cleanupTests

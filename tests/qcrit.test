@@ -74,9 +74,9 @@ test qcrit-plan-3 {a source strike on a node that stores 1 fails} -body {
 } -result {1 1}
 
 test qcrit-plan-4 {a strike that the cell list does not hold fails} -body {
-    set file [spec_variant unlisted {{amber_nand2_1 -state b11} {strike amber_nand2_1 -state b11 -node MID -polarity source -observe Y}}]
+    set file [spec_variant unlisted {{amber_nand2_1 -state b01} {strike amber_nand2_1 -state b01 -node MID -polarity source -observe Y}}]
     list [catch {amber::qcrit::plan [amber::spec::load $file] $cells} message] \
-        [string match "*strike on MID in state b11 is not in the cell list of amber_nand2_1*" $message]
+        [string match "*strike on MID in state b01 is not in the cell list of amber_nand2_1*" $message]
 } -result {1 1}
 
 test qcrit-plan-5 {a cell of the spec that is missing from the cell list fails} -body {

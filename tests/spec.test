@@ -176,7 +176,7 @@ test spec-1.1 {the shipped spec loads with its values in SI units} -body {
     tt 1.8 25.0 5e-12 5e-11 2e-11 5e-13 {relative 0.03 absolute 1e-16} \
     {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
     {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} 6e-14 2.4e-13 2e-17 5e-11 \
-    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 200 wcp_starts 6 seed 1}]
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 200 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1}]
 
 test spec-1.2 {the shipped spec lists its strikes in file order} -body {
     set spec [amber::spec::load [amber::spec::default_file]]
@@ -364,6 +364,24 @@ test spec-5.6 {scales must be at least 2, unique and ascending} -body {
 test spec-5.7 {a scale list that is not a Tcl list fails} -body {
     variant_error scale_garbled [list 11 "samples -mc 200 -sss_scales \"2 \\\{3\" -sss_count 200 -wcp_starts 6 -seed 1"]
 } -result [list {AMBER SPEC} "FILE:11: -sss_scales \"2 \{3\" must be a list of one or more counts"]
+
+test spec-5.8 {the sample bracket lies strictly between 0% and 100% and the bootstrap count is at least 1} -body {
+    set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}
+    list [variant_error bracket_zero [list 11 "$line -bracket 0%"]] \
+        [variant_error bracket_whole [list 11 "$line -bracket 100%"]] \
+        [variant_error bracket_bare [list 11 "$line -bracket 10"]] \
+        [variant_error bootstrap_zero [list 11 "$line -bootstrap 0"]] \
+        [dict get [variant_spec bracket_edges [list 11 "$line -bracket 99.9% -bootstrap 1"]] samples]
+} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999}}
+
+test spec-5.9 {a proof point names a strike of the spec, at most once, with qmax at least twice its Qspec} -body {
+    list [dict get [variant_spec proof_good {12 {proof amber_inv_1 -state a0 -node Y -qspec 20fC}}] proofs] \
+        [variant_error proof_state {12 {proof amber_inv_1 -state a1 -node Y -qspec 13fC}}] \
+        [variant_error proof_high {12 {proof amber_inv_1 -state a0 -node Y -qspec 20.001fC}}] \
+        [variant_error proof_twice {12 {proof amber_inv_1 -state a0 -node Y -qspec 13fC
+proof amber_inv_1 -state a0 -node Y -qspec 12fC}}] \
+        [variant_error proof_unit {12 {proof amber_inv_1 -state a0 -node Y -qspec 13}}]
+} -result {{{cell amber_inv_1 state a0 nodes Y qspec 2e-14 line 12}} {{AMBER SPEC} {FILE:12: proof names no strike of the spec (amber_inv_1 state a1 node Y)}} {{AMBER SPEC} {FILE:12: qmax 40fC of amber_inv_1 is below twice the proof Qspec 20.001fC}} {{AMBER SPEC} {FILE:13: proof of amber_inv_1 state a0 node Y given again, first at line 12}} {{AMBER SPEC} {FILE:12: -qspec "13" has no unit, expected a charge in aC fC pC nC C}}}
 
 puts "spec.test: cell limits"
 

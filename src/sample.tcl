@@ -1,0 +1,565 @@
+# Sampling on cell decks
+
+namespace eval amber::sample {
+    variable runs 0
+}
+
+# Throw a sampling error
+proc amber::sample::Fail {message} {
+    return -code error -level 2 -errorcode {AMBER SAMPLE} $message
+}
+
+# Refuse a sample deck's records with a reason
+proc amber::sample::Reject {reason} {
+    return -code error -errorcode {AMBER SAMPLE REJECT} $reason
+}
+
+# Return the mismatch variables of a cell in netlist order
+# params is a dict of device model to its mismatch parameters, as the flattener lists them.
+proc amber::sample::variables {cell params} {
+    set names {}
+    foreach device [dict get $cell devices] {
+        set model [dict get $device model]
+        if {![dict exists $params $model] || [llength [dict get $params $model]] == 0} {
+            Fail "device [dict get $device name] of [dict get $cell name]: the flattened models give $model no mismatch parameter"
+        }
+        foreach param [dict get $params $model] {
+            lappend names [dict get $device name].$param
+        }
+    }
+    return $names
+}
+
+# Turn a point into the parameter values of each instance
+proc amber::sample::mismatch {variables point} {
+    if {[llength $variables] != [llength $point]} {
+        Fail "a point of [llength $point] values does not match [llength $variables] mismatch variables"
+    }
+    set result [dict create]
+    foreach name $variables value $point {
+        if {![regexp {^([^.]+)\.([a-z0-9_]+)$} $name -> instance param]} {
+            Fail "mismatch variable '$name' is not INSTANCE.PARAMETER"
+        }
+        if {![amber::units::finite $value]} {
+            Fail "mismatch value '$value' of $name is not a finite number"
+        }
+        dict set result $instance $param $value
+    }
+    return $result
+}
+
+# Refuse sample deck records that do not answer every pair with a widening count
+proc amber::sample::check {expect records} {
+    set rest {}
+    set widen {}
+    foreach record $records {
+        lassign $record name keys values
+        if {$name ne "widen"} {
+            lappend rest $record
+            continue
+        }
+        set line [join [list $name {*}$keys = {*}$values]]
+        if {$keys ni $expect} {
+            Reject "unexpected pair $keys in line '$line'"
+        }
+        if {[dict exists $widen $keys]} {
+            Reject "widen $keys appears twice"
+        }
+        if {[llength $values] != 1 || ![regexp {^[0-9]{1,3}$} [lindex $values 0]]} {
+            Reject "widening count in line '$line' is not one whole number"
+        }
+        dict set widen $keys [lindex $values 0]
+    }
+    if {[catch {amber::qcrit::check $expect $rest} message]} {
+        Reject $message
+    }
+    foreach pair $expect {
+        if {![dict exists $widen $pair]} {
+            Reject "no widen line for $pair"
+        }
+    }
+}
+
+# Read the Qcrit of every pair from a sample deck's result
+proc amber::sample::values {entry} {
+    set result [dict create]
+    dict for {pair values} [amber::pool::records $entry qcrit] {
+        dict set result $pair [amber::pool::value [lindex $values 0]]
+    }
+    return $result
+}
+
+# Create a sampling run over some cells
+# nominal is a dict of cell name to a dict of (strike, state) pairs to nominal Qcrit.
+proc amber::sample::create {spec cells plan nominal models args} {
+    variable runs
+    set options [dict merge [dict create -jobs {} -bracket {} -label sample] $args]
+    set id [incr runs]
+    upvar #0 [namespace current]::run$id run
+    array unset run
+    set run(spec) $spec
+    set run(plan) $plan
+    set run(nominal) $nominal
+    set run(models) $models
+    set run(fields) [amber::deck::models $models]
+    set run(jobs) [dict get $options -jobs]
+    set run(bracket) [dict get $options -bracket]
+    set run(label) [dict get $options -label]
+    set run(context) {}
+    set run(decks) 0
+    set run(cached) 0
+    set params [amber::kit::mismatch_params [lindex $models 1]]
+    dict for {name strikes} $plan {
+        set run(cell,$name) [dict get $cells $name]
+        set run(variables,$name) [variables [dict get $cells $name] $params]
+        set run(pairs,$name) [lmap strike $strikes {
+            list [join [dict get $strike nodes] +] [dict get $strike state]
+        }]
+        set run(rows,$name) {}
+        set run(decks,$name) 0
+        set run(ran,$name) 0
+        set run(milliseconds,$name) 0
+    }
+    return $id
+}
+
+# Drop a run and its memo
+proc amber::sample::destroy {id} {
+    upvar #0 [namespace current]::run$id run
+    array unset run
+}
+
+# Return the mismatch variables of a cell in a run
+proc amber::sample::cell_variables {id name} {
+    upvar #0 [namespace current]::run$id run
+    return $run(variables,$name)
+}
+
+# Return the sampled pairs of a cell in a run
+proc amber::sample::pairs {id name} {
+    upvar #0 [namespace current]::run$id run
+    return $run(pairs,$name)
+}
+
+# Name the estimator, scale, seed and stream of the points that come next
+proc amber::sample::context {id estimator scale seed stream} {
+    upvar #0 [namespace current]::run$id run
+    set run(context) [list $estimator $scale $seed $stream]
+    foreach name [array names run drawn,*] {
+        unset run($name)
+    }
+}
+
+# Return a limit state g(z) = Qcrit(z) - Qspec for one pair of a cell
+# A strike that does not flip at qmax gives qmax - Qspec, a lower bound of g that only
+# its sign may be read from.
+proc amber::sample::state {id name pair qspec} {
+    upvar #0 [namespace current]::run$id run
+    if {$pair ni $run(pairs,$name)} {
+        Fail "$name has no sampled strike [join $pair]"
+    }
+    return [amber::limit::create "$name [join $pair] at [amber::units::format_fc $qspec] fC" \
+        $run(variables,$name) [list amber::sample::Evaluate $id $name $pair $qspec]]
+}
+
+# Evaluate g at a list of points
+proc amber::sample::Evaluate {id name pair qspec points} {
+    upvar #0 [namespace current]::run$id run
+    set qmax [dict get $run(spec) cells $name qmax]
+    set values {}
+    foreach measured [measure $id $name $points] {
+        set qcrit [dict get $measured $pair]
+        if {$qcrit eq "none"} {
+            lappend values [expr {$qmax - $qspec}]
+        } else {
+            lappend values [expr {$qcrit - $qspec}]
+        }
+    }
+    return $values
+}
+
+# Measure every pair of a cell at a list of points, running only the decks not yet read
+proc amber::sample::measure {id name points} {
+    upvar #0 [namespace current]::run$id run
+    set cell $run(cell,$name)
+    set strikes [dict get $run(plan) $name]
+    set nominal [dict get $run(nominal) $name]
+
+    # Write every deck and find those this run has not read
+    set keys {}
+    set jobs {}
+    set wanted {}
+    foreach point $points {
+        if {[info exists run(point,$name,$point)]} {
+            lappend keys $run(point,$name,$point)
+            continue
+        }
+        set job [amber::deck::qcrit $run(spec) $cell $strikes $run(fields) \
+            -mismatch [mismatch $run(variables,$name) $point] \
+            -nominal $nominal -bracket $run(bracket)]
+        set key [amber::pool::key [dict get $job deck]]
+        lappend keys $key
+        if {![info exists run(result,$key)] && $key ni $wanted} {
+            lappend wanted $key
+            dict set job label "$name sample [string range $key 0 11]"
+            lappend jobs $job
+        }
+    }
+
+    # Run the missing decks in one pool call
+    if {[llength $jobs] > 0} {
+        set options [list -progress [list amber::sample::Progress $id]]
+        if {$run(jobs) ne ""} {
+            lappend options -jobs $run(jobs)
+        }
+        set started [clock milliseconds]
+        set before $run(cached)
+        set results [amber::pool::run $jobs {*}$options]
+        foreach key $wanted result $results {
+            if {[dict get $result key] ne $key} {
+                Fail "the pool returned deck [dict get $result key] for deck $key"
+            }
+            set run(result,$key) [values $result]
+        }
+        incr run(decks) [llength $jobs]
+        incr run(decks,$name) [llength $jobs]
+        incr run(ran,$name) [expr {[llength $jobs] - ($run(cached) - $before)}]
+        if {$run(cached) - $before < [llength $jobs]} {
+            incr run(milliseconds,$name) [expr {[clock milliseconds] - $started}]
+        }
+    }
+
+    # Log each point once under its estimator, scale and index
+    foreach point $points key $keys {
+        set run(point,$name,$point) $key
+    }
+    set context $run(context)
+    set drawn [expr {[info exists run(drawn,$name)] ? $run(drawn,$name) : 0}]
+    set measured {}
+    foreach point $points key $keys {
+        set row [list {*}$context $drawn]
+        if {[dict exists $run(rows,$name) $row]} {
+            if {[lindex [dict get $run(rows,$name) $row] 0] ne $key} {
+                Fail "sample $drawn of $name under [join $context] gave another deck than before"
+            }
+        } else {
+            dict set run(rows,$name) $row [list $key $point]
+        }
+        incr drawn
+        lappend measured $run(result,$key)
+    }
+    set run(drawn,$name) $drawn
+    return $measured
+}
+
+# Count cached decks
+proc amber::sample::Progress {id event label key} {
+    upvar #0 [namespace current]::run$id run
+    if {$event eq "cached"} {
+        incr run(cached)
+    }
+}
+
+# Return the deck counts and pool time of one cell in a run
+proc amber::sample::counts {id name} {
+    upvar #0 [namespace current]::run$id run
+    return [dict create decks $run(decks,$name) ran $run(ran,$name) milliseconds $run(milliseconds,$name)]
+}
+
+# Write the per-sample table of one cell
+proc amber::sample::table {id name command} {
+    upvar #0 [namespace current]::run$id run
+    set pairs $run(pairs,$name)
+    set header [list estimator scale seed stream index key {*}$run(variables,$name)]
+    foreach pair $pairs {
+        lappend header "qcrit_[join $pair _]_fC"
+    }
+    set lines [list "# Samples of $name, written by $command" [join $header \t]]
+    dict for {row entry} $run(rows,$name) {
+        lassign $entry key point
+        set line [list {*}$row $key]
+        foreach value $point {
+            lappend line [format %.6f $value]
+        }
+        set measured $run(result,$key)
+        foreach pair $pairs {
+            set qcrit [dict get $measured $pair]
+            lappend line [expr {$qcrit eq "none" ? "none" : [amber::units::format_fc $qcrit]}]
+        }
+        lappend lines [join $line \t]
+    }
+    return [join $lines \n]\n
+}
+
+# Return the Qcrit values of one pair over the rows of an estimator and scale
+proc amber::sample::column {id name pair estimator scale} {
+    upvar #0 [namespace current]::run$id run
+    set result {}
+    dict for {row entry} $run(rows,$name) {
+        if {[lindex $row 0] eq $estimator && [lindex $row 1] == $scale} {
+            lappend result [dict get $run(result,[lindex $entry 0]) $pair]
+        }
+    }
+    return $result
+}
+
+# Return the Qspec limits of a pair: the cell's own, then a proof point's
+proc amber::sample::limits {spec name pair} {
+    set limits [list [list spec [amber::spec::qspec $spec $name]]]
+    foreach proof [dict get $spec proofs] {
+        if {[dict get $proof cell] eq $name && [dict get $proof state] eq [lindex $pair 1]
+                && [join [dict get $proof nodes] +] eq [lindex $pair 0]} {
+            lappend limits [list proof [dict get $proof qspec]]
+        }
+    }
+    return $limits
+}
+
+# Read the spec, measure the nominal Qcrit of the cells and create the run
+proc amber::sample::Prepare {command options names} {
+    set spec [amber::spec::load [dict get $options -spec]]
+    set cells [amber::cells::load [dict get $options -cellfile]]
+    set samples [dict get $spec samples]
+    foreach {key what} {bracket "-bracket, the starting bracket of a sample deck"} {
+        if {![dict exists $samples $key]} {
+            Fail "[dict get $spec file]: the samples entry needs $what, for $command on cell decks"
+        }
+    }
+    if {[llength $names] == 0} {
+        set names [lsort -unique [lmap strike [dict get $spec strikes] {dict get $strike cell}]]
+    }
+    set plan [amber::qcrit::plan $spec $cells $names]
+
+    # Start every sample bracket from the nominal Qcrit
+    set out [dict get $options -out]
+    set nominal_options [list -spec [dict get $options -spec] -only [dict keys $plan] \
+        -out [file join $out nominal]]
+    if {[dict get $options -jobs] ne ""} {
+        lappend nominal_options -jobs [dict get $options -jobs]
+    }
+    set measured [amber::qcrit::run {*}$nominal_options]
+    if {[dict get $measured errors] > 0} {
+        Fail "the nominal Qcrit of [join [dict keys $plan] {, }] has [dict get $measured errors] error(s):\n[dict get $measured report]"
+    }
+    set nominal {}
+    foreach row [dict get $measured rows] {
+        if {[dict get $row qcrit] eq "none"} {
+            Fail "[dict get $row cell] [dict get $row strike] [dict get $row state] reads none at nominal, so a sample bracket has no start"
+        }
+        dict set nominal [dict get $row cell] [list [dict get $row strike] [dict get $row state]] [dict get $row qcrit]
+    }
+    set id [create $spec $cells $plan $nominal [amber::qcrit::models $spec] \
+        -jobs [dict get $options -jobs] -bracket [dict get $samples bracket]]
+    return [list $spec $plan $nominal $id]
+}
+
+# Fill in the options of a sampling command
+proc amber::sample::Options {command arguments} {
+    set options [dict merge [dict create -spec [amber::spec::default_file] -cellfile "" -cells {} \
+        -jobs "" -samples "" -seed "" -out [amber::path build $command]] $arguments]
+    if {[dict get $options -jobs] eq ""} {
+        dict set options -jobs [amber::pool::Cores]
+    }
+    return $options
+}
+
+# Format the deck counts and times of every cell in a run
+# A pool call keeps its jobs busy, so the pool time times the job count over the decks run
+# is the time of one deck.
+proc amber::sample::Budget {id command plan jobs} {
+    set lines {}
+    dict for {name strikes} $plan {
+        set counts [counts $id $name]
+        set ran [dict get $counts ran]
+        set seconds [expr {[dict get $counts milliseconds] / 1000.0}]
+        set line [format "%s decks of %s: %d written, %d run, %d from the cache, %.1f s in the pool on %d jobs" \
+            $command $name [dict get $counts decks] $ran [expr {[dict get $counts decks] - $ran}] $seconds $jobs]
+        if {$ran > 0} {
+            append line [format ", %.2f s per deck" [expr {$seconds * min($jobs, $ran) / $ran}]]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Return the mean and the standard deviation of a list of values
+proc amber::sample::moments {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        Fail "the moments need at least two values, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Write the mean and sigma of amber_inv_1's Monte Carlo Qcrit for the signoff sampler bench
+proc amber::sample::sampler_text {id} {
+    set lines [list "* Monte Carlo Qcrit of amber_inv_1 in fC, written by bin/amber-upset mc"]
+    foreach state {a0 a1} {
+        set values [column $id amber_inv_1 [list Y $state] mc 1]
+        if {"none" in $values} {
+            Fail "amber_inv_1 Y $state reads none in a Monte Carlo sample, so its mean is not defined"
+        }
+        lassign [moments [lmap value $values {expr {$value * 1e15}}]] mean sigma
+        lappend lines ".param au_mc_amber_inv_1_y_${state}_mean = [format %.6g $mean]"
+        lappend lines ".param au_mc_amber_inv_1_y_${state}_sigma = [format %.6g $sigma]"
+        lappend lines "* [llength $values] samples"
+    }
+    return [join $lines \n]\n
+}
+
+# Describe a pair's Qcrit over the Monte Carlo samples
+proc amber::sample::Spread {id name pair} {
+    set values [column $id $name $pair mc 1]
+    set numbers [lmap value $values {
+        if {$value eq "none"} continue
+        expr {$value * 1e15}
+    }]
+    set none [expr {[llength $values] - [llength $numbers]}]
+    if {[llength $numbers] < 2} {
+        return "Qcrit read none in $none of [llength $values] samples"
+    }
+    lassign [moments $numbers] mean sigma
+    set text [format "Qcrit mean %.4g fC, sigma %.4g fC, least %.4g fC" $mean $sigma \
+        [tcl::mathfunc::min {*}$numbers]]
+    if {$none > 0} {
+        append text ", none in $none samples"
+    }
+    return $text
+}
+
+# Run brute Monte Carlo on the cell decks and return the report
+proc amber::sample::mc {args} {
+    set options [Options mc $args]
+    set started [clock milliseconds]
+    lassign [Prepare mc $options [dict get $options -cells]] spec plan nominal id
+    set samples [dict get $spec samples]
+    set count [expr {[dict get $options -samples] ne "" ? [dict get $options -samples] : [dict get $samples mc]}]
+    set seed [expr {[dict get $options -seed] ne "" ? [dict get $options -seed] : [dict get $samples seed]}]
+    set out [dict get $options -out]
+    file delete -force [file join $out report.txt] [file join $out sampler.spice]
+
+    # Sample every pair against each of its limits
+    set lines [list [format "Monte Carlo on cell decks: %d samples per cell, seed %d, stream %d, bracket %s%% of nominal" \
+        $count $seed $amber::mc::stream [format %g [expr {100.0 * [dict get $samples bracket]}]]]]
+    lappend lines ""
+    set header [format "%-14s %-6s %-5s %-5s %8s %9s %10s  %s" cell strike state limit "Qspec fC" failures p \
+        "95% interval (Clopper-Pearson)"]
+    lappend lines $header [string repeat - [string length $header]]
+    set results {}
+    dict for {name strikes} $plan {
+        foreach strike $strikes {
+            set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
+            foreach limit [limits $spec $name $pair] {
+                lassign $limit kind qspec
+                context $id mc 1 $seed $amber::mc::stream
+                set result [amber::mc::run [state $id $name $pair $qspec] $count $seed]
+                lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec]]
+                lappend lines [format "%-14s %-6s %-5s %-5s %8s %9s %10.4g  %.4g .. %.4g" $name {*}$pair $kind \
+                    [amber::units::format_fc $qspec] "[dict get $result failures]/$count" \
+                    [dict get $result p] [dict get $result lower] [dict get $result upper]]
+            }
+        }
+    }
+
+    # Describe the spread and the runs
+    lappend lines ""
+    dict for {name strikes} $plan {
+        foreach pair [pairs $id $name] {
+            lappend lines [format "%-14s %-6s %-5s %s" $name {*}$pair [Spread $id $name $pair]]
+        }
+    }
+    lappend lines ""
+    dict for {name strikes} $plan {
+        set table [file join $out $name.tsv]
+        amber::qcrit::write_file $table [table $id $name "bin/amber-upset mc"]
+        lappend lines "$name: samples with their deck keys in $table"
+    }
+    if {[dict exists $plan amber_inv_1]} {
+        set sampler [file join $out sampler.spice]
+        amber::qcrit::write_file $sampler [sampler_text $id]
+        lappend lines "amber_inv_1: mean and sigma for the signoff sampler bench in $sampler"
+    }
+    lappend lines [Budget $id mc $plan [dict get $options -jobs]]
+    lappend lines [format "stage mc: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set text [join $lines \n]
+    amber::qcrit::write_file [file join $out report.txt] $text\n
+    destroy $id
+    return [dict create report $text results $results]
+}
+
+# Run scaled-sigma sampling on the cell decks and return the report
+proc amber::sample::sss {args} {
+    set options [Options sss $args]
+    set started [clock milliseconds]
+    set spec [amber::spec::load [dict get $options -spec]]
+    set names [dict get $options -cells]
+    if {[llength $names] == 0} {
+        set names [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
+        if {[llength $names] == 0} {
+            Fail "[dict get $spec file]: no proof entry names a cell, so give -cells"
+        }
+    }
+    set samples [dict get $spec samples]
+    if {![dict exists $samples bootstrap]} {
+        Fail "[dict get $spec file]: the samples entry needs -bootstrap, the refit count of SSS on cell decks"
+    }
+    lassign [Prepare sss $options $names] spec plan nominal id
+    set count [expr {[dict get $options -samples] ne "" ? [dict get $options -samples] : [dict get $samples sss_count]}]
+    set seed [expr {[dict get $options -seed] ne "" ? [dict get $options -seed] : [dict get $samples seed]}]
+    set scales [dict get $samples sss_scales]
+    set refits [dict get $samples bootstrap]
+    set out [dict get $options -out]
+    file delete -force [file join $out report.txt]
+
+    # Sample every scale of every pair, with the Monte Carlo interval beside it
+    set lines [list [format "Scaled-sigma sampling on cell decks: %d samples at each scale %s, seed %d, streams %s" \
+        $count [join $scales {, }] $seed [join [lmap scale $scales {amber::sss::stream_of $scale}] {, }]]]
+    set results {}
+    dict for {name strikes} $plan {
+        foreach strike $strikes {
+            set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
+            foreach limit [limits $spec $name $pair] {
+                lassign $limit kind qspec
+                set state [state $id $name $pair $qspec]
+                set counts {}
+                foreach scale $scales {
+                    context $id sss $scale $seed [amber::sss::stream_of $scale]
+                    lappend counts [amber::mc::failures $state $count $scale $seed [amber::sss::stream_of $scale]]
+                }
+                set result [amber::sss::estimate $scales $counts $count $refits $seed]
+                dict set result name "$name [join $pair] at $kind Qspec [amber::units::format_fc $qspec] fC"
+                context $id mc 1 $seed $amber::mc::stream
+                set brute [amber::mc::run $state [dict get $samples mc] $seed]
+                lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec \
+                    mc $brute]]
+                lappend lines "" [amber::sss::report $result]
+                lappend lines [format "  %-22s %.4g .. %.4g (%d of %d failing, seed %d, stream %d)" \
+                    "Monte Carlo 95%" [dict get $brute lower] [dict get $brute upper] \
+                    [dict get $brute failures] [dict get $brute count] $seed [dict get $brute stream]]
+            }
+        }
+    }
+
+    # Write the tables and the budget
+    lappend lines ""
+    dict for {name strikes} $plan {
+        set table [file join $out $name.tsv]
+        amber::qcrit::write_file $table [table $id $name "bin/amber-upset sss"]
+        lappend lines "$name: samples with their deck keys in $table"
+    }
+    lappend lines [Budget $id sss $plan [dict get $options -jobs]]
+    lappend lines [format "stage sss: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set text [join $lines \n]
+    amber::qcrit::write_file [file join $out report.txt] $text\n
+    destroy $id
+    return [dict create report $text results $results]
+}
