@@ -191,6 +191,41 @@ test sample-second-1 {the least Qcrit of amber_inv_1 Y a1 in the Monte Carlo tab
     expr {abs($full * 1e15 - [dict get $least qcrit_Y_a1_fC]) <= [dict get $spec cells amber_inv_1 resolution] * 1e15}
 } -result 1
 
+test sample-sense-1 {amber_inv_1 Y a0 follows the pfet and Y a1 the nfet, and amber_nand2_1 Y b11 follows both nfets} -body {
+    set names {amber_inv_1 amber_nand2_1}
+    set id [sample_run $names]
+    set results {}
+    foreach name $names {
+        set variables [amber::sample::cell_variables $id $name]
+        set points [list [lrepeat [llength $variables] 0.0]]
+        foreach variable $variables {
+            set point [lrepeat [llength $variables] 0.0]
+            lset point [lsearch -exact $variables $variable] 1.0
+            lappend points $point
+        }
+        set measured [amber::sample::measure $id $name $points]
+        set base [lindex $measured 0]
+        foreach variable $variables values [lrange $measured 1 end] {
+            dict for {pair value} $values {
+                dict set shift $name $pair $variable [expr {([dict get $values $pair] - [dict get $base $pair]) * 1e15}]
+            }
+        }
+    }
+    amber::sample::destroy $id
+    dict for {name pairs} $shift {
+        dict for {pair moves} $pairs {
+            puts "  $name [join $pair] at +1: [join [lmap {variable move} $moves {format "%s %+.3f fC" $variable $move}] {, }]"
+        }
+    }
+
+    # Compare each deciding device with the others, beyond the 0.02 fC resolution
+    set inv [dict get $shift amber_inv_1]
+    set nand [dict get $shift amber_nand2_1 {Y b11}]
+    list [expr {abs([dict get $inv {Y a0} XMP0.mm_vth0]) > 5 * max(0.02, abs([dict get $inv {Y a0} XMN0.mm_vth0]))}] \
+        [expr {abs([dict get $inv {Y a1} XMN0.mm_vth0]) > 5 * max(0.02, abs([dict get $inv {Y a1} XMP0.mm_vth0]))}] \
+        [expr {[dict get $nand XMNA.mm_vth0] < -0.1 && [dict get $nand XMNB.mm_vth0] < -0.02}]
+} -result {1 1 1}
+
 puts "sample.test: sample records"
 
 set good_records {

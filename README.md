@@ -27,6 +27,8 @@ The tests read the library that `bin/amber-upset run` writes, so run the main jo
 | `bin/amber-upset run` | every stage that is built, now the nominal Qcrit and the Liberty library |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
 | `bin/amber-upset liberty` | the Liberty library of the spec's combinational cells, with its report |
+| `bin/amber-upset mc` | brute Monte Carlo on the decks of the spec's cells, one deck per sample (see Mismatch sampling) |
+| `bin/amber-upset sss` | scaled-sigma sampling on the decks of the proof cells, with the Monte Carlo interval beside each fit |
 | `bin/amber-upset mc -case NAME` | brute Monte Carlo on a path case of the spec |
 | `bin/amber-upset sss -case NAME` | scaled-sigma sampling on a path case, with the fit of its exact table |
 | `bin/amber-upset wcp -case NAME` | worst-case point search on a path case, held to importance sampling |
@@ -39,7 +41,7 @@ The tests read the library that `bin/amber-upset run` writes, so run the main jo
 | `-cells LIST` | only these cells of the spec |
 | `-case NAME` | the path case of `mc`, `sss` and `wcp` (`one-path`, `ten-path`) |
 | `-limit TIME` | a delay limit instead of the path case's own (`30ps`) |
-| `-seed N` | a seed instead of the spec's `path_samples -seed` |
+| `-seed N` | a seed instead of the spec's `samples -seed` (cells) or `path_samples -seed` (path cases) |
 | `-samples N` | the Monte Carlo count, or the count per scale of `sss` |
 
 Every option can also be written with two dashes (`--case one-path`).
@@ -59,7 +61,9 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `qspec 5fC ?-cell NAME?` | the charge limit, with optional per-cell values |
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
-| `sigma_targets`, `disagree_factor`, `samples` | settings of the estimators on the cells |
+| `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
+| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 200 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10%` | sample counts, seed, SSS refits and the starting bracket of a sample deck, as a share of the nominal Qcrit on either side |
+| `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
 | `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
 | `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg` | worst-case point settings of the path cases |
