@@ -2,7 +2,7 @@
 package require Tcl 8.6
 
 namespace eval amber::kit {
-    variable format "amber kit flatten 1"
+    variable format "amber kit flatten 2"
     variable source [file normalize [info script]]
     variable random_functions {agauss 3 gauss 3 aunif 2 unif 2 limit 2}
 }
@@ -758,11 +758,26 @@ proc amber::kit::visit {path kitroot graph_variable chain} {
 }
 
 # Return the path that an include of a reached file should name
-proc amber::kit::include_target {graph kitroot outdir path} {
+# A rewritten copy is named relative to the folder of the file that includes
+# it, so that a copy of the output folder reads its own files.
+proc amber::kit::include_target {graph kitroot outdir folder path} {
     if {[dict get $graph $path copy]} {
-        return [file join $outdir [kit_relative $kitroot $path $path]]
+        return [relative_path $folder [file join $outdir [kit_relative $kitroot $path $path]]]
     }
     return $path
+}
+
+# Return the path of a file relative to a folder
+proc amber::kit::relative_path {folder path} {
+    set from [file split [file normalize $folder]]
+    set to [file split [file normalize $path]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] - 1
+            && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    return [file join {*}$parts {*}[lrange $to $common end]]
 }
 
 # Collect every kit file that a file reaches
@@ -901,9 +916,10 @@ proc amber::kit::flatten {section outdir {kitroot ""}} {
         dict for {index line} [dict get $node edits] {
             lset lines $index $line
         }
+        set folder [file dirname [file join $outdir $relative]]
         foreach include [dict get $node includes] {
             lassign $include index target
-            lset lines $index ".include \"[include_target $graph $kitroot $outdir $target]\""
+            lset lines $index ".include \"[include_target $graph $kitroot $outdir $folder $target]\""
         }
         append text [join $lines \n]
         if {[string index $text end] ne "\n"} {
@@ -950,7 +966,7 @@ proc amber::kit::flatten {section outdir {kitroot ""}} {
     foreach line $body {
         incr index
         if {[dict exists $includes $index]} {
-            append text ".include \"[include_target $graph $kitroot $outdir [dict get $includes $index]]\"\n"
+            append text ".include \"[include_target $graph $kitroot $outdir $outdir [dict get $includes $index]]\"\n"
             continue
         }
         if {[dict exists $parsed edits $index]} {

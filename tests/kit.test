@@ -492,6 +492,49 @@ test kit-1.39 {mismatch_params fails for a file that is not a top file} -body {
     failure {amber::kit::mismatch_params [file join $cases models.spice]}
 } -result [list {AMBER KIT} "[file join $cases models.spice] is not a flattened top file (sky130_SECTION.spice)"]
 
+# Paths of the output
+test kit-1.40 {an output folder moved elsewhere is reused and reads only its own copies and the kit} -setup {
+    set out [scratch kit_moved]
+    file delete $out
+    file copy $mini_out $out
+} -body {
+    set before [inode [file join $out sky130_tt_mm.spice]]
+    set top [amber::kit::flatten tt_mm $out $minikit]
+    set outside {}
+    foreach path [reached_files $top] {
+        if {![string match $out/* $path] && ![string match $minikit/* $path]} {
+            lappend outside $path
+        }
+    }
+    set naming {}
+    foreach relative [tree $out] {
+        if {[string first $mini_out [read_bytes [file join $out $relative]]] >= 0} {
+            lappend naming $relative
+        }
+    }
+    set reached [reached_files $top]
+    list [expr {[inode $top] == $before}] [llength [lsearch -all -glob $reached $out/*]] \
+        [llength [lsearch -all -glob $reached $minikit/*]] $outside $naming
+} -result {1 5 2 {} {}}
+
+test kit-1.41 {a top file of the earlier format, with the copies named by full path, is not reused} -setup {
+    set kit [scratch_copy kit_copy $minikit]
+    set out [scratch kit_copy_out]
+    set top [amber::kit::flatten tt_mm $out $kit]
+    set good [read_bytes $top]
+} -body {
+    write_bytes $top [string map [list "* amber kit flatten 2\n" "* amber kit flatten 1\n" \
+        ".include \"libs.tech/" ".include \"$out/libs.tech/"] $good]
+    list [amber::kit::current $top $kit tt_mm] [string equal [read_bytes [amber::kit::flatten tt_mm $out $kit]] $good]
+} -result {0 1}
+
+test kit-1.42 {relative_path climbs to the common folder and keeps a file in the folder itself bare} -body {
+    list [amber::kit::relative_path /out /out/sky130_tt_mm.spice] \
+        [amber::kit::relative_path /out/libs.tech/combined/corners /out/libs.ref/sky130_fd_pr/spice/a.spice] \
+        [amber::kit::relative_path /out/libs.tech/combined/corners /out/libs.tech/combined/corners/tt/rf.spice] \
+        [amber::kit::relative_path /out/libs.tech /outer/a.spice]
+} -result {sky130_tt_mm.spice ../../../libs.ref/sky130_fd_pr/spice/a.spice tt/rf.spice ../../outer/a.spice}
+
 # Installed kit
 puts "kit.test: flattening section tt_mm of the installed kit"
 set real_kit ""

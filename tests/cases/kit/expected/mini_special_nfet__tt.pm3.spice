@@ -1,5 +1,5 @@
 * minikit libs.ref/sky130_fd_pr/spice/mini_special_nfet__tt.pm3.spice rewritten by amber
-* amber kit flatten 1
+* amber kit flatten 2
 * source-sha256 @SHA:libs.ref/sky130_fd_pr/spice/mini_special_nfet__tt.pm3.spice@ libs.ref/sky130_fd_pr/spice/mini_special_nfet__tt.pm3.spice
 * Miniature binned model
 .subckt  mini_special_nfet d g s b mm_toxe=0 mm_vth0=0

@@ -1,5 +1,5 @@
 * minikit libs.tech/combined/continuous/models_fet.spice rewritten by amber
-* amber kit flatten 1
+* amber kit flatten 2
 * source-sha256 @SHA:libs.tech/combined/continuous/models_fet.spice@ libs.tech/combined/continuous/models_fet.spice
 * Miniature FET models
 

@@ -1,5 +1,5 @@
 * minikit libs.tech/combined/continuous/parameters_tt.spice rewritten by amber
-* amber kit flatten 1
+* amber kit flatten 2
 * source-sha256 @SHA:libs.tech/combined/continuous/parameters_tt.spice@ libs.tech/combined/continuous/parameters_tt.spice
 * Miniature typical parameters
 .param sw_vth0_nfet = 0.01

@@ -1,5 +1,5 @@
 * minikit ss models flattened by amber
-* amber kit flatten 1
+* amber kit flatten 2
 * kit @KIT@
 * section ss
 * flattener-sha256 @FLATTENER@

@@ -1,5 +1,5 @@
 * minikit tt_mm models flattened by amber
-* amber kit flatten 1
+* amber kit flatten 2
 * kit @KIT@
 * section tt_mm
 * flattener-sha256 @FLATTENER@
@@ -18,6 +18,6 @@
 .param MC_MM_SWITCH=1
 .param MC_PR_SWITCH=0
 .param mismatch_factor=1
-.include "@OUT@/libs.tech/combined/continuous/parameters_tt.spice"
-.include "@OUT@/libs.tech/combined/continuous/models_fet.spice"
-.include "@OUT@/libs.tech/combined/corners/tt.spice"
+.include "libs.tech/combined/continuous/parameters_tt.spice"
+.include "libs.tech/combined/continuous/models_fet.spice"
+.include "libs.tech/combined/corners/tt.spice"
