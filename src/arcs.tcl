@@ -99,7 +99,7 @@ proc amber::arcs::Common {spec models cell} {
         MODELS_KIND [dict get $models kind] \
         SECTION [dict get $models section] \
         NGSPICE [amber::deck::ngspice_version] \
-        HASHES [dict get $models hashes] \
+        MANIFEST [dict get $models manifest] \
         MODELS [dict get $models line] \
         TEMP [amber::deck::number [dict get $spec corner temp]] \
         NETLIST [string trimright [dict get $cell text]] \

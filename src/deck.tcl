@@ -65,6 +65,9 @@ proc amber::deck::include_closure {path {section ""}} {
         close $channel
         set inside [expr {$part eq ""}]
         foreach line $lines {
+            if {[string index [string trimleft $line] 0] ne "."} {
+                continue
+            }
             set words [regexp -all -inline {\S+} $line]
             set verb [string tolower [lindex $words 0]]
             if {$part ne ""} {
@@ -96,37 +99,60 @@ proc amber::deck::include_closure {path {section ""}} {
     return $seen
 }
 
-# Write the model lines and the hash block of a deck
-# models is {flat FILE} for the flattened section or {lib FILE SECTION} for the kit's own library.
-proc amber::deck::model_lines {models} {
+# Return the path by which a deck names a model file
+# A file below build/models is named through the models link that the pool
+# places in each run folder, so that no deck names the checkout.
+proc amber::deck::model_path {path} {
+    set folder [file normalize [amber::path build models]]/
+    if {[string equal -length [string length $folder] $folder $path]} {
+        return models/[string range $path [string length $folder] end]
+    }
+    return $path
+}
+
+# Return the path by which a manifest names a file
+proc amber::deck::manifest_path {path} {
+    set root [file normalize [amber::path]]/
+    if {[string equal -length [string length $root] $root $path]} {
+        return [string range $path [string length $root] end]
+    }
+    return $path
+}
+
+# Return the run object of a model choice: kind, section, model line and manifest hash
+# models is {flat FILE} for the flattened section or {lib FILE SECTION} for the
+# kit's own library. Each command builds one at its start and hands it to every
+# deck it writes, and never keeps it, so an edited model file reaches the next run.
+proc amber::deck::models {models {folder ""}} {
     lassign $models kind file section
     set file [file normalize $file]
+    if {$folder eq ""} {
+        set folder [amber::path build models]
+    }
     switch -- $kind {
         flat {
-            set line ".include \"$file\""
+            set section [file rootname [file tail $file]]
+            set line ".include \"[model_path $file]\""
             set files [include_closure $file]
         }
         lib {
-            set line ".lib \"$file\" $section"
+            set line ".lib \"[model_path $file]\" $section"
             set files [include_closure $file $section]
         }
         default {
             fail "unknown model kind $kind"
         }
     }
-    set hashes {}
-    foreach path $files {
-        lappend hashes "*sha256 [amber::kit::file_sha256 $path] $path"
-    }
-    return [list $line [join $hashes \n]]
-}
 
-# Return the model kind, section, model line and hash block of a run's decks
-# A run writes these once and hands them to every deck it makes, because hashing the kit files is slow.
-proc amber::deck::models {models} {
-    lassign [model_lines $models] line hashes
-    set section [expr {[lindex $models 0] eq "lib" ? [lindex $models 2] : [file rootname [file tail [lindex $models 1]]]}]
-    return [dict create kind [lindex $models 0] section $section line $line hashes $hashes]
+    # Write the manifest in sha256sum's format and hash it
+    set hashes [amber::kit::files_sha256 $files]
+    set lines {}
+    foreach path $files {
+        lappend lines "[dict get $hashes $path]  [manifest_path $path]"
+    }
+    set manifest [file join $folder ${kind}_$section.manifest]
+    amber::kit::write_text $manifest [join $lines \n]\n
+    return [dict create kind $kind section $section line $line manifest [amber::kit::file_sha256 $manifest]]
 }
 
 # Add per-instance mismatch values to a netlist
@@ -178,6 +204,7 @@ proc amber::deck::sense_name {node} {
 
 # Write the Qcrit deck of one cell
 # strikes is a list of dicts: state nodes polarity observe (as the spec gives them).
+# models is what amber::deck::models returns.
 proc amber::deck::qcrit {spec cell strikes models args} {
     set options [dict merge {-mismatch {}} $args]
     set name [dict get $cell name]
@@ -191,8 +218,6 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     set qmax [dict get $limits qmax]
     set steps [steps $qmax [dict get $limits resolution]]
     set shape "[number $tdelay] [number $rise] [number $tdelay] [number $fall]"
-
-    set fields [models $models]
 
     # Tie the ports
     set pins [ports $cell]
@@ -269,11 +294,11 @@ proc amber::deck::qcrit {spec cell strikes models args} {
 
     set text [fill qcrit.sp [dict create \
         CELL $name \
-        MODELS_KIND [dict get $fields kind] \
-        SECTION [dict get $fields section] \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
         NGSPICE [ngspice_version] \
-        HASHES [dict get $fields hashes] \
-        MODELS [dict get $fields line] \
+        MANIFEST [dict get $models manifest] \
+        MODELS [dict get $models line] \
         TEMP [number [dict get $spec corner temp]] \
         NETLIST [netlist_text $cell [dict get $options -mismatch]] \
         VDD [number $vdd] \

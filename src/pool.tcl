@@ -312,6 +312,28 @@ proc amber::pool::Progress {id event label key} {
     }
 }
 
+# Link the project's models folder into a run folder
+# A deck names the flattened models as models/FILE, so that its key holds no
+# path of the checkout. ngspice 45 tries a relative include in its working
+# folder before the including file's folder, so the run folder must hold
+# nothing else that an include could name.
+proc amber::pool::Link {dir} {
+    set models [amber::path build models]
+    if {[file isdirectory $models]} {
+        file link -symbolic [file join $dir models] $models
+    }
+}
+
+# Remove the models link once ngspice has ended
+# A link into the checkout must not reach the cache, where a copy of the
+# project would carry it along.
+proc amber::pool::Unlink {dir} {
+    set link [file join $dir models]
+    if {![catch {file type $link} type] && $type eq "link"} {
+        file delete $link
+    }
+}
+
 # Start one run in its own folder
 proc amber::pool::Start {id key} {
     upvar #0 [namespace current]::call$id state
@@ -326,6 +348,7 @@ proc amber::pool::Start {id key} {
         file mkdir $dir
         WriteText [file join $dir deck.sp] $deck
         WriteText [file join $dir .spiceinit] [join [Spiceinit $deck] \n]\n
+        Link $dir
     } message]} {
         Failed $id $key "cannot prepare the run folder: $message"
         return
@@ -342,6 +365,7 @@ proc amber::pool::Start {id key} {
         set chan [open |[list $state(ngspice) -b deck.sp < /dev/null 2>@1] r]
     } message]} {
         cd $home
+        Unlink $dir
         Failed $id $key "cannot start ngspice: $message"
         return
     }
@@ -390,6 +414,9 @@ proc amber::pool::Readable {id key chan} {
         }
     }
     incr state(running) -1
+    if {[catch {Unlink [file join $state(runs) $key]} message] && $status eq ""} {
+        set status "cannot remove the models link: $message"
+    }
     Finish $id $key $state(lines,$key) $status
     unset state(lines,$key)
     set state(wake) 1

@@ -290,6 +290,7 @@ proc amber::qcrit::run {args} {
     if {$models eq ""} {
         set models [models $spec]
     }
+    set models [amber::deck::models $models]
 
     # Write one deck for each cell
     set jobs {}

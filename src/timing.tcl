@@ -187,6 +187,7 @@ proc amber::timing::Stage {cells instance name nets} {
 }
 
 # Write the ngspice deck of the chain and return its pool job
+# models is what amber::deck::models returns.
 proc amber::timing::chain_deck {spec models header args} {
     variable settle
     variable window
@@ -195,7 +196,6 @@ proc amber::timing::chain_deck {spec models header args} {
     set options [Options $args]
     set vdd [dict get $spec corner supply]
     set cells [amber::cells::load]
-    set fields [amber::deck::models $models]
 
     # Place the cells
     set netlists {}
@@ -221,11 +221,11 @@ proc amber::timing::chain_deck {spec models header args} {
 
     set text [amber::deck::fill chain.sp [dict merge $values [dict create \
         CELLS [join [lmap {instance name nets} $stages {set name}]] \
-        MODELS_KIND [dict get $fields kind] \
-        SECTION [dict get $fields section] \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
         NGSPICE [amber::deck::ngspice_version] \
-        HASHES [dict get $fields hashes] \
-        MODELS [dict get $fields line] \
+        MANIFEST [dict get $models manifest] \
+        MODELS [dict get $models line] \
         TEMP [amber::deck::number [dict get $spec corner temp]] \
         NETLISTS [join $netlists \n] \
         VDD [amber::deck::number $vdd] \

@@ -3,7 +3,7 @@
 *arc @PIN@ @INPUT_EDGE@ to @OUTPUT@ @EDGE@ with @SIDE@
 *models @MODELS_KIND@ @SECTION@
 *ngspice @NGSPICE@
-@HASHES@
+*models-manifest @MANIFEST@
 *spiceinit set ngbehavior=hsa
 *spiceinit set ng_nomodcheck
 *spiceinit set num_threads=1

@@ -2,7 +2,7 @@
 *cell @CELLS@
 *models @MODELS_KIND@ @SECTION@
 *ngspice @NGSPICE@
-@HASHES@
+*models-manifest @MANIFEST@
 *spiceinit set ngbehavior=hsa
 *spiceinit set ng_nomodcheck
 *spiceinit set num_threads=1

@@ -6,6 +6,7 @@ set spec [amber::spec::load [amber::spec::default_file]]
 set cells [amber::cells::load]
 set case_cells [amber::cells::load [file join $cases cells.tcl]]
 set models [list flat [file join $cases models.spice]]
+set manifests [scratch deck-manifests]
 
 # Pin the version line so that no ngspice process is started
 set amber::deck::ngspice_version ngspice-test
@@ -31,12 +32,13 @@ proc spec_strike {cell state args} {
     error "spec_strike: no strike of $cell in state $state"
 }
 
-# Write the deck of one cell of the shipped list
+# Write the deck of one cell of the shipped list with a new run object
 proc inv_deck {{models ""}} {
     if {$models eq ""} {
         set models $::models
     }
-    return [amber::deck::qcrit $::spec [dict get $::cells amber_inv_1] [spec_strikes amber_inv_1] $models]
+    set run [amber::deck::models $models $::manifests]
+    return [amber::deck::qcrit $::spec [dict get $::cells amber_inv_1] [spec_strikes amber_inv_1] $run]
 }
 
 # Return the lines of the bisection block of one strike
@@ -70,6 +72,14 @@ proc matching {text pattern} {
     return [lsearch -all -inline -glob [split $text \n] $pattern]
 }
 
+# Read a file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write a file
 proc spill {path text} {
     file mkdir [file dirname $path]
@@ -87,13 +97,41 @@ proc scratch_models {name} {
     return [file join $dir models.spice]
 }
 
-# Return the sha256 header lines that sha256sum gives for files
-proc sha256sum_lines {files} {
-    set lines {}
-    foreach line [split [exec sha256sum {*}$files] \n] {
-        lappend lines "*sha256 [lindex $line 0] [lindex $line 1]"
+# Return the manifest that sha256sum gives for files below the project root
+proc sha256sum_manifest {files} {
+    set root $::amber_test_root/
+    set relative [lmap path $files {string range $path [string length $root] end}]
+    set here [pwd]
+    cd $::amber_test_root
+    try {
+        set text [exec sha256sum {*}$relative]
+    } finally {
+        cd $here
     }
-    return $lines
+    return $text\n
+}
+
+# List the SPICE files below a folder of the project, relative to the project root
+proc spice_below {args} {
+    set found {}
+    set queue [list [file join {*}$args]]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue folder]
+        foreach item [glob -nocomplain -directory [file join $::amber_test_root $folder] *] {
+            set relative [file join $folder [file tail $item]]
+            if {[file isdirectory $item]} {
+                lappend queue $relative
+            } elseif {[file extension $item] eq ".spice"} {
+                lappend found $relative
+            }
+        }
+    }
+    return $found
+}
+
+# Return the manifest line of a deck's header as sha256sum gives it for a manifest file
+proc manifest_line {path} {
+    return "*models-manifest [lindex [exec sha256sum $path] 0]"
 }
 
 puts "deck.test: bisection steps"
@@ -154,7 +192,7 @@ puts "deck.test: templates"
 # Return a value for every placeholder of the main template
 proc main_values {} {
     set values {}
-    foreach key {CELL MODELS_KIND SECTION NGSPICE HASHES MODELS TEMP NETLIST VDD INPUTS PORTS SOURCES STRIKES} {
+    foreach key {CELL MODELS_KIND SECTION NGSPICE MANIFEST MODELS TEMP NETLIST VDD INPUTS PORTS SOURCES STRIKES} {
         dict set values $key [string tolower $key]
     }
     return $values
@@ -166,8 +204,8 @@ test deck-fill-1 {a template with every placeholder filled leaves none behind} -
 } -result {0 {* amber-upset Qcrit deck for cell}}
 
 test deck-fill-2 {an unfilled placeholder fails and is named} -body {
-    amber::deck::fill qcrit.sp [dict remove [main_values] HASHES]
-} -returnCodes error -result {template qcrit.sp: placeholder @HASHES@ has no value}
+    amber::deck::fill qcrit.sp [dict remove [main_values] MANIFEST]
+} -returnCodes error -result {template qcrit.sp: placeholder @MANIFEST@ has no value}
 
 test deck-fill-3 {the strike template with no values fails at its first placeholder} -body {
     list [catch {amber::deck::fill qcrit_strike.sp {}} message options] $message [dict get $options -errorcode]
@@ -242,7 +280,7 @@ test deck-netlist-2 {no mismatch leaves the netlist as read} -body {
 
 test deck-netlist-3 {a mismatch reaches the deck} -body {
     set deck [dict get [amber::deck::qcrit $spec [dict get $cells amber_inv_1] [spec_strikes amber_inv_1] \
-        $models -mismatch {XMP0 {mm_vth0 0.015}}] deck]
+        [amber::deck::models $models $manifests] -mismatch {XMP0 {mm_vth0 0.015}}] deck]
     matching $deck XM*
 } -result {{XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 mm_vth0=0.015}}
 
@@ -253,12 +291,15 @@ test deck-header-1 {the header pins ngspice to one thread} -body {
     list [lindex [header $deck] 0] [lsearch -inline -all -glob [header $deck] {\*spiceinit*}]
 } -result {{* amber-upset Qcrit deck for amber_inv_1} {{*spiceinit set ngbehavior=hsa} {*spiceinit set ng_nomodcheck} {*spiceinit set num_threads=1}}}
 
-test deck-header-2 {the header holds one sha256 line per included file, as sha256sum gives} -body {
+test deck-header-2 {the header holds the hash of a manifest that lists every included file as sha256sum gives it} -body {
     set deck [dict get [inv_deck] deck]
     set files [amber::deck::include_closure [file join $cases models.spice]]
-    set lines [lsearch -inline -all -glob [header $deck] {\*sha256 *}]
-    list [llength $lines] [expr {$lines eq [sha256sum_lines $files]}]
-} -result {3 1}
+    set manifest [file join $manifests flat_models.manifest]
+    list [llength [split [string trim [slurp $manifest]] \n]] \
+        [expr {[slurp $manifest] eq [sha256sum_manifest $files]}] \
+        [expr {[lsearch -inline -all -glob [header $deck] {\*models-manifest *}] eq [list [manifest_line $manifest]]}] \
+        [lsearch -inline -all -glob [header $deck] {\*sha256 *}]
+} -result {3 1 1 {}}
 
 test deck-header-3 {the model line includes the flat file by its full path} -body {
     set deck [dict get [inv_deck] deck]
@@ -273,6 +314,46 @@ test deck-header-4 {a model kind other than flat or lib fails} -body {
 test deck-header-5 {a missing flat model file fails} -body {
     inv_deck [list flat [file join [scratch deck-header-5] absent.spice]]
 } -returnCodes error -match glob -result {included file */deck-header-5/absent.spice cannot be read}
+
+test deck-header-6 {a manifest folder that is a file fails} -body {
+    set folder [file join [scratch deck-header-6] taken]
+    spill $folder "* not a folder\n"
+    amber::deck::models $models $folder
+} -returnCodes error -match glob -result {*deck-header-6/taken*}
+
+test deck-header-7 {the kit's own library is named by its full path and its manifest keeps the kit paths} -body {
+    set lib [file join $cases library.lib]
+    set run [amber::deck::models [list lib $lib ff] $manifests]
+    list [expr {[dict get $run line] eq ".lib \"$lib\" ff"}] [dict get $run kind] [dict get $run section] \
+        [lmap line [split [string trim [slurp [file join $manifests lib_ff.manifest]]] \n] {lindex $line 1}] \
+        [expr {[dict get $run manifest] eq [lindex [exec sha256sum [file join $manifests lib_ff.manifest]] 0]}]
+} -result {1 lib ff {tests/cases/deck/library.lib tests/cases/deck/corner/ff.spice} 1}
+
+puts "deck.test: paths free of the checkout"
+
+test deck-path-1 {a model file below build/models is named through the models link, and one just outside by its full path} -body {
+    list [amber::deck::model_path [amber::path build models sky130_tt_mm.spice]] \
+        [amber::deck::model_path [amber::path build models libs.tech combined corners tt.spice]] \
+        [expr {[amber::deck::model_path [amber::path build models_old sky130_tt_mm.spice]] eq [amber::path build models_old sky130_tt_mm.spice]}] \
+        [expr {[amber::deck::model_path [amber::path build models]] eq [amber::path build models]}]
+} -result {models/sky130_tt_mm.spice models/libs.tech/combined/corners/tt.spice 1 1}
+
+test deck-path-2 {a manifest names a file in the checkout from the project root, and one just outside by its full path} -body {
+    list [amber::deck::manifest_path [amber::path tests cases deck models.spice]] \
+        [expr {[amber::deck::manifest_path $::amber_test_root-old/models.spice] eq "$::amber_test_root-old/models.spice"}] \
+        [amber::deck::manifest_path /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice]
+} -result {tests/cases/deck/models.spice 1 /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice}
+
+test deck-path-3 {a deck of the flattened tt_mm models names no path of the checkout, nor does its manifest} -body {
+    set run [amber::deck::models [amber::qcrit::models $spec]]
+    set deck [dict get [amber::deck::qcrit $spec [dict get $cells amber_inv_1] [spec_strikes amber_inv_1] $run] deck]
+    set manifest [slurp [amber::path build models flat_sky130_tt_mm.manifest]]
+    set paths [lmap line [split [string trim $manifest] \n] {lindex $line 1}]
+    list [string first $::amber_test_root $deck] [string first $::amber_test_root $manifest] \
+        [dict get $run line] [expr {[llength $paths] > 100}] [lindex $paths 0] \
+        [expr {[lsort [lsearch -all -inline -glob $paths build/models/*]] eq [lsort [spice_below build models]]}] \
+        [expr {[llength [lsearch -all -glob $paths /opt/pdk/sky130A/*]] + [llength [lsearch -all -glob $paths build/models/*]] == [llength $paths]}]
+} -result {-1 -1 {.include "models/sky130_tt_mm.spice"} 1 build/models/sky130_tt_mm.spice 1 1}
 
 puts "deck.test: deck text and key"
 
@@ -290,9 +371,11 @@ test deck-key-2 {an edited included file changes the deck text and its key} -bod
     spill $devices ".model au_test_nmos nmos level=1 vto=0.46\n.model au_test_pmos pmos level=1 vto=-0.455\n"
     set after [dict get [inv_deck [list flat $top]] deck]
     set files [amber::deck::include_closure $top]
+    set manifest [file join $manifests flat_models.manifest]
     list [expr {$before ne $after}] [expr {[amber::pool::key $before] ne [amber::pool::key $after]}] \
-        [expr {[lsearch -inline -all -glob [header $after] {\*sha256 *}] eq [sha256sum_lines $files]}]
-} -result {1 1 1}
+        [expr {[slurp $manifest] eq [sha256sum_manifest $files]}] \
+        [expr {[lsearch -inline -all -glob [header $after] {\*models-manifest *}] eq [list [manifest_line $manifest]]}]
+} -result {1 1 1 1}
 
 test deck-key-3 {an edit of the same size within the same second changes the deck text and its key} -body {
     set top [scratch_models deck-key-3]
@@ -433,7 +516,7 @@ proc nand_deck {} {
         [spec_strike amber_nand2_1 b11] \
         [spec_strike amber_nand2_1 b11 nodes MID observe MID] \
         [spec_strike amber_nand2_1 b11 nodes {Y MID}]]
-    return [amber::deck::qcrit $::spec [dict get $::case_cells amber_nand2_1] $strikes $::models]
+    return [amber::deck::qcrit $::spec [dict get $::case_cells amber_nand2_1] $strikes [amber::deck::models $::models $::manifests]]
 }
 
 test deck-node-1 {an internal storage node maps to xdut.NODE} -body {
@@ -462,5 +545,88 @@ test deck-node-5 {the NAND inputs are tied in kit port order} -body {
     list [matching $deck Xdut*] [matching $deck Vau_in_*] \
         [matching [join [strike_block $deck Y b11] \n] {alter vau_in_*}]
 } -result {{{Xdut A B 0 0 au_vpwr au_vpwr Y amber_nand2_1}} {{Vau_in_A A 0 0} {Vau_in_B B 0 0}} {{alter vau_in_a dc = 1.8} {alter vau_in_b dc = 1.8}}}
+
+puts "deck.test: a copy of the project at another path (two Qcrit runs in child processes)"
+
+# Copy the folders that a Qcrit run reads into a new project folder
+proc copy_project {from to} {
+    file mkdir [file join $to build]
+    foreach name {bin src templates cells spec build/models} {
+        file copy [file join $from $name] [file join $to $name]
+    }
+}
+
+# Run the Qcrit stage in a project folder and return the pool's progress lines
+proc qcrit_progress {folder} {
+    puts "deck.test: bin/amber-upset qcrit in $folder"
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec [info nameofexecutable] bin/amber-upset qcrit -jobs 2 2>@1} output]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        error "the Qcrit run in $folder failed: $output"
+    }
+    return [regexp -all -inline -line {^qcrit: (?:cached|started|finished|failed) .*$} $output]
+}
+
+# Return the files below a folder whose text holds a string
+proc files_naming {folder text} {
+    set found {}
+    set queue [list $folder]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue current]
+        foreach item [glob -nocomplain -directory $current * .spiceinit] {
+            if {[file type $item] eq "link"} {
+                lappend found $item
+            } elseif {[file isdirectory $item]} {
+                lappend queue $item
+            } elseif {[string first $text [slurp $item]] >= 0} {
+                lappend found $item
+            }
+        }
+    }
+    return $found
+}
+
+# Count the progress lines of one event
+proc events {lines event} {
+    return [llength [lsearch -all -glob $lines "qcrit: $event *"]]
+}
+
+test deck-copy-1 {a copy of a project at another path finds every Qcrit deck in the cache that it carries} -setup {
+    set base [file join /tmp amber-copy-[pid]]
+    file delete -force $base
+} -body {
+    set first [file join $base first]
+    set second [file join $base moved elsewhere]
+    copy_project $::amber_test_root $first
+    set before [qcrit_progress $first]
+    file mkdir [file dirname $second]
+    file copy $first $second
+    set after [qcrit_progress $second]
+    set count [dict size [dict get $spec cells]]
+    puts "deck.test: [events $before finished] decks run in the first copy, [events $after cached] cached in the second"
+
+    # Write the checkout's own deck of amber_inv_1 with the real ngspice version
+    set pinned $amber::deck::ngspice_version
+    set amber::deck::ngspice_version ""
+    try {
+        set run [amber::deck::models [amber::qcrit::models $spec]]
+        set deck [dict get [amber::deck::qcrit $spec [dict get $cells amber_inv_1] [spec_strikes amber_inv_1] $run] deck]
+    } finally {
+        set amber::deck::ngspice_version $pinned
+    }
+    set report [slurp [file join $second build qcrit report.txt]]
+    list [expr {[events $before started] == $count && [events $before finished] == $count}] \
+        [expr {[events $after cached] == $count && [llength $after] == $count}] \
+        [regexp -line "^amber_inv_1 .* [amber::pool::key $deck]\$" $report] \
+        [files_naming [file join $second build] $first] \
+        [files_naming [file join $second build] $::amber_test_root]
+} -cleanup {
+    file delete -force $base
+} -result {1 1 1 {} {}}
 
 cleanupTests

@@ -866,4 +866,46 @@ test pool-value-2 {values past the largest double and text that is not a number 
     }
 } -result {{1 {AMBER POOL} {pool: value '1.8e308' is not a number}} {1 {AMBER POOL} {pool: value '-1.8e308' is not a number}} {1 {AMBER POOL} {pool: value 'nan' is not a number}} {1 {AMBER POOL} {pool: value 'inf' is not a number}} {1 {AMBER POOL} {pool: value '1.2.3' is not a number}} {1 {AMBER POOL} {pool: value '' is not a number}} {1 {AMBER POOL} {pool: value '0x10' is not a number}} {1 {AMBER POOL} {pool: value '1e' is not a number}} {1 {AMBER POOL} {pool: value 'NONE' is not a number}}}
 
+puts "pool: models link"
+
+set probe_deck {* models link probe
+*spiceinit set ngbehavior=hsa
+*spiceinit set num_threads=1
+.include "models/MODEL"
+xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+vd d 0 1.8
+vg g 0 1.8
+.control
+op
+let au_id = -i(vd)
+echo probe = $&au_id
+echo amber_done 1
+.endc
+.end
+}
+
+# Return whether a path exists, a dangling link included
+proc present {path} {
+    return [expr {![catch {file lstat $path status}]}]
+}
+
+test pool-link-1 {a deck reads the flattened models through the models link, and its cache entry holds no link} -body {
+    set dir [scratch pool-link-1]
+    amber::kit::flatten tt_mm [amber::path build models]
+    set deck [string map {MODEL sky130_tt_mm.spice} $probe_deck]
+    set result [lindex [pool_run $dir [list [dict create deck $deck label probe records probe]]] 0]
+    set current [lindex [dict get [amber::pool::records $result probe] {}] 0]
+    list [dict get $result cached] [expr {$current > 1e-5 && $current < 1e-3}] \
+        [present [file join [dict get $result dir] models]] [present [file join $dir run]/[dict get $result key]]
+} -result {0 1 0 0}
+
+test pool-link-2 {a deck whose model file is missing fails, and its run folder keeps no link} -body {
+    set dir [scratch pool-link-2]
+    set deck [string map {MODEL absent.spice} $probe_deck]
+    set key [amber::pool::key $deck]
+    list [catch {pool_run $dir [list [dict create deck $deck label probe records probe]]} message] \
+        [string match "*probe: ngspice reported 'Error: Could not find include file models/absent.spice'*" $message] \
+        [present [file join $dir run $key models]] [present [file join $dir cache $key]]
+} -result {1 1 0 0}
+
 cleanupTests

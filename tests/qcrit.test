@@ -168,7 +168,7 @@ test qcrit-replay-1 {replay values are written in fC and the pulse in seconds} -
 
 puts "qcrit: ngspice runs (amber_inv_1, flattened and kit models)"
 
-set models [amber::qcrit::models $spec]
+set models [amber::deck::models [amber::qcrit::models $spec]]
 set inv [dict get $cells amber_inv_1]
 set inv_strikes [dict get [amber::qcrit::plan $spec $cells amber_inv_1] amber_inv_1]
 
@@ -209,7 +209,7 @@ test qcrit-run-2 {the same deck run twice gives the same result text} -body {
 
 test qcrit-run-3 {Qcrit through the kit's .lib tt and through the flattened tt_mm agree within the resolution} -body {
     set deck_flat [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] $models]
-    set deck_lib [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] [list lib [amber::kit::lib_file] tt]]
+    set deck_lib [amber::deck::qcrit $spec $inv [lrange $inv_strikes 0 0] [amber::deck::models [list lib [amber::kit::lib_file] tt]]]
     set scratch [scratch qcrit-lib]
     lassign [amber::pool::run [list $deck_flat $deck_lib] -jobs 2 -cache $scratch/cache -runs $scratch/runs] flat lib
     set flat_qcrit [record_value $flat qcrit {Y a0}]

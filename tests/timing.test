@@ -237,7 +237,7 @@ test timing-liberty-1 {OpenSTA reads every Liberty file under build/liberty with
 puts "timing.test: the chain deck"
 
 set spec [amber::spec::load [amber::spec::default_file]]
-set models [amber::qcrit::models $spec]
+set models [amber::deck::models [amber::qcrit::models $spec]]
 
 # Read the kit's Liberty header
 proc kit_header {} {

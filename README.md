@@ -46,6 +46,8 @@ Every option can also be written with two dashes (`--case one-path`).
 
 `qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. `result` holds the record lines that the deck printed (`qcrit Y a0 = 1.448E-14`), then `amber_done N` with N the number of those lines, then `end KEY`. A cache entry whose `result` does not end with `end KEY`, whose lines do not parse or whose count is wrong is an error that names the entry. Delete the entry to run it again.
 
+A deck names the flattened models as `models/sky130_tt_mm.spice`. While ngspice runs, the run folder holds a link named `models` to `build/models`, and the link is removed before the folder moves into the cache. The flattened files include each other by relative paths, and kit files keep their full paths under the kit. Instead of one hash for each model file, a deck carries the line `*models-manifest SHA`, where SHA is the SHA-256 of `build/models/flat_sky130_tt_mm.manifest`. Each command writes that manifest once, and it lists the SHA-256 of every file that the deck reads, in `sha256sum` format, with project files named relative to the project root. You can check it with `sha256sum -c build/models/flat_sky130_tt_mm.manifest` from the project root. A changed model file changes every key, while a copy of the project at another path gives the same decks and finds its own cache.
+
 ## Spec file
 
 The spec file is a Tcl script that is read in a safe interpreter knowing only the commands below. Every value carries its unit (`5ps`, `2.5fC`, `1.8V`, `25degC`, `3%`, `5sigma`, `2x`). A bare number, an unknown unit or command, or a missing entry stops the run with the file and line.
