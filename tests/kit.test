@@ -535,6 +535,39 @@ test kit-1.42 {relative_path climbs to the common folder and keeps a file in the
         [amber::kit::relative_path /out/libs.tech /outer/a.spice]
 } -result {sky130_tt_mm.spice ../../../libs.ref/sky130_fd_pr/spice/a.spice tt/rf.spice ../../outer/a.spice}
 
+# Mismatch parameter names
+test kit-1.43 {a switch named after a kit model gives the name after its double underscore} -body {
+    list [amber::kit::mismatch_base {{sw_mm_sky130_fd_pr__res_generic_po*agauss(0,1,1)}} r sky130_fd_pr__res_generic_po] \
+        [amber::kit::mismatch_base {{sw_mm_sky130_fd_pr__pnp_05v5_w0p68l0p68_bf*agauss(0,1,1)}} bf sky130_fd_pr__pnp_05v5_W3p40L3p40] \
+        [amber::kit::mismatch_base {{sw_mm_sky130_fd_pr__r*agauss(0,1,1)}} r sky130_fd_pr__res_generic_po] \
+        [amber::kit::mismatch_base {{sw_mm_sky130_fd_pr__*agauss(0,1,1)}} r sky130_fd_pr__res_generic_po]
+} -result {res_generic_po pnp_05v5_w0p68l0p68_bf r sky130_fd_pr__}
+
+# Default kit name
+test kit-1.44 {root takes sky130A under PDK_ROOT when PDK is unset} -setup {
+    set saved [save_env PDK_ROOT PDK]
+    set folder [scratch kit_default]
+    file copy $minikit [file join $folder sky130A]
+} -body {
+    set ::env(PDK_ROOT) $folder
+    unset -nocomplain ::env(PDK)
+    string equal [amber::kit::root] [file join $folder sky130A]
+} -cleanup {
+    restore_env $saved
+} -result 1
+
+test kit-1.45 {root takes sky130A under PDK_ROOT when PDK is empty} -setup {
+    set saved [save_env PDK_ROOT PDK]
+    set folder [scratch kit_default]
+    file copy $minikit [file join $folder sky130A]
+} -body {
+    set ::env(PDK_ROOT) $folder
+    set ::env(PDK) ""
+    string equal [amber::kit::root] [file join $folder sky130A]
+} -cleanup {
+    restore_env $saved
+} -result 1
+
 # Installed kit
 puts "kit.test: flattening section tt_mm of the installed kit"
 set real_kit ""
@@ -582,6 +615,13 @@ test kit-2.3 {the required mismatch parameters are declared on the .subckt lines
         dict get $declared $name
     }
 } -result {mm_vth0 mm_vth0 mm_vth0 {mm_toxe mm_vth0 mm_voff}}
+
+test kit-2.7 {the resistor and pnp switches named after kit models give their parameters} -body {
+    set params [amber::kit::mismatch_params $real_top]
+    lmap name {res_generic_po res_high_po res_iso_pw pnp_05v5_W0p68L0p68} {
+        dict get $params sky130_fd_pr__$name
+    }
+} -result {mm_res_generic_po {mm_res_generic_po_head mm_res_high_po} mm_res_iso_pw {mm_pnp_05v5_w0p68l0p68_bf mm_pnp_05v5_w0p68l0p68_is}}
 
 test kit-2.4 {the top file hashes every kit file that tt_mm reaches} -body {
     set kitfiles [list [file join $real_kit libs.tech combined sky130.lib.spice]]
