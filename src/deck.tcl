@@ -121,8 +121,9 @@ proc amber::deck::manifest_path {path} {
 
 # Return the run object of a model choice: kind, section, model line and manifest hash
 # models is {flat FILE} for the flattened section or {lib FILE SECTION} for the
-# kit's own library. Each command builds one at its start and hands it to every
-# deck it writes, and never keeps it, so an edited model file reaches the next run.
+# kit's own library, and the manifest goes into folder (build/models unless
+# given). Each command builds one at its start and hands it to every deck it
+# writes, and never keeps it, so an edited model file reaches the next run.
 proc amber::deck::models {models {folder ""}} {
     lassign $models kind file section
     set file [file normalize $file]
