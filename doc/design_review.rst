@@ -77,6 +77,21 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - The spec's polarity is checked against the stored level of each struck node. A must-not-flip strike will also have to cross VDD/2 at qmax and recover, and the bench will replay that charge.
      - polarity: ``tests/qcrit.test``. Crossing and replay: ``upset:build:dice_must_not_flip_crossing``
+   * - T2
+     - Every mismatch check rested on strikes that one pfet decides. With the nfet's mismatch term written in the pfet's form its Vth spread falls from 32.2 mV to 10.7 mV, but amber_inv_1 Y a0 and amber_nand2_1 Y b01 do not move, because the nfets change their Qcrit by 0 fC at +1 sigma.
+     - high
+     - The signoff sampler bench bisects both amber_inv_1 strikes, a0 (decided by the pfet) and a1 (decided by the nfet), and holds the mean and sigma of each to the project's Monte Carlo. The proof strikes are amber_inv_1 Y a0, Y a1 and amber_nand2_1 Y b11, where the two series nfets share beta.
+     - the four sampler rows of ``signoff/amber.toml``, ``tests/sample.test`` (sample-sense-1 measures which device moves each proof strike, sample-mc-1 and sample-mc-2 hold the proof counts and intervals)
+   * - T3
+     - Monte Carlo and SSS at 1200 decks per cell, 0.6 to 1.3 s a deck and about 1.2 s of Tcl to write and key each deck would take 23 to 41 minutes of CI on 2 cores, and tests that rerun the proof decks add about 6.
+     - high
+     - CI samples 200 Monte Carlo decks of each of the five cells and runs SSS only on the proof cells at 100 per scale. A deck carries one manifest hash line, the run object is built once per command, and the tests read the tables and the cache that the sampling stages fill.
+     - the mc and sss stage times that ``.ci/run`` prints, ``tools/deck_benchmark.tcl``, the Budgets table in ``doc/budgets.rst``
+   * - T4
+     - Keys carried the checkout path on 83 lines of each deck, so a copy of the project (as signoff's fault runs make) found none of its cache, and the copied flattened model file still included the original checkout's models, so a patch to the flattener would go unseen.
+     - medium
+     - A deck names its models as ``models/sky130_tt_mm.spice`` through a link in the run folder, the flattened files include each other by relative paths, and the deck's manifest names project files relative to the project root.
+     - ``tests/deck.test`` (deck-copy-1 copies the project twice and finds every Qcrit job cached in the second copy, and a deck holds no checkout path), ``tests/kit.test`` (a moved output folder reads its own copies)
    * - T5
      - Arc decks cannot pass the pool, which reads only Qcrit lines, checks (strike, state) pairs and compares the done count with the Qcrit lines.
      - medium
@@ -115,7 +130,7 @@ The findings below came from the design review of the plan and from a second rev
    * - L6
      - A 1 ps step on every point and transients sized for a 10 kohm drive made the Liberty stage take 2.5 minutes on 2 cores, over its 2-minute target.
      - medium
-     - Each transient stops once the output is halfway past its last slew threshold, the step follows the output edge, and the model lines and hash block are written once for every deck of a run.
+     - Each transient stops once the output is halfway past its last slew threshold, the step follows the output edge, and the model line and its manifest hash are made once for every deck of a run.
      - the liberty stage time printed by ``.ci/run``
 
    * - L7

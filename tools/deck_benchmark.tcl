@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Qcrit deck writing benchmark
+# Sample deck writing benchmark
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root src]
 package require amber
@@ -20,20 +20,27 @@ set models [amber::deck::models $flat]
 set setup [expr {([clock microseconds] - $started) / 1e6}]
 puts [format "deck_benchmark: run object in %.3f s" $setup]
 
-# Write and key sample-like decks with mismatch on every transistor
-set state [amber::random::stream [dict get $options -seed]]
+# Start the sample brackets from the nominal Qcrit
+set measured [amber::qcrit::run -only $cells_named -out [file join $scratch nominal] -jobs [dict get $options -jobs]]
+set nominal {}
+foreach row [dict get $measured rows] {
+    dict set nominal [dict get $row cell] [list [dict get $row strike] [dict get $row state]] [dict get $row qcrit]
+}
+set params [amber::kit::mismatch_params [lindex $flat 1]]
+
+# Write and key sample decks with mismatch on every transistor
+set state [amber::random::stream [dict get $options -seed] $amber::mc::stream]
 set jobs {}
 set writing 0.0
 for {set index 0} {$index < $count} {incr index} {
     set name [lindex $cells_named [expr {$index % [llength $cells_named]}]]
     set cell [dict get $cells $name]
-    set instances [regexp -all -inline -line {^X\S+} [dict get $cell text]]
-    set mismatch {}
-    foreach instance $instances value [amber::random::normals state [llength $instances]] {
-        dict set mismatch $instance [dict create mm_vth0 $value]
-    }
+    set variables [amber::sample::variables $cell $params]
+    set point [amber::random::normals state [llength $variables]]
     set started [clock microseconds]
-    set job [amber::deck::qcrit $spec $cell [dict get $plan $name] $models -mismatch $mismatch]
+    set job [amber::deck::qcrit $spec $cell [dict get $plan $name] $models \
+        -mismatch [amber::sample::mismatch $variables $point] \
+        -nominal [dict get $nominal $name] -bracket [dict get $spec samples bracket]]
     amber::pool::key [dict get $job deck]
     set writing [expr {$writing + ([clock microseconds] - $started) / 1e6}]
     dict set job label $name.$index

@@ -156,6 +156,33 @@ SSS is optimistic by a factor of about 70 on the ten-path case, on the exact tab
 
 A test case that fails stays in the suite as a listed miss, with a row `upset:miss:CHECK.ITEM` in `signoff/pending`. The test fails when a miss occurs without its row and when a row stands without its miss. The one listed now is the reference document's ten-path value at s = 5, printed as 0.72454 where the recomputed 0.7245453 rounds to 0.72455.
 
+## Mismatch sampling
+
+Local mismatch enters a cell deck as one standard normal value for each device and mismatch parameter, written on the instance line (`XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mm_vth0=-0.14803`). The flattened models take `mm_vth0` of `nfet_01v8` and `pfet_01v8` as a subcircuit parameter in place of the kit's `AGAUSS(0,1.0,1)`, so a value of 0 gives the kit's tt models. The vector z of a cell holds these values in netlist order and is named by instance (`XMN0.mm_vth0`, `XMP0.mm_vth0`). Sample i of a cell takes values i n to i n + n - 1 of its stream, where n is the length of z, from the generator and streams of Failure probability (stream 1 for Monte Carlo, 100 + s for SSS at scale s).
+
+A sample deck holds one cell at one z and measures every (strike, state) of it in one `.control` block. Its bracket starts 10% of the nominal Qcrit on either side of it (`samples -bracket`). While the top of the bracket does not flip, the bottom moves up to it and the top doubles its distance from the nominal value, up to qmax. When the first top flips, the bottom doubles its distance downwards in the same way until it holds or reaches zero. The counts of both loops are set so that they reach qmax and zero. The bracket is then halved until it is no wider than the resolution, and Qcrit is its midpoint. A strike that does not flip at qmax prints `none`. Each strike prints `qcrit`, `bracket` (ends and halving steps) and `widen` (the doublings). With z = 0 the sample deck gives the nominal Qcrit within the 0.02 fC resolution (`tests/sample.test`, sample-zero-1).
+
+The limit state of a (strike, state) is g(z) = Qcrit(z) - Qspec, and `none` counts as no failure. Every strike is judged against its cell's Qspec, and a strike with a `proof` entry also against the proof point's Qspec. The analytic Monte Carlo and SSS code runs on this g, and a deck that is already read is not written again, so the strikes of a cell share their decks.
+
+| Output | Contents |
+|---|---|
+| `build/mc/report.txt`, `build/sss/report.txt` | p, failure count and Clopper-Pearson interval of every strike and limit, the SSS fits with the Monte Carlo interval beside them, the Qcrit spread and the deck counts and times |
+| `build/mc/CELL.tsv`, `build/sss/CELL.tsv` | one row per sample: estimator, scale, seed, stream, index, deck key, z and Qcrit of every strike in fC |
+| `build/mc/sampler.spice` | mean and sigma of amber_inv_1's Monte Carlo Qcrit, read by the signoff sampler bench |
+| `build/mc/nominal/`, `build/sss/nominal/` | the nominal Qcrit that starts the brackets |
+
+### Proof points
+
+The proof points are set where p is a few percent, so 200 Monte Carlo samples see several failures. Each Qspec was placed between the 3rd and 5th percentile of the 200 Qcrit values of seed 1, so p at these points is a reference for the worst-case point search and not an independent estimate. amber_inv_1 Y a0 is decided by the pfet and Y a1 by the nfet, and in amber_nand2_1 Y b11 the two series nfets move Qcrit by -0.503 fC (XMNA) and -0.235 fC (XMNB) at +1 sigma (`tests/sample.test`, sample-sense-1).
+
+| Strike | Qspec | Monte Carlo p, 95% interval | SSS at 100 per scale | Qcrit mean, sigma |
+|---|---|---|---|---|
+| amber_inv_1 Y a0 | 13.9 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 385 of 1000 refits gave p above 1 (fit p = exp(a + c) = 0.51) | 14.48 fC, 0.3248 fC |
+| amber_inv_1 Y a1 | 22.8 fC | 0.035 (7/200), 0.01419 .. 0.07078 | not estimated: 18 of 1000 refits gave p above 1 (fit p = 0.0096) | 24.98 fC, 1.152 fC |
+| amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 39 of 1000 refits gave p above 1 (fit p = 0.022) | 14.25 fC, 0.5835 fC |
+
+The Monte Carlo figures came from `bin/amber-upset mc -jobs 2 -samples 200` and the SSS figures from `bin/amber-upset sss -jobs 2 -samples 100`, both with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here.
+
 ## Replay in signoff
 
 Each cell has a bench of its own in `benches/`, written apart from the deck writer, that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
