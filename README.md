@@ -183,6 +183,21 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 
 The Monte Carlo figures came from `bin/amber-upset mc -jobs 2 -samples 200` and the SSS figures from `bin/amber-upset sss -jobs 2 -samples 100`, both with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here.
 
+### Independent sampler in signoff
+
+The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch with signoff's own sampling, which draws the kit's AGAUSS values and never sees the flattened models. In each of 200 samples it bisects both strikes of amber_inv_1 from [0, 60 fC] to 0.015 fC with the project's pulse, window, flip rule and 0.5 ps step. It prints each Qcrit in fC (`qcrit_a0_fc`, `qcrit_a1_fc`) and normalised by the mean and sigma in `build/mc/sampler.spice` (`qcrit_a0_norm`, `qcrit_a1_norm`), so `bin/amber-upset mc` must run before `signoff run`. The pfet decides state a0 and the nfet decides state a1, so each device type is held by its own pair of rows.
+
+| Row | Statistic of the normalised Qcrit over 200 samples | Bounds | Measured |
+|---|---|---|---|
+| `sampler_amber_inv_1_y_a0_mean` | mean | -0.35 to 0.35 | 0.055 |
+| `sampler_amber_inv_1_y_a0_sigma` | sample standard deviation | 0.75 to 1.33 | 0.925 |
+| `sampler_amber_inv_1_y_a1_mean` | mean | -0.35 to 0.35 | 0.204 |
+| `sampler_amber_inv_1_y_a1_sigma` | sample standard deviation | 0.75 to 1.33 | 1.097 |
+
+The measured column came from `signoff run signoff/amber.toml --only spec -j 3` against the Monte Carlo of `bin/amber-upset mc -samples 200` (seed 1), whose figures are 14.48 fC and 0.3248 fC for a0 and 24.98 fC and 1.152 fC for a1.
+
+The bounds follow from the sampling noise of 200 samples. The mean of either side has a noise of 0.071 of its sigma and the standard deviation one of about 0.05 of itself, and the two sides add. The normalised mean therefore has a noise of about 0.10, and the normalised sigma a relative noise of about 0.075. The mean bounds lie about 3.5 noise deviations from 0, and the sigma bounds, a factor of 1.33 either side of 1, lie about 3.8 deviations away in the logarithm, so sampling alone rarely fails a row. A factor of 2 in one device type's mismatch scales the sigma of the strike that device decides by 2 and leaves the other strike alone. In a probe run on this machine (not committed), the same 200 z vectors of the project's decks with the pfet entry times 2 or 1/2 put the a0 sigma at 0.509 or 2.030, and with the nfet entry times 2 or 1/2 put the a1 sigma at 0.543 or 2.175. Each is at least 4.6 noise deviations outside a bound. The normalised means moved by at most 0.1, because Qcrit is nearly linear in z over these spreads, so the mean rows catch a shift of the nominal models and not a scale error.
+
 ## Replay in signoff
 
 Each cell has a bench of its own in `benches/`, written apart from the deck writer, that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
