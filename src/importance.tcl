@@ -63,17 +63,9 @@ proc amber::importance::estimate {state centre count seed stream} {
         incr failures
     }
 
-    # Take the mean and its standard error in two passes
-    set sum 0.0
-    foreach weight $weights {
-        set sum [expr {$sum + $weight}]
-    }
-    set p [expr {$sum / $count}]
-    set squares 0.0
-    foreach weight $weights {
-        set squares [expr {$squares + ($weight - $p) ** 2}]
-    }
-    set stderr [expr {sqrt($squares / ($count - 1) / $count)}]
+    # Take the mean and its standard error
+    lassign [amber::stats::moments $weights] p deviation
+    set stderr [expr {$deviation / sqrt($count)}]
     if {![amber::units::finite $p] || ![amber::units::finite $stderr]} {
         Fail "estimate $p with standard error $stderr is not finite"
     }

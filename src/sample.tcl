@@ -382,24 +382,6 @@ proc amber::sample::Budget {id command plan jobs} {
     return [join $lines \n]
 }
 
-# Return the mean and the standard deviation of a list of values
-proc amber::sample::moments {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        Fail "the moments need at least two values, not $count"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
-}
-
 # Write the mean and sigma of amber_inv_1's Monte Carlo Qcrit for the signoff sampler bench
 proc amber::sample::sampler_text {id} {
     set lines [list "* Monte Carlo Qcrit of amber_inv_1 in fC, written by bin/amber-upset mc"]
@@ -408,7 +390,7 @@ proc amber::sample::sampler_text {id} {
         if {"none" in $values} {
             Fail "amber_inv_1 Y $state reads none in a Monte Carlo sample, so its mean is not defined"
         }
-        lassign [moments [lmap value $values {expr {$value * 1e15}}]] mean sigma
+        lassign [amber::stats::moments [lmap value $values {expr {$value * 1e15}}]] mean sigma
         lappend lines ".param au_mc_amber_inv_1_y_${state}_mean = [format %.6g $mean]"
         lappend lines ".param au_mc_amber_inv_1_y_${state}_sigma = [format %.6g $sigma]"
         lappend lines "* [llength $values] samples"
@@ -427,7 +409,7 @@ proc amber::sample::Spread {id name pair} {
     if {[llength $numbers] < 2} {
         return "Qcrit read none in $none of [llength $values] samples"
     }
-    lassign [moments $numbers] mean sigma
+    lassign [amber::stats::moments $numbers] mean sigma
     set text [format "Qcrit mean %.4g fC, sigma %.4g fC, least %.4g fC" $mean $sigma \
         [tcl::mathfunc::min {*}$numbers]]
     if {$none > 0} {
@@ -477,23 +459,12 @@ proc amber::sample::mc {args} {
             lappend lines [format "%-14s %-6s %-5s %s" $name {*}$pair [Spread $id $name $pair]]
         }
     }
-    lappend lines ""
-    dict for {name strikes} $plan {
-        set table [file join $out $name.tsv]
-        amber::qcrit::write_file $table [table $id $name "bin/amber-upset mc"]
-        lappend lines "$name: samples with their deck keys in $table"
-    }
     if {[dict exists $plan amber_inv_1]} {
         set sampler [file join $out sampler.spice]
         amber::qcrit::write_file $sampler [sampler_text $id]
-        lappend lines "amber_inv_1: mean and sigma for the signoff sampler bench in $sampler"
+        lappend lines "" "amber_inv_1: mean and sigma for the signoff sampler bench in $sampler"
     }
-    lappend lines [Budget $id mc $plan [dict get $options -jobs]]
-    lappend lines [format "stage mc: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-    set text [join $lines \n]
-    amber::qcrit::write_file [file join $out report.txt] $text\n
-    destroy $id
-    return [dict create report $text results $results]
+    return [Finish $id mc $plan $options $lines $results $started]
 }
 
 # Run scaled-sigma sampling on the cell decks and return the report
@@ -549,15 +520,20 @@ proc amber::sample::sss {args} {
         }
     }
 
-    # Write the tables and the budget
+    return [Finish $id sss $plan $options $lines $results $started]
+}
+
+# Write the tables, the budget and the report of a sampling command, and drop its run
+proc amber::sample::Finish {id command plan options lines results started} {
+    set out [dict get $options -out]
     lappend lines ""
     dict for {name strikes} $plan {
         set table [file join $out $name.tsv]
-        amber::qcrit::write_file $table [table $id $name "bin/amber-upset sss"]
+        amber::qcrit::write_file $table [table $id $name "bin/amber-upset $command"]
         lappend lines "$name: samples with their deck keys in $table"
     }
-    lappend lines [Budget $id sss $plan [dict get $options -jobs]]
-    lappend lines [format "stage sss: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    lappend lines [Budget $id $command $plan [dict get $options -jobs]]
+    lappend lines [format "stage %s: %.1f s" $command [expr {([clock milliseconds] - $started) / 1000.0}]]
     set text [join $lines \n]
     amber::qcrit::write_file [file join $out report.txt] $text\n
     destroy $id

@@ -305,17 +305,8 @@ proc amber::spec::read_cell {args} {
     return
 }
 
-# Read a strike entry
-proc amber::spec::read_strike {args} {
-    variable reading
-    set line [dict get $reading line]
-    set cell [Name strike [Leading strike $args "a cell name"]]
-    set options [Options strike [lrange $args 1 end] {-state -node -polarity -observe}]
-    set state [Name -state [dict get $options -state]]
-    set observe [Name -observe [dict get $options -observe]]
-
-    # Check the struck node or node pair
-    set text [dict get $options -node]
+# Check a struck node or node pair
+proc amber::spec::Nodes {text} {
     if {[catch {llength $text} count] || $count < 1 || $count > 2} {
         Error "-node \"$text\" must be one node name or a pair of two"
     }
@@ -325,6 +316,19 @@ proc amber::spec::read_strike {args} {
     if {$count == 2 && [lindex $text 0] eq [lindex $text 1]} {
         Error "-node pair \"$text\" names the same node twice"
     }
+    return $text
+}
+
+# Read a strike entry
+proc amber::spec::read_strike {args} {
+    variable reading
+    set line [dict get $reading line]
+    set cell [Name strike [Leading strike $args "a cell name"]]
+    set options [Options strike [lrange $args 1 end] {-state -node -polarity -observe}]
+    set state [Name -state [dict get $options -state]]
+    set observe [Name -observe [dict get $options -observe]]
+
+    set text [Nodes [dict get $options -node]]
     set polarity [dict get $options -polarity]
     if {$polarity ni {sink source}} {
         Error "-polarity \"$polarity\" must be sink or source"
@@ -412,13 +416,7 @@ proc amber::spec::read_proof {args} {
     set cell [Name proof [Leading proof $args "a cell name"]]
     set options [Options proof [lrange $args 1 end] {-state -node -qspec}]
     set state [Name -state [dict get $options -state]]
-    set text [dict get $options -node]
-    if {[catch {llength $text} count] || $count < 1 || $count > 2} {
-        Error "-node \"$text\" must be one node name or a pair of two"
-    }
-    foreach node $text {
-        Name -node $node
-    }
+    set text [Nodes [dict get $options -node]]
     set qspec [Positive -qspec [dict get $options -qspec] charge]
     foreach proof [dict get $reading proofs] {
         if {[dict get $proof cell] eq $cell && [dict get $proof state] eq $state

@@ -736,3 +736,21 @@ proc amber::stats::percentile {values fraction} {
     }
     return [expr {$first + $difference * $weight}]
 }
+
+# Return the mean and the sample standard deviation of a list, in two passes
+proc amber::stats::moments {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        Fail "the moments need at least two values, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}

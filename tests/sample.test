@@ -314,8 +314,8 @@ test sample-limits-1 {a proof strike is sampled against its proof Qspec as well 
 } -result {{{spec 5e-15} {proof 1.39e-14}} {{spec 5e-15}} {{spec 2e-14}}}
 
 test sample-moments-1 {mean and sample standard deviation, in either order, and too few values fail} -body {
-    list [amber::sample::moments {1.0 2.0 4.0 8.0}] [amber::sample::moments {8.0 4.0 2.0 1.0}] \
-        [catch {amber::sample::moments {1.0}} message] $message
+    list [amber::stats::moments {1.0 2.0 4.0 8.0}] [amber::stats::moments {8.0 4.0 2.0 1.0}] \
+        [catch {amber::stats::moments {1.0}} message] $message
 } -result {{3.75 3.095695936834452} {3.75 3.095695936834452} 1 {the moments need at least two values, not 1}}
 
 puts "sample.test: the Monte Carlo run"
