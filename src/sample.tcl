@@ -315,6 +315,20 @@ proc amber::sample::limits {spec name pair} {
     return $limits
 }
 
+# Return each cell, pair, limit kind and Qspec that a plan is judged against
+proc amber::sample::judged {spec plan} {
+    set result {}
+    dict for {name strikes} $plan {
+        foreach strike $strikes {
+            set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
+            foreach limit [limits $spec $name $pair] {
+                lappend result $name $pair {*}$limit
+            }
+        }
+    }
+    return $result
+}
+
 # Read the spec, measure the nominal Qcrit of the cells and create the run
 proc amber::sample::Prepare {command options names} {
     set spec [amber::spec::load [dict get $options -spec]]
@@ -437,19 +451,13 @@ proc amber::sample::mc {args} {
         "95% interval (Clopper-Pearson)"]
     lappend lines $header [string repeat - [string length $header]]
     set results {}
-    dict for {name strikes} $plan {
-        foreach strike $strikes {
-            set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
-            foreach limit [limits $spec $name $pair] {
-                lassign $limit kind qspec
-                context $id mc 1 $seed $amber::mc::stream
-                set result [amber::mc::run [state $id $name $pair $qspec] $count $seed]
-                lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec]]
-                lappend lines [format "%-14s %-6s %-5s %-5s %8s %9s %10.4g  %.4g .. %.4g" $name {*}$pair $kind \
-                    [amber::units::format_fc $qspec] "[dict get $result failures]/$count" \
-                    [dict get $result p] [dict get $result lower] [dict get $result upper]]
-            }
-        }
+    foreach {name pair kind qspec} [judged $spec $plan] {
+        context $id mc 1 $seed $amber::mc::stream
+        set result [amber::mc::run [state $id $name $pair $qspec] $count $seed]
+        lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec]]
+        lappend lines [format "%-14s %-6s %-5s %-5s %8s %9s %10.4g  %.4g .. %.4g" $name {*}$pair $kind \
+            [amber::units::format_fc $qspec] "[dict get $result failures]/$count" \
+            [dict get $result p] [dict get $result lower] [dict get $result upper]]
     }
 
     # Describe the spread and the runs
@@ -495,29 +503,23 @@ proc amber::sample::sss {args} {
     set lines [list [format "Scaled-sigma sampling on cell decks: %d samples at each scale %s, seed %d, streams %s" \
         $count [join $scales {, }] $seed [join [lmap scale $scales {amber::sss::stream_of $scale}] {, }]]]
     set results {}
-    dict for {name strikes} $plan {
-        foreach strike $strikes {
-            set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
-            foreach limit [limits $spec $name $pair] {
-                lassign $limit kind qspec
-                set state [state $id $name $pair $qspec]
-                set counts {}
-                foreach scale $scales {
-                    context $id sss $scale $seed [amber::sss::stream_of $scale]
-                    lappend counts [amber::mc::failures $state $count $scale $seed [amber::sss::stream_of $scale]]
-                }
-                set result [amber::sss::estimate $scales $counts $count $refits $seed]
-                dict set result name "$name [join $pair] at $kind Qspec [amber::units::format_fc $qspec] fC"
-                context $id mc 1 $seed $amber::mc::stream
-                set brute [amber::mc::run $state [dict get $samples mc] $seed]
-                lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec \
-                    mc $brute]]
-                lappend lines "" [amber::sss::report $result]
-                lappend lines [format "  %-22s %.4g .. %.4g (%d of %d failing, seed %d, stream %d)" \
-                    "Monte Carlo 95%" [dict get $brute lower] [dict get $brute upper] \
-                    [dict get $brute failures] [dict get $brute count] $seed [dict get $brute stream]]
-            }
+    foreach {name pair kind qspec} [judged $spec $plan] {
+        set state [state $id $name $pair $qspec]
+        set counts {}
+        foreach scale $scales {
+            context $id sss $scale $seed [amber::sss::stream_of $scale]
+            lappend counts [amber::mc::failures $state $count $scale $seed [amber::sss::stream_of $scale]]
         }
+        set result [amber::sss::estimate $scales $counts $count $refits $seed]
+        dict set result name "$name [join $pair] at $kind Qspec [amber::units::format_fc $qspec] fC"
+        context $id mc 1 $seed $amber::mc::stream
+        set brute [amber::mc::run $state [dict get $samples mc] $seed]
+        lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec \
+            mc $brute]]
+        lappend lines "" [amber::sss::report $result]
+        lappend lines [format "  %-22s %.4g .. %.4g (%d of %d failing, seed %d, stream %d)" \
+            "Monte Carlo 95%" [dict get $brute lower] [dict get $brute upper] \
+            [dict get $brute failures] [dict get $brute count] $seed [dict get $brute stream]]
     }
 
     return [Finish $id sss $plan $options $lines $results $started]
