@@ -392,4 +392,38 @@ for index, column in enumerate(sys.argv[2:4]):
 } $values $column0 $column1
 } -result "agrees\nagrees"
 
+test sample-sss-1 {the SSS report gives every proof strike a fit or a reason, with the Monte Carlo interval beside it} -body {
+    set path [file join $::amber_test_root build sss report.txt]
+    if {![file isfile $path]} {
+        error "$path is missing; run bin/amber-upset sss first"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set results {}
+    foreach proof [dict get $spec proofs] {
+        set title "Scaled-sigma sampling on [dict get $proof cell] [join [dict get $proof nodes] +] [dict get $proof state]\
+            at proof Qspec [amber::units::format_fc [dict get $proof qspec]] fC"
+        set start [string first $title $text]
+        if {$start < 0} {
+            lappend results "no block for $title"
+            continue
+        }
+        set block [lindex [split [string range $text $start end] \n] 0]
+        foreach line [lrange [split [string range $text $start end] \n] 1 end] {
+            if {$line eq ""} {
+                break
+            }
+            append block \n $line
+        }
+        set estimate [regexp -line {^  p = exp\(a \+ c\) +([0-9.e+-]+ \(|not estimated: \S)} $block]
+        set interval [regexp -line {^  95% interval +[0-9.e+-]+ \.\. [0-9.e+-]+ \(bootstrap} $block]
+        set estimated [regexp -line {^  p = exp\(a \+ c\) +[0-9]} $block]
+        set beside [regexp -line {^  Monte Carlo 95% +[0-9.e+-]+ \.\. [0-9.e+-]+ \(\d+ of 200 failing} $block]
+        puts "  [dict get $proof cell] [dict get $proof state]: [lindex [regexp -inline -line {^  p = exp.*$} $block] 0]"
+        lappend results [expr {$estimate && $beside && $interval == $estimated}]
+    }
+    set results
+} -result {1 1 1}
+
 cleanupTests
