@@ -214,7 +214,10 @@ proc amber::sample::measure {id name points} {
         }
         set started [clock milliseconds]
         set before $run(cached)
+        puts stderr "$run(label): [llength $jobs] decks of $name to the pool"
         set results [amber::pool::run $jobs {*}$options]
+        puts stderr [format "%s: %d decks of %s done, %d from the cache, in %.1f s" $run(label) [llength $jobs] $name \
+            [expr {$run(cached) - $before}] [expr {([clock milliseconds] - $started) / 1000.0}]]
         foreach key $wanted result $results {
             if {[dict get $result key] ne $key} {
                 Fail "the pool returned deck [dict get $result key] for deck $key"
@@ -363,7 +366,7 @@ proc amber::sample::Prepare {command options names} {
         dict set nominal [dict get $row cell] [list [dict get $row strike] [dict get $row state]] [dict get $row qcrit]
     }
     set id [create $spec $cells $plan $nominal [amber::qcrit::models $spec] \
-        -jobs [dict get $options -jobs] -bracket [dict get $samples bracket]]
+        -jobs [dict get $options -jobs] -bracket [dict get $samples bracket] -label $command]
     return [list $spec $plan $nominal $id]
 }
 
