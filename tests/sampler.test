@@ -5,6 +5,7 @@ set spec [amber::spec::load [amber::spec::default_file]]
 set cells [amber::cells::load]
 set inv [dict get $cells amber_inv_1]
 set models [amber::qcrit::models $spec]
+set fields [amber::deck::models $models]
 set bench [amber::path benches sampler_amber_inv_1.sp]
 
 set mc_plain {
@@ -68,7 +69,7 @@ proc run_bench {name cell mismatch mc {window ""}} {
 proc project_qcrit {name cell mismatch} {
     set scratch [scratch sampler-project-$name]
     set strikes [dict get [amber::qcrit::plan $::spec $::cells amber_inv_1] amber_inv_1]
-    set job [amber::deck::qcrit $::spec $cell $strikes $::models -mismatch $mismatch]
+    set job [amber::deck::qcrit $::spec $cell $strikes $::fields -mismatch $mismatch]
     set result [lindex [amber::pool::run [list $job] -jobs 1 -cache $scratch/cache -runs $scratch/runs] 0]
     set records [amber::pool::records $result qcrit]
     lmap pair {{Y a0} {Y a1}} {

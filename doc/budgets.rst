@@ -1,0 +1,53 @@
+Budgets
+=======
+
+Each budget of the plan is given below beside what was measured on this machine, with the run that measured it. CI runs on two cores, and ``.ci/run`` prints the time of every stage. The sampling stages also print, for each cell, the decks they wrote, the decks that ngspice ran and the time of one deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 30 24
+
+   * - Item
+     - Budget
+     - Measured
+     - Run
+   * - model load, flattened ``tt_mm``
+     - 0.4 s
+     - 0.34 to 0.40 s
+     - three ``ngspice -b`` runs of a deck that holds the models, one nfet and an operating point
+   * - sample deck of amber_inv_1 (two strikes)
+     - about 0.6 s
+     - @INV_1@ s
+     - the mc stage of ``.ci/run``, 200 decks on 2 jobs
+   * - sample deck of amber_inv_4 (two strikes)
+     - about 0.6 s
+     - @INV_4@ s
+     - the same
+   * - sample deck of amber_nand2_1 (four strikes)
+     - 1.3 s
+     - @NAND2_1@ s
+     - the same
+   * - sample deck of amber_nor2_1 (four strikes)
+     - 1.3 s
+     - @NOR2_1@ s
+     - the same
+   * - sample deck of amber_buf_1 (four strikes)
+     - 1.3 s
+     - @BUF_1@ s
+     - the same
+   * - writing and keying a deck
+     - under 5% of its ngspice time
+     - 8.0 ms a deck against 0.652 s of ngspice, 1.22% (1.90% with the run object of 0.22 s). Before the manifest line it was 1510.8 ms against 0.929 s, 163%.
+     - ``tclsh tools/deck_benchmark.tcl -jobs 3`` (50 sample decks of amber_inv_1 and amber_nand2_1); the earlier figure from the same script on the code before the manifest
+   * - sampling decks in CI
+     - 200 Monte Carlo decks for each listed cell, SSS on the proof cells at 50 to 200 per scale, 200 signoff sampler runs
+     - 1000 Monte Carlo decks (200 for each of the five cells), 1000 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1, with their 400 Monte Carlo decks read from the cache), 200 sampler runs in signoff
+     - the mc and sss stages of ``.ci/run`` (``-samples 200`` and ``-samples 100``) and its signoff stage
+   * - mc stage, sss stage
+     - within the CI total
+     - @MC@ s, @SSS@ s
+     - ``.ci/run`` on a clean clone
+   * - CI
+     - 60 minutes on 2 cores
+     - @CI@
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
