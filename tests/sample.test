@@ -308,6 +308,26 @@ test sample-none-1 {a strike reading none is no failure, and the table prints no
         [lrange [split [lindex [split [string trim $table] \n] end] \t] end-1 end]
 } -result {1 1 {none 20}}
 
+test sample-none-2 {a sample deck whose strike does not flip by qmax prints none, and the job passes} -body {
+    set cell [dict get $cells amber_inv_1]
+    set plan [amber::qcrit::plan $spec $cells amber_inv_1]
+    set job [amber::deck::qcrit $spec $cell [dict get $plan amber_inv_1] $fields -mismatch {} \
+        -nominal {{Y a0} 1.448e-14 {Y a1} 2e-15} -bracket 0.1]
+
+    # Lower qmax of the a1 block to 5 fC, under its Qcrit of about 25 fC
+    set deck [dict get $job deck]
+    set cut [string first "* strike Y state a1" $deck]
+    set tail [string range $deck $cut end]
+    if {$cut < 0 || [string first "6e-14" $tail] < 0} {
+        error "the a1 block or its qmax is not in the deck"
+    }
+    dict set job deck "[string range $deck 0 [expr {$cut - 1}]][string map {6e-14 5e-15} $tail]"
+    set dir [scratch sample-none]
+    set result [lindex [amber::pool::run [list $job] -jobs 1 -cache [file join $dir cache] -runs [file join $dir run]] 0]
+    list [dict get [amber::sample::values $result] {Y a1}] [dict get [amber::pool::records $result bracket] {Y a1}] \
+        [expr {abs([dict get [amber::sample::values $result] {Y a0}] - 1.448e-14) <= 2e-17}]
+} -result {none {5E-15 none 0} 1}
+
 test sample-limits-1 {a proof strike is sampled against its proof Qspec as well as the cell's} -body {
     list [amber::sample::limits $spec amber_inv_1 {Y a0}] [amber::sample::limits $spec amber_nand2_1 {Y b01}] \
         [amber::sample::limits $spec amber_inv_4 {Y a0}]
