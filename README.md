@@ -181,7 +181,7 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 | amber_inv_1 Y a1 | 22.8 fC | 0.035 (7/200), 0.01419 .. 0.07078 | not estimated: 18 of 1000 refits gave p above 1 (fit p = 0.0096) | 24.98 fC, 1.152 fC |
 | amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 39 of 1000 refits gave p above 1 (fit p = 0.022) | 14.25 fC, 0.5835 fC |
 
-The Monte Carlo figures came from `bin/amber-upset mc -jobs 2 -samples 200` and the SSS figures from `bin/amber-upset sss -jobs 2 -samples 100`, both with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here.
+The Monte Carlo figures came from `bin/amber-upset mc -jobs 2 -samples 200` and the SSS figures from `bin/amber-upset sss -jobs 2 -samples 100`, both with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
 ### Independent sampler in signoff
 
