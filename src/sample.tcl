@@ -106,7 +106,6 @@ proc amber::sample::create {spec cells plan nominal models args} {
     set run(bracket) [dict get $options -bracket]
     set run(label) [dict get $options -label]
     set run(context) {}
-    set run(decks) 0
     set run(cached) 0
     set params [amber::kit::mismatch_params [lindex $models 1]]
     dict for {name strikes} $plan {
@@ -224,7 +223,6 @@ proc amber::sample::measure {id name points} {
             }
             set run(result,$key) [values $result]
         }
-        incr run(decks) [llength $jobs]
         incr run(decks,$name) [llength $jobs]
         incr run(ran,$name) [expr {[llength $jobs] - ($run(cached) - $before)}]
         if {$run(cached) - $before < [llength $jobs]} {

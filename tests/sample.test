@@ -328,6 +328,25 @@ test sample-none-2 {a sample deck whose strike does not flip by qmax prints none
         [expr {abs([dict get [amber::sample::values $result] {Y a0}] - 1.448e-14) <= 2e-17}]
 } -result {none {5E-15 none 0} 1}
 
+test sample-rows-1 {a sample index that gives another deck under the same estimator, scale and seed fails} -body {
+    set id [sample_run amber_inv_1]
+    upvar #0 amber::sample::run$id run
+    foreach {point key} {{0.5 0.5} firstkey {0.25 0.25} secondkey} {
+        set run(point,amber_inv_1,$point) $key
+        set run(result,$key) {{Y a0} 1.4e-14 {Y a1} 2.5e-14}
+    }
+    amber::sample::context $id mc 1 1 1
+    amber::sample::measure $id amber_inv_1 {{0.5 0.5}}
+    amber::sample::context $id mc 1 1 1
+    set again [catch {amber::sample::measure $id amber_inv_1 {{0.5 0.5}}}]
+    amber::sample::context $id mc 1 1 1
+    set other [catch {amber::sample::measure $id amber_inv_1 {{0.25 0.25}}} message]
+    amber::sample::context $id sss 2 1 102
+    set scaled [catch {amber::sample::measure $id amber_inv_1 {{0.25 0.25}}}]
+    amber::sample::destroy $id
+    list $again $other $message $scaled
+} -result {0 1 {sample 0 of amber_inv_1 under mc 1 1 1 gave another deck than before} 0}
+
 test sample-limits-1 {a proof strike is sampled against its proof Qspec as well as the cell's} -body {
     list [amber::sample::limits $spec amber_inv_1 {Y a0}] [amber::sample::limits $spec amber_nand2_1 {Y b01}] \
         [amber::sample::limits $spec amber_inv_4 {Y a0}]
