@@ -194,7 +194,7 @@ The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch wit
 | `sampler_amber_inv_1_y_a1_mean` | mean | -0.35 to 0.35 | 0.204 |
 | `sampler_amber_inv_1_y_a1_sigma` | sample standard deviation | 0.75 to 1.33 | 1.097 |
 
-The measured column came from `signoff run signoff/amber.toml --only spec -j 3` against the Monte Carlo of `bin/amber-upset mc -samples 200` (seed 1), whose figures are 14.48 fC and 0.3248 fC for a0 and 24.98 fC and 1.152 fC for a1.
+The measured column came from the signoff stage of `.ci/run` on a clean clone (`signoff run signoff/amber.toml`, after `bin/amber-upset mc -jobs 2 -samples 200` with seed 1, whose figures are 14.48 fC and 0.3248 fC for a0 and 24.98 fC and 1.152 fC for a1).
 
 The bounds follow from the sampling noise of 200 samples. The mean of either side has a noise of 0.071 of its sigma and the standard deviation one of about 0.05 of itself, and the two sides add. The normalised mean therefore has a noise of about 0.10, and the normalised sigma a relative noise of about 0.075. The mean bounds lie about 3.5 noise deviations from 0, and the sigma bounds, a factor of 1.33 either side of 1, lie about 3.8 deviations away in the logarithm, so sampling alone rarely fails a row. A factor of 2 in one device type's mismatch scales the sigma of the strike that device decides by 2 and leaves the other strike alone. In a probe run on this machine (not committed), the same 200 z vectors of the project's decks with the pfet entry times 2 or 1/2 put the a0 sigma at 0.509 or 2.030, and with the nfet entry times 2 or 1/2 put the a1 sigma at 0.543 or 2.175. Each is at least 4.6 noise deviations outside a bound. The normalised means moved by at most 0.1, because Qcrit is nearly linear in z over these spreads, so the mean rows catch a shift of the nominal models and not a scale error.
 
