@@ -99,24 +99,26 @@ proc amber::deck::include_closure {path {section ""}} {
     return $seen
 }
 
-# Return the path by which a deck names a model file
-# A file below build/models is named through the models link that the pool
-# places in each run folder, so that no deck names the checkout.
-proc amber::deck::model_path {path} {
-    set folder [file normalize [amber::path build models]]/
+# Return a path below a folder relative to it, or the path itself when it lies elsewhere
+proc amber::deck::below {folder path} {
+    set folder [file normalize $folder]/
     if {[string equal -length [string length $folder] $folder $path]} {
-        return models/[string range $path [string length $folder] end]
+        return [string range $path [string length $folder] end]
     }
     return $path
 }
 
+# Return the path by which a deck names a model file
+# A file below build/models is named through the models link that the pool
+# places in each run folder, so that no deck names the checkout.
+proc amber::deck::model_path {path} {
+    set relative [below [amber::path build models] $path]
+    return [expr {$relative eq $path ? $path : "models/$relative"}]
+}
+
 # Return the path by which a manifest names a file
 proc amber::deck::manifest_path {path} {
-    set root [file normalize [amber::path]]/
-    if {[string equal -length [string length $root] $root $path]} {
-        return [string range $path [string length $root] end]
-    }
-    return $path
+    return [below [amber::path] $path]
 }
 
 # Return the run object of a model choice: kind, section, model line and manifest hash

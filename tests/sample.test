@@ -245,14 +245,16 @@ test sample-check-1 {good records with a none pass} -body {
     refusal $good_records
 } -result accepted
 
-test sample-check-2 {a missing widen line, a repeated one, a garbled count and a foreign pair are refused} -body {
+test sample-check-2 {a missing widen line, a repeated one, a garbled count, a count past 999 and a foreign pair are refused} -body {
     list [refusal [lrange $good_records 0 4]] \
         [refusal [linsert $good_records end {widen {Y a1} 3}]] \
         [refusal [lreplace $good_records 2 2 {widen {Y a0} 1.5}]] \
         [refusal [lreplace $good_records 2 2 {widen {Y a0} {1 2}}]] \
+        [refusal [lreplace $good_records 2 2 {widen {Y a0} 1000}]] \
+        [refusal [lreplace $good_records 2 2 {widen {Y a0} 999}]] \
         [refusal [linsert $good_records end {widen {Y b0} 1}]] \
         [refusal [lreplace $good_records 0 0]]
-} -result {{no widen line for Y a1} {widen Y a1 appears twice} {widening count in line 'widen Y a0 = 1.5' is not one whole number} {widening count in line 'widen Y a0 = 1 2' is not one whole number} {unexpected pair Y b0 in line 'widen Y b0 = 1'} {no qcrit line for Y a0}}
+} -result {{no widen line for Y a1} {widen Y a1 appears twice} {widening count in line 'widen Y a0 = 1.5' is not one whole number} {widening count in line 'widen Y a0 = 1 2' is not one whole number} {widening count in line 'widen Y a0 = 1000' is not one whole number} accepted {unexpected pair Y b0 in line 'widen Y b0 = 1'} {no qcrit line for Y a0}}
 
 # Run a changed sample deck in a scratch pool and return its failure
 proc sample_failure {name from to} {
