@@ -5,7 +5,7 @@ namespace eval amber::cli {
     variable usage {usage: amber-upset COMMAND ?options?
 
 commands:
-  run     every built stage on the spec's cells (now: qcrit and liberty)
+  run     every built stage in order: qcrit, liberty, mc, sss and the path cases
   qcrit   nominal Qcrit of every strike in the spec
   liberty Liberty tables of the spec's combinational cells
   mc      brute Monte Carlo on the spec's cell decks, or on a path case (-case)
@@ -17,7 +17,7 @@ commands:
 options (each may also be written with two dashes, as in --case):
   -spec FILE    spec file (default: spec/sky130A_tt.spec)
   -jobs N       ngspice processes at once (default: what nproc gives)
-  -cells LIST   only these cells of the spec
+  -cells LIST   only these cells of the spec, separated by spaces or commas
   -case NAME    a path case of the spec (one-path, ten-path)
   -limit TIME   the path case's delay limit instead of the spec's (30ps)
   -seed N       seed instead of the spec's samples (or path_samples) seed
@@ -39,6 +39,12 @@ proc amber::cli::options {words} {
             return -code error -errorcode {AMBER USAGE} "option $flag needs a value"
         }
         set words [lassign $words value]
+        if {$flag eq "-cells"} {
+            set value [regexp -all -inline {[^\s,]+} $value]
+            if {[llength $value] == 0} {
+                return -code error -errorcode {AMBER USAGE} "-cells needs at least one cell name"
+            }
+        }
         if {$flag in {-jobs -samples} && (![regexp {^[0-9]+$} $value] || [scan $value %d] < 1)} {
             return -code error -errorcode {AMBER USAGE} "$flag takes a count of at least 1, not '$value'"
         }
@@ -247,6 +253,53 @@ proc amber::cli::wcp {options} {
     return 0
 }
 
+# Run the path cases of the spec with mc, sss and wcp
+proc amber::cli::paths {options} {
+    set file [expr {[dict exists $options -spec] ? [dict get $options -spec] : [amber::spec::default_file]}]
+    set spec [amber::spec::load $file]
+    set code 0
+    foreach name [dict keys [dict get $spec path_cases]] {
+        foreach command {mc sss wcp} {
+            if {[$command [dict create -spec $file -case $name]] != 0} {
+                puts "paths: $command on $name failed"
+                set code 1
+            }
+        }
+    }
+    return $code
+}
+
+# Run every built stage in order, stopping at the first that fails
+proc amber::cli::run {options} {
+    set stages {qcrit liberty mc sss paths}
+    set shared [dict filter $options key -spec -jobs -cells]
+    foreach stage $stages {
+        puts "run: stage $stage started"
+        flush stdout
+        set started [clock milliseconds]
+        set arguments [expr {$stage eq "paths" ? [dict filter $shared key -spec] : $shared}]
+        set failed [catch {$stage $arguments} code detail]
+        set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+        if {$failed} {
+            if {[lindex [dict get $detail -errorcode] 0] ne "AMBER"} {
+                puts stderr [dict get $detail -errorinfo]
+            }
+            puts "run: stage $stage failed after $seconds s: $code"
+        } elseif {$code != 0} {
+            set failed 1
+            puts "run: stage $stage failed after $seconds s with exit code $code"
+        } else {
+            puts "run: stage $stage passed in $seconds s"
+            continue
+        }
+        set rest [lrange $stages [lsearch -exact $stages $stage]+1 end]
+        puts "run: stopped at stage $stage[expr {[llength $rest] > 0 ? "; not started: [join $rest {, }]" : ""}]"
+        return 1
+    }
+    puts "run: every stage passed"
+    return 0
+}
+
 # Dispatch a command line and return the exit code
 proc amber::cli::main {argv} {
     variable usage
@@ -264,14 +317,7 @@ proc amber::cli::main {argv} {
                         return -code error -errorcode {AMBER USAGE} "$flag does not apply to $command"
                     }
                 }
-                if {$command eq "liberty"} {
-                    set code [liberty $options]
-                } else {
-                    set code [qcrit $options]
-                    if {$command eq "run" && $code == 0} {
-                        set code [liberty $options]
-                    }
-                }
+                set code [$command $options]
             }
             mc - sss - wcp {
                 set code [$command $options]

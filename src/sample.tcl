@@ -341,6 +341,9 @@ proc amber::sample::Prepare {command options names} {
         }
     }
     if {[llength $names] == 0} {
+        set names [dict get $spec samples mc_cells]
+    }
+    if {[llength $names] == 0} {
         set names [lsort -unique [lmap strike [dict get $spec strikes] {dict get $strike cell}]]
     }
     set plan [amber::qcrit::plan $spec $cells $names]
@@ -483,9 +486,12 @@ proc amber::sample::sss {args} {
     set spec [amber::spec::load [dict get $options -spec]]
     set names [dict get $options -cells]
     if {[llength $names] == 0} {
+        set names [dict get $spec samples sss_cells]
+    }
+    if {[llength $names] == 0} {
         set names [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
         if {[llength $names] == 0} {
-            Fail "[dict get $spec file]: no proof entry names a cell, so give -cells"
+            Fail "[dict get $spec file]: neither samples -sss_cells nor a proof entry names a cell, so give -cells"
         }
     }
     set samples [dict get $spec samples]

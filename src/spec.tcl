@@ -385,7 +385,7 @@ proc amber::spec::read_disagree_factor {args} {
 proc amber::spec::read_samples {args} {
     variable reading
     Once samples
-    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket}]
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -mc_cells -sss_cells}]
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
@@ -405,7 +405,27 @@ proc amber::spec::read_samples {args} {
         }
         dict set samples bracket $bracket
     }
+
+    # Read the cells that each sampling command runs on
+    foreach key {mc_cells sss_cells} {
+        dict set samples $key {}
+        if {![dict exists $options -$key]} {
+            continue
+        }
+        set text [dict get $options -$key]
+        if {[catch {llength $text} count] || $count == 0} {
+            Error "-$key \"$text\" must be a list of one or more cell names"
+        }
+        foreach name $text {
+            Name -$key $name
+            if {$name in [dict get $samples $key]} {
+                Error "-$key names $name twice"
+            }
+            dict lappend samples $key $name
+        }
+    }
     dict set reading spec samples $samples
+    dict set reading samples_line [dict get $reading line]
     return
 }
 
@@ -496,7 +516,7 @@ proc amber::spec::read_path_samples {args} {
 proc amber::spec::read_path_search {args} {
     variable reading
     Once path_search
-    set options [Options path_search $args {-starts -axes -step -iterations -tolerance -angle}]
+    set options [Options path_search $args {-starts -axes -step -iterations -halvings -tolerance -angle} {-difference}]
     set starts [Count -starts [dict get $options -starts] 1]
     set axes [Count -axes [dict get $options -axes]]
     if {1 + 2 * $axes > $starts} {
@@ -504,6 +524,14 @@ proc amber::spec::read_path_search {args} {
     }
     set step [Positive -step [dict get $options -step] sigma]
     set iterations [Count -iterations [dict get $options -iterations] 1]
+    set halvings [Count -halvings [dict get $options -halvings]]
+    set difference central
+    if {[dict exists $options -difference]} {
+        set difference [dict get $options -difference]
+        if {$difference ni {central forward}} {
+            Error "-difference \"$difference\" must be central or forward"
+        }
+    }
     set tolerance [Positive -tolerance [dict get $options -tolerance] sigma]
     set text [dict get $options -angle]
     set angle [Positive -angle $text angle]
@@ -511,7 +539,7 @@ proc amber::spec::read_path_search {args} {
         Error "-angle $text must be below 180deg"
     }
     dict set reading spec path_search [dict create starts $starts axes $axes step $step \
-        iterations $iterations tolerance $tolerance angle $angle]
+        iterations $iterations halvings $halvings difference $difference tolerance $tolerance angle $angle]
     return
 }
 
@@ -621,6 +649,14 @@ proc amber::spec::Finish {file last} {
         set cell [dict get $strike cell]
         if {![dict exists $cells $cell]} {
             lappend problems [list [dict get $strike line] "strike names $cell, which has no cell entry"]
+        }
+    }
+    foreach key {mc_cells sss_cells} {
+        foreach cell [dict get $reading spec samples $key] {
+            set struck [lsearch -exact [lmap strike [dict get $reading strikes] {dict get $strike cell}] $cell]
+            if {$struck < 0} {
+                lappend problems [list [dict get $reading samples_line] "samples -$key names $cell, which has no strike"]
+            }
         }
     }
     foreach proof [dict get $reading proofs] {

@@ -10,18 +10,25 @@ proc amber::wcp::Fail {message} {
 }
 
 # Check the settings and return them as numbers
+# The difference scheme is central unless the settings name forward.
 proc amber::wcp::Settings {settings} {
     if {[catch {dict size $settings}]} {
         Fail "settings \"$settings\" are not a dict"
     }
-    foreach key {starts axes step iterations tolerance angle seed stream} {
+    foreach key {starts axes step iterations halvings tolerance angle seed stream} {
         if {![dict exists $settings $key]} {
             Fail "setting $key is missing"
         }
     }
+    if {![dict exists $settings difference]} {
+        dict set settings difference central
+    }
+    if {[dict get $settings difference] ni {central forward}} {
+        Fail "setting difference \"[dict get $settings difference]\" must be central or forward"
+    }
 
     # Read the counts
-    foreach {key least} {starts 1 axes 0 iterations 1} {
+    foreach {key least} {starts 1 axes 0 iterations 1 halvings 0} {
         set value [dict get $settings $key]
         if {![regexp {^[0-9]{1,9}$} $value] || [scan $value %d] < $least} {
             Fail "setting $key \"$value\" must be a count of at least $least"
@@ -71,64 +78,116 @@ proc amber::wcp::Evaluate {state points tallyVar} {
     return [amber::limit::evaluate $state $points]
 }
 
-# Return g and its forward-difference gradient at a point
-proc amber::wcp::Gradient {state point step tallyVar} {
+# Return g and its finite-difference gradient at a point
+# A central difference costs 2n + 1 evaluations and a forward one n + 1.
+proc amber::wcp::Gradient {state point step scheme tallyVar} {
     upvar 1 $tallyVar tally
     set points [list $point]
+    set signs [expr {$scheme eq "central" ? {1 -1} : {1}}]
     for {set index 0} {$index < [llength $point]} {incr index} {
-        lappend points [lreplace $point $index $index [expr {[lindex $point $index] + $step}]]
+        set value [lindex $point $index]
+        foreach sign $signs {
+            lappend points [lreplace $point $index $index [expr {$value + $sign * $step}]]
+        }
     }
     set values [Evaluate $state $points tally]
     set g [lindex $values 0]
-    set gradient [lmap value [lrange $values 1 end] {expr {($value - $g) / $step}}]
+    set gradient {}
+    if {$scheme eq "central"} {
+        foreach {above below} [lrange $values 1 end] {
+            lappend gradient [expr {($above - $below) / (2.0 * $step)}]
+        }
+    } else {
+        foreach value [lrange $values 1 end] {
+            lappend gradient [expr {($value - $g) / $step}]
+        }
+    }
     return [list $g $gradient]
 }
 
-# Walk HL-RF steps from a start
-# FIRST holds g and the gradient at the start when they are already known.
+# Return the merit 0.5 |z|^2 + c |g| of a point
+proc amber::wcp::Merit {point g weight} {
+    return [expr {0.5 * [Dot $point $point] + $weight * abs($g)}]
+}
+
+# Walk improved HL-RF steps from a start
+# Each step takes the HL-RF direction and a length found by halving on the merit, because plain
+# HL-RF steps cycle where beta times the boundary's curvature exceeds 1. FIRST holds g and the
+# gradient at the start when they are already known.
 proc amber::wcp::Walk {state settings point first tallyVar} {
     upvar 1 $tallyVar tally
     set step [dict get $settings step]
+    set scheme [dict get $settings difference]
     set tolerance [dict get $settings tolerance]
     set iterations [dict get $settings iterations]
+    set halvings [dict get $settings halvings]
+    set steps 0
+    set halved 0
     for {set iteration 1} {$iteration <= $iterations} {incr iteration} {
         if {$iteration == 1 && $first ne {}} {
             lassign $first g gradient
         } else {
-            lassign [Gradient $state $point $step tally] g gradient
+            lassign [Gradient $state $point $step $scheme tally] g gradient
         }
 
-        # Step to the nearest point of the linearised boundary
+        # Aim at the nearest point of the linearised boundary
         set squared [Dot $gradient $gradient]
         if {$squared == 0} {
             return [dict create status "not estimated" reason "zero gradient at iteration $iteration" \
-                iterations $iteration point $point]
+                iterations $iteration steps $steps halvings $halved point $point]
         }
         set scale [expr {([Dot $gradient $point] - $g) / $squared}]
-        set next [lmap component $gradient {expr {$scale * $component}}]
-        if {![amber::units::finite $squared] || ![amber::units::finite [Dot $next $next]]} {
+        set target [lmap component $gradient {expr {$scale * $component}}]
+        if {![amber::units::finite $squared] || ![amber::units::finite [Dot $target $target]]} {
             return [dict create status "not estimated" reason "step at iteration $iteration is not a finite number" \
-                iterations $iteration point $point]
+                iterations $iteration steps $steps halvings $halved point $point]
         }
         set norm [expr {sqrt($squared)}]
-        set moved [Norm [lmap a $next b $point {expr {$a - $b}}]]
-        set point $next
-        if {$moved > $tolerance || abs($g) / $norm > $tolerance} {
-            continue
+        set direction [lmap a $target b $point {expr {$a - $b}}]
+        set length [Norm $direction]
+
+        # Test convergence on the full step, and accept its end only on a fresh evaluation
+        if {$length <= $tolerance && abs($g) / $norm <= $tolerance} {
+            set point $target
+            set g [lindex [Evaluate $state [list $point] tally] 0]
+            set offset [expr {abs($g) / $norm}]
+            if {$offset > $tolerance} {
+                return [dict create status "not converged" \
+                    reason "end point is [format %.3g $offset] sigma off the boundary on a fresh evaluation" \
+                    iterations $iteration steps $steps halvings $halved point $point]
+            }
+            return [dict create status converged reason {} iterations $iteration steps $steps \
+                halvings $halved point $point]
         }
 
-        # Accept the end point only if a fresh evaluation puts it on the boundary
-        set g [lindex [Evaluate $state [list $point] tally] 0]
-        set offset [expr {abs($g) / $norm}]
-        if {$offset > $tolerance} {
-            return [dict create status "not converged" \
-                reason "end point is [format %.3g $offset] sigma off the boundary on a fresh evaluation" \
-                iterations $iteration point $point]
+        # Halve the step until the merit falls enough
+        set weight [expr {2.0 * max([Norm $point], [Norm $target]) / $norm}]
+        set merit [Merit $point $g $weight]
+        set slope [expr {[Dot $point $direction] - $weight * abs($g)}]
+        set fraction 1.0
+        set accepted 0
+        for {set trial 0} {$trial <= $halvings} {incr trial} {
+            set candidate [lmap z $point d $direction {expr {$z + $fraction * $d}}]
+            set value [lindex [Evaluate $state [list $candidate] tally] 0]
+            if {[Merit $candidate $value $weight] <= $merit + 0.5 * $fraction * $slope} {
+                set accepted 1
+                break
+            }
+            if {$trial < $halvings} {
+                set fraction [expr {$fraction / 2.0}]
+                incr halved
+            }
         }
-        return [dict create status converged reason {} iterations $iteration point $point]
+        if {!$accepted} {
+            return [dict create status "not converged" \
+                reason "no step down to [format %g $fraction] of the HL-RF step lowers the merit at iteration $iteration" \
+                iterations $iteration steps $steps halvings $halved point $point]
+        }
+        set point $candidate
+        incr steps
     }
     return [dict create status "not converged" reason "iteration limit $iterations reached" \
-        iterations $iterations point $point]
+        iterations $iterations steps $steps halvings $halved point $point]
 }
 
 # Return the index of the least of a list of values, ties to the lower index
@@ -213,16 +272,17 @@ proc amber::wcp::Regions {starts variables angle tolerance} {
 proc amber::wcp::search {state settings} {
     set settings [Settings $settings]
     set step [dict get $settings step]
+    set scheme [dict get $settings difference]
     set variables [dict get $state variables]
     set dimension [amber::limit::dimension $state]
     set tally {evaluations 0 batches 0}
     set result [dict create status "not estimated" reason {} g0 {} gradient0 {} starts {} regions {} \
         global {} beta {} p {} point {} dominant {} evaluations 0 batches 0 \
-        seed [dict get $settings seed] stream [dict get $settings stream]]
+        difference $scheme seed [dict get $settings seed] stream [dict get $settings stream]]
 
     # Evaluate the origin and its gradient
     set origin [lrepeat $dimension 0.0]
-    lassign [Gradient $state $origin $step tally] g0 gradient0
+    lassign [Gradient $state $origin $step $scheme tally] g0 gradient0
     dict set result g0 $g0
     dict set result gradient0 $gradient0
     if {[Dot $gradient0 $gradient0] == 0} {
@@ -311,7 +371,7 @@ proc amber::wcp::Shares {dominant} {
 # Return a plain-text report of a search
 proc amber::wcp::report {result state} {
     set lines [list "Worst-case point search of [dict get $state name], dimension [amber::limit::dimension $state]"]
-    lappend lines [format "%-12s %-7s %10s  %s" start kind iterations result]
+    lappend lines [format "%-12s %-7s %10s %6s %9s  %s" start kind iterations steps halvings result]
     foreach entry [dict get $result starts] {
         set outcome [dict get $entry status]
         if {$outcome eq "converged"} {
@@ -319,8 +379,8 @@ proc amber::wcp::report {result state} {
         } elseif {[dict get $entry reason] ne {}} {
             append outcome ", [dict get $entry reason]"
         }
-        lappend lines [format "%-12s %-7s %10d  %s" [dict get $entry label] [dict get $entry kind] \
-            [dict get $entry iterations] $outcome]
+        lappend lines [format "%-12s %-7s %10d %6d %9d  %s" [dict get $entry label] [dict get $entry kind] \
+            [dict get $entry iterations] [dict get $entry steps] [dict get $entry halvings] $outcome]
     }
 
     # List the regions
@@ -341,6 +401,6 @@ proc amber::wcp::report {result state} {
         lappend lines "global: not estimated, [dict get $result reason]"
     }
     lappend lines "[dict get $result evaluations] g evaluations in [dict get $result batches] batches,\
-        seed [dict get $result seed], stream [dict get $result stream]"
+        [dict get $result difference] differences, seed [dict get $result seed], stream [dict get $result stream]"
     return [join $lines \n]
 }

@@ -41,6 +41,37 @@ test cli-6 {pending prints the list and exits 0 on the project's own list} -body
     list $code [string match "pending: * row(s)*" $output]
 } -result {0 1}
 
+test cli-12 {cell names are separated by spaces or commas, and a list of none is refused} -body {
+    list [amber::cli::options {-cells amber_inv_1,amber_nand2_1}] [amber::cli::options {-cells {amber_inv_1, amber_nand2_1}}] \
+        [amber::cli::options {-cells amber_inv_1}] [catch {amber::cli::options {-cells ,}} message] $message
+} -result {{-cells {amber_inv_1 amber_nand2_1}} {-cells {amber_inv_1 amber_nand2_1}} {-cells amber_inv_1} 1 {-cells needs at least one cell name}}
+
+puts "cli: the main job (a copy of the project without the liberty entry)"
+
+test cli-13 {a run whose liberty stage fails names it and starts no later stage} -setup {
+    set copy [file join /tmp amber-run-[pid]]
+    file delete -force $copy
+} -body {
+    copy_project $::amber_test_root $copy
+    set spec [file join $copy spec sky130A_tt.spec]
+    set text [amber::kit::read_text $spec]
+    regsub -line {^liberty .*$} $text {} text
+    amber::kit::write_text [file join $copy spec no_liberty.spec] $text
+    set here [pwd]
+    cd $copy
+    try {
+        set status [catch {exec [info nameofexecutable] bin/amber-upset run -spec spec/no_liberty.spec \
+            -cells amber_inv_1 -jobs 2 2>@1} output detail]
+    } finally {
+        cd $here
+    }
+    set stages [regexp -all -inline -line {^run: .*$} $output]
+    puts [join $stages \n]
+    list $status [lindex [dict get $detail -errorcode] end] [lmap line $stages {regsub { (in|after) [0-9.]+ s} $line {}}]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1 {{run: stage qcrit started} {run: stage qcrit passed} {run: stage liberty started} {run: stage liberty failed: spec spec/no_liberty.spec has no liberty entry} {run: stopped at stage liberty; not started: mc, sss, paths}}}
+
 puts "cli: path cases"
 
 test cli-7 {two-dash options are taken and a garbled seed or sample count is refused} -body {

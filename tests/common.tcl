@@ -16,6 +16,14 @@ proc scratch {name} {
     return $dir
 }
 
+# Copy the folders that a Qcrit run reads into a new project folder
+proc copy_project {from to} {
+    file mkdir [file join $to build]
+    foreach name {bin src templates cells spec build/models} {
+        file copy [file join $from $name] [file join $to $name]
+    }
+}
+
 # Run a Python checker and return what it prints
 proc python_check {script args} {
     set python [expr {[info exists ::env(AMBER_PYTHON)] ? $::env(AMBER_PYTHON) : "python3"}]

@@ -548,14 +548,6 @@ test deck-node-5 {the NAND inputs are tied in kit port order} -body {
 
 puts "deck.test: a copy of the project at another path (two Qcrit runs in child processes)"
 
-# Copy the folders that a Qcrit run reads into a new project folder
-proc copy_project {from to} {
-    file mkdir [file join $to build]
-    foreach name {bin src templates cells spec build/models} {
-        file copy [file join $from $name] [file join $to $name]
-    }
-}
-
 # Run the Qcrit stage in a project folder and return the pool's progress lines
 proc qcrit_progress {folder} {
     puts "deck.test: bin/amber-upset qcrit in $folder"

@@ -176,7 +176,7 @@ test spec-1.1 {the shipped spec loads with its values in SI units} -body {
     tt 1.8 25.0 5e-12 5e-11 2e-11 5e-13 {relative 0.03 absolute 1e-16} \
     {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
     {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} 6e-14 2.4e-13 2e-17 5e-11 \
-    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 200 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1}]
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 mc_cells {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} sss_cells {amber_inv_1 amber_nand2_1}}]
 
 test spec-1.2 {the shipped spec lists its strikes in file order} -body {
     set spec [amber::spec::load [amber::spec::default_file]]
@@ -352,7 +352,7 @@ test spec-5.5 {sample counts must be positive integers without units} -body {
         [variant_error mc_fraction {11 {samples -mc 2.5 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [variant_error mc_unit {11 {samples -mc 200x -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [dict get [variant_spec seed_zero {11 {samples -mc 1 -sss_scales {2} -sss_count 1 -wcp_starts 1 -seed 0}}] samples]
-} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0}}
+} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0 mc_cells {} sss_cells {}}}
 
 test spec-5.6 {scales must be at least 2, unique and ascending} -body {
     list [variant_error scale_one {11 {samples -mc 200 -sss_scales {1 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
@@ -372,7 +372,16 @@ test spec-5.8 {the sample bracket lies strictly between 0% and 100% and the boot
         [variant_error bracket_bare [list 11 "$line -bracket 10"]] \
         [variant_error bootstrap_zero [list 11 "$line -bootstrap 0"]] \
         [dict get [variant_spec bracket_edges [list 11 "$line -bracket 99.9% -bootstrap 1"]] samples]
-} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999}}
+} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999 mc_cells {} sss_cells {}}}
+
+test spec-5.10 {the sampled cells are struck cells of the spec, each named once} -body {
+    set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}
+    list [dict get [variant_spec sampled [list 11 "$line -mc_cells amber_inv_1 -sss_cells {amber_inv_1}"]] samples sss_cells] \
+        [variant_error sampled_unknown [list 11 "$line -mc_cells {amber_inv_1 amber_nokit_1}"]] \
+        [variant_error sampled_twice [list 11 "$line -sss_cells {amber_inv_1 amber_inv_1}"]] \
+        [variant_error sampled_empty [list 11 "$line -mc_cells {}"]] \
+        [variant_error sampled_garbled [list 11 "$line -sss_cells amber-inv"]]
+} -result {amber_inv_1 {{AMBER SPEC} {FILE:11: samples -mc_cells names amber_nokit_1, which has no strike}} {{AMBER SPEC} {FILE:11: -sss_cells names amber_inv_1 twice}} {{AMBER SPEC} {FILE:11: -mc_cells "" must be a list of one or more cell names}} {{AMBER SPEC} {FILE:11: -sss_cells "amber-inv" is not a plain name of letters, digits and underscores}}}
 
 test spec-5.9 {a proof point names a strike of the spec, at most once, with qmax at least twice its Qspec} -body {
     list [dict get [variant_spec proof_good {12 {proof amber_inv_1 -state a0 -node Y -qspec 20fC}}] proofs] \
@@ -464,7 +473,7 @@ set path_lines {
     12 {path_case one-path -mean 20ps -sigma 5ps -limit 45ps}
     13 {path_case ten-path -mean 20ps -sigma 5ps -limit 45ps -more 10 -more_sigma 4ps}
     14 {path_samples -mc 1000 -sss_scales {2 3 4 5 6} -sss_count 100000 -bootstrap 1000 -importance 200 -seed 1}
-    15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}
+    15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}
 }
 
 # Load the base spec with the path lines, some of them replaced
@@ -484,7 +493,7 @@ test spec-8.1 {the shipped spec holds both path cases in SI units} -body {
     list [dict keys [dict get $spec path_cases]] \
         [dict remove [amber::spec::path_case $spec ten-path] line] \
         [dict get $spec path_samples] [dict get $spec path_search]
-} -result {{one-path ten-path} {name ten-path mean 2e-11 sigma 5e-12 limit 4.5e-11 more 10 more_sigma 4e-12} {mc 100000 sss_scales {2 3 4 5 6} sss_count 100000 bootstrap 1000 importance 200 seed 1} {starts 6 axes 2 step 0.001 iterations 50 tolerance 1e-6 angle 10.0}}
+} -result {{one-path ten-path} {name ten-path mean 2e-11 sigma 5e-12 limit 4.5e-11 more 10 more_sigma 4e-12} {mc 100000 sss_scales {2 3 4 5 6} sss_count 100000 bootstrap 1000 importance 200 seed 1} {starts 6 axes 2 step 0.001 iterations 50 halvings 10 difference central tolerance 1e-6 angle 10.0}}
 
 test spec-8.2 {a one-path case has no further paths} -body {
     set spec [amber::spec::load [path_variant paths {}]]
@@ -508,11 +517,21 @@ test spec-8.5 {path cases need their samples and search settings} -body {
 } -result {{{AMBER SPEC} {FILE:14: missing entry path_samples, which the path cases need}} {{AMBER SPEC} {FILE:14: missing entry path_search, which the path cases need}}}
 
 test spec-8.6 {axis starts must fit in the start count, and the angle below 180 degrees} -body {
-    list [load_error [path_variant few_starts {15 {path_search -starts 4 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}}]] \
-        [dict get [amber::spec::load [path_variant just_enough {15 {path_search -starts 5 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}}]] path_search starts] \
-        [load_error [path_variant wide_angle {15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 180deg}}]] \
-        [load_error [path_variant step_unit {15 {path_search -starts 6 -axes 2 -step 0.001ps -iterations 50 -tolerance 1e-6sigma -angle 10deg}}]]
+    list [load_error [path_variant few_starts {15 {path_search -starts 4 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}}]] \
+        [dict get [amber::spec::load [path_variant just_enough {15 {path_search -starts 5 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}}]] path_search starts] \
+        [load_error [path_variant wide_angle {15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 180deg}}]] \
+        [load_error [path_variant step_unit {15 {path_search -starts 6 -axes 2 -step 0.001ps -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}}]]
 } -result {{{AMBER SPEC} {FILE:15: -axes 2 needs at least 5 starts, not 4}} 5 {{AMBER SPEC} {FILE:15: -angle 180deg must be below 180deg}} {{AMBER SPEC} {FILE:15: -step "0.001ps" is a time, expected a sigma level in sigma}}}
+
+test spec-8.10 {halvings and the difference scheme of the search: none, a fraction, an unknown scheme, forward and the default} -body {
+    set line {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}
+    list [load_error [path_variant no_halvings [list 15 $line]]] \
+        [load_error [path_variant half_halving [list 15 "$line -halvings 0.5"]]] \
+        [dict get [amber::spec::load [path_variant no_halving [list 15 "$line -halvings 0"]]] path_search halvings] \
+        [load_error [path_variant backward [list 15 "$line -halvings 10 -difference backward"]]] \
+        [dict get [amber::spec::load [path_variant forward [list 15 "$line -halvings 10 -difference forward"]]] path_search difference] \
+        [dict get [amber::spec::load [path_variant central [list 15 "$line -halvings 10"]]] path_search difference]
+} -result {{{AMBER SPEC} {FILE:15: path_search needs option -halvings}} {{AMBER SPEC} {FILE:15: -halvings "0.5" is not a count, expected a plain non-negative integer}} 0 {{AMBER SPEC} {FILE:15: -difference "backward" must be central or forward}} forward central}
 
 test spec-8.7 {an unknown case name fails with the cases the spec has} -body {
     set spec [amber::spec::load [path_variant cases {}]]

@@ -1,7 +1,7 @@
 # Worst-case point search tests
 source [file join [file dirname [info script]] common.tcl]
 
-set settings {starts 6 axes 2 step 0.001 iterations 50 tolerance 1e-6 angle 10 seed 1 stream 2}
+set settings {starts 6 axes 2 step 0.001 iterations 50 halvings 10 tolerance 1e-6 angle 10 seed 1 stream 2}
 set one_path {name one-path mean 20e-12 sigma 5e-12 limit 45e-12 more 0 more_sigma 4e-12}
 set ten_path {name ten-path mean 20e-12 sigma 5e-12 limit 45e-12 more 10 more_sigma 4e-12}
 
@@ -117,22 +117,39 @@ test wcp-one-7 {the report gives the starts, the regions and the global result} 
     set state [amber::analytic::state $one_path]
     set text [amber::wcp::report [amber::wcp::search $state $settings] $state]
     puts $text
-    list [regexp -line {^origin\s+origin\s+2\s+beta 5$} $text] \
+
+    # Count by hand: 3 at the origin; origin start 1 + 3 + 1; +path0 3 + 1; -path0 and each random start 3 + 1 + 3 + 1
+    list [regexp -line {^origin\s+origin\s+2\s+1\s+0\s+beta 5$} $text] \
         [regexp -line {^region 1: beta 5, dominant path0 100.0%, starts origin, } $text] \
         [regexp -line {^global: region 1, beta 5, p 2.867e-07, dominant path0 100.0%$} $text] \
-        [regexp -line {^28 g evaluations in 17 batches, seed 1, stream 2$} $text]
+        [regexp -line {^44 g evaluations in 22 batches, central differences, seed 1, stream 2$} $text]
 } -result {1 1 1 1}
+
+test wcp-one-8 {the origin start takes one full step, because the merit weight is positive at the origin} -body {
+    set result [search_case $one_path starts 1 axes 0]
+    set entry [lindex [dict get $result starts] 0]
+    puts "one-path origin: [dict get $entry iterations] iterations, [dict get $entry steps] step,\
+        [dict get $entry halvings] halvings, beta [dict get $entry beta]"
+    list [dict get $entry status] [dict get $entry steps] [dict get $entry halvings] \
+        [expr {abs([dict get $entry beta] - 5.0) <= 1e-9}]
+} -result {converged 1 0 1}
 
 puts "wcp.test: ten paths"
 
-test wcp-ten-1 {the gradient at the origin and the steepest axes, ties to the lower index} -body {
-    set result [search_case $ten_path]
-    set gradient [dict get $result gradient0]
-    puts "ten-path: gradient0 $gradient"
-    list [expr {abs([lindex $gradient 0] + 5e-12) <= 1e-20}] \
-        [expr {[lmap value [lrange $gradient 1 end] {expr {abs($value + 4e-12) <= 1e-20}}] eq [lrepeat 10 1]}] \
-        [lmap entry [dict get $result starts] {dict get $entry label}]
-} -result {1 1 {origin +path0 -path0 +path1 -path1 {random 1}}}
+test wcp-ten-1 {the gradient at the origin and the steepest axes, ties to the lower index, in both schemes} -body {
+    set rows {}
+
+    # Every path ties at the origin, so a step down in one path leaves the others at the maximum
+    foreach {scheme first other} {forward 5e-12 4e-12 central 2.5e-12 2e-12} {
+        set result [search_case $ten_path difference $scheme]
+        set gradient [dict get $result gradient0]
+        puts "ten-path $scheme: gradient0 $gradient"
+        lappend rows [expr {abs([lindex $gradient 0] + $first) <= 1e-20}] \
+            [expr {[lmap value [lrange $gradient 1 end] {expr {abs($value + $other) <= 1e-20}}] eq [lrepeat 10 1]}] \
+            [lmap entry [dict get $result starts] {dict get $entry label}]
+    }
+    set rows
+} -result {1 1 {origin +path0 -path0 +path1 -path1 {random 1}} 1 1 {origin +path0 -path0 +path1 -path1 {random 1}}}
 
 test wcp-ten-2 {every seed from 1 to 10 finds beta 5 and reports beta 6.25 as other regions} -body {
     set found {}
@@ -181,6 +198,77 @@ test wcp-plane-1 {a plane gives beta 3 and shares a^2 and b^2 over their sum by 
     }
     set rows
 } -result {3.000000 {{y 0.800000} {x 0.200000}} 3.000000 {{x 0.800000} {y 0.200000}}}
+
+puts "wcp.test: curved boundary"
+
+# Return g = beta - u + k v^2 / 2 in axes (u, v) turned by an angle from (z0, z1)
+# The boundary bends away from the origin, so the design point is beta along u for every k > 0.
+proc parabola {beta curvature angle points} {
+    set radians [expr {$angle * acos(-1) / 180.0}]
+    set c [expr {cos($radians)}]
+    set s [expr {sin($radians)}]
+    return [lmap point $points {
+        lassign $point x y
+        set u [expr {$c * $x + $s * $y}]
+        set v [expr {-$s * $x + $c * $y}]
+        expr {$beta - $u + 0.5 * $curvature * $v * $v}
+    }]
+}
+
+# Walk plain HL-RF steps with the exact gradient and return the iterations taken, or the limit
+proc plain_hlrf {beta curvature angle start limit} {
+    set radians [expr {$angle * acos(-1) / 180.0}]
+    set c [expr {cos($radians)}]
+    set s [expr {sin($radians)}]
+    set point $start
+    for {set iteration 1} {$iteration <= $limit} {incr iteration} {
+        lassign $point x y
+        set v [expr {-$s * $x + $c * $y}]
+        set g [lindex [parabola $beta $curvature $angle [list $point]] 0]
+        set gradient [list [expr {-$c - $curvature * $v * $s}] [expr {-$s + $curvature * $v * $c}]]
+        set scale [expr {([amber::wcp::Dot $gradient $point] - $g) / [amber::wcp::Dot $gradient $gradient]}]
+        set next [lmap component $gradient {expr {$scale * $component}}]
+        set moved [amber::wcp::Norm [lmap a $next b $point {expr {$a - $b}}]]
+        set point $next
+        if {$moved <= 1e-6} {
+            return $iteration
+        }
+    }
+    return $limit
+}
+
+test wcp-curved-1 {beta 3 and curvature 0.8: every start converges to beta 3 within 1e-3, where plain HL-RF steps from every start but the origin reach the limit} -body {
+    set state [amber::limit::create parabola {z0 z1} {parabola 3.0 0.8 30.0}]
+    set result [amber::wcp::search $state $settings]
+    puts [amber::wcp::report $result $state]
+    set rows {}
+    foreach entry [dict get $result starts] {
+        set plain [plain_hlrf 3.0 0.8 30.0 [dict get $entry start] 50]
+        puts "parabola [dict get $entry label]: [dict get $entry iterations] iterations with the line search,\
+            plain HL-RF [expr {$plain < 50 ? "converges in $plain" : "reaches the limit of 50"}]"
+        lappend rows [dict get $entry kind] [dict get $entry status] \
+            [expr {abs([dict get $entry beta] - 3.0) <= 1e-3}] [expr {$plain >= 50}]
+    }
+    list [dict get $result status] [expr {abs([dict get $result beta] - 3.0) <= 1e-3}] [llength [dict get $result regions]] $rows
+} -result {estimated 1 1 {origin converged 1 0 axis converged 1 1 axis converged 1 1 axis converged 1 1 axis converged 1 1 random converged 1 1}}
+
+# Return g = 1 - z0 near the origin and 5 further out, so no step along the HL-RF direction lowers the merit
+proc ledge {points} {
+    return [lmap point $points {
+        expr {[amber::wcp::Norm $point] <= 0.01 ? 1.0 - [lindex $point 0] : 5.0}
+    }]
+}
+
+test wcp-curved-2 {a merit that no halving lowers within the count reads not converged at the last point} -body {
+    set state [amber::limit::create ledge {z0 z1} ledge]
+    set result [amber::wcp::search $state [dict merge $settings {starts 1 axes 0 halvings 4}]]
+    set entry [lindex [dict get $result starts] 0]
+    puts "ledge: [dict get $entry status], [dict get $entry reason], point [dict get $entry point]"
+
+    # Count by hand: 5 at the origin and one for each of the 5 step lengths
+    list [dict get $entry status] [dict get $entry reason] [dict get $entry point] [dict get $entry beta] \
+        [dict get $entry halvings] [dict get $result evaluations] [dict get $result status]
+} -result {{not converged} {no step down to 0.0625 of the HL-RF step lowers the merit at iteration 1} {0.0 0.0} {} 4 10 {not estimated}}
 
 puts "wcp.test: least"
 
@@ -259,7 +347,7 @@ test wcp-zero-1 {a constant evaluator reads not estimated} -body {
     puts "flat: [dict get $result status], [dict get $result reason]"
     list [dict get $result status] [dict get $result reason] [dict get $result beta] [dict get $result p] \
         [dict get $result starts] [dict get $result evaluations] [dict get $result batches]
-} -result {{not estimated} {the gradient at the origin is zero in every variable} {} {} {} 3 1}
+} -result {{not estimated} {the gradient at the origin is zero in every variable} {} {} {} 5 1}
 
 test wcp-nominal-1 {a 15 ps limit gives beta -1 and p = Phi(1)} -body {
     set case {name nominal mean 20e-12 sigma 5e-12 limit 15e-12 more 0 more_sigma 4e-12}
@@ -279,14 +367,14 @@ test wcp-garbled-1 {a word from the evaluator fails with the limit state's messa
 
 test wcp-garbled-2 {one value too few fails with the limit state's message} -body {
     failure {amber::wcp::search [amber::limit::create short {z0 z1} short] $settings}
-} -result {{AMBER LIMIT} {limit state short returned 2 values for 3 points}}
+} -result {{AMBER LIMIT} {limit state short returned 4 values for 5 points}}
 
 test wcp-settings-1 {garbled, missing and just-out-of-range settings name their key} -body {
     set state [amber::analytic::state $one_path]
     set messages {}
     foreach {key value} {
-        starts 0 axes 3 axes -1 step 0 step fine iterations 0 tolerance 0 tolerance NaN
-        angle 0 angle 180 seed one stream 4294967296
+        starts 0 axes 3 axes -1 step 0 step fine iterations 0 halvings -1 halvings 1.5 difference backward
+        tolerance 0 tolerance NaN angle 0 angle 180 seed one stream 4294967296
     } {
         lappend messages [failure {amber::wcp::search $state [dict replace $settings $key $value]}]
     }
@@ -299,6 +387,9 @@ test wcp-settings-1 {garbled, missing and just-out-of-range settings name their 
 {AMBER WCP} {setting step "0" must be a number above 0}
 {AMBER WCP} {setting step "fine" must be a number above 0}
 {AMBER WCP} {setting iterations "0" must be a count of at least 1}
+{AMBER WCP} {setting halvings "-1" must be a count of at least 0}
+{AMBER WCP} {setting halvings "1.5" must be a count of at least 0}
+{AMBER WCP} {setting difference "backward" must be central or forward}
 {AMBER WCP} {setting tolerance "0" must be a number above 0}
 {AMBER WCP} {setting tolerance "NaN" must be a number above 0}
 {AMBER WCP} {setting angle "0" must be a number between 0 and 180, both excluded}
@@ -309,8 +400,13 @@ test wcp-settings-1 {garbled, missing and just-out-of-range settings name their 
 {AMBER WCP} {settings "starts" are not a dict}}
 
 test wcp-settings-2 {the least settings at each limit run} -body {
-    set result [search_case $one_path starts 1 axes 0 iterations 2 angle 0.001]
+    set result [search_case $one_path starts 1 axes 0 iterations 2 halvings 0 angle 0.001]
     list [dict get $result status] [llength [dict get $result starts]]
 } -result {estimated 1}
+
+test wcp-settings-3 {settings without a difference scheme take central differences} -body {
+    set result [amber::wcp::search [amber::analytic::state $one_path] [dict remove $settings difference]]
+    list [dict get $result difference] [dict get $result evaluations]
+} -result {central 44}
 
 cleanupTests
