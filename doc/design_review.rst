@@ -85,8 +85,8 @@ The findings below came from the design review of the plan and from a second rev
    * - T3
      - Monte Carlo and SSS at 1200 decks per cell, 0.6 to 1.3 s a deck and about 1.2 s of Tcl to write and key each deck would take 23 to 41 minutes of CI on 2 cores, and tests that rerun the proof decks add about 6.
      - high
-     - CI samples 200 Monte Carlo decks of each of the five cells and runs SSS only on the proof cells at 100 per scale. A deck carries one manifest hash line, the run object is built once per command, and the tests read the tables and the cache that the sampling stages fill.
-     - the mc and sss stage times that ``.ci/run`` prints, ``tools/deck_benchmark.tcl``, the Budgets table in ``doc/budgets.rst``
+     - The shipped spec names the sampled cells and their counts (``samples -mc_cells`` and ``-sss_cells``): 200 Monte Carlo decks of each of the five cells and SSS on the proof cells at 100 per scale, which ``bin/amber-upset run`` runs in CI. A deck carries one manifest hash line, the run object is built once per command, and the tests read the tables and the cache that the sampling stages fill.
+     - the mc and sss stage times that ``bin/amber-upset run`` prints, ``tools/deck_benchmark.tcl``, the Budgets table in ``doc/budgets.rst``
    * - T4
      - Keys carried the checkout path on 83 lines of each deck, so a copy of the project (as signoff's fault runs make) found none of its cache, and the copied flattened model file still included the original checkout's models, so a patch to the flattener would go unseen.
      - medium
@@ -132,9 +132,13 @@ The findings below came from the design review of the plan and from a second rev
      - medium
      - Each transient stops once the output is halfway past its last slew threshold, the step follows the output edge, and the model line and its manifest hash are made once for every deck of a run.
      - the liberty stage time printed by ``.ci/run``
-
    * - L7
      - ``bin/amber-upset qcrit`` deleted the last replay values before it read its spec, so a run with a spec that cannot be read (as ``tests/cli.test`` makes) left the signoff benches without their input.
      - medium
-     - The replay values and report are deleted only after the spec, the cell list and the plan are read, and CI runs the Qcrit stage after the tests.
+     - The replay values and report are deleted only after the spec, the cell list and the plan are read. Tests that run the Qcrit stage write to scratch folders or to a copy of the project, so the tests can run between ``bin/amber-upset run`` and ``signoff run``.
      - ``tests/qcrit.test`` (qcrit-run-7)
+   * - U1
+     - Plain HL-RF steps cycle where beta times the principal curvature of the boundary exceeds 1. On a parabolic boundary at beta 3 with curvature 0.8 no start of the search converged within 50 iterations. A line search whose merit weight is taken from abs(z) alone cannot leave the origin, and forward differences stall it near the design point.
+     - high
+     - Each iteration takes the HL-RF step d, tests convergence on the full step, and then takes the length t (1, then halved up to the spec's ``-halvings`` count) at which m(z + t d) <= m(z) + 0.5 t (z . d - c abs(g)), with m(z) = 0.5 abs(z)^2 + c abs(g(z)) and c = 2 max(abs(z), abs(z_HLRF)) / abs(grad g). Halvings that run out read "not converged" at the last point. The gradient is a central difference unless the spec's ``-difference`` says forward, and the evaluation count includes the line search.
+     - ``tests/wcp.test`` (wcp-curved-1 on a turned parabola at beta 3 and curvature 0.8, where plain HL-RF reaches its limit from five of six starts; wcp-curved-2 for halvings that run out; wcp-one-8 for the first step from the origin; wcp-one-7 for the hand count of evaluations)

@@ -100,6 +100,31 @@ test sss-2.4 {a model that is not finite reads as empty, never as a Tcl error} -
         [format %.6g [amber::sss::Model {a -2.0 b 0.5 c -13.0} 1.0]]
 } -result {{} {} -15}
 
+test sss-2.5 {scales a millionth apart make the fit singular, and the reason says so} -body {
+    set fit [amber::sss::extrapolate {2 2.000001 2.000002} {0.1 0.2 0.3}]
+    puts "  [dict get $fit status]: [dict get $fit reason]"
+    list [dict get $fit status] [dict get $fit reason] [dict get $fit used] [dict get $fit p]
+} -result {{not estimated} {the fit is singular (column 2 is within 1e-12 of the span of the columns before it, so the fit is rank deficient)} {2 2.000001 2.000002} {}}
+
+test sss-2.6 {an error of the fit other than a singular one is raised unchanged} -setup {
+    # Stand in a fit that fails for a reason other than singularity
+    rename amber::stats::least_squares amber::stats::SavedLeastSquares
+    proc amber::stats::least_squares {rows values} {
+        return -code error -errorcode {AMBER STATS} "values must hold one value for each of the [llength $rows] rows"
+    }
+} -body {
+    if {[catch {amber::sss::extrapolate $scales [exact_rates $one]} message options]} {
+        set outcome [list raised [dict get $options -errorcode] $message]
+    } else {
+        set outcome [list returned [dict get $message reason]]
+    }
+    puts "  $outcome"
+    set outcome
+} -cleanup {
+    rename amber::stats::least_squares {}
+    rename amber::stats::SavedLeastSquares amber::stats::least_squares
+} -result {raised {AMBER STATS} {values must hold one value for each of the 5 rows}}
+
 puts "sss: garbled input"
 
 test sss-3.1 {an empty, repeated or garbled scale list fails} -body {

@@ -417,6 +417,45 @@ proc binomial_draws {seed stream count trials probability} {
     return $draws
 }
 
+# Return the rows whose histogram fails a chi-square test against scipy binom
+# Each row is "trials probability draw count draw count ...".
+# Tail bins are merged until each expects at least 5 draws.
+# The bound is a chi-square p-value of at least 1e-4.
+proc binomial_chi_square {rows} {
+    report_misses [python_check {
+import sys
+import numpy as np
+from scipy.stats import binom, chi2
+for line in sys.argv[1].splitlines():
+    words = line.split()
+    n, p = int(words[0]), float(words[1])
+    counts = {int(k): int(c) for k, c in zip(words[2::2], words[3::2])}
+    total = sum(counts.values())
+    low, high = int(binom.ppf(1e-9, n, p)), int(binom.isf(1e-9, n, p))
+    values = np.arange(low, high + 1)
+    expected = total * binom.pmf(values, n, p)
+    expected[0] = total * binom.cdf(low, n, p)
+    expected[-1] = total * binom.sf(high - 1, n, p)
+    observed = np.array([counts.get(int(v), 0) for v in values], dtype=float)
+    observed[0] = sum(c for k, c in counts.items() if k <= low)
+    observed[-1] = sum(c for k, c in counts.items() if k >= high)
+    bins = []
+    current_e = current_o = 0.0
+    for e, o in zip(expected, observed):
+        current_e += e
+        current_o += o
+        if current_e >= 5:
+            bins.append([current_e, current_o])
+            current_e = current_o = 0.0
+    bins[-1][0] += current_e
+    bins[-1][1] += current_o
+    statistic = sum((o - e) ** 2 / e for e, o in bins)
+    pvalue = chi2.sf(statistic, len(bins) - 1)
+    word = "ok" if pvalue >= 1e-4 else "miss"
+    print(word, n, p, "chi-square %.2f on %d bins, p-value %.3g" % (statistic, len(bins), pvalue))
+} [join $rows \n]]
+}
+
 test stats-binomial-1 {the mean and variance of 10000 draws lie within five standard errors} -body {
     # The standard error of the sample variance is sigma^2 sqrt((2 + kurtosis) / N),
     # with the binomial excess kurtosis (1 - 6 p q) / (n p q).
@@ -456,40 +495,7 @@ test stats-binomial-2 {histograms pass a chi-square test against scipy binom, ei
         lappend rows "$trials $probability $histogram"
     }
 
-    # Tail bins are merged until each expects at least 5 draws.
-    # The bound is a chi-square p-value of at least 1e-4.
-    report_misses [python_check {
-import sys
-import numpy as np
-from scipy.stats import binom, chi2
-for line in sys.argv[1].splitlines():
-    words = line.split()
-    n, p = int(words[0]), float(words[1])
-    counts = {int(k): int(c) for k, c in zip(words[2::2], words[3::2])}
-    total = sum(counts.values())
-    low, high = int(binom.ppf(1e-9, n, p)), int(binom.isf(1e-9, n, p))
-    values = np.arange(low, high + 1)
-    expected = total * binom.pmf(values, n, p)
-    expected[0] = total * binom.cdf(low, n, p)
-    expected[-1] = total * binom.sf(high - 1, n, p)
-    observed = np.array([counts.get(int(v), 0) for v in values], dtype=float)
-    observed[0] = sum(c for k, c in counts.items() if k <= low)
-    observed[-1] = sum(c for k, c in counts.items() if k >= high)
-    bins = []
-    current_e = current_o = 0.0
-    for e, o in zip(expected, observed):
-        current_e += e
-        current_o += o
-        if current_e >= 5:
-            bins.append([current_e, current_o])
-            current_e = current_o = 0.0
-    bins[-1][0] += current_e
-    bins[-1][1] += current_o
-    statistic = sum((o - e) ** 2 / e for e, o in bins)
-    pvalue = chi2.sf(statistic, len(bins) - 1)
-    word = "ok" if pvalue >= 1e-4 else "miss"
-    print(word, n, p, "chi-square %.2f on %d bins, p-value %.3g" % (statistic, len(bins), pvalue))
-} [join $rows \n]]
+    binomial_chi_square $rows
 } -result {}
 
 test stats-binomial-3 {the same stream gives the same draws twice} -body {
@@ -513,6 +519,64 @@ test stats-binomial-5 {garbled trials, probability and state fail, and 15 digits
         [failure {amber::stats::binomial state 10 1.5}] [failure {amber::stats::binomial state 10 abc}] \
         [expr {[failure {amber::stats::binomial short 10 0.5}] eq [list {AMBER RANDOM} "a stream state must hold six words, not \"$short\""]}]
 } -result {1 {{AMBER STATS} {trials "1000000000000000" is not a whole number from 0 to 999999999999999}} {{AMBER STATS} {trials "-1" is not a whole number from 0 to 999999999999999}} {{AMBER STATS} {trials "2.5" is not a whole number from 0 to 999999999999999}} {{AMBER STATS} {probability "1.5" must lie from 0 to 1}} {{AMBER STATS} {probability "abc" is not a finite number}} 1}
+
+test stats-binomial-6 {50000 draws at each of two BTRD pairs pass a chi-square test against scipy binom} -body {
+    # Take n p = 10, where BTRD takes over from inversion, and n p = 300, where candidates more than 15 from the mode go through the squeeze
+    set rows {}
+    set stream 20
+    foreach {trials probability} {20 0.5 1000 0.3} {
+        set histogram [dict create]
+        foreach draw [binomial_draws 37 [incr stream] 50000 $trials $probability] {
+            dict incr histogram $draw
+        }
+        lappend rows "$trials $probability $histogram"
+    }
+    binomial_chi_square $rows
+} -result {}
+
+# Return the draws that BTRD accepts at the first candidate from each pair of uniforms
+# A refused candidate asks for a third uniform, which is answered with an error.
+proc first_candidates {trials probability pairs} {
+    rename ::amber::random::uniforms ::amber::random::SavedUniforms
+    proc ::amber::random::uniforms {stateVar count} {
+        if {[llength $::queued_uniforms] == 0} {
+            return -code error -errorcode {TEST REFUSED} "the candidate was refused"
+        }
+        set ::queued_uniforms [lassign $::queued_uniforms value]
+        return [list $value]
+    }
+    set accepted {}
+    try {
+        foreach pair $pairs {
+            set ::queued_uniforms $pair
+            try {
+                lappend accepted [amber::stats::binomial state $trials $probability]
+            } trap {TEST REFUSED} {} {}
+        }
+    } finally {
+        rename ::amber::random::uniforms {}
+        rename ::amber::random::SavedUniforms ::amber::random::uniforms
+    }
+    return $accepted
+}
+
+test stats-binomial-7 {no BTRD candidate at the top of the hat is accepted, so the hat covers the binomial mass} -body {
+    # Hold the first uniform just below 1, which puts the candidate above the box, and sweep the second across the hat.
+    # A candidate at height v is accepted only where the mass exceeds v times the hat. An acceptance this close to 1 means the hat dips below the mass.
+    set pairs {}
+    for {set index 0} {$index < 2000} {incr index} {
+        lappend pairs [list 0.999999 [expr {($index + 0.5) / 2000.0}]]
+    }
+    set misses {}
+    foreach {trials probability} {20 0.5 30 0.65 1000 0.0101 200 0.1 1000 0.3 100000 0.0062} {
+        set accepted [first_candidates $trials $probability $pairs]
+        puts "  n $trials p $probability: [llength $accepted] of [llength $pairs] candidates accepted"
+        if {[llength $accepted] > 0} {
+            lappend misses [list $trials $probability [lsort -integer -unique $accepted]]
+        }
+    }
+    set misses
+} -result {}
 
 puts "stats: least squares"
 

@@ -218,6 +218,13 @@ test timing-hand-5 {sta missing from PATH fails} -body {
     }
 } -result {{AMBER TIMING} {OpenSTA (sta) is not on PATH}}
 
+test timing-hand-6 {a folder given as the Liberty file fails before OpenSTA runs} -body {
+    set folder [scratch timing-folder]
+    set result [failure {amber::timing::sta [list $folder]}]
+    puts "  folder as Liberty file: [lindex $result 1]"
+    set result
+} -result [list {AMBER TIMING} "Liberty file [file join $::amber_test_root build test timing-folder] cannot be read"]
+
 puts "timing.test: Liberty files under build/liberty"
 
 test timing-liberty-1 {OpenSTA reads every Liberty file under build/liberty with no warning} -body {

@@ -8,7 +8,7 @@ The cells are transistor netlists of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr
 
 You need Tcl 8.6, ngspice, OpenSTA (`sta`), Yosys, coreutils' `sha256sum`, util-linux's `taskset`, `patch`, Python 3 with numpy and scipy for the test checkers, and `signoff`, the sign-off command of this workplace. The sky130A kit must be at `$PDK_ROOT/$PDK` (`PDK=sky130A`).
 
-Before it runs any test, `tclsh tests/all.tcl` installs numpy and scipy with pip when the checkers' Python (`$AMBER_PYTHON`, else `python3`) lacks them. It installs no other tool, and it stops with a message naming every tool that is not on PATH. `.ci/run` installs the Debian packages tcl, coreutils, util-linux and patch before it runs the tests.
+Before it runs any test, `tclsh tests/all.tcl` installs numpy and scipy with pip when the checkers' Python (`$AMBER_PYTHON`, else `python3`) lacks them. It installs no other tool, and it stops with a message naming every tool that is not on PATH. `.ci/run` installs the Debian packages tcl, coreutils, util-linux and patch, prints `signoff/pending`, and then runs exactly the two commands below and `signoff run signoff/amber.toml`.
 
 Run the main job on the shipped spec (`spec/sky130A_tt.spec` is used when you name no spec):
 
@@ -18,13 +18,13 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The tests read the library that `bin/amber-upset run` writes, so run the main job first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, then `mc`, `sss` and `wcp` on each path case) on the cells and at the counts that the spec names, which are those that CI runs. It prints `run: stage NAME started` and `run: stage NAME passed in T s` around each stage. A stage that fails or exits non-zero stops the run with `run: stage NAME failed`, names the stages not started, and exits 1. The tests read the library, the Qcrit cache and the sample tables that the main job writes, so run it first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `bin/amber-upset run` | every stage that is built, now the nominal Qcrit and the Liberty library |
+| `bin/amber-upset run` | every built stage in order: nominal Qcrit, the Liberty library, Monte Carlo and SSS on the spec's sampled cells, and the path cases |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
 | `bin/amber-upset liberty` | the Liberty library of the spec's combinational cells, with its report |
 | `bin/amber-upset mc` | brute Monte Carlo on the decks of the spec's cells, one deck per sample (see Mismatch sampling) |
@@ -38,7 +38,7 @@ The tests read the library that `bin/amber-upset run` writes, so run the main jo
 |---|---|
 | `-spec FILE` | the spec file to read |
 | `-jobs N` | ngspice processes at once (default: the cores that `nproc` counts in the CPU affinity mask) |
-| `-cells LIST` | only these cells of the spec |
+| `-cells LIST` | only these cells of the spec, separated by spaces or commas |
 | `-case NAME` | the path case of `mc`, `sss` and `wcp` (`one-path`, `ten-path`) |
 | `-limit TIME` | a delay limit instead of the path case's own (`30ps`) |
 | `-seed N` | a seed instead of the spec's `samples -seed` (cells) or `path_samples -seed` (path cases) |
@@ -64,11 +64,11 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
-| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 200 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10%` | sample counts, seed, SSS refits and the starting bracket of a sample deck, as a share of the nominal Qcrit on either side |
+| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -mc_cells {...} -sss_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, and the cells that `mc` and `sss` sample when `-cells` is not given (all struck cells and the proof cells when these are left out) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
 | `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
-| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg` | worst-case point settings of the path cases |
+| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -difference central -tolerance 1e-6sigma -angle 10deg` | worst-case point settings of the path cases (`-difference` is `central` or `forward`, and central when left out) |
 | `liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps` | grid and measurement settings of the Liberty tables (see Liberty) |
 
 qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
@@ -124,10 +124,12 @@ The estimators share one limit state g(z) of a vector z of independent standard 
 |---|---|---|
 | Monte Carlo | N samples of z ~ N(0, I) | p, failure count, 95% Clopper-Pearson interval |
 | scaled-sigma sampling (SSS) | N samples of z ~ N(0, s^2 I) at each scale s, least-squares fit of log p = a + b log s + c/s^2 over the scales with failures | a, b, c, p = exp(a + c), 95% percentile bootstrap interval from binomial redraws of the counts |
-| worst-case point (WCP) | HL-RF steps with forward differences from the origin, then both signs of the axes that are steepest at the origin, then random starts | beta of each start, failure regions, global beta, p = Phi(-beta), variables with more than 10% of beta^2 |
+| worst-case point (WCP) | improved HL-RF steps with central differences from the origin, then both signs of the axes that are steepest at the origin, then random starts | beta of each start, failure regions, global beta, p = Phi(-beta), variables with more than 10% of beta^2 |
 | importance sampling | samples of z ~ N(u*, I) around the global worst-case point u*, each failure weighted by the density ratio | p and its standard error, held to the WCP p within a factor of 1.5 |
 
-An estimate is a value or "not estimated" with its reason, never a Tcl error. SSS is not estimated with failures at fewer than three scales, a fit that is singular or not finite at s = 1, a p above 1, a refit of the bootstrap that is itself not estimated, or an interval wider than two decades. A WCP start that reaches the iteration limit, or whose end point lies off the boundary on a fresh evaluation, is reported as not converged and gives no beta. When g(0) < 0 the nominal point already fails, beta is negative and p is above one half. `bin/amber-upset wcp` exits 1 when importance sampling and the WCP p differ by more than a factor of 1.5.
+Each WCP iteration takes the HL-RF step d from z towards the nearest point z_HLRF of the linearised boundary. When d and g over the gradient's length are both within the tolerance, the full step ends the walk, and its end point must lie on the boundary on a fresh evaluation. Otherwise the step length t starts at 1 and is halved up to `-halvings` times until the merit m(z) = 0.5 |z|^2 + c |g(z)|, with c = 2 max(|z|, |z_HLRF|) / |grad g|, satisfies m(z + t d) <= m(z) + 0.5 t (z . d - c |g|). Plain HL-RF steps cycle where beta times the curvature of the boundary exceeds 1, and the line search is what makes the walk converge there. The weight c stays positive at the origin, so the first step from the origin is taken whole. The gradient is a central difference of step `-step` (2n + 1 evaluations an iteration for n variables), or a forward one (n + 1) with `-difference forward`. The report gives each start's iterations, accepted steps and halvings, and the evaluation count includes the line search.
+
+An estimate is a value or "not estimated" with its reason, never a Tcl error. SSS is not estimated with failures at fewer than three scales, a fit that is singular or not finite at s = 1, a p above 1, a refit of the bootstrap that is itself not estimated, or an interval wider than two decades. A WCP start that reaches the iteration limit, runs out of halvings, or whose end point lies off the boundary on a fresh evaluation, is reported as not converged with its last point and gives no beta. When g(0) < 0 the nominal point already fails, beta is negative and p is above one half. `bin/amber-upset wcp` exits 1 when importance sampling and the WCP p differ by more than a factor of 1.5.
 
 The samples come from the project's own generator, so a seed gives the same z on every machine. It is MRG32k3a, whose six state words are taken from SplitMix64 started at seed * 2^32 + stream, and normal values are made from pairs of uniforms by Box-Muller. Each use draws from its own stream:
 
@@ -149,10 +151,10 @@ These came from the commands shown, on the shipped spec (10^5 samples, 1000 boot
 | Monte Carlo | 0 failures, interval 0 .. 3.689e-5 | 0 failures, interval 0 .. 3.689e-5 | `bin/amber-upset mc --case NAME` |
 | SSS on the exact table | a = -2.079, b = 0.4771, c = -13.34, p = 2.017e-7 | a = 1.282, b = -0.4885, c = -20.58, p = 4.152e-9 | `bin/amber-upset sss --case NAME` |
 | SSS on samples | 2.228e-7, interval 1.167e-7 .. 4.085e-7 | 3.675e-9, interval 2.492e-9 .. 5.272e-9 | `bin/amber-upset sss --case NAME` |
-| WCP | beta 5, one region | beta 5, with regions at 6.25 on path1 and path9 | `bin/amber-upset wcp --case NAME` |
+| WCP | beta 5, one region, 44 evaluations | beta 5, with regions at 6.25 on path1 and path9, 337 evaluations | `bin/amber-upset wcp --case NAME` |
 | importance sampling | 3.274e-7, 1.142 times the WCP p | 3.053e-7, 1.065 times the WCP p | `bin/amber-upset wcp --case NAME` |
 
-SSS is optimistic by a factor of about 70 on the ten-path case, on the exact table and on samples alike, because the further paths raise p at the large scales where they matter and the fit carries that curvature down to s = 1. `tests/sss_sampling.test` repeats the sampled fit for seeds 1 to 4 (ratios to the exact p from 0.0127 to 0.0150 on ten-path). On the ten-path case the -path0 start sits where paths 1 to 10 tie, every forward difference sees the full slope, and the walk creeps towards the point where all ten fail at once until the iteration limit stops it.
+SSS is optimistic by a factor of about 70 on the ten-path case, on the exact table and on samples alike, because the further paths raise p at the large scales where they matter and the fit carries that curvature down to s = 1. `tests/sss_sampling.test` repeats the sampled fit for seeds 1 to 4 (ratios to the exact p from 0.0127 to 0.0150 on ten-path). On the ten-path case g is the limit minus a maximum, so it has a kink wherever two paths tie. At the origin all eleven paths tie, a central difference sees half of each path's slope, and the linearised step promises a fall of the merit that the maximum cannot give, so the origin start runs out of halvings at its first iteration. The -path0 start begins where paths 1 to 10 tie, keeps them tied along its two steps (it ends at z0 = -5.625 with 0.609 on each of them) and runs out of halvings the same way. The +path0 and -path1 starts find beta 5. With the plain HL-RF steps and forward differences used before, the origin start converged, the -path0 start crept towards the point where all ten fail at once until the 50-iteration limit stopped it, and the search took 725 evaluations against 337 now (28 against 44 on the one-path case, whose central differences cost one more evaluation an iteration).
 
 A test case that fails stays in the suite as a listed miss, with a row `upset:miss:CHECK.ITEM` in `signoff/pending`. The test fails when a miss occurs without its row and when a row stands without its miss. The one listed now is the reference document's ten-path value at s = 5, printed as 0.72454 where the recomputed 0.7245453 rounds to 0.72455.
 
@@ -181,7 +183,7 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 | amber_inv_1 Y a1 | 22.8 fC | 0.035 (7/200), 0.01419 .. 0.07078 | not estimated: 18 of 1000 refits gave p above 1 (fit p = 0.0096) | 24.98 fC, 1.152 fC |
 | amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 39 of 1000 refits gave p above 1 (fit p = 0.022) | 14.25 fC, 0.5835 fC |
 
-The Monte Carlo figures came from `bin/amber-upset mc -jobs 2 -samples 200` and the SSS figures from `bin/amber-upset sss -jobs 2 -samples 100`, both with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
+The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of `bin/amber-upset run` on 2 jobs, at the shipped spec's 200 samples and 100 per scale with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
 ### Independent sampler in signoff
 
@@ -194,7 +196,7 @@ The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch wit
 | `sampler_amber_inv_1_y_a1_mean` | mean | -0.35 to 0.35 | 0.204 |
 | `sampler_amber_inv_1_y_a1_sigma` | sample standard deviation | 0.75 to 1.33 | 1.097 |
 
-The measured column came from the signoff stage of `.ci/run` on a clean clone (`signoff run signoff/amber.toml`, after `bin/amber-upset mc -jobs 2 -samples 200` with seed 1, whose figures are 14.48 fC and 0.3248 fC for a0 and 24.98 fC and 1.152 fC for a1).
+The measured column came from the signoff stage of `.ci/run` on a clean clone (`signoff run signoff/amber.toml`, after the mc stage of `bin/amber-upset run` at 200 samples with seed 1, whose figures are 14.48 fC and 0.3248 fC for a0 and 24.98 fC and 1.152 fC for a1).
 
 The bounds follow from the sampling noise of 200 samples. The mean of either side has a noise of 0.071 of its sigma and the standard deviation one of about 0.05 of itself, and the two sides add. The normalised mean therefore has a noise of about 0.10, and the normalised sigma a relative noise of about 0.075. The mean bounds lie about 3.5 noise deviations from 0, and the sigma bounds, a factor of 1.33 either side of 1, lie about 3.8 deviations away in the logarithm, so sampling alone rarely fails a row. A factor of 2 in one device type's mismatch scales the sigma of the strike that device decides by 2 and leaves the other strike alone. In a probe run on this machine (not committed), the same 200 z vectors of the project's decks with the pfet entry times 2 or 1/2 put the a0 sigma at 0.509 or 2.030, and with the nfet entry times 2 or 1/2 put the a1 sigma at 0.543 or 2.175. Each is at least 4.6 noise deviations outside a bound. The normalised means moved by at most 0.1, because Qcrit is nearly linear in z over these spreads, so the mean rows catch a shift of the nominal models and not a scale error.
 
