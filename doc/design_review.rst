@@ -46,17 +46,17 @@ The findings below came from the design review of the plan and from a second rev
      - Random WCP starts miss the critical path in the ten-path case.
      - high
      - Starts at the origin, then both signs of the most sensitive axes, then seeded random starts. A seed that misses beta = 5 stays in as a listed miss.
-     - ``tests/wcp.test`` (wcp-ten-2, seeds 1 to 10, no miss). On decks: ``upset:build:deck_wcp``
+     - ``tests/wcp.test`` (wcp-ten-2, seeds 1 to 10, no miss). On decks, ``tests/search.test`` (search-proof-1, every start of the three proof searches from the origin, both signs of each device axis and one seeded random start). On the storage cells: ``upset:build:deck_wcp``
    * - R8
      - A WCP search on DICE re-runs whole-cell decks and does not fit in CI.
      - high
      - A search deck carries only the strike being searched.
-     - not built: ``upset:build:deck_wcp``, ``upset:build:cell_amber_dice_1``
+     - the search decks of the proof points, each a single-strike deck (the wcp stage of ``bin/amber-upset run`` prints their counts). DICE: ``upset:build:deck_wcp``, ``upset:build:cell_amber_dice_1``
    * - R9
      - The Monte Carlo interval alone cannot catch a WCP value that is off by a factor of 2.
      - high
      - The WCP value is also held to 200 mean-shifted importance samples within a factor of 1.5.
-     - ``tests/importance.test`` on both path cases, and ``bin/amber-upset wcp``, which fails when the two differ by more. On decks: ``upset:build:deck_importance_sampling``
+     - ``tests/importance.test`` on both path cases, and ``bin/amber-upset wcp``, which fails when the two differ by more. On decks, ``tests/search.test`` (search-proof-2, 200 single-strike decks around the worst-case point of each proof point)
    * - R10
      - The flip-flop deck budget is too low for sixteen strikes.
      - high
@@ -66,7 +66,7 @@ The findings below came from the design review of the plan and from a second rev
      - The WCP search gives p = Phi(-beta) near 0 or 0.5 when the nominal cell already fails Qspec, while the true p is near 1.
      - high
      - When g(0) < 0 the search looks for the nearest point with g >= 0 and gives beta a negative sign, tested on an analytic case with p above 0.5.
-     - ``tests/wcp.test`` (wcp-nominal-1, the one-path case with a 15 ps limit). On a cell: ``upset:build:wcp_nominal_failure``
+     - ``tests/wcp.test`` (wcp-nominal-1, the one-path case with a 15 ps limit), ``tests/search.test`` (search-nominal-1, amber_inv_1 Y a0 at a Qspec of 14.8 fC against the 200 Monte Carlo samples)
    * - S2
      - No check compares the size of the mismatch with the kit's, so a zeroed mismatch term or a lost factor passes every other test.
      - high
@@ -77,6 +77,11 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - The spec's polarity is checked against the stored level of each struck node. A must-not-flip strike will also have to cross VDD/2 at qmax and recover, and the bench will replay that charge.
      - polarity: ``tests/qcrit.test``. Crossing and replay: ``upset:build:dice_must_not_flip_crossing``
+   * - T1
+     - WCP differences on a bisected Qcrit. The bisection reports Qcrit on a grid of qmax/4096 (0.015 fC for amber_inv_1), and the slopes are about 0.3 fC per unit z, so at h = 0.05 a gradient can be zero in every component, at h = 0.5 the hand beta misses by 5%, and a stop tolerance tighter than one grid step never triggers.
+     - high
+     - The search decks and the end-point bisection take the spec's own ``search -resolution`` (0.0005 fC), which the search refuses when it is above 1% of h times the strike's Monte Carlo sigma, and a stop tolerance below half a grid step over that sigma is refused too. A zero gradient reads "not estimated". The tolerance (0.01 sigma) also stays above the wobble that the grid gives the HL-RF target, beta times the grid step over 2h and the gradient's length.
+     - ``tests/search.test`` (search-limits-1 and search-limits-2 just past each bound, search-difference-1 for h and 2h within 2%, search-hand-1 for the hand design point, search-zero-1 for a step below the grid)
    * - T2
      - Every mismatch check rested on strikes that one pfet decides. With the nfet's mismatch term written in the pfet's form its Vth spread falls from 32.2 mV to 10.7 mV, but amber_inv_1 Y a0 and amber_nand2_1 Y b01 do not move, because the nfets change their Qcrit by 0 fC at +1 sigma.
      - high

@@ -5,12 +5,12 @@ namespace eval amber::cli {
     variable usage {usage: amber-upset COMMAND ?options?
 
 commands:
-  run     every built stage in order: qcrit, liberty, mc, sss and the path cases
+  run     every built stage in order: qcrit, liberty, mc, sss, wcp and the path cases
   qcrit   nominal Qcrit of every strike in the spec
   liberty Liberty tables of the spec's combinational cells
   mc      brute Monte Carlo on the spec's cell decks, or on a path case (-case)
   sss     scaled-sigma sampling on the proof cells' decks, or on a path case (-case)
-  wcp     worst-case point and importance sampling on a path case (-case)
+  wcp     worst-case point and importance sampling on the proof points' decks, or on a path case (-case)
   pending print signoff/pending; fails if an accuracy check stands on it
   help    this text
 
@@ -218,10 +218,20 @@ proc amber::cli::Ratio {status p exact} {
     puts [format "  %-22s %.4g%s" "ratio to exact p" $ratio $sense]
 }
 
-# Run the worst-case point search and importance sampling on a path case
+# Run the worst-case point search and importance sampling on a path case or on the proof points
 proc amber::cli::wcp {options} {
     variable factor
     set started [clock milliseconds]
+    if {![dict exists $options -case]} {
+        foreach flag {-limit -samples -seed} {
+            if {[dict exists $options $flag]} {
+                return -code error -errorcode {AMBER USAGE} "$flag does not apply to wcp on cell decks"
+            }
+        }
+        set result [amber::search::run {*}[dict filter $options key -spec -jobs -cells]]
+        puts [dict get $result report]
+        return 0
+    }
     if {[dict exists $options -samples]} {
         return -code error -errorcode {AMBER USAGE} "-samples does not apply to wcp; the spec's path_samples -importance sets its count"
     }
@@ -271,7 +281,7 @@ proc amber::cli::paths {options} {
 
 # Run every built stage in order, stopping at the first that fails
 proc amber::cli::run {options} {
-    set stages {qcrit liberty mc sss paths}
+    set stages {qcrit liberty mc sss wcp paths}
     set shared [dict filter $options key -spec -jobs -cells]
     foreach stage $stages {
         puts "run: stage $stage started"

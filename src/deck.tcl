@@ -211,7 +211,7 @@ proc amber::deck::sense_name {node} {
 # to charges) the deck is a sample deck, whose bracket starts at -bracket times the nominal
 # Qcrit on either side and widens by doubling.
 proc amber::deck::qcrit {spec cell strikes models args} {
-    set options [dict merge {-mismatch {} -nominal {} -bracket {}} $args]
+    set options [dict merge {-mismatch {} -nominal {} -bracket {} -resolution {}} $args]
     set name [dict get $cell name]
     set vdd [dict get $spec corner supply]
     set pulse [dict get $spec pulse]
@@ -222,6 +222,12 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     set tstop [expr {$tdelay + [dict get $limits window]}]
     set qmax [dict get $limits qmax]
     set resolution [dict get $limits resolution]
+    if {[dict get $options -resolution] ne ""} {
+        set resolution [dict get $options -resolution]
+        if {![string is double -strict $resolution] || !($resolution > 0)} {
+            fail "the resolution of a sample deck must be a charge above 0, not '$resolution'"
+        }
+    }
     set steps [steps $qmax $resolution]
     set shape "[number $tdelay] [number $rise] [number $tdelay] [number $fall]"
     set sample [expr {[dict size [dict get $options -nominal]] > 0}]

@@ -93,7 +93,7 @@ proc amber::sample::values {entry} {
 # nominal is a dict of cell name to a dict of (strike, state) pairs to nominal Qcrit.
 proc amber::sample::create {spec cells plan nominal models args} {
     variable runs
-    set options [dict merge [dict create -jobs {} -bracket {} -label sample] $args]
+    set options [dict merge [dict create -jobs {} -bracket {} -label sample -resolution {}] $args]
     set id [incr runs]
     upvar #0 [namespace current]::run$id run
     array unset run
@@ -104,6 +104,7 @@ proc amber::sample::create {spec cells plan nominal models args} {
     set run(fields) [amber::deck::models $models]
     set run(jobs) [dict get $options -jobs]
     set run(bracket) [dict get $options -bracket]
+    set run(resolution) [dict get $options -resolution]
     set run(label) [dict get $options -label]
     set run(context) {}
     set run(cached) 0
@@ -195,7 +196,7 @@ proc amber::sample::measure {id name points} {
         }
         set job [amber::deck::qcrit $run(spec) $cell $strikes $run(fields) \
             -mismatch [mismatch $run(variables,$name) $point] \
-            -nominal $nominal -bracket $run(bracket)]
+            -nominal $nominal -bracket $run(bracket) -resolution $run(resolution)]
         set key [amber::pool::key [dict get $job deck]]
         lappend keys $key
         if {![info exists run(result,$key)] && $key ni $wanted} {

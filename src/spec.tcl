@@ -5,7 +5,7 @@ namespace eval amber::spec {
         corner pulse timestep replay qspec cell strike
         sigma_targets disagree_factor samples
     }
-    variable optional {path_case path_samples path_search liberty proof}
+    variable optional {path_case path_samples path_search liberty proof search}
     variable reading {}
 }
 
@@ -516,8 +516,30 @@ proc amber::spec::read_path_samples {args} {
 proc amber::spec::read_path_search {args} {
     variable reading
     Once path_search
-    set options [Options path_search $args {-starts -axes -step -iterations -halvings -tolerance -angle} {-difference}]
+    set options [Options path_search $args {-starts -axes -step -iterations -halvings -tolerance -angle -reach} {-difference}]
     set starts [Count -starts [dict get $options -starts] 1]
+    dict set reading spec path_search [Search $starts $options]
+    return
+}
+
+# Read the worst-case point settings of the cell decks
+# The starts and the seed are those of the samples entry.
+proc amber::spec::read_search {args} {
+    variable reading
+    Once search
+    set options [Options search $args {-axes -step -iterations -halvings -tolerance -angle -reach -resolution -importance} {-difference}]
+    if {![dict exists $reading spec samples]} {
+        Error "search must follow the samples entry, whose -wcp_starts it takes"
+    }
+    set search [Search [dict get $reading spec samples wcp_starts] $options]
+    dict set search resolution [Positive -resolution [dict get $options -resolution] charge]
+    dict set search importance [Count -importance [dict get $options -importance] 2]
+    dict set reading spec search $search
+    return
+}
+
+# Check the search settings shared by the path cases and the cell decks
+proc amber::spec::Search {starts options} {
     set axes [Count -axes [dict get $options -axes]]
     if {1 + 2 * $axes > $starts} {
         Error "-axes $axes needs at least [expr {1 + 2 * $axes}] starts, not $starts"
@@ -538,9 +560,9 @@ proc amber::spec::read_path_search {args} {
     if {$angle >= 180.0} {
         Error "-angle $text must be below 180deg"
     }
-    dict set reading spec path_search [dict create starts $starts axes $axes step $step \
-        iterations $iterations halvings $halvings difference $difference tolerance $tolerance angle $angle]
-    return
+    set reach [Positive -reach [dict get $options -reach] sigma]
+    return [dict create starts $starts axes $axes step $step iterations $iterations halvings $halvings \
+        difference $difference tolerance $tolerance angle $angle reach $reach]
 }
 
 # Return an analytic path case of a spec
@@ -698,6 +720,7 @@ proc amber::spec::Finish {file last} {
         path_cases [dict get $reading path_cases] \
         path_samples [expr {[dict exists $spec path_samples] ? [dict get $spec path_samples] : {}}] \
         path_search [expr {[dict exists $spec path_search] ? [dict get $spec path_search] : {}}] \
+        search [expr {[dict exists $spec search] ? [dict get $spec search] : {}}] \
         liberty [expr {[dict exists $spec liberty] ? [dict get $spec liberty] : {}}] \
         proofs [dict get $reading proofs]]
 }

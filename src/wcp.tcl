@@ -15,7 +15,7 @@ proc amber::wcp::Settings {settings} {
     if {[catch {dict size $settings}]} {
         Fail "settings \"$settings\" are not a dict"
     }
-    foreach key {starts axes step iterations halvings tolerance angle seed stream} {
+    foreach key {starts axes step iterations halvings tolerance angle reach seed stream} {
         if {![dict exists $settings $key]} {
             Fail "setting $key is missing"
         }
@@ -42,7 +42,7 @@ proc amber::wcp::Settings {settings} {
     }
 
     # Read the numbers
-    foreach {key high} {step Inf tolerance Inf angle 180} {
+    foreach {key high} {step Inf tolerance Inf angle 180 reach Inf} {
         set value [dict get $settings $key]
         if {![amber::units::finite $value] || $value <= 0 || $value >= $high} {
             set range [expr {$high eq "Inf" ? "above 0" : "between 0 and $high, both excluded"}]
@@ -290,7 +290,9 @@ proc amber::wcp::search {state settings} {
         return [dict merge $result $tally]
     }
 
-    # Place the starts on the steepest axes
+    # Place the starts on the steepest axes, no further out than the reach
+    # An axis that barely moves g would put its start where the linearised g is zero, far
+    # outside any cell's working range.
     set plan [list [list origin origin $origin]]
     set slopes {}
     set index 0
@@ -303,7 +305,7 @@ proc amber::wcp::search {state settings} {
     set slopes [lsort -real -decreasing -index 1 $slopes]
     foreach slope [lrange $slopes 0 [dict get $settings axes]-1] {
         lassign $slope index size
-        set reach [expr {abs($g0) / $size}]
+        set reach [expr {min(abs($g0) / $size, [dict get $settings reach])}]
         foreach sign {+ -} distance [list $reach [expr {-$reach}]] {
             lappend plan [list axis $sign[lindex $variables $index] [lreplace $origin $index $index $distance]]
         }

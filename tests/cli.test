@@ -70,7 +70,7 @@ test cli-13 {a run whose liberty stage fails names it and starts no later stage}
     list $status [lindex [dict get $detail -errorcode] end] [lmap line $stages {regsub { (in|after) [0-9.]+ s} $line {}}]
 } -cleanup {
     file delete -force $copy
-} -result {1 1 {{run: stage qcrit started} {run: stage qcrit passed} {run: stage liberty started} {run: stage liberty failed: spec spec/no_liberty.spec has no liberty entry} {run: stopped at stage liberty; not started: mc, sss, paths}}}
+} -result {1 1 {{run: stage qcrit started} {run: stage qcrit passed} {run: stage liberty started} {run: stage liberty failed: spec spec/no_liberty.spec has no liberty entry} {run: stopped at stage liberty; not started: mc, sss, wcp, paths}}}
 
 puts "cli: path cases"
 
@@ -101,13 +101,13 @@ test cli-10 {wcp on a path case prints beta 5 and the importance-sampling ratio}
     list $code [regexp {importance sampling +[0-9.e-]+} $output] [regexp {ratio to WCP p +[0-9.]+} $output]
 } -result {0 1 1}
 
-test cli-11 {wcp without a case, mc with a limit but no case, an unknown case or -jobs on a path case is refused} -body {
+test cli-11 {wcp on cells with a seed, mc with a limit but no case, an unknown case or -jobs on a path case is refused} -body {
     set results {}
-    foreach words {{wcp} {mc --limit 30ps} {sss --case nokit-path} {wcp --case one-path -jobs 2} {qcrit --case one-path} {mc --case one-path --limit 30}} {
+    foreach words {{wcp --seed 3} {mc --limit 30ps} {sss --case nokit-path} {wcp --case one-path -jobs 2} {qcrit --case one-path} {mc --case one-path --limit 30}} {
         lassign [cli {*}$words] code output
         lappend results $code [string map [list [amber::spec::default_file] FILE] [lindex [split $output \n] 0]]
     }
     set results
-} -result {2 {amber-upset: wcp runs on a path case of the spec for now; give -case one-path or -case ten-path} 2 {amber-upset: -limit applies only to a path case} 2 {amber-upset: spec FILE has no path_case nokit-path (cases: one-path, ten-path)} 2 {amber-upset: -jobs does not apply to a path case} 2 {amber-upset: -case does not apply to qcrit} 2 {amber-upset: -limit "30" has no unit, expected a time in fs ps ns us ms s}}
+} -result {2 {amber-upset: -seed does not apply to wcp on cell decks} 2 {amber-upset: -limit applies only to a path case} 2 {amber-upset: spec FILE has no path_case nokit-path (cases: one-path, ten-path)} 2 {amber-upset: -jobs does not apply to a path case} 2 {amber-upset: -case does not apply to qcrit} 2 {amber-upset: -limit "30" has no unit, expected a time in fs ps ns us ms s}}
 
 cleanupTests

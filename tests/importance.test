@@ -1,7 +1,7 @@
 # Importance sampling tests
 source [file join [file dirname [info script]] common.tcl]
 
-set settings {starts 6 axes 2 step 0.001 iterations 50 halvings 10 tolerance 1e-6 angle 10 seed 1 stream 2}
+set settings {starts 6 axes 2 step 0.001 iterations 50 halvings 10 tolerance 1e-6 angle 10 reach 8 seed 1 stream 2}
 set one_path {name one-path mean 20e-12 sigma 5e-12 limit 45e-12 more 0 more_sigma 4e-12}
 set ten_path {name ten-path mean 20e-12 sigma 5e-12 limit 45e-12 more 10 more_sigma 4e-12}
 set near_path {name near-path mean 20e-12 sigma 5e-12 limit 30e-12 more 0 more_sigma 4e-12}

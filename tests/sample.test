@@ -153,6 +153,22 @@ no nominal Qcrit of amber_inv_1 Y a1 to start the sample bracket from
 nominal Qcrit '3.1e-14' of amber_inv_1 Y a1 is not a charge in (0, qmax/2]
 nominal Qcrit '-1e-15' of amber_inv_1 Y a1 is not a charge in (0, qmax/2]}
 
+test sample-deck-3 {a search resolution sets the stop and the halving count of a sample deck, and a garbled one fails} -body {
+    set cell [dict get $cells amber_inv_1]
+    set strikes [dict get [amber::qcrit::plan $spec $cells amber_inv_1] amber_inv_1]
+    set good {{Y a0} 1.448e-14 {Y a1} 2.51147e-14}
+    set own [amber::deck::qcrit $spec $cell $strikes $fields -nominal $good -bracket 0.1]
+    set fine [amber::deck::qcrit $spec $cell $strikes $fields -nominal $good -bracket 0.1 -resolution 5e-19]
+    set stops {}
+    foreach job [list $own $fine] {
+        lappend stops [dict get $job steps] [lsort -unique [regexp -all -inline -line {if au_hi - au_lo le \S+} [dict get $job deck]]]
+    }
+
+    # Count by hand: ceil(log2(60 fC / 0.02 fC)) = 12 and ceil(log2(60 fC / 0.0005 fC)) = 17
+    lappend stops [catch {amber::deck::qcrit $spec $cell $strikes $fields -nominal $good -bracket 0.1 -resolution fine} message] $message \
+        [catch {amber::deck::qcrit $spec $cell $strikes $fields -nominal $good -bracket 0.1 -resolution 0} message] $message
+} -result {12 {{if au_hi - au_lo le 2e-17}} 17 {{if au_hi - au_lo le 5e-19}} 1 {the resolution of a sample deck must be a charge above 0, not 'fine'} 1 {the resolution of a sample deck must be a charge above 0, not '0'}}
+
 test sample-deck-2 {every instance line of a sample deck carries its value} -body {
     set deck [dict get [inv_sample_deck {-1.25 0.5}] deck]
     list [regexp -all -line {^XMN0 .* mm_vth0=-1.25$} $deck] [regexp -all -line {^XMP0 .* mm_vth0=0.5$} $deck]

@@ -473,7 +473,7 @@ set path_lines {
     12 {path_case one-path -mean 20ps -sigma 5ps -limit 45ps}
     13 {path_case ten-path -mean 20ps -sigma 5ps -limit 45ps -more 10 -more_sigma 4ps}
     14 {path_samples -mc 1000 -sss_scales {2 3 4 5 6} -sss_count 100000 -bootstrap 1000 -importance 200 -seed 1}
-    15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}
+    15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg -reach 8sigma}
 }
 
 # Load the base spec with the path lines, some of them replaced
@@ -493,7 +493,7 @@ test spec-8.1 {the shipped spec holds both path cases in SI units} -body {
     list [dict keys [dict get $spec path_cases]] \
         [dict remove [amber::spec::path_case $spec ten-path] line] \
         [dict get $spec path_samples] [dict get $spec path_search]
-} -result {{one-path ten-path} {name ten-path mean 2e-11 sigma 5e-12 limit 4.5e-11 more 10 more_sigma 4e-12} {mc 100000 sss_scales {2 3 4 5 6} sss_count 100000 bootstrap 1000 importance 200 seed 1} {starts 6 axes 2 step 0.001 iterations 50 halvings 10 difference central tolerance 1e-6 angle 10.0}}
+} -result {{one-path ten-path} {name ten-path mean 2e-11 sigma 5e-12 limit 4.5e-11 more 10 more_sigma 4e-12} {mc 100000 sss_scales {2 3 4 5 6} sss_count 100000 bootstrap 1000 importance 200 seed 1} {starts 6 axes 2 step 0.001 iterations 50 halvings 10 difference central tolerance 1e-6 angle 10.0 reach 8.0}}
 
 test spec-8.2 {a one-path case has no further paths} -body {
     set spec [amber::spec::load [path_variant paths {}]]
@@ -517,14 +517,14 @@ test spec-8.5 {path cases need their samples and search settings} -body {
 } -result {{{AMBER SPEC} {FILE:14: missing entry path_samples, which the path cases need}} {{AMBER SPEC} {FILE:14: missing entry path_search, which the path cases need}}}
 
 test spec-8.6 {axis starts must fit in the start count, and the angle below 180 degrees} -body {
-    list [load_error [path_variant few_starts {15 {path_search -starts 4 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}}]] \
-        [dict get [amber::spec::load [path_variant just_enough {15 {path_search -starts 5 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}}]] path_search starts] \
-        [load_error [path_variant wide_angle {15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 180deg}}]] \
-        [load_error [path_variant step_unit {15 {path_search -starts 6 -axes 2 -step 0.001ps -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg}}]]
+    list [load_error [path_variant few_starts {15 {path_search -starts 4 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg -reach 8sigma}}]] \
+        [dict get [amber::spec::load [path_variant just_enough {15 {path_search -starts 5 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg -reach 8sigma}}]] path_search starts] \
+        [load_error [path_variant wide_angle {15 {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 180deg -reach 8sigma}}]] \
+        [load_error [path_variant step_unit {15 {path_search -starts 6 -axes 2 -step 0.001ps -iterations 50 -halvings 10 -tolerance 1e-6sigma -angle 10deg -reach 8sigma}}]]
 } -result {{{AMBER SPEC} {FILE:15: -axes 2 needs at least 5 starts, not 4}} 5 {{AMBER SPEC} {FILE:15: -angle 180deg must be below 180deg}} {{AMBER SPEC} {FILE:15: -step "0.001ps" is a time, expected a sigma level in sigma}}}
 
 test spec-8.10 {halvings and the difference scheme of the search: none, a fraction, an unknown scheme, forward and the default} -body {
-    set line {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg}
+    set line {path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -tolerance 1e-6sigma -angle 10deg -reach 8sigma}
     list [load_error [path_variant no_halvings [list 15 $line]]] \
         [load_error [path_variant half_halving [list 15 "$line -halvings 0.5"]]] \
         [dict get [amber::spec::load [path_variant no_halving [list 15 "$line -halvings 0"]]] path_search halvings] \
@@ -532,6 +532,17 @@ test spec-8.10 {halvings and the difference scheme of the search: none, a fracti
         [dict get [amber::spec::load [path_variant forward [list 15 "$line -halvings 10 -difference forward"]]] path_search difference] \
         [dict get [amber::spec::load [path_variant central [list 15 "$line -halvings 10"]]] path_search difference]
 } -result {{{AMBER SPEC} {FILE:15: path_search needs option -halvings}} {{AMBER SPEC} {FILE:15: -halvings "0.5" is not a count, expected a plain non-negative integer}} 0 {{AMBER SPEC} {FILE:15: -difference "backward" must be central or forward}} forward central}
+
+test spec-8.11 {the search entry of the cell decks takes the starts of samples, and needs its resolution and two importance samples} -body {
+    set line {search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -tolerance 0.01sigma -angle 10deg -reach 6sigma}
+    list [dict get [amber::spec::load [amber::spec::default_file]] search] \
+        [dict get [variant_spec search_good [list 12 "$line -resolution 0.0005fC -importance 2"]] search importance] \
+        [variant_error search_one [list 12 "$line -resolution 0.0005fC -importance 1"]] \
+        [variant_error search_bare [list 12 "$line -resolution 0.0005 -importance 200"]] \
+        [variant_error search_missing [list 12 "$line -importance 200"]] \
+        [variant_error search_first [list 11 "$line -resolution 0.0005fC -importance 200" 12 {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}]] \
+        [variant_error search_axes [list 12 "search -axes 3 -step 0.5sigma -iterations 20 -halvings 8 -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200"]]
+} -result {{starts 6 axes 2 step 0.5 iterations 20 halvings 8 difference central tolerance 0.01 angle 10.0 reach 6.0 resolution 5e-19 importance 200} 2 {{AMBER SPEC} {FILE:12: -importance 1 must be at least 2}} {{AMBER SPEC} {FILE:12: -resolution "0.0005" has no unit, expected a charge in aC fC pC nC C}} {{AMBER SPEC} {FILE:12: search needs option -resolution}} {{AMBER SPEC} {FILE:11: search must follow the samples entry, whose -wcp_starts it takes}} {{AMBER SPEC} {FILE:12: -axes 3 needs at least 7 starts, not 6}}}
 
 test spec-8.7 {an unknown case name fails with the cases the spec has} -body {
     set spec [amber::spec::load [path_variant cases {}]]

@@ -1,7 +1,7 @@
 # Worst-case point search tests
 source [file join [file dirname [info script]] common.tcl]
 
-set settings {starts 6 axes 2 step 0.001 iterations 50 halvings 10 tolerance 1e-6 angle 10 seed 1 stream 2}
+set settings {starts 6 axes 2 step 0.001 iterations 50 halvings 10 tolerance 1e-6 angle 10 reach 8 seed 1 stream 2}
 set one_path {name one-path mean 20e-12 sigma 5e-12 limit 45e-12 more 0 more_sigma 4e-12}
 set ten_path {name ten-path mean 20e-12 sigma 5e-12 limit 45e-12 more 10 more_sigma 4e-12}
 
@@ -270,6 +270,21 @@ test wcp-curved-2 {a merit that no halving lowers within the count reads not con
         [dict get $entry halvings] [dict get $result evaluations] [dict get $result status]
 } -result {{not converged} {no step down to 0.0625 of the HL-RF step lowers the merit at iteration 1} {0.0 0.0} {} 4 10 {not estimated}}
 
+test wcp-reach-1 {an axis start stops at the reach, and a steep axis starts where the linearised g is zero} -body {
+    # A plane at distance 3 whose second axis slope is 0.01 would put that axis start at 300
+    set rows {}
+    foreach reach {8.0 400.0} {
+        set state [amber::limit::create plane {x y} {plane 1.0 0.01}]
+        set result [amber::wcp::search $state [dict merge $settings [list reach $reach]]]
+        set starts [lmap entry [lrange [dict get $result starts] 1 4] {
+            list [dict get $entry label] [lmap value [dict get $entry start] {format %.4f $value}]
+        }]
+        puts "plane 1 0.01, reach $reach: axis starts $starts, beta [dict get $result beta]"
+        lappend rows $starts [format %.6f [dict get $result beta]]
+    }
+    set rows
+} -result {{{+x {3.0001 0.0000}} {-x {-3.0001 0.0000}} {+y {0.0000 8.0000}} {-y {0.0000 -8.0000}}} 3.000000 {{+x {3.0001 0.0000}} {-x {-3.0001 0.0000}} {+y {0.0000 300.0150}} {-y {0.0000 -300.0150}}} 3.000000}
+
 puts "wcp.test: least"
 
 test wcp-least-1 {the least of unequal values in either order} -body {
@@ -374,7 +389,7 @@ test wcp-settings-1 {garbled, missing and just-out-of-range settings name their 
     set messages {}
     foreach {key value} {
         starts 0 axes 3 axes -1 step 0 step fine iterations 0 halvings -1 halvings 1.5 difference backward
-        tolerance 0 tolerance NaN angle 0 angle 180 seed one stream 4294967296
+        tolerance 0 tolerance NaN angle 0 angle 180 reach 0 reach Inf seed one stream 4294967296
     } {
         lappend messages [failure {amber::wcp::search $state [dict replace $settings $key $value]}]
     }
@@ -394,6 +409,8 @@ test wcp-settings-1 {garbled, missing and just-out-of-range settings name their 
 {AMBER WCP} {setting tolerance "NaN" must be a number above 0}
 {AMBER WCP} {setting angle "0" must be a number between 0 and 180, both excluded}
 {AMBER WCP} {setting angle "180" must be a number between 0 and 180, both excluded}
+{AMBER WCP} {setting reach "0" must be a number above 0}
+{AMBER WCP} {setting reach "Inf" must be a number above 0}
 {AMBER WCP} {setting seed "one" must be an integer from 0 to 4294967295}
 {AMBER WCP} {setting stream "4294967296" must be an integer from 0 to 4294967295}
 {AMBER WCP} {setting tolerance is missing}

@@ -1,0 +1,192 @@
+# Worst-case point on cell decks
+
+namespace eval amber::search {
+    variable factor 1.5
+}
+
+# Throw a search error
+proc amber::search::Fail {message} {
+    return -code error -level 2 -errorcode {AMBER SEARCH} $message
+}
+
+# Return the proof points of a spec as cell, pair and Qspec, for some cells or all
+proc amber::search::targets {spec names} {
+    set result {}
+    foreach proof [dict get $spec proofs] {
+        set cell [dict get $proof cell]
+        if {[llength $names] > 0 && $cell ni $names} {
+            continue
+        }
+        lappend result [list $cell [list [join [dict get $proof nodes] +] [dict get $proof state]] [dict get $proof qspec]]
+    }
+    return $result
+}
+
+# Check the search resolution and tolerance against a strike's Monte Carlo sigma
+# The difference of two bisected values is off by up to a grid step over 2h, so the grid
+# step must be at most 1% of h sigma, and a stop tolerance below half a grid step in z
+# could never be met.
+proc amber::search::limits {settings sigma} {
+    set resolution [dict get $settings resolution]
+    set step [dict get $settings step]
+    set tolerance [dict get $settings tolerance]
+    if {![amber::units::finite $sigma] || $sigma <= 0} {
+        Fail "the Monte Carlo sigma \"$sigma\" of the strike must be a charge above 0"
+    }
+    set finest [expr {0.01 * $step * $sigma}]
+    if {$resolution > $finest * (1.0 + 1e-9)} {
+        Fail [format "search resolution %s fC is above 1%% of the step %g sigma times the Monte Carlo sigma %s fC (%s fC)" \
+            [amber::units::format_fc $resolution] $step [amber::units::format_fc $sigma] [amber::units::format_fc $finest]]
+    }
+    set least [expr {0.5 * $resolution / $sigma}]
+    if {$tolerance < $least * (1.0 - 1e-9)} {
+        Fail [format "search tolerance %g sigma is below half a grid step, %s fC over the Monte Carlo sigma %s fC (%.3g sigma)" \
+            $tolerance [amber::units::format_fc $resolution] [amber::units::format_fc $sigma] $least]
+    }
+}
+
+# Return the Monte Carlo result and Qcrit sigma of a pair, read through the sampling decks
+proc amber::search::monte_carlo {spec sampled name pair qspec} {
+    set seed [dict get $spec samples seed]
+    amber::sample::context $sampled mc 1 $seed $amber::mc::stream
+    set brute [amber::mc::run [amber::sample::state $sampled $name $pair $qspec] [dict get $spec samples mc] $seed]
+    set values [amber::sample::column $sampled $name $pair mc 1]
+    if {"none" in $values} {
+        Fail "$name [join $pair] reads none in a Monte Carlo sample, so its sigma is not defined"
+    }
+    return [list $brute [lindex [amber::stats::moments $values] 1]]
+}
+
+# Create a run of single-strike decks of one pair
+# An empty resolution keeps the cell's own.
+proc amber::search::single {spec cells models plan nominal name pair resolution label jobs} {
+    set chosen {}
+    foreach strike [dict get $plan $name] {
+        if {[list [join [dict get $strike nodes] +] [dict get $strike state]] eq $pair} {
+            lappend chosen $strike
+        }
+    }
+    if {[llength $chosen] != 1} {
+        Fail "$name has no strike [join $pair] to search"
+    }
+    return [amber::sample::create $spec $cells [dict create $name $chosen] \
+        [dict create $name [dict create $pair [dict get $nominal $name $pair]]] $models -jobs $jobs \
+        -bracket [dict get $spec samples bracket] -label $label -resolution $resolution]
+}
+
+# Search the worst-case point of a pair on single-strike decks at the search resolution
+proc amber::search::walk {spec cells models plan nominal name pair qspec jobs {changes {}}} {
+    set settings [dict merge [dict get $spec search] $changes]
+    set seed [dict get $spec samples seed]
+    set fine [single $spec $cells $models $plan $nominal $name $pair [dict get $settings resolution] wcp $jobs]
+    try {
+        amber::sample::context $fine wcp 1 $seed $amber::wcp::stream
+        set state [amber::sample::state $fine $name $pair $qspec]
+        set result [amber::wcp::search $state [dict merge $settings [dict create seed $seed stream $amber::wcp::stream]]]
+        dict set result decks [amber::sample::counts $fine $name]
+    } finally {
+        amber::sample::destroy $fine
+    }
+    return $result
+}
+
+# Search one proof point and hold it to Monte Carlo and importance sampling
+proc amber::search::Point {spec cells models plan nominal sampled name pair qspec jobs} {
+    variable factor
+    set settings [dict get $spec search]
+    set seed [dict get $spec samples seed]
+    lassign [monte_carlo $spec $sampled $name $pair $qspec] brute sigma
+    set point [dict create cell $name pair $pair qspec $qspec mc $brute sigma $sigma]
+    limits $settings $sigma
+    set result [walk $spec $cells $models $plan $nominal $name $pair $qspec $jobs]
+    dict set point search $result
+    if {[dict get $result status] ne "estimated"} {
+        return $point
+    }
+
+    # Sample around the worst-case point at the cell's own resolution
+    set shifted [single $spec $cells $models $plan $nominal $name $pair {} importance $jobs]
+    try {
+        amber::sample::context $shifted importance 1 $seed $amber::importance::stream
+        set state [amber::sample::state $shifted $name $pair $qspec]
+        set sampled_p [amber::importance::estimate $state [dict get $result point] [dict get $settings importance] \
+            $seed $amber::importance::stream]
+        dict set point importance $sampled_p
+        dict set point importance_decks [amber::sample::counts $shifted $name]
+    } finally {
+        amber::sample::destroy $shifted
+    }
+    dict set point compared [amber::importance::compare [dict get $sampled_p p] [dict get $result p] $factor]
+    dict set point inside [expr {[dict get $brute lower] <= [dict get $result p] && [dict get $result p] <= [dict get $brute upper]}]
+    return $point
+}
+
+# Format the findings of one proof point
+proc amber::search::Describe {point} {
+    set result [dict get $point search]
+    set lines {}
+    set counts [dict get $result decks]
+    set brute [dict get $point mc]
+    lappend lines [format "  %-26s %d decks written, %d run" "search decks" [dict get $counts decks] [dict get $counts ran]]
+    lappend lines [format "  %-26s %.4g .. %.4g (%d of %d failing), Qcrit sigma %.4g fC" "Monte Carlo 95%" \
+        [dict get $brute lower] [dict get $brute upper] [dict get $brute failures] [dict get $brute count] \
+        [expr {[dict get $point sigma] * 1e15}]]
+    if {[dict get $result status] ne "estimated"} {
+        lappend lines "  importance sampling        not run, because the search was not estimated"
+        return $lines
+    }
+    lappend lines [format "  %-26s %s" "WCP p in Monte Carlo 95%" [expr {[dict get $point inside] ? "yes" : "no"}]]
+    set sampled [dict get $point importance]
+    set compared [dict get $point compared]
+    lappend lines [format "  %-26s %.4g +- %.2g (%d samples, %d failing, stream %d), ratio to WCP p %.4g" \
+        "importance sampling" [dict get $sampled p] [dict get $sampled stderr] [dict get $sampled count] \
+        [dict get $sampled failures] [dict get $sampled stream] [dict get $compared ratio]]
+    set counts [dict get $point importance_decks]
+    lappend lines [format "  %-26s %d decks written, %d run" "importance decks" [dict get $counts decks] [dict get $counts ran]]
+    return $lines
+}
+
+# Search the worst-case point of every proof point and return the report
+proc amber::search::run {args} {
+    variable factor
+    set options [amber::sample::Options wcp $args]
+    set started [clock milliseconds]
+    set spec [amber::spec::load [dict get $options -spec]]
+    if {[dict size [dict get $spec search]] == 0} {
+        Fail "[dict get $spec file]: the search entry is missing, so wcp cannot run on cell decks"
+    }
+    set targets [targets $spec [dict get $options -cells]]
+    if {[llength $targets] == 0} {
+        Fail "[dict get $spec file]: no proof point of [join [dict get $options -cells] {, }] to search"
+    }
+    set names [lsort -unique [lmap target $targets {lindex $target 0}]]
+    set out [dict get $options -out]
+    file delete -force [file join $out report.txt]
+
+    # Read the nominal Qcrit and the Monte Carlo decks through the cache
+    lassign [amber::sample::Prepare wcp $options $names] spec plan nominal sampled
+    set cells [amber::cells::load [dict get $options -cellfile]]
+    set models [amber::qcrit::models $spec]
+    set settings [dict get $spec search]
+    set lines [list [format "Worst-case point on cell decks: step %g sigma, %s differences, resolution %s fC,\
+        tolerance %g sigma, %d starts, at most %d iterations of %d halvings, seed %d" \
+        [dict get $settings step] [dict get $settings difference] [amber::units::format_fc [dict get $settings resolution]] \
+        [dict get $settings tolerance] [dict get $settings starts] [dict get $settings iterations] \
+        [dict get $settings halvings] [dict get $spec samples seed]]]
+    set points {}
+    try {
+        foreach target $targets {
+            lassign $target name pair qspec
+            set point [Point $spec $cells $models $plan $nominal $sampled $name $pair $qspec [dict get $options -jobs]]
+            lappend points $point
+            set state [amber::sample::state $sampled $name $pair $qspec]
+            lappend lines "" [amber::wcp::report [dict get $point search] $state] {*}[Describe $point]
+        }
+    } finally {
+        amber::sample::destroy $sampled
+    }
+    lappend lines "" [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set text [join $lines \n]
+    amber::qcrit::write_file [file join $out report.txt] $text\n
+    return [dict create report $text points $points]
+}

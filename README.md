@@ -18,19 +18,20 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, then `mc`, `sss` and `wcp` on each path case) on the cells and at the counts that the spec names, which are those that CI runs. It prints `run: stage NAME started` and `run: stage NAME passed in T s` around each stage. A stage that fails or exits non-zero stops the run with `run: stage NAME failed`, names the stages not started, and exits 1. The tests read the library, the Qcrit cache and the sample tables that the main job writes, so run it first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `wcp`, then `mc`, `sss` and `wcp` on each path case) on the cells and at the counts that the spec names, which are those that CI runs. It prints `run: stage NAME started` and `run: stage NAME passed in T s` around each stage. A stage that fails or exits non-zero stops the run with `run: stage NAME failed`, names the stages not started, and exits 1. The tests read the library, the Qcrit cache and the sample tables that the main job writes, so run it first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `bin/amber-upset run` | every built stage in order: nominal Qcrit, the Liberty library, Monte Carlo and SSS on the spec's sampled cells, and the path cases |
+| `bin/amber-upset run` | every built stage in order: nominal Qcrit, the Liberty library, Monte Carlo and SSS on the spec's sampled cells, the worst-case point of the proof points, and the path cases |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
 | `bin/amber-upset liberty` | the Liberty library of the spec's combinational cells, with its report |
 | `bin/amber-upset mc` | brute Monte Carlo on the decks of the spec's cells, one deck per sample (see Mismatch sampling) |
 | `bin/amber-upset sss` | scaled-sigma sampling on the decks of the proof cells, with the Monte Carlo interval beside each fit |
 | `bin/amber-upset mc -case NAME` | brute Monte Carlo on a path case of the spec |
 | `bin/amber-upset sss -case NAME` | scaled-sigma sampling on a path case, with the fit of its exact table |
+| `bin/amber-upset wcp` | worst-case point search on the decks of every proof point, held to Monte Carlo and importance sampling (see Worst-case point on decks) |
 | `bin/amber-upset wcp -case NAME` | worst-case point search on a path case, held to importance sampling |
 | `bin/amber-upset pending` | prints `signoff/pending` and fails if an accuracy check stands on it |
 
@@ -66,9 +67,10 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
 | `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -mc_cells {...} -sss_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, and the cells that `mc` and `sss` sample when `-cells` is not given (all struck cells and the proof cells when these are left out) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
+| `search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -difference central -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200` | worst-case point settings of the proof points, whose starts and seed are those of `samples` (see Worst-case point on decks) |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
 | `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
-| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -difference central -tolerance 1e-6sigma -angle 10deg` | worst-case point settings of the path cases (`-difference` is `central` or `forward`, and central when left out) |
+| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -difference central -tolerance 1e-6sigma -angle 10deg -reach 8sigma` | worst-case point settings of the path cases (`-difference` is `central` or `forward`, and central when left out; `-reach` is the farthest an axis start is placed) |
 | `liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps` | grid and measurement settings of the Liberty tables (see Liberty) |
 
 qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
@@ -184,6 +186,20 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 | amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 39 of 1000 refits gave p above 1 (fit p = 0.022) | 14.25 fC, 0.5835 fC |
 
 The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of `bin/amber-upset run` on 2 jobs, at the shipped spec's 200 samples and 100 per scale with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
+
+### Worst-case point on decks
+
+`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than `-reach` (6 sigma), because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moves Qcrit by 0.0007 fC per sigma) and would put its start hundreds of sigma out, where the cell no longer holds its state.
+
+The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. `bin/amber-upset wcp` on the shipped spec (seed 1) gave:
+
+| Proof point | beta | p = Phi(-beta) | Dominant devices | Monte Carlo 95% | Importance sampling, ratio to the WCP p | Search decks |
+|---|---|---|---|---|---|---|
+| amber_inv_1 Y a0 at 13.9 fC | 1.935 | 0.0265 | XMP0 100% | 0.01742 .. 0.07729 | 0.02612 +- 0.0029, 0.986 | 71 |
+| amber_inv_1 Y a1 at 22.8 fC | 1.944 | 0.02592 | XMN0 100% | 0.01419 .. 0.07078 | 0.02652 +- 0.0029, 1.023 | 91 |
+| amber_nand2_1 Y b11 at 13.2 fC | 1.997 | 0.02292 | XMNA 85.0%, XMNB 15.0% | 0.01742 .. 0.07729 | 0.02174 +- 0.0023, 0.949 | 235 |
+
+Every start converged to one region, but for the -XMNA start of amber_nand2_1 Y b11, which ran out of halvings at its sixth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand (beta 1.941, 1.899 and 1.979 against the search's 1.935, 1.944 and 1.997, and the test fails on a gradient of swapped sign), and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC, where the search gave beta -1.044 and p 0.8516 inside the Monte Carlo interval 0.7706 .. 0.8793 (166 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%: 271, 291 and 435 decks against 3529, 3609 and 4095.
 
 ### Independent sampler in signoff
 
