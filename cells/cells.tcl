@@ -79,3 +79,43 @@ cell amber_buf_1 {
     strike a1 N -expect flip
     strike a1 Y -expect flip
 }
+
+cell amber_dlatch_1 {
+    netlist amber_dlatch_1.sp
+    kind latch
+    inputs {D GATE}
+    outputs Q
+    storage {M MB Q}
+    loop latch {M MB}
+    phase gate_low -closed latch
+    state q0 -inputs {D 1 GATE 0} -holds {M 0 MB 1 Q 0} -phase gate_low
+    state q1 -inputs {D 0 GATE 0} -holds {M 1 MB 0 Q 1} -phase gate_low
+    strike q0 M -expect flip
+    strike q0 MB -expect flip
+    strike q1 M -expect flip
+    strike q1 MB -expect flip
+}
+
+cell amber_dfrtp_1 {
+    netlist amber_dfrtp_1.sp
+    kind flip-flop
+    inputs {CLK D RESET_B}
+    outputs Q
+    storage {M MB S SN Q}
+    loop master {M MB}
+    loop slave {S SN}
+    phase clk_low -closed slave
+    phase clk_high -closed master
+    state l0 -inputs {CLK 0 D 1 RESET_B 1} -holds {M 1 MB 0 S 1 SN 0 Q 0} -phase clk_low
+    state l1 -inputs {CLK 0 D 0 RESET_B 1} -holds {M 0 MB 1 S 0 SN 1 Q 1} -phase clk_low
+    state h0 -inputs {CLK 1 D 1 RESET_B 1} -holds {M 0 MB 1 S 1 SN 0 Q 0} -phase clk_high
+    state h1 -inputs {CLK 1 D 0 RESET_B 1} -holds {M 1 MB 0 S 0 SN 1 Q 1} -phase clk_high
+    strike l0 S -expect flip
+    strike l0 SN -expect flip
+    strike l1 S -expect flip
+    strike l1 SN -expect flip
+    strike h0 M -expect flip
+    strike h0 MB -expect flip
+    strike h1 M -expect flip
+    strike h1 MB -expect flip
+}

@@ -142,6 +142,11 @@ The findings below came from the design review of the plan and from a second rev
      - medium
      - The replay values and report are deleted only after the spec, the cell list and the plan are read. Tests that run the Qcrit stage write to scratch folders or to a copy of the project, so the tests can run between ``bin/amber-upset run`` and ``signoff run``.
      - ``tests/qcrit.test`` (qcrit-run-7)
+   * - U3
+     - A loop closed at time 0 ignores D, because the operating point picks its state by itself, so half the storage strikes would start from the wrong state.
+     - medium
+     - Every loop that the state's phase closes is written through a switch from a source at the stored level, which opens at half the strike delay, and every loop node and Q are checked against their stored levels within 10% of the supply just before the strike. A node that is off prints an error line that names it, and the pool fails the job.
+     - ``tests/storage.test`` (storage-state-1, a wrong level on one written loop node of the latch and of each flip-flop phase; storage-state-2, a wrong level on the open master; storage-second-1, the state written through GATE, RESET_B or a CLK edge gives the same Qcrit). Arc and constraint decks: ``upset:build:liberty_writer``, ``upset:build:liberty_constraints_power``
    * - U1
      - Plain HL-RF steps cycle where beta times the principal curvature of the boundary exceeds 1. On a parabolic boundary at beta 3 with curvature 0.8 no start of the search converged within 50 iterations. A line search whose merit weight is taken from abs(z) alone cannot leave the origin, and forward differences stall it near the design point.
      - high

@@ -78,7 +78,7 @@ proc amber::cells::load {{file ""}} {
 
 # Read one cell body and check it against its netlist
 proc amber::cells::read_cell {file line name body} {
-    set cell [dict create name $name line $line states {} strikes {} functions {}]
+    set cell [dict create name $name line $line states {} strikes {} functions {} loops {} phases {}]
     foreach command [commands $file $body $line] {
         lassign $command at words
         set words [string map {\n " "} $words]
@@ -118,6 +118,26 @@ proc amber::cells::read_cell {file line name body} {
             strike {
                 read_strike $file $at cell $words
             }
+            loop {
+                if {[llength $words] != 3 || [llength [lindex $words 2]] < 2} {
+                    fail $file $at "expected 'loop NAME {NODE NODE ...}' with at least two nodes"
+                }
+                lassign $words - loop nodes
+                if {[dict exists $cell loops $loop]} {
+                    fail $file $at "loop $loop is listed twice"
+                }
+                dict set cell loops $loop [dict create nodes $nodes line $at]
+            }
+            phase {
+                if {[llength $words] != 4 || [lindex $words 2] ne "-closed" || [llength [lindex $words 3]] == 0} {
+                    fail $file $at "expected 'phase NAME -closed {LOOP ...}'"
+                }
+                lassign $words - phase - closed
+                if {[dict exists $cell phases $phase]} {
+                    fail $file $at "phase $phase is listed twice"
+                }
+                dict set cell phases $phase [dict create closed $closed line $at]
+            }
             default {
                 fail $file $at "unknown cell entry '$verb'"
             }
@@ -135,8 +155,9 @@ proc amber::cells::read_cell {file line name body} {
 proc amber::cells::read_state {file at cellvar words} {
     upvar 1 $cellvar cell
     set state [lindex $words 1]
-    if {[llength $words] != 6 || [lindex $words 2] ne "-inputs" || [lindex $words 4] ne "-holds"} {
-        fail $file $at "expected 'state NAME -inputs {PIN LEVEL ...} -holds {NODE LEVEL ...}'"
+    if {[llength $words] ni {6 8} || [lindex $words 2] ne "-inputs" || [lindex $words 4] ne "-holds"
+            || ([llength $words] == 8 && [lindex $words 6] ne "-phase")} {
+        fail $file $at "expected 'state NAME -inputs {PIN LEVEL ...} -holds {NODE LEVEL ...} ?-phase PHASE?'"
     }
     if {[dict exists $cell states $state]} {
         fail $file $at "state $state is listed twice"
@@ -154,7 +175,7 @@ proc amber::cells::read_state {file at cellvar words} {
             }
         }
     }
-    dict set cell states $state [dict create inputs [lindex $words 3] holds [lindex $words 5] line $at]
+    dict set cell states $state [dict create inputs [lindex $words 3] holds [lindex $words 5] phase [lindex $words 7] line $at]
 }
 
 proc amber::cells::read_strike {file at cellvar words} {
@@ -219,6 +240,27 @@ proc amber::cells::check_cell {file line cellvar} {
         }
     }
 
+    # Check loops and phases
+    set looped {}
+    dict for {loop entry} [dict get $cell loops] {
+        foreach node [dict get $entry nodes] {
+            if {$node ni [dict get $cell storage]} {
+                fail $file [dict get $entry line] "loop $loop names $node, which is not a storage node of $name"
+            }
+            if {$node in $looped} {
+                fail $file [dict get $entry line] "loop $loop names $node, which another loop of $name holds"
+            }
+            lappend looped $node
+        }
+    }
+    dict for {phase entry} [dict get $cell phases] {
+        foreach loop [dict get $entry closed] {
+            if {![dict exists $cell loops $loop]} {
+                fail $file [dict get $entry line] "phase $phase closes loop $loop, which $name does not list"
+            }
+        }
+    }
+
     # Check states
     if {[dict size [dict get $cell states]] == 0} {
         fail $file $line "cell $name has no state"
@@ -231,6 +273,20 @@ proc amber::cells::check_cell {file line cellvar} {
         foreach node [dict keys [dict get $entry holds]] {
             if {$node ni [dict get $cell storage]} {
                 fail $file [dict get $entry line] "state $state holds $node, which is not a storage node of $name"
+            }
+        }
+        set phase [dict get $entry phase]
+        if {[llength $looped] == 0 && $phase ne ""} {
+            fail $file [dict get $entry line] "state $state names phase $phase, but $name has no loop"
+        }
+        if {[llength $looped] > 0} {
+            if {![dict exists $cell phases $phase]} {
+                fail $file [dict get $entry line] "state $state of $name needs a phase of the cell ([join [dict keys [dict get $cell phases]] {, }])"
+            }
+            foreach node $looped {
+                if {![dict exists $entry holds $node]} {
+                    fail $file [dict get $entry line] "state $state gives no level for loop node $node"
+                }
             }
         }
     }
@@ -250,6 +306,23 @@ proc amber::cells::check_cell {file line cellvar} {
             }
         }
     }
+}
+
+# Return the loop nodes that a state writes and the loop nodes that it checks
+# The loops closed in the state's phase are written, and every loop node is checked.
+proc amber::cells::writes {cell state} {
+    set phase [dict get $cell states $state phase]
+    set written {}
+    if {$phase ne ""} {
+        foreach loop [dict get $cell phases $phase closed] {
+            lappend written {*}[dict get $cell loops $loop nodes]
+        }
+    }
+    set checked {}
+    dict for {loop entry} [dict get $cell loops] {
+        lappend checked {*}[dict get $entry nodes]
+    }
+    return [list $written $checked]
 }
 
 # Read a cell netlist: ports, devices and nodes

@@ -261,6 +261,31 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         }
     }
 
+    # Write the closed loops through switches that open halfway to the strike
+    set loop_nodes {}
+    dict for {loop entry} [dict get $cell loops] {
+        lappend loop_nodes {*}[dict get $entry nodes]
+    }
+    set release [expr {$tdelay / 2.0}]
+
+    # Run a loop cell's transient one step past the window, because the switch breakpoints
+    # leave its last time point a rounding short of the stop, where the end measurement fails
+    set tran_stop $tstop
+    if {[llength $loop_nodes] > 0} {
+        set tran_stop [expr {$tstop + [dict get $spec timestep]}]
+    }
+    set on "0 [number $vdd] [number $release] [number $vdd] [number [expr {$release + 1e-12}]] 0"
+    set off "0 0 [number $release] 0 [number [expr {$release + 1e-12}]] 0"
+    if {[llength $loop_nodes] > 0} {
+        lappend sources ".model au_switch sw vt=[number [expr {$vdd / 2.0}]] vh=0.1 ron=10 roff=1e12"
+    }
+    foreach node $loop_nodes {
+        set deck_node [node $cell $node]
+        set tag [string tolower $node]
+        lappend sources "Vau_w_$tag au_w_$tag 0 0" "Vau_c_$tag au_c_$tag 0 PWL($off)" \
+            "Sau_w_$tag au_w_$tag $deck_node au_c_$tag 0 au_switch"
+    }
+
     # Write one bisection block for each strike
     set blocks {}
     set expect {}
@@ -270,6 +295,16 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         set set_inputs {}
         dict for {pin level} [dict get $levels inputs] {
             lappend set_inputs "alter vau_in_[string tolower $pin] dc = [number [expr {$level * $vdd}]]"
+        }
+        lassign [amber::cells::writes $cell $state] written checked
+        foreach node $loop_nodes {
+            set tag [string tolower $node]
+            if {$node in $written} {
+                lappend set_inputs "alter vau_w_$tag dc = [number [expr {[dict get $levels holds $node] * $vdd}]]" \
+                    "alter @vau_c_$tag\[pwl\] = \[ $on \]"
+            } else {
+                lappend set_inputs "alter @vau_c_$tag\[pwl\] = \[ $off \]"
+            }
         }
         set sign [expr {[dict get $strike polarity] eq "sink" ? 1 : -1}]
         set init {}
@@ -286,6 +321,18 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         }
         set observe [dict get $strike observe]
         set held [dict get $levels holds $observe]
+        set band [number [expr {0.1 * $vdd}]]
+        set check {}
+        foreach node $checked {
+            if {$node eq $observe} {
+                continue
+            }
+            lappend check "    meas tran au_vhold find v([node $cell $node]) at=[number $tdelay]" \
+                "    if abs(au_vhold - [number [expr {[dict get $levels holds $node] * $vdd}]]) gt $band" \
+                "      echo error: state $state is not held on [node $cell $node] before the strike" "    end"
+        }
+        lappend check "    if abs(au_vpre - [number [expr {$held * $vdd}]]) gt $band" \
+            "      echo error: state $state is not held on [node $cell $observe] before the strike" "    end"
         set strike_name [join [dict get $strike nodes] +]
         set pair [list $strike_name $state]
         lappend expect $pair
@@ -300,10 +347,10 @@ proc amber::deck::qcrit {spec cell strikes models args} {
             SET_AMPLITUDE [join $set_amplitude \n] \
             TSTEP [number [dict get $spec timestep]] \
             TSTOP [number $tstop] \
+            TRAN_STOP [number $tran_stop] \
             TDELAY [number $tdelay] \
             OBSERVE [node $cell $observe] \
-            HELD [number [expr {$held * $vdd}]] \
-            HOLD_BAND [number [expr {0.1 * $vdd}]] \
+            CHECK_STATE [join $check \n] \
             FLIP_TEST [expr {$held ? "lt" : "gt"}] \
             HALF [number [expr {$vdd / 2.0}]] \
             CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \

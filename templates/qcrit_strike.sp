@@ -12,13 +12,11 @@ let au_charge = 0
 while au_step lt @STEPS@
   let au_amp = au_q / @TAU_SPAN@
 @SET_AMPLITUDE@
-  tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+  tran @TSTEP@ @TRAN_STOP@ 0 @TSTEP@
   meas tran au_vpre find v(@OBSERVE@) at=@TDELAY@
   meas tran au_vend find v(@OBSERVE@) at=@TSTOP@
   if au_step lt 0
-    if abs(au_vpre - @HELD@) gt @HOLD_BAND@
-      echo error: state @STATE@ is not held on @OBSERVE@ before the strike
-    end
+@CHECK_STATE@
   end
   let au_flip = 0
   if au_vend @FLIP_TEST@ @HALF@

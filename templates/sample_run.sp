@@ -1,12 +1,10 @@
   let au_amp = au_q / @TAU_SPAN@
 @SET_AMPLITUDE@
-  tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+  tran @TSTEP@ @TRAN_STOP@ 0 @TSTEP@
   meas tran au_vpre find v(@OBSERVE@) at=@TDELAY@
   meas tran au_vend find v(@OBSERVE@) at=@TSTOP@
   if au_checked eq 0
-    if abs(au_vpre - @HELD@) gt @HOLD_BAND@
-      echo error: state @STATE@ is not held on @OBSERVE@ before the strike
-    end
+@CHECK_STATE@
     let au_checked = 1
   end
   let au_flip = 0

@@ -58,7 +58,7 @@ test qcrit-plan-1 {the shipped spec joins with the cell list} -body {
         }
     }
     list [dict keys $plan] [llength [dict get $plan amber_nand2_1]] [lsort -unique $expects]
-} -result {{amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} 4 flip}
+} -result {{amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1} 4 flip}
 
 test qcrit-plan-2 {a sink strike on a node that stores 0 fails at the spec line} -body {
     set file [spec_variant sink_on_zero {{-state a1 -node Y -polarity source} {strike amber_inv_1 -state a1 -node Y -polarity sink -observe Y}}]

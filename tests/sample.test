@@ -423,6 +423,47 @@ for index in range(0, len(words), 4):
 } {*}$arguments
 } -match regexp -result {^\d+ 200 agrees\n\d+ 200 agrees\n\d+ 200 agrees$}
 
+test sample-mc-4 {the latch's failure count at every strike is recounted from its table, and its interval agrees with scipy} -body {
+    set arguments {}
+    set results {}
+    set qspec [amber::spec::qspec $spec amber_dlatch_1]
+    foreach strike [dict get [amber::qcrit::plan $spec $cells amber_dlatch_1] amber_dlatch_1] {
+        set node [join [dict get $strike nodes] +]
+        set state [dict get $strike state]
+        set words [report_line amber_dlatch_1 $node $state spec]
+        lassign [split [lindex $words 5] /] failures count
+        set recount 0
+        set total 0
+        foreach row [read_table [file join $mc_out amber_dlatch_1.tsv]] {
+            if {[dict get $row estimator] ne "mc"} {
+                continue
+            }
+            incr total
+            set value [dict get $row qcrit_${node}_${state}_fC]
+            if {$value ne "none" && $value * 1e-15 < $qspec} {
+                incr recount
+            }
+        }
+        puts "  amber_dlatch_1 $node $state at [amber::units::format_fc $qspec] fC: report $failures/$count, table $recount/$total"
+        lappend results [expr {$failures == $recount && $count == $total && $total == [dict get $spec samples mc]}]
+        lappend arguments $failures $count [lindex $words 7] [lindex $words 9]
+    }
+    lappend results [python_check {
+import sys
+from scipy.stats import beta
+words = sys.argv[1:]
+for index in range(0, len(words), 4):
+    k, n, lower, upper = int(words[index]), int(words[index + 1]), float(words[index + 2]), float(words[index + 3])
+    low = 0.0 if k == 0 else beta.ppf(0.025, k, n - k + 1)
+    high = 1.0 if k == n else beta.ppf(0.975, k + 1, n - k)
+    good = abs(lower - low) <= 1e-3 * low and abs(upper - high) <= 1e-3 * high
+    print("agrees" if good else "differs: %g %g against %g %g" % (lower, upper, low, high))
+} {*}$arguments]
+} -result {1 1 1 1 {agrees
+agrees
+agrees
+agrees}}
+
 test sample-mc-3 {the sampler bench's mean and sigma agree with numpy over the table} -body {
     set path [file join $mc_out sampler.spice]
     if {![file isfile $path]} {

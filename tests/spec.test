@@ -175,8 +175,8 @@ test spec-1.1 {the shipped spec loads with its values in SI units} -body {
 } -result [list [amber::path spec sky130A_tt.spec] \
     tt 1.8 25.0 5e-12 5e-11 2e-11 5e-13 {relative 0.03 absolute 1e-16} \
     {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
-    {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} 6e-14 2.4e-13 2e-17 5e-11 \
-    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 mc_cells {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1} sss_cells {amber_inv_1 amber_nand2_1}}]
+    {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1} 6e-14 2.4e-13 2e-17 5e-11 \
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1}}]
 
 test spec-1.2 {the shipped spec lists its strikes in file order} -body {
     set spec [amber::spec::load [amber::spec::default_file]]
@@ -185,7 +185,7 @@ test spec-1.2 {the shipped spec lists its strikes in file order} -body {
         lappend rows [dict get $strike cell]/[dict get $strike state]/[dict get $strike nodes]/[dict get $strike polarity]/[dict get $strike observe]
     }
     set rows
-} -result {amber_inv_1/a0/Y/sink/Y amber_inv_1/a1/Y/source/Y amber_inv_4/a0/Y/sink/Y amber_inv_4/a1/Y/source/Y amber_nand2_1/b00/Y/sink/Y amber_nand2_1/b01/Y/sink/Y amber_nand2_1/b10/Y/sink/Y amber_nand2_1/b11/Y/source/Y amber_nor2_1/n00/Y/sink/Y amber_nor2_1/n01/Y/source/Y amber_nor2_1/n10/Y/source/Y amber_nor2_1/n11/Y/source/Y amber_buf_1/a0/N/sink/N amber_buf_1/a0/Y/source/Y amber_buf_1/a1/N/source/N amber_buf_1/a1/Y/sink/Y}
+} -result {amber_inv_1/a0/Y/sink/Y amber_inv_1/a1/Y/source/Y amber_inv_4/a0/Y/sink/Y amber_inv_4/a1/Y/source/Y amber_nand2_1/b00/Y/sink/Y amber_nand2_1/b01/Y/sink/Y amber_nand2_1/b10/Y/sink/Y amber_nand2_1/b11/Y/source/Y amber_nor2_1/n00/Y/sink/Y amber_nor2_1/n01/Y/source/Y amber_nor2_1/n10/Y/source/Y amber_nor2_1/n11/Y/source/Y amber_buf_1/a0/N/sink/N amber_buf_1/a0/Y/source/Y amber_buf_1/a1/N/source/N amber_buf_1/a1/Y/sink/Y amber_dlatch_1/q0/M/source/Q amber_dlatch_1/q0/MB/sink/Q amber_dlatch_1/q1/M/sink/Q amber_dlatch_1/q1/MB/source/Q amber_dfrtp_1/l0/S/sink/Q amber_dfrtp_1/l0/SN/source/Q amber_dfrtp_1/l1/S/source/Q amber_dfrtp_1/l1/SN/sink/Q amber_dfrtp_1/h0/M/source/Q amber_dfrtp_1/h0/MB/sink/Q amber_dfrtp_1/h1/M/sink/Q amber_dfrtp_1/h1/MB/source/Q}
 
 test spec-1.3 {the base case loads with its lines recorded} -body {
     set spec [amber::spec::load $base]

@@ -1,0 +1,281 @@
+# Storage cell tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set spec [amber::spec::load [amber::spec::default_file]]
+set cells [amber::cells::load]
+set models [amber::qcrit::models $spec]
+set fields [amber::deck::models $models]
+set plan [amber::qcrit::plan $spec $cells {amber_dlatch_1 amber_dfrtp_1}]
+
+# Return the error code and message of a script
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Return the planned strike of a cell on a node in a state
+proc strike_of {name state node} {
+    foreach strike [dict get $::plan $name] {
+        if {[dict get $strike state] eq $state && [dict get $strike nodes] eq $node} {
+            return $strike
+        }
+    }
+    error "no strike $name $state $node in the plan"
+}
+
+# Write a cell list of the latch netlist with a body and return its load error
+proc latch_list_error {name body} {
+    set dir [scratch storage-list-$name]
+    file copy [amber::path cells amber_dlatch_1.sp] $dir
+    amber::kit::write_text [file join $dir cells.tcl] "cell amber_dlatch_1 {\n$body\n}\n"
+    if {![catch {amber::cells::load [file join $dir cells.tcl]} message options]} {
+        return loaded
+    }
+    return [string map [list $dir/ DIR/] $message]
+}
+
+# Run one deck through the pool in a scratch cache and return the error text, or passed
+proc run_alone {name job} {
+    set dir [scratch storage-run-$name]
+    if {[catch {amber::pool::run [list $job] -jobs 1 -cache [file join $dir cache] -runs [file join $dir run]} message]} {
+        return $message
+    }
+    return passed
+}
+
+puts "storage.test: the cell list"
+
+test storage-list-1 {each state writes the loops closed in its phase and checks every loop node} -body {
+    list [amber::cells::writes [dict get $cells amber_dlatch_1] q0] [amber::cells::writes [dict get $cells amber_dfrtp_1] l1] \
+        [amber::cells::writes [dict get $cells amber_dfrtp_1] h0] [amber::cells::writes [dict get $cells amber_inv_1] a0]
+} -result {{{M MB} {M MB}} {{S SN} {M MB S SN}} {{M MB} {M MB S SN}} {{} {}}}
+
+test storage-list-2 {loops, phases and phased states that do not fit fail at their lines} -body {
+    set head "    netlist amber_dlatch_1.sp\n    kind latch\n    inputs {D GATE}\n    outputs Q\n    storage {M MB Q}"
+    set state "    state q0 -inputs {D 1 GATE 0} -holds {M 0 MB 1 Q 0}"
+    set strike "    strike q0 M -expect flip"
+    set results {}
+    foreach {name body} [list \
+        outside "$head\n    loop latch {M F}\n    phase low -closed latch\n$state -phase low\n$strike" \
+        shared "$head\n    loop latch {M MB}\n    loop other {MB Q}\n    phase low -closed latch\n$state -phase low\n$strike" \
+        unknown "$head\n    loop latch {M MB}\n    phase low -closed master\n$state -phase low\n$strike" \
+        unphased "$head\n    loop latch {M MB}\n    phase low -closed latch\n$state\n$strike" \
+        unlevelled "$head\n    loop latch {M MB Q}\n    phase low -closed latch\n    state q0 -inputs {D 1 GATE 0} -holds {M 0 MB 1} -phase low\n    strike q0 M -expect flip" \
+        loopless "$head\n$state -phase low\n$strike" \
+        single "$head\n    loop latch {M}\n    phase low -closed latch\n$state -phase low\n$strike" \
+        misspelt "$head\n    loop latch {M MB}\n    phase low -closed latch\n$state -phases low\n$strike"] {
+        lappend results [latch_list_error $name $body]
+    }
+    join $results \n
+} -result {DIR/cells.tcl:7: loop latch names F, which is not a storage node of amber_dlatch_1
+DIR/cells.tcl:8: loop other names MB, which another loop of amber_dlatch_1 holds
+DIR/cells.tcl:8: phase low closes loop master, which amber_dlatch_1 does not list
+DIR/cells.tcl:9: state q0 of amber_dlatch_1 needs a phase of the cell (low)
+DIR/cells.tcl:9: state q0 gives no level for loop node Q
+DIR/cells.tcl:7: state q0 names phase low, but amber_dlatch_1 has no loop
+DIR/cells.tcl:7: expected 'loop NAME {NODE NODE ...}' with at least two nodes
+DIR/cells.tcl:9: expected 'state NAME -inputs {PIN LEVEL ...} -holds {NODE LEVEL ...} ?-phase PHASE?'}
+
+puts "storage.test: deck text"
+
+test storage-deck-1 {the latch deck writes both loop nodes through switches that open at half the strike delay} -body {
+    set cell [dict get $cells amber_dlatch_1]
+    set deck [dict get [amber::deck::qcrit $spec $cell [list [strike_of amber_dlatch_1 q0 M] [strike_of amber_dlatch_1 q1 MB]] $fields] deck]
+    list [regexp -all -line {^Sau_w_(m|mb) au_w_\1 xdut\.(M|MB) au_c_\1 0 au_switch$} $deck] \
+        [regexp -line {^\.model au_switch sw vt=0\.9 } $deck] \
+        [regexp -all -line {^alter vau_w_m dc = 0$} $deck] [regexp -all -line {^alter vau_w_mb dc = 1\.8$} $deck] \
+        [regexp -all -line {^alter vau_w_m dc = 1\.8$} $deck] [regexp -all -line {^alter vau_w_mb dc = 0$} $deck] \
+        [regexp -all -line {^alter @vau_c_mb\[pwl\] = \[ 0 1\.8 1e-11 1\.8 1\.1e-11 0 \]$} $deck] \
+        [regexp -all -line {^      echo error: state q[01] is not held on xdut\.(M|MB) before the strike$} $deck]
+} -result {2 1 1 1 1 1 2 4}
+
+test storage-deck-2 {a flip-flop state writes only the loop that its phase closes, and an inverter deck has no switch} -body {
+    set cell [dict get $cells amber_dfrtp_1]
+    set deck [dict get [amber::deck::qcrit $spec $cell [list [strike_of amber_dfrtp_1 l0 S]] $fields] deck]
+    set inverter [dict get [amber::deck::qcrit $spec [dict get $cells amber_inv_1] \
+        [dict get [amber::qcrit::plan $spec $cells amber_inv_1] amber_inv_1] $fields] deck]
+    list [lsort [regexp -all -inline -line {^alter vau_w_\S+ dc = \S+$} $deck]] \
+        [lsort [regexp -all -inline -line {^alter @vau_c_\S+\[pwl\] = \[ 0 0 } $deck]] \
+        [regexp -all -line {^      echo error: state l0 is not held on} $deck] [string match *au_switch* $inverter]
+} -result {{{alter vau_w_s dc = 1.8} {alter vau_w_sn dc = 0}} {{alter @vau_c_m[pwl] = [ 0 0 } {alter @vau_c_mb[pwl] = [ 0 0 }} 5 0}
+
+puts "storage.test: a state written with a wrong level (three single-strike decks)"
+
+test storage-state-1 {a wrong level on one written loop node fails the job and names a node of that loop, for the latch and in each phase} -body {
+    set results {}
+    foreach {name state node level loop} {
+        amber_dlatch_1 q0 M 1 {M MB}
+        amber_dfrtp_1 l0 S 0 {S SN}
+        amber_dfrtp_1 h0 M 1 {M MB}
+    } {
+        set cell [dict get $cells $name]
+        dict set cell states $state holds $node $level
+        set job [amber::deck::qcrit $spec $cell [list [strike_of $name $state $node]] $fields]
+        set message [run_alone $name-$state $job]
+        set named [regexp -all -inline "state $state is not held on xdut\\.(?:[join $loop |]) " $message]
+        puts "  $name $state with $node at $level: [llength $named] error line(s) naming its loop: $named"
+        lappend results [expr {[string match "*jobs failed*" $message] && [llength $named] > 0}]
+    }
+    set results
+} -result {1 1 1}
+
+test storage-state-2 {a wrong level on a loop node that the phase leaves open fails on exactly that node} -body {
+    set cell [dict get $cells amber_dfrtp_1]
+    dict set cell states l1 holds M 1
+    set message [run_alone dfrtp_open [amber::deck::qcrit $spec $cell [list [strike_of amber_dfrtp_1 l1 SN]] $fields]]
+    set named [lsort -unique [regexp -all -inline {is not held on \S+} $message]]
+    puts "  amber_dfrtp_1 l1 with the open master at M = 1: $named"
+    set named
+} -result {{is not held on xdut.M}}
+
+puts "storage.test: the state written through the cells' own inputs (three bisection decks)"
+
+# Bisect one strike in a deck that writes the state only through the cell's inputs
+# Each input is a PWL list in picoseconds and volts. The strike comes at 400 ps, after every edge.
+proc input_qcrit {name node polarity observe held inputs} {
+    set cell [dict get $::cells $name]
+    set vdd [dict get $::spec corner supply]
+    set window [dict get $::spec cells $name window]
+    set qmax [dict get $::spec cells $name qmax]
+    set steps [amber::deck::steps $qmax [dict get $::spec cells $name resolution]]
+    set rise [dict get $::spec pulse rise]
+    set fall [dict get $::spec pulse fall]
+    set delay 4e-10
+    set stop [expr {$delay + $window}]
+    set shape "$delay $rise $delay $fall"
+    set lines [list "* $name state written through its inputs" ".include \"[lindex $::models 1]\"" ".temp 25" \
+        [amber::deck::netlist_text $cell {}] "vpwr vpwr 0 $vdd"]
+    foreach pin [dict get $cell inputs] {
+        set points {}
+        foreach {time level} [dict get $inputs $pin] {
+            lappend points ${time}p [expr {$level * $vdd}]
+        }
+        lappend lines "v[string tolower $pin] $pin 0 PWL([join $points])"
+    }
+    lappend lines "xdut [join [dict get $cell inputs]] 0 0 vpwr vpwr [join [dict get $cell outputs]] $name"
+    set sign [expr {$polarity eq "sink" ? 1 : -1}]
+    lappend lines "istrike xdut.[string tolower $node] 0 EXP(0 0 $shape)" ".control" "set num_threads=1" \
+        "let lo = 0" "let hi = $qmax" "repeat $steps" "  let charge = (lo + hi) / 2" \
+        "  let amp = $sign * charge / [expr {$fall - $rise}]" "  alter @istrike\[exp\] = \[ 0 \$&amp $shape \]" \
+        "  tran [dict get $::spec timestep] [expr {$stop + [dict get $::spec timestep]}] 0 [dict get $::spec timestep]" \
+        "  meas tran vend find v([string tolower $observe]) at=$stop" \
+        "  if abs(vend - [expr {$held * $vdd}]) gt [expr {$vdd / 2.0}]" "    let hi = charge" "  else" "    let lo = charge" "  end" \
+        "  destroy all" "end" "let charge = (lo + hi) / 2" "echo input_qcrit = \$&charge" ".endc" ".end"
+    set dir [scratch storage-input-$name-$node]
+    amber::kit::write_text [file join $dir deck.sp] [join $lines \n]\n
+    amber::kit::write_text [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set here [pwd]
+    cd $dir
+    try {
+        catch {exec ngspice -b deck.sp 2>@1} output
+    } finally {
+        cd $here
+    }
+    if {![regexp -line {^input_qcrit = (\S+)$} $output -> value] || [regexp -line {^Error} $output]} {
+        error "the input-written deck of $name $node failed:\n$output"
+    }
+    return $value
+}
+
+test storage-second-1 {a state written through GATE, RESET_B or a CLK edge gives the switch-written Qcrit within the resolution} -body {
+    set measured [amber::qcrit::run -only {amber_dlatch_1 amber_dfrtp_1} -out [scratch storage-nominal] -jobs 2]
+    set results {}
+    foreach {name state node inputs} {
+        amber_dlatch_1 q0 M {D {0 0 200 0 220 1} GATE {0 1 100 1 120 0}}
+        amber_dfrtp_1 l0 S {CLK {0 0} D {0 1} RESET_B {0 0 100 0 120 1}}
+        amber_dfrtp_1 h0 M {CLK {0 0 100 0 120 1} D {0 0 200 0 220 1} RESET_B {0 1}}
+    } {
+        set strike [strike_of $name $state $node]
+        set held [dict get $cells $name states $state holds Q]
+        set value [input_qcrit $name $node [dict get $strike polarity] Q $held $inputs]
+        foreach row [dict get $measured rows] {
+            if {[dict get $row cell] eq $name && [dict get $row strike] eq $node && [dict get $row state] eq $state} {
+                set switched [dict get $row qcrit]
+            }
+        }
+        puts [format "  %s %s %s: through the inputs %.4f fC, through switches %.4f fC" $name $node $state \
+            [expr {$value * 1e15}] [expr {$switched * 1e15}]]
+        lappend results [expr {abs($value - $switched) <= [dict get $spec cells $name resolution]}]
+    }
+    set results
+} -result {1 1 1}
+
+puts "storage.test: the window, through the replay benches at the decks' 0.5 ps step"
+
+# Run a replay bench with plain ngspice at a window and return its printed figures
+# The bench's $ROOT becomes a scratch folder with the main job's replay values, the window replaced.
+proc replay_figures {name window} {
+    set source [amber::path build qcrit replay.spice]
+    if {![file isfile $source]} {
+        error "$source is missing; run bin/amber-upset run first"
+    }
+    set root [scratch storage-window-$name-[format %g [expr {$window * 1e12}]]]
+    file mkdir [file join $root build qcrit]
+    set replay [amber::kit::read_text $source]
+    if {![regsub -line "^\\.param au_window_$name = .*\$" $replay ".param au_window_$name = $window" replay]} {
+        error "$source has no window of $name"
+    }
+    amber::kit::write_text [file join $root build qcrit replay.spice] $replay
+    set text [amber::kit::read_text [amber::path benches replay_$name.sp]]
+    set body [string map [list {$ROOT} $root {.tran 0.1p {tstop + 1p} 0 0.1p} {.tran 0.5p {tstop + 1p} 0 0.5p}] \
+        [join [lrange [split $text \n] 1 end] \n]]
+    set deck [list "* replay bench of $name at a window of $window" ".include \"[lindex $::models 1]\"" ".temp 25" \
+        ".param vdd=[dict get $::spec corner supply]" [amber::deck::netlist_text [dict get $::cells $name] {}] $body]
+    amber::kit::write_text [file join $root deck.sp] [join $deck \n]
+    amber::kit::write_text [file join $root .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set here [pwd]
+    cd $root
+    try {
+        catch {exec ngspice -b deck.sp 2>@1} output
+    } finally {
+        cd $here
+    }
+    set figures {}
+    foreach {line figure value} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $output] {
+        dict set figures $figure $value
+    }
+    if {[regexp -line {^Error} $output] || [dict size $figures] == 0} {
+        error "the replay bench of $name failed:\n$output"
+    }
+    return $figures
+}
+
+test storage-window-1 {at Qcrit(1 + d) Q is still flipped at four times the window, and at Qcrit(1 - d) Q is within 10% of its rail at the window} -body {
+    set vdd [dict get $spec corner supply]
+    set results {}
+    foreach name {amber_dlatch_1 amber_dfrtp_1} {
+        set window [dict get $spec cells $name window]
+        set short [replay_figures $name $window]
+        set long [replay_figures $name [expr {4 * $window}]]
+        foreach strike [dict get $plan $name] {
+            set key [string tolower "[dict get $strike nodes]_[dict get $strike state]"]
+            set rail [expr {[dict get $cells $name states [dict get $strike state] holds Q] * $vdd}]
+            set low [dict get $short v_${key}_lo]
+            puts [format "  %s %s: Q %.4g V at the window after Qcrit(1 - d), flipped %s at four windows after Qcrit(1 + d)" \
+                $name $key $low [dict get $long ${key}_hi_flipped]]
+            lappend results [expr {abs($low - $rail) <= 0.1 * $vdd && [dict get $long ${key}_hi_flipped] == 1}]
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+puts "storage.test: a strike that reads none at qmax"
+
+test storage-none-1 {a latch strike above a lowered qmax reads none and fails as a flip strike} -body {
+    set dir [scratch storage-none]
+    set text [amber::kit::read_text [amber::spec::default_file]]
+    regsub -line {^cell amber_dlatch_1 .*$} $text {cell amber_dlatch_1 -window 500ps -qmax 14fC -resolution 0.02fC} text
+    amber::kit::write_text [file join $dir low.spec] $text
+    set result [amber::qcrit::run -spec [file join $dir low.spec] -only amber_dlatch_1 -out $dir -jobs 2]
+    set rows {}
+    foreach row [dict get $result rows] {
+        lappend rows [list [dict get $row strike] [dict get $row state] [expr {[dict get $row qcrit] eq "none" ? "none" : "value"}]]
+    }
+    puts [dict get $result report]
+    list [dict get $result errors] $rows [regexp -all {must flip but reads none} [dict get $result report]] \
+        [file exists [file join $dir replay.spice]]
+} -result {3 {{M q0 value} {MB q0 none} {M q1 value} {MB q1 none}} 2 0}
+
+cleanupTests

@@ -86,16 +86,27 @@ qmax must be at least twice the cell's Qspec, and the resolution at most a third
 | amber_nand2_1 | 2-input NAND | Y | b00, b01, b10, b11 |
 | amber_nor2_1 | 2-input NOR, series pull-up | Y | n00, n01, n10, n11 |
 | amber_buf_1 | buffer, 0.42/0.65 um into 0.65/1.0 um | N (inner), Y | a0 (N=1, Y=0), a1 |
+| amber_dlatch_1 | transmission-gate latch, transparent with GATE high | loop M, MB | q0 (Q=0), q1 (Q=1), each with GATE=0 and D opposite to Q |
+| amber_dfrtp_1 | master-slave flip-flop, rising edge of CLK, RESET_B active low | master loop M, MB; slave loop S, SN | l0, l1 (CLK=0, the slave holds Q=0 or 1), h0, h1 (CLK=1, the master holds), each with RESET_B=1 and D opposite to Q |
+
+A storage cell also names its loops (`loop master {M MB}`) and its phases, each with the loops that it closes (`phase clk_low -closed slave`), and each of its states names its phase (`-phase clk_low`) and gives a level for every loop node and for Q. A loop that is closed at time 0 picks its state at the operating point whatever D is, so the deck writes every node of the loops that the state's phase closes through a switch (`S` element, 10 ohm on, 1e12 ohm off) from a source at the stored level. The switches open at half the strike delay (10 ps), and just before the strike the deck checks every loop node and Q against its stored level within 10% of the supply. A node that is off prints an ngspice error line that names it, and the job fails. The strike is observed on Q, because a flipped stored value is what loses data.
+
+| Cell | Devices | Sizes (W/L in um) |
+|---|---|---|
+| amber_dlatch_1 | 14 | GATE inverters 0.42/0.15 and 0.64/0.15; D transmission gate and feedback transmission gate 0.42/0.15; forward inverter M to MB 0.42/0.15 and 0.64/0.15; feedback inverter 0.42/0.15 both; output inverter 0.65/0.15 and 1.0/0.15 |
+| amber_dfrtp_1 | 26 | CLK inverters 0.42/0.15 and 0.64/0.15; the four transmission gates 0.42/0.15; the NAND2 of M and RESET_B and of SN and RESET_B 0.42/0.15; master feedback inverter 0.42/0.15; slave forward inverter S to SN 0.42/0.15 and 0.64/0.15; output inverter 0.65/0.15 and 1.0/0.15 |
+
+The latch passes D to M while GATE is high, MB is the inverse of M, and a feedback inverter and a transmission gate close the loop while GATE is low, so Q = !MB follows M. In the flip-flop the master passes D to M while CLK is low, and MB = !(M & RESET_B). The slave passes MB to S while CLK is high and closes through SN = !S and !(SN & RESET_B) while CLK is low. Q = !S, so Q takes D at the rising edge, and RESET_B low forces MB and S high and Q low in either phase.
 
 ## Measurement
 
-One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node holds its stored level within 10% of the supply.
+One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node, and on a storage cell every loop node, holds its stored level within 10% of the supply. A storage cell's transient runs one time step past the window, because the switch breakpoints leave its last time point a rounding short of the stop, where the end measurement would fail.
 
 After the bisection the deck runs the strike once more at Qcrit to 20 fall time constants and integrates the current through a 0 V sense source. That integral is a second calculation of the charge, and a difference of more than 1% from Qcrit is an error in the report.
 
 ## Results
 
-`bin/amber-upset qcrit` on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, window 50 ps, resolution 0.02 fC, outputs unloaded) gave:
+`bin/amber-upset qcrit` on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, window 50 ps for the combinational cells and 500 ps for the storage cells, resolution 0.02 fC, outputs unloaded) gave:
 
 | Cell | Strike | State | Qcrit (fC) | Steps | Bracket (fC) | Integrated charge (fC) |
 |---|---|---|---|---|---|---|
@@ -115,8 +126,22 @@ After the bisection the deck runs the strike once more at Qcrit to 20 fall time 
 | amber_buf_1 | Y | a0 | 25.498 | 12 | 25.4883 .. 25.5078 | 25.4997 |
 | amber_buf_1 | N | a1 | 16.5918 | 12 | 16.582 .. 16.6016 | 16.5929 |
 | amber_buf_1 | Y | a1 | 14.4043 | 12 | 14.3945 .. 14.4141 | 14.4052 |
+| amber_dlatch_1 | M | q0 | 11.7993 | 12 | 11.792 .. 11.8066 | 11.7981 |
+| amber_dlatch_1 | MB | q0 | 14.8022 | 12 | 14.7949 .. 14.8096 | 14.8008 |
+| amber_dlatch_1 | M | q1 | 6.8042 | 12 | 6.79687 .. 6.81152 | 6.8035 |
+| amber_dlatch_1 | MB | q1 | 19.8267 | 12 | 19.8193 .. 19.834 | 19.8247 |
+| amber_dfrtp_1 | S | l0 | 8.28369 | 12 | 8.27637 .. 8.29102 | 8.28287 |
+| amber_dfrtp_1 | SN | l0 | 16.9263 | 12 | 16.9189 .. 16.9336 | 16.9246 |
+| amber_dfrtp_1 | S | l1 | 11.9458 | 12 | 11.9385 .. 11.9531 | 11.9446 |
+| amber_dfrtp_1 | SN | l1 | 12.0337 | 12 | 12.0264 .. 12.041 | 12.0325 |
+| amber_dfrtp_1 | M | h0 | 11.9458 | 12 | 11.9385 .. 11.9531 | 11.9446 |
+| amber_dfrtp_1 | MB | h0 | 13.3667 | 12 | 13.3594 .. 13.374 | 13.3654 |
+| amber_dfrtp_1 | M | h1 | 8.92822 | 12 | 8.9209 .. 8.93555 | 8.92734 |
+| amber_dfrtp_1 | MB | h1 | 16.2378 | 12 | 16.2305 .. 16.2451 | 16.2362 |
 
 A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 nearly double its Qcrit over b01 and b10, and the NOR mirrors it: its series pull-up gives the lowest Qcrit of the list (n00), while both pull-downs on in n11 give more than twice that of n01 and n10. The inner node of the buffer is held by its smaller first stage. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`).
+
+The lowest Qcrit of each storage loop is a sink on the transmission-gate node at 1, which only the 0.42 um feedback pfet holds through its transmission gate: M in q1 of the latch (6.80 fC), and S in l0 and M in h1 of the flip-flop. Both storage cells use a window of 500 ps. A loop left near its switching point by a charge just above Qcrit needs time to resolve, and the time grows as the excess charge shrinks (the design review of step 5 reports a probe on the kit's dlxtp_1 that took 380 ps at 0.0015 fC above Qcrit). The bisection stops on a grid of 0.015 fC, ten times coarser than that probe, so 500 ps leaves room, and the transients stay short enough for the latch's Monte Carlo in CI. `tests/storage.test` checks the choice: a strike at Qcrit(1 + d) leaves Q flipped at four times the window, and one at Qcrit(1 - d) leaves Q within 10% of its rail at the end of the window. It also writes the state of one strike in each phase through the cells' own inputs (GATE falling, RESET_B rising with CLK low, a rising CLK edge) instead of the switches, and the three Qcrit values came out the same to the last digit.
 
 ## Failure probability
 
