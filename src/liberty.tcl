@@ -65,8 +65,30 @@ proc amber::liberty::Indent {lines {depth 1}} {
     return [lmap line $lines {expr {$line eq "" ? "" : "$pad$line"}}]
 }
 
+# Return the Qcrit attributes of the cells, the least first, from the rows of a Qcrit run
+# A strike that reads none or has an error gives no attribute, so it stops the library.
+proc amber::liberty::qcrit_attributes {rows} {
+    set result {}
+    foreach row $rows {
+        set name [dict get $row cell]
+        set label "$name [dict get $row strike] [dict get $row state]"
+        if {[llength [dict get $row errors]] > 0} {
+            Fail "Qcrit of $label has an error: [join [dict get $row errors] {; }]"
+        }
+        if {[dict get $row qcrit] eq "none"} {
+            Fail "Qcrit of $label reads none, so it has no attribute"
+        }
+        set attribute [string tolower "amber_qcrit_[string map {+ _} [dict get $row strike]]_[dict get $row state]_fc"]
+        dict set result $name strikes $attribute [dict get $row qcrit]
+    }
+    dict for {name entry} $result {
+        dict set result $name least [tcl::mathfunc::min {*}[dict values [dict get $entry strikes]]]
+    }
+    return $result
+}
+
 # Write the group of one cell
-proc amber::liberty::Cell {header cell arcs capacitance} {
+proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
     variable pg_pins
     set name [dict get $cell name]
     set time [amber::header::scale $header time]
@@ -75,6 +97,12 @@ proc amber::liberty::Cell {header cell arcs capacitance} {
 
     set lines [list "cell (\"$name\") \{"]
     lappend lines "    area : [Number [area $cell]];"
+    if {[dict size $qcrit] > 0} {
+        lappend lines "    amber_qcrit_min_fc : [amber::units::format_fc [dict get $qcrit least]];"
+        dict for {attribute value} [dict get $qcrit strikes] {
+            lappend lines "    $attribute : [amber::units::format_fc $value];"
+        }
+    }
     foreach {pin type} $pg_pins {
         lappend lines "    pg_pin (\"$pin\") \{" "        pg_type : \"$type\";" \
             "        voltage_name : \"$pin\";" "    \}"
@@ -174,10 +202,19 @@ proc amber::liberty::Count {count} {
 }
 
 # Write the whole library text
-proc amber::liberty::text {header cells arcs capacitances generator} {
+proc amber::liberty::text {header cells arcs capacitances generator {qcrits {}}} {
     variable library
     set lines [list "/* $generator */" "library (\"$library\") \{"]
     lappend lines {*}[Indent [amber::header::lines $header]]
+
+    # Declare the Qcrit attributes of the cells
+    set names {}
+    dict for {name entry} $qcrits {
+        lappend names amber_qcrit_min_fc {*}[dict keys [dict get $entry strikes]]
+    }
+    foreach attribute [lsort -unique $names] {
+        lappend lines "    define (\"$attribute\", \"cell\", \"float\");"
+    }
 
     # Declare one template for each table shape, because ABC wants a table's index as long as its template's
     set shapes {}
@@ -194,7 +231,8 @@ proc amber::liberty::text {header cells arcs capacitances generator} {
             "\}"]]
     }
     foreach cell $cells {
-        lappend lines {*}[Indent [Cell $header $cell $arcs [dict get $capacitances [dict get $cell name]]]]
+        set qcrit [expr {[dict exists $qcrits [dict get $cell name]] ? [dict get $qcrits [dict get $cell name]] : {}}]
+        lappend lines {*}[Indent [Cell $header $cell $arcs [dict get $capacitances [dict get $cell name]] $qcrit]]
     }
     lappend lines "\}"
     return [join $lines \n]\n
@@ -226,6 +264,7 @@ proc amber::liberty::run {args} {
     if {$models eq ""} {
         set models [amber::qcrit::models $spec]
     }
+    set flat $models
     set models [amber::deck::models $models]
 
     # Take the spec's cells that have a function
@@ -266,11 +305,19 @@ proc amber::liberty::run {args} {
         dict set pins [dict get $cell name] [dict get $entry key]
     }
 
+    # Take the nominal Qcrit of every strike of the cells through the cache
+    set qcrit_options [list -spec $spec_file -only [lmap cell $cells {dict get $cell name}] -out [file join $out qcrit] \
+        -models $flat]
+    if {[dict get $options -jobs] ne ""} {
+        lappend qcrit_options -jobs [dict get $options -jobs]
+    }
+    set qcrits [qcrit_attributes [dict get [amber::qcrit::run {*}$qcrit_options] rows]]
+
     # Write the library and the report
     file mkdir $out
     set path [file join $out $library.lib]
     set generator "Written by bin/amber-upset liberty from the project's own ngspice runs; header fields from [file tail $header_file]"
-    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator]
+    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator $qcrits]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set report [report $spec $header_file $cells $arcs $capacitances $pins $seconds]
     amber::qcrit::write_file [file join $out report.txt] $report\n

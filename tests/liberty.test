@@ -266,4 +266,72 @@ test liberty-file-4 {a table with an index that does not increase is refused by 
     list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1.0 1e-9 1e-12} message] $message
 } -result {1 {input transition index is not increasing at position 2: 1e-11 after 1e-11}}
 
+puts "liberty.test: Qcrit attributes"
+
+# Return the Qcrit attributes of every cell group in a library text
+proc library_qcrits {text} {
+    set result {}
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^    cell \("([^"]+)"\) \{$} $line -> cell]} {
+            set name $cell
+        } elseif {[regexp {^        (amber_qcrit_\w+) : (\S+);$} $line -> attribute value]} {
+            dict set result $name $attribute $value
+        }
+    }
+    return $result
+}
+
+test liberty-qcrit-1 {every strike's Qcrit attribute equals the Qcrit report's printed value, and the least is the least} -body {
+    set path [amber::path build qcrit report.txt]
+    if {![file isfile $path]} {
+        error "$path is missing; run bin/amber-upset run first"
+    }
+    set written [library_qcrits [library_text]]
+    set compared 0
+    set misses {}
+    set least {}
+    foreach line [split [amber::kit::read_text $path] \n] {
+        if {![regexp {^(amber_\w+)\s+(\S+)\s+(\S+)\s+flip\s+(\S+)\s} $line -> cell strike state value]} {
+            continue
+        }
+        if {![dict exists $written $cell]} {
+            continue
+        }
+        set attribute [string tolower "amber_qcrit_[string map {+ _} $strike]_${state}_fc"]
+        if {![dict exists $written $cell $attribute] || [dict get $written $cell $attribute] ne $value} {
+            lappend misses "$cell $attribute"
+        }
+        if {![dict exists $least $cell] || $value < [dict get $least $cell]} {
+            dict set least $cell $value
+        }
+        incr compared
+    }
+    dict for {cell value} $least {
+        if {[dict get $written $cell amber_qcrit_min_fc] != $value} {
+            lappend misses "$cell amber_qcrit_min_fc"
+        }
+    }
+    set attributes [llength [concat {*}[dict values $written]]]
+    puts "  $compared strikes compared, [dict size $least] cells, misses: $misses"
+    list $compared [expr {$attributes / 2}] $misses [regexp -all {define \("amber_qcrit_\w+", "cell", "float"\);} [library_text]]
+} -result {16 21 {} 13}
+
+# Build a Qcrit row as amber::qcrit::run returns it
+proc qcrit_row {cell strike state qcrit {errors {}}} {
+    return [dict create cell $cell strike $strike state $state qcrit $qcrit errors $errors]
+}
+
+test liberty-qcrit-2 {the least Qcrit of a cell is picked in either order, and a pair of nodes names both} -body {
+    set first [amber::liberty::qcrit_attributes [list [qcrit_row amber_buf_1 N a0 1.2e-14] [qcrit_row amber_buf_1 Y a0 1.1e-14]]]
+    set second [amber::liberty::qcrit_attributes [list [qcrit_row amber_buf_1 Y a0 1.1e-14] [qcrit_row amber_buf_1 N a0 1.2e-14]]]
+    set pair [amber::liberty::qcrit_attributes [list [qcrit_row amber_dice_1 A+B q0 7.4e-15]]]
+    list [dict get $first amber_buf_1 least] [dict get $second amber_buf_1 least] [dict keys [dict get $pair amber_dice_1 strikes]]
+} -result {1.1e-14 1.1e-14 amber_qcrit_a_b_q0_fc}
+
+test liberty-qcrit-3 {a strike that reads none or carries an error stops the library} -body {
+    list [catch {amber::liberty::qcrit_attributes [list [qcrit_row amber_inv_1 Y a0 none]]} message] $message \
+        [catch {amber::liberty::qcrit_attributes [list [qcrit_row amber_inv_1 Y a1 3e-14 {{Qcrit 30 fC is above qmax/2 (30 fC)}}]]} message] $message
+} -result {1 {Qcrit of amber_inv_1 Y a0 reads none, so it has no attribute} 1 {Qcrit of amber_inv_1 Y a1 has an error: Qcrit 30 fC is above qmax/2 (30 fC)}}
+
 cleanupTests

@@ -255,6 +255,8 @@ Each cell has a bench of its own in `benches/`, written apart from the deck writ
 
 `sta/time_chain.tcl` does that for the timed-path check below, and `sta/read_liberty.tcl` reads each file alone. The cells carry `pg_pin` groups for VGND, VNB, VPB and VPWR, whose voltages come from the header's `voltage_map`.
 
+Every cell also carries its nominal Qcrit from the Qcrit decks (read through the cache by the Liberty stage), in fC and to the digits of the Qcrit report: `amber_qcrit_min_fc`, the least over the cell's strikes, and one attribute for each strike named after its node and state (`amber_qcrit_y_b10_fc`, `amber_qcrit_n_a0_fc`). The library declares each name once with `define ("amber_qcrit_min_fc", "cell", "float");`. A strike that reads `none` or carries an error in the Qcrit report stops the Liberty stage, because it has no value to write. `tests/liberty.test` reads every attribute back and compares it with the report.
+
 ### Header
 
 The library-level header is read at run time from the kit's `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, up to its first `cell (` line, so no cell group or table of the kit is read. It gives the delay model, the units (time, voltage, current, capacitive load, leakage power, pulling resistance), the input, output and slew thresholds of both edges, `slew_derate_from_library`, the nominal process, voltage and temperature, the default operating conditions and their `operating_conditions` group, the `voltage_map` entries of VPWR, VGND, VPB and VNB, and the normalized driver waveform with the `lu_table_template` that it names. A field that is missing, repeated or garbled stops the run with the file and line, and a missing field is reported at the line where the header ends.
