@@ -205,6 +205,58 @@ proc amber::deck::sense_name {node} {
     return vau_k_[string map {. _} [string tolower $node]]
 }
 
+# Return the control waveforms of a write switch that is on until a release time, and of one that stays off
+proc amber::deck::switches {vdd release} {
+    set on "0 [number $vdd] [number $release] [number $vdd] [number [expr {$release + 1e-12}]] 0"
+    set off "0 0 [number $release] 0 [number [expr {$release + 1e-12}]] 0"
+    return [list $on $off]
+}
+
+# Return the switch, write source and control lines of every loop node of a cell
+proc amber::deck::switch_sources {cell vdd control} {
+    set lines {}
+    dict for {loop entry} [dict get $cell loops] {
+        foreach node [dict get $entry nodes] {
+            if {[llength $lines] == 0} {
+                lappend lines ".model au_switch sw vt=[number [expr {$vdd / 2.0}]] vh=0.1 ron=10 roff=1e12"
+            }
+            set tag [string tolower $node]
+            lappend lines "Vau_w_$tag au_w_$tag 0 0" "Vau_c_$tag au_c_$tag 0 PWL($control)" \
+                "Sau_w_$tag au_w_$tag [node $cell $node] au_c_$tag 0 au_switch"
+        }
+    }
+    return $lines
+}
+
+# Return the lines that write a state's closed loops and open the other switches
+proc amber::deck::write_state {cell state vdd on off} {
+    set levels [dict get $cell states $state]
+    lassign [amber::cells::writes $cell $state] written checked
+    set lines {}
+    foreach node $checked {
+        set tag [string tolower $node]
+        if {$node in $written} {
+            lappend lines "alter vau_w_$tag dc = [number [expr {[dict get $levels holds $node] * $vdd}]]" \
+                "alter @vau_c_$tag\[pwl\] = \[ $on \]"
+        } else {
+            lappend lines "alter @vau_c_$tag\[pwl\] = \[ $off \]"
+        }
+    }
+    return $lines
+}
+
+# Return the control lines that check nodes against a state's stored levels at a time
+# A node off by more than 10% of the supply prints an error line that names it, which fails the job.
+proc amber::deck::check_nodes {cell state nodes vdd time} {
+    set lines {}
+    foreach node $nodes {
+        lappend lines "meas tran au_vhold find v([node $cell $node]) at=[number $time]" \
+            "if abs(au_vhold - [number [expr {[dict get $cell states $state holds $node] * $vdd}]]) gt [number [expr {0.1 * $vdd}]]" \
+            "  echo error: state $state is not held on [node $cell $node] before the strike" "end"
+    }
+    return $lines
+}
+
 # Write the Qcrit deck of one cell
 # strikes is a list of dicts: state nodes polarity observe (as the spec gives them).
 # models is what amber::deck::models returns. With -nominal (a dict of strike and state pairs
@@ -262,28 +314,14 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     }
 
     # Write the closed loops through switches that open halfway to the strike
-    set loop_nodes {}
-    dict for {loop entry} [dict get $cell loops] {
-        lappend loop_nodes {*}[dict get $entry nodes]
-    }
-    set release [expr {$tdelay / 2.0}]
+    lassign [switches $vdd [expr {$tdelay / 2.0}]] on off
+    lappend sources {*}[switch_sources $cell $vdd $off]
 
     # Run a loop cell's transient one step past the window, because the switch breakpoints
     # leave its last time point a rounding short of the stop, where the end measurement fails
     set tran_stop $tstop
-    if {[llength $loop_nodes] > 0} {
+    if {[dict size [dict get $cell loops]] > 0} {
         set tran_stop [expr {$tstop + [dict get $spec timestep]}]
-    }
-    set on "0 [number $vdd] [number $release] [number $vdd] [number [expr {$release + 1e-12}]] 0"
-    set off "0 0 [number $release] 0 [number [expr {$release + 1e-12}]] 0"
-    if {[llength $loop_nodes] > 0} {
-        lappend sources ".model au_switch sw vt=[number [expr {$vdd / 2.0}]] vh=0.1 ron=10 roff=1e12"
-    }
-    foreach node $loop_nodes {
-        set deck_node [node $cell $node]
-        set tag [string tolower $node]
-        lappend sources "Vau_w_$tag au_w_$tag 0 0" "Vau_c_$tag au_c_$tag 0 PWL($off)" \
-            "Sau_w_$tag au_w_$tag $deck_node au_c_$tag 0 au_switch"
     }
 
     # Write one bisection block for each strike
@@ -296,16 +334,7 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         dict for {pin level} [dict get $levels inputs] {
             lappend set_inputs "alter vau_in_[string tolower $pin] dc = [number [expr {$level * $vdd}]]"
         }
-        lassign [amber::cells::writes $cell $state] written checked
-        foreach node $loop_nodes {
-            set tag [string tolower $node]
-            if {$node in $written} {
-                lappend set_inputs "alter vau_w_$tag dc = [number [expr {[dict get $levels holds $node] * $vdd}]]" \
-                    "alter @vau_c_$tag\[pwl\] = \[ $on \]"
-            } else {
-                lappend set_inputs "alter @vau_c_$tag\[pwl\] = \[ $off \]"
-            }
-        }
+        lappend set_inputs {*}[write_state $cell $state $vdd $on $off]
         set sign [expr {[dict get $strike polarity] eq "sink" ? 1 : -1}]
         set init {}
         set set_amplitude {}
@@ -322,15 +351,8 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         set observe [dict get $strike observe]
         set held [dict get $levels holds $observe]
         set band [number [expr {0.1 * $vdd}]]
-        set check {}
-        foreach node $checked {
-            if {$node eq $observe} {
-                continue
-            }
-            lappend check "    meas tran au_vhold find v([node $cell $node]) at=[number $tdelay]" \
-                "    if abs(au_vhold - [number [expr {[dict get $levels holds $node] * $vdd}]]) gt $band" \
-                "      echo error: state $state is not held on [node $cell $node] before the strike" "    end"
-        }
+        set others [lsearch -all -inline -exact -not [lindex [amber::cells::writes $cell $state] 1] $observe]
+        set check [lmap line [check_nodes $cell $state $others $vdd $tdelay] {string cat "    " $line}]
         lappend check "    if abs(au_vpre - [number [expr {$held * $vdd}]]) gt $band" \
             "      echo error: state $state is not held on [node $cell $observe] before the strike" "    end"
         set strike_name [join [dict get $strike nodes] +]
