@@ -85,11 +85,20 @@ cell amber_dlatch_1 {
     kind latch
     inputs {D GATE}
     outputs Q
+    drive 1
     storage {M MB Q}
+    register latch -enable GATE -data_in D
     loop latch {M MB}
     phase gate_low -closed latch
+    phase gate_high -closed {}
     state q0 -inputs {D 1 GATE 0} -holds {M 0 MB 1 Q 0} -phase gate_low
     state q1 -inputs {D 0 GATE 0} -holds {M 1 MB 0 Q 1} -phase gate_low
+    state t0 -inputs {D 0 GATE 1} -holds {M 0 MB 1 Q 0} -phase gate_high
+    state t1 -inputs {D 1 GATE 1} -holds {M 1 MB 0 Q 1} -phase gate_high
+    arc GATE rise -state q0 -type rising_edge
+    arc GATE rise -state q1 -type rising_edge
+    arc D rise -state t0 -type combinational
+    arc D fall -state t1 -type combinational
     strike q0 M -expect flip
     strike q0 MB -expect flip
     strike q1 M -expect flip
@@ -101,7 +110,9 @@ cell amber_dfrtp_1 {
     kind flip-flop
     inputs {CLK D RESET_B}
     outputs Q
+    drive 1
     storage {M MB S SN Q}
+    register ff -next_state D -clocked_on CLK -clear !RESET_B
     loop master {M MB}
     loop slave {S SN}
     phase clk_low -closed slave
@@ -110,6 +121,10 @@ cell amber_dfrtp_1 {
     state l1 -inputs {CLK 0 D 0 RESET_B 1} -holds {M 0 MB 1 S 0 SN 1 Q 1} -phase clk_low
     state h0 -inputs {CLK 1 D 1 RESET_B 1} -holds {M 0 MB 1 S 1 SN 0 Q 0} -phase clk_high
     state h1 -inputs {CLK 1 D 0 RESET_B 1} -holds {M 1 MB 0 S 0 SN 1 Q 1} -phase clk_high
+    arc CLK rise -state l0 -type rising_edge
+    arc CLK rise -state l1 -type rising_edge
+    # Time the clear with CLK high, where RESET_B reaches Q through the master and the open slave
+    arc RESET_B fall -state h1 -type clear
     strike l0 S -expect flip
     strike l0 SN -expect flip
     strike l1 S -expect flip

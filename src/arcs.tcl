@@ -26,6 +26,23 @@ proc amber::arcs::arcs {cell} {
     set name [dict get $cell name]
     set inputs [dict get $cell inputs]
     set result {}
+
+    # Take a storage cell's arcs from its list, each from a state to the other level of its output
+    if {[dict size [dict get $cell register]] > 0} {
+        set output [lindex [dict get $cell outputs] 0]
+        foreach entry [dict get $cell arcs] {
+            set pin [dict get $entry pin]
+            set state [dict get $entry state]
+            set levels [dict get $cell states $state]
+            set edge [expr {[dict get $levels holds $output] ? "fall" : "rise"}]
+            set sense [expr {[dict get $entry type] eq "rising_edge" ? "non_unate" : "positive_unate"}]
+            lappend result [dict create cell $name pin $pin output $output edge $edge \
+                input_edge [dict get $entry edge] side [dict remove [dict get $levels inputs] $pin] \
+                sense $sense type [dict get $entry type] state $state]
+        }
+        return $result
+    }
+
     dict for {output entry} [dict get $cell functions] {
         foreach pin $inputs {
             set others [lsearch -all -inline -exact -not $inputs $pin]
@@ -62,7 +79,7 @@ proc amber::arcs::arcs {cell} {
                     set input [expr {$edge eq "rise" ? "fall" : "rise"}]
                 }
                 lappend result [dict create cell $name pin $pin output $output edge $edge \
-                    input_edge $input side [lindex $sides 0] sense $sense]
+                    input_edge $input side [lindex $sides 0] sense $sense type combinational state {}]
             }
         }
     }
@@ -136,6 +153,21 @@ proc amber::arcs::deck {spec models header cell arc points} {
         lappend sides "Vau_side_[string tolower $side] $side 0 [amber::deck::number [expr {$level * $vdd}]]"
     }
 
+    # Write a storage cell's state through switches that open halfway to the input edge, and check it there
+    # Its output edge comes after the clock-to-output time, which the drive bound does not cover.
+    set state [dict get $arc state]
+    set writes {}
+    set check {}
+    set intrinsic 0.0
+    if {$state ne ""} {
+        lassign [amber::deck::switches $vdd [expr {$settle / 2.0}]] on off
+        lappend sides {*}[amber::deck::switch_sources $cell $vdd $off]
+        set writes [amber::deck::write_state $cell $state $vdd $on $off]
+        set nodes [concat [lindex [amber::cells::writes $cell $state] 1] [list $output]]
+        set check [amber::deck::check_nodes $cell $state $nodes $vdd $settle "the input edge"]
+        set intrinsic 1e-9
+    }
+
     # Measure between the library's thresholds
     set low [amber::header::threshold $header slew_lower $edge]
     set high [amber::header::threshold $header slew_upper $edge]
@@ -153,9 +185,9 @@ proc amber::arcs::deck {spec models header cell arc points} {
         }
         lappend keys $key
         set span [Span $header $slew $input]
-        set stop [expr {$settle + $span + 3.0 * $resistance / $drive * $load + 50e-12}]
+        set stop [expr {$settle + $span + 3.0 * $resistance / $drive * $load + 50e-12 + $intrinsic}]
         set step [expr {max([dict get $settings timestep], ($fast_resistance / $drive * $load) / $steps)}]
-        lappend blocks [amber::deck::fill arc_point.sp [dict create \
+        set block [amber::deck::fill arc_point.sp [dict create \
             SLEW [lindex $key 0] \
             LOAD [lindex $key 1] \
             PWL [join [Pwl $header $slew $input $vdd]] \
@@ -171,9 +203,16 @@ proc amber::arcs::deck {spec models header cell arc points} {
             STOP_TEST [expr {$edge eq "rise" ? "gt" : "lt"}] \
             STOP_LEVEL [amber::deck::number [expr {($edge eq "rise" ? (1.0 + $high) / 2.0 : $low / 2.0) * $vdd}]] \
             SLEW_TO [amber::deck::number [expr {$to * $vdd}]]]]
+        if {[llength $check] > 0} {
+            set block [string map [list "destroy all\n" "[join $check \n]\ndestroy all\n"] $block]
+        }
+        lappend blocks $block
     }
 
     set side_text [expr {[dict size [dict get $arc side]] ? [join [dict get $arc side]] : "no side input"}]
+    if {$state ne ""} {
+        append side_text ", from state $state"
+    }
     set text [amber::deck::fill arc.sp [dict merge [Common $spec $models $cell] [dict create \
         PIN $pin \
         OUTPUT $output \
@@ -182,7 +221,7 @@ proc amber::arcs::deck {spec models header cell arc points} {
         SIDE $side_text \
         SIDES [join $sides \n] \
         START [amber::deck::number [expr {$input eq "rise" ? 0.0 : $vdd}]] \
-        POINTS [join $blocks \n]]]]
+        POINTS [join [concat $writes $blocks] \n]]]]
     return [dict create deck $text label [label $arc] records {delay slew} \
         check [list amber::arcs::check $keys]]
 }

@@ -78,7 +78,8 @@ proc amber::cells::load {{file ""}} {
 
 # Read one cell body and check it against its netlist
 proc amber::cells::read_cell {file line name body} {
-    set cell [dict create name $name line $line states {} strikes {} functions {} loops {} phases {}]
+    set cell [dict create name $name line $line states {} strikes {} functions {} loops {} phases {} \
+        register {} arcs {}]
     foreach command [commands $file $body $line] {
         lassign $command at words
         set words [string map {\n " "} $words]
@@ -129,7 +130,7 @@ proc amber::cells::read_cell {file line name body} {
                 dict set cell loops $loop [dict create nodes $nodes line $at]
             }
             phase {
-                if {[llength $words] != 4 || [lindex $words 2] ne "-closed" || [llength [lindex $words 3]] == 0} {
+                if {[llength $words] != 4 || [lindex $words 2] ne "-closed"} {
                     fail $file $at "expected 'phase NAME -closed {LOOP ...}'"
                 }
                 lassign $words - phase - closed
@@ -137,6 +138,22 @@ proc amber::cells::read_cell {file line name body} {
                     fail $file $at "phase $phase is listed twice"
                 }
                 dict set cell phases $phase [dict create closed $closed line $at]
+            }
+            register {
+                read_register $file $at cell $words
+            }
+            arc {
+                if {[llength $words] != 7 || [lindex $words 3] ne "-state" || [lindex $words 5] ne "-type"} {
+                    fail $file $at "expected 'arc PIN rise|fall -state STATE -type rising_edge|combinational|clear'"
+                }
+                lassign $words - pin edge - state - type
+                if {$edge ni {rise fall}} {
+                    fail $file $at "arc edge '$edge' is not rise or fall"
+                }
+                if {$type ni {rising_edge combinational clear}} {
+                    fail $file $at "arc type '$type' is not rising_edge, combinational or clear"
+                }
+                dict lappend cell arcs [dict create pin $pin edge $edge state $state type $type line $at]
             }
             default {
                 fail $file $at "unknown cell entry '$verb'"
@@ -176,6 +193,25 @@ proc amber::cells::read_state {file at cellvar words} {
         }
     }
     dict set cell states $state [dict create inputs [lindex $words 3] holds [lindex $words 5] phase [lindex $words 7] line $at]
+}
+
+# Read the Liberty register group of a storage cell
+proc amber::cells::read_register {file at cellvar words} {
+    upvar 1 $cellvar cell
+    set kind [lindex $words 1]
+    set options [lrange $words 2 end]
+    set keys [expr {$kind eq "ff" ? {-next_state -clocked_on -clear} : {-enable -data_in}}]
+    if {$kind ni {ff latch} || [llength $options] % 2 != 0 || [lsort [dict keys $options]] ne [lsort $keys]} {
+        fail $file $at "expected 'register ff -next_state PIN -clocked_on PIN -clear EXPRESSION' or 'register latch -enable PIN -data_in PIN'"
+    }
+    if {[dict size [dict get $cell register]] > 0} {
+        fail $file $at "register is listed twice"
+    }
+    set register [dict create kind $kind line $at]
+    dict for {key value} $options {
+        dict set register [string range $key 1 end] $value
+    }
+    dict set cell register $register
 }
 
 proc amber::cells::read_strike {file at cellvar words} {
@@ -288,6 +324,44 @@ proc amber::cells::check_cell {file line cellvar} {
                     fail $file [dict get $entry line] "state $state gives no level for loop node $node"
                 }
             }
+        }
+    }
+
+    # Check the register group and the sequential arcs
+    set register [dict get $cell register]
+    if {[dict size $register] > 0} {
+        if {[llength [dict get $cell outputs]] != 1 || [dict size [dict get $cell functions]] > 0} {
+            fail $file [dict get $register line] "a register cell has one output and no function entry, because its output is IQ"
+        }
+        foreach key {next_state clocked_on enable data_in} {
+            if {[dict exists $register $key] && [dict get $register $key] ni [dict get $cell inputs]} {
+                fail $file [dict get $register line] "register $key [dict get $register $key] is not an input of $name"
+            }
+        }
+        if {[dict exists $register clear] && [catch {expression [dict get $register clear] [dict get $cell inputs]} reason]} {
+            fail $file [dict get $register line] "register clear: $reason"
+        }
+    }
+    foreach arc [dict get $cell arcs] {
+        set at [dict get $arc line]
+        set pin [dict get $arc pin]
+        set state [dict get $arc state]
+        if {[dict size $register] == 0} {
+            fail $file $at "arc entries belong to a cell with a register group"
+        }
+        if {$pin ni [dict get $cell inputs]} {
+            fail $file $at "arc pin $pin is not an input of $name"
+        }
+        if {![dict exists $cell states $state]} {
+            fail $file $at "arc names unknown state $state of $name"
+        }
+        set start [expr {[dict get $arc edge] eq "rise" ? 0 : 1}]
+        if {[dict get $cell states $state inputs $pin] != $start} {
+            fail $file $at "arc $pin [dict get $arc edge] starts from state $state, where $pin is not at $start"
+        }
+        set output [lindex [dict get $cell outputs] 0]
+        if {![dict exists $cell states $state holds $output]} {
+            fail $file $at "arc from state $state: the state gives no level for $output"
         }
     }
 

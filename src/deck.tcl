@@ -247,12 +247,12 @@ proc amber::deck::write_state {cell state vdd on off} {
 
 # Return the control lines that check nodes against a state's stored levels at a time
 # A node off by more than 10% of the supply prints an error line that names it, which fails the job.
-proc amber::deck::check_nodes {cell state nodes vdd time} {
+proc amber::deck::check_nodes {cell state nodes vdd time {before "the strike"}} {
     set lines {}
     foreach node $nodes {
         lappend lines "meas tran au_vhold find v([node $cell $node]) at=[number $time]" \
             "if abs(au_vhold - [number [expr {[dict get $cell states $state holds $node] * $vdd}]]) gt [number [expr {0.1 * $vdd}]]" \
-            "  echo error: state $state is not held on [node $cell $node] before the strike" "end"
+            "  echo error: state $state is not held on [node $cell $node] before $before" "end"
     }
     return $lines
 }

@@ -108,6 +108,23 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
             "        voltage_name : \"$pin\";" "    \}"
     }
 
+    # Register group of a storage cell
+    set register [dict get $cell register]
+    set clocks {}
+    if {[dict size $register] > 0} {
+        set kind [dict get $register kind]
+        lappend lines "    $kind (\"IQ\",\"IQN\") \{"
+        foreach key [expr {$kind eq "ff" ? {next_state clocked_on clear} : {enable data_in}}] {
+            lappend lines "        $key : \"[dict get $register $key]\";"
+        }
+        lappend lines "    \}"
+        foreach key {clocked_on enable} {
+            if {[dict exists $register $key]} {
+                lappend clocks [dict get $register $key]
+            }
+        }
+    }
+
     # Inputs
     foreach pin [dict get $cell inputs] {
         if {![dict exists $capacitance $pin rise] || ![dict exists $capacitance $pin fall]} {
@@ -115,9 +132,11 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
         }
         set rise [dict get $capacitance $pin rise]
         set fall [dict get $capacitance $pin fall]
-        lappend lines "    pin (\"$pin\") \{" \
-            "        direction : \"input\";" \
-            "        capacitance : [Number [expr {($rise + $fall) / 2.0 / $farad}]];" \
+        lappend lines "    pin (\"$pin\") \{" "        direction : \"input\";"
+        if {$pin in $clocks} {
+            lappend lines "        clock : true;"
+        }
+        lappend lines "        capacitance : [Number [expr {($rise + $fall) / 2.0 / $farad}]];" \
             "        rise_capacitance : [Number [expr {$rise / $farad}]];" \
             "        fall_capacitance : [Number [expr {$fall / $farad}]];" \
             "        related_power_pin : \"VPWR\";" \
@@ -127,7 +146,11 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
 
     # Outputs with one timing group for each related pin
     foreach output [dict get $cell outputs] {
-        if {![dict exists $cell functions $output]} {
+        if {[dict size $register] > 0} {
+            set function IQ
+        } elseif {[dict exists $cell functions $output]} {
+            set function [dict get $cell functions $output text]
+        } else {
             Fail "$name: output $output has no function"
         }
         set loads {}
@@ -135,6 +158,7 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
         foreach pin [dict get $cell inputs] {
             set tables {}
             set sense ""
+            set type ""
             foreach edge {rise fall} {
                 set found {}
                 dict for {label entry} $arcs {
@@ -148,6 +172,7 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
                     continue
                 }
                 set sense [dict get $found arc sense]
+                set type [dict get $found arc type]
                 lappend loads [lindex [dict get $found ys] end]
                 # Table a transition as the threshold time over the derate
                 lappend tables [list cell_$edge [dict get $found xs] [dict get $found ys] \
@@ -158,11 +183,16 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
             if {[llength $tables] == 0} {
                 continue
             }
-            if {[llength $tables] != 4} {
+            if {[llength $tables] != 4 && $type ne "clear"} {
                 Fail "$name: arc $pin to $output has only one output edge"
             }
-            set group [list "timing () \{" "    related_pin : \"$pin\";" \
-                "    timing_sense : \"$sense\";" "    timing_type : \"combinational\";"]
+
+            # Leave the sense of an edge arc to the timing type
+            set group [list "timing () \{" "    related_pin : \"$pin\";"]
+            if {$type ne "rising_edge"} {
+                lappend group "    timing_sense : \"$sense\";"
+            }
+            lappend group "    timing_type : \"$type\";"
             foreach table [lsort -index 0 $tables] {
                 lassign $table kind xs ys values factor
                 lappend group {*}[Indent [Table $kind $xs $ys $values $factor $time $farad]]
@@ -175,7 +205,7 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
         }
         lappend lines "    pin (\"$output\") \{" \
             "        direction : \"output\";" \
-            "        function : \"[dict get $cell functions $output text]\";" \
+            "        function : \"$function\";" \
             "        max_capacitance : [Number [expr {[tcl::mathfunc::min {*}$loads] / $farad}]];" \
             "        related_power_pin : \"VPWR\";" \
             "        related_ground_pin : \"VGND\";" \
@@ -278,17 +308,17 @@ proc amber::liberty::run {args} {
             Fail "cell $name of the spec is not in the cell list"
         }
         set cell [dict get $listed $name]
-        if {[dict size [dict get $cell functions]] > 0} {
+        if {[dict size [dict get $cell functions]] > 0 || [dict size [dict get $cell register]] > 0} {
             lappend cells $cell
         }
     }
     foreach name [dict get $options -cells] {
         if {$name ni [lmap cell $cells {dict get $cell name}]} {
-            Fail "cell $name is not a combinational cell of the spec"
+            Fail "cell $name is not a cell of the spec with a function or a register"
         }
     }
     if {[llength $cells] == 0} {
-        Fail "no cell of the spec has a function to characterise"
+        Fail "no cell of the spec has a function or a register to characterise"
     }
     set pool [list -progress amber::liberty::progress]
     if {[dict get $options -jobs] ne ""} {

@@ -17,7 +17,8 @@ proc run_jobs {name jobs} {
 # Return a cell dict for a netlist written in the test
 proc test_cell {name text function} {
     return [dict create name $name ports {A VGND VNB VPB VPWR Y} inputs A outputs Y drive 1 \
-        text $text functions [dict create Y [dict create text $function line 0]] devices {}]
+        text $text functions [dict create Y [dict create text $function line 0]] devices {} \
+        loops {} phases {} states {} register {} arcs {}]
 }
 
 # Read the library that the Liberty stage wrote
@@ -227,18 +228,29 @@ test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row p
 } -result {{amber_inv_1 2.5024 2.5024} {amber_inv_4 6.2560 6.2560} {amber_nand2_1 3.7536 3.7536} {amber_nor2_1 3.7536 3.7536} {amber_buf_1 3.7536 3.7536}}
 
 # The written library
-test liberty-file-1 {the written library names its generator first and holds the five cells} -body {
+test liberty-file-1 {the written library names its generator first and holds the seven cells} -body {
     set text [library_text]
     list [string match "/\\* Written by bin/amber-upset liberty*" $text] \
-        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1|nor2_1|buf_1)"\)} $text]
-} -result {1 5}
+        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1|nor2_1|buf_1|dlatch_1|dfrtp_1)"\)} $text] \
+        [regexp -all {\n    cell \(} $text]
+} -result {1 7 7}
 
 test liberty-file-2 {functions and timing senses are written as the cell list gives them} -body {
     set text [library_text]
     list [regexp -all {function : "!A";} $text] [regexp -all {function : "!\(A&B\)";} $text] \
         [regexp -all {function : "!\(A\|B\)";} $text] [regexp -all {function : "A";} $text] \
         [regexp -all {timing_sense : "negative_unate";} $text] [regexp -all {timing_sense : "positive_unate";} $text]
-} -result {2 1 1 1 6 1}
+} -result {2 1 1 1 6 3}
+
+test liberty-file-5 {the latch and the flip-flop carry their register groups, clock pins and edge, clear and transparent arcs} -body {
+    set text [library_text]
+    list [regexp -all {ff \("IQ","IQN"\) \{\s*next_state : "D";\s*clocked_on : "CLK";\s*clear : "!RESET_B";\s*\}} $text] \
+        [regexp -all {latch \("IQ","IQN"\) \{\s*enable : "GATE";\s*data_in : "D";\s*\}} $text] \
+        [regexp -all {function : "IQ";} $text] [regexp -all {clock : true;} $text] \
+        [regexp -all {related_pin : "(CLK|GATE)";\s*timing_type : "rising_edge";} $text] \
+        [regexp -all {related_pin : "RESET_B";\s*timing_sense : "positive_unate";\s*timing_type : "clear";\s*cell_fall} $text] \
+        [regexp -all {related_pin : "D";\s*timing_sense : "positive_unate";\s*timing_type : "combinational";} $text]
+} -result {1 1 2 2 2 1 1}
 
 test liberty-file-3 {every table's index increases and every value row has one entry per load} -body {
     set text [library_text]
@@ -260,7 +272,7 @@ test liberty-file-3 {every table's index increases and every value row has one e
         incr tables
     }
     set tables
-} -result 28
+} -result 42
 
 test liberty-file-4 {a table with an index that does not increase is refused by the writer} -body {
     list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1.0 1e-9 1e-12} message] $message
@@ -315,7 +327,7 @@ test liberty-qcrit-1 {every strike's Qcrit attribute equals the Qcrit report's p
     set attributes [llength [concat {*}[dict values $written]]]
     puts "  $compared strikes compared, [dict size $least] cells, misses: $misses"
     list $compared [expr {$attributes / 2}] $misses [regexp -all {define \("amber_qcrit_\w+", "cell", "float"\);} [library_text]]
-} -result {16 21 {} 13}
+} -result {28 35 {} 25}
 
 # Build a Qcrit row as amber::qcrit::run returns it
 proc qcrit_row {cell strike state qcrit {errors {}}} {

@@ -78,6 +78,72 @@ DIR/cells.tcl:7: state q0 names phase low, but amber_dlatch_1 has no loop
 DIR/cells.tcl:7: expected 'loop NAME {NODE NODE ...}' with at least two nodes
 DIR/cells.tcl:9: expected 'state NAME -inputs {PIN LEVEL ...} -holds {NODE LEVEL ...} ?-phase PHASE?'}
 
+test storage-list-3 {register groups and sequential arcs that do not fit fail at their lines} -body {
+    set head "    netlist amber_dlatch_1.sp\n    kind latch\n    inputs {D GATE}\n    outputs Q\n    storage {M MB Q}\n    loop latch {M MB}\n    phase low -closed latch"
+    set state "    state q0 -inputs {D 1 GATE 0} -holds {M 0 MB 1 Q 0} -phase low\n    strike q0 M -expect flip"
+    set register "    register latch -enable GATE -data_in D"
+    set results {}
+    foreach {name body} [list \
+        kind "$head\n    register flop -enable GATE -data_in D\n$state" \
+        missing "$head\n    register latch -enable GATE\n$state" \
+        pin "$head\n    register latch -enable CLK -data_in D\n$state" \
+        twice "$head\n$register\n$register\n$state" \
+        type "$head\n$register\n$state\n    arc GATE rise -state q0 -type falling_edge" \
+        level "$head\n$register\n$state\n    arc GATE fall -state q0 -type rising_edge" \
+        unknown "$head\n$register\n$state\n    arc GATE rise -state q7 -type rising_edge" \
+        input "$head\n$register\n$state\n    arc Q rise -state q0 -type rising_edge" \
+        unregistered "$head\n$state\n    arc GATE rise -state q0 -type rising_edge"] {
+        lappend results [latch_list_error $name $body]
+    }
+    join $results \n
+} -result {DIR/cells.tcl:9: expected 'register ff -next_state PIN -clocked_on PIN -clear EXPRESSION' or 'register latch -enable PIN -data_in PIN'
+DIR/cells.tcl:9: expected 'register ff -next_state PIN -clocked_on PIN -clear EXPRESSION' or 'register latch -enable PIN -data_in PIN'
+DIR/cells.tcl:9: register enable CLK is not an input of amber_dlatch_1
+DIR/cells.tcl:10: register is listed twice
+DIR/cells.tcl:12: arc type 'falling_edge' is not rising_edge, combinational or clear
+DIR/cells.tcl:12: arc GATE fall starts from state q0, where GATE is not at 1
+DIR/cells.tcl:12: arc names unknown state q7 of amber_dlatch_1
+DIR/cells.tcl:12: arc pin Q is not an input of amber_dlatch_1
+DIR/cells.tcl:11: arc entries belong to a cell with a register group}
+
+test storage-arcs-1 {the storage cells' arcs run from their states to the other level of Q} -body {
+    set rows {}
+    foreach name {amber_dlatch_1 amber_dfrtp_1} {
+        foreach arc [amber::arcs::arcs [dict get $cells $name]] {
+            lappend rows [list [amber::arcs::label $arc] [dict get $arc input_edge] [dict get $arc type] [dict get $arc state] [dict get $arc side]]
+        }
+    }
+    join $rows \n
+} -result {{amber_dlatch_1 GATE->Q rise} rise rising_edge q0 {D 1}
+{amber_dlatch_1 GATE->Q fall} rise rising_edge q1 {D 0}
+{amber_dlatch_1 D->Q rise} rise combinational t0 {GATE 1}
+{amber_dlatch_1 D->Q fall} fall combinational t1 {GATE 1}
+{amber_dfrtp_1 CLK->Q rise} rise rising_edge l0 {D 1 RESET_B 1}
+{amber_dfrtp_1 CLK->Q fall} rise rising_edge l1 {D 0 RESET_B 1}
+{amber_dfrtp_1 RESET_B->Q fall} fall clear h1 {CLK 1 D 0}}
+
+test storage-arcs-2 {an arc deck writes its state through switches that open at 25 ps and checks every loop node and Q at the edge} -body {
+    set header [amber::header::read [amber::header::kit_file]]
+    set arc [lindex [amber::arcs::arcs [dict get $cells amber_dfrtp_1]] 0]
+    set deck [dict get [amber::arcs::deck $spec $fields $header [dict get $cells amber_dfrtp_1] $arc {{1e-11 5e-16} {1e-10 1e-14}}] deck]
+    list [regexp -all -line {^Sau_w_\S+ au_w_\S+ xdut\.\S+ au_c_\S+ 0 au_switch$} $deck] \
+        [lsort [regexp -all -inline -line {^alter vau_w_\S+ dc = \S+$} $deck]] \
+        [regexp -all -line {^alter @vau_c_(s|sn)\[pwl\] = \[ 0 1\.8 2\.5e-11 1\.8 2\.6e-11 0 \]$} $deck] \
+        [regexp -all -line {^  echo error: state l0 is not held on \S+ before the input edge$} $deck] \
+        [regexp -all -line {^meas tran au_vhold find v\(Q\) at=5e-11$} $deck]
+} -result {4 {{alter vau_w_s dc = 1.8} {alter vau_w_sn dc = 0}} 2 10 2}
+
+test storage-arcs-3 {an arc deck whose state is written wrong fails and names the node} -body {
+    set header [amber::header::read [amber::header::kit_file]]
+    set cell [dict get $cells amber_dfrtp_1]
+    dict set cell states l0 holds SN 1
+    set arc [lindex [amber::arcs::arcs $cell] 0]
+    set message [run_alone arc_l0 [amber::arcs::deck $spec $fields $header $cell $arc {{1e-11 5e-16}}]]
+    set named [lsort -unique [regexp -all -inline {state l0 is not held on \S+} $message]]
+    puts "  CLK->Q rise from l0 with SN written at 1: $named"
+    list [string match "*jobs failed*" $message] [expr {[llength $named] > 0}]
+} -result {1 1}
+
 puts "storage.test: deck text"
 
 test storage-deck-1 {the latch deck writes both loop nodes through switches that open at half the strike delay} -body {

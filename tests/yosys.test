@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set small [file join $::amber_test_root tests cases yosys small.v]
 set hand [file join $::amber_test_root tests cases timing hand_tt_025C_1v80.lib]
 set library [file join $::amber_test_root build liberty amber_tt_025C_1v80.lib]
-set allowed {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1}
+set allowed {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1}
 
 # Run a script that must fail and return its error code and message
 proc failure {script} {
@@ -62,8 +62,13 @@ proc mapped_cells {text} {
 }
 
 # Map the small design onto a library with Yosys and ABC and return its cell counts by type
-# Yosys runs with TERM=xterm and TMPDIR=/tmp because its ABC hangs under a dumb terminal or a long TMPDIR.
 proc map_small {name library} {
+    return [map_design $name $::small amber_small $library 0]
+}
+
+# Map a design onto a library, its registers first with dfflibmap, and return its cell counts by type
+# Yosys runs with TERM=xterm and TMPDIR=/tmp because its ABC hangs under a dumb terminal or a long TMPDIR.
+proc map_design {name verilog top library registers} {
     if {![file isfile $library]} {
         error "Liberty file $library does not exist"
     }
@@ -72,10 +77,13 @@ proc map_small {name library} {
     }
     set dir [scratch yosys-$name]
     set stat [file join $dir stat.json]
-    set script [join [list "read_verilog $::small" "synth -top amber_small" "abc -liberty $library" \
-        "tee -q -o $stat stat -json -liberty $library"] "; "]
-    if {[catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -l [file join $dir yosys.log] -p $script 2>@1} output]} {
-        error "yosys could not map [file tail $::small] onto $library:\n[regsub {\nchild process exited abnormally$} $output {}]"
+    set steps [list "read_verilog $verilog" "synth -top $top"]
+    if {$registers} {
+        lappend steps "dfflibmap -liberty $library"
+    }
+    lappend steps "abc -liberty $library" "tee -q -o $stat stat -json -liberty $library"
+    if {[catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -l [file join $dir yosys.log] -p [join $steps "; "] 2>@1} output]} {
+        error "yosys could not map [file tail $verilog] onto $library:\n[regsub {\nchild process exited abnormally$} $output {}]"
     }
     if {![file isfile $stat]} {
         error "yosys wrote no statistics to $stat"
@@ -113,7 +121,7 @@ test yosys-stat-1 {amber cells are counted by type} -body {
 test yosys-stat-2 {a cell of another type fails, whether listed first or last} -body {
     list [failure {mapped_cells [stat_text 3 {amber_inv_1 2 {$_NOT_} 1}]}] \
         [failure {mapped_cells [stat_text 3 {pad_buf 1 amber_nand2_1 2}]}]
-} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1}}}
+} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1, amber_dlatch_1, amber_dfrtp_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1, amber_dlatch_1, amber_dfrtp_1}}}
 
 test yosys-stat-3 {no cell at all fails} -body {
     failure {mapped_cells [stat_text 0 {}]}
@@ -175,5 +183,21 @@ test yosys-map-1 {the small design maps onto the characterised amber cells only}
     puts "  [file tail $library]: $counts"
     expr {[llength $counts] > 0}
 } -result 1
+
+test yosys-map-2 {a flip-flop with asynchronous reset maps through dfflibmap onto amber_dfrtp_1, and its logic onto amber cells} -body {
+    set counts [map_design registered [file join $::amber_test_root tests cases yosys registered.v] amber_registered $library 1]
+    puts "  registered.v: $counts"
+    list [dict get $counts amber_dfrtp_1] [expr {[dict size $counts] > 1}]
+} -result {1 1}
+
+test yosys-map-3 {a latch maps through dfflibmap onto amber_dlatch_1, and its logic onto amber cells} -body {
+    set counts [map_design latched [file join $::amber_test_root tests cases yosys latched.v] amber_latched $library 1]
+    puts "  latched.v: $counts"
+    list [dict get $counts amber_dlatch_1] [expr {[dict size $counts] > 1}]
+} -result {1 1}
+
+test yosys-map-4 {the flip-flop design without its register step leaves a Yosys flip-flop, which fails} -body {
+    failure {map_design unmapped [file join $::amber_test_root tests cases yosys registered.v] amber_registered $library 0}
+} -match glob -result {NONE {the design is mapped to 1 of $_DFF_PN0_, which is none of *}}
 
 cleanupTests
