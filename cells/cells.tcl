@@ -99,6 +99,11 @@ cell amber_dlatch_1 {
     arc GATE rise -state q1 -type rising_edge
     arc D rise -state t0 -type combinational
     arc D fall -state t1 -type combinational
+    constraint setup_falling D rise -related GATE -state t0
+    constraint setup_falling D fall -related GATE -state t1
+    constraint hold_falling D rise -related GATE -state t0
+    constraint hold_falling D fall -related GATE -state t1
+    pulse GATE high -state q0
     strike q0 M -expect flip
     strike q0 MB -expect flip
     strike q1 M -expect flip
@@ -121,10 +126,22 @@ cell amber_dfrtp_1 {
     state l1 -inputs {CLK 0 D 0 RESET_B 1} -holds {M 0 MB 1 S 0 SN 1 Q 1} -phase clk_low
     state h0 -inputs {CLK 1 D 1 RESET_B 1} -holds {M 0 MB 1 S 1 SN 0 Q 0} -phase clk_high
     state h1 -inputs {CLK 1 D 0 RESET_B 1} -holds {M 1 MB 0 S 0 SN 1 Q 1} -phase clk_high
+    state s0 -inputs {CLK 0 D 0 RESET_B 1} -holds {M 0 MB 1 S 1 SN 0 Q 0} -phase clk_low
+    state s1 -inputs {CLK 0 D 1 RESET_B 1} -holds {M 1 MB 0 S 0 SN 1 Q 1} -phase clk_low
+    state r0 -inputs {CLK 0 D 1 RESET_B 0} -holds {M 1 MB 1 S 1 SN 0 Q 0} -phase clk_low
     arc CLK rise -state l0 -type rising_edge
     arc CLK rise -state l1 -type rising_edge
     # Time the clear with CLK high, where RESET_B reaches Q through the master and the open slave
     arc RESET_B fall -state h1 -type clear
+    constraint setup_rising D rise -related CLK -state s0
+    constraint setup_rising D fall -related CLK -state s1
+    constraint hold_rising D fall -related CLK -state l0
+    constraint hold_rising D rise -related CLK -state l1
+    constraint recovery_rising RESET_B rise -related CLK -state r0
+    constraint removal_rising RESET_B rise -related CLK -state r0
+    pulse CLK high -state l0
+    pulse CLK low -state h0
+    pulse RESET_B low -state l1
     strike l0 S -expect flip
     strike l0 SN -expect flip
     strike l1 S -expect flip

@@ -12,7 +12,7 @@ proc amber::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach amber_part {units spec cells kit deck pool timing header qcrit pending random stats grid arcs liberty limit analytic mc sss sample wcp importance search cli} {
+foreach amber_part {units spec cells kit deck pool timing header qcrit pending random stats grid arcs constraints liberty limit analytic mc sss sample wcp importance search cli} {
     source [file join [file dirname [info script]] $amber_part.tcl]
 }
 unset amber_part

@@ -79,7 +79,7 @@ proc amber::cells::load {{file ""}} {
 # Read one cell body and check it against its netlist
 proc amber::cells::read_cell {file line name body} {
     set cell [dict create name $name line $line states {} strikes {} functions {} loops {} phases {} \
-        register {} arcs {}]
+        register {} arcs {} constraints {}]
     foreach command [commands $file $body $line] {
         lassign $command at words
         set words [string map {\n " "} $words]
@@ -141,6 +141,22 @@ proc amber::cells::read_cell {file line name body} {
             }
             register {
                 read_register $file $at cell $words
+            }
+            constraint {
+                set kinds {setup_rising hold_rising recovery_rising removal_rising setup_falling hold_falling}
+                if {[llength $words] != 8 || [lindex $words 4] ne "-related" || [lindex $words 6] ne "-state"
+                        || [lindex $words 1] ni $kinds || [lindex $words 3] ni {rise fall}} {
+                    fail $file $at "expected 'constraint [join $kinds |] PIN rise|fall -related PIN -state STATE'"
+                }
+                lassign $words - kind pin edge - related - state
+                dict lappend cell constraints [dict create kind $kind pin $pin edge $edge related $related state $state line $at]
+            }
+            pulse {
+                if {[llength $words] != 5 || [lindex $words 2] ni {high low} || [lindex $words 3] ne "-state"} {
+                    fail $file $at "expected 'pulse PIN high|low -state STATE'"
+                }
+                lassign $words - pin edge - state
+                dict lappend cell constraints [dict create kind pulse pin $pin edge $edge related "" state $state line $at]
             }
             arc {
                 if {[llength $words] != 7 || [lindex $words 3] ne "-state" || [lindex $words 5] ne "-type"} {
@@ -340,6 +356,27 @@ proc amber::cells::check_cell {file line cellvar} {
         }
         if {[dict exists $register clear] && [catch {expression [dict get $register clear] [dict get $cell inputs]} reason]} {
             fail $file [dict get $register line] "register clear: $reason"
+        }
+    }
+    foreach entry [dict get $cell constraints] {
+        set at [dict get $entry line]
+        if {[dict size $register] == 0} {
+            fail $file $at "constraint and pulse entries belong to a cell with a register group"
+        }
+        foreach key {pin related} {
+            set value [dict get $entry $key]
+            if {$value ne "" && $value ni [dict get $cell inputs]} {
+                fail $file $at "$key $value is not an input of $name"
+            }
+        }
+        set state [dict get $entry state]
+        if {![dict exists $cell states $state]} {
+            fail $file $at "[dict get $entry kind] names unknown state $state of $name"
+        }
+        set level [dict get $cell states $state inputs [dict get $entry pin]]
+        set start [dict get {rise 0 fall 1 high 0 low 1} [dict get $entry edge]]
+        if {$level != $start} {
+            fail $file $at "[dict get $entry kind] of [dict get $entry pin] [dict get $entry edge] starts from state $state, where [dict get $entry pin] is not at $start"
         }
     }
     foreach arc [dict get $cell arcs] {

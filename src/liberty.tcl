@@ -47,12 +47,20 @@ proc amber::liberty::Row {values scale} {
 }
 
 # Write one table group
-proc amber::liberty::Table {name xs ys table factor time capacitance} {
+# A constraint table is indexed by the constrained and the related pin's transitions.
+proc amber::liberty::Table {name xs ys table factor time capacitance {kind delay}} {
     amber::grid::check_axis "input transition" $xs transition
-    amber::grid::check_axis load $ys load
-    set lines [list "$name (\"[Template [llength $xs] [llength $ys]]\") \{"]
-    lappend lines "    index_1 ([Row $xs $time]);"
-    lappend lines "    index_2 ([Row $ys $capacitance]);"
+    if {$kind eq "constraint"} {
+        amber::grid::check_axis "related transition" $ys transition
+        set lines [list "$name (\"[Template [llength $xs] [llength $ys] constraint]\") \{"]
+        lappend lines "    index_1 ([Row $xs $time]);"
+        lappend lines "    index_2 ([Row $ys $time]);"
+    } else {
+        amber::grid::check_axis load $ys load
+        set lines [list "$name (\"[Template [llength $xs] [llength $ys]]\") \{"]
+        lappend lines "    index_1 ([Row $xs $time]);"
+        lappend lines "    index_2 ([Row $ys $capacitance]);"
+    }
     set rows [lmap row $table {Row [lmap value $row {expr {$value * $factor}}] $time}]
     lappend lines "    values ([join $rows ", \\\n        "]);"
     lappend lines "\}"
@@ -87,8 +95,37 @@ proc amber::liberty::qcrit_attributes {rows} {
     return $result
 }
 
+# Write the constraint groups and pulse widths of one input of a storage cell
+proc amber::liberty::Constraints {pin measured time farad} {
+    set groups {}
+    set widths {}
+    set tables {}
+    foreach item $measured {
+        set entry [dict get $item entry]
+        if {[dict get $entry pin] ne $pin} {
+            continue
+        }
+        if {[dict get $entry kind] eq "pulse"} {
+            lappend widths "min_pulse_width_[dict get $entry edge] : [Number [expr {[dict get $item value] / $time}]];"
+            continue
+        }
+        dict lappend tables [list [dict get $entry related] [dict get $entry kind]] $item
+    }
+    dict for {group items} $tables {
+        lassign $group related kind
+        set lines [list "timing () \{" "    related_pin : \"$related\";" "    timing_type : \"$kind\";"]
+        foreach item [lsort -command {apply {{a b} {string compare [dict get $a entry edge] [dict get $b entry edge]}}} $items] {
+            set name [expr {[dict get $item entry edge] eq "rise" ? "rise_constraint" : "fall_constraint"}]
+            lappend lines {*}[Indent [Table $name [dict get $item xs] [dict get $item ys] [dict get $item table] 1.0 $time $farad constraint]]
+        }
+        lappend lines "\}"
+        lappend groups {*}[Indent $lines 2]
+    }
+    return [concat [lmap width $widths {string cat "        " $width}] $groups]
+}
+
 # Write the group of one cell
-proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
+proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}} {constraints {}}} {
     variable pg_pins
     set name [dict get $cell name]
     set time [amber::header::scale $header time]
@@ -140,8 +177,8 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
             "        rise_capacitance : [Number [expr {$rise / $farad}]];" \
             "        fall_capacitance : [Number [expr {$fall / $farad}]];" \
             "        related_power_pin : \"VPWR\";" \
-            "        related_ground_pin : \"VGND\";" \
-            "    \}"
+            "        related_ground_pin : \"VGND\";"
+        lappend lines {*}[Constraints $pin $constraints $time $farad] "    \}"
     }
 
     # Outputs with one timing group for each related pin
@@ -217,8 +254,11 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}}} {
 }
 
 # Name the template of a table shape
-proc amber::liberty::Template {rows columns} {
+proc amber::liberty::Template {rows columns {kind delay}} {
     variable template
+    if {$kind eq "constraint"} {
+        return amber_constraint_${rows}_$columns
+    }
     return ${template}_${rows}_$columns
 }
 
@@ -232,7 +272,7 @@ proc amber::liberty::Count {count} {
 }
 
 # Write the whole library text
-proc amber::liberty::text {header cells arcs capacitances generator {qcrits {}}} {
+proc amber::liberty::text {header cells arcs capacitances generator {qcrits {}} {constraints {}}} {
     variable library
     set lines [list "/* $generator */" "library (\"$library\") \{"]
     lappend lines {*}[Indent [amber::header::lines $header]]
@@ -260,9 +300,28 @@ proc amber::liberty::text {header cells arcs capacitances generator {qcrits {}}}
             "    index_2 (\"[Count $columns]\");" \
             "\}"]]
     }
+    set shapes {}
+    dict for {name items} $constraints {
+        foreach item $items {
+            if {[dict exists $item table]} {
+                dict set shapes [list [llength [dict get $item xs]] [llength [dict get $item ys]]] 1
+            }
+        }
+    }
+    foreach shape [lsort [dict keys $shapes]] {
+        lassign $shape rows columns
+        lappend lines {*}[Indent [list "lu_table_template (\"[Template $rows $columns constraint]\") \{" \
+            "    variable_1 : \"constrained_pin_transition\";" \
+            "    variable_2 : \"related_pin_transition\";" \
+            "    index_1 (\"[Count $rows]\");" \
+            "    index_2 (\"[Count $columns]\");" \
+            "\}"]]
+    }
     foreach cell $cells {
-        set qcrit [expr {[dict exists $qcrits [dict get $cell name]] ? [dict get $qcrits [dict get $cell name]] : {}}]
-        lappend lines {*}[Indent [Cell $header $cell $arcs [dict get $capacitances [dict get $cell name]] $qcrit]]
+        set name [dict get $cell name]
+        set qcrit [expr {[dict exists $qcrits $name] ? [dict get $qcrits $name] : {}}]
+        set measured [expr {[dict exists $constraints $name] ? [dict get $constraints $name] : {}}]
+        lappend lines {*}[Indent [Cell $header $cell $arcs [dict get $capacitances $name] $qcrit $measured]]
     }
     lappend lines "\}"
     return [join $lines \n]\n
@@ -335,6 +394,9 @@ proc amber::liberty::run {args} {
         dict set pins [dict get $cell name] [dict get $entry key]
     }
 
+    # Bisect the constraints of the storage cells
+    set constraints [amber::constraints::characterise $spec $models $header $cells {*}$pool]
+
     # Take the nominal Qcrit of every strike of the cells through the cache
     set qcrit_options [list -spec $spec_file -only [lmap cell $cells {dict get $cell name}] -out [file join $out qcrit] \
         -models $flat]
@@ -347,15 +409,15 @@ proc amber::liberty::run {args} {
     file mkdir $out
     set path [file join $out $library.lib]
     set generator "Written by bin/amber-upset liberty from the project's own ngspice runs; header fields from [file tail $header_file]"
-    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator $qcrits]
+    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator $qcrits $constraints]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set report [report $spec $header_file $cells $arcs $capacitances $pins $seconds]
+    set report [report $spec $header_file $cells $arcs $capacitances $pins $seconds $constraints]
     amber::qcrit::write_file [file join $out report.txt] $report\n
     return [dict create library $path report $report arcs $arcs capacitances $capacitances]
 }
 
 # Format the Liberty report
-proc amber::liberty::report {spec header_file cells arcs capacitances pins seconds} {
+proc amber::liberty::report {spec header_file cells arcs capacitances pins seconds {constraints {}}} {
     variable library
     set settings [dict get $spec liberty]
     set lines [list "Liberty $library, header fields from $header_file"]
@@ -394,6 +456,20 @@ proc amber::liberty::report {spec header_file cells arcs capacitances pins secon
         lappend lines "$text (deck [string range [dict get $pins $name] 0 11])"
         incr decks
         incr transients [expr {2 * [llength [dict get $cell inputs]]}]
+    }
+    dict for {name items} $constraints {
+        foreach item $items {
+            if {[dict exists $item table]} {
+                set values [concat {*}[dict get $item table]]
+                set text [format "%.4g .. %.4g ps over %d points" [expr {[tcl::mathfunc::min {*}$values] * 1e12}] \
+                    [expr {[tcl::mathfunc::max {*}$values] * 1e12}] [llength $values]]
+            } else {
+                set text [format "%.4g ps at a %.4g ps transition" [expr {[dict get $item value] * 1e12}] \
+                    [expr {[dict get $item transition] * 1e12}]]
+            }
+            lappend lines [format "%-52s %s (deck %s)" [dict get $item label] $text [string range [dict get $item key] 0 11]]
+            incr decks
+        }
     }
     lappend lines ""
     lappend lines [format "liberty: %d decks, %d transients, %.1f s" $decks $transients $seconds]

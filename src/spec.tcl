@@ -5,7 +5,7 @@ namespace eval amber::spec {
         corner pulse timestep replay qspec cell strike
         sigma_targets disagree_factor samples
     }
-    variable optional {path_case path_samples path_search liberty proof search}
+    variable optional {path_case path_samples path_search liberty proof search constraint}
     variable reading {}
 }
 
@@ -608,6 +608,31 @@ proc amber::spec::read_liberty {args} {
     return
 }
 
+# Read the grid and bisection settings of the storage cells' constraints
+proc amber::spec::read_constraint {args} {
+    variable reading
+    set line [Once constraint]
+    set options [Options constraint $args {-transition -points -span -resolution -window}]
+    set text [dict get $options -transition]
+    if {[catch {llength $text} count] || $count != 2} {
+        Error "-transition \"$text\" must be a first and a last value"
+    }
+    set range [lmap item $text {Positive -transition $item time}]
+    if {[lindex $range 1] <= [lindex $range 0]} {
+        Error "-transition \"$text\" must rise from the first value to the last"
+    }
+    set points [Count -points [dict get $options -points] 2]
+    set span [Positive -span [dict get $options -span] time]
+    set resolution [Positive -resolution [dict get $options -resolution] time]
+    if {$resolution >= $span} {
+        Error "-resolution [dict get $options -resolution] must be below the span [dict get $options -span]"
+    }
+    set window [Positive -window [dict get $options -window] time]
+    dict set reading spec constraint [dict create transition $range points $points span $span \
+        resolution $resolution window $window line $line]
+    return
+}
+
 # Check entries that depend on each other and assemble the spec
 proc amber::spec::Finish {file last} {
     variable commands
@@ -722,6 +747,7 @@ proc amber::spec::Finish {file last} {
         path_search [expr {[dict exists $spec path_search] ? [dict get $spec path_search] : {}}] \
         search [expr {[dict exists $spec search] ? [dict get $spec search] : {}}] \
         liberty [expr {[dict exists $spec liberty] ? [dict get $spec liberty] : {}}] \
+        constraint [expr {[dict exists $spec constraint] ? [dict get $spec constraint] : {}}] \
         proofs [dict get $reading proofs]]
 }
 

@@ -13,12 +13,21 @@ namespace eval amber::timing {
     variable window 1e-9
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-    # Three inversions turn the edge at in over at out
+    # Three inversions turn the edge at in over at out, and at q over at d
     variable output_edge {rise fall fall rise}
     variable stages {
         stage1 amber_inv_1 {A in Y first}
         stage2 amber_nand2_1 {A first B au_vpwr Y second}
         stage3 amber_inv_4 {A second Y out}
+    }
+
+    # The launch flip-flop's reset is driven so that its state can be written through its own inputs
+    variable register_stages {
+        launch amber_dfrtp_1 {CLK clk D data RESET_B reset Q q}
+        stage1 amber_inv_1 {A q Y first}
+        stage2 amber_nand2_1 {A first B au_vpwr Y second}
+        stage3 amber_inv_4 {A second Y d}
+        capture amber_dfrtp_1 {CLK clk D d RESET_B au_vpwr Q out}
     }
 }
 
@@ -35,17 +44,19 @@ proc amber::timing::Positive {label value} {
     return [expr {double($value)}]
 }
 
-# Read the options of a chain run
-proc amber::timing::Options {arguments} {
+# Read the options of a run, -transition and -load unless names are given
+proc amber::timing::Options {arguments {names {-transition -load}}} {
     variable transition
     variable load
-    set options [dict create -transition $transition -load $load]
+    set options [dict filter [dict create -transition $transition -load $load] script {name value} {
+        expr {$name in $names}
+    }]
     if {[llength $arguments] % 2 != 0} {
         Fail "options must come in pairs, got '$arguments'"
     }
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
-            Fail "unknown option '$name', expected -transition or -load"
+            Fail "unknown option '$name', expected [join $names { or }]"
         }
         dict set options $name [Positive $name $value]
     }
@@ -133,18 +144,23 @@ proc amber::timing::check_liberty {libs} {
     return $libs
 }
 
-# Time the chain in OpenSTA
-# Returns a dict: rise and fall delays in seconds from an edge at in to the arrival at out.
-proc amber::timing::sta {libs args} {
-    set options [Options $args]
+# Refuse an empty list of libraries or one that cannot be read
+proc amber::timing::Libraries {libs design} {
     if {[llength $libs] == 0} {
-        Fail "no Liberty file to time the chain with"
+        Fail "no Liberty file to time the $design with"
     }
     foreach library $libs {
         if {![file isfile $library] || ![file readable $library]} {
             Fail "Liberty file $library cannot be read"
         }
     }
+}
+
+# Time the chain in OpenSTA
+# Returns a dict: rise and fall delays in seconds from an edge at in to the arrival at out.
+proc amber::timing::sta {libs args} {
+    set options [Options $args]
+    Libraries $libs chain
 
     # Pass the settings in the library units of ns and pF
     set settings [dict create \
@@ -155,17 +171,47 @@ proc amber::timing::sta {libs args} {
     return [parse $text $status]
 }
 
+# Time the register path in OpenSTA
+# Returns a dict: rise and fall delays in seconds from a clock rise at launch/CLK,
+# through that edge at launch/Q, to the arrival at capture/D.
+proc amber::timing::register_sta {libs args} {
+    set options [Options $args -transition]
+    Libraries $libs "register path"
+
+    # Pass the transition in the library unit of ns
+    set settings [dict create \
+        AMBER_LIBERTY $libs \
+        AMBER_TRANSITION [format %.6g [expr {[dict get $options -transition] * 1e9}]]]
+    lassign [Run time_register.tcl $settings] text status
+    return [parse $text $status]
+}
+
+# Write the PWL points of a train of edges, each a {start edge} pair
+# Returns the points and the time at which the last edge ends.
+proc amber::timing::Train {header transition vdd edges} {
+    set wave {}
+    set end 0.0
+    foreach pair $edges {
+        lassign $pair start edge
+        set points [amber::header::ramp $header $transition $edge]
+        if {[llength $wave] == 0} {
+            lappend wave 0 [amber::deck::number [expr {[lindex $points 0 1] * $vdd}]]
+        }
+        foreach point $points {
+            lassign $point time fraction
+            lappend wave [amber::deck::number [expr {$start + $time}]] [amber::deck::number [expr {$fraction * $vdd}]]
+        }
+        set end [expr {$start + [lindex $points end 0]}]
+    }
+    return [list [join $wave] $end]
+}
+
 # Write the PWL points of one input edge after the settling delay
 # Returns the points and the time the edge takes.
 proc amber::timing::Wave {header transition edge vdd} {
     variable settle
-    set points [amber::header::ramp $header $transition $edge]
-    set wave [list 0 [amber::deck::number [expr {[lindex $points 0 1] * $vdd}]]]
-    foreach point $points {
-        lassign $point time fraction
-        lappend wave [amber::deck::number [expr {$settle + $time}]] [amber::deck::number [expr {$fraction * $vdd}]]
-    }
-    return [list [join $wave] [lindex $points end 0]]
+    lassign [Train $header $transition $vdd [list [list $settle $edge]]] wave end
+    return [list $wave [expr {$end - $settle}]]
 }
 
 # Connect one stage of the chain in the cell's port order
@@ -186,6 +232,35 @@ proc amber::timing::Stage {cells instance name nets} {
     return "X$instance [join $pins] $name"
 }
 
+# Place the stages and collect each cell's netlist once
+# Returns the cell names, the netlists and the instance lines.
+proc amber::timing::Place {cells stages} {
+    set names {}
+    set netlists {}
+    set instances {}
+    foreach {instance name nets} $stages {
+        lappend instances [Stage $cells $instance $name $nets]
+        if {$name ni $names} {
+            lappend names $name
+            lappend netlists [string trimright [dict get $cells $name text]]
+        }
+    }
+    return [list $names $netlists $instances]
+}
+
+# Return the template values of the models, corner and time step
+proc amber::timing::Common {spec models} {
+    return [dict create \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
+        NGSPICE [amber::deck::ngspice_version] \
+        MANIFEST [dict get $models manifest] \
+        MODELS [dict get $models line] \
+        TEMP [amber::deck::number [dict get $spec corner temp]] \
+        VDD [amber::deck::number [dict get $spec corner supply]] \
+        TSTEP [amber::deck::number [dict get $spec timestep]]]
+}
+
 # Write the ngspice deck of the chain and return its pool job
 # models is what amber::deck::models returns.
 proc amber::timing::chain_deck {spec models header args} {
@@ -198,12 +273,7 @@ proc amber::timing::chain_deck {spec models header args} {
     set cells [amber::cells::load]
 
     # Place the cells
-    set netlists {}
-    set instances {}
-    foreach {instance name nets} $stages {
-        lappend instances [Stage $cells $instance $name $nets]
-        lappend netlists [string trimright [dict get $cells $name text]]
-    }
+    lassign [Place $cells $stages] names netlists instances
 
     # Shape both input edges and their thresholds
     set values [dict create]
@@ -219,22 +289,101 @@ proc amber::timing::chain_deck {spec models header args} {
             [expr {[amber::header::threshold $header output [dict get $output_edge $edge]] * $vdd}]]
     }
 
-    set text [amber::deck::fill chain.sp [dict merge $values [dict create \
-        CELLS [join [lmap {instance name nets} $stages {set name}]] \
-        MODELS_KIND [dict get $models kind] \
-        SECTION [dict get $models section] \
-        NGSPICE [amber::deck::ngspice_version] \
-        MANIFEST [dict get $models manifest] \
-        MODELS [dict get $models line] \
-        TEMP [amber::deck::number [dict get $spec corner temp]] \
+    set text [amber::deck::fill chain.sp [dict merge $values [Common $spec $models] [dict create \
+        CELLS [join $names] \
         NETLISTS [join $netlists \n] \
-        VDD [amber::deck::number $vdd] \
         STAGES [join $instances \n] \
         LOAD [amber::deck::number [dict get $options -load]] \
         SETTLE [amber::deck::number $settle] \
-        TSTEP [amber::deck::number [dict get $spec timestep]] \
         TSTOP [amber::deck::number [expr {$settle + $length + $window}]]]]]
     return [dict create deck $text label amber_chain records {path} \
+        check amber::timing::check_records]
+}
+
+# Return the name of the cell state that holds at a set of input levels
+proc amber::timing::State {cell inputs} {
+    dict for {state levels} [dict get $cell states] {
+        set given [dict get $levels inputs]
+        if {[dict size $given] == [dict size $inputs] && [lsort -stride 2 $given] eq [lsort -stride 2 $inputs]} {
+            return $state
+        }
+    }
+    Fail "[dict get $cell name] has no state with the inputs $inputs"
+}
+
+# Return the control lines that check every node a state holds on one instance at a time
+# A node off by more than 10% of the supply prints an error line that names it, which fails the job.
+proc amber::timing::Held {cell instance nets state vdd time before} {
+    set lines {}
+    dict for {node level} [dict get $cell states $state holds] {
+        if {$node in [dict get $cell ports]} {
+            set name [dict get $nets $node]
+        } else {
+            set name x$instance.[string tolower $node]
+        }
+        lappend lines "meas tran au_vhold find v($name) at=[amber::deck::number $time]" \
+            "if abs(au_vhold - [amber::deck::number [expr {$level * $vdd}]]) gt [amber::deck::number [expr {0.1 * $vdd}]]" \
+            "  echo error: state $state is not held on $name before $before" "end"
+    }
+    return $lines
+}
+
+# Write the ngspice deck of the register path and return its pool job
+# models is what amber::deck::models returns.
+proc amber::timing::register_deck {spec models header args} {
+    variable settle
+    variable window
+    variable register_stages
+    variable output_edge
+    set options [Options $args -transition]
+    set transition [dict get $options -transition]
+    set vdd [dict get $spec corner supply]
+    set cells [amber::cells::load]
+
+    # Place the cells
+    lassign [Place $cells $register_stages] names netlists instances
+    lassign $register_stages instance name nets
+    set launch [dict get $cells $name]
+
+    # Refuse a transition whose edges would overlap
+    # Data falls halfway through the clock's high phase, so every edge must end within half a window.
+    set span [expr {max([lindex [amber::header::ramp $header $transition rise] end 0],
+        [lindex [amber::header::ramp $header $transition fall] end 0])}]
+    if {$span >= $window / 2.0} {
+        Fail "an edge at a transition of [amber::deck::number $transition] s takes\
+            [amber::deck::number $span] s, not less than half the [amber::deck::number $window] s window"
+    }
+
+    # Reset the launch flip-flop, then clock a one and a zero through it
+    set first [expr {$settle + $window}]
+    set second [expr {$first + 2.0 * $window}]
+    lassign [Train $header $transition $vdd [list [list $settle rise]]] reset_wave
+    lassign [Train $header $transition $vdd [list [list [expr {$first + $window / 2.0}] fall]]] data_wave
+    lassign [Train $header $transition $vdd [list [list $first rise] \
+        [list [expr {$first + $window}] fall] [list $second rise]]] clock_wave end
+
+    # Check the launch state before each clock rise
+    set checks [concat \
+        [Held $launch $instance $nets [State $launch {CLK 0 D 1 RESET_B 1}] $vdd $first "the first clock rise"] \
+        [Held $launch $instance $nets [State $launch {CLK 0 D 0 RESET_B 1}] $vdd $second "the second clock rise"]]
+
+    set text [amber::deck::fill register_chain.sp [dict merge [Common $spec $models] [dict create \
+        CELLS [join $names] \
+        NETLISTS [join $netlists \n] \
+        STAGES [join $instances \n] \
+        CLOCK_WAVE $clock_wave \
+        RESET_WAVE $reset_wave \
+        DATA_WAVE $data_wave \
+        CHECKS [join $checks \n] \
+        FIRST [amber::deck::number $first] \
+        SECOND [amber::deck::number $second] \
+        CLOCK_INPUT [amber::deck::number [expr {[amber::header::threshold $header input rise] * $vdd}]] \
+        RISE_OUTPUT [amber::deck::number \
+            [expr {[amber::header::threshold $header output [dict get $output_edge rise]] * $vdd}]] \
+        FALL_OUTPUT [amber::deck::number \
+            [expr {[amber::header::threshold $header output [dict get $output_edge fall]] * $vdd}]] \
+        TSTOP [amber::deck::number [expr {$end + $window}]]]]]
+    return [dict create deck $text label amber_register records {path} \
         check amber::timing::check_records]
 }
 

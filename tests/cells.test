@@ -94,7 +94,7 @@ test cells-shipped-8 {cell lines, kinds and storage nodes} -body {
     lmap name [dict keys $cells] {
         list [dict get $cells $name line] [dict get $cells $name kind] [dict get $cells $name storage]
     }
-} -result {{3 inverter Y} {17 inverter Y} {31 nand2 Y} {49 nor2 Y} {67 buffer {N Y}} {83 latch {M MB Q}} {107 flip-flop {M MB S SN Q}}}
+} -result {{3 inverter Y} {17 inverter Y} {31 nand2 Y} {49 nor2 Y} {67 buffer {N Y}} {83 latch {M MB Q}} {113 flip-flop {M MB S SN Q}}}
 
 test cells-shipped-9 {the default file is the shipped list} -body {
     expr {[amber::cells::load] eq [amber::cells::load [amber::cells::default_file]]}

@@ -272,7 +272,16 @@ test liberty-file-3 {every table's index increases and every value row has one e
         incr tables
     }
     set tables
-} -result 42
+} -result 52
+
+test liberty-file-6 {the storage cells carry their constraint groups on a transition template, and their pulse widths} -body {
+    set text [library_text]
+    list [regexp -all {timing_type : "(setup|hold)_(rising|falling)";} $text] \
+        [regexp -all {timing_type : "(recovery|removal)_rising";} $text] \
+        [regexp -all {rise_constraint \("amber_constraint_3_3"\)} $text] [regexp -all {fall_constraint \("amber_constraint_3_3"\)} $text] \
+        [regexp -all {variable_1 : "constrained_pin_transition";\s*variable_2 : "related_pin_transition";} $text] \
+        [regexp -all {min_pulse_width_(high|low) : [0-9.]+;} $text]
+} -result {4 2 6 4 1 4}
 
 test liberty-file-4 {a table with an index that does not increase is refused by the writer} -body {
     list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1.0 1e-9 1e-12} message] $message

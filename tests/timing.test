@@ -316,4 +316,143 @@ test timing-path-2 {a swapped edge fails the compare in both directions} -body {
     list $code [regexp -line {^rise path: } $message] [regexp -line {^fall path: } $message]
 } -result {{AMBER TIMING} 1 1}
 
+
+puts "timing.test: the register path in OpenSTA"
+
+set register_text ""
+
+# Run the register script once at the stated transition and keep what it prints
+proc register_output {} {
+    if {$::register_text eq ""} {
+        set settings [dict create AMBER_LIBERTY [list $::library] \
+            AMBER_TRANSITION [format %.6g [expr {$amber::timing::transition * 1e9}]]]
+        lassign [amber::timing::Run time_register.tcl $settings] text status
+        if {$status ne "0"} {
+            error "time_register.tcl exited with status $status: $text"
+        }
+        set ::register_text $text
+    }
+    return $::register_text
+}
+
+test timing-register-sta-1 {the register script prints one rise and one fall arrival at capture/D} -body {
+    set text [register_output]
+    puts "  time_register.tcl printed: [join [split [string trim $text] \n] {; }]"
+    set delays [amber::timing::parse $text]
+    puts "  OpenSTA: rise [ps [dict get $delays rise]] ps, fall [ps [dict get $delays fall]] ps"
+    list [regexp {^path rise = \S+\npath fall = \S+$} [string trim $text]] [dict keys $delays]
+} -result {1 {rise fall}}
+
+test timing-register-sta-2 {a garbled or missing line of the register script fails} -body {
+    lassign [split [string trim [register_output]] \n] rise fall
+    set unset [lindex [amber::timing::Run time_register.tcl [dict create AMBER_LIBERTY [list $library]]] 0]
+    set results [list [failure {amber::timing::parse "$fall\n"}] \
+        [failure {amber::timing::parse "$rise\n"}] \
+        [failure {amber::timing::parse "[string map {. x} $rise]\n$fall\n"}] \
+        [failure {amber::timing::parse "[string map {rise ris} $rise]\n$fall\n"}] \
+        [failure {amber::timing::parse "$rise\n$fall\n" 1}] \
+        [failure {amber::timing::parse $unset}]]
+    foreach result $results {
+        puts "  [lindex $result 1]"
+    }
+    set results
+} -match glob -result {{{AMBER TIMING} {OpenSTA printed no rise path}} {{AMBER TIMING} {OpenSTA printed no fall path}} {{AMBER TIMING} {OpenSTA printed '*x*', not a number, in 'path rise = *x*'}} {{AMBER TIMING} {OpenSTA printed 'path ris = *', expected 'path rise = DELAY' or 'path fall = DELAY'}} {{AMBER TIMING} {OpenSTA exited with status 1}} {{AMBER TIMING} {OpenSTA reported '*the environment variable AMBER_TRANSITION is not set'}}}
+
+test timing-register-sta-3 {a library without the flip-flop, no library or a -load option fails} -body {
+    list [failure {amber::timing::register_sta [list $hand]}] \
+        [failure {amber::timing::register_sta {}}] \
+        [failure {amber::timing::register_sta [list $library] -load 20e-15}]
+} -match glob -result {{{AMBER TIMING} {OpenSTA reported 'Warning *module amber_dfrtp_1 not found*'}} {{AMBER TIMING} {no Liberty file to time the register path with}} {{AMBER TIMING} {unknown option '-load', expected -transition}}}
+
+test timing-register-sta-4 {a faster clock edge gives earlier arrivals on both edges} -body {
+    set slow [amber::timing::register_sta [list $library]]
+    set fast [amber::timing::register_sta [list $library] -transition 50e-12]
+    puts "  100 ps clock: rise [ps [dict get $slow rise]] ps, fall [ps [dict get $slow fall]] ps"
+    puts "  50 ps clock: rise [ps [dict get $fast rise]] ps, fall [ps [dict get $fast fall]] ps"
+    list [expr {[dict get $fast rise] < [dict get $slow rise]}] [expr {[dict get $fast fall] < [dict get $slow fall]}]
+} -result {1 1}
+
+puts "timing.test: the register deck"
+
+test timing-register-deck-1 {the deck resets the launch flip-flop and clocks it with the kit's ramp at the stated transition} -body {
+    set job [amber::timing::register_deck $spec $models [kit_header]]
+    set deck [dict get $job deck]
+
+    # The clock rises at 1.1 ns and 3.1 ns and falls at 2.1 ns, and data falls at 1.6 ns while the clock is high
+    list [regexp -line {^Vau_clk clk 0 PWL\(0 0 1\.1e-09 0 1\.18333e-09 0\.9 1\.26667e-09 1\.8 2\.1e-09 1\.8 2\.18333e-09 0\.9 2\.26667e-09 0 3\.1e-09 0 3\.18333e-09 0\.9 3\.26667e-09 1\.8\)$} $deck] \
+        [regexp -line {^Vau_reset reset 0 PWL\(0 0 1e-10 0 1\.83333e-10 0\.9 2\.66667e-10 1\.8\)$} $deck] \
+        [regexp -line {^Vau_data data 0 PWL\(0 1\.8 1\.6e-09 1\.8 1\.68333e-09 0\.9 1\.76667e-09 0\)$} $deck] \
+        [regexp -line {^Xlaunch clk data reset 0 0 au_vpwr au_vpwr q amber_dfrtp_1$} $deck] \
+        [regexp -line {^Xcapture clk d au_vpwr 0 0 au_vpwr au_vpwr out amber_dfrtp_1$} $deck] \
+        [regexp -all -line {^\.subckt amber_dfrtp_1 } $deck] \
+        [regexp -line {trig v\(clk\) val=0\.9 td=1\.1e-09 rise=1 targ v\(d\) val=0\.9 td=1\.1e-09 fall=1$} $deck] \
+        [regexp -line {trig v\(clk\) val=0\.9 td=3\.1e-09 rise=1 targ v\(d\) val=0\.9 td=3\.1e-09 rise=1$} $deck] \
+        [regexp -all -line {^  echo error: state l0 is not held on \S+ before the first clock rise$} $deck] \
+        [regexp -all -line {^  echo error: state l1 is not held on \S+ before the second clock rise$} $deck] \
+        [dict get $job records] [dict get $job label]
+} -result {1 1 1 1 1 1 1 1 5 5 path amber_register}
+
+test timing-register-deck-2 {a transition too long for the window or a -load option fails} -body {
+    list [failure {amber::timing::register_deck $spec $models [kit_header] -transition 400e-12}] \
+        [failure {amber::timing::register_deck $spec $models [kit_header] -load 20e-15}]
+} -result {{{AMBER TIMING} {an edge at a transition of 4e-10 s takes 6.66667e-10 s, not less than half the 1e-09 s window}} {{AMBER TIMING} {unknown option '-load', expected -transition}}}
+
+test timing-register-deck-3 {a launch state that was not written fails the job and names the node} -body {
+    set job [amber::timing::register_deck $spec $models [kit_header]]
+
+    # Hold data low from the start, so the master holds a zero before the first clock rise
+    set deck [dict get $job deck]
+    if {![regsub -line {^Vau_data data 0 PWL\(.*\)$} $deck {Vau_data data 0 0} deck]} {
+        error "the deck has no data source to hold low"
+    }
+    dict set job deck $deck
+    set dir [scratch timing-register-state]
+    set result [failure {amber::pool::run [list $job] -jobs 1 -cache $dir/cache -runs $dir/runs}]
+    puts "  data held low: [string trim [lindex [split [lindex $result 1] \n] end]]"
+    set result
+} -match glob -result {{AMBER POOL} {*amber_register: ngspice reported 'error: state l0 is not held on xlaunch.m before the first clock rise'*}}
+
+puts "timing.test: the register path against ngspice"
+
+set register_spice {}
+
+# Time the register path once in ngspice, then in OpenSTA
+proc register_figures {} {
+    if {$::register_spice eq ""} {
+        set job [amber::timing::register_deck $::spec $::models [kit_header]]
+        set dir [scratch timing-register]
+        set entry [lindex [amber::pool::run [list $job] -jobs 1 -cache $dir/cache -runs $dir/runs] 0]
+        set ::register_spice [amber::timing::delays $entry]
+        puts "  ngspice: rise [ps [dict get $::register_spice rise]] ps, fall [ps [dict get $::register_spice fall]] ps"
+    }
+    set sta [amber::timing::register_sta [list $::library]]
+    puts "  OpenSTA: rise [ps [dict get $sta rise]] ps, fall [ps [dict get $sta fall]] ps"
+    return [list $sta $::register_spice]
+}
+
+test timing-register-1 {the characterised library times both edges at launch/Q within 10% of ngspice} -body {
+    lassign [register_figures] sta spice
+    set result [amber::timing::compare $sta $spice]
+    foreach edge {rise fall} {
+        puts "  $edge path error [format %.2f [expr {[dict get $result $edge error] * 100}]]%"
+    }
+    dict keys $result
+} -result {rise fall}
+
+test timing-register-2 {comparing one edge of OpenSTA with the other edge of ngspice fails} -body {
+    lassign [register_figures] sta spice
+    set rise [dict get $spice rise]
+    set fall [dict get $spice fall]
+    puts "  ngspice rise and fall differ by [format %.1f [expr {abs($rise - $fall) / $fall * 100}]]% of the fall and [format %.1f [expr {abs($rise - $fall) / $rise * 100}]]% of the rise"
+    lassign [failure {amber::timing::compare $sta [dict create rise $fall fall $rise]}] code message
+    puts "  swapped: [join [split $message \n] {; }]"
+
+    # Show each swapped pair, because a pair can land inside the bound while the other misses
+    foreach edge {rise fall} other {fall rise} {
+        set error [expr {abs([dict get $sta $edge] - [dict get $spice $other]) / [dict get $spice $other]}]
+        puts "  OpenSTA $edge against ngspice $other: [format %.2f [expr {$error * 100}]]% apart"
+    }
+    list $code [expr {[regexp -line {^rise path: } $message] || [regexp -line {^fall path: } $message]}]
+} -result {{AMBER TIMING} 1}
+
 cleanupTests

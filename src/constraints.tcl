@@ -1,0 +1,376 @@
+# Timing constraints of the storage cells
+
+namespace eval amber::constraints {
+    variable settle 50e-12
+    variable push 0.1
+    variable band 0.1
+
+    # Related edge, sign of the separation and criterion of each kind
+    # A separation grows in the safe direction, so the least passing one is the constraint.
+    variable kinds {
+        setup_rising {related rise sign - judge capture trigger related}
+        recovery_rising {related rise sign - judge capture trigger related}
+        hold_rising {related rise sign + judge capture trigger related}
+        removal_rising {related rise sign + judge stay from start}
+        setup_falling {related fall sign - judge capture trigger constrained}
+        hold_falling {related fall sign + judge stay from constrained}
+    }
+}
+
+proc amber::constraints::Fail {message} {
+    return -code error -errorcode {AMBER CONSTRAINTS} $message
+}
+
+proc amber::constraints::Reject {message} {
+    return -code error -errorcode {AMBER CONSTRAINTS REJECT} $message
+}
+
+# Return the label of a constraint
+proc amber::constraints::label {entry} {
+    set text "[dict get $entry cell] [dict get $entry kind] [dict get $entry pin] [dict get $entry edge]"
+    if {[dict get $entry related] ne ""} {
+        append text " against [dict get $entry related]"
+    }
+    return $text
+}
+
+# Return the key of a point as the deck prints it
+proc amber::constraints::key {constrained related} {
+    return [list [amber::deck::number $constrained] [amber::deck::number $related]]
+}
+
+# Return the time at which a ramp crosses a fraction of the supply
+proc amber::constraints::Crossing {points level} {
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first t0 v0
+        lassign $second t1 v1
+        if {($v0 - $level) * ($v1 - $level) <= 0 && $v0 != $v1} {
+            return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+    }
+    Fail "the ramp never crosses [format %g $level] of the supply"
+}
+
+# Return the points of a ramp, the time of its threshold crossing and its length
+proc amber::constraints::Ramp {header slew edge} {
+    set points [amber::header::ramp $header $slew $edge]
+    set cross [Crossing $points [amber::header::threshold $header input $edge]]
+    return [list $points $cross [lindex $points end 0]]
+}
+
+# Write PWL pairs of a ramp whose threshold crossing is at a fixed time
+proc amber::constraints::Fixed {points cross at vdd} {
+    set pairs {}
+    foreach point $points {
+        lassign $point time fraction
+        lappend pairs [amber::deck::number [expr {$at - $cross + $time}]] [amber::deck::number [expr {$fraction * $vdd}]]
+    }
+    return $pairs
+}
+
+# Write the control lines that place a ramp's threshold crossing at au_t, and its PWL pairs
+proc amber::constraints::Moving {points cross vdd} {
+    set lets {}
+    set pairs {}
+    set index 0
+    foreach point $points {
+        lassign $point time fraction
+        incr index
+        lappend lets "  let au_p$index = au_t + [amber::deck::number [expr {$time - $cross}]]"
+        lappend pairs "\$&au_p$index" [amber::deck::number [expr {$fraction * $vdd}]]
+    }
+    return [list $lets $pairs]
+}
+
+# Write the deck of one constraint at a list of {constrained related} transition points
+# models is what amber::deck::models returns. With -separations, a dict of point key to a list of
+# separations, the deck runs those separations and prints whether each passes instead of bisecting.
+proc amber::constraints::deck {spec models header cell entry points args} {
+    set options [dict merge {-separations {}} $args]
+    set replay [expr {[dict size [dict get $options -separations]] > 0}]
+    variable settle
+    variable push
+    variable band
+    variable kinds
+    set vdd [dict get $spec corner supply]
+    set settings [dict get $spec constraint]
+    set span [dict get $settings span]
+    set window [dict get $settings window]
+    set resolution [dict get $settings resolution]
+    set step [dict get $spec liberty timestep]
+    set kind [dict get $entry kind]
+    set pin [dict get $entry pin]
+    set edge [dict get $entry edge]
+    set related [dict get $entry related]
+    set state [dict get $entry state]
+    set output [lindex [dict get $cell outputs] 0]
+    set levels [dict get $cell states $state]
+    set start [dict get $levels holds $output]
+    set label [label $entry]
+    if {[llength $points] == 0} {
+        Fail "$label: no point to run"
+    }
+
+    # Hold every input at its state level, the pulsed pin through a second source in series
+    set inputs {}
+    foreach input [dict get $cell inputs] {
+        set level [amber::deck::number [expr {[dict get $levels inputs $input] * $vdd}]]
+        set tag [string tolower $input]
+        if {$kind eq "pulse" && $input eq $pin} {
+            lappend inputs "Vau_in_$tag $input au_pulse pwl(0 $level 1 $level)" "Vau_pulse au_pulse 0 pwl(0 0 1 0)"
+        } else {
+            lappend inputs "Vau_in_$tag $input 0 pwl(0 $level 1 $level)"
+        }
+    }
+
+    # Write the state through switches that open halfway to the first edge
+    lassign [amber::deck::switches $vdd [expr {$settle / 2.0}]] on off
+    set switches [amber::deck::switch_sources $cell $vdd $off]
+    set writes [amber::deck::write_state $cell $state $vdd $on $off]
+    set nodes [concat [lindex [amber::cells::writes $cell $state] 1] [list $output]]
+    set check [lmap line [amber::deck::check_nodes $cell $state $nodes $vdd $settle "the first edge"] {string cat "  " $line}]
+
+    # Choose the criterion
+    if {$kind eq "pulse"} {
+        set judge capture
+        set trigger none
+        set low [expr {$resolution}]
+    } else {
+        set rule [dict get $kinds $kind]
+        set judge [dict get $rule judge]
+        set trigger [expr {[dict exists $rule trigger] ? [dict get $rule trigger] : "none"}]
+        set low [expr {-$span}]
+    }
+    set final [expr {$judge eq "capture" ? 1 - $start : $start}]
+    set steps [expr {int(ceil(log(($span - $low) / $resolution) / log(2)))}]
+
+    set blocks {}
+    set keys {}
+    set expect {}
+    foreach point $points {
+        lassign $point constrained_slew related_slew
+        set key [key $constrained_slew $related_slew]
+        if {$key in $keys} {
+            Fail "$label: point $key is given twice"
+        }
+        lappend keys $key
+
+        # Place the edges: the related one fixed, the constrained one at au_t, moved by the separation
+        if {$kind eq "pulse"} {
+            set first [expr {$edge eq "high" ? "rise" : "fall"}]
+            set second [expr {$edge eq "high" ? "fall" : "rise"}]
+            lassign [Ramp $header $constrained_slew $first] first_points first_cross first_length
+            lassign [Ramp $header $constrained_slew $second] second_points second_cross second_length
+            set origin [expr {$settle + 10e-12 + $first_cross}]
+            set base [expr {[dict get $levels inputs $pin] * $vdd}]
+            set set_related "alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $base] [join [Fixed $first_points $first_cross $origin $vdd]] \]"
+
+            # Step the series source by the opposite swing, so that the pin returns to its level
+            set delta [lmap point $second_points {list [lindex $point 0] [expr {[lindex $point 1] - ($edge eq "high" ? 1.0 : 0.0)}]}]
+            lassign [Moving $delta $second_cross $vdd] lets pairs
+            set place "  let au_t = [amber::deck::number $origin] + au_sep"
+            set alter "  alter @vau_pulse\[pwl\] = \[ 0 0 [join $pairs] \]"
+            set end [expr {$origin + $span + $second_length + $window}]
+            set from {}
+        } else {
+            set rule [dict get $kinds $kind]
+            lassign [Ramp $header $related_slew [dict get $rule related]] related_points related_cross related_length
+            lassign [Ramp $header $constrained_slew $edge] points_con cross_con length_con
+            set origin [expr {$settle + 10e-12 + $span + max($cross_con, $related_cross)}]
+            set related_start [expr {[dict get $levels inputs $related] * $vdd}]
+            set set_related "alter @vau_in_[string tolower $related]\[pwl\] = \[ 0 [amber::deck::number $related_start] [join [Fixed $related_points $related_cross $origin $vdd]] \]"
+            set constrained_start [expr {[dict get $levels inputs $pin] * $vdd}]
+            lassign [Moving $points_con $cross_con $vdd] lets pairs
+            set place "  let au_t = [amber::deck::number $origin] [dict get $rule sign] au_sep"
+            set alter "  alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $constrained_start] [join $pairs] \]"
+            set end [expr {$origin + $span + $length_con + $related_length + $window}]
+            set from [expr {![dict exists $rule from] ? "" : [dict get $rule from] eq "start" ? [amber::deck::number $settle] : "\$&au_t"}]
+        }
+
+        # Judge one run and set au_pass
+        set out_level [amber::deck::number [expr {$final * $vdd}]]
+        set judge_lines [list "  meas tran au_qend find v($output) at=[amber::deck::number $end]" "  let au_pass = 0"]
+        if {$judge eq "capture" && $trigger eq "none"} {
+            lappend judge_lines "  if abs(au_qend - $out_level) lt [amber::deck::number [expr {$band * $vdd}]]" \
+                "    let au_pass = 1" "  end"
+        } elseif {$judge eq "capture"} {
+            set trigger_pin [expr {$trigger eq "related" ? $related : $pin}]
+            set trigger_edge [expr {$trigger eq "related" ? [dict get [dict get $kinds $kind] related] : $edge}]
+            set output_edge [expr {$final ? "rise" : "fall"}]
+            lappend judge_lines "  if abs(au_qend - $out_level) lt [amber::deck::number [expr {$band * $vdd}]]" \
+                "    meas tran au_delay trig v($trigger_pin) val=[amber::deck::number [expr {[amber::header::threshold $header input $trigger_edge] * $vdd}]] $trigger_edge=1 targ v($output) val=[amber::deck::number [expr {[amber::header::threshold $header output $output_edge] * $vdd}]] $output_edge=1" \
+                "    if au_ref eq 0" "      let au_ref = au_delay" "    end" \
+                "    if au_delay le [amber::deck::number [expr {1.0 + $push}]] * au_ref" "      let au_pass = 1" "    end" "  end"
+        } else {
+            set extreme [expr {$final ? "min" : "max"}]
+            lappend judge_lines "  meas tran au_qext $extreme v($output) from=$from to=[amber::deck::number $end]" \
+                "  if abs(au_qext - $out_level) lt [amber::deck::number [expr {$band * $vdd}]]" \
+                "    let au_pass = 1" "  end"
+        }
+
+        # Run one separation, one step past the end, because a switch breakpoint can leave
+        # the last time point a rounding short of the stop
+        set run [join [concat [list $place] $lets [list $alter \
+            "  tran [amber::deck::number $step] [amber::deck::number [expr {$end + $step}]] 0 [amber::deck::number $step]"] \
+            $check $judge_lines [list "  destroy all"]] \n]
+        if {$replay} {
+            if {![dict exists $options -separations $key]} {
+                Fail "$label: no separation to replay at point $key"
+            }
+            set runs {}
+            foreach separation [dict get $options -separations $key] {
+                set text [amber::deck::number $separation]
+                lappend runs "let au_sep = $text" $run "echo pass $key $text = \$&au_pass" "let au_done = au_done + 1"
+                lappend expect [list {*}$key $text]
+            }
+            lappend blocks [amber::deck::fill constraint_replay.sp [dict create \
+                KEY $key \
+                LABEL $label \
+                SET_RELATED $set_related \
+                HI [amber::deck::number $span] \
+                RUN $run \
+                SEPARATIONS [join $runs \n]]]
+            continue
+        }
+        lappend blocks [amber::deck::fill constraint_point.sp [dict create \
+            KEY $key \
+            LABEL $label \
+            SET_RELATED $set_related \
+            LO [amber::deck::number $low] \
+            HI [amber::deck::number $span] \
+            STEPS $steps \
+            RESOLUTION [amber::deck::number $resolution] \
+            RUN $run]]
+    }
+
+    set criterion [expr {$judge eq "capture"
+        ? "least separation at which Q takes [expr {$final}] with its delay at most [expr {round(100 * $push)}]% above that at the longest"
+        : "least separation at which Q stays within [expr {round(100 * $band)}]% of [expr {$final}]"}]
+    set text [amber::deck::fill constraint.sp [dict merge [amber::arcs::Common $spec $models $cell] [dict create \
+        KIND $kind \
+        PIN $pin \
+        EDGE $edge \
+        RELATED [expr {$related eq "" ? "itself" : $related}] \
+        CRITERION $criterion \
+        INPUTS [join $inputs \n] \
+        OUTPUT $output \
+        LOAD [amber::deck::number [lindex [dict get $spec liberty load] 0]] \
+        SWITCHES [join $switches \n] \
+        WRITES [join $writes \n] \
+        POINTS [join $blocks \n]]]]
+    if {$replay} {
+        return [dict create deck $text label "$label replay" records {pass} check [list amber::constraints::check_replay $expect]]
+    }
+    return [dict create deck $text label $label records {constraint} check [list amber::constraints::check $keys]]
+}
+
+# Refuse constraint records that do not give one value at each point
+proc amber::constraints::check {keys records} {
+    set seen {}
+    foreach record $records {
+        lassign $record name key values
+        if {$key ni $keys} {
+            Reject "constraint at $key is not a point of the deck"
+        }
+        if {[llength $values] != 1 || [amber::pool::value [lindex $values 0]] eq "none"} {
+            Reject "constraint at $key is not one number"
+        }
+        dict set seen $key 1
+    }
+    foreach key $keys {
+        if {![dict exists $seen $key]} {
+            Reject "no constraint record at $key"
+        }
+    }
+}
+
+# Refuse replay records that do not give one pass flag at each separation
+proc amber::constraints::check_replay {keys records} {
+    set seen {}
+    foreach record $records {
+        lassign $record name key values
+        if {$key ni $keys} {
+            Reject "pass at $key is not a separation of the deck"
+        }
+        if {[llength $values] != 1 || [amber::pool::value [lindex $values 0]] ni {0 1 0.0 1.0}} {
+            Reject "pass at $key is not 0 or 1"
+        }
+        dict set seen $key 1
+    }
+    foreach key $keys {
+        if {![dict exists $seen $key]} {
+            Reject "no pass record at $key"
+        }
+    }
+}
+
+# Characterise every constraint of the cells on the spec's grid
+# Returns a dict of cell name to a list of dicts: the entry, its axes and its table (or its value for a pulse).
+proc amber::constraints::characterise {spec models header cells args} {
+    set options [dict merge {-jobs {} -progress {}} $args]
+    set entries {}
+    foreach cell $cells {
+        foreach entry [dict get $cell constraints] {
+            lappend entries [list $cell [dict merge $entry [dict create cell [dict get $cell name]]]]
+        }
+    }
+    if {[llength $entries] == 0} {
+        return {}
+    }
+    if {[dict size [dict get $spec constraint]] == 0} {
+        Fail "[dict get $spec file]: the constraint entry is missing, which the storage cells' constraints need"
+    }
+    set settings [dict get $spec constraint]
+    lassign [dict get $settings transition] first last
+    set axis [amber::grid::geometric $first $last [dict get $settings points]]
+    set pulse [dict get $spec liberty pin_transition]
+
+    # Run one deck for each table or pulse
+    set jobs {}
+    set grids {}
+    foreach item $entries {
+        lassign $item cell entry
+        if {[dict get $entry kind] eq "pulse"} {
+            set points [list [list $pulse $pulse]]
+        } else {
+            set points {}
+            foreach constrained $axis {
+                foreach related $axis {
+                    lappend points [list $constrained $related]
+                }
+            }
+        }
+        lappend grids $points
+        lappend jobs [deck $spec $models $header $cell $entry $points]
+    }
+    set pool {}
+    foreach option {-jobs -progress} {
+        if {[dict get $options $option] ne ""} {
+            lappend pool $option [dict get $options $option]
+        }
+    }
+    set result {}
+    foreach item $entries points $grids job $jobs finished [amber::pool::run $jobs {*}$pool] {
+        lassign $item cell entry
+        set values [amber::pool::records $finished constraint]
+        set measured [dict create entry $entry key [dict get $finished key] label [dict get $job label]]
+        if {[dict get $entry kind] eq "pulse"} {
+            dict set measured value [amber::pool::value [lindex [dict get $values [key $pulse $pulse]] 0]]
+            dict set measured transition $pulse
+        } else {
+            set table {}
+            foreach constrained $axis {
+                set row {}
+                foreach related $axis {
+                    lappend row [amber::pool::value [lindex [dict get $values [key $constrained $related]] 0]]
+                }
+                lappend table $row
+            }
+            dict set measured xs $axis
+            dict set measured ys $axis
+            dict set measured table $table
+        }
+        dict lappend result [dict get $cell name] $measured
+    }
+    return $result
+}

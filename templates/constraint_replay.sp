@@ -1,0 +1,11 @@
+* replay @KEY@
+@SET_RELATED@
+let au_ref = 0
+
+* the top of the bracket must pass and gives the reference delay
+let au_sep = @HI@
+@RUN@
+if au_pass eq 0
+  echo error: @LABEL@ at @KEY@ does not pass at the top of its bracket
+end
+@SEPARATIONS@

@@ -1,0 +1,232 @@
+# Constraint tests of the storage cells
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set spec [amber::spec::load [amber::spec::default_file]]
+set cells [amber::cells::load]
+set models [amber::deck::models [amber::qcrit::models $spec]]
+set header [amber::header::read [amber::header::kit_file]]
+set storage [list [dict get $cells amber_dlatch_1] [dict get $cells amber_dfrtp_1]]
+set resolution [dict get $spec constraint resolution]
+
+# Return the error code and message of a script
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Return a constraint entry of a cell by kind, pin and edge
+proc entry_of {name kind pin edge} {
+    foreach entry [dict get $::cells $name constraints] {
+        if {[dict get $entry kind] eq $kind && [dict get $entry pin] eq $pin && [dict get $entry edge] eq $edge} {
+            return [dict merge $entry [dict create cell $name]]
+        }
+    }
+    error "no constraint $kind $pin $edge of $name"
+}
+
+# Write a cell list of the latch netlist with a body and return its load error
+proc latch_list_error {name body} {
+    set dir [scratch constraints-list-$name]
+    file copy [amber::path cells amber_dlatch_1.sp] $dir
+    amber::kit::write_text [file join $dir cells.tcl] "cell amber_dlatch_1 {\n$body\n}\n"
+    if {![catch {amber::cells::load [file join $dir cells.tcl]} message options]} {
+        return loaded
+    }
+    return [string map [list $dir/ DIR/] $message]
+}
+
+# Run replay decks and return the pass flags by label and point key with separation
+proc replay {decks} {
+    set result {}
+    foreach job $decks entry [amber::pool::run $decks -jobs 2] {
+        dict for {key values} [amber::pool::records $entry pass] {
+            dict set result [dict get $job label] $key [expr {int([amber::pool::value [lindex $values 0]])}]
+        }
+    }
+    return $result
+}
+
+puts "constraints.test: the cell list"
+
+test constraints-list-1 {the latch lists four constraint tables and a pulse, the flip-flop six and three pulses} -body {
+    lmap cell $storage {
+        lmap entry [dict get $cell constraints] {
+            join [list [dict get $entry kind] [dict get $entry pin] [dict get $entry edge] [dict get $entry related] [dict get $entry state]] /
+        }
+    }
+} -result {{setup_falling/D/rise/GATE/t0 setup_falling/D/fall/GATE/t1 hold_falling/D/rise/GATE/t0 hold_falling/D/fall/GATE/t1 pulse/GATE/high//q0} {setup_rising/D/rise/CLK/s0 setup_rising/D/fall/CLK/s1 hold_rising/D/fall/CLK/l0 hold_rising/D/rise/CLK/l1 recovery_rising/RESET_B/rise/CLK/r0 removal_rising/RESET_B/rise/CLK/r0 pulse/CLK/high//l0 pulse/CLK/low//h0 pulse/RESET_B/low//l1}}
+
+test constraints-list-2 {constraint and pulse entries that do not fit fail at their lines} -body {
+    set head "    netlist amber_dlatch_1.sp\n    kind latch\n    inputs {D GATE}\n    outputs Q\n    storage {M MB Q}\n    loop latch {M MB}\n    phase low -closed latch\n    phase high -closed {}"
+    set states "    state q0 -inputs {D 1 GATE 0} -holds {M 0 MB 1 Q 0} -phase low\n    state t0 -inputs {D 0 GATE 1} -holds {M 0 MB 1 Q 0} -phase high\n    strike q0 M -expect flip"
+    set register "    register latch -enable GATE -data_in D"
+    set results {}
+    foreach {name line} {
+        kind {constraint setup_sideways D rise -related GATE -state t0}
+        pin {constraint setup_falling E rise -related GATE -state t0}
+        related {constraint setup_falling D rise -related CLK -state t0}
+        level {constraint setup_falling D fall -related GATE -state t0}
+        state {constraint setup_falling D rise -related GATE -state t7}
+        pulse {pulse GATE wide -state q0}
+        pulse_level {pulse GATE low -state q0}
+    } {
+        lappend results [latch_list_error $name "$head\n$register\n$states\n    $line"]
+    }
+    lappend results [latch_list_error unregistered "$head\n$states\n    constraint setup_falling D rise -related GATE -state t0"]
+    join $results \n
+} -result {DIR/cells.tcl:14: expected 'constraint setup_rising|hold_rising|recovery_rising|removal_rising|setup_falling|hold_falling PIN rise|fall -related PIN -state STATE'
+DIR/cells.tcl:14: pin E is not an input of amber_dlatch_1
+DIR/cells.tcl:14: related CLK is not an input of amber_dlatch_1
+DIR/cells.tcl:14: setup_falling of D fall starts from state t0, where D is not at 1
+DIR/cells.tcl:14: setup_falling names unknown state t7 of amber_dlatch_1
+DIR/cells.tcl:14: expected 'pulse PIN high|low -state STATE'
+DIR/cells.tcl:14: pulse of GATE low starts from state q0, where GATE is not at 1
+DIR/cells.tcl:13: constraint and pulse entries belong to a cell with a register group}
+
+puts "constraints.test: deck text"
+
+test constraints-deck-1 {a setup deck bisects from -400 ps to 400 ps in 11 steps of a 0.5 ps resolution, and states its criterion} -body {
+    set deck [dict get [amber::constraints::deck $spec $models $header [dict get $cells amber_dfrtp_1] \
+        [entry_of amber_dfrtp_1 setup_rising D rise] {{1e-11 1e-11}}] deck]
+    list [regexp -line {^\*criterion least separation at which Q takes 1 with its delay at most 10% above that at the longest$} $deck] \
+        [regexp -line {^let au_lo = -4e-10$} $deck] [regexp -line {^let au_hi = 4e-10$} $deck] [regexp -line {^repeat 11$} $deck] \
+        [regexp -all -line {^  let au_t = \S+ - au_sep$} $deck] \
+        [regexp -line {^    meas tran au_delay trig v\(CLK\) val=0\.9 rise=1 targ v\(Q\) val=0\.9 rise=1$} $deck]
+} -result {1 1 1 1 3 1}
+
+test constraints-deck-2 {a pulse deck moves the second edge of a series source, and a removal deck judges Q's level from the first edge} -body {
+    set pulse [dict get [amber::constraints::deck $spec $models $header [dict get $cells amber_dfrtp_1] \
+        [entry_of amber_dfrtp_1 pulse CLK high] {{1e-10 1e-10}}] deck]
+    set removal [dict get [amber::constraints::deck $spec $models $header [dict get $cells amber_dfrtp_1] \
+        [entry_of amber_dfrtp_1 removal_rising RESET_B rise] {{1e-10 1e-10}}] deck]
+    list [regexp -line {^Vau_in_clk CLK au_pulse pwl\(0 0 1 0\)$} $pulse] [regexp -line {^let au_lo = 5e-13$} $pulse] \
+        [regexp -all -line {^  alter @vau_pulse\[pwl\] = \[ 0 0 \$&au_p1 0 \$&au_p2 -0\.9 \$&au_p3 -1\.8 \]$} $pulse] \
+        [regexp -all -line {^  let au_t = \S+ \+ au_sep$} $removal] \
+        [regexp -all -line {^  meas tran au_qext max v\(Q\) from=5e-11 to=\S+$} $removal]
+} -result {1 1 3 3 3}
+
+test constraints-deck-3 {a deck with no point, a point given twice or a replay without its separations fails} -body {
+    set cell [dict get $cells amber_dfrtp_1]
+    set entry [entry_of amber_dfrtp_1 setup_rising D rise]
+    list [failure {amber::constraints::deck $spec $models $header $cell $entry {}}] \
+        [failure {amber::constraints::deck $spec $models $header $cell $entry {{1e-11 1e-11} {1e-11 1e-11}}}] \
+        [failure {amber::constraints::deck $spec $models $header $cell $entry {{1e-11 1e-11}} -separations {{2e-11 2e-11} 1e-11}}]
+} -result {{{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: no point to run}} {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: point 1e-11 1e-11 is given twice}} {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: no separation to replay at point 1e-11 1e-11}}}
+
+test constraints-check-1 {records that miss a point, give two values, name another point or read none are refused} -body {
+    set keys {{1e-11 1e-11} {5e-10 1e-11}}
+    set good [list [list constraint {1e-11 1e-11} 1.5e-11] [list constraint {5e-10 1e-11} 3e-11]]
+    list [catch {amber::constraints::check $keys $good}] \
+        [failure {amber::constraints::check $keys [lrange $good 0 0]}] \
+        [failure {amber::constraints::check $keys [list [list constraint {1e-11 1e-11} {1e-11 2e-11}] [lindex $good 1]]}] \
+        [failure {amber::constraints::check $keys [list {*}$good [list constraint {7e-11 1e-11} 1e-11]]}] \
+        [failure {amber::constraints::check $keys [list [list constraint {1e-11 1e-11} none] [lindex $good 1]]}] \
+        [failure {amber::constraints::check_replay {{1e-11 1e-11 2e-11}} [list [list pass {1e-11 1e-11 2e-11} 0.5]]}]
+} -result {0 {{AMBER CONSTRAINTS REJECT} {no constraint record at 5e-10 1e-11}} {{AMBER CONSTRAINTS REJECT} {constraint at 1e-11 1e-11 is not one number}} {{AMBER CONSTRAINTS REJECT} {constraint at 7e-11 1e-11 is not a point of the deck}} {{AMBER CONSTRAINTS REJECT} {constraint at 1e-11 1e-11 is not one number}} {{AMBER CONSTRAINTS REJECT} {pass at 1e-11 1e-11 2e-11 is not 0 or 1}}}
+
+puts "constraints.test: the characterised values, read through the cache that bin/amber-upset run fills"
+
+set measured [amber::constraints::characterise $spec $models $header $storage -jobs 2]
+
+test constraints-corners-1 {at the four corners of every table the criterion is met at the tabled value and missed two resolutions below it} -body {
+    set decks {}
+    set wanted {}
+    dict for {name items} $measured {
+        foreach item $items {
+            set entry [dict get $item entry]
+            set cell [dict get $cells $name]
+            if {[dict get $entry kind] eq "pulse"} {
+                set transition [dict get $item transition]
+                set points [list [list $transition $transition]]
+                set values [list [dict get $item value]]
+            } else {
+                set xs [dict get $item xs]
+                set ys [dict get $item ys]
+                set points {}
+                set values {}
+                foreach row {0 end} {
+                    foreach column {0 end} {
+                        lappend points [list [lindex $xs $row] [lindex $ys $column]]
+                        lappend values [lindex [dict get $item table] $row $column]
+                    }
+                }
+            }
+            set separations {}
+            foreach point $points value $values {
+                set key [amber::constraints::key {*}$point]
+                dict set separations $key [list $value [expr {$value - 2 * $resolution}]]
+                dict set wanted "[dict get $item label] replay" $key $value
+            }
+            lappend decks [amber::constraints::deck $spec $models $header $cell $entry $points -separations $separations]
+        }
+    }
+    set flags [replay $decks]
+    set found {}
+    set checked 0
+    dict for {label points} $wanted {
+        dict for {key value} $points {
+            set at [dict get $flags $label [list {*}$key [amber::deck::number $value]]]
+            set below [dict get $flags $label [list {*}$key [amber::deck::number [expr {$value - 2 * $resolution}]]]]
+            puts [format "  %s at %s: %.4g ps %s, two resolutions below %s" $label $key [expr {$value * 1e12}] \
+                [expr {$at ? "met" : "MISSED"}] [expr {$below ? "STILL MET" : "missed"}]]
+            if {!($at == 1 && $below == 0)} {
+                dict set found [string map {" " _} "$label $key"] "met $at at the value and $below below it"
+            }
+            incr checked
+        }
+    }
+    list $checked [listed_misses constraint_corner $found]
+} -result {44 {{} {}}}
+
+test constraints-sweep-1 {a setup and a removal value of the flip-flop agree within one step with a sweep of the separation in 1 ps steps} -body {
+    set cell [dict get $cells amber_dfrtp_1]
+    set rows {}
+    foreach {kind pin} {setup_rising D removal_rising RESET_B} {
+        set entry [entry_of amber_dfrtp_1 $kind $pin rise]
+        foreach candidate [dict get $measured amber_dfrtp_1] {
+            if {[dict get $candidate label] eq [amber::constraints::label $entry]} {
+                set item $candidate
+            }
+        }
+        set xs [dict get $item xs]
+        set point [list [lindex $xs 1] [lindex [dict get $item ys] 1]]
+        set value [lindex [dict get $item table] 1 1]
+        set steps {}
+        for {set index -10} {$index <= 10} {incr index} {
+            lappend steps [expr {round($value * 1e12) * 1e-12 + $index * 1e-12}]
+        }
+        set key [amber::constraints::key {*}$point]
+        set flags [replay [list [amber::constraints::deck $spec $models $header $cell $entry [list $point] \
+            -separations [dict create $key $steps]]]]
+        set least {}
+        set passes {}
+        foreach separation $steps {
+            set flag [dict get $flags "[amber::constraints::label $entry] replay" [list {*}$key [amber::deck::number $separation]]]
+            lappend passes $flag
+            if {$flag && $least eq {}} {
+                set least $separation
+            }
+        }
+        puts [format "  %s at %s: bisected %.4g ps, sweep passes %s, least passing %s ps" $kind $key [expr {$value * 1e12}] \
+            [join $passes {}] [expr {$least eq {} ? "none" : [format %.4g [expr {$least * 1e12}]]}]]
+        lappend rows [expr {$least ne {} && abs($least - $value) <= 1e-12 + 1e-15}]
+    }
+    set rows
+} -result {1 1}
+
+test constraints-pool-1 {every constraint deck visits a separation where the cell fails and still passes the pool with no error line} -body {
+    set bad {}
+    dict for {name items} $measured {
+        foreach item $items {
+            set log [amber::kit::read_text [amber::path build cache [dict get $item key] out.log]]
+            if {[regexp -line -nocase {^\s*error} $log]} {
+                lappend bad [dict get $item label]
+            }
+        }
+    }
+    list [llength [concat {*}[dict values $measured]]] $bad
+} -result {14 {}}
+
+cleanupTests

@@ -212,6 +212,22 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 
 The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of `bin/amber-upset run` on 2 jobs, at the shipped spec's 200 samples and 100 per scale with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
+### Storage cells under mismatch
+
+The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells, and the flip-flop, whose sample deck takes about 21 s, was sampled once outside CI with `bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4` on the shipped spec (seed 1, 200 samples, 20.87 s per deck on 4 jobs). No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
+
+| Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) |
+|---|---|---|---|---|
+@LATCH_ROWS@
+| amber_dfrtp_1 S l0 | 8.284 | 8.301 | 0.3109 | 7.695 |
+| amber_dfrtp_1 SN l0 | 16.93 | 16.92 | 1.267 | 13.85 |
+| amber_dfrtp_1 S l1 | 11.95 | 11.93 | 0.7199 | 9.547 |
+| amber_dfrtp_1 SN l1 | 12.03 | 12.06 | 0.2556 | 11.35 |
+| amber_dfrtp_1 M h0 | 11.95 | 11.96 | 0.7048 | 9.958 |
+| amber_dfrtp_1 MB h0 | 13.37 | 13.37 | 0.479 | 11.96 |
+| amber_dfrtp_1 M h1 | 8.928 | 8.914 | 0.3018 | 7.917 |
+| amber_dfrtp_1 MB h1 | 16.24 | 16.26 | 0.8602 | 14.19 |
+
 ### Worst-case point on decks
 
 `bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than `-reach` (6 sigma), because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moves Qcrit by 0.0007 fC per sigma) and would put its start hundreds of sigma out, where the cell no longer holds its state.
