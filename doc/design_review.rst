@@ -142,11 +142,21 @@ The findings below came from the design review of the plan and from a second rev
      - medium
      - The replay values and report are deleted only after the spec, the cell list and the plan are read. Tests that run the Qcrit stage write to scratch folders or to a copy of the project, so the tests can run between ``bin/amber-upset run`` and ``signoff run``.
      - ``tests/qcrit.test`` (qcrit-run-7)
+   * - U2
+     - A 10% push-out of the clock-to-output delay is undefined for the latch's setup and hold and for the flip-flop's removal, because Q follows D before GATE falls or never moves at all, and hold values can be negative.
+     - high
+     - The criteria are stated on the level of Q where no edge exists (latch hold, removal) and on the D-to-Q delay for latch setup, and every bracket runs from -400 ps to 400 ps of separation, so negative values are found (the latch's hold of D rising reaches -103.9 ps).
+     - ``tests/constraints.test`` (constraints-corners-1, every table at its four corners met at the value and missed 1 ps below it; constraints-sweep-1), signoff's arcs check, which runs each setup, hold, recovery and removal at one grid point
    * - U3
      - A loop closed at time 0 ignores D, because the operating point picks its state by itself, so half the storage strikes would start from the wrong state.
      - medium
      - Every loop that the state's phase closes is written through a switch from a source at the stored level, which opens at half the strike delay, and every loop node and Q are checked against their stored levels within 10% of the supply just before the strike. A node that is off prints an error line that names it, and the pool fails the job.
      - ``tests/storage.test`` (storage-state-1, a wrong level on one written loop node of the latch and of each flip-flop phase; storage-state-2, a wrong level on the open master; storage-second-1, the state written through GATE, RESET_B or a CLK edge gives the same Qcrit). Arc and constraint decks: ``upset:build:liberty_writer``, ``upset:build:liberty_constraints_power``
+   * - U4
+     - A constraint bisection always visits a separation at which the cell does not capture, and a trigger-target measurement there prints an ngspice error line, which fails the job in the pool.
+     - medium
+     - Capture is decided with a level measurement of Q at a fixed time, and the delay is measured only after that check passes. The pool keeps failing on error lines.
+     - ``tests/constraints.test`` (constraints-pool-1, the logs of all 14 constraint decks, each of which runs the failing bottom of its bracket, hold no error line)
    * - U1
      - Plain HL-RF steps cycle where beta times the principal curvature of the boundary exceeds 1. On a parabolic boundary at beta 3 with curvature 0.8 no start of the search converged within 50 iterations. A line search whose merit weight is taken from abs(z) alone cannot leave the origin, and forward differences stall it near the design point.
      - high

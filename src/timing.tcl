@@ -1,8 +1,9 @@
 # Timed path against ngspice
 
 namespace eval amber::timing {
-    # Stated input transition and output load
+    # Stated input transition, clock period and output load
     variable transition 100e-12
+    variable period 10e-9
     variable load 20e-15
 
     # Bound on whole timed paths against ngspice
@@ -103,21 +104,26 @@ proc amber::timing::Screen {text status} {
     return $lines
 }
 
-# Parse the output of the chain script into delays in seconds
-proc amber::timing::parse {text {status 0}} {
+# Read a number that OpenSTA printed in ns into seconds
+proc amber::timing::Number {value line} {
     variable number
+    if {![regexp "^${number}\$" $value] || ![amber::units::finite $value]} {
+        Fail "OpenSTA printed '$value', not a number, in '$line'"
+    }
+    return [expr {$value * 1e-9}]
+}
+
+# Read path lines into delays in seconds and refuse any other line
+proc amber::timing::Paths {lines expected} {
     set delays {}
-    foreach line [Screen $text $status] {
+    foreach line $lines {
         if {![regexp {^path (rise|fall) = (\S+)$} $line -> edge value]} {
-            Fail "OpenSTA printed '$line', expected 'path rise = DELAY' or 'path fall = DELAY'"
+            Fail "OpenSTA printed '$line', expected $expected"
         }
         if {[dict exists $delays $edge]} {
             Fail "OpenSTA printed the $edge path twice, again in '$line'"
         }
-        if {![regexp "^${number}\$" $value] || ![amber::units::finite $value]} {
-            Fail "OpenSTA printed '$value', not a number, in '$line'"
-        }
-        dict set delays $edge [expr {$value * 1e-9}]
+        dict set delays $edge [Number $value $line]
     }
     foreach edge {rise fall} {
         if {![dict exists $delays $edge]} {
@@ -125,6 +131,46 @@ proc amber::timing::parse {text {status 0}} {
         }
     }
     return [dict create rise [dict get $delays rise] fall [dict get $delays fall]]
+}
+
+# Parse the output of the chain script into delays in seconds
+proc amber::timing::parse {text {status 0}} {
+    return [Paths [Screen $text $status] {'path rise = DELAY' or 'path fall = DELAY'}]
+}
+
+# Parse the output of the register script into delays and setup checks in seconds
+# Returns what parse returns and a key setup, a dict by edge at capture/D of the setup time,
+# the D and CLK transitions that it was read at and the slack.
+proc amber::timing::parse_register {text {status 0}} {
+    set paths {}
+    set checks {}
+    foreach line [Screen $text $status] {
+        if {![regexp {^setup (rise|fall) = (\S+) transition (\S+) clock (\S+) slack (\S+)$} $line \
+                -> edge time transition clock slack]} {
+            lappend paths $line
+            continue
+        }
+        if {[dict exists $checks $edge]} {
+            Fail "OpenSTA printed the $edge setup check twice, again in '$line'"
+        }
+        foreach name {time transition clock slack} {
+            set value [Number [set $name] $line]
+            if {$name in {transition clock} && !($value > 0)} {
+                Fail "OpenSTA printed a $name of '[set $name]', not positive, in '$line'"
+            }
+            dict set checks $edge $name $value
+        }
+    }
+
+    set delays [Paths $paths \
+        {'path EDGE = DELAY' or 'setup EDGE = TIME transition SLEW clock SLEW slack SLACK'}]
+    foreach edge {rise fall} {
+        if {![dict exists $checks $edge]} {
+            Fail "OpenSTA printed no setup check for a $edge at capture/D"
+        }
+    }
+    dict set delays setup [dict create rise [dict get $checks rise] fall [dict get $checks fall]]
+    return $delays
 }
 
 # Check that OpenSTA reads libraries with no warning
@@ -173,17 +219,20 @@ proc amber::timing::sta {libs args} {
 
 # Time the register path in OpenSTA
 # Returns a dict: rise and fall delays in seconds from a clock rise at launch/CLK,
-# through that edge at launch/Q, to the arrival at capture/D.
+# through that edge at launch/Q, to the arrival at capture/D, and the setup checks
+# at capture/D as parse_register returns them.
 proc amber::timing::register_sta {libs args} {
+    variable period
     set options [Options $args -transition]
     Libraries $libs "register path"
 
-    # Pass the transition in the library unit of ns
+    # Pass the transition and the period in the library unit of ns
     set settings [dict create \
         AMBER_LIBERTY $libs \
-        AMBER_TRANSITION [format %.6g [expr {[dict get $options -transition] * 1e9}]]]
+        AMBER_TRANSITION [format %.6g [expr {[dict get $options -transition] * 1e9}]] \
+        AMBER_PERIOD [format %.6g [expr {$period * 1e9}]]]
     lassign [Run time_register.tcl $settings] text status
-    return [parse $text $status]
+    return [parse_register $text $status]
 }
 
 # Write the PWL points of a train of edges, each a {start edge} pair

@@ -325,7 +325,8 @@ set register_text ""
 proc register_output {} {
     if {$::register_text eq ""} {
         set settings [dict create AMBER_LIBERTY [list $::library] \
-            AMBER_TRANSITION [format %.6g [expr {$amber::timing::transition * 1e9}]]]
+            AMBER_TRANSITION [format %.6g [expr {$amber::timing::transition * 1e9}]] \
+            AMBER_PERIOD [format %.6g [expr {$amber::timing::period * 1e9}]]]
         lassign [amber::timing::Run time_register.tcl $settings] text status
         if {$status ne "0"} {
             error "time_register.tcl exited with status $status: $text"
@@ -335,28 +336,30 @@ proc register_output {} {
     return $::register_text
 }
 
-test timing-register-sta-1 {the register script prints one rise and one fall arrival at capture/D} -body {
+test timing-register-sta-1 {the register script prints one arrival and one setup check at capture/D for each edge} -body {
     set text [register_output]
     puts "  time_register.tcl printed: [join [split [string trim $text] \n] {; }]"
-    set delays [amber::timing::parse $text]
-    puts "  OpenSTA: rise [ps [dict get $delays rise]] ps, fall [ps [dict get $delays fall]] ps"
-    list [regexp {^path rise = \S+\npath fall = \S+$} [string trim $text]] [dict keys $delays]
-} -result {1 {rise fall}}
+    set figures [amber::timing::parse_register $text]
+    puts "  OpenSTA: rise [ps [dict get $figures rise]] ps, fall [ps [dict get $figures fall]] ps"
+    list [regexp {^path rise = \S+\npath fall = \S+\nsetup rise = \S+ transition \S+ clock \S+ slack \S+\nsetup fall = \S+ transition \S+ clock \S+ slack \S+$} [string trim $text]] \
+        [dict keys $figures] [dict keys [dict get $figures setup]] [dict keys [dict get $figures setup rise]]
+} -result {1 {rise fall setup} {rise fall} {time transition clock slack}}
 
-test timing-register-sta-2 {a garbled or missing line of the register script fails} -body {
-    lassign [split [string trim [register_output]] \n] rise fall
+test timing-register-sta-2 {a garbled or missing path line of the register script fails} -body {
+    lassign [split [string trim [register_output]] \n] rise fall setup_rise setup_fall
+    set checks "$setup_rise\n$setup_fall\n"
     set unset [lindex [amber::timing::Run time_register.tcl [dict create AMBER_LIBERTY [list $library]]] 0]
-    set results [list [failure {amber::timing::parse "$fall\n"}] \
-        [failure {amber::timing::parse "$rise\n"}] \
-        [failure {amber::timing::parse "[string map {. x} $rise]\n$fall\n"}] \
-        [failure {amber::timing::parse "[string map {rise ris} $rise]\n$fall\n"}] \
-        [failure {amber::timing::parse "$rise\n$fall\n" 1}] \
-        [failure {amber::timing::parse $unset}]]
+    set results [list [failure {amber::timing::parse_register "$fall\n$checks"}] \
+        [failure {amber::timing::parse_register "$rise\n$checks"}] \
+        [failure {amber::timing::parse_register "[string map {. x} $rise]\n$fall\n$checks"}] \
+        [failure {amber::timing::parse_register "[string map {rise ris} $rise]\n$fall\n$checks"}] \
+        [failure {amber::timing::parse_register "$rise\n$fall\n$checks" 1}] \
+        [failure {amber::timing::parse_register $unset}]]
     foreach result $results {
         puts "  [lindex $result 1]"
     }
     set results
-} -match glob -result {{{AMBER TIMING} {OpenSTA printed no rise path}} {{AMBER TIMING} {OpenSTA printed no fall path}} {{AMBER TIMING} {OpenSTA printed '*x*', not a number, in 'path rise = *x*'}} {{AMBER TIMING} {OpenSTA printed 'path ris = *', expected 'path rise = DELAY' or 'path fall = DELAY'}} {{AMBER TIMING} {OpenSTA exited with status 1}} {{AMBER TIMING} {OpenSTA reported '*the environment variable AMBER_TRANSITION is not set'}}}
+} -match glob -result {{{AMBER TIMING} {OpenSTA printed no rise path}} {{AMBER TIMING} {OpenSTA printed no fall path}} {{AMBER TIMING} {OpenSTA printed '*x*', not a number, in 'path rise = *x*'}} {{AMBER TIMING} {OpenSTA printed 'path ris = *', expected 'path EDGE = DELAY' or 'setup EDGE = TIME transition SLEW clock SLEW slack SLACK'}} {{AMBER TIMING} {OpenSTA exited with status 1}} {{AMBER TIMING} {OpenSTA reported '*the environment variable AMBER_TRANSITION is not set'}}}
 
 test timing-register-sta-3 {a library without the flip-flop, no library or a -load option fails} -body {
     list [failure {amber::timing::register_sta [list $hand]}] \
@@ -370,6 +373,168 @@ test timing-register-sta-4 {a faster clock edge gives earlier arrivals on both e
     puts "  100 ps clock: rise [ps [dict get $slow rise]] ps, fall [ps [dict get $slow fall]] ps"
     puts "  50 ps clock: rise [ps [dict get $fast rise]] ps, fall [ps [dict get $fast fall]] ps"
     list [expr {[dict get $fast rise] < [dict get $slow rise]}] [expr {[dict get $fast fall] < [dict get $slow fall]}]
+} -result {1 1}
+
+test timing-register-sta-5 {a garbled, repeated or missing setup line of the register script fails} -body {
+    lassign [split [string trim [register_output]] \n] rise fall setup_rise setup_fall
+    set paths "$rise\n$fall\n"
+    set unset [lindex [amber::timing::Run time_register.tcl [dict create AMBER_LIBERTY [list $library] AMBER_TRANSITION 0.1]] 0]
+    set results [list [failure {amber::timing::parse_register "$paths$setup_rise\n"}] \
+        [failure {amber::timing::parse_register "$paths$setup_fall\n"}] \
+        [failure {amber::timing::parse_register "$paths$setup_rise\n$setup_fall\n$setup_rise\n"}] \
+        [failure {amber::timing::parse_register "$paths[string map {. x} $setup_rise]\n$setup_fall\n"}] \
+        [failure {amber::timing::parse_register "$paths[regsub {clock \S+} $setup_rise {clock 0}]\n$setup_fall\n"}] \
+        [failure {amber::timing::parse_register "$paths[regsub { slack \S+} $setup_rise {}]\n$setup_fall\n"}] \
+        [failure {amber::timing::parse_register $unset}]]
+    foreach result $results {
+        puts "  [lindex $result 1]"
+    }
+    set results
+} -match glob -result {{{AMBER TIMING} {OpenSTA printed no setup check for a fall at capture/D}} {{AMBER TIMING} {OpenSTA printed no setup check for a rise at capture/D}} {{AMBER TIMING} {OpenSTA printed the rise setup check twice, again in 'setup rise = *'}} {{AMBER TIMING} {OpenSTA printed '-0x*', not a number, in 'setup rise = -0x*'}} {{AMBER TIMING} {OpenSTA printed a clock of '0', not positive, in 'setup rise = * clock 0 slack *'}} {{AMBER TIMING} {OpenSTA printed 'setup rise = * clock *', expected 'path EDGE = DELAY' or 'setup EDGE = TIME transition SLEW clock SLEW slack SLACK'}} {{AMBER TIMING} {OpenSTA reported '*the environment variable AMBER_PERIOD is not set'}}}
+
+puts "timing.test: the setup check at capture/D"
+
+# Return the bodies of the groups in a Liberty text whose header begins with a prefix
+proc liberty_groups {text prefix} {
+    set bodies {}
+    set at 0
+    while {[set at [string first $prefix $text $at]] >= 0} {
+        set open [string first "\{" $text $at]
+        if {$open < 0} {
+            error "liberty_groups: '$prefix' opens no group"
+        }
+        set depth 0
+        for {set index $open} {$index < [string length $text]} {incr index} {
+            set character [string index $text $index]
+            if {$character eq "\{"} {
+                incr depth
+            } elseif {$character eq "\}" && [incr depth -1] == 0} {
+                break
+            }
+        }
+        if {$depth != 0} {
+            error "liberty_groups: the group of '$prefix' is not closed"
+        }
+        lappend bodies [string range $text $open+1 $index-1]
+        set at $index
+    }
+    return $bodies
+}
+
+# Return the body of the one group whose header begins with a prefix
+proc liberty_group {text prefix} {
+    set bodies [liberty_groups $text $prefix]
+    if {[llength $bodies] != 1} {
+        error "liberty_group: found [llength $bodies] groups '$prefix', expected 1"
+    }
+    return [lindex $bodies 0]
+}
+
+# Return the quoted lists of a Liberty attribute as Tcl lists of numbers
+proc liberty_lists {body attribute} {
+    if {![regexp "\\m$attribute \\((\[^)\]*)\\)" $body -> arguments]} {
+        error "liberty_lists: there is no $attribute in '$body'"
+    }
+    set lists {}
+    foreach {-> quoted} [regexp -all -inline {"([^"]*)"} $arguments] {
+        lappend lists [string map {, " "} $quoted]
+    }
+    return $lists
+}
+
+set setup_tables {}
+
+# Read the setup_rising table of capture/D for a D edge from the written library, in ns
+# Returns the D transitions, the CLK transitions and the rows.
+proc setup_table {edge} {
+    if {![dict exists $::setup_tables $edge]} {
+        set channel [open $::library r]
+        set text [read $channel]
+        close $channel
+        set pin [liberty_group [liberty_group $text {cell ("amber_dfrtp_1")}] {pin ("D")}]
+        set setup {}
+        foreach timing [liberty_groups $pin {timing ()}] {
+            if {[regexp {related_pin : "CLK";} $timing] && [regexp {timing_type : "setup_rising";} $timing]} {
+                lappend setup $timing
+            }
+        }
+        if {[llength $setup] != 1} {
+            error "found [llength $setup] setup_rising groups on D of amber_dfrtp_1, expected 1"
+        }
+        set setup [lindex $setup 0]
+
+        # Check that index_1 is the D transition and index_2 the CLK transition
+        if {![regexp "${edge}_constraint \\(\"(\[^\"\]+)\"\\)" $setup -> template]} {
+            error "the setup_rising group on D has no ${edge}_constraint"
+        }
+        set variables [liberty_group $text "lu_table_template (\"$template\")"]
+        if {![regexp {variable_1 : "?constrained_pin_transition"?;} $variables]
+                || ![regexp {variable_2 : "?related_pin_transition"?;} $variables]} {
+            error "the template $template does not index the D transition first and the CLK transition second"
+        }
+
+        set table [liberty_group $setup "${edge}_constraint ("]
+        dict set ::setup_tables $edge [list [lindex [liberty_lists $table index_1] 0] \
+            [lindex [liberty_lists $table index_2] 0] [liberty_lists $table values]]
+    }
+    return [dict get $::setup_tables $edge]
+}
+
+# Look up a setup_rising table at a check's D and CLK transitions, in seconds
+proc setup_lookup {edge check} {
+    lassign [setup_table $edge] transitions clocks table
+    return [expr {[amber::grid::bilinear $transitions $clocks $table \
+        [expr {[dict get $check transition] * 1e9}] [expr {[dict get $check clock] * 1e9}]] * 1e-9}]
+}
+
+# Tell whether a setup time lies within 1% or 0.5 ps of a library value
+proc setup_close {time value} {
+    expr {abs($time - $value) <= max(0.01 * abs($value), 0.5e-12)}
+}
+
+test timing-register-setup-1 {OpenSTA applies the library setup_rising value at the path's D and CLK transitions} -body {
+    set checks [dict get [amber::timing::parse_register [register_output]] setup]
+    set result {}
+    foreach edge {rise fall} {
+        set check [dict get $checks $edge]
+        set value [setup_lookup $edge $check]
+        puts "  D $edge at [ps [dict get $check transition]] ps, CLK at [ps [dict get $check clock]] ps:\
+            OpenSTA setup [ps [dict get $check time]] ps, library ${edge}_constraint [ps $value] ps,\
+            [format %.4f [expr {abs([dict get $check time] - $value) * 1e12}]] ps apart"
+        lappend result [setup_close [dict get $check time] $value] \
+            [expr {abs([dict get $check clock] - $amber::timing::transition) < 1e-15}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test timing-register-setup-2 {the other edge's table misses the setup time that OpenSTA applied} -body {
+    set checks [dict get [amber::timing::parse_register [register_output]] setup]
+    set result {}
+    foreach edge {rise fall} other {fall rise} {
+        set check [dict get $checks $edge]
+        set value [setup_lookup $other $check]
+        puts "  D $edge: OpenSTA setup [ps [dict get $check time]] ps, library ${other}_constraint [ps $value] ps,\
+            [format %.2f [expr {abs([dict get $check time] - $value) * 1e12}]] ps apart"
+        lappend result [setup_close [dict get $check time] $value]
+    }
+    set result
+} -result {0 0}
+
+test timing-register-setup-3 {each slack is the period less the setup time and the arrival of its D edge} -body {
+    set figures [amber::timing::parse_register [register_output]]
+    set result {}
+    foreach edge {rise fall} launch {fall rise} {
+        set check [dict get $figures setup $edge]
+        set arrival [dict get $figures $launch]
+        set expected [expr {$amber::timing::period - [dict get $check time] - $arrival}]
+        puts "  D $edge: slack [ps [dict get $check slack]] ps at a period of [ps $amber::timing::period] ps,\
+            arrival [ps $arrival] ps, setup [ps [dict get $check time]] ps"
+
+        # Both clock pins sit on the port with no wire, so the capture edge comes exactly one period late
+        # OpenSTA prints three of these figures to six decimals in ns, so allow 2e-15 s
+        lappend result [expr {abs([dict get $check slack] - $expected) < 2e-15}]
+    }
+    set result
 } -result {1 1}
 
 puts "timing.test: the register deck"

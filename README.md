@@ -263,7 +263,7 @@ Each cell has a bench of its own in `benches/`, written apart from the deck writ
 
 ## Liberty
 
-`bin/amber-upset liberty` writes `build/liberty/amber_tt_025C_1v80.lib`, one library of every spec cell that has a function, and `build/liberty/report.txt`. A copy of the library is committed as `liberty/amber_tt_025C_1v80.lib`, and signoff's `rebuilt` check holds it to the one just built. You read it in OpenSTA as any other library:
+`bin/amber-upset liberty` writes `build/liberty/amber_tt_025C_1v80.lib`, one library of every spec cell that has a function or a register group, and `build/liberty/report.txt`. A copy of the library is committed as `liberty/amber_tt_025C_1v80.lib`, and signoff's `rebuilt` check holds it to the one just built. You read it in OpenSTA as any other library:
 
     read_liberty build/liberty/amber_tt_025C_1v80.lib
     read_verilog sta/chain.v
@@ -294,6 +294,30 @@ The grid starts as 7 geometric transitions from 10 ps to 1.5 ns by 7 geometric l
 | `-relative 2% -absolute 1ps` | the midpoint test |
 | `-timestep 1ps` | the least transient step of the arc decks |
 | `-pin_transition 100ps` | the input transition of the capacitance decks |
+
+### Storage cells
+
+The latch and the flip-flop carry Liberty's own groups, which the cell list gives (`register latch -enable GATE -data_in D`, `register ff -next_state D -clocked_on CLK -clear !RESET_B`):
+
+| Cell | Group | Q | Arcs | Constraints |
+|---|---|---|---|---|
+| amber_dlatch_1 | `latch ("IQ","IQN")`, `enable : "GATE"`, `data_in : "D"` | `function : "IQ"` | GATE to Q `rising_edge` (from q0 and q1), D to Q `combinational`, `positive_unate` (from t0 and t1, GATE high) | `setup_falling` and `hold_falling` of D against GATE, `min_pulse_width_high` of GATE |
+| amber_dfrtp_1 | `ff ("IQ","IQN")`, `next_state : "D"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | `function : "IQ"` | CLK to Q `rising_edge` (from l0 and l1), RESET_B to Q `clear`, `positive_unate`, Q falling (from h1) | `setup_rising` and `hold_rising` of D, `recovery_rising` and `removal_rising` of RESET_B, all against CLK, `min_pulse_width_high` and `_low` of CLK and `min_pulse_width_low` of RESET_B |
+
+CLK and GATE are marked `clock : true`. Each arc is listed in the cell list with the state it starts from (`arc CLK rise -state l0 -type rising_edge`), so its deck writes that state through the switches of the Qcrit decks, opened at 25 ps, and checks every loop node and Q at 50 ps, before the input edge. Q therefore starts at the rail opposite to where the arc ends. The arcs use the grid and refinement of the combinational arcs, and each transient may run 1 ns longer, because the clock-to-Q time is not bounded by the drive. The clear arc is timed with CLK high, where RESET_B reaches Q through the master and the open slave. signoff's arcs check reported that side state as the slowest when the arc was first timed with CLK low (275.3 ps against 248.1 ps at 0.5 fF).
+
+Each constraint is found by bisection inside one deck's control script, one deck for each table, on a grid of 3 geometric transitions from 10 ps to 500 ps of the constrained pin by 3 of the related pin (the spec's `constraint -transition {10ps 500ps} -points 3 -span 400ps -resolution 0.5ps -window 500ps`). The separation runs from the related pin's input threshold crossing to the constrained pin's, positive where it is safe, and the bracket is -400 ps to 400 ps. The deck first runs the top of the bracket, which must pass and gives the reference delay, then the bottom, which must fail, and then halves the bracket to 0.5 ps and reports its passing end. Capture is decided with a level measurement of Q at a fixed time, and a delay is measured only after that check has passed, so no run prints an ngspice error line. A pulse width is bisected the same way from 0.5 ps, with the pulse made of a fixed edge and a moved one in two sources in series, so that narrow pulses stay well formed, at the spec's 100 ps pin transition.
+
+| Constraint | Least separation at which |
+|---|---|
+| flip-flop setup, recovery | Q takes the new value within 10% of its rail 500 ps after the later edge, with a CLK-to-Q delay at most 10% above its value at the top of the bracket |
+| flip-flop hold | Q takes the value that D held before it moved, with a CLK-to-Q delay at most 10% above its value at the top of the bracket |
+| flip-flop removal | Q stays within 10% of ground from 50 ps to the end, through the clock edge and the release of RESET_B |
+| latch setup | Q takes the new D, with a D-to-Q delay at most 10% above its value at the top of the bracket |
+| latch hold | Q stays within 10% of its rail from the moment D moves to the end |
+| pulse width | Q takes and keeps the value written by the pulse |
+
+`tests/constraints.test` replays every table at its four corners and every pulse width in decks that run one separation each: the criterion must be met at the tabled value and missed two resolutions (1 ps) below it. It also sweeps the flip-flop's setup and removal at the middle grid point in 1 ps steps, where the least passing separation came within one step of the bisected value (12 ps against 11.72 ps, and 25 ps against 24.22 ps).
 
 Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
 
