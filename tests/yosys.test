@@ -200,4 +200,14 @@ test yosys-map-4 {the flip-flop design without its register step leaves a Yosys 
     failure {map_design unmapped [file join $::amber_test_root tests cases yosys registered.v] amber_registered $library 0}
 } -match glob -result {NONE {the design is mapped to 1 of $_DFF_PN0_, which is none of *}}
 
+test yosys-map-5 {a library whose flip-flop lacks its ff group cannot map the register, and the mapping fails with Yosys's reason} -body {
+    set text [slurp $library]
+    if {![regsub {\n        ff \("IQ","IQN"\) \{[^\}]*\}} $text {} stripped]} {
+        error "the library has no ff group to take out"
+    }
+    set path [file join [scratch yosys-lib-no-ff] no_ff.lib]
+    spill $path $stripped
+    failure {map_design no_ff [file join $::amber_test_root tests cases yosys registered.v] amber_registered $path 1}
+} -match glob -result "NONE {yosys could not map registered.v onto *no_ff.lib:\n*cannot be legalized*}"
+
 cleanupTests
