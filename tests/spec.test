@@ -544,6 +544,16 @@ test spec-8.11 {the search entry of the cell decks takes the starts of samples, 
         [variant_error search_axes [list 12 "search -axes 3 -step 0.5sigma -iterations 20 -halvings 8 -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200"]]
 } -result {{starts 6 axes 2 step 0.5 iterations 20 halvings 8 difference central tolerance 0.01 angle 10.0 reach 6.0 resolution 5e-19 importance 200} 2 {{AMBER SPEC} {FILE:12: -importance 1 must be at least 2}} {{AMBER SPEC} {FILE:12: -resolution "0.0005" has no unit, expected a charge in aC fC pC nC C}} {{AMBER SPEC} {FILE:12: search needs option -resolution}} {{AMBER SPEC} {FILE:11: search must follow the samples entry, whose -wcp_starts it takes}} {{AMBER SPEC} {FILE:12: -axes 3 needs at least 7 starts, not 6}}}
 
+test spec-8.12 {the constraint entry reads its grid and bisection settings and refuses ones that do not fit} -body {
+    set line {constraint -transition {10ps 500ps} -points 3 -span 400ps -window 500ps}
+    list [dict remove [dict get [amber::spec::load [amber::spec::default_file]] constraint] line] \
+        [variant_error constraint_even [list 12 "$line -resolution 400ps"]] \
+        [dict get [variant_spec constraint_fine [list 12 "$line -resolution 399ps"]] constraint resolution] \
+        [variant_error constraint_falling [list 12 {constraint -transition {500ps 10ps} -points 3 -span 400ps -window 500ps -resolution 1ps}]] \
+        [variant_error constraint_bare [list 12 {constraint -transition {10ps 500ps} -points 3 -span 400 -window 500ps -resolution 1ps}]] \
+        [variant_error constraint_one [list 12 {constraint -transition {10ps 500ps} -points 1 -span 400ps -window 500ps -resolution 1ps}]]
+} -result {{transition {1e-11 5e-10} points 3 span 4e-10 resolution 5e-13 window 5e-10} {{AMBER SPEC} {FILE:12: -resolution 400ps must be below the span 400ps}} 3.99e-10 {{AMBER SPEC} {FILE:12: -transition "500ps 10ps" must rise from the first value to the last}} {{AMBER SPEC} {FILE:12: -span "400" has no unit, expected a time in fs ps ns us ms s}} {{AMBER SPEC} {FILE:12: -points 1 must be at least 2}}}
+
 test spec-8.7 {an unknown case name fails with the cases the spec has} -body {
     set spec [amber::spec::load [path_variant cases {}]]
     list [catch {amber::spec::path_case $spec nokit-path} message] [string map [list [dict get $spec file] FILE] $message] \
