@@ -21,20 +21,32 @@ Each budget of the plan is given below beside what was measured on this machine,
      - the mc and sss stages of ``.ci/run`` on a clean clone, 200 and 500 decks on 2 jobs
    * - sample deck of amber_inv_4 (two strikes)
      - not set
-     - 0.77 s
-     - the mc stage of ``.ci/run`` on a clean clone, 200 decks on 2 jobs
+     - 0.63 s
+     - ``bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4``, 200 decks of each cell on 4 jobs, outside CI
    * - sample deck of amber_nand2_1 (four strikes)
      - 1.3 s
-     - 0.71 s (Monte Carlo), 0.75 s (SSS)
-     - the mc and sss stages of ``.ci/run`` on a clean clone, 200 and 500 decks on 2 jobs
+     - 0.65 s (Monte Carlo), 0.72 s (SSS)
+     - the mc and sss stages of ``bin/amber-upset run`` in ``.ci/run`` @CI4@, 200 and 500 decks on 2 jobs
    * - sample deck of amber_nor2_1 (four strikes)
      - not set
-     - 0.81 s
-     - the mc stage of ``.ci/run`` on a clean clone, 200 decks on 2 jobs
+     - 0.61 s
+     - the run outside CI named for amber_inv_4
    * - sample deck of amber_buf_1 (four strikes)
      - not set
-     - 0.81 s
+     - 0.64 s
      - the same
+   * - sample deck of amber_dlatch_1 (four strikes, 500 ps window)
+     - about 3 s (10 minutes for 200 decks on 2 cores)
+     - 5.18 s
+     - the mc stage of ``bin/amber-upset run`` in ``.ci/run`` @CI4@, 200 decks on 2 jobs
+   * - sample deck of amber_dfrtp_1 (eight strikes, 500 ps window)
+     - about 50 s
+     - 20.87 s
+     - ``bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4``, 200 decks on 4 jobs, outside CI
+   * - worst-case point searches of the three proof points
+     - starts x iterations x (2n + 1) single-strike decks
+     - 71, 91 and 235 search decks and 200 importance-sampling decks each, 243.0 s for the wcp stage
+     - the wcp stage of ``bin/amber-upset run`` in ``.ci/run`` @CI4@
    * - writing and keying a deck
      - under 5% of its ngspice time
      - 8.0 ms a deck against 0.652 s of ngspice, 1.22% (1.90% with the run object of 0.22 s). Before the manifest line it was 1510.8 ms against 0.929 s, 163%.

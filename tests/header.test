@@ -221,15 +221,20 @@ test header-library-fields {the library that the Liberty stage wrote carries eve
     set output [python_check $field_check $kit $library {*}$field_keys]
     puts $output
 
-    # Allow only the delay templates as fields of the library's own
+    # Allow only the delay and constraint templates and the Qcrit attribute declarations as fields of the library's own
     set own {}
     foreach line [split $output \n] {
-        if {[regexp {^(\S+): written but not expected$} $line -> key] && ![string match lu_table_template(amber_delay_*)* $key]} {
+        if {[regexp {^(\S+): written but not expected$} $line -> key]
+                && ![string match lu_table_template(amber_delay_*)* $key]
+                && ![string match lu_table_template(amber_constraint_*)* $key] && $key ne "define"} {
             lappend own $key
         }
     }
-    list [regexp -line "^compared [llength $field_keys] fields, 0 differ, \\d+ extra\$" $output] $own
-} -result {1 {}}
+    set defines [regexp -all -inline -line {^\s*define \(.*$} [amber::kit::read_text $library]]
+    set others [lsearch -all -inline -not -regexp $defines {define \("amber_qcrit_\w+_fc", "cell", "float"\);}]
+    list [regexp -line "^compared [llength $field_keys] fields, 0 differ, \\d+ extra\$" $output] $own \
+        [expr {[llength $defines] > 0}] $others
+} -result {1 {} 1 {}}
 
 test header-kit-end {reading stops at the first cell line} -body {
     list [dict get $kit_header end] [expr {[line_of $kit "cell ("] == [dict get $kit_header end]}]
