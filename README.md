@@ -26,7 +26,7 @@ The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `
 |---|---|
 | `bin/amber-upset run` | every built stage in order: nominal Qcrit, the Liberty library, Monte Carlo and SSS on the spec's sampled cells, the worst-case point of the proof points, and the path cases |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
-| `bin/amber-upset liberty` | the Liberty library of the spec's combinational cells, with its report |
+| `bin/amber-upset liberty` | the Liberty library of the spec's combinational and storage cells, with its report |
 | `bin/amber-upset mc` | brute Monte Carlo on the decks of the spec's cells, one deck per sample (see Mismatch sampling) |
 | `bin/amber-upset sss` | scaled-sigma sampling on the decks of the proof cells, with the Monte Carlo interval beside each fit |
 | `bin/amber-upset mc -case NAME` | brute Monte Carlo on a path case of the spec |
@@ -210,15 +210,18 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 | amber_inv_1 Y a1 | 22.8 fC | 0.035 (7/200), 0.01419 .. 0.07078 | not estimated: 18 of 1000 refits gave p above 1 (fit p = 0.0096) | 24.98 fC, 1.152 fC |
 | amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 39 of 1000 refits gave p above 1 (fit p = 0.022) | 14.25 fC, 0.5835 fC |
 
-The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of `bin/amber-upset run` on 2 jobs, at the shipped spec's 200 samples and 100 per scale with seed 1, as CI runs them. At the cells' own Qspec (5 fC, 20 fC for amber_inv_4) no strike of the five cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
+The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of `bin/amber-upset run` on 2 jobs, at the shipped spec's 200 samples and 100 per scale with seed 1, as CI runs them. At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. CI samples amber_inv_1, amber_nand2_1 and the latch (`samples -mc_cells`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
 ### Storage cells under mismatch
 
-The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells, and the flip-flop, whose sample deck takes about 21 s, was sampled once outside CI with `bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4` on the shipped spec (seed 1, 200 samples, 20.87 s per deck on 4 jobs). No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
+The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells (the latch rows below came from the mc stage of `bin/amber-upset run` in `.ci/run`, seed 1). The flip-flop, whose sample deck takes about 21 s, was sampled once outside CI with `bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4` on the shipped spec (seed 1, 200 samples, 20.87 s per deck on 4 jobs). No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) |
 |---|---|---|---|---|
-@LATCH_ROWS@
+| amber_dlatch_1 M q0 | 11.80 | 11.81 | 0.6699 | 10.24 |
+| amber_dlatch_1 MB q0 | 14.80 | 14.82 | 0.3105 | 13.84 |
+| amber_dlatch_1 M q1 | 6.804 | 6.824 | 0.2858 | 6.246 |
+| amber_dlatch_1 MB q1 | 19.83 | 19.81 | 1.359 | 15.99 |
 | amber_dfrtp_1 S l0 | 8.284 | 8.301 | 0.3109 | 7.695 |
 | amber_dfrtp_1 SN l0 | 16.93 | 16.92 | 1.267 | 13.85 |
 | amber_dfrtp_1 S l1 | 11.95 | 11.93 | 0.7199 | 9.547 |
@@ -317,6 +320,23 @@ Each constraint is found by bisection inside one deck's control script, one deck
 | latch hold | Q stays within 10% of its rail from the moment D moves to the end |
 | pulse width | Q takes and keeps the value written by the pulse |
 
+The constraints came out as below (`bin/amber-upset run` in `.ci/run`, liberty report), and signoff's arcs check ran each setup, hold, recovery and removal at one grid point, where the cell must work at a little above the tabled value and be disturbed below it. signoff does not simulate `min_pulse_width` and says so.
+
+| Constraint | Range over the 3 x 3 grid | signoff's point (constrained, related transition) | Table, works at, disturbed at |
+|---|---|---|---|
+| latch setup_falling, D rise | 3.9 to 115.2 ps | D 70.71 ps, GATE 10 ps | 38.28, 41.7, 26.8 ps |
+| latch setup_falling, D fall | -103.9 to 116.0 ps | D 70.71 ps, GATE 10 ps | 23.05, 26.47, 11.65 ps |
+| latch hold_falling, D rise | -103.9 to 45.3 ps | D 70.71 ps, GATE 10 ps | -33.98, -30.56, -45.38 ps |
+| latch hold_falling, D fall | -106.2 to 119.9 ps | D 10 ps, GATE 70.71 ps | 39.06, 42.48, 27.34 ps |
+| flip-flop setup_rising, D rise | -69.5 to 137.5 ps | D 70.71 ps, CLK 10 ps | 34.77, 39.62, 18.57 ps |
+| flip-flop setup_rising, D fall | -27.7 to 178.1 ps | D 10 ps, CLK 70.71 ps | -0.78, 4.08, -16.98 ps |
+| flip-flop hold_rising, D fall | -87.9 to 34.4 ps | D 70.71 ps, CLK 10 ps | -14.84, -9.99, -31.04 ps |
+| flip-flop hold_rising, D rise | 13.7 to 95.3 ps | D 10 ps, CLK 70.71 ps | 41.8, 46.66, 25.6 ps |
+| flip-flop recovery_rising, RESET_B rise | -93.0 to 96.9 ps | RESET_B 10 ps, CLK 70.71 ps | -26.56, -21.7, -42.76 ps |
+| flip-flop removal_rising, RESET_B rise | -46.5 to 103.1 ps | RESET_B 10 ps, CLK 70.71 ps | 39.06, 43.92, 22.87 ps |
+
+The pulse widths at a 100 ps transition were 104.7 ps for GATE high, 107.8 ps for CLK high, 124.6 ps for CLK low and 180.0 ps for RESET_B low.
+
 `tests/constraints.test` replays every table at its four corners and every pulse width in decks that run one separation each: the criterion must be met at the tabled value and missed two resolutions (1 ps) below it. It also sweeps the flip-flop's setup and removal at the middle grid point in 1 ps steps, where the least passing separation came within one step of the bisected value (12 ps against 11.72 ps, and 25 ps against 24.22 ps).
 
 Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
@@ -341,8 +361,15 @@ Input capacitance comes from a deck that swings each input at 100 ps with the ot
 | amber_nor2_1 B to Y fall | 14 x 18 | 7 + 11 | 0.69, 0.70 | slew between points | -0.91 ps (0.80%) |
 | amber_buf_1 A to Y rise | 10 x 8 | 3 + 1 | 0.99, 0.93 | delay between points | -0.20 ps (0.27%) |
 | amber_buf_1 A to Y fall | 10 x 10 | 3 + 3 | 0.89, 0.63 | delay between points | -1.05 ps (0.78%) |
+| amber_dlatch_1 GATE to Q rise | 7 x 7 | 0 + 0 | 0.95, 0.19 | delay between points | -1.60 ps (0.40%) |
+| amber_dlatch_1 GATE to Q fall | 7 x 7 | 0 + 0 | 1.00, 0.29 | delay between points | -3.10 ps (1.57%) |
+| amber_dlatch_1 D to Q rise | 10 x 9 | 3 + 2 | 0.79, 0.84 | delay between points | -3.10 ps (0.37%) |
+| amber_dlatch_1 D to Q fall | 10 x 11 | 3 + 4 | 0.49, 0.65 | slew on the grid | -0.21 ps (0.35%) |
+| amber_dfrtp_1 CLK to Q rise | 7 x 7 | 0 + 0 | 0.98, 0.35 | delay between points | -5.20 ps (1.93%) |
+| amber_dfrtp_1 CLK to Q fall | 7 x 7 | 0 + 0 | 0.94, 0.87 | slew between points | -0.66 ps (1.49%) |
+| amber_dfrtp_1 RESET_B to Q fall | 8 x 11 | 1 + 4 | 0.86, 0.45 | delay between points | -5.8 ps (1.66%) against the slowest side state |
 
-The stage ran 43 decks and 9632 transients. Its time is printed on the report's last line and by `.ci/run`'s liberty stage. The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4 and 1.39 fF for amber_buf_1. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
+For the clear arc signoff simulates every side state that Liberty allows and gives a range (316.9 to 350.1 ps between points), and the table, timed with CLK high, is held to the slowest. The stage ran 69 decks (the arc decks, 14 constraint decks and the capacitance decks) and 11355 arc transients, in 520.3 s in the run stage of `.ci/run` on 2 cores. The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4, 1.39 fF for amber_buf_1, 2.76 fF for D and 1.37 fF for GATE of the latch, and 1.37 fF for CLK, 2.12 fF for D and 2.00 fF for RESET_B of the flip-flop. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
 
 ### Timed path and mapping
 
