@@ -264,44 +264,34 @@ proc amber::constraints::deck {spec models header cell entry points args} {
     return [dict create deck $text label $label records {constraint} check [list amber::constraints::check $keys]]
 }
 
-# Refuse constraint records that do not give one value at each point
-proc amber::constraints::check {keys records} {
+# Refuse records of a name that do not give one accepted value at each key
+proc amber::constraints::Expect {name where keys records accepted reason} {
     set seen {}
     foreach record $records {
-        lassign $record name key values
+        lassign $record - key values
         if {$key ni $keys} {
-            Reject "constraint at $key is not a point of the deck"
+            Reject "$name at $key is not $where of the deck"
         }
-        if {[llength $values] != 1 || [amber::pool::value [lindex $values 0]] eq "none"} {
-            Reject "constraint at $key is not one number"
+        if {[llength $values] != 1 || ![{*}$accepted [amber::pool::value [lindex $values 0]]]} {
+            Reject "$name at $key is $reason"
         }
         dict set seen $key 1
     }
     foreach key $keys {
         if {![dict exists $seen $key]} {
-            Reject "no constraint record at $key"
+            Reject "no $name record at $key"
         }
     }
 }
 
+# Refuse constraint records that do not give one value at each point
+proc amber::constraints::check {keys records} {
+    Expect constraint "a point" $keys $records {apply {{value} {expr {$value ne "none"}}}} "not one number"
+}
+
 # Refuse replay records that do not give one pass flag at each separation
 proc amber::constraints::check_replay {keys records} {
-    set seen {}
-    foreach record $records {
-        lassign $record name key values
-        if {$key ni $keys} {
-            Reject "pass at $key is not a separation of the deck"
-        }
-        if {[llength $values] != 1 || [amber::pool::value [lindex $values 0]] ni {0 1 0.0 1.0}} {
-            Reject "pass at $key is not 0 or 1"
-        }
-        dict set seen $key 1
-    }
-    foreach key $keys {
-        if {![dict exists $seen $key]} {
-            Reject "no pass record at $key"
-        }
-    }
+    Expect pass "a separation" $keys $records {apply {{value} {expr {$value in {0 1 0.0 1.0}}}}} "not 0 or 1"
 }
 
 # Characterise every constraint of the cells on the spec's grid
