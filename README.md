@@ -383,4 +383,4 @@ For the clear arc signoff simulates every side state that Liberty allows and giv
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet, one row each with its reason. Rows keyed `upset:build:...` name parts that do not exist yet. A row whose check is an accuracy check (arcs, reference, timed paths, unseen points, the kit median) would excuse a measured miss, and `bin/amber-upset pending` fails when one is present. No release is made while the list holds a row.
+`signoff/pending` lists every part of the specification that is not built yet, one row each with its reason. Rows keyed `upset:build:...` name parts that do not exist yet. A row keyed `upset:tool:...` names a figure that signoff cannot judge, with the project's own check that stands in: signoff does not simulate `min_pulse_width`, so the pulse widths rest on `tests/constraints.test`. A row whose check is an accuracy check (arcs, reference, timed paths, unseen points, the kit median) would excuse a measured miss, and `bin/amber-upset pending` fails when one is present. No release is made while the list holds a row.
