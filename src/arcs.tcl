@@ -111,17 +111,10 @@ proc amber::arcs::Span {header slew edge} {
 
 # Return the template values that every deck of a cell shares
 proc amber::arcs::Common {spec models cell} {
-    return [dict create \
+    return [dict merge [amber::deck::corner_fields $spec $models] [dict create \
         CELL [dict get $cell name] \
-        MODELS_KIND [dict get $models kind] \
-        SECTION [dict get $models section] \
-        NGSPICE [amber::deck::ngspice_version] \
-        MANIFEST [dict get $models manifest] \
-        MODELS [dict get $models line] \
-        TEMP [amber::deck::number [dict get $spec corner temp]] \
         NETLIST [string trimright [dict get $cell text]] \
-        VDD [amber::deck::number [dict get $spec corner supply]] \
-        PORTS [join [amber::deck::ports $cell]]]
+        PORTS [join [amber::deck::ports $cell]]]]
 }
 
 # Return the key of a point as the deck prints it

@@ -205,6 +205,18 @@ proc amber::deck::sense_name {node} {
     return vau_k_[string map {. _} [string tolower $node]]
 }
 
+# Return the template values of the models and the corner that every deck carries
+proc amber::deck::corner_fields {spec models} {
+    return [dict create \
+        MODELS_KIND [dict get $models kind] \
+        SECTION [dict get $models section] \
+        NGSPICE [ngspice_version] \
+        MANIFEST [dict get $models manifest] \
+        MODELS [dict get $models line] \
+        TEMP [number [dict get $spec corner temp]] \
+        VDD [number [dict get $spec corner supply]]]
+}
+
 # Return the control waveforms of a write switch that is on until a release time, and of one that stays off
 proc amber::deck::switches {vdd release} {
     set on "0 [number $vdd] [number $release] [number $vdd] [number [expr {$release + 1e-12}]] 0"
@@ -399,20 +411,13 @@ proc amber::deck::qcrit {spec cell strikes models args} {
             RISES $rises FALLS $falls RESOLUTION [number $resolution]]]]
     }
 
-    set text [fill qcrit.sp [dict create \
+    set text [fill qcrit.sp [dict merge [corner_fields $spec $models] [dict create \
         CELL $name \
-        MODELS_KIND [dict get $models kind] \
-        SECTION [dict get $models section] \
-        NGSPICE [ngspice_version] \
-        MANIFEST [dict get $models manifest] \
-        MODELS [dict get $models line] \
-        TEMP [number [dict get $spec corner temp]] \
         NETLIST [netlist_text $cell [dict get $options -mismatch]] \
-        VDD [number $vdd] \
         INPUTS [join $inputs \n] \
         PORTS [join $pins] \
         SOURCES [join $sources \n] \
-        STRIKES [join $blocks \n]]]
+        STRIKES [join $blocks \n]]]]
     if {$sample} {
         return [dict create deck $text label $name records {qcrit bracket widen} \
             check [list amber::sample::check $expect] expect $expect steps $steps]

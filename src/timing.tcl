@@ -299,15 +299,8 @@ proc amber::timing::Place {cells stages} {
 
 # Return the template values of the models, corner and time step
 proc amber::timing::Common {spec models} {
-    return [dict create \
-        MODELS_KIND [dict get $models kind] \
-        SECTION [dict get $models section] \
-        NGSPICE [amber::deck::ngspice_version] \
-        MANIFEST [dict get $models manifest] \
-        MODELS [dict get $models line] \
-        TEMP [amber::deck::number [dict get $spec corner temp]] \
-        VDD [amber::deck::number [dict get $spec corner supply]] \
-        TSTEP [amber::deck::number [dict get $spec timestep]]]
+    return [dict merge [amber::deck::corner_fields $spec $models] \
+        [dict create TSTEP [amber::deck::number [dict get $spec timestep]]]]
 }
 
 # Write the ngspice deck of the chain and return its pool job
