@@ -7,7 +7,7 @@ namespace eval amber::cli {
 commands:
   run     every built stage in order: qcrit, liberty, mc, sss, wcp and the path cases
   qcrit   nominal Qcrit of every strike in the spec
-  liberty Liberty tables of the spec's combinational cells
+  liberty Liberty tables of the spec's combinational and storage cells
   mc      brute Monte Carlo on the spec's cell decks, or on a path case (-case)
   sss     scaled-sigma sampling on the proof cells' decks, or on a path case (-case)
   wcp     worst-case point and importance sampling on the proof points' decks, or on a path case (-case)
