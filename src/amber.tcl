@@ -12,7 +12,14 @@ proc amber::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach amber_part {units spec cells kit deck pool timing header qcrit pending random stats grid arcs constraints liberty limit analytic mc sss sample wcp importance search cli} {
-    source [file join [file dirname [info script]] $amber_part.tcl]
+# Source the parts in load order
+foreach amber_part {
+    base/units base/spec base/cells base/kit measure/deck base/pool
+    liberty/timing liberty/header measure/qcrit base/pending base/random
+    base/stats liberty/grid measure/arcs measure/constraints liberty/liberty
+    estimate/limit estimate/analytic estimate/mc estimate/sss estimate/sample
+    estimate/wcp estimate/importance estimate/search cli
+} {
+    source [file join [file dirname [info script]] {*}[file split $amber_part].tcl]
 }
 unset amber_part

@@ -30,7 +30,7 @@ proc sha256sum {args} {
 
 # Fill the placeholders of an expected file
 proc expected_text {name kit out} {
-    set flattener [file join $::amber_test_root src kit.tcl]
+    set flattener [file join $::amber_test_root src base kit.tcl]
     set text [read_bytes [file join $::expected $name]]
     set text [string map [list @KIT@ $kit @OUT@ $out @FLATTENER@ [dict get [sha256sum $flattener] $flattener]] $text]
     while {[regexp -indices {@(OUT)?SHA:([^@]+)@} $text whole output relative]} {

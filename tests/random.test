@@ -23,7 +23,7 @@ proc fixed {values} {
     return $formatted
 }
 
-# Seed SplitMix64 and run MRG32k3a as published, independently of src/random.tcl
+# Seed SplitMix64 and run MRG32k3a as published, independently of src/base/random.tcl
 set python_streams {
 import sys
 M1, M2 = 4294967087, 4294944443

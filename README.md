@@ -47,6 +47,16 @@ The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `
 
 Every option can also be written with two dashes (`--case one-path`).
 
+The Tcl package `amber` lies in `src/`, one namespace to a file, and `src/pkgIndex.tcl` loads it through `src/amber.tcl`. The files are grouped by concern:
+
+| Folder | Files |
+|---|---|
+| `src/base/` | units, the spec and cell list readers, the model flattener (`kit`), the ngspice job pool and cache, seeded random streams, numerical functions, the pending list |
+| `src/measure/` | the Qcrit deck writer, nominal Qcrit, timing arcs and input capacitance, the constraints of the storage cells |
+| `src/estimate/` | limit states, the analytic path cases, Monte Carlo, SSS, sampling on cell decks, the worst-case point search, importance sampling, the search on cell decks |
+| `src/liberty/` | the Liberty header reader, table grids, the Liberty writer, the timed path against ngspice |
+| `src/cli.tcl` | the command line |
+
 `qcrit` writes `build/qcrit/report.txt` and, when no strike has an error, `build/qcrit/replay.spice`, the file that the signoff benches read. The run folder of each job is `build/run/KEY`, and a finished job is moved to `build/cache/KEY` with `deck.sp`, `out.log` and `result`. `result` holds the record lines that the deck printed (`qcrit Y a0 = 1.448E-14`), then `amber_done N` with N the number of those lines, then `end KEY`. A cache entry whose `result` does not end with `end KEY`, whose lines do not parse or whose count is wrong is an error that names the entry. Delete the entry to run it again.
 
 A deck names the flattened models as `models/sky130_tt_mm.spice`. While ngspice runs, the run folder holds a link named `models` to `build/models`, and the link is removed before the folder moves into the cache. The flattened files include each other by relative paths, and kit files keep their full paths under the kit. Instead of one hash for each model file, a deck carries the line `*models-manifest SHA`, where SHA is the SHA-256 of `build/models/flat_sky130_tt_mm.manifest`. Each command writes that manifest once, and it lists the SHA-256 of every file that the deck reads, in `sha256sum` format, with project files named relative to the project root. You can check it with `sha256sum -c build/models/flat_sky130_tt_mm.manifest` from the project root. A changed model file changes every key, while a copy of the project at another path gives the same decks and finds its own cache.
