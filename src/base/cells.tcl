@@ -253,8 +253,17 @@ proc amber::cells::read_strike {file at cellvar words} {
 # Check states, strikes and the netlist of one cell
 proc amber::cells::check_cell {file line cellvar} {
     upvar 1 $cellvar cell
+    CheckNetlist $file $line cell
+    set looped [CheckLoops $file $cell]
+    CheckStates $file $line $cell $looped
+    CheckRegister $file $cell
+    CheckStrikes $file $line $cell
+}
+
+# Read the netlist of a cell and check its ports, functions and storage nodes
+proc amber::cells::CheckNetlist {file line cellvar} {
+    upvar 1 $cellvar cell
     variable rails
-    variable devices
     set name [dict get $cell name]
 
     # Read the netlist
@@ -291,8 +300,11 @@ proc amber::cells::check_cell {file line cellvar} {
             fail $file $line "storage node $node of $name is not in its netlist"
         }
     }
+}
 
-    # Check loops and phases
+# Check the loops and phases of a cell and return its loop nodes
+proc amber::cells::CheckLoops {file cell} {
+    set name [dict get $cell name]
     set looped {}
     dict for {loop entry} [dict get $cell loops] {
         foreach node [dict get $entry nodes] {
@@ -312,8 +324,12 @@ proc amber::cells::check_cell {file line cellvar} {
             }
         }
     }
+    return $looped
+}
 
-    # Check states
+# Check the states of a cell
+proc amber::cells::CheckStates {file line cell looped} {
+    set name [dict get $cell name]
     if {[dict size [dict get $cell states]] == 0} {
         fail $file $line "cell $name has no state"
     }
@@ -342,8 +358,11 @@ proc amber::cells::check_cell {file line cellvar} {
             }
         }
     }
+}
 
-    # Check the register group and the sequential arcs
+# Check the register group, the constraints and the sequential arcs of a cell
+proc amber::cells::CheckRegister {file cell} {
+    set name [dict get $cell name]
     set register [dict get $cell register]
     if {[dict size $register] > 0} {
         if {[llength [dict get $cell outputs]] != 1 || [dict size [dict get $cell functions]] > 0} {
@@ -401,8 +420,11 @@ proc amber::cells::check_cell {file line cellvar} {
             fail $file $at "arc from state $state: the state gives no level for $output"
         }
     }
+}
 
-    # Check strikes
+# Check the strikes of a cell
+proc amber::cells::CheckStrikes {file line cell} {
+    set name [dict get $cell name]
     if {[llength [dict get $cell strikes]] == 0} {
         fail $file $line "cell $name has no strike"
     }

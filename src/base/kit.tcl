@@ -391,9 +391,40 @@ proc amber::kit::assigned_name {line index} {
 
 # Rewrite the random draws and collect the includes of one file
 proc amber::kit::parse {path lines offset kitroot} {
-    variable random_functions
+    set scan [Scan $path $lines $offset $kitroot]
+    set subckts [dict get $scan subckts]
+    set draws [dict get $scan draws]
+    lassign [DrawNames $lines $subckts $draws] names added
+    set edits [Rewrite $path $lines $offset [dict get $scan replacements] $draws $names]
+
+    # Refuse any AGAUSS that is left
+    foreach index [dict get $scan suspects] {
+        set line [expr {[dict exists $edits $index] ? [dict get $edits $index] : [lindex $lines $index]}]
+        if {[string match -nocase *agauss* $line]} {
+            fail "$path:[expr {$index + $offset + 1}]: AGAUSS remains after rewriting"
+        }
+    }
+
+    # Declare the new parameters on each .subckt line
+    # ngspice passes an instance parameter into a subcircuit only if the
+    # .subckt line declares it.
+    set mismatch {}
+    dict for {id params} $added {
+        set index [dict get $subckts $id line]
+        set line [expr {[dict exists $edits $index] ? [dict get $edits $index] : [lindex $lines $index]}]
+        set line [string trimright $line]
+        foreach param $params {
+            append line " $param=0"
+        }
+        dict set edits $index $line
+        lappend mismatch [list [dict get $subckts $id name] $params]
+    }
+    return [dict create includes [dict get $scan includes] edits $edits mismatch $mismatch]
+}
+
+# Walk the lines of one file for its subcircuits, includes and random calls
+proc amber::kit::Scan {path lines offset kitroot} {
     set includes {}
-    set edits {}
     set replacements {}
     set draws {}
     set subckts {}
@@ -430,21 +461,7 @@ proc amber::kit::parse {path lines offset kitroot} {
             } elseif {[regexp -nocase {^\.model\M} $trimmed]} {
                 set card [incr cards]
             } elseif {[regexp -nocase {^\.inc(?:lude)?\s+(.*)$} $trimmed -> argument]} {
-                set argument [string trim $argument]
-                if {[regexp {^"([^"]*)"} $argument -> name] || [regexp {^'([^']*)'} $argument -> name]} {
-                    set target $name
-                } else {
-                    set target [lindex [split $argument] 0]
-                }
-                if {$target eq ""} {
-                    fail "$where: .include names no file"
-                }
-                set resolved [file normalize [file join [file dirname $path] $target]]
-                if {![file isfile $resolved]} {
-                    fail "$where: included file $target not found (looked for $resolved)"
-                }
-                kit_relative $kitroot $resolved $where
-                lappend includes [list $index $resolved]
+                lappend includes [list $index [IncludeTarget $path $kitroot $where $argument]]
             } elseif {[regexp -nocase {^\.(lib|endl)\M} $trimmed -> keyword]} {
                 fail "$where: .$keyword inside a reached file is not supported by the flattener"
             }
@@ -457,61 +474,90 @@ proc amber::kit::parse {path lines offset kitroot} {
         if {[string match -nocase *agauss* $line]} {
             lappend suspects $index
         }
-
-        # Classify every random call on the line
-        set pattern {(?:^|[^A-Za-z0-9_])((agauss|gauss|aunif|unif|limit)\s*\()}
-        foreach {- range function} [regexp -all -inline -indices -nocase $pattern $line] {
-            lassign $range start open
-            set function [string tolower [string range $line {*}$function]]
-            set label [string toupper $function]
-            set close [matching_close $line $open]
-            if {$close < 0} {
-                fail "$where: unbalanced $label call"
-            }
-            set arguments [call_arguments [string range $line [expr {$open + 1}] [expr {$close - 1}]]]
-            set count [dict get $random_functions $function]
-            if {[llength $arguments] != $count} {
-                fail "$where: $label takes $count arguments, found [llength $arguments]"
-            }
-            lassign [classify $line $start $close] kind terms
-            switch -- $kind {
-                both {
-                    fail "$where: $label under both MC_MM_SWITCH and MC_PR_SWITCH"
-                }
-                none {
-                    fail "$where: $label under neither MC_MM_SWITCH nor MC_PR_SWITCH"
-                }
-                process {
-                    set nominal [lindex $arguments 0]
-                    set text [expr {[is_number $nominal 0] ? "0" : "($nominal)"}]
-                    lappend replacements [list $index $start $close text $text]
-                }
-                mismatch {
-                    if {[llength $stack] == 0} {
-                        fail "$where: mismatch $label outside any .subckt"
-                    }
-                    if {$function ni {agauss gauss}} {
-                        fail "$where: mismatch $label is not a Gaussian draw, the flattener handles only AGAUSS and GAUSS"
-                    }
-                    set subckt [dict get $subckts [lindex $stack end] name]
-                    set base [mismatch_base $terms [assigned_name $line $start] $subckt]
-                    if {$base eq ""} {
-                        fail "$where: cannot name the mismatch $label, it scales no sw_mm_ parameter and assigns none"
-                    }
-                    set scope [expr {$card < 0 ? "body" : "card$card"}]
-                    lappend replacements [list $index $start $close draw [llength $draws]]
-                    lappend draws [dict create subckt [lindex $stack end] base $base \
-                        scope $scope function $function arguments $arguments]
-                }
-            }
-        }
+        Calls $where $line $index $stack $subckts $card replacements draws
     }
     if {[llength $stack] > 0} {
         set open [dict get $subckts [lindex $stack end]]
         fail "[dict get $open where]: .subckt [dict get $open name] has no .ends"
     }
+    return [dict create includes $includes replacements $replacements draws $draws \
+        subckts $subckts suspects $suspects]
+}
 
-    # Name the mismatch draws of each subcircuit
+# Resolve the file that an .include line names
+proc amber::kit::IncludeTarget {path kitroot where argument} {
+    set argument [string trim $argument]
+    if {[regexp {^"([^"]*)"} $argument -> name] || [regexp {^'([^']*)'} $argument -> name]} {
+        set target $name
+    } else {
+        set target [lindex [split $argument] 0]
+    }
+    if {$target eq ""} {
+        fail "$where: .include names no file"
+    }
+    set resolved [file normalize [file join [file dirname $path] $target]]
+    if {![file isfile $resolved]} {
+        fail "$where: included file $target not found (looked for $resolved)"
+    }
+    kit_relative $kitroot $resolved $where
+    return $resolved
+}
+
+# Classify every random call on one line as a process or a mismatch draw
+proc amber::kit::Calls {where line index stack subckts card replacementsVar drawsVar} {
+    variable random_functions
+    upvar 1 $replacementsVar replacements $drawsVar draws
+    set pattern {(?:^|[^A-Za-z0-9_])((agauss|gauss|aunif|unif|limit)\s*\()}
+    foreach {- range function} [regexp -all -inline -indices -nocase $pattern $line] {
+        lassign $range start open
+        set function [string tolower [string range $line {*}$function]]
+        set label [string toupper $function]
+        set close [matching_close $line $open]
+        if {$close < 0} {
+            fail "$where: unbalanced $label call"
+        }
+        set arguments [call_arguments [string range $line [expr {$open + 1}] [expr {$close - 1}]]]
+        set count [dict get $random_functions $function]
+        if {[llength $arguments] != $count} {
+            fail "$where: $label takes $count arguments, found [llength $arguments]"
+        }
+        lassign [classify $line $start $close] kind terms
+        switch -- $kind {
+            both {
+                fail "$where: $label under both MC_MM_SWITCH and MC_PR_SWITCH"
+            }
+            none {
+                fail "$where: $label under neither MC_MM_SWITCH nor MC_PR_SWITCH"
+            }
+            process {
+                set nominal [lindex $arguments 0]
+                set text [expr {[is_number $nominal 0] ? "0" : "($nominal)"}]
+                lappend replacements [list $index $start $close text $text]
+            }
+            mismatch {
+                if {[llength $stack] == 0} {
+                    fail "$where: mismatch $label outside any .subckt"
+                }
+                if {$function ni {agauss gauss}} {
+                    fail "$where: mismatch $label is not a Gaussian draw, the flattener handles only AGAUSS and GAUSS"
+                }
+                set subckt [dict get $subckts [lindex $stack end] name]
+                set base [mismatch_base $terms [assigned_name $line $start] $subckt]
+                if {$base eq ""} {
+                    fail "$where: cannot name the mismatch $label, it scales no sw_mm_ parameter and assigns none"
+                }
+                set scope [expr {$card < 0 ? "body" : "card$card"}]
+                lappend replacements [list $index $start $close draw [llength $draws]]
+                lappend draws [dict create subckt [lindex $stack end] base $base \
+                    scope $scope function $function arguments $arguments]
+            }
+        }
+    }
+}
+
+# Name the mismatch draws of each subcircuit
+# Returns the name of every draw and, for each subcircuit, the names it adds.
+proc amber::kit::DrawNames {lines subckts draws} {
     set names {}
     set added {}
     set sequences {}
@@ -539,10 +585,14 @@ proc amber::kit::parse {path lines offset kitroot} {
             dict lappend added $id $name
         }
     }
+    return [list $names $added]
+}
 
-    # Apply the replacements and brace every bare value that held a draw
-    # ngspice reads a value such as {A} + B whole only while its line holds a
-    # random call, so a rewritten value that is not one group is put in braces.
+# Apply the replacements and brace every bare value that held a draw
+# ngspice reads a value such as {A} + B whole only while its line holds a
+# random call, so a rewritten value that is not one group is put in braces.
+proc amber::kit::Rewrite {path lines offset replacements draws names} {
+    set edits {}
     set byline {}
     foreach replacement $replacements {
         dict lappend byline [lindex $replacement 0] $replacement
@@ -572,30 +622,7 @@ proc amber::kit::parse {path lines offset kitroot} {
         }
         dict set edits $index $line
     }
-
-    # Refuse any AGAUSS that is left
-    foreach index $suspects {
-        set line [expr {[dict exists $edits $index] ? [dict get $edits $index] : [lindex $lines $index]}]
-        if {[string match -nocase *agauss* $line]} {
-            fail "$path:[expr {$index + $offset + 1}]: AGAUSS remains after rewriting"
-        }
-    }
-
-    # Declare the new parameters on each .subckt line
-    # ngspice passes an instance parameter into a subcircuit only if the
-    # .subckt line declares it.
-    set mismatch {}
-    dict for {id params} $added {
-        set index [dict get $subckts $id line]
-        set line [expr {[dict exists $edits $index] ? [dict get $edits $index] : [lindex $lines $index]}]
-        set line [string trimright $line]
-        foreach param $params {
-            append line " $param=0"
-        }
-        dict set edits $index $line
-        lappend mismatch [list [dict get $subckts $id name] $params]
-    }
-    return [dict create includes $includes edits $edits mismatch $mismatch]
+    return $edits
 }
 
 # Find the value of the assignment that holds index

@@ -310,20 +310,7 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     }
 
     # Declare one source for each struck node
-    set sources {}
-    set declared {}
-    foreach strike $strikes {
-        foreach node [dict get $strike nodes] {
-            set deck_node [node $cell $node]
-            if {$deck_node ni $declared} {
-                lappend declared $deck_node
-                set sense [sense_name $deck_node]
-                set inner au_n_[string map {. _} [string tolower $deck_node]]
-                lappend sources "[source_name $deck_node] $deck_node $inner EXP(0 0 $shape)"
-                lappend sources "$sense $inner 0 0"
-            }
-        }
-    }
+    set sources [StrikeSources $cell $strikes $shape]
 
     # Write the closed loops through switches that open halfway to the strike
     lassign [switches $vdd [expr {$tdelay / 2.0}]] on off
@@ -337,78 +324,19 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     }
 
     # Write one bisection block for each strike
+    set timing [dict create vdd $vdd on $on off $off shape $shape rise $rise fall $fall \
+        tdelay $tdelay tstop $tstop tran_stop $tran_stop qmax $qmax steps $steps]
     set blocks {}
     set expect {}
     foreach strike $strikes {
-        set state [dict get $strike state]
-        set levels [dict get $cell states $state]
-        set set_inputs {}
-        dict for {pin level} [dict get $levels inputs] {
-            lappend set_inputs "alter vau_in_[string tolower $pin] dc = [number [expr {$level * $vdd}]]"
-        }
-        lappend set_inputs {*}[write_state $cell $state $vdd $on $off]
-        set sign [expr {[dict get $strike polarity] eq "sink" ? 1 : -1}]
-        set init {}
-        set set_amplitude {}
-        set clear {}
-        set index 0
-        foreach node [dict get $strike nodes] {
-            incr index
-            set source [source_name [node $cell $node]]
-            lappend init "let au_amp$index = 0"
-            lappend set_amplitude "  let au_amp$index = $sign * au_amp"
-            lappend set_amplitude "  alter @$source\[exp\] = \[ 0 \$&au_amp$index $shape \]"
-            lappend clear "alter @$source\[exp\] = \[ 0 0 $shape \]"
-        }
-        set observe [dict get $strike observe]
-        set held [dict get $levels holds $observe]
-        set band [number [expr {0.1 * $vdd}]]
-        set others [lsearch -all -inline -exact -not [lindex [amber::cells::writes $cell $state] 1] $observe]
-        set check [lmap line [check_nodes $cell $state $others $vdd $tdelay] {string cat "    " $line}]
-        lappend check "    if abs(au_vpre - [number [expr {$held * $vdd}]]) gt $band" \
-            "      echo error: state $state is not held on [node $cell $observe] before the strike" "    end"
-        set strike_name [join [dict get $strike nodes] +]
-        set pair [list $strike_name $state]
+        set values [StrikeValues $spec $cell $strike $timing]
+        set pair [list [dict get $values STRIKE] [dict get $strike state]]
         lappend expect $pair
-        set values [dict create \
-            STRIKE $strike_name \
-            STATE $state \
-            SET_INPUTS [join $set_inputs \n] \
-            QMAX [number $qmax] \
-            STEPS $steps \
-            INIT_AMPLITUDE [join $init \n] \
-            TAU_SPAN [number [strike_charge 1.0 $rise $fall]] \
-            SET_AMPLITUDE [join $set_amplitude \n] \
-            TSTEP [number [dict get $spec timestep]] \
-            TSTOP [number $tstop] \
-            TRAN_STOP [number $tran_stop] \
-            TDELAY [number $tdelay] \
-            OBSERVE [node $cell $observe] \
-            CHECK_STATE [join $check \n] \
-            FLIP_TEST [expr {$held ? "lt" : "gt"}] \
-            HALF [number [expr {$vdd / 2.0}]] \
-            CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \
-            SENSE [sense_name [node $cell [lindex [dict get $strike nodes] 0]]] \
-            SENSE_SIGN $sign \
-            CLEAR_AMPLITUDE [join $clear \n]]
-        if {!$sample} {
+        if {$sample} {
+            lappend blocks [SampleBlock $name $pair $values [dict get $options -nominal] $fraction $qmax $resolution]
+        } else {
             lappend blocks [fill qcrit_strike.sp $values]
-            continue
         }
-
-        # Start a sample's bracket around the nominal value
-        if {![dict exists $options -nominal $pair]} {
-            fail "no nominal Qcrit of $name $strike_name $state to start the sample bracket from"
-        }
-        set nominal [dict get $options -nominal $pair]
-        if {![string is double -strict $nominal] || !($nominal > 0) || $nominal > $qmax / 2.0} {
-            fail "nominal Qcrit '$nominal' of $name $strike_name $state is not a charge in (0, qmax/2\]"
-        }
-        lassign [sample_bracket $nominal $fraction $qmax] low high width rises falls
-        dict set values RUN [fill sample_run.sp $values]
-        lappend blocks [fill sample_strike.sp [dict merge $values [dict create \
-            NOMINAL [number $nominal] LOW [number $low] HIGH [number $high] WIDTH [number $width] \
-            RISES $rises FALLS $falls RESOLUTION [number $resolution]]]]
     }
 
     set text [fill qcrit.sp [dict merge [corner_fields $spec $models] [dict create \
@@ -424,6 +352,102 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     }
     return [dict create deck $text label $name records {qcrit bracket charge} \
         check [list amber::qcrit::check $expect] expect $expect steps $steps]
+}
+
+# Return the current source and sense lines of every struck node
+proc amber::deck::StrikeSources {cell strikes shape} {
+    set sources {}
+    set declared {}
+    foreach strike $strikes {
+        foreach node [dict get $strike nodes] {
+            set deck_node [node $cell $node]
+            if {$deck_node ni $declared} {
+                lappend declared $deck_node
+                set sense [sense_name $deck_node]
+                set inner au_n_[string map {. _} [string tolower $deck_node]]
+                lappend sources "[source_name $deck_node] $deck_node $inner EXP(0 0 $shape)"
+                lappend sources "$sense $inner 0 0"
+            }
+        }
+    }
+    return $sources
+}
+
+# Return the template fields of one strike's bisection block
+proc amber::deck::StrikeValues {spec cell strike timing} {
+    dict with timing {}
+    set state [dict get $strike state]
+    set levels [dict get $cell states $state]
+
+    # Set the inputs and write the state
+    set set_inputs {}
+    dict for {pin level} [dict get $levels inputs] {
+        lappend set_inputs "alter vau_in_[string tolower $pin] dc = [number [expr {$level * $vdd}]]"
+    }
+    lappend set_inputs {*}[write_state $cell $state $vdd $on $off]
+
+    # Drive every struck node with the same amplitude
+    set sign [expr {[dict get $strike polarity] eq "sink" ? 1 : -1}]
+    set init {}
+    set set_amplitude {}
+    set clear {}
+    set index 0
+    foreach node [dict get $strike nodes] {
+        incr index
+        set source [source_name [node $cell $node]]
+        lappend init "let au_amp$index = 0"
+        lappend set_amplitude "  let au_amp$index = $sign * au_amp"
+        lappend set_amplitude "  alter @$source\[exp\] = \[ 0 \$&au_amp$index $shape \]"
+        lappend clear "alter @$source\[exp\] = \[ 0 0 $shape \]"
+    }
+
+    # Check every loop node and the observed node before the strike
+    set observe [dict get $strike observe]
+    set held [dict get $levels holds $observe]
+    set band [number [expr {0.1 * $vdd}]]
+    set others [lsearch -all -inline -exact -not [lindex [amber::cells::writes $cell $state] 1] $observe]
+    set check [lmap line [check_nodes $cell $state $others $vdd $tdelay] {string cat "    " $line}]
+    lappend check "    if abs(au_vpre - [number [expr {$held * $vdd}]]) gt $band" \
+        "      echo error: state $state is not held on [node $cell $observe] before the strike" "    end"
+
+    return [dict create \
+        STRIKE [join [dict get $strike nodes] +] \
+        STATE $state \
+        SET_INPUTS [join $set_inputs \n] \
+        QMAX [number $qmax] \
+        STEPS $steps \
+        INIT_AMPLITUDE [join $init \n] \
+        TAU_SPAN [number [strike_charge 1.0 $rise $fall]] \
+        SET_AMPLITUDE [join $set_amplitude \n] \
+        TSTEP [number [dict get $spec timestep]] \
+        TSTOP [number $tstop] \
+        TRAN_STOP [number $tran_stop] \
+        TDELAY [number $tdelay] \
+        OBSERVE [node $cell $observe] \
+        CHECK_STATE [join $check \n] \
+        FLIP_TEST [expr {$held ? "lt" : "gt"}] \
+        HALF [number [expr {$vdd / 2.0}]] \
+        CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \
+        SENSE [sense_name [node $cell [lindex [dict get $strike nodes] 0]]] \
+        SENSE_SIGN $sign \
+        CLEAR_AMPLITUDE [join $clear \n]]
+}
+
+# Return the bisection block of one strike of a sample deck, bracketed around its nominal value
+proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolution} {
+    lassign $pair strike_name state
+    if {![dict exists $nominals $pair]} {
+        fail "no nominal Qcrit of $name $strike_name $state to start the sample bracket from"
+    }
+    set nominal [dict get $nominals $pair]
+    if {![string is double -strict $nominal] || !($nominal > 0) || $nominal > $qmax / 2.0} {
+        fail "nominal Qcrit '$nominal' of $name $strike_name $state is not a charge in (0, qmax/2\]"
+    }
+    lassign [sample_bracket $nominal $fraction $qmax] low high width rises falls
+    dict set values RUN [fill sample_run.sp $values]
+    return [fill sample_strike.sp [dict merge $values [dict create \
+        NOMINAL [number $nominal] LOW [number $low] HIGH [number $high] WIDTH [number $width] \
+        RISES $rises FALLS $falls RESOLUTION [number $resolution]]]]
 }
 
 # Return the starting bracket of a sample and the counts of its widening loops
