@@ -127,6 +127,52 @@ test timing-compare-7 {a tighter bound is taken and a garbled one fails} -body {
         [failure {amber::timing::compare {rise 1 fall 1} {rise 1 fall 1} -relative 5%}]
 } -result {{rise path: OpenSTA 106 ps, ngspice 100 ps, 6.00% apart, more than 5%} {{AMBER TIMING} {-relative '5%' is not a finite positive number}}}
 
+puts "timing.test: nearer"
+
+test timing-nearer-1 {the distances to each ngspice edge are returned, by hand} -body {
+    set result [amber::timing::nearer {rise 110e-12 fall 170e-12} {rise 100e-12 fall 200e-12}]
+    list [format %.2f [expr {[dict get $result rise own] * 1e12}]] [format %.2f [expr {[dict get $result rise other] * 1e12}]] \
+        [format %.2f [expr {[dict get $result fall own] * 1e12}]] [format %.2f [expr {[dict get $result fall other] * 1e12}]]
+} -result {10.00 90.00 30.00 70.00}
+
+test timing-nearer-2 {own edges pass and swapped edges fail on both edges, with the ngspice rise below or above the fall} -body {
+    set result {}
+    foreach spice {{rise 100e-12 fall 120e-12} {rise 120e-12 fall 100e-12}} {
+        set sta [dict create rise [expr {[dict get $spice rise] + 1e-12}] fall [expr {[dict get $spice fall] + 1e-12}]]
+        set swapped [dict create rise [dict get $sta fall] fall [dict get $sta rise]]
+        lappend result [dict keys [amber::timing::nearer $sta $spice]] \
+            [lindex [failure {amber::timing::nearer $swapped $spice}] 1]
+    }
+    join $result \n
+} -result {rise fall
+rise path: OpenSTA 121.0000 ps lies 21.0000 ps from the ngspice rise (100.0000 ps) and 1.0000 ps from the ngspice fall (120.0000 ps), not nearer its own edge by more than 0.001 ps
+fall path: OpenSTA 101.0000 ps lies 19.0000 ps from the ngspice fall (120.0000 ps) and 1.0000 ps from the ngspice rise (100.0000 ps), not nearer its own edge by more than 0.001 ps
+rise fall
+rise path: OpenSTA 101.0000 ps lies 19.0000 ps from the ngspice rise (120.0000 ps) and 1.0000 ps from the ngspice fall (100.0000 ps), not nearer its own edge by more than 0.001 ps
+fall path: OpenSTA 121.0000 ps lies 21.0000 ps from the ngspice fall (100.0000 ps) and 1.0000 ps from the ngspice rise (120.0000 ps), not nearer its own edge by more than 0.001 ps}
+
+test timing-nearer-3 {a tie or a margin within 1 fs fails, and a margin just past 1 fs passes} -body {
+    set spice {rise 300e-12 fall 350e-12}
+    list [failure {amber::timing::nearer {rise 325e-12 fall 350e-12} $spice}] \
+        [failure {amber::timing::nearer {rise 324.9996e-12 fall 350e-12} $spice}] \
+        [dict keys [amber::timing::nearer {rise 324.9994e-12 fall 350e-12} $spice]] \
+        [failure {amber::timing::nearer {rise 300e-12 fall 325.0004e-12} $spice}] \
+        [dict keys [amber::timing::nearer {rise 300e-12 fall 325.0006e-12} $spice]]
+} -result {{{AMBER TIMING} {rise path: OpenSTA 325.0000 ps lies 25.0000 ps from the ngspice rise (300.0000 ps) and 25.0000 ps from the ngspice fall (350.0000 ps), not nearer its own edge by more than 0.001 ps}} {{AMBER TIMING} {rise path: OpenSTA 324.9996 ps lies 24.9996 ps from the ngspice rise (300.0000 ps) and 25.0004 ps from the ngspice fall (350.0000 ps), not nearer its own edge by more than 0.001 ps}} {rise fall} {{AMBER TIMING} {fall path: OpenSTA 325.0004 ps lies 24.9996 ps from the ngspice fall (350.0000 ps) and 25.0004 ps from the ngspice rise (300.0000 ps), not nearer its own edge by more than 0.001 ps}} {rise fall}}
+
+test timing-nearer-4 {equal ngspice edges cannot tell the edges apart and fail on both} -body {
+    lindex [failure {amber::timing::nearer {rise 100e-12 fall 100e-12} {rise 100e-12 fall 100e-12}}] 1
+} -result "rise path: OpenSTA 100.0000 ps lies 0.0000 ps from the ngspice rise (100.0000 ps) and 0.0000 ps from the ngspice fall (100.0000 ps), not nearer its own edge by more than 0.001 ps\nfall path: OpenSTA 100.0000 ps lies 0.0000 ps from the ngspice fall (100.0000 ps) and 0.0000 ps from the ngspice rise (100.0000 ps), not nearer its own edge by more than 0.001 ps"
+
+test timing-nearer-5 {a missing, non-finite, non-positive or garbled delay fails} -body {
+    set good {rise 100e-12 fall 200e-12}
+    list [failure {amber::timing::nearer {rise 100e-12} $good}] \
+        [failure {amber::timing::nearer $good {fall 200e-12}}] \
+        [failure {amber::timing::nearer $good {rise 100e-12 fall Inf}}] \
+        [failure {amber::timing::nearer {rise 0 fall 200e-12} $good}] \
+        [failure {amber::timing::nearer $good "rise \{"}]
+} -result {{{AMBER TIMING} {the OpenSTA fall delay is missing}} {{AMBER TIMING} {the ngspice rise delay is missing}} {{AMBER TIMING} {the ngspice fall delay 'Inf' is not a finite positive number}} {{AMBER TIMING} {the OpenSTA rise delay '0' is not a finite positive number}} {{AMBER TIMING} {the ngspice rise delay is missing}}}
+
 puts "timing.test: ngspice path records"
 
 test timing-records-1 {one rise and one fall record pass} -body {
@@ -595,14 +641,16 @@ proc register_figures {} {
     return [list $sta $::register_spice]
 }
 
-test timing-register-1 {the characterised library times both edges at launch/Q within 10% of ngspice} -body {
+test timing-register-1 {the characterised library times both edges at launch/Q within 10% of ngspice and nearer their own edges} -body {
     lassign [register_figures] sta spice
     set result [amber::timing::compare $sta $spice]
+    set distances [amber::timing::nearer $sta $spice]
     foreach edge {rise fall} {
-        puts "  $edge path error [format %.2f [expr {[dict get $result $edge error] * 100}]]%"
+        puts "  $edge path error [format %.2f [expr {[dict get $result $edge error] * 100}]]%,\
+            [ps [dict get $distances $edge own]] ps from its own ngspice edge and [ps [dict get $distances $edge other]] ps from the other"
     }
-    dict keys $result
-} -result {rise fall}
+    list [dict keys $result] [dict keys $distances]
+} -result {{rise fall} {rise fall}}
 
 test timing-register-2 {comparing one edge of OpenSTA with the other edge of ngspice fails} -body {
     lassign [register_figures] sta spice
@@ -619,5 +667,22 @@ test timing-register-2 {comparing one edge of OpenSTA with the other edge of ngs
     }
     list $code [expr {[regexp -line {^rise path: } $message] || [regexp -line {^fall path: } $message]}]
 } -result {{AMBER TIMING} 1}
+
+test timing-register-3 {the register figures with the two OpenSTA edges swapped fail the nearer check on both edges} -body {
+    lassign [register_figures] sta spice
+    set swapped [dict create rise [dict get $sta fall] fall [dict get $sta rise]]
+
+    # Show what the 10% bound alone makes of the swap
+    set compared [failure {amber::timing::compare $swapped $spice}]
+    if {$compared eq "no failure"} {
+        puts "  swapped, 10% bound: passes on both edges"
+    } else {
+        puts "  swapped, 10% bound: [join [split [lindex $compared 1] \n] {; }]"
+    }
+
+    lassign [failure {amber::timing::nearer $swapped $spice}] code message
+    puts "  swapped, nearer: [join [split $message \n] {; }]"
+    list $code [regexp -line {^rise path: } $message] [regexp -line {^fall path: } $message]
+} -result {{AMBER TIMING} 1 1}
 
 cleanupTests

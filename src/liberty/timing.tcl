@@ -9,6 +9,9 @@ namespace eval amber::timing {
     # Bound on whole timed paths against ngspice
     variable bound 0.1
 
+    # Count margins within the 1 fs that both tools print as ties, because figures that tie in decimal need not tie in binary
+    variable resolution 1e-15
+
     # Transient before and after the input edge
     variable settle 100e-12
     variable window 1e-9
@@ -469,6 +472,18 @@ proc amber::timing::delays {entry} {
     return $delays
 }
 
+# Read one edge's delay of a tool, which must be finite and positive
+proc amber::timing::Delay {tool figures edge} {
+    if {[catch {dict exists $figures $edge} found] || !$found} {
+        Fail "the $tool $edge delay is missing"
+    }
+    set value [dict get $figures $edge]
+    if {![amber::units::finite $value] || !($value > 0)} {
+        Fail "the $tool $edge delay '$value' is not a finite positive number"
+    }
+    return $value
+}
+
 # Compare the OpenSTA delays with the ngspice delays edge by edge
 proc amber::timing::compare {sta spice args} {
     variable bound
@@ -484,26 +499,47 @@ proc amber::timing::compare {sta spice args} {
     set result {}
     set failures {}
     foreach edge {rise fall} {
-        set pair {}
-        foreach source {sta spice} tool {OpenSTA ngspice} figures [list $sta $spice] {
-            if {[catch {dict exists $figures $edge} found] || !$found} {
-                Fail "the $tool $edge delay is missing"
-            }
-            set value [dict get $figures $edge]
-            if {![amber::units::finite $value] || !($value > 0)} {
-                Fail "the $tool $edge delay '$value' is not a finite positive number"
-            }
-            dict set pair $source $value
-        }
-        set sta_delay [dict get $pair sta]
-        set spice_delay [dict get $pair spice]
+        set sta_delay [Delay OpenSTA $sta $edge]
+        set spice_delay [Delay ngspice $spice $edge]
         set error [expr {abs($sta_delay - $spice_delay) / $spice_delay}]
-        dict set pair error $error
-        dict set result $edge $pair
+        dict set result $edge [dict create sta $sta_delay spice $spice_delay error $error]
         if {$error > $relative} {
             lappend failures [format "%s path: OpenSTA %.4g ps, ngspice %.4g ps, %.2f%% apart, more than %g%%" \
                 $edge [expr {$sta_delay * 1e12}] [expr {$spice_delay * 1e12}] \
                 [expr {$error * 100}] [expr {$relative * 100}]]
+        }
+    }
+    if {[llength $failures] > 0} {
+        Fail [join $failures \n]
+    }
+    return $result
+}
+
+# Check that each OpenSTA edge lies nearer its own ngspice edge than the other one
+# Returns a dict by edge of the distances to its own and to the other ngspice edge in seconds.
+# This catches a swapped OpenSTA edge that stays within the bound of compare when the ngspice edges are close.
+proc amber::timing::nearer {sta spice} {
+    variable resolution
+    set delays {}
+    foreach edge {rise fall} {
+        dict set delays sta $edge [Delay OpenSTA $sta $edge]
+        dict set delays spice $edge [Delay ngspice $spice $edge]
+    }
+
+    set result {}
+    set failures {}
+    foreach edge {rise fall} other {fall rise} {
+        set delay [dict get $delays sta $edge]
+        set own [dict get $delays spice $edge]
+        set opposite [dict get $delays spice $other]
+        set to_own [expr {abs($delay - $own)}]
+        set to_other [expr {abs($delay - $opposite)}]
+        dict set result $edge [dict create own $to_own other $to_other]
+        if {!($to_other - $to_own > $resolution)} {
+            lappend failures [format "%s path: OpenSTA %.4f ps lies %.4f ps from the ngspice %s (%.4f ps)\
+                and %.4f ps from the ngspice %s (%.4f ps), not nearer its own edge by more than %g ps" \
+                $edge [expr {$delay * 1e12}] [expr {$to_own * 1e12}] $edge [expr {$own * 1e12}] \
+                [expr {$to_other * 1e12}] $other [expr {$opposite * 1e12}] [expr {$resolution * 1e12}]]
         }
     }
     if {[llength $failures] > 0} {

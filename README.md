@@ -387,7 +387,7 @@ For the clear arc signoff simulates every side state that Liberty allows and giv
 
 `tests/yosys.test` maps a small design (`tests/cases/yosys/small.v`) with `abc -liberty` onto the library and requires every mapped cell to be an amber cell. ABC's `read_lib` refuses a library of fewer than three function classes, and its default mapper crashes without a buffer, which is one reason the library holds amber_nor2_1 and amber_buf_1 beside the inverters and the NAND. The small design maps to one amber_inv_1, three amber_nand2_1 and one amber_nor2_1.
 
-`tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop OpenSTA gave 281.92 ps against 273.81 ps in ngspice for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
+`tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop OpenSTA gave 281.92 ps against 273.81 ps in ngspice for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.84% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
 
 `tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
 
