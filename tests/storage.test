@@ -196,6 +196,105 @@ test storage-state-2 {a wrong level on a loop node that the phase leaves open fa
     set named
 } -result {{is not held on xdut.M}}
 
+puts "storage.test: a loop node written just past the 10% band and just inside it (six decks of one halving)"
+
+# Return a one-strike job whose write source puts a loop node at a level
+# The node's switch opens at the strike delay, where the check reads it, instead of at half the delay,
+# because the loop pulls an open node back towards its rail before the check (to 0.078 V from 0.19 V
+# on M of the latch). One halving keeps the deck at three transients, and an echo prints the checked level.
+proc band_job {name state node level} {
+    set vdd [dict get $::spec corner supply]
+    set qmax [dict get $::spec cells $name qmax]
+    set job [amber::deck::qcrit $::spec [dict get $::cells $name] [list [strike_of $name $state $node]] $::fields \
+        -resolution [expr {$qmax / 2.0}]]
+    set deck [dict get $job deck]
+    set tag [string tolower $node]
+    set held [lindex [amber::deck::switches $vdd [dict get $::spec pulse delay]] 0]
+
+    # Make each change on one line of the deck
+    foreach {pattern replacement} [list \
+        "^alter vau_w_$tag dc = \\S+\$" "alter vau_w_$tag dc = [amber::deck::number $level]" \
+        "^alter @vau_c_$tag\\\[pwl\\\] = .*\$" "alter @vau_c_$tag\[pwl\] = \[ $held \]" \
+        "^(\\s*)(meas tran au_vhold find v\\(xdut\\.$node\\) at=\\S+)\$" "\\1\\2\n\\1echo band xdut.$node = \$\\&au_vhold"] {
+        if {[regsub -all -line $pattern $deck $replacement deck] != 1} {
+            error "the deck of $name $state does not have one line that matches $pattern"
+        }
+    }
+    dict set job deck $deck
+    return $job
+}
+
+# Run a job through the pool below a folder and return its outcome, the nodes that its error lines name and the checked level
+proc band_run {dir job} {
+    set key [amber::pool::key [dict get $job deck]]
+    set outcome passed
+    set folder cache
+    if {[catch {amber::pool::run [list $job] -jobs 1 -cache [file join $dir cache] -runs [file join $dir run]} message]} {
+        if {![string match "pool: 1 of 1 jobs failed\n*" $message]} {
+            error $message
+        }
+        set outcome failed
+        set folder run
+    }
+    set log [amber::kit::read_text [file join $dir $folder $key out.log]]
+    if {![regexp -line {^band \S+ = (\S+)$} $log -> level] || ![string is double -strict $level]} {
+        error "the deck printed no level at the check:\n$log"
+    }
+    set named {}
+    foreach {line node} [regexp -all -inline -line {^error: state \S+ is not held on (\S+) before the strike$} $log] {
+        lappend named $node
+    }
+    return [list $outcome [lsort -unique $named] $level]
+}
+
+# Write one loop node 10 mV past the band and 10 mV inside it, and return what each deck gave
+# The margin is far above the drop across the closed 10 ohm switch, which left the node within 0.4 mV of its source.
+proc band_pair {dir name state node} {
+    set vdd [dict get $::spec corner supply]
+    set band [expr {0.1 * $vdd}]
+    set stored [expr {[dict get $::cells $name states $state holds $node] * $vdd}]
+    set toward [expr {$stored > $vdd / 2.0 ? -1 : 1}]
+    set rows {}
+    foreach {side offset} [list outside [expr {$band + 0.01}] inside [expr {$band - 0.01}]] {
+        set started [clock milliseconds]
+        set written [expr {$stored + $toward * $offset}]
+        lassign [band_run [file join $dir $side] [band_job $name $state $node $written]] outcome named level
+        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        set where [expr {abs($level - $stored) > $band ? "outside" : "inside"}]
+        puts [format "  %s %s %s written at %.2f V (stored %.1f V): %.5f V at the check, %s the band, job %s%s in %.2f s" \
+            $name $state $node $written $stored $level $where $outcome [expr {[llength $named] ? " naming $named" : ""}] $seconds]
+        lappend rows [list $side $outcome $named $where]
+    }
+    return $rows
+}
+
+test storage-band-1 {a latch loop node just past the band fails naming it, and just inside passes} -setup {
+    set dir [file join /tmp amber-band-[pid]]
+    file delete -force $dir
+} -body {
+    band_pair $dir amber_dlatch_1 q0 M
+} -cleanup {
+    file delete -force $dir
+} -result {{outside failed xdut.M outside} {inside passed {} inside}}
+
+test storage-band-2 {a slave loop node of the flip-flop with CLK low just past the band fails naming it, and just inside passes} -setup {
+    set dir [file join /tmp amber-band-[pid]]
+    file delete -force $dir
+} -body {
+    band_pair $dir amber_dfrtp_1 l0 S
+} -cleanup {
+    file delete -force $dir
+} -result {{outside failed xdut.S outside} {inside passed {} inside}}
+
+test storage-band-3 {a master loop node of the flip-flop with CLK high just past the band fails naming it, and just inside passes} -setup {
+    set dir [file join /tmp amber-band-[pid]]
+    file delete -force $dir
+} -body {
+    band_pair $dir amber_dfrtp_1 h0 M
+} -cleanup {
+    file delete -force $dir
+} -result {{outside failed xdut.M outside} {inside passed {} inside}}
+
 puts "storage.test: the state written through the cells' own inputs (three bisection decks)"
 
 # Bisect one strike in a deck that writes the state only through the cell's inputs
