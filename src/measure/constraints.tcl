@@ -82,36 +82,8 @@ proc amber::constraints::Moving {points cross vdd} {
     return [list $lets $pairs]
 }
 
-# Write the deck of one constraint at a list of {constrained related} transition points
-# models is what amber::deck::models returns. With -separations, a dict of point key to a list of
-# separations, the deck runs those separations and prints whether each passes instead of bisecting.
-proc amber::constraints::deck {spec models header cell entry points args} {
-    set options [dict merge {-separations {}} $args]
-    set replay [expr {[dict size [dict get $options -separations]] > 0}]
-    variable settle
-    variable push
-    variable band
-    variable kinds
-    set vdd [dict get $spec corner supply]
-    set settings [dict get $spec constraint]
-    set span [dict get $settings span]
-    set window [dict get $settings window]
-    set resolution [dict get $settings resolution]
-    set step [dict get $spec liberty timestep]
-    set kind [dict get $entry kind]
-    set pin [dict get $entry pin]
-    set edge [dict get $entry edge]
-    set related [dict get $entry related]
-    set state [dict get $entry state]
-    set output [lindex [dict get $cell outputs] 0]
-    set levels [dict get $cell states $state]
-    set start [dict get $levels holds $output]
-    set label [label $entry]
-    if {[llength $points] == 0} {
-        Fail "$label: no point to run"
-    }
-
-    # Hold every input at its state level, the pulsed pin through a second source in series
+# Write the input sources at their state levels, the pulsed pin through a second source in series
+proc amber::constraints::Inputs {cell levels kind pin vdd} {
     set inputs {}
     foreach input [dict get $cell inputs] {
         set level [amber::deck::number [expr {[dict get $levels inputs $input] * $vdd}]]
@@ -122,6 +94,136 @@ proc amber::constraints::deck {spec models header cell entry points args} {
             lappend inputs "Vau_in_$tag $input 0 pwl(0 $level 1 $level)"
         }
     }
+    return $inputs
+}
+
+# Return the criterion of a kind: its judge, the pin whose edge starts the delay and the bottom of the bracket
+proc amber::constraints::Criterion {kind span resolution} {
+    variable kinds
+    if {$kind eq "pulse"} {
+        return [dict create judge capture trigger none low [expr {$resolution}]]
+    }
+    set rule [dict get $kinds $kind]
+    set trigger [expr {[dict exists $rule trigger] ? [dict get $rule trigger] : "none"}]
+    return [dict create judge [dict get $rule judge] trigger $trigger low [expr {-$span}]]
+}
+
+# Place a pulse with its first edge fixed and its second edge at au_t
+# Returns the alter line of the fixed edge, the control lines of the moved one, the end of the run
+# and the start of a level judgement.
+proc amber::constraints::Pulse {header levels entry slew vdd span window} {
+    variable settle
+    set pin [dict get $entry pin]
+    set edge [dict get $entry edge]
+    set first [expr {$edge eq "high" ? "rise" : "fall"}]
+    set second [expr {$edge eq "high" ? "fall" : "rise"}]
+    lassign [Ramp $header $slew $first] first_points first_cross first_length
+    lassign [Ramp $header $slew $second] second_points second_cross second_length
+    set origin [expr {$settle + 10e-12 + $first_cross}]
+    set base [expr {[dict get $levels inputs $pin] * $vdd}]
+    set fixed "alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $base] [join [Fixed $first_points $first_cross $origin $vdd]] \]"
+
+    # Step the series source by the opposite swing, so that the pin returns to its level
+    set delta [lmap point $second_points {list [lindex $point 0] [expr {[lindex $point 1] - ($edge eq "high" ? 1.0 : 0.0)}]}]
+    lassign [Moving $delta $second_cross $vdd] lets pairs
+    set moves [concat [list "  let au_t = [amber::deck::number $origin] + au_sep"] $lets \
+        [list "  alter @vau_pulse\[pwl\] = \[ 0 0 [join $pairs] \]"]]
+    return [dict create fixed $fixed moves $moves end [expr {$origin + $span + $second_length + $window}] from {}]
+}
+
+# Place the related edge fixed and the constrained edge at au_t, moved by the separation
+# Returns what Pulse returns.
+proc amber::constraints::Edges {header levels entry constrained_slew related_slew vdd span window} {
+    variable settle
+    variable kinds
+    set rule [dict get $kinds [dict get $entry kind]]
+    set pin [dict get $entry pin]
+    set related [dict get $entry related]
+    lassign [Ramp $header $related_slew [dict get $rule related]] related_points related_cross related_length
+    lassign [Ramp $header $constrained_slew [dict get $entry edge]] constrained_points constrained_cross constrained_length
+    set origin [expr {$settle + 10e-12 + $span + max($constrained_cross, $related_cross)}]
+    set related_start [expr {[dict get $levels inputs $related] * $vdd}]
+    set fixed "alter @vau_in_[string tolower $related]\[pwl\] = \[ 0 [amber::deck::number $related_start] [join [Fixed $related_points $related_cross $origin $vdd]] \]"
+    set constrained_start [expr {[dict get $levels inputs $pin] * $vdd}]
+    lassign [Moving $constrained_points $constrained_cross $vdd] lets pairs
+    set moves [concat [list "  let au_t = [amber::deck::number $origin] [dict get $rule sign] au_sep"] $lets \
+        [list "  alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $constrained_start] [join $pairs] \]"]]
+    set end [expr {$origin + $span + $constrained_length + $related_length + $window}]
+    set from [expr {![dict exists $rule from] ? "" : [dict get $rule from] eq "start" ? [amber::deck::number $settle] : "\$&au_t"}]
+    return [dict create fixed $fixed moves $moves end $end from $from]
+}
+
+# Write the lines that judge one run and set au_pass
+proc amber::constraints::Judge {header entry criterion output final placed vdd} {
+    variable push
+    variable band
+    variable kinds
+    set judge [dict get $criterion judge]
+    set trigger [dict get $criterion trigger]
+    set end [dict get $placed end]
+    set out_level [amber::deck::number [expr {$final * $vdd}]]
+    set within [amber::deck::number [expr {$band * $vdd}]]
+    set lines [list "  meas tran au_qend find v($output) at=[amber::deck::number $end]" "  let au_pass = 0"]
+
+    # Capture by level alone
+    if {$judge eq "capture" && $trigger eq "none"} {
+        lappend lines "  if abs(au_qend - $out_level) lt $within" "    let au_pass = 1" "  end"
+        return $lines
+    }
+
+    # Capture by level, then by a delay no more than the push above the reference
+    if {$judge eq "capture"} {
+        set related_edge [dict get $kinds [dict get $entry kind] related]
+        set trigger_pin [expr {$trigger eq "related" ? [dict get $entry related] : [dict get $entry pin]}]
+        set trigger_edge [expr {$trigger eq "related" ? $related_edge : [dict get $entry edge]}]
+        set output_edge [expr {$final ? "rise" : "fall"}]
+        lappend lines "  if abs(au_qend - $out_level) lt $within" \
+            "    meas tran au_delay trig v($trigger_pin) val=[amber::deck::number [expr {[amber::header::threshold $header input $trigger_edge] * $vdd}]] $trigger_edge=1 targ v($output) val=[amber::deck::number [expr {[amber::header::threshold $header output $output_edge] * $vdd}]] $output_edge=1" \
+            "    if au_ref eq 0" "      let au_ref = au_delay" "    end" \
+            "    if au_delay le [amber::deck::number [expr {1.0 + $push}]] * au_ref" "      let au_pass = 1" "    end" "  end"
+        return $lines
+    }
+
+    # Stay within the band from the start of the judgement to the end
+    set extreme [expr {$final ? "min" : "max"}]
+    lappend lines "  meas tran au_qext $extreme v($output) from=[dict get $placed from] to=[amber::deck::number $end]" \
+        "  if abs(au_qext - $out_level) lt $within" "    let au_pass = 1" "  end"
+    return $lines
+}
+
+# Write the control lines of one run
+# The transient runs one step past the end, because a switch breakpoint can leave the last time
+# point a rounding short of the stop.
+proc amber::constraints::Run {placed check judge step} {
+    set stop [expr {[dict get $placed end] + $step}]
+    set tran "  tran [amber::deck::number $step] [amber::deck::number $stop] 0 [amber::deck::number $step]"
+    return [join [concat [dict get $placed moves] [list $tran] $check $judge [list "  destroy all"]] \n]
+}
+
+# Write the deck of one constraint at a list of {constrained related} transition points
+# models is what amber::deck::models returns. With -separations, a dict of point key to a list of
+# separations, the deck runs those separations and prints whether each passes instead of bisecting.
+proc amber::constraints::deck {spec models header cell entry points args} {
+    set options [dict merge {-separations {}} $args]
+    set replay [expr {[dict size [dict get $options -separations]] > 0}]
+    variable settle
+    variable push
+    variable band
+    set vdd [dict get $spec corner supply]
+    set settings [dict get $spec constraint]
+    set span [dict get $settings span]
+    set window [dict get $settings window]
+    set resolution [dict get $settings resolution]
+    set step [dict get $spec liberty timestep]
+    set kind [dict get $entry kind]
+    set state [dict get $entry state]
+    set output [lindex [dict get $cell outputs] 0]
+    set levels [dict get $cell states $state]
+    set start [dict get $levels holds $output]
+    set label [label $entry]
+    if {[llength $points] == 0} {
+        Fail "$label: no point to run"
+    }
 
     # Write the state through switches that open halfway to the first edge
     lassign [amber::deck::switches $vdd [expr {$settle / 2.0}]] on off
@@ -130,17 +232,10 @@ proc amber::constraints::deck {spec models header cell entry points args} {
     set nodes [concat [lindex [amber::cells::writes $cell $state] 1] [list $output]]
     set check [lmap line [amber::deck::check_nodes $cell $state $nodes $vdd $settle "the first edge"] {string cat "  " $line}]
 
-    # Choose the criterion
-    if {$kind eq "pulse"} {
-        set judge capture
-        set trigger none
-        set low [expr {$resolution}]
-    } else {
-        set rule [dict get $kinds $kind]
-        set judge [dict get $rule judge]
-        set trigger [expr {[dict exists $rule trigger] ? [dict get $rule trigger] : "none"}]
-        set low [expr {-$span}]
-    }
+    # Choose the criterion and the number of halvings
+    set criterion [Criterion $kind $span $resolution]
+    set judge [dict get $criterion judge]
+    set low [dict get $criterion low]
     set final [expr {$judge eq "capture" ? 1 - $start : $start}]
     set steps [expr {int(ceil(log(($span - $low) / $resolution) / log(2)))}]
 
@@ -155,64 +250,16 @@ proc amber::constraints::deck {spec models header cell entry points args} {
         }
         lappend keys $key
 
-        # Place the edges: the related one fixed, the constrained one at au_t, moved by the separation
+        # Place the edges and write one run
         if {$kind eq "pulse"} {
-            set first [expr {$edge eq "high" ? "rise" : "fall"}]
-            set second [expr {$edge eq "high" ? "fall" : "rise"}]
-            lassign [Ramp $header $constrained_slew $first] first_points first_cross first_length
-            lassign [Ramp $header $constrained_slew $second] second_points second_cross second_length
-            set origin [expr {$settle + 10e-12 + $first_cross}]
-            set base [expr {[dict get $levels inputs $pin] * $vdd}]
-            set set_related "alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $base] [join [Fixed $first_points $first_cross $origin $vdd]] \]"
-
-            # Step the series source by the opposite swing, so that the pin returns to its level
-            set delta [lmap point $second_points {list [lindex $point 0] [expr {[lindex $point 1] - ($edge eq "high" ? 1.0 : 0.0)}]}]
-            lassign [Moving $delta $second_cross $vdd] lets pairs
-            set place "  let au_t = [amber::deck::number $origin] + au_sep"
-            set alter "  alter @vau_pulse\[pwl\] = \[ 0 0 [join $pairs] \]"
-            set end [expr {$origin + $span + $second_length + $window}]
-            set from {}
+            set placed [Pulse $header $levels $entry $constrained_slew $vdd $span $window]
         } else {
-            set rule [dict get $kinds $kind]
-            lassign [Ramp $header $related_slew [dict get $rule related]] related_points related_cross related_length
-            lassign [Ramp $header $constrained_slew $edge] points_con cross_con length_con
-            set origin [expr {$settle + 10e-12 + $span + max($cross_con, $related_cross)}]
-            set related_start [expr {[dict get $levels inputs $related] * $vdd}]
-            set set_related "alter @vau_in_[string tolower $related]\[pwl\] = \[ 0 [amber::deck::number $related_start] [join [Fixed $related_points $related_cross $origin $vdd]] \]"
-            set constrained_start [expr {[dict get $levels inputs $pin] * $vdd}]
-            lassign [Moving $points_con $cross_con $vdd] lets pairs
-            set place "  let au_t = [amber::deck::number $origin] [dict get $rule sign] au_sep"
-            set alter "  alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $constrained_start] [join $pairs] \]"
-            set end [expr {$origin + $span + $length_con + $related_length + $window}]
-            set from [expr {![dict exists $rule from] ? "" : [dict get $rule from] eq "start" ? [amber::deck::number $settle] : "\$&au_t"}]
+            set placed [Edges $header $levels $entry $constrained_slew $related_slew $vdd $span $window]
         }
+        set run [Run $placed $check [Judge $header $entry $criterion $output $final $placed $vdd] $step]
+        set fields [dict create KEY $key LABEL $label SET_RELATED [dict get $placed fixed] HI [amber::deck::number $span] RUN $run]
 
-        # Judge one run and set au_pass
-        set out_level [amber::deck::number [expr {$final * $vdd}]]
-        set judge_lines [list "  meas tran au_qend find v($output) at=[amber::deck::number $end]" "  let au_pass = 0"]
-        if {$judge eq "capture" && $trigger eq "none"} {
-            lappend judge_lines "  if abs(au_qend - $out_level) lt [amber::deck::number [expr {$band * $vdd}]]" \
-                "    let au_pass = 1" "  end"
-        } elseif {$judge eq "capture"} {
-            set trigger_pin [expr {$trigger eq "related" ? $related : $pin}]
-            set trigger_edge [expr {$trigger eq "related" ? [dict get [dict get $kinds $kind] related] : $edge}]
-            set output_edge [expr {$final ? "rise" : "fall"}]
-            lappend judge_lines "  if abs(au_qend - $out_level) lt [amber::deck::number [expr {$band * $vdd}]]" \
-                "    meas tran au_delay trig v($trigger_pin) val=[amber::deck::number [expr {[amber::header::threshold $header input $trigger_edge] * $vdd}]] $trigger_edge=1 targ v($output) val=[amber::deck::number [expr {[amber::header::threshold $header output $output_edge] * $vdd}]] $output_edge=1" \
-                "    if au_ref eq 0" "      let au_ref = au_delay" "    end" \
-                "    if au_delay le [amber::deck::number [expr {1.0 + $push}]] * au_ref" "      let au_pass = 1" "    end" "  end"
-        } else {
-            set extreme [expr {$final ? "min" : "max"}]
-            lappend judge_lines "  meas tran au_qext $extreme v($output) from=$from to=[amber::deck::number $end]" \
-                "  if abs(au_qext - $out_level) lt [amber::deck::number [expr {$band * $vdd}]]" \
-                "    let au_pass = 1" "  end"
-        }
-
-        # Run one separation, one step past the end, because a switch breakpoint can leave
-        # the last time point a rounding short of the stop
-        set run [join [concat [list $place] $lets [list $alter \
-            "  tran [amber::deck::number $step] [amber::deck::number [expr {$end + $step}]] 0 [amber::deck::number $step]"] \
-            $check $judge_lines [list "  destroy all"]] \n]
+        # Replay the given separations, or bisect
         if {$replay} {
             if {![dict exists $options -separations $key]} {
                 Fail "$label: no separation to replay at point $key"
@@ -223,36 +270,24 @@ proc amber::constraints::deck {spec models header cell entry points args} {
                 lappend runs "let au_sep = $text" $run "echo pass $key $text = \$&au_pass" "let au_done = au_done + 1"
                 lappend expect [list {*}$key $text]
             }
-            lappend blocks [amber::deck::fill constraint_replay.sp [dict create \
-                KEY $key \
-                LABEL $label \
-                SET_RELATED $set_related \
-                HI [amber::deck::number $span] \
-                RUN $run \
-                SEPARATIONS [join $runs \n]]]
-            continue
+            lappend blocks [amber::deck::fill constraint_replay.sp [dict merge $fields [dict create SEPARATIONS [join $runs \n]]]]
+        } else {
+            lappend blocks [amber::deck::fill constraint_point.sp [dict merge $fields [dict create \
+                LO [amber::deck::number $low] STEPS $steps RESOLUTION [amber::deck::number $resolution]]]]
         }
-        lappend blocks [amber::deck::fill constraint_point.sp [dict create \
-            KEY $key \
-            LABEL $label \
-            SET_RELATED $set_related \
-            LO [amber::deck::number $low] \
-            HI [amber::deck::number $span] \
-            STEPS $steps \
-            RESOLUTION [amber::deck::number $resolution] \
-            RUN $run]]
     }
 
     set criterion [expr {$judge eq "capture"
         ? "least separation at which Q takes [expr {$final}] with its delay at most [expr {round(100 * $push)}]% above that at the longest"
         : "least separation at which Q stays within [expr {round(100 * $band)}]% of [expr {$final}]"}]
+    set related [dict get $entry related]
     set text [amber::deck::fill constraint.sp [dict merge [amber::arcs::Common $spec $models $cell] [dict create \
         KIND $kind \
-        PIN $pin \
-        EDGE $edge \
+        PIN [dict get $entry pin] \
+        EDGE [dict get $entry edge] \
         RELATED [expr {$related eq "" ? "itself" : $related}] \
         CRITERION $criterion \
-        INPUTS [join $inputs \n] \
+        INPUTS [join [Inputs $cell $levels $kind [dict get $entry pin] $vdd] \n] \
         OUTPUT $output \
         LOAD [amber::deck::number [lindex [dict get $spec liberty load] 0]] \
         SWITCHES [join $switches \n] \
