@@ -37,6 +37,61 @@ proc latch_list_error {name body} {
     return [string map [list $dir/ DIR/] $message]
 }
 
+# Return the bodies of the groups in a Liberty text that open with a prefix
+proc liberty_groups {text prefix} {
+    set bodies {}
+    set at 0
+    while {[set at [string first $prefix $text $at]] >= 0} {
+        set open [string first "\{" $text $at]
+        set depth 0
+        for {set index $open} {$open >= 0 && $index < [string length $text]} {incr index} {
+            set character [string index $text $index]
+            if {$character eq "\{"} {
+                incr depth
+            } elseif {$character eq "\}" && [incr depth -1] == 0} {
+                break
+            }
+        }
+        if {$open < 0 || $depth != 0} {
+            error "the group of '$prefix' is not closed"
+        }
+        lappend bodies [string range $text $open+1 $index-1]
+        set at $index
+    }
+    return $bodies
+}
+
+# Return the one group of a prefix
+proc liberty_group {text prefix} {
+    set bodies [liberty_groups $text $prefix]
+    if {[llength $bodies] != 1} {
+        error "found [llength $bodies] groups '$prefix', expected 1"
+    }
+    return [lindex $bodies 0]
+}
+
+# Read a pulse width table of a pin from the written library, transitions and widths in seconds
+proc written_widths {cell pin table} {
+    set path [amber::path build liberty amber_tt_025C_1v80.lib]
+    if {![file isfile $path]} {
+        error "no library at $path: run bin/amber-upset liberty first"
+    }
+    set body [liberty_group [liberty_group [amber::kit::read_text $path] "cell (\"$cell\")"] "pin (\"$pin\")"]
+    set groups [lsearch -all -inline -regexp [liberty_groups $body "timing ()"] {timing_type : "min_pulse_width";}]
+    if {[llength $groups] != 1} {
+        error "$cell $pin has [llength $groups] min_pulse_width groups"
+    }
+    set group [lindex $groups 0]
+    if {![regexp "related_pin : \"$pin\";" $group] || ![regexp {related_output_pin : "Q";} $group]} {
+        error "the min_pulse_width group of $cell $pin is not related to $pin itself with Q as its output"
+    }
+    set body [liberty_group $group "$table ("]
+    if {![regexp {index_1 \("([^"]*)"\);\s*values \("([^"]*)"\);} $body -> index values]} {
+        error "$table of $cell $pin is not one index_1 and one row of values"
+    }
+    return [list [lmap value [split $index ,] {expr {$value * 1e-9}}] [lmap value [split $values ,] {expr {$value * 1e-9}}]]
+}
+
 # Run replay decks and return the pass flags by label and point key with separation
 proc replay {decks} {
     set result {}
@@ -115,6 +170,16 @@ test constraints-deck-3 {a deck with no point, a point given twice or a replay w
         [failure {amber::constraints::deck $spec $models $header $cell $entry {{1e-11 1e-11}} -separations {{2e-11 2e-11} 1e-11}}]
 } -result {{{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: no point to run}} {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: point 1e-11 1e-11 is given twice}} {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: no separation to replay at point 1e-11 1e-11}}}
 
+test constraints-deck-4 {a pulse bracket reaches 400 ps past the separation at which a 10 ps or a 500 ps pulse first reaches its far rail} -body {
+    set cell [dict get $cells amber_dfrtp_1]
+    set pulse [dict get [amber::constraints::deck $spec $models $header $cell \
+        [entry_of amber_dfrtp_1 pulse CLK low] {{1e-11 1e-11} {5e-10 5e-10}}] deck]
+    set setup [dict get [amber::constraints::deck $spec $models $header $cell \
+        [entry_of amber_dfrtp_1 setup_rising D rise] {{5e-10 5e-10}}] deck]
+    list [regexp -all -inline -line {^let au_hi = \S+$} $pulse] [regexp -all -inline -line {^repeat \d+$} $pulse] \
+        [regexp -all -inline -line {^let au_hi = \S+$} $setup]
+} -result {{{let au_hi = 4.16667e-10} {let au_hi = 1.23333e-09}} {{repeat 10} {repeat 12}} {{let au_hi = 4e-10}}}
+
 test constraints-check-1 {records that miss a point, give two values, name another point or read none are refused} -body {
     set keys {{1e-11 1e-11} {5e-10 1e-11}}
     set good [list [list constraint {1e-11 1e-11} 1.5e-11] [list constraint {5e-10 1e-11} 3e-11]]
@@ -130,7 +195,7 @@ puts "constraints.test: the characterised values, read through the cache that bi
 
 set measured [amber::constraints::characterise $spec $models $header $storage -jobs 2]
 
-test constraints-corners-1 {at the four corners of every table the criterion is met at the tabled value and missed two resolutions below it} -body {
+test constraints-corners-1 {at the four corners of every table and every point of each pulse table the criterion is met at the tabled value and missed two resolutions below it} -body {
     set decks {}
     set wanted {}
     dict for {name items} $measured {
@@ -138,9 +203,8 @@ test constraints-corners-1 {at the four corners of every table the criterion is 
             set entry [dict get $item entry]
             set cell [dict get $cells $name]
             if {[dict get $entry kind] eq "pulse"} {
-                set transition [dict get $item transition]
-                set points [list [list $transition $transition]]
-                set values [list [dict get $item value]]
+                set points [lmap transition [dict get $item xs] {list $transition $transition}]
+                set values [dict get $item table]
             } else {
                 set xs [dict get $item xs]
                 set ys [dict get $item ys]
@@ -178,7 +242,45 @@ test constraints-corners-1 {at the four corners of every table the criterion is 
         }
     }
     list $checked [listed_misses constraint_corner $found]
-} -result {44 {{} {}}}
+} -result {52 {{} {}}}
+
+test constraints-liberty-1 {each high pulse is written as rise_constraint and each low pulse as fall_constraint of its pin, and the swapped sense fails} -body {
+    set results {}
+    foreach sense {written swapped} {
+        set matched 0
+        dict for {name items} $measured {
+            foreach item $items {
+                set entry [dict get $item entry]
+                if {[dict get $entry kind] ne "pulse"} {
+                    continue
+                }
+                set high [expr {[dict get $entry edge] eq "high"}]
+                if {$sense eq "swapped"} {
+                    set high [expr {!$high}]
+                }
+                set table [expr {$high ? "rise_constraint" : "fall_constraint"}]
+                if {[catch {written_widths $name [dict get $entry pin] $table} written]} {
+                    puts "  $sense: [dict get $item label] as $table: $written"
+                    continue
+                }
+                # Compare within the library's six significant digits
+                lassign $written xs widths
+                set same [expr {[llength $xs] == [llength [dict get $item xs]] && [llength $widths] == [llength [dict get $item table]]}]
+                foreach transition $xs axis [dict get $item xs] width $widths expected [dict get $item table] {
+                    if {$same && (abs($transition / $axis - 1.0) > 1e-5 || abs($width / $expected - 1.0) > 1e-5)} {
+                        set same 0
+                    }
+                }
+                puts [format "  %s: %s as %s: %s ps, characterised %s ps" $sense [dict get $item label] $table \
+                    [join [lmap width $widths {format %.4g [expr {$width * 1e12}]}] {, }] \
+                    [join [lmap width [dict get $item table] {format %.4g [expr {$width * 1e12}]}] {, }]]
+                incr matched $same
+            }
+        }
+        lappend results $matched
+    }
+    set results
+} -result {4 0}
 
 test constraints-sweep-1 {a setup and a removal value of the flip-flop agree within one step with a sweep of the separation in 1 ps steps} -body {
     set cell [dict get $cells amber_dfrtp_1]

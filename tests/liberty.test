@@ -274,14 +274,62 @@ test liberty-file-3 {every table's index increases and every value row has one e
     set tables
 } -result 52
 
-test liberty-file-6 {the storage cells carry their constraint groups on a transition template, and their pulse widths} -body {
+test liberty-file-6 {the storage cells carry their constraint groups on a transition template, and their pulse widths as min_pulse_width tables on a one-axis template} -body {
     set text [library_text]
+
+    # Check each pulse width table's index and its count of values
+    set pulses {}
+    foreach {- name index values} [regexp -all -inline {((?:rise|fall)_constraint) \("amber_constraint_3"\) \{\s*index_1 \("([^"]*)"\);\s*values \("([^"]*)"\);\s*\}} $text] {
+        set xs [split [string map {" " ""} $index] ,]
+        amber::grid::check_axis index_1 $xs transition
+        if {[llength [split $values ,]] != [llength $xs]} {
+            error "$name table has [llength [split $values ,]] values for [llength $xs] transitions"
+        }
+        lappend pulses $name
+    }
     list [regexp -all {timing_type : "(setup|hold)_(rising|falling)";} $text] \
         [regexp -all {timing_type : "(recovery|removal)_rising";} $text] \
         [regexp -all {rise_constraint \("amber_constraint_3_3"\)} $text] [regexp -all {fall_constraint \("amber_constraint_3_3"\)} $text] \
         [regexp -all {variable_1 : "constrained_pin_transition";\s*variable_2 : "related_pin_transition";} $text] \
-        [regexp -all {min_pulse_width_(high|low) : [0-9.]+;} $text]
-} -result {4 2 6 4 1 4}
+        [regexp -all {related_pin : "(GATE|CLK|RESET_B)";\s*related_output_pin : "Q";\s*timing_type : "min_pulse_width";} $text] \
+        [lsort $pulses] \
+        [regexp -all {lu_table_template \("amber_constraint_3"\) \{\s*variable_1 : "related_pin_transition";\s*index_1 \("1, 2, 3"\);\s*\}} $text] \
+        [regexp -all {min_pulse_width_(high|low)} $text]
+} -result {4 2 6 4 1 3 {fall_constraint fall_constraint rise_constraint rise_constraint} 1 0}
+
+# Return a pulse width as the constraint stage measures it
+proc pulse_item {pin edge widths} {
+    return [dict create entry [dict create kind pulse pin $pin edge $edge related "" state l0 cell amber_dfrtp_1] \
+        label "amber_dfrtp_1 pulse $pin $edge" key 0 xs {1e-11 7.07107e-11 5e-10} table $widths]
+}
+
+test liberty-pulse-1 {a high pulse is written as rise_constraint and a low pulse as fall_constraint of one group, in either order} -body {
+    set high [pulse_item CLK high {1e-10 2e-10 4e-10}]
+    set low [pulse_item CLK low {1.5e-10 2.5e-10 4.5e-10}]
+    set first [amber::liberty::Constraints CLK Q [list $high $low] 1e-9 1e-12]
+    set second [amber::liberty::Constraints CLK Q [list $low $high] 1e-9 1e-12]
+    list [expr {$first eq $second}] [join $first \n]
+} -result {1 {        timing () {
+            related_pin : "CLK";
+            related_output_pin : "Q";
+            timing_type : "min_pulse_width";
+            fall_constraint ("amber_constraint_3") {
+                index_1 ("0.01, 0.0707107, 0.5");
+                values ("0.15, 0.25, 0.45");
+            }
+            rise_constraint ("amber_constraint_3") {
+                index_1 ("0.01, 0.0707107, 0.5");
+                values ("0.1, 0.2, 0.4");
+            }
+        }}}
+
+test liberty-pulse-2 {a pulse table short of a value, a width of none, a sense other than high or low and two high pulses of one pin are refused} -body {
+    set high [pulse_item CLK high {1e-10 2e-10 4e-10}]
+    lmap measured [list [list [pulse_item CLK high {1e-10 2e-10}]] [list [pulse_item CLK high {1e-10 none 4e-10}]] \
+        [list [pulse_item CLK wide {1e-10 2e-10 4e-10}]] [list $high $high]] {
+        list [catch {amber::liberty::Constraints CLK Q $measured 1e-9 1e-12} message] $message
+    }
+} -result {{1 {rise_constraint has 2 values for 3 transitions}} {1 {value 'none' is not a finite number}} {1 {the pulse width of CLK is wide, not high or low}} {1 {CLK has two high pulse widths}}}
 
 test liberty-file-4 {a table with an index that does not increase is refused by the writer} -body {
     list [catch {amber::liberty::Table cell_rise {1e-11 1e-11} {1e-15 2e-15} {{1e-11 2e-11} {3e-11 4e-11}} 1.0 1e-9 1e-12} message] $message

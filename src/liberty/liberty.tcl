@@ -43,13 +43,26 @@ proc amber::liberty::Number {value} {
 
 # Format a list of numbers in library units
 proc amber::liberty::Row {values scale} {
+    foreach value $values {
+        if {![amber::units::finite $value]} {
+            Fail "value '$value' is not a finite number"
+        }
+    }
     return "\"[join [lmap value $values {Number [expr {$value / $scale}]}] {, }]\""
 }
 
 # Write one table group
-# A constraint table is indexed by the constrained and the related pin's transitions.
+# A constraint table is indexed by the constrained and the related pin's transitions, and a pulse
+# width table by the pulsed pin's own transition alone.
 proc amber::liberty::Table {name xs ys table factor time capacitance {kind delay}} {
     amber::grid::check_axis "input transition" $xs transition
+    if {$kind eq "pulse"} {
+        if {[llength $table] != [llength $xs]} {
+            Fail "$name has [llength $table] values for [llength $xs] transitions"
+        }
+        return [list "$name (\"[Template [llength $xs] 0 pulse]\") \{" "    index_1 ([Row $xs $time]);" \
+            "    values ([Row $table $time]);" "\}"]
+    }
     if {$kind eq "constraint"} {
         amber::grid::check_axis "related transition" $ys transition
         set lines [list "$name (\"[Template [llength $xs] [llength $ys] constraint]\") \{"]
@@ -95,8 +108,9 @@ proc amber::liberty::qcrit_attributes {rows} {
     return $result
 }
 
-# Write the constraint groups and pulse widths of one input of a storage cell
-proc amber::liberty::Constraints {pin measured time farad} {
+# Write the constraint groups and the pulse width group of one input of a storage cell
+# A high pulse is written as rise_constraint and a low pulse as fall_constraint.
+proc amber::liberty::Constraints {pin output measured time farad} {
     set groups {}
     set widths {}
     set tables {}
@@ -106,7 +120,15 @@ proc amber::liberty::Constraints {pin measured time farad} {
             continue
         }
         if {[dict get $entry kind] eq "pulse"} {
-            lappend widths "min_pulse_width_[dict get $entry edge] : [Number [expr {[dict get $item value] / $time}]];"
+            set edge [dict get $entry edge]
+            if {$edge ni {high low}} {
+                Fail "the pulse width of $pin is $edge, not high or low"
+            }
+            set name [expr {$edge eq "high" ? "rise_constraint" : "fall_constraint"}]
+            if {[dict exists $widths $name]} {
+                Fail "$pin has two $edge pulse widths"
+            }
+            dict set widths $name $item
             continue
         }
         dict lappend tables [list [dict get $entry related] [dict get $entry kind]] $item
@@ -121,7 +143,19 @@ proc amber::liberty::Constraints {pin measured time farad} {
         lappend lines "\}"
         lappend groups {*}[Indent $lines 2]
     }
-    return [concat [lmap width $widths {string cat "        " $width}] $groups]
+
+    # Pulse widths, related to the pin itself
+    if {[dict size $widths] > 0} {
+        set lines [list "timing () \{" "    related_pin : \"$pin\";" "    related_output_pin : \"$output\";" \
+            "    timing_type : \"min_pulse_width\";"]
+        foreach name [lsort [dict keys $widths]] {
+            set item [dict get $widths $name]
+            lappend lines {*}[Indent [Table $name [dict get $item xs] {} [dict get $item table] 1.0 $time $farad pulse]]
+        }
+        lappend lines "\}"
+        lappend groups {*}[Indent $lines 2]
+    }
+    return $groups
 }
 
 # Write the group of one cell
@@ -178,7 +212,7 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}} {constraints 
             "        fall_capacitance : [Number [expr {$fall / $farad}]];" \
             "        related_power_pin : \"VPWR\";" \
             "        related_ground_pin : \"VGND\";"
-        lappend lines {*}[Constraints $pin $constraints $time $farad] "    \}"
+        lappend lines {*}[Constraints $pin [lindex [dict get $cell outputs] 0] $constraints $time $farad] "    \}"
     }
 
     # Outputs with one timing group for each related pin
@@ -256,8 +290,13 @@ proc amber::liberty::Cell {header cell arcs capacitance {qcrit {}} {constraints 
 # Name the template of a table shape
 proc amber::liberty::Template {rows columns {kind delay}} {
     variable template
-    if {$kind eq "constraint"} {
-        return amber_constraint_${rows}_$columns
+    switch -- $kind {
+        constraint {
+            return amber_constraint_${rows}_$columns
+        }
+        pulse {
+            return amber_constraint_$rows
+        }
     }
     return ${template}_${rows}_$columns
 }
@@ -301,9 +340,12 @@ proc amber::liberty::text {header cells arcs capacitances generator {qcrits {}} 
             "\}"]]
     }
     set shapes {}
+    set lengths {}
     dict for {name items} $constraints {
         foreach item $items {
-            if {[dict exists $item table]} {
+            if {[dict get $item entry kind] eq "pulse"} {
+                dict set lengths [llength [dict get $item xs]] 1
+            } else {
                 dict set shapes [list [llength [dict get $item xs]] [llength [dict get $item ys]]] 1
             }
         }
@@ -315,6 +357,12 @@ proc amber::liberty::text {header cells arcs capacitances generator {qcrits {}} 
             "    variable_2 : \"related_pin_transition\";" \
             "    index_1 (\"[Count $rows]\");" \
             "    index_2 (\"[Count $columns]\");" \
+            "\}"]]
+    }
+    foreach rows [lsort -integer [dict keys $lengths]] {
+        lappend lines {*}[Indent [list "lu_table_template (\"[Template $rows 0 pulse]\") \{" \
+            "    variable_1 : \"related_pin_transition\";" \
+            "    index_1 (\"[Count $rows]\");" \
             "\}"]]
     }
     foreach cell $cells {
@@ -459,13 +507,14 @@ proc amber::liberty::report {spec header_file cells arcs capacitances pins secon
     }
     dict for {name items} $constraints {
         foreach item $items {
-            if {[dict exists $item table]} {
+            if {[dict get $item entry kind] eq "pulse"} {
+                set text [join [lmap width [dict get $item table] transition [dict get $item xs] {
+                    format "%.4g ps at %.4g ps" [expr {$width * 1e12}] [expr {$transition * 1e12}]
+                }] ", "]
+            } else {
                 set values [concat {*}[dict get $item table]]
                 set text [format "%.4g .. %.4g ps over %d points" [expr {[tcl::mathfunc::min {*}$values] * 1e12}] \
                     [expr {[tcl::mathfunc::max {*}$values] * 1e12}] [llength $values]]
-            } else {
-                set text [format "%.4g ps at a %.4g ps transition" [expr {[dict get $item value] * 1e12}] \
-                    [expr {[dict get $item transition] * 1e12}]]
             }
             lappend lines [format "%-52s %s (deck %s)" [dict get $item label] $text [string range [dict get $item key] 0 11]]
             incr decks

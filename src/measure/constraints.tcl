@@ -109,8 +109,8 @@ proc amber::constraints::Criterion {kind span resolution} {
 }
 
 # Place a pulse with its first edge fixed and its second edge at au_t
-# Returns the alter line of the fixed edge, the control lines of the moved one, the end of the run
-# and the start of a level judgement.
+# Returns the alter line of the fixed edge, the control lines of the moved one, the top of the bracket,
+# the end of the run and the start of a level judgement.
 proc amber::constraints::Pulse {header levels entry slew vdd span window} {
     variable settle
     set pin [dict get $entry pin]
@@ -128,7 +128,11 @@ proc amber::constraints::Pulse {header levels entry slew vdd span window} {
     lassign [Moving $delta $second_cross $vdd] lets pairs
     set moves [concat [list "  let au_t = [amber::deck::number $origin] + au_sep"] $lets \
         [list "  alter @vau_pulse\[pwl\] = \[ 0 0 [join $pairs] \]"]]
-    return [dict create fixed $fixed moves $moves end [expr {$origin + $span + $second_length + $window}] from {}]
+
+    # Put the top of the bracket the span past the separation at which the pin first reaches its
+    # far rail, because the top must pass and a slow pulse narrower than its ramp peaks short of the rail
+    set top [expr {$first_length - $first_cross + $second_cross + $span}]
+    return [dict create fixed $fixed moves $moves top $top end [expr {$origin + $top + $second_length + $window}] from {}]
 }
 
 # Place the related edge fixed and the constrained edge at au_t, moved by the separation
@@ -150,7 +154,7 @@ proc amber::constraints::Edges {header levels entry constrained_slew related_sle
         [list "  alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $constrained_start] [join $pairs] \]"]]
     set end [expr {$origin + $span + $constrained_length + $related_length + $window}]
     set from [expr {![dict exists $rule from] ? "" : [dict get $rule from] eq "start" ? [amber::deck::number $settle] : "\$&au_t"}]
-    return [dict create fixed $fixed moves $moves end $end from $from]
+    return [dict create fixed $fixed moves $moves top $span end $end from $from]
 }
 
 # Write the lines that judge one run and set au_pass
@@ -232,12 +236,11 @@ proc amber::constraints::deck {spec models header cell entry points args} {
     set nodes [concat [lindex [amber::cells::writes $cell $state] 1] [list $output]]
     set check [lmap line [amber::deck::check_nodes $cell $state $nodes $vdd $settle "the first edge"] {string cat "  " $line}]
 
-    # Choose the criterion and the number of halvings
+    # Choose the criterion
     set criterion [Criterion $kind $span $resolution]
     set judge [dict get $criterion judge]
     set low [dict get $criterion low]
     set final [expr {$judge eq "capture" ? 1 - $start : $start}]
-    set steps [expr {int(ceil(log(($span - $low) / $resolution) / log(2)))}]
 
     set blocks {}
     set keys {}
@@ -257,7 +260,8 @@ proc amber::constraints::deck {spec models header cell entry points args} {
             set placed [Edges $header $levels $entry $constrained_slew $related_slew $vdd $span $window]
         }
         set run [Run $placed $check [Judge $header $entry $criterion $output $final $placed $vdd] $step]
-        set fields [dict create KEY $key LABEL $label SET_RELATED [dict get $placed fixed] HI [amber::deck::number $span] RUN $run]
+        set top [dict get $placed top]
+        set fields [dict create KEY $key LABEL $label SET_RELATED [dict get $placed fixed] HI [amber::deck::number $top] RUN $run]
 
         # Replay the given separations, or bisect
         if {$replay} {
@@ -272,6 +276,7 @@ proc amber::constraints::deck {spec models header cell entry points args} {
             }
             lappend blocks [amber::deck::fill constraint_replay.sp [dict merge $fields [dict create SEPARATIONS [join $runs \n]]]]
         } else {
+            set steps [expr {int(ceil(log(($top - $low) / $resolution) / log(2)))}]
             lappend blocks [amber::deck::fill constraint_point.sp [dict merge $fields [dict create \
                 LO [amber::deck::number $low] STEPS $steps RESOLUTION [amber::deck::number $resolution]]]]
         }
@@ -330,7 +335,8 @@ proc amber::constraints::check_replay {keys records} {
 }
 
 # Characterise every constraint of the cells on the spec's grid
-# Returns a dict of cell name to a list of dicts: the entry, its axes and its table (or its value for a pulse).
+# Returns a dict of cell name to a list of dicts: the entry, its axes and its table, which for a pulse
+# is one width at each transition of xs.
 proc amber::constraints::characterise {spec models header cells args} {
     set options [dict merge {-jobs {} -progress {}} $args]
     set entries {}
@@ -348,24 +354,23 @@ proc amber::constraints::characterise {spec models header cells args} {
     set settings [dict get $spec constraint]
     lassign [dict get $settings transition] first last
     set axis [amber::grid::geometric $first $last [dict get $settings points]]
-    set pulse [dict get $spec liberty pin_transition]
 
-    # Run one deck for each table or pulse
+    # Run one deck for each table, a pulse at each transition of the pulsed pin
     set jobs {}
-    set grids {}
     foreach item $entries {
         lassign $item cell entry
+        set points {}
         if {[dict get $entry kind] eq "pulse"} {
-            set points [list [list $pulse $pulse]]
+            foreach transition $axis {
+                lappend points [list $transition $transition]
+            }
         } else {
-            set points {}
             foreach constrained $axis {
                 foreach related $axis {
                     lappend points [list $constrained $related]
                 }
             }
         }
-        lappend grids $points
         lappend jobs [deck $spec $models $header $cell $entry $points]
     }
     set pool {}
@@ -375,13 +380,15 @@ proc amber::constraints::characterise {spec models header cells args} {
         }
     }
     set result {}
-    foreach item $entries points $grids job $jobs finished [amber::pool::run $jobs {*}$pool] {
+    foreach item $entries job $jobs finished [amber::pool::run $jobs {*}$pool] {
         lassign $item cell entry
         set values [amber::pool::records $finished constraint]
         set measured [dict create entry $entry key [dict get $finished key] label [dict get $job label]]
         if {[dict get $entry kind] eq "pulse"} {
-            dict set measured value [amber::pool::value [lindex [dict get $values [key $pulse $pulse]] 0]]
-            dict set measured transition $pulse
+            dict set measured xs $axis
+            dict set measured table [lmap transition $axis {
+                amber::pool::value [lindex [dict get $values [key $transition $transition]] 0]
+            }]
         } else {
             set table {}
             foreach constrained $axis {

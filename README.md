@@ -314,12 +314,12 @@ The latch and the flip-flop carry Liberty's own groups, which the cell list give
 
 | Cell | Group | Q | Arcs | Constraints |
 |---|---|---|---|---|
-| amber_dlatch_1 | `latch ("IQ","IQN")`, `enable : "GATE"`, `data_in : "D"` | `function : "IQ"` | GATE to Q `rising_edge` (from q0 and q1), D to Q `combinational`, `positive_unate` (from t0 and t1, GATE high) | `setup_falling` and `hold_falling` of D against GATE, `min_pulse_width_high` of GATE |
-| amber_dfrtp_1 | `ff ("IQ","IQN")`, `next_state : "D"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | `function : "IQ"` | CLK to Q `rising_edge` (from l0 and l1), RESET_B to Q `clear`, `positive_unate`, Q falling (from h1) | `setup_rising` and `hold_rising` of D, `recovery_rising` and `removal_rising` of RESET_B, all against CLK, `min_pulse_width_high` and `_low` of CLK and `min_pulse_width_low` of RESET_B |
+| amber_dlatch_1 | `latch ("IQ","IQN")`, `enable : "GATE"`, `data_in : "D"` | `function : "IQ"` | GATE to Q `rising_edge` (from q0 and q1), D to Q `combinational`, `positive_unate` (from t0 and t1, GATE high) | `setup_falling` and `hold_falling` of D against GATE, `min_pulse_width` of GATE high |
+| amber_dfrtp_1 | `ff ("IQ","IQN")`, `next_state : "D"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | `function : "IQ"` | CLK to Q `rising_edge` (from l0 and l1), RESET_B to Q `clear`, `positive_unate`, Q falling (from h1) | `setup_rising` and `hold_rising` of D, `recovery_rising` and `removal_rising` of RESET_B, all against CLK, `min_pulse_width` of CLK high and low and of RESET_B low |
 
 CLK and GATE are marked `clock : true`. Each arc is listed in the cell list with the state it starts from (`arc CLK rise -state l0 -type rising_edge`), so its deck writes that state through the switches of the Qcrit decks, opened at 25 ps, and checks every loop node and Q at 50 ps, before the input edge. Q therefore starts at the rail opposite to where the arc ends. The arcs use the grid and refinement of the combinational arcs, and each transient may run 1 ns longer, because the clock-to-Q time is not bounded by the drive. The clear arc is timed with CLK high, where RESET_B reaches Q through the master and the open slave. signoff's arcs check reported that side state as the slowest when the arc was first timed with CLK low (275.3 ps against 248.1 ps at 0.5 fF).
 
-Each constraint is found by bisection inside one deck's control script, one deck for each table, on a grid of 3 geometric transitions from 10 ps to 500 ps of the constrained pin by 3 of the related pin (the spec's `constraint -transition {10ps 500ps} -points 3 -span 400ps -resolution 0.5ps -window 500ps`). The separation runs from the related pin's input threshold crossing to the constrained pin's, positive where it is safe, and the bracket is -400 ps to 400 ps. The deck first runs the top of the bracket, which must pass and gives the reference delay, then the bottom, which must fail, and then halves the bracket to 0.5 ps and reports its passing end. Capture is decided with a level measurement of Q at a fixed time, and a delay is measured only after that check has passed, so no run prints an ngspice error line. A pulse width is bisected the same way from 0.5 ps, with the pulse made of a fixed edge and a moved one in two sources in series, so that narrow pulses stay well formed, at the spec's 100 ps pin transition.
+Each constraint is found by bisection inside one deck's control script, one deck for each table, on a grid of 3 geometric transitions from 10 ps to 500 ps of the constrained pin by 3 of the related pin (the spec's `constraint -transition {10ps 500ps} -points 3 -span 400ps -resolution 0.5ps -window 500ps`). The separation runs from the related pin's input threshold crossing to the constrained pin's, positive where it is safe, and the bracket is -400 ps to 400 ps. The deck first runs the top of the bracket, which must pass and gives the reference delay, then the bottom, which must fail, and then halves the bracket to 0.5 ps and reports its passing end. Capture is decided with a level measurement of Q at a fixed time, and a delay is measured only after that check has passed, so no run prints an ngspice error line. A pulse width is bisected the same way at each of the 3 transitions of the pulsed pin, with the pulse made of a fixed edge and a moved one in two sources in series, so that narrow pulses stay well formed. Its bracket runs from 0.5 ps to 400 ps past the separation at which the pin first reaches its far rail, which is one ramp length (833 ps at a 500 ps transition). A top of 400 ps would not do there, because a 400 ps pulse with 500 ps edges peaks at 48% of the supply and never crosses the input threshold.
 
 | Constraint | Least separation at which |
 |---|---|
@@ -330,7 +330,9 @@ Each constraint is found by bisection inside one deck's control script, one deck
 | latch hold | Q stays within 10% of its rail from the moment D moves to the end |
 | pulse width | Q takes and keeps the value written by the pulse |
 
-The constraints came out as below (`bin/amber-upset run` in `.ci/run`, liberty report), and signoff's arcs check ran each setup, hold, recovery and removal at one grid point, where the cell must work at a little above the tabled value and be disturbed below it. signoff does not simulate `min_pulse_width` and says so.
+Each pulse width is written in the kit's form, as a `timing ()` group of the pulsed pin with `timing_type : "min_pulse_width"`, `related_pin` the pin itself and `related_output_pin : "Q"`. A high pulse is the group's `rise_constraint` and a low pulse its `fall_constraint`, each a table over the pin's own transition on the one-axis template `amber_constraint_3` (`variable_1 : "related_pin_transition"`), so the group of CLK holds both.
+
+The constraints came out as below (`bin/amber-upset run` in `.ci/run`, liberty report), and signoff's arcs check ran each setup, hold, recovery and removal at one grid point, where the cell must work at a little above the tabled value and be disturbed below it.
 
 | Constraint | Range over the 3 x 3 grid | signoff's point (constrained, related transition) | Table, works at, disturbed at |
 |---|---|---|---|
@@ -345,9 +347,18 @@ The constraints came out as below (`bin/amber-upset run` in `.ci/run`, liberty r
 | flip-flop recovery_rising, RESET_B rise | -93.0 to 96.9 ps | RESET_B 10 ps, CLK 70.71 ps | -26.56, -21.7, -42.76 ps |
 | flip-flop removal_rising, RESET_B rise | -46.5 to 103.1 ps | RESET_B 10 ps, CLK 70.71 ps | 39.06, 43.92, 22.87 ps |
 
-The pulse widths at a 100 ps transition were 104.7 ps for GATE high, 107.8 ps for CLK high, 124.6 ps for CLK low and 180.0 ps for RESET_B low.
+The pulse widths below come from `bin/amber-upset liberty -jobs 2` on the shipped spec (liberty report and written tables). `signoff run signoff/amber.toml --only arcs,liberty` simulated each of them at the 10 ps point in the same way as the other constraints, and all passed. Its arcs check lists no entry type as not simulated, and its note now reads "compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance".
 
-`tests/constraints.test` replays every table at its four corners and every pulse width in decks that run one separation each: the criterion must be met at the tabled value and missed two resolutions (1 ps) below it. It also sweeps the flip-flop's setup and removal at the middle grid point in 1 ps steps, where the least passing separation came within one step of the bisected value (12 ps against 11.72 ps, and 25 ps against 24.22 ps).
+| Pulse width | Table | 10 ps | 70.71 ps | 500 ps | signoff at 10 ps, works at, disturbed at |
+|---|---|---|---|---|---|
+| latch GATE high | `rise_constraint` | 54.55 ps | 83.10 ps | 415.26 ps | 57.97, 38.19 ps |
+| flip-flop CLK high | `rise_constraint` | 65.93 ps | 87.15 ps | 414.65 ps | 70.79, 46.15 ps |
+| flip-flop CLK low | `fall_constraint` | 73.25 ps | 102.30 ps | 450.17 ps | 78.11, 51.27 ps |
+| flip-flop RESET_B low | `fall_constraint` | 117.55 ps | 156.87 ps | 513.68 ps | 123.4, 82.28 ps |
+
+At 500 ps every width is shorter than the 833 ps ramp, so the pin peaks at 50% to 62% of the supply (the width over the ramp length) and does not reach its far rail.
+
+`tests/constraints.test` replays every setup, hold, recovery and removal table at its four corners and every pulse width table at its 3 transitions, in decks that run one separation each. The criterion must be met at the tabled value and missed two resolutions (1 ps) below it. It reads the pulse tables back from the written library, where each high pulse must be the `rise_constraint` and each low pulse the `fall_constraint` of its pin, and the same reading with the sense swapped must match none of the four. It also sweeps the flip-flop's setup and removal at the middle grid point in 1 ps steps, where the least passing separation came within one step of the bisected value (12 ps against 11.72 ps, and 25 ps against 24.22 ps).
 
 Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
 
@@ -393,4 +404,4 @@ For the clear arc signoff simulates every side state that Liberty allows and giv
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet, one row each with its reason. Rows keyed `upset:build:...` name parts that do not exist yet. A row keyed `upset:tool:...` names a figure that signoff cannot judge, with the project's own check that stands in: signoff does not simulate `min_pulse_width`, so the pulse widths rest on `tests/constraints.test`. A row whose check is an accuracy check (arcs, reference, timed paths, unseen points, the kit median) would excuse a measured miss, and `bin/amber-upset pending` fails when one is present. No release is made while the list holds a row.
+`signoff/pending` lists every part of the specification that is not built yet, one row each with its reason. Rows keyed `upset:build:...` name parts that do not exist yet. A row keyed `upset:tool:...` names a figure that signoff cannot judge, with the project's own check that stands in. No such row stands, because signoff simulates the pulse widths now that they are written as `min_pulse_width` tables. A row whose check is an accuracy check (arcs, reference, timed paths, unseen points, the kit median) would excuse a measured miss, and `bin/amber-upset pending` fails when one is present. No release is made while the list holds a row.
