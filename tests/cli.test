@@ -72,6 +72,48 @@ test cli-13 {a run whose liberty stage fails names it and starts no later stage}
     file delete -force $copy
 } -result {1 1 {{run: stage qcrit started} {run: stage qcrit passed} {run: stage liberty started} {run: stage liberty failed: spec spec/no_liberty.spec has no liberty entry} {run: stopped at stage liberty; not started: mc, sss, wcp, paths}}}
 
+puts "cli: a subset of cells (a copy of the project, so that no report of the main job is replaced)"
+
+# Run the command line in a copy of the project and return its exit code and output
+proc cli_in {copy args} {
+    set here [pwd]
+    cd $copy
+    try {
+        set status [catch {exec [info nameofexecutable] bin/amber-upset {*}$args 2>@1} output detail]
+    } finally {
+        cd $here
+    }
+    puts "  amber-upset $args\n$output"
+    return [list [expr {$status ? [lindex [dict get $detail -errorcode] end] : 0}] $output]
+}
+
+test cli-14 {wcp on a subset with no proof point says so and exits 0 without a deck} -setup {
+    set copy [file join /tmp amber-subset-[pid]]
+    file delete -force $copy
+    copy_project $::amber_test_root $copy
+} -body {
+    lassign [cli_in $copy wcp -cells amber_inv_4 -jobs 1] code output
+    list $code [lindex [split $output \n] 0] [file exists [file join $copy build cache]] \
+        [string match "*nothing to search*" [amber::kit::read_text [file join $copy build wcp report.txt]]]
+} -cleanup {
+    file delete -force $copy
+} -result {0 {Worst-case point on cell decks: no proof point of the spec lies in amber_inv_4, so there is nothing to search} 0 1}
+
+test cli-15 {a subset that names a cell not in the spec fails naming it, in wcp and in the main job} -setup {
+    set copy [file join /tmp amber-subset-[pid]]
+    file delete -force $copy
+    copy_project $::amber_test_root $copy
+} -body {
+    set file [file join $copy spec sky130A_tt.spec]
+    lassign [cli_in $copy wcp -cells amber_inv_4,nokit_cell -jobs 1] wcp_code wcp_output
+    lassign [cli_in $copy run -cells nokit_cell -jobs 1] run_code run_output
+    set stages [regexp -all -inline -line {^run: .*$} $run_output]
+    list $wcp_code [string map [list $file FILE] [lindex [split $wcp_output \n] 0]] \
+        $run_code [string map [list $file FILE] [lmap line $stages {regsub { (in|after) [0-9.]+ s} $line {}}]]
+} -cleanup {
+    file delete -force $copy
+} -result {2 {amber-upset: FILE: cell nokit_cell is not in the spec} 1 {{run: stage qcrit started} {run: stage qcrit failed: FILE: no strike of cell nokit_cell} {run: stopped at stage qcrit; not started: liberty, mc, sss, wcp, paths}}}
+
 puts "cli: path cases"
 
 test cli-7 {two-dash options are taken and a garbled seed or sample count is refused} -body {

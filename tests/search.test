@@ -46,6 +46,24 @@ test search-limits-3 {a zero or garbled sigma fails} -body {
     list [failure {amber::search::limits $settings 0.0}] [failure {amber::search::limits $settings wide}]
 } -result {{{AMBER SEARCH} {the Monte Carlo sigma "0.0" of the strike must be a charge above 0}} {{AMBER SEARCH} {the Monte Carlo sigma "wide" of the strike must be a charge above 0}}}
 
+puts "search.test: the proof points of a subset of cells"
+
+test search-subset-1 {a subset keeps the proof points of its own cells, and naming no cell keeps every proof point} -body {
+    list [lmap target [amber::search::targets $spec {amber_inv_4 amber_inv_1}] {lrange $target 0 1}] \
+        [lmap target [amber::search::targets $spec amber_nand2_1] {lrange $target 0 1}] \
+        [llength [amber::search::targets $spec {}]]
+} -result {{{amber_inv_1 {Y a0}} {amber_inv_1 {Y a1}}} {{amber_nand2_1 {Y b11}}} 3}
+
+test search-subset-2 {a subset with no proof point passes and says so, and a cell not in the spec fails naming it} -body {
+    set out [scratch search-subset]
+    set subset [amber::search::run -cells amber_inv_4 -out $out -jobs 1]
+    puts "  [dict get $subset report]"
+    list [dict get $subset points] [lindex [split [dict get $subset report] \n] 0] \
+        [expr {[amber::kit::read_text [file join $out report.txt]] eq "[dict get $subset report]\n"}] \
+        [string map [list [dict get $spec file] FILE] [failure {amber::search::targets $spec {amber_inv_1 nokit_cell}}]] \
+        [string map [list [dict get $spec file] FILE] [failure {amber::search::run -cells nokit_cell -out $out}]]
+} -result {{} {Worst-case point on cell decks: no proof point of the spec lies in amber_inv_4, so there is nothing to search} 1 {{AMBER SEARCH} {FILE: cell nokit_cell is not in the spec}} {{AMBER SEARCH} {FILE: cell nokit_cell is not in the spec}}}
+
 puts "search.test: the proof points, read through the cache that bin/amber-upset run fills"
 
 set run [amber::search::run -out [scratch search-run] -jobs 2]

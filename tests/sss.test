@@ -143,6 +143,85 @@ test sss-3.2 {rates, counts and lengths out of range fail} -body {
         [catch {amber::sss::estimate {2 3 4} {1 2 3} 200 0 1} message] $message
 } -result {1 {3 scales need 3 rates, not "0.1 0.2"} 1 {rate "1.5" must be a number from 0 to 1} 1 {rate "NaN" must be a number from 0 to 1} 1 {failure count "201" must be a whole number from 0 to 200} 1 {samples "0" must be a whole number of at least 1} 1 {refits "0" must be a whole number of at least 1}}
 
+puts "sss: scales far from 1"
+
+# Return a, b, c and exp(a + c) of the plain fit, with the column 1/s^2 as it stands
+proc plain_fit {scales rates} {
+    set rows [lmap scale $scales {list 1.0 [expr {log($scale)}] [expr {1.0 / ($scale * $scale)}]}]
+    lassign [amber::stats::least_squares $rows [lmap rate $rates {expr {log($rate)}}]] a b c
+    return [list $a $b $c [expr {exp($a + $c)}]]
+}
+
+# Return numpy's a, b, c for any scales, with every column of the design divided by its largest entry
+proc numpy_scaled_fit {scales rates} {
+    return [python_check {
+import sys
+import numpy as np
+count = (len(sys.argv) - 1) // 2
+scales = np.array([float(value) for value in sys.argv[1:1 + count]])
+rates = np.array([float(value) for value in sys.argv[1 + count:]])
+design = np.column_stack([np.ones_like(scales), np.log(scales), 1.0 / scales**2])
+largest = np.abs(design).max(axis=0)
+solution, *_ = np.linalg.lstsq(design / largest, np.log(rates), rcond=None)
+print(*(repr(float(value)) for value in solution / largest))
+} {*}[lmap value [concat $scales $rates] {format %.17g $value}]]
+}
+
+test sss-5.1 {the shipped scales give the plain fit to the last digit} -body {
+    set same {}
+    foreach name {one-path ten-path three-scale} rates [list [exact_rates $one] [exact_rates $ten] \
+            [lreplace [exact_rates $one] 0 1 0 0]] {
+        set fit [amber::sss::extrapolate $scales $rates]
+        set ours [lmap key {a b c p} {format %.17g [dict get $fit $key]}]
+        set used [dict get $fit used]
+        set plain [lmap value [plain_fit $used [lrange $rates end-[expr {[llength $used] - 1}] end]] {format %.17g $value}]
+        puts "  $name  a b c p  $ours"
+        lappend same [expr {$ours eq $plain}]
+    }
+    set same
+} -result {1 1 1}
+
+test sss-5.2 {scales 1e-90 and 1e90 times the shipped ones fit as numpy does and as the shipped scales predict} -body {
+    set rates [exact_rates $one]
+    set shipped [amber::sss::extrapolate $scales $rates]
+    set results {}
+    foreach factor {1e-90 1e90} {
+        set far [lmap scale $scales {expr {$factor * $scale}}]
+        set plain [catch {plain_fit $far $rates} message options]
+        set fit [amber::sss::extrapolate $far $rates]
+        set ours [lmap key {a b c} {dict get $fit $key}]
+
+        # Shift the shipped fit: a - b log(f), b and c f^2
+        set a [dict get $shipped a]
+        set b [dict get $shipped b]
+        set c [dict get $shipped c]
+        set expected [list [expr {$a - $b * log($factor)}] $b [expr {$c * $factor * $factor}]]
+        set numpy [numpy_scaled_fit $far $rates]
+        puts [format "  scales %g x {%s}  a %.10g  b %.10g  c %.10g  (%s: %s)" $factor $scales {*}$ours \
+            [dict get $fit status] [dict get $fit reason]]
+        puts "  numpy $numpy; the plain column [expr {$plain ? "raises [lrange [dict get $options -errorcode] 0 1]" : "fits"}]"
+        lappend results [expr {$plain ? [lrange [dict get $options -errorcode] 0 1] : "fits"}] \
+            [all_near $ours $numpy 1e-9] [all_near $ours $expected 1e-9] \
+            [regsub -all -- {-?[0-9][-+0-9.e]*} [dict get $fit reason] N]
+    }
+    set results
+} -result {{ARITH DOMAIN} 1 1 {p = N is above N} {ARITH DOMAIN} 1 1 {p = exp(N) underflows to N}}
+
+test sss-5.3 {a p just above the least double is estimated and one just below underflows and is not} -body {
+    set above [amber::sss::extrapolate $scales [model_rates -345.0 0.0 -400.0]]
+    set below [amber::sss::extrapolate $scales [model_rates -345.2 0.0 -400.0]]
+    puts "  a + c = -745.0: [dict get $above status], p [dict get $above p]; a + c = -745.2: [dict get $below reason]"
+    list [dict get $above status] [expr {[dict get $above p] > 0}] [dict get $below status] [dict get $below p] \
+        [string match {p = exp(-745.2*) underflows to 0} [dict get $below reason]]
+} -result {estimated 1 {not estimated} {} 1}
+
+test sss-5.4 {a missing rate list, a scale that reads as 0 and a garbled or infinite scale near 1e-90 fail} -body {
+    list [catch {amber::sss::extrapolate {1e-90 2e-90 3e-90} {}} message] $message \
+        [catch {amber::sss::extrapolate {1e-400 2e-90 3e-90} {0.1 0.2 0.3}} message] $message \
+        [catch {amber::sss::extrapolate {1e-90 2e-90 3e-90x} {0.1 0.2 0.3}} message] $message \
+        [catch {amber::sss::extrapolate {1e-90 2e-90 Inf} {0.1 0.2 0.3}} message] $message
+} -result {1 {3 scales need 3 rates, not ""} 1 {scale "1e-400" must be a positive number} 1 {scale "3e-90x" must be a positive number} 1 {scale "Inf" must be a positive number}}
+
 puts "sss: bootstrap interval"
 
 # Counts of the ten-path case at 1e5 samples per scale, rounded from the exact table

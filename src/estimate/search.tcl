@@ -11,6 +11,11 @@ proc amber::search::Fail {message} {
 
 # Return the proof points of a spec as cell, pair and Qspec, for some cells or all
 proc amber::search::targets {spec names} {
+    foreach name $names {
+        if {![dict exists $spec cells $name]} {
+            Fail "[dict get $spec file]: cell $name is not in the spec"
+        }
+    }
     set result {}
     foreach proof [dict get $spec proofs] {
         set cell [dict get $proof cell]
@@ -156,23 +161,37 @@ proc amber::search::run {args} {
         Fail "[dict get $spec file]: the search entry is missing, so wcp cannot run on cell decks"
     }
     set targets [targets $spec [dict get $options -cells]]
-    if {[llength $targets] == 0} {
-        Fail "[dict get $spec file]: no proof point of [join [dict get $options -cells] {, }] to search"
+    if {[llength $targets] == 0 && [llength [dict get $options -cells]] == 0} {
+        Fail "[dict get $spec file]: the spec has no proof entry, so wcp has nothing to search"
     }
     set names [lsort -unique [lmap target $targets {lindex $target 0}]]
+    set idle [lmap name [dict get $options -cells] {expr {$name in $names ? [continue] : $name}}]
     set out [dict get $options -out]
     file delete -force [file join $out report.txt]
+
+    # Pass a subset of cells that holds no proof point
+    set heading "Worst-case point on cell decks"
+    set skipped "no proof point of the spec lies in [join $idle {, }]"
+    if {[llength $targets] == 0} {
+        set text [join [list "$heading: $skipped, so there is nothing to search" \
+            [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]] \n]
+        amber::qcrit::write_file [file join $out report.txt] $text\n
+        return [dict create report $text points {}]
+    }
 
     # Read the nominal Qcrit and the Monte Carlo decks through the cache
     lassign [amber::sample::Prepare wcp $options $names] spec plan nominal sampled
     set cells [amber::cells::load [dict get $options -cellfile]]
     set models [amber::qcrit::models $spec]
     set settings [dict get $spec search]
-    set lines [list [format "Worst-case point on cell decks: step %g sigma, %s differences, resolution %s fC,\
+    set lines [list [format "$heading: step %g sigma, %s differences, resolution %s fC,\
         tolerance %g sigma, %d starts, at most %d iterations of %d halvings, seed %d" \
         [dict get $settings step] [dict get $settings difference] [amber::units::format_fc [dict get $settings resolution]] \
         [dict get $settings tolerance] [dict get $settings starts] [dict get $settings iterations] \
         [dict get $settings halvings] [dict get $spec samples seed]]]
+    if {[llength $idle] > 0} {
+        lappend lines $skipped
+    }
     set points {}
     try {
         foreach target $targets {

@@ -62,14 +62,12 @@ proc amber::sss::extrapolate {scales rates} {
     set result [dict create status {not estimated} reason {} scales $scales rates $rates \
         used {} a {} b {} c {} p {}]
 
-    # Fit over the scales that saw failures
+    # Take the scales that saw failures
     set used {}
-    set rows {}
     set values {}
     foreach scale $scales rate $rates {
         if {$rate > 0} {
             lappend used $scale
-            lappend rows [list 1.0 [expr {log($scale)}] [expr {1.0 / ($scale * $scale)}]]
             lappend values [expr {log($rate)}]
         }
     }
@@ -78,6 +76,17 @@ proc amber::sss::extrapolate {scales rates} {
         dict set result reason "failures at [llength $used] of [llength $scales] scales, and the fit needs three"
         return $result
     }
+
+    # Fit with the c column scaled by a power of two
+    # The column is fitted as (u/s)^2, with u the power of two at or below the least scale, and c is
+    # multiplied back by u^2, because the fit squares 1/s^2 and at scales near 1e-90 that leaves the
+    # range of a double. A power of two changes no rounding, so the fit is the same to the last digit
+    # wherever the plain column stays in range.
+    set unit [expr {2.0 ** floor(log([tcl::mathfunc::min {*}$used]) / log(2.0))}]
+    set rows [lmap scale $used {
+        set ratio [expr {$scale / $unit}]
+        list 1.0 [expr {log($scale)}] [expr {1.0 / ($ratio * $ratio)}]
+    }]
     if {[catch {amber::stats::least_squares $rows $values} coefficients options]} {
         if {[lrange [dict get $options -errorcode] 0 2] ne {AMBER STATS SINGULAR}} {
             return -options $options $coefficients
@@ -86,6 +95,7 @@ proc amber::sss::extrapolate {scales rates} {
         return $result
     }
     lassign $coefficients a b c
+    set c [expr {$c * $unit * $unit}]
     set fit [dict create a $a b $b c $c]
     dict set result a $a
     dict set result b $b
@@ -99,6 +109,10 @@ proc amber::sss::extrapolate {scales rates} {
         return $result
     }
     set p [expr {exp($logp)}]
+    if {$p == 0.0} {
+        dict set result reason "p = exp([format %.6g $logp]) underflows to 0"
+        return $result
+    }
     if {$p > 1.0} {
         dict set result p $p
         dict set result reason "p = [format %.6g $p] is above 1"
