@@ -12,9 +12,9 @@ let au_charge = 0
 while au_step lt @STEPS@
   let au_amp = au_q / @TAU_SPAN@
 @SET_AMPLITUDE@
-  tran @TSTEP@ @TRAN_STOP@ 0 @TSTEP@
+@STOP_WHEN@  tran @TSTEP@ @TRAN_STOP@ 0 @TSTEP@
   meas tran au_vpre find v(@OBSERVE@) at=@TDELAY@
-  meas tran au_vend find v(@OBSERVE@) at=@TSTOP@
+@READ_END@
   if au_step lt 0
 @CHECK_STATE@
   end

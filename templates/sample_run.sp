@@ -1,8 +1,8 @@
   let au_amp = au_q / @TAU_SPAN@
 @SET_AMPLITUDE@
-  tran @TSTEP@ @TRAN_STOP@ 0 @TSTEP@
+@STOP_WHEN@  tran @TSTEP@ @TRAN_STOP@ 0 @TSTEP@
   meas tran au_vpre find v(@OBSERVE@) at=@TDELAY@
-  meas tran au_vend find v(@OBSERVE@) at=@TSTOP@
+@READ_END@
   if au_checked eq 0
 @CHECK_STATE@
     let au_checked = 1

@@ -1,4 +1,4 @@
-* strike @STRIKE@ state @STATE@ around the nominal @NOMINAL@
+* strike @STRIKE@ state @STATE@ around @AROUND@ @NOMINAL@
 @SET_INPUTS@
 let au_lo = @LOW@
 let au_hi = @HIGH@

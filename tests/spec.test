@@ -574,6 +574,30 @@ test spec-8.9 {importance sampling needs two samples and a seed must be below 2^
 # Liberty settings
 set liberty_line {liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps}
 
+test spec-5.9 {the predicted bracket spans 1x to 10x of the residual, and a value just past either end fails} -body {
+    set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1 -bracket 10%}
+    list [variant_error predict_low [list 11 "$line -predict 0.99x"]] \
+        [variant_error predict_high [list 11 "$line -predict 10.01x"]] \
+        [variant_error predict_bare [list 11 "$line -predict 3"]] \
+        [dict get [variant_spec predict_one [list 11 "$line -predict 1x"]] samples predict] \
+        [dict get [variant_spec predict_ten [list 11 "$line -predict 10x"]] samples predict]
+} -result {{{AMBER SPEC} {FILE:11: -predict 0.99x must lie from 1x to 10x}} {{AMBER SPEC} {FILE:11: -predict 10.01x must lie from 1x to 10x}} {{AMBER SPEC} {FILE:11: -predict "3" has no unit, expected a ratio in x}} 1.0 10.0}
+
+test spec-5.10 {the early stop is read into shares of the supply and a time, and is empty when not given} -body {
+    list [dict get [variant_spec early [list 12 "early_stop -flip 90% -hold 10% -settle 100ps"]] early_stop] \
+        [dict get [amber::spec::load $base] early_stop]
+} -result {{flip 0.9 hold 0.1 settle 1e-10 line 12} {}}
+
+test spec-5.11 {an early stop just past each limit fails at its line} -body {
+    list [variant_error flip_half [list 12 "early_stop -flip 50% -hold 10% -settle 100ps"]] \
+        [variant_error flip_whole [list 12 "early_stop -flip 100% -hold 10% -settle 100ps"]] \
+        [variant_error hold_zero [list 12 "early_stop -flip 90% -hold 0% -settle 100ps"]] \
+        [variant_error hold_half [list 12 "early_stop -flip 90% -hold 50% -settle 100ps"]] \
+        [variant_error settle_negative [list 12 "early_stop -flip 90% -hold 10% -settle -1ps"]] \
+        [variant_error settle_missing [list 12 "early_stop -flip 90% -hold 10%"]] \
+        [dict get [variant_spec early_edges [list 12 "early_stop -flip 50.1% -hold 49.9% -settle 0ps"]] early_stop]
+} -result {{{AMBER SPEC} {FILE:12: -flip 50% must lie above 50% and below 100%}} {{AMBER SPEC} {FILE:12: -flip 100% must lie above 50% and below 100%}} {{AMBER SPEC} {FILE:12: -hold 0% must lie above 0% and below 50%}} {{AMBER SPEC} {FILE:12: -hold 50% must lie above 0% and below 50%}} {{AMBER SPEC} {FILE:12: -settle -1ps must not be negative}} {{AMBER SPEC} {FILE:12: early_stop needs option -settle}} {flip 0.501 hold 0.499 settle 0.0 line 12}}
+
 test spec-9.1 {the liberty entry is read into SI values} -body {
     set spec [variant_spec liberty [list 12 $liberty_line]]
     dict remove [dict get $spec liberty] line

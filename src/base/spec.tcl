@@ -5,7 +5,7 @@ namespace eval amber::spec {
         corner pulse timestep replay qspec cell strike
         sigma_targets disagree_factor samples
     }
-    variable optional {path_case path_samples path_search liberty proof search constraint}
+    variable optional {path_case path_samples path_search liberty proof search constraint early_stop}
     variable reading {}
 }
 
@@ -252,6 +252,27 @@ proc amber::spec::read_timestep {args} {
     return
 }
 
+# Read the early stop of the loop cells' transients
+proc amber::spec::read_early_stop {args} {
+    variable reading
+    set line [Once early_stop]
+    set options [Options early_stop $args {-flip -hold -settle}]
+    set flip [Value -flip [dict get $options -flip] fraction]
+    if {!($flip > 0.5) || $flip >= 1} {
+        Error "-flip [dict get $options -flip] must lie above 50% and below 100%"
+    }
+    set hold [Value -hold [dict get $options -hold] fraction]
+    if {!($hold > 0) || $hold >= 0.5} {
+        Error "-hold [dict get $options -hold] must lie above 0% and below 50%"
+    }
+    set settle [Value -settle [dict get $options -settle] time]
+    if {$settle < 0} {
+        Error "-settle [dict get $options -settle] must not be negative"
+    }
+    dict set reading spec early_stop [dict create flip $flip hold $hold settle $settle line $line]
+    return
+}
+
 # Read the replay tolerance
 proc amber::spec::read_replay {args} {
     variable reading
@@ -385,7 +406,7 @@ proc amber::spec::read_disagree_factor {args} {
 proc amber::spec::read_samples {args} {
     variable reading
     Once samples
-    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -mc_cells -sss_cells}]
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells}]
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
@@ -404,6 +425,13 @@ proc amber::spec::read_samples {args} {
             Error "-bracket [dict get $options -bracket] must lie above 0% and below 100%"
         }
         dict set samples bracket $bracket
+    }
+    if {[dict exists $options -predict]} {
+        set predict [Value -predict [dict get $options -predict] ratio]
+        if {!($predict >= 1) || $predict > 10} {
+            Error "-predict [dict get $options -predict] must lie from 1x to 10x"
+        }
+        dict set samples predict $predict
     }
 
     # Read the cells that each sampling command runs on
@@ -748,6 +776,7 @@ proc amber::spec::Finish {file last} {
         search [expr {[dict exists $spec search] ? [dict get $spec search] : {}}] \
         liberty [expr {[dict exists $spec liberty] ? [dict get $spec liberty] : {}}] \
         constraint [expr {[dict exists $spec constraint] ? [dict get $spec constraint] : {}}] \
+        early_stop [expr {[dict exists $spec early_stop] ? [dict get $spec early_stop] : {}}] \
         proofs [dict get $reading proofs]]
 }
 

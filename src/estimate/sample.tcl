@@ -89,6 +89,27 @@ proc amber::sample::values {entry} {
     return $result
 }
 
+# Read the Qcrit, bracket and widening records of every pair from a sample deck's result
+proc amber::sample::Records {entry} {
+    set result [dict create]
+    foreach name {qcrit bracket widen} {
+        dict for {pair values} [amber::pool::records $entry $name] {
+            dict set result $pair $name $values
+        }
+    }
+    dict for {pair record} $result {
+        dict set result $pair qcrit [amber::pool::value [lindex [dict get $record qcrit] 0]]
+    }
+    return $result
+}
+
+# Measure every pair of a cell at a list of points and return their full records
+proc amber::sample::records {id name points} {
+    upvar #0 [namespace current]::run$id run
+    measure $id $name $points
+    return [lmap point $points {set run(records,$run(point,$name,$point))}]
+}
+
 # Create a sampling run over some cells
 # nominal is a dict of cell name to a dict of (strike, state) pairs to nominal Qcrit.
 proc amber::sample::create {spec cells plan nominal models args} {
@@ -196,7 +217,8 @@ proc amber::sample::measure {id name points} {
         }
         set job [amber::deck::qcrit $run(spec) $cell $strikes $run(fields) \
             -mismatch [mismatch $run(variables,$name) $point] \
-            -nominal $nominal -bracket $run(bracket) -resolution $run(resolution)]
+            -nominal $nominal -bracket $run(bracket) -resolution $run(resolution) \
+            -centres [centres $id $name $point]]
         set key [amber::pool::key [dict get $job deck]]
         lappend keys $key
         if {![info exists run(result,$key)] && $key ni $wanted} {
@@ -223,6 +245,7 @@ proc amber::sample::measure {id name points} {
                 Fail "the pool returned deck [dict get $result key] for deck $key"
             }
             set run(result,$key) [values $result]
+            set run(records,$key) [Records $result]
         }
         incr run(decks,$name) [llength $jobs]
         incr run(ran,$name) [expr {[llength $jobs] - ($run(cached) - $before)}]
@@ -252,6 +275,75 @@ proc amber::sample::measure {id name points} {
     }
     set run(drawn,$name) $drawn
     return $measured
+}
+
+# Return the predicted bracket of every pair of a cell at a point, where it is narrower than the fixed one
+proc amber::sample::centres {id name point} {
+    upvar #0 [namespace current]::run$id run
+    if {![info exists run(model,$name)]} {
+        return {}
+    }
+    set resolution $run(resolution)
+    if {$resolution eq ""} {
+        set resolution [dict get $run(spec) cells $name resolution]
+    }
+    set centres {}
+    dict for {pair model} $run(model,$name) {
+        lassign [amber::gradient::bracket $model $point $run(predict) [expr {4.0 * $resolution}]] centre half
+        if {$half < $run(bracket) * [dict get $run(nominal) $name $pair]} {
+            dict set centres $pair [list $centre $half]
+        }
+    }
+    return $centres
+}
+
+# Measure the Qcrit gradient of a cell at the origin and start its sample brackets from it
+# The decks at -h and +h along every variable keep the fixed bracket, and their Qcrit are written
+# to a table that is read back for the model.
+proc amber::sample::predict {id name step count path command} {
+    upvar #0 [namespace current]::run$id run
+    set variables $run(variables,$name)
+    set jobs {}
+    foreach point [amber::gradient::points [llength $variables] $step] {
+        set job [amber::deck::qcrit $run(spec) $run(cell,$name) [dict get $run(plan) $name] $run(fields) \
+            -mismatch [mismatch $variables $point] -nominal [dict get $run(nominal) $name] \
+            -bracket $run(bracket) -resolution $run(resolution)]
+        dict set job label "$name gradient [llength $jobs]"
+        lappend jobs $job
+    }
+    set options {}
+    if {$run(jobs) ne ""} {
+        lappend options -jobs $run(jobs)
+    }
+    set started [clock milliseconds]
+    puts stderr "$run(label): [llength $jobs] gradient decks of $name to the pool"
+    set results [amber::pool::run $jobs {*}$options]
+    puts stderr [format "%s: %d gradient decks of %s done in %.1f s" $run(label) [llength $jobs] $name \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    amber::qcrit::write_file $path [amber::gradient::text $name $step $variables [dict get $run(nominal) $name] \
+        [lmap result $results {values $result}] $command]
+    use_model $id $name [amber::gradient::read $path $run(pairs,$name) $variables $step] $count
+}
+
+# Start a cell's sample brackets from a model of its pairs, count residuals wide
+proc amber::sample::use_model {id name model count} {
+    upvar #0 [namespace current]::run$id run
+    foreach pair $run(pairs,$name) {
+        if {![dict exists $model $pair]} {
+            Fail "the model of $name has no pair [join $pair]"
+        }
+    }
+    set run(model,$name) $model
+    set run(predict) $count
+}
+
+# Return the model that a cell's sample brackets start from
+proc amber::sample::model {id name} {
+    upvar #0 [namespace current]::run$id run
+    if {![info exists run(model,$name)]} {
+        Fail "$name has no model to predict its sample brackets from"
+    }
+    return $run(model,$name)
 }
 
 # Count cached decks
@@ -369,6 +461,13 @@ proc amber::sample::Prepare {command options names} {
     }
     set id [create $spec $cells $plan $nominal [amber::qcrit::models $spec] \
         -jobs [dict get $options -jobs] -bracket [dict get $samples bracket] -label $command]
+
+    # Predict each sample's bracket from the gradient at the origin
+    if {[dict exists $samples predict]} {
+        dict for {name strikes} $plan {
+            predict $id $name 1.0 [dict get $samples predict] [amber::path build gradient $name.tsv] "bin/amber-upset $command"
+        }
+    }
     return [list $spec $plan $nominal $id]
 }
 

@@ -275,7 +275,7 @@ proc amber::deck::check_nodes {cell state nodes vdd time {before "the strike"}} 
 # to charges) the deck is a sample deck, whose bracket starts at -bracket times the nominal
 # Qcrit on either side and widens by doubling.
 proc amber::deck::qcrit {spec cell strikes models args} {
-    set options [dict merge {-mismatch {} -nominal {} -bracket {} -resolution {}} $args]
+    set options [dict merge {-mismatch {} -nominal {} -bracket {} -resolution {} -centres {}} $args]
     set name [dict get $cell name]
     set vdd [dict get $spec corner supply]
     set pulse [dict get $spec pulse]
@@ -316,6 +316,11 @@ proc amber::deck::qcrit {spec cell strikes models args} {
     lassign [switches $vdd [expr {$tdelay / 2.0}]] on off
     lappend sources {*}[switch_sources $cell $vdd $off]
 
+    # Give the stop conditions a node that follows time
+    if {[Stops $spec $cell]} {
+        lappend sources "Vau_time au_time 0 PWL(0 0 1 1)"
+    }
+
     # Run a loop cell's transient one step past the window, because the switch breakpoints
     # leave its last time point a rounding short of the stop, where the end measurement fails
     set tran_stop $tstop
@@ -333,7 +338,8 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         set pair [list [dict get $values STRIKE] [dict get $strike state]]
         lappend expect $pair
         if {$sample} {
-            lappend blocks [SampleBlock $name $pair $values [dict get $options -nominal] $fraction $qmax $resolution]
+            lappend blocks [SampleBlock $name $pair $values [dict get $options -nominal] $fraction $qmax $resolution \
+                [dict get $options -centres]]
         } else {
             lappend blocks [fill qcrit_strike.sp $values]
         }
@@ -409,6 +415,7 @@ proc amber::deck::StrikeValues {spec cell strike timing} {
     set check [lmap line [check_nodes $cell $state $others $vdd $tdelay] {string cat "    " $line}]
     lappend check "    if abs(au_vpre - [number [expr {$held * $vdd}]]) gt $band" \
         "      echo error: state $state is not held on [node $cell $observe] before the strike" "    end"
+    lassign [EarlyStop $spec $cell $strike $held $tdelay $tstop] stop_when read_end
 
     return [dict create \
         STRIKE [join [dict get $strike nodes] +] \
@@ -425,6 +432,8 @@ proc amber::deck::StrikeValues {spec cell strike timing} {
         TDELAY [number $tdelay] \
         OBSERVE [node $cell $observe] \
         CHECK_STATE [join $check \n] \
+        STOP_WHEN $stop_when \
+        READ_END $read_end \
         FLIP_TEST [expr {$held ? "lt" : "gt"}] \
         HALF [number [expr {$vdd / 2.0}]] \
         CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \
@@ -433,8 +442,91 @@ proc amber::deck::StrikeValues {spec cell strike timing} {
         CLEAR_AMPLITUDE [join $clear \n]]
 }
 
+# Tell whether the transients of a cell stop once their outcome is decided
+# A combinational cell's output follows the strike current until its window ends, so only
+# a cell with a loop may stop early.
+proc amber::deck::Stops {spec cell} {
+    return [expr {[dict size [dict get $spec early_stop]] > 0 && [dict size [dict get $cell loops]] > 0}]
+}
+
+# Return the stop lines before a strike's transient and the lines that read its outcome
+# A flip is decided once every node of the state's closed loops lies past the flip share of
+# the supply towards its opposite rail, and a hold once, after the settle time, every loop node
+# lies within the hold share of its own rail. A transient that was not stopped is read at the
+# end of the window as before.
+proc amber::deck::EarlyStop {spec cell strike held tdelay tstop} {
+    set observe [node $cell [dict get $strike observe]]
+    set end "  meas tran au_vend find v($observe) at=[number $tstop]"
+    if {![Stops $spec $cell]} {
+        return [list "" $end]
+    }
+    set vdd [dict get $spec corner supply]
+    set early [dict get $spec early_stop]
+    set state [dict get $strike state]
+    set levels [dict get $cell states $state holds]
+    lassign [amber::cells::writes $cell $state] written checked
+    set high [number [expr {[dict get $early flip] * $vdd}]]
+    set low [number [expr {(1.0 - [dict get $early flip]) * $vdd}]]
+    set own_high [number [expr {(1.0 - [dict get $early hold]) * $vdd}]]
+    set own_low [number [expr {[dict get $early hold] * $vdd}]]
+
+    # Name the conditions of a flip and of a hold
+    set flip {}
+    set flip_last {}
+    foreach name $written {
+        set node [node $cell $name]
+        if {[dict get $levels $name]} {
+            lappend flip "when v($node) < $low"
+            lappend flip_last "v($node)\[au_last\] lt $low"
+        } else {
+            lappend flip "when v($node) > $high"
+            lappend flip_last "v($node)\[au_last\] gt $high"
+        }
+    }
+    set hold {}
+    set hold_last {}
+    foreach name $checked {
+        set node [node $cell $name]
+        if {[dict get $levels $name]} {
+            lappend hold "when v($node) > $own_high"
+            lappend hold_last "v($node)\[au_last\] gt $own_high"
+        } else {
+            lappend hold "when v($node) < $own_low"
+            lappend hold_last "v($node)\[au_last\] lt $own_low"
+        }
+    }
+    set settle [number [expr {$tdelay + [dict get $early settle]}]]
+    set stop_when "  stop when v(au_time) > [number $tdelay] [join $flip]\n"
+    append stop_when "  stop when v(au_time) > $settle [join $hold]\n"
+
+    # Read a stopped transient from its last point, and a whole one at the end of the window
+    set flipped [number [expr {$held ? 0.0 : $vdd}]]
+    set kept [number [expr {$held * $vdd}]]
+    set read_end [list "  delete all" \
+        "  let au_last = length(time) - 1" \
+        "  let au_tlast = time\[au_last\]" \
+        "  if au_tlast lt [number $tstop]" \
+        "    let au_decided = 0" \
+        "    if [join $flip_last { & }]" \
+        "      let au_vend = $flipped" \
+        "      let au_decided = 1" \
+        "    end" \
+        "    if au_tlast gt $settle & [join $hold_last { & }]" \
+        "      let au_vend = $kept" \
+        "      let au_decided = 1" \
+        "    end" \
+        "    if au_decided eq 0" \
+        "      echo error: strike [join [dict get $strike nodes] +] $state stopped undecided at \$&au_tlast" \
+        "    end" \
+        "  else" \
+        "  $end" \
+        "  end"]
+    return [list $stop_when [join $read_end \n]]
+}
+
 # Return the bisection block of one strike of a sample deck, bracketed around its nominal value
-proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolution} {
+# A pair with a predicted centre and half-width starts from that bracket instead.
+proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolution {centres {}}} {
     lassign $pair strike_name state
     if {![dict exists $nominals $pair]} {
         fail "no nominal Qcrit of $name $strike_name $state to start the sample bracket from"
@@ -443,10 +535,21 @@ proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolutio
     if {![string is double -strict $nominal] || !($nominal > 0) || $nominal > $qmax / 2.0} {
         fail "nominal Qcrit '$nominal' of $name $strike_name $state is not a charge in (0, qmax/2\]"
     }
-    lassign [sample_bracket $nominal $fraction $qmax] low high width rises falls
+    if {[dict exists $centres $pair]} {
+        lassign [dict get $centres $pair] centre half
+        if {![string is double -strict $centre] || ![string is double -strict $half] || !($half > 0)} {
+            fail "predicted bracket '[dict get $centres $pair]' of $name $strike_name $state is not a charge and a half-width above 0"
+        }
+        set nominal [expr {min(max($centre, 0.0), $qmax)}]
+        lassign [predicted_bracket $nominal $half $qmax] low high width rises falls
+        set around "the prediction"
+    } else {
+        lassign [sample_bracket $nominal $fraction $qmax] low high width rises falls
+        set around "the nominal"
+    }
     dict set values RUN [fill sample_run.sp $values]
     return [fill sample_strike.sp [dict merge $values [dict create \
-        NOMINAL [number $nominal] LOW [number $low] HIGH [number $high] WIDTH [number $width] \
+        AROUND $around NOMINAL [number $nominal] LOW [number $low] HIGH [number $high] WIDTH [number $width] \
         RISES $rises FALLS $falls RESOLUTION [number $resolution]]]]
 }
 
@@ -466,6 +569,23 @@ proc amber::deck::sample_bracket {nominal fraction qmax} {
         incr falls
     }
     return [list $low $high $width $rises $falls]
+}
+
+
+# Return a bracket of half-width half around a predicted centre and the counts of its widening loops
+# The bracket is cut at 0 and qmax, and the counts reach both as in sample_bracket.
+proc amber::deck::predicted_bracket {centre half qmax} {
+    set low [expr {max($centre - $half, 0.0)}]
+    set high [expr {min($centre + $half, $qmax)}]
+    set rises 1
+    while {$centre + $half * 2 ** ($rises - 1) < $qmax} {
+        incr rises
+    }
+    set falls 1
+    while {$centre - $half * 2 ** ($falls - 1) > 0} {
+        incr falls
+    }
+    return [list $low $high $half $rises $falls]
 }
 
 # Return the bisection step count for a bracket and a resolution
