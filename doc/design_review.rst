@@ -162,3 +162,8 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - Each iteration takes the HL-RF step d, tests convergence on the full step, and then takes the length t (1, then halved up to the spec's ``-halvings`` count) at which m(z + t d) <= m(z) + 0.5 t (z . d - c abs(g)), with m(z) = 0.5 abs(z)^2 + c abs(g(z)) and c = 2 max(abs(z), abs(z_HLRF)) / abs(grad g). Halvings that run out read "not converged" at the last point. The gradient is a central difference unless the spec's ``-difference`` says forward, and the evaluation count includes the line search.
      - ``tests/wcp.test`` (wcp-curved-1 on a turned parabola at beta 3 and curvature 0.8, where plain HL-RF reaches its limit from five of six starts; wcp-curved-2 for halvings that run out; wcp-one-8 for the first step from the origin; wcp-one-7 for the hand count of evaluations)
+   * - V3
+     - With central differences a search costs 2n + 1 decks an iteration plus its line search, so the latch's SSS and proof point and the DICE latch, added at the deck cost of step 5, would take CI to about 165 minutes on 2 cores.
+     - high
+     - Three levers come first, each used only where the decks without it give the same Qcrit: the time step of the Qcrit decks goes from 0.5 ps to 2 ps, the largest step within 0.5% of its half, a storage cell's bisection transient stops through ngspice's ``stop when`` breakpoints once every closed loop node is past 90% of its opposite rail (a flip) or every loop node is back within 10% of its own rail 100 ps after the strike's start (a hold), and a sample deck starts from the first-order prediction of its Qcrit where that bracket is narrower than the fixed one. A combinational cell never stops early, because its output follows the strike current to the end of its window.
+     - ``tests/levers.test`` (levers-proof-1 to -3, each lever taken out on 20 latch samples at scale 1, 10 at scale 6 and 10 flip-flop samples, with unchanged bracket records for the early stop; levers-stop-1 to -8, stand-in loop nodes at 89% and 91% of the opposite rail and at 9% and 11% from their own rail; levers-bracket-2 and -3, a prediction far off and a Qcrit above qmax; levers-gradient-6, a missing or garbled gradient table), ``tools/timestep_study.tcl``, ``tools/lever_benchmark.tcl`` and the CI stage times in ``doc/budgets.rst``

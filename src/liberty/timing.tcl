@@ -301,9 +301,13 @@ proc amber::timing::Place {cells stages} {
 }
 
 # Return the template values of the models, corner and time step
+# A path is simulated at the time step of the Liberty arcs that it checks.
 proc amber::timing::Common {spec models} {
+    if {[dict size [dict get $spec liberty]] == 0} {
+        Fail "[dict get $spec file]: a timed path needs the liberty entry for its time step"
+    }
     return [dict merge [amber::deck::corner_fields $spec $models] \
-        [dict create TSTEP [amber::deck::number [dict get $spec timestep]]]]
+        [dict create TSTEP [amber::deck::number [dict get $spec liberty timestep]]]]
 }
 
 # Write the ngspice deck of the chain and return its pool job

@@ -71,13 +71,14 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 |---|---|
 | `corner tt -supply 1.8V -temp 25degC` | model section, supply and temperature |
 | `pulse -rise 5ps -fall 50ps -delay 20ps` | time constants of the strike and its start |
-| `timestep 0.5ps` | transient step and largest internal step of the Qcrit decks |
+| `timestep 2ps` | transient step and largest internal step of the Qcrit decks (see Deck cost) |
+| `early_stop -flip 90% -hold 10% -settle 100ps` | when a storage cell's transient may stop with its outcome decided (see Deck cost); without it every transient runs to the end of the window |
 | `replay -relative 3% -absolute 0.1fC` | the replay tolerance, the larger of the two |
 | `qspec 5fC ?-cell NAME?` | the charge limit, with optional per-cell values |
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
-| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -mc_cells {...} -sss_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, and the cells that `mc` and `sss` sample when `-cells` is not given (all struck cells and the proof cells when these are left out) |
+| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), and the cells that `mc` and `sss` sample when `-cells` is not given (all struck cells and the proof cells when these are left out) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
 | `search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -difference central -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200` | worst-case point settings of the proof points, whose starts and seed are those of `samples` (see Worst-case point on decks) |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
@@ -115,6 +116,55 @@ The latch passes D to M while GATE is high, MB is the inverse of M, and a feedba
 One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node, and on a storage cell every loop node, holds its stored level within 10% of the supply. A storage cell's transient runs one time step past the window, because the switch breakpoints leave its last time point a rounding short of the stop, where the end measurement would fail.
 
 After the bisection the deck runs the strike once more at Qcrit to 20 fall time constants and integrates the current through a 0 V sense source. That integral is a second calculation of the charge, and a difference of more than 1% from Qcrit is an error in the report.
+
+## Deck cost
+
+Three levers make a Qcrit deck cheaper without changing what it measures. Each is used only where the same decks without it give the same Qcrit, and the replay benches of signoff keep their own 0.1 ps step, so every Qcrit is still replayed independently.
+
+| Lever | Spec | What it does |
+|---|---|---|
+| time step | `timestep 2ps` | the largest step that keeps every Qcrit within 0.5% of its value at half that step |
+| early stop | `early_stop -flip 90% -hold 10% -settle 100ps` | a storage cell's bisection transient ends as soon as its outcome is decided |
+| predicted bracket | `samples -predict 3x` | a sample deck starts its bracket from the first-order prediction of its Qcrit where that bracket is the narrower one |
+
+### Time step
+
+`tclsh tools/timestep_study.tcl -jobs 4` measures every strike of every shipped cell on the nominal decks, and on the first 20 Monte Carlo samples of the latch and the first 10 of the flip-flop, at steps of 0.25, 0.5, 1, 2 and 4 ps, and compares each step with half of it. It wrote `build/timestep/report.txt`:
+
+| Step | Half | Largest change | Where |
+|---|---|---|---|
+| 0.5 ps | 0.25 ps | 0.158% | latch sample 0, M q1, 6.74573 against 6.73509 fC |
+| 1 ps | 0.5 ps | 0.162% | latch sample 12, M q1, 6.56499 against 6.57562 fC |
+| 2 ps | 1 ps | 0.165% | flip-flop sample 2, S l1, 11.3392 against 11.3205 fC |
+| 4 ps | 2 ps | not compared | the nominal decks of all five combinational cells failed at 4 ps |
+
+At 4 ps the state check just before the strike found an output of every combinational cell more than 10% of the supply off its level (1.58 V instead of 1.8 V on amber_inv_1), because the value at the strike's start is interpolated across the first rise of the qmax strike, so those jobs failed as they must. The largest step within 0.5% is therefore 2 ps. The changes at every step are about one bisection grid step (0.0146 fC in 0.02 fC of resolution), so the step itself moves Qcrit by less than the grid.
+
+### Early stop
+
+A bisection transient of a cell with a loop stops through ngspice's `stop when` breakpoints, which halt `tran` inside the `.control` loop; `delete all` clears them before the next run. A node `au_time`, driven by `PWL(0 0 1 1)`, stands for time in the conditions. The transient stops as a flip once, after the strike's start, every node of the loops that the state's phase closes lies past 90% of the supply towards its opposite rail. It stops as a hold once, 100 ps after the strike's start (two fall time constants), every loop node of the cell lies within 10% of the supply of its own rail. The deck then reads the outcome from the last time point, and a transient that stopped with neither condition true prints an error line, which fails the job. A transient that was not stopped is read at the end of the window as before. The flip condition watches only the closed loops, because the loop that the phase leaves open follows its input and not the stored bit (the master of the flip-flop with CLK low). A combinational cell never stops early, because its output follows the strike current until its window ends: a strike below Qcrit can push the output past 90% of the other rail at the current's peak and still let it recover by the end of the window.
+
+### Predicted bracket
+
+Each sampling command first measures the Qcrit of every strike of a sampled cell at -1 and +1 sigma along every mismatch variable (2n sample decks with the fixed bracket, through the cache) and writes them to `build/gradient/CELL.tsv`, which it reads back. A missing or garbled table, or one whose rows do not cover every strike and variable, is an error that names the file. From it come, for every strike, the slope g and the curvature c of Qcrit along each variable. A sample z then predicts Qcrit(0) + g . z, and its bracket spans 3 times the RMS of the quadratic part, s^2 sqrt((sum c_i / 2)^2 + sum c_i^2 / 2) with s^2 = |z|^2 / n, on either side, or 4 bisection steps if that is wider. It is used only where it is narrower than the fixed bracket (10% of the nominal Qcrit), so it gains at the small scales and leaves the large SSS scales, where the prediction misses by more, on the fixed bracket. The predicted bracket is cut at 0 and qmax, and its widening counts still reach both, so a prediction that is far off still finds Qcrit, and a Qcrit above qmax still reads `none` (`tests/levers.test`).
+
+### Proof
+
+`tclsh tools/lever_proof.tcl -jobs 4` takes each lever out of the shipped spec in turn (the 0.5 ps step back, no early stop, the fixed bracket) and measures the same samples, the first points of the Monte Carlo stream at scale 1 and of the SSS stream at scale 6, with and without it. The gradient of the shipped spec starts every predicted bracket, so the bracket lever is the only one that moves it. `tests/levers.test` makes the same comparisons in CI.
+
+| Samples | Lever | Largest Qcrit change | Every `none` kept | Bracket records |
+|---|---|---|---|---|
+| 20 latch, scale 1 | time step | 0.215% | yes | moved with the nominal Qcrit |
+| | early stop | 0 | yes | all the same |
+| | predicted bracket | 0.142% | yes | moved |
+| 10 latch, scale 6 | time step | 0.191% | yes | moved |
+| | early stop | 0 | yes | all the same |
+| | predicted bracket | 0 | yes | all the same (no bracket was narrower than the fixed one) |
+| 10 flip-flop, scale 1 | time step | 0.210% | yes | moved |
+| | early stop | 0 | yes | all the same |
+| | predicted bracket | 0.142% | yes | moved |
+
+Identical bracket records with and without the early stop show that every bisection step took the same flip decision.
 
 ## Results
 
