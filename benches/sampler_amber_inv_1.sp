@@ -48,8 +48,8 @@ while au_index lt 2
     let au_amplitude = au_sign * au_q / au_span
     alter @iy[exp] = [ 0 $&au_amplitude $&au_delay $&au_rise $&au_delay $&au_fall ]
 
-    * Step at the project's 0.5 ps, so that the normalised mean compares the mismatch and not the step.
-    tran 0.5p $&au_stop 0 0.5p
+    * Step at the project's 2 ps, so that the normalised mean compares the mismatch and not the step.
+    tran 2p $&au_stop 0 2p
     meas tran au_before find v(y) at=$&au_delay
     meas tran au_after find v(y) at=$&au_stop
 

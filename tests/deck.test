@@ -447,7 +447,7 @@ test deck-strike-8 {the transient stops at the strike delay plus the window} -bo
     set block [join [strike_block [dict get [inv_deck] deck] Y a0] \n]
     set stop [amber::deck::number [expr {[dict get $spec pulse delay] + [dict get $spec cells amber_inv_1 window]}]]
     list $stop [matching $block "  tran * $stop *"] [matching $block "*au_vend find*"]
-} -result {7e-11 {{  tran 5e-13 7e-11 0 5e-13}} {{  meas tran au_vend find v(Y) at=7e-11}}}
+} -result {7e-11 {{  tran 2e-12 7e-11 0 2e-12}} {{  meas tran au_vend find v(Y) at=7e-11}}}
 
 test deck-strike-9 {the bisection starts at qmax of the cell} -body {
     matching [join [strike_block [dict get [inv_deck] deck] Y a0] \n] {let au_hi = *}

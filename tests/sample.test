@@ -115,11 +115,28 @@ test sample-seed-2 {two seeds give different z} -body {
 } -result 1
 
 test sample-seed-3 {the same seed gives the same deck keys as the Monte Carlo run's table} -body {
+    # Start from the nominal Qcrit and the gradient table that the main job's Monte Carlo used
+    set measured [amber::qcrit::run -only amber_inv_1 -out [scratch sample-seed-nominal] -jobs 2]
+    set nominal {}
+    foreach row [dict get $measured rows] {
+        dict set nominal [list [dict get $row strike] [dict get $row state]] [dict get $row qcrit]
+    }
+    set cell [dict get $cells amber_inv_1]
+    set plan [amber::qcrit::plan $spec $cells amber_inv_1]
+    set id [amber::sample::create $spec $cells $plan [dict create amber_inv_1 $nominal] $models \
+        -bracket [dict get $spec samples bracket] -label test]
+    set variables [amber::sample::cell_variables $id amber_inv_1]
+    amber::sample::use_model $id amber_inv_1 [amber::gradient::read [amber::path build gradient amber_inv_1.tsv] \
+        [amber::sample::pairs $id amber_inv_1] $variables 1.0] [dict get $spec samples predict]
     set rows [lrange [read_table [file join $mc_out amber_inv_1.tsv]] 0 2]
     set keys {}
     foreach point [points 1 $amber::mc::stream 3 2] {
-        lappend keys [amber::pool::key [dict get [inv_sample_deck $point] deck]]
+        set job [amber::deck::qcrit $spec $cell [dict get $plan amber_inv_1] $fields \
+            -mismatch [amber::sample::mismatch $variables $point] -nominal $nominal \
+            -bracket [dict get $spec samples bracket] -centres [amber::sample::centres $id amber_inv_1 $point]]
+        lappend keys [amber::pool::key [dict get $job deck]]
     }
+    amber::sample::destroy $id
     list [expr {$keys eq [lmap row $rows {dict get $row key}]}] \
         [expr {[lsort -unique $keys] eq [lsort $keys]}]
 } -result {1 1}

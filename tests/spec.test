@@ -173,10 +173,10 @@ test spec-1.1 {the shipped spec loads with its values in SI units} -body {
         [dict get $spec cells amber_nand2_1 resolution] [dict get $spec cells amber_nand2_1 window] \
         [dict get $spec sigma_targets] [dict get $spec disagree_factor] [dict get $spec samples]
 } -result [list [amber::path spec sky130A_tt.spec] \
-    tt 1.8 25.0 5e-12 5e-11 2e-11 5e-13 {relative 0.03 absolute 1e-16} \
+    tt 1.8 25.0 5e-12 5e-11 2e-11 2e-12 {relative 0.03 absolute 1e-16} \
     {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
     {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1} 6e-14 2.4e-13 2e-17 5e-11 \
-    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1}}]
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 predict 3.0 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1}}]
 
 test spec-1.2 {the shipped spec lists its strikes in file order} -body {
     set spec [amber::spec::load [amber::spec::default_file]]

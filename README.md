@@ -309,7 +309,7 @@ Every start converged to one region, but for the -XMNA start of amber_nand2_1 Y 
 
 ### Independent sampler in signoff
 
-The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch with signoff's own sampling, which draws the kit's AGAUSS values and never sees the flattened models. In each of 200 samples it bisects both strikes of amber_inv_1 from [0, 60 fC] to 0.015 fC with the project's pulse, window, flip rule and 0.5 ps step. It prints each Qcrit in fC (`qcrit_a0_fc`, `qcrit_a1_fc`) and normalised by the mean and sigma in `build/mc/sampler.spice` (`qcrit_a0_norm`, `qcrit_a1_norm`), so `bin/amber-upset mc` must run before `signoff run`. The pfet decides state a0 and the nfet decides state a1, so each device type is held by its own pair of rows.
+The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch with signoff's own sampling, which draws the kit's AGAUSS values and never sees the flattened models. In each of 200 samples it bisects both strikes of amber_inv_1 from [0, 60 fC] to 0.015 fC with the project's pulse, window, flip rule and 2 ps step. It prints each Qcrit in fC (`qcrit_a0_fc`, `qcrit_a1_fc`) and normalised by the mean and sigma in `build/mc/sampler.spice` (`qcrit_a0_norm`, `qcrit_a1_norm`), so `bin/amber-upset mc` must run before `signoff run`. The pfet decides state a0 and the nfet decides state a1, so each device type is held by its own pair of rows.
 
 | Row | Statistic of the normalised Qcrit over 200 samples | Bounds | Measured |
 |---|---|---|---|
