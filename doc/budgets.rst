@@ -17,16 +17,16 @@ Each budget of the plan is given below beside what was measured on this machine,
      - three ``ngspice -b`` runs of a deck that holds the models, one nfet and an operating point
    * - sample deck of amber_inv_1 (two strikes)
      - about 0.6 s
-     - 0.39 s (Monte Carlo), 0.34 s (SSS)
-     - the mc and sss stages of the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``, 200 and 500 decks on 2 jobs
+     - 0.26 s (Monte Carlo), 0.21 s (SSS); 0.39 s and 0.34 s before the deck cost levers
+     - the mc and sss stages of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``, 200 and 500 decks on 2 jobs
    * - sample deck of amber_inv_4 (two strikes)
      - not set
      - 0.63 s
      - ``bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4``, 200 decks of each cell on 4 jobs, outside CI
    * - sample deck of amber_nand2_1 (four strikes)
      - 1.3 s
-     - 0.66 s (Monte Carlo), 0.61 s (SSS)
-     - the mc and sss stages of the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``, 200 and 500 decks on 2 jobs
+     - 0.30 s (Monte Carlo), 0.31 s (SSS); 0.66 s and 0.61 s before the levers
+     - the mc and sss stages of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``, 200 and 500 decks on 2 jobs
    * - sample deck of amber_nor2_1 (four strikes)
      - not set
      - 0.61 s
@@ -36,34 +36,38 @@ Each budget of the plan is given below beside what was measured on this machine,
      - 0.64 s
      - the same
    * - sample deck of amber_dlatch_1 (four strikes, 500 ps window)
-     - about 3 s (10 minutes for 200 decks on 2 cores)
-     - 5.06 s
-     - the mc stage of the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``, 200 decks on 2 jobs
+     - at least 2.5 times cheaper than the 5.06 s of step 5
+     - 0.75 s in the mc stage (6.7 times cheaper); one deck alone 0.80 s against 4.41 s without the levers (5.51 times), 6.8 transients a strike against 9.5
+     - the mc stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``, 200 decks on 2 jobs; ``taskset -c 0 tclsh tools/lever_benchmark.tcl`` at the commit that added the levers (3e721a6), one job
    * - sample deck of amber_dfrtp_1 (eight strikes, 500 ps window)
      - about 50 s
-     - 20.87 s
-     - ``bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4``, 200 decks on 4 jobs, outside CI
+     - 2.77 s against 13.86 s without the levers (5.00 times), 7.9 transients a strike against 9.2; 20.87 s in step 5 with 200 decks on 4 jobs
+     - ``taskset -c 0 tclsh tools/lever_benchmark.tcl`` at 3e721a6, one job; the step 5 figure from ``bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4`` outside CI
+   * - gradient decks of the predicted bracket
+     - made once for each sampled cell and read through the cache after that
+     - 4, 8 and 28 decks for amber_inv_1, amber_nand2_1 and amber_dlatch_1 in 0.5, 1.4 and 13.2 s; the flip-flop's 52 decks in 80.3 s, in the tests
+     - the mc stage and the tests stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
    * - worst-case point searches of the three proof points
      - starts x iterations x (2n + 1) single-strike decks
-     - 71, 91 and 235 search decks and 200 importance-sampling decks each, 205.8 s for the wcp stage
-     - the wcp stage of the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 71, 91 and 205 search decks and 200 importance-sampling decks each, 142.5 s for the wcp stage
+     - the wcp stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
    * - writing and keying a deck
      - under 5% of its ngspice time
      - 8.0 ms a deck against 0.652 s of ngspice, 1.22% (1.90% with the run object of 0.22 s). Before the manifest line it was 1510.8 ms against 0.929 s, 163%.
      - ``tclsh tools/deck_benchmark.tcl -jobs 3`` (50 sample decks of amber_inv_1 and amber_nand2_1); the earlier figure from the same script on the code before the manifest
    * - sampling decks in CI
      - 200 Monte Carlo decks for each listed cell, SSS on the proof cells at 50 to 200 per scale, 200 signoff sampler runs
-     - 600 Monte Carlo decks (200 for each of amber_inv_1, amber_nand2_1 and amber_dlatch_1), 1000 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1, with their 400 Monte Carlo decks read from the cache), 997 decks of the three worst-case point searches (397) and their importance sampling (600), 200 sampler runs in signoff
+     - 600 Monte Carlo decks (200 for each of amber_inv_1, amber_nand2_1 and amber_dlatch_1), 1000 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1, with their 400 Monte Carlo decks read from the cache), 967 decks of the three worst-case point searches (367) and their importance sampling (600), the gradient decks of the three sampled cells (40), 200 sampler runs in signoff
      - the shipped spec's ``samples -mc 200 -sss_count 100 -mc_cells -sss_cells`` and ``search`` entries, run by ``bin/amber-upset run``
    * - Liberty stage
      - within the CI total
-     - 520.3 s, of which about 200 s are the 14 constraint decks of the storage cells
-     - the run stage of the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 410.2 s, with the pulse widths at three transitions each
+     - the run stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
    * - stages of the main job
      - within the CI total
-     - qcrit 32.4 s, liberty 520.3 s, mc 617.1 s (of which 506.0 s the latch), sss 252.7 s, wcp 205.8 s, path cases 26.2 s
-     - the run stage of the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - qcrit 5.5 s, liberty 410.2 s, mc 149.1 s (of which 74.7 s the latch and 13.2 s its 28 gradient decks), sss 138.3 s, wcp 142.5 s, path cases 27.3 s, 873 s in all; before the levers qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
+     - the run stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``; the earlier figures from the CI run of step 5
    * - CI
-     - 40 minutes on 2 cores, which leaves room for the DICE latch and the controls inside the 60-minute limit
-     - 2230 s over all stages, about 37 minutes (run 1655 s, tests 357 s with 767 passed, signoff 214 s, install 4 s)
-     - the CI run of ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 32 minutes on 2 cores with the deck cost levers, which leaves room for the storage estimators and the DICE latch inside the 50 minutes planned
+     - 1549 s over all stages, about 26 minutes (install 4 s, run 873 s, tests 522 s with 817 passed, of which 261.5 s the lever proofs of ``tests/levers.test``, signoff 150 s); 2230 s before the levers
+     - the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``

@@ -367,7 +367,7 @@ test storage-second-1 {a state written through GATE, RESET_B or a CLK edge gives
     set results
 } -result {1 1 1}
 
-puts "storage.test: the window, through the replay benches at the decks' 0.5 ps step"
+puts "storage.test: the window, through the replay benches at the decks' own step"
 
 # Run a replay bench with plain ngspice at a window and return its printed figures
 # The bench's $ROOT becomes a scratch folder with the main job's replay values, the window replaced.
@@ -384,7 +384,8 @@ proc replay_figures {name window} {
     }
     amber::kit::write_text [file join $root build qcrit replay.spice] $replay
     set text [amber::kit::read_text [amber::path benches replay_$name.sp]]
-    set body [string map [list {$ROOT} $root {.tran 0.1p {tstop + 1p} 0 0.1p} {.tran 0.5p {tstop + 1p} 0 0.5p}] \
+    set step [amber::deck::number [dict get $::spec timestep]]
+    set body [string map [list {$ROOT} $root {.tran 0.1p {tstop + 1p} 0 0.1p} ".tran $step {tstop + 1p} 0 $step"] \
         [join [lrange [split $text \n] 1 end] \n]]
     set deck [list "* replay bench of $name at a window of $window" ".include \"[lindex $::models 1]\"" ".temp 25" \
         ".param vdd=[dict get $::spec corner supply]" [amber::deck::netlist_text [dict get $::cells $name] {}] $body]

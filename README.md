@@ -129,7 +129,7 @@ Three levers make a Qcrit deck cheaper without changing what it measures. Each i
 
 ### Time step
 
-`tclsh tools/timestep_study.tcl -jobs 4` measures every strike of every shipped cell on the nominal decks, and on the first 20 Monte Carlo samples of the latch and the first 10 of the flip-flop, at steps of 0.25, 0.5, 1, 2 and 4 ps, and compares each step with half of it. It wrote `build/timestep/report.txt`:
+At the commit that added the levers (3e721a6), `tclsh tools/timestep_study.tcl -jobs 4` measured every strike of every shipped cell on the nominal decks, and on the first 20 Monte Carlo samples of the latch and the first 10 of the flip-flop, at steps of 0.25, 0.5, 1, 2 and 4 ps, and compared each step with half of it. It wrote `build/timestep/report.txt`:
 
 | Step | Half | Largest change | Where |
 |---|---|---|---|
@@ -150,7 +150,7 @@ Each sampling command first measures the Qcrit of every strike of a sampled cell
 
 ### Proof
 
-`tclsh tools/lever_proof.tcl -jobs 4` takes each lever out of the shipped spec in turn (the 0.5 ps step back, no early stop, the fixed bracket) and measures the same samples, the first points of the Monte Carlo stream at scale 1 and of the SSS stream at scale 6, with and without it. The gradient of the shipped spec starts every predicted bracket, so the bracket lever is the only one that moves it. `tests/levers.test` makes the same comparisons in CI.
+At the same commit `tclsh tools/lever_proof.tcl -jobs 4` took each lever out of the shipped spec in turn (the 0.5 ps step back, no early stop, the fixed bracket) and measured the same samples, the first points of the Monte Carlo stream at scale 1 and of the SSS stream at scale 6, with and without it. The gradient of the shipped spec starts every predicted bracket, so the bracket lever is the only one that moves it. `tests/levers.test` makes the same comparisons in CI.
 
 | Samples | Lever | Largest Qcrit change | Every `none` kept | Bracket records |
 |---|---|---|---|---|
@@ -166,44 +166,56 @@ Each sampling command first measures the Qcrit of every strike of a sampled cell
 
 Identical bracket records with and without the early stop show that every bisection step took the same flip decision.
 
+### Benchmark
+
+`taskset -c 0 tclsh tools/lever_benchmark.tcl` runs one sample deck of each cell at the first Monte Carlo point, one at a time in a scratch cache, once with every lever taken out and once with the shipped spec, and counts the transients in each log. At the commit that added the levers (3e721a6) it printed:
+
+| Cell | Before (s) | After (s) | Ratio | Transients a strike before | After |
+|---|---|---|---|---|---|
+| amber_inv_1 | 0.34 | 0.26 | 1.33 | 10.0 | 5.0 |
+| amber_dlatch_1 | 4.41 | 0.80 | 5.51 | 9.5 | 6.8 |
+| amber_dfrtp_1 | 13.86 | 2.77 | 5.00 | 9.2 | 7.9 |
+
+The inverter gains from the step and the narrower bracket only, because its transients never stop early. `doc/budgets.rst` gives the CI stage times before and after.
+
 ## Results
 
-`bin/amber-upset qcrit` on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, window 50 ps for the combinational cells and 500 ps for the storage cells, resolution 0.02 fC, outputs unloaded) gave:
+The qcrit stage of the main job of the CI run of `.ci/run` at commit 9d6269d, on a clean clone under `taskset -c 0,1`, gave the values below on the shipped spec (ngspice-45, sky130A `tt_mm` flattened with every mismatch value at 0, tt, 1.8 V, 25 C, pulse rise 5 ps, fall 50 ps, 2 ps step, window 50 ps for the combinational cells and 500 ps for the storage cells, resolution 0.02 fC, outputs unloaded).
 
 | Cell | Strike | State | Qcrit (fC) | Steps | Bracket (fC) | Integrated charge (fC) |
 |---|---|---|---|---|---|---|
-| amber_inv_1 | Y | a0 | 14.48 | 12 | 14.4727 .. 14.4873 | 14.4809 |
-| amber_inv_1 | Y | a1 | 25.1147 | 12 | 25.1074 .. 25.1221 | 25.1163 |
-| amber_inv_4 | Y | a0 | 57.9419 | 14 | 57.9346 .. 57.9492 | 57.9457 |
-| amber_inv_4 | Y | a1 | 100.437 | 14 | 100.43 .. 100.444 | 100.443 |
-| amber_nand2_1 | Y | b00 | 30.459 | 12 | 30.4492 .. 30.4687 | 30.4609 |
-| amber_nand2_1 | Y | b01 | 13.877 | 12 | 13.8672 .. 13.8867 | 13.8779 |
-| amber_nand2_1 | Y | b10 | 13.6426 | 12 | 13.6328 .. 13.6523 | 13.6434 |
-| amber_nand2_1 | Y | b11 | 14.3066 | 12 | 14.2969 .. 14.3164 | 14.3076 |
-| amber_nor2_1 | Y | n00 | 7.229 | 13 | 7.22168 .. 7.23633 | 7.22949 |
-| amber_nor2_1 | Y | n01 | 24.2065 | 13 | 24.1992 .. 24.2139 | 24.2081 |
-| amber_nor2_1 | Y | n10 | 24.1626 | 13 | 24.1553 .. 24.1699 | 24.1642 |
-| amber_nor2_1 | Y | n11 | 53.4595 | 13 | 53.4521 .. 53.4668 | 53.463 |
-| amber_buf_1 | N | a0 | 10.2246 | 12 | 10.2148 .. 10.2344 | 10.2253 |
-| amber_buf_1 | Y | a0 | 25.498 | 12 | 25.4883 .. 25.5078 | 25.4997 |
-| amber_buf_1 | N | a1 | 16.5918 | 12 | 16.582 .. 16.6016 | 16.5929 |
-| amber_buf_1 | Y | a1 | 14.4043 | 12 | 14.3945 .. 14.4141 | 14.4052 |
-| amber_dlatch_1 | M | q0 | 11.7993 | 12 | 11.792 .. 11.8066 | 11.7981 |
-| amber_dlatch_1 | MB | q0 | 14.8022 | 12 | 14.7949 .. 14.8096 | 14.8008 |
-| amber_dlatch_1 | M | q1 | 6.8042 | 12 | 6.79687 .. 6.81152 | 6.8035 |
-| amber_dlatch_1 | MB | q1 | 19.8267 | 12 | 19.8193 .. 19.834 | 19.8247 |
-| amber_dfrtp_1 | S | l0 | 8.28369 | 12 | 8.27637 .. 8.29102 | 8.28287 |
-| amber_dfrtp_1 | SN | l0 | 16.9263 | 12 | 16.9189 .. 16.9336 | 16.9246 |
-| amber_dfrtp_1 | S | l1 | 11.9458 | 12 | 11.9385 .. 11.9531 | 11.9446 |
-| amber_dfrtp_1 | SN | l1 | 12.0337 | 12 | 12.0264 .. 12.041 | 12.0325 |
-| amber_dfrtp_1 | M | h0 | 11.9458 | 12 | 11.9385 .. 11.9531 | 11.9446 |
-| amber_dfrtp_1 | MB | h0 | 13.3667 | 12 | 13.3594 .. 13.374 | 13.3654 |
-| amber_dfrtp_1 | M | h1 | 8.92822 | 12 | 8.9209 .. 8.93555 | 8.92734 |
-| amber_dfrtp_1 | MB | h1 | 16.2378 | 12 | 16.2305 .. 16.2451 | 16.2362 |
+| amber_inv_1 | Y | a0 | 14.48 | 12 | 14.4727 .. 14.4873 | 14.4937 |
+| amber_inv_1 | Y | a1 | 25.1001 | 12 | 25.0928 .. 25.1074 | 25.1239 |
+| amber_inv_4 | Y | a0 | 57.9272 | 14 | 57.9199 .. 57.9346 | 57.982 |
+| amber_inv_4 | Y | a1 | 100.408 | 14 | 100.4 .. 100.415 | 100.503 |
+| amber_nand2_1 | Y | b00 | 30.459 | 12 | 30.4492 .. 30.4687 | 30.4878 |
+| amber_nand2_1 | Y | b01 | 13.8574 | 12 | 13.8477 .. 13.8672 | 13.8706 |
+| amber_nand2_1 | Y | b10 | 13.6426 | 12 | 13.6328 .. 13.6523 | 13.6555 |
+| amber_nand2_1 | Y | b11 | 14.3066 | 12 | 14.2969 .. 14.3164 | 14.3202 |
+| amber_nor2_1 | Y | n00 | 7.229 | 13 | 7.22168 .. 7.23633 | 7.23588 |
+| amber_nor2_1 | Y | n01 | 24.1919 | 13 | 24.1846 .. 24.1992 | 24.2148 |
+| amber_nor2_1 | Y | n10 | 24.1772 | 13 | 24.1699 .. 24.1846 | 24.2001 |
+| amber_nor2_1 | Y | n11 | 53.4448 | 13 | 53.4375 .. 53.4521 | 53.4953 |
+| amber_buf_1 | N | a0 | 10.2246 | 12 | 10.2148 .. 10.2344 | 10.2343 |
+| amber_buf_1 | Y | a0 | 25.4785 | 12 | 25.4688 .. 25.4883 | 25.5027 |
+| amber_buf_1 | N | a1 | 16.5918 | 12 | 16.582 .. 16.6016 | 16.6075 |
+| amber_buf_1 | Y | a1 | 14.3848 | 12 | 14.375 .. 14.3945 | 14.3984 |
+| amber_dlatch_1 | M | q0 | 11.814 | 12 | 11.8066 .. 11.8213 | 11.8229 |
+| amber_dlatch_1 | MB | q0 | 14.8169 | 12 | 14.8096 .. 14.8242 | 14.828 |
+| amber_dlatch_1 | M | q1 | 6.8042 | 12 | 6.79687 .. 6.81152 | 6.80929 |
+| amber_dlatch_1 | MB | q1 | 19.8267 | 12 | 19.8193 .. 19.834 | 19.8415 |
+| amber_dfrtp_1 | S | l0 | 8.28369 | 12 | 8.27637 .. 8.29102 | 8.28991 |
+| amber_dfrtp_1 | SN | l0 | 16.9409 | 12 | 16.9336 .. 16.9482 | 16.9536 |
+| amber_dfrtp_1 | S | l1 | 11.9458 | 12 | 11.9385 .. 11.9531 | 11.9548 |
+| amber_dfrtp_1 | SN | l1 | 12.0337 | 12 | 12.0264 .. 12.041 | 12.0427 |
+| amber_dfrtp_1 | M | h0 | 11.9458 | 12 | 11.9385 .. 11.9531 | 11.9548 |
+| amber_dfrtp_1 | MB | h0 | 13.3813 | 12 | 13.374 .. 13.3887 | 13.3914 |
+| amber_dfrtp_1 | M | h1 | 8.92822 | 12 | 8.9209 .. 8.93555 | 8.93493 |
+| amber_dfrtp_1 | MB | h1 | 16.2524 | 12 | 16.2451 .. 16.2598 | 16.2646 |
 
-A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 nearly double its Qcrit over b01 and b10, and the NOR mirrors it: its series pull-up gives the lowest Qcrit of the list (n00), while both pull-downs on in n11 give more than twice that of n01 and n10. The inner node of the buffer is held by its smaller first stage. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`).
+A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 give it more than twice the Qcrit of b01 and b10, and the NOR mirrors it. Its series pull-up gives the lowest Qcrit of the combinational cells (n00), while both pull-downs on in n11 give more than twice that of n01 and n10. The inner node of the buffer is held by its smaller first stage. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`, in the tests stage of the same CI run).
 
-The lowest Qcrit of each storage loop is a sink on the transmission-gate node at 1, which only the 0.42 um feedback pfet holds through its transmission gate: M in q1 of the latch (6.80 fC), and S in l0 and M in h1 of the flip-flop. Both storage cells use a window of 500 ps. A loop left near its switching point by a charge just above Qcrit needs time to resolve, and the time grows as the excess charge shrinks (the design review of step 5 reports a probe on the kit's dlxtp_1 that took 380 ps at 0.0015 fC above Qcrit). The bisection stops on a grid of 0.015 fC, ten times coarser than that probe, so 500 ps leaves room, and the transients stay short enough for the latch's Monte Carlo in CI. `tests/storage.test` checks the choice: a strike at Qcrit(1 + d) leaves Q flipped at four times the window, and one at Qcrit(1 - d) leaves Q within 10% of its rail at the end of the window. It also writes the state of one strike in each phase through the cells' own inputs (GATE falling, RESET_B rising with CLK low, a rising CLK edge) instead of the switches, and the three Qcrit values came out the same to the last digit.
+The lowest Qcrit of each storage loop is a sink on the transmission-gate node at 1, which only the 0.42 um feedback pfet holds through its transmission gate: M in q1 of the latch (6.80 fC), and S in l0 and M in h1 of the flip-flop. Both storage cells use a window of 500 ps. A loop left near its switching point by a charge just above Qcrit needs time to resolve, and the time grows as the excess charge shrinks (the design review of step 5 reports a probe on the kit's dlxtp_1 that took 380 ps at 0.0015 fC above Qcrit). The bisection stops on a grid of 0.015 fC, ten times coarser than that probe, so 500 ps leaves room, and the transients stay short enough for the latch's Monte Carlo in CI. `tests/storage.test` checks the choice: a strike at Qcrit(1 + d) leaves Q flipped at four times the window, and one at Qcrit(1 - d) leaves Q within 10% of its rail at the end of the window. It also writes the state of one strike in each phase through the cells' own inputs (GATE falling, RESET_B rising with CLK low, a rising CLK edge) instead of the switches, and requires the same Qcrit within the 0.02 fC resolution. In the tests stage of the CI run at commit 9d6269d the two strikes of the flip-flop came out the same to the last digit, and M q0 of the latch one bisection step lower through its inputs (11.7993 against 11.8140 fC).
 
 ## Failure probability
 
@@ -264,48 +276,48 @@ The limit state of a (strike, state) is g(z) = Qcrit(z) - Qspec, and `none` coun
 
 ### Proof points
 
-The proof points are set where p is a few percent, so 200 Monte Carlo samples see several failures. Each Qspec was placed between the 3rd and 5th percentile of the 200 Qcrit values of seed 1, so p at these points is a reference for the worst-case point search and not an independent estimate. amber_inv_1 Y a0 is decided by the pfet and Y a1 by the nfet, and in amber_nand2_1 Y b11 the two series nfets move Qcrit by -0.503 fC (XMNA) and -0.235 fC (XMNB) at +1 sigma (`tests/sample.test`, sample-sense-1).
+The proof points are set where p is a few percent, so 200 Monte Carlo samples see several failures. Each Qspec was placed between the 3rd and 5th percentile of the 200 Qcrit values of seed 1, so p at these points is a reference for the worst-case point search and not an independent estimate. amber_inv_1 Y a0 is decided by the pfet and Y a1 by the nfet, and in amber_nand2_1 Y b11 the two series nfets move Qcrit by -0.503 fC (XMNA) and -0.235 fC (XMNB) at +1 sigma (`tests/sample.test`, sample-sense-1, in the tests stage of the CI run at commit 9d6269d).
 
 | Strike | Qspec | Monte Carlo p, 95% interval | SSS at 100 per scale | Qcrit mean, sigma |
 |---|---|---|---|---|
-| amber_inv_1 Y a0 | 13.9 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 385 of 1000 refits gave p above 1 (fit p = exp(a + c) = 0.51) | 14.48 fC, 0.3248 fC |
-| amber_inv_1 Y a1 | 22.8 fC | 0.035 (7/200), 0.01419 .. 0.07078 | not estimated: 18 of 1000 refits gave p above 1 (fit p = 0.0096) | 24.98 fC, 1.152 fC |
-| amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 39 of 1000 refits gave p above 1 (fit p = 0.022) | 14.25 fC, 0.5835 fC |
+| amber_inv_1 Y a0 | 13.9 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 462 of 1000 refits were not estimated, the first with p above 1 (fit p = exp(a + c) = 0.75) | 14.48 fC, 0.3285 fC |
+| amber_inv_1 Y a1 | 22.8 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 18 of 1000 refits were not estimated, the first with p above 1 (fit p = 0.0096) | 24.97 fC, 1.151 fC |
+| amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 37 of 1000 refits were not estimated, the first with p above 1 (fit p = 0.022) | 14.25 fC, 0.5841 fC |
 
-The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of `bin/amber-upset run` on 2 jobs, at the shipped spec's 200 samples and 100 per scale with seed 1, as CI runs them. At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. CI samples amber_inv_1, amber_nand2_1 and the latch (`samples -mc_cells`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
+The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of the main job of the CI run at commit 9d6269d (2 jobs, the shipped spec's 200 samples and 100 per scale, seed 1). At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. CI samples amber_inv_1, amber_nand2_1 and the latch (`samples -mc_cells`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). That run used the earlier spec's 0.5 ps step and fixed bracket, and it has not been repeated at the shipped settings. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
 ### Storage cells under mismatch
 
-The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells (the latch rows below came from the mc stage of `bin/amber-upset run` in `.ci/run`, seed 1). The flip-flop, whose sample deck takes about 21 s, was sampled once outside CI with `bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4` on the shipped spec (seed 1, 200 samples, 20.87 s per deck on 4 jobs). No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
+The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells. The latch rows below and the nominal Qcrit of every row came from the main job of the CI run at commit 9d6269d (mc and qcrit stages, seed 1), where the 200 latch sample decks took 74.7 s in the pool on 2 jobs (0.75 s a deck). The flip-flop was sampled once outside CI with `bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4` (seed 1, 200 samples, 20.87 s per deck on 4 jobs). That run used the earlier spec's 0.5 ps step and fixed bracket without the early stop, and its mean, sigma and least have not been repeated at the shipped settings. No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) |
 |---|---|---|---|---|
-| amber_dlatch_1 M q0 | 11.80 | 11.81 | 0.6699 | 10.24 |
-| amber_dlatch_1 MB q0 | 14.80 | 14.82 | 0.3105 | 13.84 |
-| amber_dlatch_1 M q1 | 6.804 | 6.824 | 0.2858 | 6.246 |
-| amber_dlatch_1 MB q1 | 19.83 | 19.81 | 1.359 | 15.99 |
+| amber_dlatch_1 M q0 | 11.81 | 11.81 | 0.6693 | 10.25 |
+| amber_dlatch_1 MB q0 | 14.82 | 14.82 | 0.3112 | 13.84 |
+| amber_dlatch_1 M q1 | 6.804 | 6.826 | 0.2860 | 6.253 |
+| amber_dlatch_1 MB q1 | 19.83 | 19.82 | 1.360 | 16.00 |
 | amber_dfrtp_1 S l0 | 8.284 | 8.301 | 0.3109 | 7.695 |
-| amber_dfrtp_1 SN l0 | 16.93 | 16.92 | 1.267 | 13.85 |
+| amber_dfrtp_1 SN l0 | 16.94 | 16.92 | 1.267 | 13.85 |
 | amber_dfrtp_1 S l1 | 11.95 | 11.93 | 0.7199 | 9.547 |
 | amber_dfrtp_1 SN l1 | 12.03 | 12.06 | 0.2556 | 11.35 |
 | amber_dfrtp_1 M h0 | 11.95 | 11.96 | 0.7048 | 9.958 |
-| amber_dfrtp_1 MB h0 | 13.37 | 13.37 | 0.479 | 11.96 |
+| amber_dfrtp_1 MB h0 | 13.38 | 13.37 | 0.479 | 11.96 |
 | amber_dfrtp_1 M h1 | 8.928 | 8.914 | 0.3018 | 7.917 |
-| amber_dfrtp_1 MB h1 | 16.24 | 16.26 | 0.8602 | 14.19 |
+| amber_dfrtp_1 MB h1 | 16.25 | 16.26 | 0.8602 | 14.19 |
 
 ### Worst-case point on decks
 
-`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than `-reach` (6 sigma), because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moves Qcrit by 0.0007 fC per sigma) and would put its start hundreds of sigma out, where the cell no longer holds its state.
+`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than `-reach` (6 sigma), because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moved Qcrit by 0.0007 fC per sigma in `tests/search.test` of the CI run at commit 9d6269d) and would put its start hundreds of sigma out, where the cell no longer holds its state.
 
-The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. `bin/amber-upset wcp` on the shipped spec (seed 1) gave:
+The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. The wcp stage of the main job of the CI run at commit 9d6269d gave the figures below on the shipped spec (seed 1).
 
 | Proof point | beta | p = Phi(-beta) | Dominant devices | Monte Carlo 95% | Importance sampling, ratio to the WCP p | Search decks |
 |---|---|---|---|---|---|---|
-| amber_inv_1 Y a0 at 13.9 fC | 1.935 | 0.0265 | XMP0 100% | 0.01742 .. 0.07729 | 0.02612 +- 0.0029, 0.986 | 71 |
-| amber_inv_1 Y a1 at 22.8 fC | 1.944 | 0.02592 | XMN0 100% | 0.01419 .. 0.07078 | 0.02652 +- 0.0029, 1.023 | 91 |
-| amber_nand2_1 Y b11 at 13.2 fC | 1.997 | 0.02292 | XMNA 85.0%, XMNB 15.0% | 0.01742 .. 0.07729 | 0.02174 +- 0.0023, 0.949 | 235 |
+| amber_inv_1 Y a0 at 13.9 fC | 1.923 | 0.02725 | XMP0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 0.985 | 71 |
+| amber_inv_1 Y a1 at 22.8 fC | 1.939 | 0.02625 | XMN0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 1.023 | 91 |
+| amber_nand2_1 Y b11 at 13.2 fC | 1.997 | 0.0229 | XMNA 85.0%, XMNB 15.0% | 0.01742 .. 0.07729 | 0.02174 +- 0.0023, 0.949 | 205 |
 
-Every start converged to one region, but for the -XMNA start of amber_nand2_1 Y b11, which ran out of halvings at its sixth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand (beta 1.941, 1.899 and 1.979 against the search's 1.935, 1.944 and 1.997, and the test fails on a gradient of swapped sign), and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC, where the search gave beta -1.044 and p 0.8516 inside the Monte Carlo interval 0.7706 .. 0.8793 (166 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%: 271, 291 and 435 decks against 3529, 3609 and 4095.
+Every start converged to one region, but for the +XMNB start of amber_nand2_1 Y b11, which ran out of halvings at its fourth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand, and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC. In the tests stage of the CI run at commit 9d6269d the hand design points gave beta 1.928, 1.895 and 1.978 against the search's 1.923, 1.939 and 1.997, and the test fails on a gradient of swapped sign. At 14.8 fC the search gave beta -1.058 and p 0.8549, inside the Monte Carlo interval 0.7762 .. 0.8836 (167 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%, which is (1.96 / 0.2)^2 (1 - p) / p. For the p of the CI run's wcp stage that comparison is 271, 291 and 405 decks against 3428, 3563 and 4098.
 
 ### Independent sampler in signoff
 
@@ -313,14 +325,14 @@ The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch wit
 
 | Row | Statistic of the normalised Qcrit over 200 samples | Bounds | Measured |
 |---|---|---|---|
-| `sampler_amber_inv_1_y_a0_mean` | mean | -0.35 to 0.35 | 0.055 |
-| `sampler_amber_inv_1_y_a0_sigma` | sample standard deviation | 0.75 to 1.33 | 0.925 |
+| `sampler_amber_inv_1_y_a0_mean` | mean | -0.35 to 0.35 | 0.047 |
+| `sampler_amber_inv_1_y_a0_sigma` | sample standard deviation | 0.75 to 1.33 | 0.914 |
 | `sampler_amber_inv_1_y_a1_mean` | mean | -0.35 to 0.35 | 0.204 |
 | `sampler_amber_inv_1_y_a1_sigma` | sample standard deviation | 0.75 to 1.33 | 1.097 |
 
-The measured column came from the signoff stage of `.ci/run` on a clean clone (`signoff run signoff/amber.toml`, after the mc stage of `bin/amber-upset run` at 200 samples with seed 1, whose figures are 14.48 fC and 0.3248 fC for a0 and 24.98 fC and 1.152 fC for a1).
+The measured column came from the signoff stage of the CI run of `.ci/run` at commit 9d6269d on a clean clone under `taskset -c 0,1` (`signoff run signoff/amber.toml`, report.json), after the mc stage of its main job at 200 samples with seed 1, whose mean and sigma are 14.48 fC and 0.3285 fC for a0 and 24.97 fC and 1.151 fC for a1.
 
-The bounds follow from the sampling noise of 200 samples. The mean of either side has a noise of 0.071 of its sigma and the standard deviation one of about 0.05 of itself, and the two sides add. The normalised mean therefore has a noise of about 0.10, and the normalised sigma a relative noise of about 0.075. The mean bounds lie about 3.5 noise deviations from 0, and the sigma bounds, a factor of 1.33 either side of 1, lie about 3.8 deviations away in the logarithm, so sampling alone rarely fails a row. A factor of 2 in one device type's mismatch scales the sigma of the strike that device decides by 2 and leaves the other strike alone. In a probe run on this machine (not committed), the same 200 z vectors of the project's decks with the pfet entry times 2 or 1/2 put the a0 sigma at 0.509 or 2.030, and with the nfet entry times 2 or 1/2 put the a1 sigma at 0.543 or 2.175. Each is at least 4.6 noise deviations outside a bound. The normalised means moved by at most 0.1, because Qcrit is nearly linear in z over these spreads, so the mean rows catch a shift of the nominal models and not a scale error.
+The bounds follow from the sampling noise of 200 samples. The mean of either side has a noise of 0.071 of its sigma and the standard deviation one of about 0.05 of itself, and the two sides add. The normalised mean therefore has a noise of about 0.10, and the normalised sigma a relative noise of about 0.075. The mean bounds lie about 3.5 noise deviations from 0, and the sigma bounds, a factor of 1.33 either side of 1, lie about 3.8 deviations away in the logarithm, so sampling alone rarely fails a row. A factor of 2 in one device type's mismatch scales the sigma of the strike that device decides by 2 and leaves the other strike alone. In a probe run on this machine (not committed), made at the earlier spec's 0.5 ps step and not repeated at 2 ps, the same 200 z vectors of the project's decks with the pfet entry times 2 or 1/2 put the a0 sigma at 0.509 or 2.030, and with the nfet entry times 2 or 1/2 put the a1 sigma at 0.543 or 2.175. Each is at least 4.6 noise deviations outside a bound. The normalised means moved by at most 0.1, because Qcrit is nearly linear in z over these spreads, so the mean rows catch a shift of the nominal models and not a scale error.
 
 ## Replay in signoff
 
@@ -442,15 +454,15 @@ Input capacitance comes from a deck that swings each input at 100 ps with the ot
 | amber_dfrtp_1 CLK to Q fall | 7 x 7 | 0 + 0 | 0.94, 0.87 | slew between points | -0.66 ps (1.49%) |
 | amber_dfrtp_1 RESET_B to Q fall | 8 x 11 | 1 + 4 | 0.86, 0.45 | delay between points | -5.8 ps (1.66%) against the slowest side state |
 
-For the clear arc signoff simulates every side state that Liberty allows and gives a range (316.9 to 350.1 ps between points), and the table, timed with CLK high, is held to the slowest. The stage ran 69 decks (the arc decks, 14 constraint decks and the capacitance decks) and 11355 arc transients, in 520.3 s in the run stage of `.ci/run` on 2 cores. The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4, 1.39 fF for amber_buf_1, 2.76 fF for D and 1.37 fF for GATE of the latch, and 1.37 fF for CLK, 2.12 fF for D and 2.00 fF for RESET_B of the flip-flop. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
+For the clear arc signoff simulates every side state that Liberty allows and gives a range (316.9 to 350.1 ps between points), and the table, timed with CLK high, is held to the slowest. The stage ran 69 decks (the arc decks, 14 constraint decks and the capacitance decks) and 11355 arc transients, in 410.2 s in the run stage of the CI run at commit 9d6269d on 2 cores (`taskset -c 0,1`). The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4, 1.39 fF for amber_buf_1, 2.76 fF for D and 1.37 fF for GATE of the latch, and 1.37 fF for CLK, 2.12 fF for D and 2.00 fF for RESET_B of the flip-flop. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
 
 ### Timed path and mapping
 
-`tests/timing.test` times a chain amber_inv_1, amber_nand2_1 (B tied to 1), amber_inv_4 in OpenSTA with a 100 ps input transition and a 20 fF load, and runs the same chain once in ngspice with the same driver waveform and load. The path delays must agree within 10% on both edges, and the test also checks that comparing one edge of OpenSTA with the other edge of ngspice fails. The run gave 152.06 ps in OpenSTA against 148.14 ps in ngspice for a rising input (2.65%) and 183.10 ps against 178.95 ps for a falling input (2.32%).
+`tests/timing.test` times a chain amber_inv_1, amber_nand2_1 (B tied to 1), amber_inv_4 in OpenSTA with a 100 ps input transition and a 20 fF load, and runs the same chain once in ngspice with the same driver waveform and load. The path delays must agree within 10% on both edges, and the test also checks that comparing one edge of OpenSTA with the other edge of ngspice fails. The ngspice run uses the Liberty step of 1 ps. In the tests stage of the CI run at commit 9d6269d it gave 152.06 ps in OpenSTA against 148.14 ps in ngspice for a rising input (2.65%) and 183.10 ps against 179.01 ps for a falling input (2.28%).
 
 `tests/yosys.test` maps a small design (`tests/cases/yosys/small.v`) with `abc -liberty` onto the library and requires every mapped cell to be an amber cell. ABC's `read_lib` refuses a library of fewer than three function classes, and its default mapper crashes without a buffer, which is one reason the library holds amber_nor2_1 and amber_buf_1 beside the inverters and the NAND. The small design maps to one amber_inv_1, three amber_nand2_1 and one amber_nor2_1.
 
-`tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop OpenSTA gave 281.92 ps against 273.81 ps in ngspice for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.84% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
+`tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop, the same CI run gave 281.92 ps in OpenSTA against 273.81 ps in ngspice (at the 1 ps Liberty step) for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.84% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
 
 `tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
 
