@@ -27,14 +27,7 @@ proc sample_decks {spec label} {
     set plan [amber::qcrit::plan $spec $cells $names]
     set models [amber::qcrit::models $spec]
     set fields [amber::deck::models $models]
-    set nominal {}
-    foreach name $names {
-        set job [amber::deck::qcrit $spec [dict get $cells $name] [dict get $plan $name] $fields]
-        dict set job label "$name nominal"
-        dict for {pair value} [amber::sample::values [lindex [amber::pool::run [list $job] -jobs 1] 0]] {
-            dict set nominal $name $pair $value
-        }
-    }
+    set nominal [amber::levers::nominal $spec $cells $names 1]
     set id [amber::sample::create $spec $cells $plan $nominal $models -jobs 2 \
         -bracket [dict get $spec samples bracket] -label lever_benchmark]
     set jobs {}

@@ -471,30 +471,8 @@ proc amber::deck::EarlyStop {spec cell strike held tdelay tstop} {
     set own_low [number [expr {[dict get $early hold] * $vdd}]]
 
     # Name the conditions of a flip and of a hold
-    set flip {}
-    set flip_last {}
-    foreach name $written {
-        set node [node $cell $name]
-        if {[dict get $levels $name]} {
-            lappend flip "when v($node) < $low"
-            lappend flip_last "v($node)\[au_last\] lt $low"
-        } else {
-            lappend flip "when v($node) > $high"
-            lappend flip_last "v($node)\[au_last\] gt $high"
-        }
-    }
-    set hold {}
-    set hold_last {}
-    foreach name $checked {
-        set node [node $cell $name]
-        if {[dict get $levels $name]} {
-            lappend hold "when v($node) > $own_high"
-            lappend hold_last "v($node)\[au_last\] gt $own_high"
-        } else {
-            lappend hold "when v($node) < $own_low"
-            lappend hold_last "v($node)\[au_last\] lt $own_low"
-        }
-    }
+    lassign [Conditions $cell $written $levels [list < $low] [list > $high]] flip flip_last
+    lassign [Conditions $cell $checked $levels [list > $own_high] [list < $own_low]] hold hold_last
     set settle [number [expr {$tdelay + [dict get $early settle]}]]
     set stop_when "  stop when v(au_time) > [number $tdelay] [join $flip]\n"
     append stop_when "  stop when v(au_time) > $settle [join $hold]\n"
@@ -522,6 +500,20 @@ proc amber::deck::EarlyStop {spec cell strike held tdelay tstop} {
         "  $end" \
         "  end"]
     return [list $stop_when [join $read_end \n]]
+}
+
+# Return the stop conditions and the last-point tests that put every named node past a level
+# one is the comparison and level of a node stored at 1, zero that of a node stored at 0.
+proc amber::deck::Conditions {cell names levels one zero} {
+    set stop {}
+    set last {}
+    foreach name $names {
+        set node [node $cell $name]
+        lassign [expr {[dict get $levels $name] ? $one : $zero}] compare level
+        lappend stop "when v($node) $compare $level"
+        lappend last "v($node)\[au_last\] [dict get {< lt > gt} $compare] $level"
+    }
+    return [list $stop $last]
 }
 
 # Return the bisection block of one strike of a sample deck, bracketed around its nominal value

@@ -48,18 +48,10 @@ proc amber::levers::draw {spec cells name count scale} {
     return $points
 }
 
-# Measure every pair of some cells at their points under a spec
-# points is a dict of cell name to a list of points. A cell of models (a dict of cell name to
-# its model) starts its predicted brackets from that model, and any other cell's gradient is
-# measured under the spec. Returns a dict of cell name to a list, one per point, of dicts of
-# pair to the Qcrit and bracket records, and the models used.
-proc amber::levers::measure {spec cells points jobs {models {}}} {
-    set names [dict keys $points]
+# Return the nominal Qcrit of every pair of some cells under a spec, as a dict of cell name to pairs
+proc amber::levers::nominal {spec cells names jobs} {
     set plan [amber::qcrit::plan $spec $cells $names]
-    set flat [amber::qcrit::models $spec]
-    set fields [amber::deck::models $flat]
-
-    # Start every bracket from the nominal Qcrit of the same spec
+    set fields [amber::deck::models [amber::qcrit::models $spec]]
     set decks {}
     foreach name $names {
         set job [amber::deck::qcrit $spec [dict get $cells $name] [dict get $plan $name] $fields]
@@ -75,6 +67,21 @@ proc amber::levers::measure {spec cells points jobs {models {}}} {
             dict set nominal $name $pair $value
         }
     }
+    return $nominal
+}
+
+# Measure every pair of some cells at their points under a spec
+# points is a dict of cell name to a list of points. A cell of models (a dict of cell name to
+# its model) starts its predicted brackets from that model, and any other cell's gradient is
+# measured under the spec. Returns a dict of cell name to a list, one per point, of dicts of
+# pair to the Qcrit and bracket records, and the models used.
+proc amber::levers::measure {spec cells points jobs {models {}}} {
+    set names [dict keys $points]
+    set plan [amber::qcrit::plan $spec $cells $names]
+    set flat [amber::qcrit::models $spec]
+
+    # Start every bracket from the nominal Qcrit of the same spec
+    set nominal [nominal $spec $cells $names $jobs]
 
     # Run the sample decks, predicting brackets where the spec asks
     set id [amber::sample::create $spec $cells $plan $nominal $flat -jobs $jobs \
