@@ -91,6 +91,31 @@ test levers-stop-8 {q1: both nodes 9% from their own rails stop as a hold} -body
     stand_in hold9_q1 q1 {0.91 0.09}
 } -result {stopped 1.8}
 
+test levers-stop-12 {a hold first met after the window's end takes no stop, so the next transient still runs whole} -body {
+    # M sits halfway until the window ends and reaches its own rail only on the last step, as a
+    # slow recovery would; without the gate the pause request would cut the second run short.
+    set vdd [dict get $spec corner supply]
+    set tdelay [dict get $spec pulse delay]
+    set tstop [expr {$tdelay + [dict get $spec cells amber_dlatch_1 window]}]
+    set strike [dict create state q0 nodes M polarity sink observe Q]
+    lassign [amber::deck::EarlyStop $stopped $latch $strike 0 $tdelay $tstop] stop_when read_end
+    set lines [list "* early stop at the window's end" ".subckt stand tie" \
+        "Vm m 0 PWL(0 0 $tdelay 0 [expr {$tdelay + 40e-12}] 0.9 $tstop 0.9 [expr {$tstop + 2e-12}] 0)" \
+        "Vmb mb 0 [expr {$vdd}]" ".ends" "Xdut 0 stand" "VQ Q 0 0" "Vau_time au_time 0 PWL(0 0 1 1)" \
+        ".control" "set num_threads=1"]
+    foreach run {1 2} {
+        lappend lines [string trimright $stop_when \n] "  tran 2p [expr {$tstop + 2e-12}] 0 2p" $read_end \
+            "echo result $run \$&au_tlast" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    set output [run_spice late [join $lines \n]\n]
+    set ends {}
+    foreach {- run time} [regexp -all -inline -line {^result (\d) (\S+)$} $output] {
+        lappend ends [expr {$time >= $tstop}]
+    }
+    list $ends [regexp -line {^error} $output]
+} -result {{1 1} 0}
+
 test levers-stop-9 {a combinational cell writes no stop and reads its output at the end of the window} -body {
     set inverter [dict get $cells amber_inv_1]
     set strike [dict create state a0 nodes Y polarity source observe Y]
@@ -107,7 +132,7 @@ test levers-stop-11 {the flip-flop's flip watches only the loop closed in the st
     set strike [dict create state l0 nodes S polarity source observe Q]
     set stop_when [lindex [amber::deck::EarlyStop $stopped $flop $strike 0 2e-11 5.2e-10] 0]
     split [string trim $stop_when] \n
-} -result {{stop when v(au_time) > 2e-11 when v(xdut.S) < 0.18 when v(xdut.SN) > 1.62} {  stop when v(au_time) > 1.2e-10 when v(xdut.M) > 1.62 when v(xdut.MB) < 0.18 when v(xdut.S) > 1.62 when v(xdut.SN) < 0.18}}
+} -result {{stop when v(au_time) > 2e-11 when v(au_time) < 5.2e-10 when v(xdut.S) < 0.18 when v(xdut.SN) > 1.62} {  stop when v(au_time) > 1.2e-10 when v(au_time) < 5.2e-10 when v(xdut.M) > 1.62 when v(xdut.MB) < 0.18 when v(xdut.S) > 1.62 when v(xdut.SN) < 0.18}}
 
 # Write a gradient table of two pairs on two variables and return its path
 # Each row is strike state variable minus nominal plus, in fC.

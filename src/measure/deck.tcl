@@ -474,8 +474,11 @@ proc amber::deck::EarlyStop {spec cell strike held tdelay tstop} {
     lassign [Conditions $cell $written $levels [list < $low] [list > $high]] flip flip_last
     lassign [Conditions $cell $checked $levels [list > $own_high] [list < $own_low]] hold hold_last
     set settle [number [expr {$tdelay + [dict get $early settle]}]]
-    set stop_when "  stop when v(au_time) > [number $tdelay] [join $flip]\n"
-    append stop_when "  stop when v(au_time) > $settle [join $hold]\n"
+    # A condition first met at the last time point would leave ngspice's pause request standing
+    # and interrupt the next transient at its start, so no stop is taken from the window's end on.
+    set before "when v(au_time) < [number $tstop]"
+    set stop_when "  stop when v(au_time) > [number $tdelay] $before [join $flip]\n"
+    append stop_when "  stop when v(au_time) > $settle $before [join $hold]\n"
 
     # Read a stopped transient from its last point, and a whole one at the end of the window
     set flipped [number [expr {$held ? 0.0 : $vdd}]]

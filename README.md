@@ -142,7 +142,7 @@ At 4 ps the state check just before the strike found an output of every combinat
 
 ### Early stop
 
-A bisection transient of a cell with a loop stops through ngspice's `stop when` breakpoints, which halt `tran` inside the `.control` loop; `delete all` clears them before the next run. A node `au_time`, driven by `PWL(0 0 1 1)`, stands for time in the conditions. The transient stops as a flip once, after the strike's start, every node of the loops that the state's phase closes lies past 90% of the supply towards its opposite rail. It stops as a hold once, 100 ps after the strike's start (two fall time constants), every loop node of the cell lies within 10% of the supply of its own rail. The deck then reads the outcome from the last time point, and a transient that stopped with neither condition true prints an error line, which fails the job. A transient that was not stopped is read at the end of the window as before. The flip condition watches only the closed loops, because the loop that the phase leaves open follows its input and not the stored bit (the master of the flip-flop with CLK low). A combinational cell never stops early, because its output follows the strike current until its window ends: a strike below Qcrit can push the output past 90% of the other rail at the current's peak and still let it recover by the end of the window.
+A bisection transient of a cell with a loop stops through ngspice's `stop when` breakpoints, which halt `tran` inside the `.control` loop; `delete all` clears them before the next run. A node `au_time`, driven by `PWL(0 0 1 1)`, stands for time in the conditions. The transient stops as a flip once, after the strike's start, every node of the loops that the state's phase closes lies past 90% of the supply towards its opposite rail. It stops as a hold once, 100 ps after the strike's start (two fall time constants), every loop node of the cell lies within 10% of the supply of its own rail. The deck then reads the outcome from the last time point, and a transient that stopped with neither condition true prints an error line, which fails the job. A transient that was not stopped is read at the end of the window as before. No stop is taken from the window's end on, because a condition first met at the last time point leaves ngspice's pause request standing, and the next `tran` of the bisection would then stop at its first point (`tests/levers.test`, levers-stop-12). The flip condition watches only the closed loops, because the loop that the phase leaves open follows its input and not the stored bit (the master of the flip-flop with CLK low). A combinational cell never stops early, because its output follows the strike current until its window ends: a strike below Qcrit can push the output past 90% of the other rail at the current's peak and still let it recover by the end of the window.
 
 ### Predicted bracket
 
