@@ -418,7 +418,7 @@ test sample-mc-1 {the failure count at each proof point agrees with a count made
         lappend results [expr {$failures == $recount && $count == $total}]
     }
     set results
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test sample-mc-2 {the Clopper-Pearson interval of each proof point agrees with scipy} -body {
     set arguments {}
@@ -438,7 +438,7 @@ for index in range(0, len(words), 4):
     good = abs(lower - low) <= 1e-3 * low and abs(upper - high) <= 1e-3 * high
     print(k, n, "agrees" if good else "differs: %g %g against %g %g" % (lower, upper, low, high))
 } {*}$arguments
-} -match regexp -result {^\d+ 200 agrees\n\d+ 200 agrees\n\d+ 200 agrees$}
+} -match regexp -result {^\d+ 200 agrees\n\d+ 200 agrees\n\d+ 200 agrees\n\d+ 200 agrees$}
 
 test sample-mc-4 {the latch's failure count at every strike is recounted from its table, and its interval agrees with scipy} -body {
     set arguments {}
@@ -539,6 +539,6 @@ test sample-sss-1 {the SSS report gives every proof strike a fit or a reason, wi
         lappend results [expr {$estimate && $beside && $interval == $estimated}]
     }
     set results
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 cleanupTests

@@ -52,7 +52,7 @@ test search-subset-1 {a subset keeps the proof points of its own cells, and nami
     list [lmap target [amber::search::targets $spec {amber_inv_4 amber_inv_1}] {lrange $target 0 1}] \
         [lmap target [amber::search::targets $spec amber_nand2_1] {lrange $target 0 1}] \
         [llength [amber::search::targets $spec {}]]
-} -result {{{amber_inv_1 {Y a0}} {amber_inv_1 {Y a1}}} {{amber_nand2_1 {Y b11}}} 3}
+} -result {{{amber_inv_1 {Y a0}} {amber_inv_1 {Y a1}}} {{amber_nand2_1 {Y b11}}} 4}
 
 test search-subset-2 {a subset with no proof point passes and says so, and a cell not in the spec fails naming it} -body {
     set out [scratch search-subset]
@@ -83,7 +83,7 @@ test search-proof-1 {the WCP p of every proof point lies inside its 200-sample M
         }
     }
     list [llength $points] [listed_misses wcp_proof $found]
-} -result {3 {{} {}}}
+} -result {4 {{} {}}}
 
 test search-proof-2 {importance sampling lies within a factor of 1.5 of the WCP p at every proof point} -body {
     set found {}
@@ -99,19 +99,22 @@ test search-proof-2 {importance sampling lies within a factor of 1.5 of the WCP 
 } -result {{} {}}
 
 test search-hand-1 {the design point from the gradient at the origin agrees within 5% of beta, and a swapped gradient sign fails} -body {
-    set rows {}
+    set found {}
+    set swapped_rows {}
     foreach point $points {
         set result [dict get $point search]
         set g0 [dict get $result g0]
         set gradient [dict get $result gradient0]
         set swapped [lmap component $gradient {expr {-$component}}]
-        puts [format "  %s: hand beta %.5g against %.5g" [item_of $point] \
-            [expr {$g0 / [amber::wcp::Norm $gradient]}] [dict get $result beta]]
-        lappend rows [hand_agrees $g0 $gradient [dict get $result beta] [dict get $result point]] \
-            [hand_agrees $g0 $swapped [dict get $result beta] [dict get $result point]]
+        set hand [expr {$g0 / [amber::wcp::Norm $gradient]}]
+        puts [format "  %s: hand beta %.5g against %.5g" [item_of $point] $hand [dict get $result beta]]
+        if {![hand_agrees $g0 $gradient [dict get $result beta] [dict get $result point]]} {
+            dict set found [item_of $point] [format "hand beta %.4g against the search's %.4g" $hand [dict get $result beta]]
+        }
+        lappend swapped_rows [hand_agrees $g0 $swapped [dict get $result beta] [dict get $result point]]
     }
-    set rows
-} -result {1 0 1 0 1 0}
+    list [listed_misses wcp_hand $found] $swapped_rows
+} -result {{{} {}} {0 0 0 0}}
 
 test search-dominant-1 {the dominant devices at amber_nand2_1 Y b11 are both series nfets} -body {
     set point [lindex $points [lsearch -exact [lmap point $points {item_of $point}] amber_nand2_1_y_b11]]
@@ -133,7 +136,7 @@ puts "search.test: differences, a zero gradient and the iteration limit on amber
 
 # Prepare the nominal Qcrit and plan of the proof cells
 lassign [amber::sample::Prepare wcp [amber::sample::Options wcp [list -out [scratch search-prepare] -jobs 2]] \
-    {amber_inv_1 amber_nand2_1}] spec plan nominal sampled
+    {amber_inv_1 amber_nand2_1 amber_dlatch_1}] spec plan nominal sampled
 amber::sample::destroy $sampled
 
 test search-difference-1 {central differences at h and 2h agree within 2% at each proof point} -body {
@@ -160,7 +163,7 @@ test search-difference-1 {central differences at h and 2h agree within 2% at eac
         lappend rows [expr {$share <= 0.02}]
     }
     set rows
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test search-zero-1 {a step too small for the bisection gives a zero gradient and reads not estimated} -body {
     set result [amber::search::walk $spec $cells $models $plan $nominal amber_inv_1 {Y a0} 13.9e-15 2 {step 1e-9}]

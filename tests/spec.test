@@ -176,7 +176,7 @@ test spec-1.1 {the shipped spec loads with its values in SI units} -body {
     tt 1.8 25.0 5e-12 5e-11 2e-11 2e-12 {relative 0.03 absolute 1e-16} \
     {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
     {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1} 6e-14 2.4e-13 2e-17 5e-11 \
-    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 predict 3.0 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1}}]
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 predict 3.0 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_counts {amber_dlatch_1 50}}]
 
 test spec-1.2 {the shipped spec lists its strikes in file order} -body {
     set spec [amber::spec::load [amber::spec::default_file]]
@@ -352,7 +352,7 @@ test spec-5.5 {sample counts must be positive integers without units} -body {
         [variant_error mc_fraction {11 {samples -mc 2.5 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [variant_error mc_unit {11 {samples -mc 200x -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [dict get [variant_spec seed_zero {11 {samples -mc 1 -sss_scales {2} -sss_count 1 -wcp_starts 1 -seed 0}}] samples]
-} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0 mc_cells {} sss_cells {}}}
+} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0 mc_cells {} sss_cells {} sss_counts {}}}
 
 test spec-5.6 {scales must be at least 2, unique and ascending} -body {
     list [variant_error scale_one {11 {samples -mc 200 -sss_scales {1 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
@@ -372,7 +372,7 @@ test spec-5.8 {the sample bracket lies strictly between 0% and 100% and the boot
         [variant_error bracket_bare [list 11 "$line -bracket 10"]] \
         [variant_error bootstrap_zero [list 11 "$line -bootstrap 0"]] \
         [dict get [variant_spec bracket_edges [list 11 "$line -bracket 99.9% -bootstrap 1"]] samples]
-} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999 mc_cells {} sss_cells {}}}
+} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999 mc_cells {} sss_cells {} sss_counts {}}}
 
 test spec-5.10 {the sampled cells are struck cells of the spec, each named once} -body {
     set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}
@@ -582,6 +582,15 @@ test spec-5.9 {the predicted bracket spans 1x to 10x of the residual, and a valu
         [dict get [variant_spec predict_one [list 11 "$line -predict 1x"]] samples predict] \
         [dict get [variant_spec predict_ten [list 11 "$line -predict 10x"]] samples predict]
 } -result {{{AMBER SPEC} {FILE:11: -predict 0.99x must lie from 1x to 10x}} {{AMBER SPEC} {FILE:11: -predict 10.01x must lie from 1x to 10x}} {{AMBER SPEC} {FILE:11: -predict "3" has no unit, expected a ratio in x}} 1.0 10.0}
+
+test spec-5.12 {an SSS count of a cell must name a cell of -sss_cells and a count of at least 1} -body {
+    set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1 -sss_cells {amber_inv_1}}
+    list [dict get [variant_spec counts_good [list 11 "$line -sss_counts {amber_inv_1 1}"]] samples sss_counts] \
+        [dict get [variant_spec counts_none [list 11 $line]] samples sss_counts] \
+        [variant_error counts_zero [list 11 "$line -sss_counts {amber_inv_1 0}"]] \
+        [variant_error counts_other [list 11 "$line -sss_counts {amber_nand2_1 50}"]] \
+        [variant_error counts_odd [list 11 "$line -sss_counts {amber_inv_1}"]]
+} -result {{amber_inv_1 1} {} {{AMBER SPEC} {FILE:11: -sss_counts amber_inv_1 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -sss_counts names amber_nand2_1, which -sss_cells does not list}} {{AMBER SPEC} {FILE:11: -sss_counts "amber_inv_1" must be pairs of a cell name and a count}}}
 
 test spec-5.10 {the early stop is read into shares of the supply and a time, and is empty when not given} -body {
     list [dict get [variant_spec early [list 12 "early_stop -flip 90% -hold 10% -settle 100ps"]] early_stop] \

@@ -406,7 +406,7 @@ proc amber::spec::read_disagree_factor {args} {
 proc amber::spec::read_samples {args} {
     variable reading
     Once samples
-    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells}]
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells -sss_counts}]
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
@@ -450,6 +450,22 @@ proc amber::spec::read_samples {args} {
                 Error "-$key names $name twice"
             }
             dict lappend samples $key $name
+        }
+    }
+
+    # Read the SSS counts of the cells that differ from -sss_count
+    dict set samples sss_counts {}
+    if {[dict exists $options -sss_counts]} {
+        set text [dict get $options -sss_counts]
+        if {[catch {dict size $text} size] || $size == 0} {
+            Error "-sss_counts \"$text\" must be pairs of a cell name and a count"
+        }
+        dict for {name value} $text {
+            Name -sss_counts $name
+            if {$name ni [dict get $samples sss_cells]} {
+                Error "-sss_counts names $name, which -sss_cells does not list"
+            }
+            dict set samples sss_counts $name [Count "-sss_counts $name" $value 1]
         }
     }
     dict set reading spec samples $samples

@@ -579,6 +579,17 @@ proc amber::sample::mc {args} {
     return [Finish $id mc $plan $options $lines $results $started]
 }
 
+# Return the SSS count of a cell: the command's -samples, else the cell's own count, else the spec's
+proc amber::sample::Count {options samples name} {
+    if {[dict get $options -samples] ne ""} {
+        return [dict get $options -samples]
+    }
+    if {[dict exists $samples sss_counts $name]} {
+        return [dict get $samples sss_counts $name]
+    }
+    return [dict get $samples sss_count]
+}
+
 # Run scaled-sigma sampling on the cell decks and return the report
 proc amber::sample::sss {args} {
     set options [Options sss $args]
@@ -599,7 +610,6 @@ proc amber::sample::sss {args} {
         Fail "[dict get $spec file]: the samples entry needs -bootstrap, the refit count of SSS on cell decks"
     }
     lassign [Prepare sss $options $names] spec plan nominal id
-    set count [expr {[dict get $options -samples] ne "" ? [dict get $options -samples] : [dict get $samples sss_count]}]
     set seed [expr {[dict get $options -seed] ne "" ? [dict get $options -seed] : [dict get $samples seed]}]
     set scales [dict get $samples sss_scales]
     set refits [dict get $samples bootstrap]
@@ -607,10 +617,12 @@ proc amber::sample::sss {args} {
     file delete -force [file join $out report.txt]
 
     # Sample every scale of every pair, with the Monte Carlo interval beside it
-    set lines [list [format "Scaled-sigma sampling on cell decks: %d samples at each scale %s, seed %d, streams %s" \
-        $count [join $scales {, }] $seed [join [lmap scale $scales {amber::sss::stream_of $scale}] {, }]]]
+    set counted [join [lmap name [dict keys $plan] {format "%s %d" $name [Count $options $samples $name]}] {, }]
+    set lines [list [format "Scaled-sigma sampling on cell decks: samples at each scale %s (%s), seed %d, streams %s" \
+        [join $scales {, }] $counted $seed [join [lmap scale $scales {amber::sss::stream_of $scale}] {, }]]]
     set results {}
     foreach {name pair kind qspec} [judged $spec $plan] {
+        set count [Count $options $samples $name]
         set state [state $id $name $pair $qspec]
         set counts {}
         foreach scale $scales {
