@@ -7,6 +7,7 @@ let au_q = au_hi
 let au_grow = 0
 let au_steps = 0
 let au_none = 0
+let au_lost = 0
 let au_flip = 0
 let au_checked = 0
 let au_amp = 0
@@ -16,6 +17,9 @@ let au_amp = 0
 repeat @RISES@
   let au_q = au_hi
 @RUN@
+  if au_lost eq 1
+    break
+  end
   if au_flip eq 1
     break
   end
@@ -31,22 +35,23 @@ repeat @RISES@
   end
   let au_grow = au_grow + 1
 end
-if au_flip eq 0
-  if au_none eq 0
-    echo error: strike @STRIKE@ @STATE@ neither flipped nor reached qmax
-  end
+if au_flip + au_none + au_lost eq 0
+  echo error: strike @STRIKE@ @STATE@ neither flipped nor reached qmax
 end
 
 * lower the bottom until the strike holds, unless the top was raised
-if au_none eq 0
+* A strike that still flips at a bottom of zero flips at no charge and is lost.
+if au_none + au_lost eq 0
   if au_grow eq 0
     repeat @FALLS@
-      if au_lo le 0
-        break
-      end
       let au_q = au_lo
 @RUN@
       if au_flip eq 0
+        break
+      end
+      if au_lo le 0
+        echo lost: strike @STRIKE@ @STATE@ flips at no charge
+        let au_lost = 1
         break
       end
       let au_hi = au_lo
@@ -61,7 +66,7 @@ if au_none eq 0
 end
 
 * halve the bracket down to the resolution
-if au_none eq 0
+if au_none + au_lost eq 0
   repeat @STEPS@
     if au_hi - au_lo le @RESOLUTION@
       break
@@ -78,12 +83,17 @@ if au_none eq 0
   let au_q = (au_lo + au_hi) / 2
 end
 @CLEAR_AMPLITUDE@
-if au_none eq 1
-  echo qcrit @STRIKE@ @STATE@ = none
-  echo bracket @STRIKE@ @STATE@ = $&au_hi none 0
+if au_lost eq 1
+  echo qcrit @STRIKE@ @STATE@ = lost
+  echo bracket @STRIKE@ @STATE@ = $&au_q lost 0
 else
-  echo qcrit @STRIKE@ @STATE@ = $&au_q
-  echo bracket @STRIKE@ @STATE@ = $&au_lo $&au_hi $&au_steps
+  if au_none eq 1
+    echo qcrit @STRIKE@ @STATE@ = none
+    echo bracket @STRIKE@ @STATE@ = $&au_hi none 0
+  else
+    echo qcrit @STRIKE@ @STATE@ = $&au_q
+    echo bracket @STRIKE@ @STATE@ = $&au_lo $&au_hi $&au_steps
+  end
 end
 echo widen @STRIKE@ @STATE@ = $&au_grow
 let au_done = au_done + 3

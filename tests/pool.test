@@ -595,7 +595,7 @@ test pool-refuse-9 {-jobs 0 is refused} -body {
 
 test pool-refuse-10 {an unknown option is refused} -body {
     pool_run [scratch pool-refuse-10] [list [job [case_deck good] good]] -threads 2
-} -returnCodes error -result {pool: unknown option '-threads', expected -jobs, -cache, -runs or -progress}
+} -returnCodes error -result {pool: unknown option '-threads', expected -jobs, -cache, -runs, -progress or -failed}
 
 # Fail on every progress event
 proc broken_progress {args} {

@@ -340,8 +340,8 @@ test sample-none-1 {a strike reading none is no failure, and the table prints no
     set table [amber::sample::table $id amber_inv_1 test]
     amber::sample::destroy $id
     list [expr {[lindex $values 0] > 0}] [expr {[lindex $other 0] < 0}] \
-        [lrange [split [lindex [split [string trim $table] \n] end] \t] end-1 end]
-} -result {1 1 {none 20}}
+        [lrange [split [lindex [split [string trim $table] \n] end] \t] end-2 end]
+} -result {1 1 {none 20 0}}
 
 test sample-none-2 {a sample deck whose strike does not flip by qmax prints none, and the job passes} -body {
     set cell [dict get $cells amber_inv_1]
@@ -408,9 +408,12 @@ test sample-mc-1 {the failure count at each proof point agrees with a count made
             if {[dict get $row estimator] ne "mc"} {
                 continue
             }
-            incr total
             set value [dict get $row qcrit_${strike}_${state}_fC]
-            if {$value ne "none" && $value * 1e-15 < [dict get $proof qspec]} {
+            if {$value eq "failed"} {
+                continue
+            }
+            incr total
+            if {$value eq "lost" || ($value ne "none" && $value * 1e-15 < [dict get $proof qspec])} {
                 incr recount
             }
         }
@@ -425,7 +428,7 @@ test sample-mc-2 {the Clopper-Pearson interval of each proof point agrees with s
     foreach proof [dict get $spec proofs] {
         set words [report_line [dict get $proof cell] [join [dict get $proof nodes] +] [dict get $proof state] proof]
         lassign [split [lindex $words 5] /] failures count
-        lappend arguments $failures $count [lindex $words 7] [lindex $words 9]
+        lappend arguments $failures $count [lindex $words 8] [lindex $words 10]
     }
     python_check {
 import sys
@@ -440,7 +443,7 @@ for index in range(0, len(words), 4):
 } {*}$arguments
 } -match regexp -result {^\d+ 200 agrees\n\d+ 200 agrees\n\d+ 200 agrees\n\d+ 200 agrees$}
 
-test sample-mc-4 {the latch's failure count at every strike is recounted from its table, and its interval agrees with scipy} -body {
+test sample-mc-4 {the latch's failure and lost counts at every strike are recounted from its table, and its interval agrees with scipy} -body {
     set arguments {}
     set results {}
     set qspec [amber::spec::qspec $spec amber_dlatch_1]
@@ -450,20 +453,29 @@ test sample-mc-4 {the latch's failure count at every strike is recounted from it
         set words [report_line amber_dlatch_1 $node $state spec]
         lassign [split [lindex $words 5] /] failures count
         set recount 0
+        set lost 0
         set total 0
         foreach row [read_table [file join $mc_out amber_dlatch_1.tsv]] {
             if {[dict get $row estimator] ne "mc"} {
                 continue
             }
-            incr total
             set value [dict get $row qcrit_${node}_${state}_fC]
-            if {$value ne "none" && $value * 1e-15 < $qspec} {
+            if {$value eq "failed"} {
+                continue
+            }
+            incr total
+            if {$value eq "lost"} {
+                incr lost
+            }
+            if {$value eq "lost" || ($value ne "none" && $value * 1e-15 < $qspec)} {
                 incr recount
             }
         }
-        puts "  amber_dlatch_1 $node $state at [amber::units::format_fc $qspec] fC: report $failures/$count, table $recount/$total"
-        lappend results [expr {$failures == $recount && $count == $total && $total == [dict get $spec samples mc]}]
-        lappend arguments $failures $count [lindex $words 7] [lindex $words 9]
+        puts "  amber_dlatch_1 $node $state at [amber::units::format_fc $qspec] fC: report $failures/$count,\
+            [lindex $words 6] lost, table $recount/$total, $lost lost"
+        lappend results [expr {$failures == $recount && $count == $total && $total == [dict get $spec samples mc]
+            && [lindex $words 6] == $lost}]
+        lappend arguments $failures $count [lindex $words 8] [lindex $words 10]
     }
     lappend results [python_check {
 import sys

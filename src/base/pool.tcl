@@ -191,7 +191,7 @@ proc amber::pool::Parse {lines names} {
         set keys [regexp -all -inline {\S+} $keys]
         set values [regexp -all -inline {\S+} $values]
         foreach item $values {
-            if {[catch {value $item}]} {
+            if {$item ne "lost" && [catch {value $item}]} {
                 Reject "value '$item' is not a number in line '$line'"
             }
         }
@@ -350,11 +350,11 @@ proc amber::pool::Start {id key} {
         WriteText [file join $dir .spiceinit] [join [Spiceinit $deck] \n]\n
         Link $dir
     } message]} {
-        Failed $id $key "cannot prepare the run folder: $message"
+        Failed $id $key run "cannot prepare the run folder: $message"
         return
     }
     if {$state(ngspice) eq ""} {
-        Failed $id $key "ngspice was not found on PATH"
+        Failed $id $key run "ngspice was not found on PATH"
         return
     }
 
@@ -366,7 +366,7 @@ proc amber::pool::Start {id key} {
     } message]} {
         cd $home
         Unlink $dir
-        Failed $id $key "cannot start ngspice: $message"
+        Failed $id $key run "cannot start ngspice: $message"
         return
     }
     cd $home
@@ -414,10 +414,11 @@ proc amber::pool::Readable {id key chan} {
         }
     }
     incr state(running) -1
-    if {[catch {Unlink [file join $state(runs) $key]} message] && $status eq ""} {
-        set status "cannot remove the models link: $message"
+    if {[catch {Unlink [file join $state(runs) $key]} message]} {
+        Failed $id $key run "cannot remove the models link: $message"
+    } else {
+        Finish $id $key $state(lines,$key) $status
     }
-    Finish $id $key $state(lines,$key) $status
     unset state(lines,$key)
     set state(wake) 1
 }
@@ -427,15 +428,25 @@ proc amber::pool::Finish {id key lines status} {
     upvar #0 [namespace current]::call$id state
     set dir [file join $state(runs) $key]
     set entry [file join $state(cache) $key]
+    if {[catch {WriteText [file join $dir out.log] [join $lines \n]\n} reason]} {
+        Failed $id $key run $reason
+        return
+    }
+
+    # Judge what the deck printed
     if {[catch {
-        WriteText [file join $dir out.log] [join $lines \n]\n
         set first $state(job,[lindex $state(jobs,$key) 0])
         set parsed [Analyse $lines $status [dict get $first records]]
         foreach index $state(jobs,$key) {
             Accept $state(job,$index) [lindex $parsed 0]
         }
+    } reason]} {
+        Failed $id $key deck [regsub {^pool: } $reason {}]
+        return
+    }
 
-        # Publish the result file, then the whole folder, each with one rename
+    # Publish the result file, then the whole folder, each with one rename
+    if {[catch {
         set part [file join $dir result.part]
         WriteText $part [ResultText $key {*}$parsed]
         file rename -force $part [file join $dir result]
@@ -446,7 +457,7 @@ proc amber::pool::Finish {id key lines status} {
             file rename $dir $entry
         }
     } reason]} {
-        Failed $id $key [regsub {^pool: } $reason {}]
+        Failed $id $key run [regsub {^pool: } $reason {}]
         return
     }
     foreach index $state(jobs,$key) {
@@ -456,31 +467,38 @@ proc amber::pool::Finish {id key lines status} {
 }
 
 # Mark a failed run against every job that shares its deck
-proc amber::pool::Failed {id key reason} {
+# kind is deck when ngspice ran and its output was refused, and run when the pool itself failed.
+proc amber::pool::Failed {id key kind reason} {
     upvar #0 [namespace current]::call$id state
     set dir [file join $state(runs) $key]
     foreach index $state(jobs,$key) {
         set label [dict get $state(job,$index) label]
-        set state(failure,$index) [list $label $dir $reason]
+        set state(failure,$index) [list $label $dir $reason $kind]
         Progress $id failed $label $key
     }
 }
 
 # Run decks through ngspice, using the cache where it can
+# With -failed return, a job whose deck ran but printed an error or a missing or refused record
+# gives the dict key, label, dir and failed (the reason) in its place instead of failing the call.
 proc amber::pool::run {jobs args} {
     variable calls
 
     # Read the options
     set options [dict create -jobs {} -cache [amber::path build cache] \
-            -runs [amber::path build run] -progress {}]
+            -runs [amber::path build run] -progress {} -failed raise]
     if {[llength $args] % 2 != 0} {
         Fail "options must come in pairs, got '$args'"
     }
     foreach {name value} $args {
         if {![dict exists $options $name]} {
-            Fail "unknown option '$name', expected -jobs, -cache, -runs or -progress"
+            Fail "unknown option '$name', expected -jobs, -cache, -runs, -progress or -failed"
         }
         dict set options $name $value
+    }
+    set failed [dict get $options -failed]
+    if {$failed ni {raise return}} {
+        Fail "-failed must be raise or return, got '$failed'"
     }
     set limit [dict get $options -jobs]
     if {$limit eq ""} {
@@ -575,11 +593,16 @@ proc amber::pool::run {jobs args} {
             }
         }
 
-        # Report every failed job in job order
+        # Report every failed job in job order, or return those whose decks failed
         set failures {}
         for {set index 0} {$index < $total} {incr index} {
             if {[info exists state(failure,$index)]} {
-                lassign $state(failure,$index) label dir reason
+                lassign $state(failure,$index) label dir reason kind
+                if {$failed eq "return" && $kind eq "deck"} {
+                    set state(result,$index) [dict create key [dict get $state(job,$index) key] \
+                        label $label dir $dir failed $reason]
+                    continue
+                }
                 lappend failures "  $label: $reason (run folder $dir)"
             }
         }

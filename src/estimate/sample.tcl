@@ -48,7 +48,7 @@ proc amber::sample::mismatch {variables point} {
     return $result
 }
 
-# Refuse sample deck records that do not answer every pair with a widening count
+# Refuse sample deck records that do not answer every pair with a Qcrit, none or lost and a widening count
 proc amber::sample::check {expect records} {
     set rest {}
     set widen {}
@@ -78,15 +78,48 @@ proc amber::sample::check {expect records} {
             Reject "no widen line for $pair"
         }
     }
+
+    # Hold every Qcrit to a number, none or lost, and a lost one to a bracket that ends lost
+    set found {}
+    foreach record $rest {
+        lassign $record name keys values
+        dict set found $name $keys $values
+    }
+    dict for {pair values} [dict get $found qcrit] {
+        set value [lindex $values 0]
+        if {$value ni {none lost} && [catch {amber::pool::value $value}]} {
+            Reject "value '$value' is not a number, none or lost in line 'qcrit [join $pair] = $value'"
+        }
+        set bracket [dict get $found bracket $pair]
+        set line "bracket [join $pair] = [join $bracket]"
+        lassign $bracket low high
+        if {[catch {amber::pool::value $low}]} {
+            Reject "value '$low' is not a number in line '$line'"
+        }
+        if {$high ni {none lost} && [catch {amber::pool::value $high}]} {
+            Reject "value '$high' is not a number, none or lost in line '$line'"
+        }
+        if {($value eq "lost") != ($high eq "lost")} {
+            Reject "qcrit [join $pair] is '$value' but its bracket ends at '$high'"
+        }
+    }
 }
 
-# Read the Qcrit of every pair from a sample deck's result
+# Read the Qcrit of every pair from a sample deck's result, a number, none or lost
 proc amber::sample::values {entry} {
     set result [dict create]
     dict for {pair values} [amber::pool::records $entry qcrit] {
-        dict set result $pair [amber::pool::value [lindex $values 0]]
+        dict set result $pair [Value [lindex $values 0]]
     }
     return $result
+}
+
+# Convert one printed Qcrit
+proc amber::sample::Value {text} {
+    if {$text eq "lost"} {
+        return lost
+    }
+    return [amber::pool::value $text]
 }
 
 # Read the Qcrit, bracket and widening records of every pair from a sample deck's result
@@ -98,7 +131,7 @@ proc amber::sample::Records {entry} {
         }
     }
     dict for {pair record} $result {
-        dict set result $pair qcrit [amber::pool::value [lindex [dict get $record qcrit] 0]]
+        dict set result $pair qcrit [Value [lindex [dict get $record qcrit] 0]]
     }
     return $result
 }
@@ -107,7 +140,13 @@ proc amber::sample::Records {entry} {
 proc amber::sample::records {id name points} {
     upvar #0 [namespace current]::run$id run
     measure $id $name $points
-    return [lmap point $points {set run(records,$run(point,$name,$point))}]
+    return [lmap point $points {
+        set key $run(point,$name,$point)
+        if {[info exists run(failed,$key)]} {
+            Fail "deck $key of $name failed, so it has no records: $run(failed,$key)"
+        }
+        set run(records,$key)
+    }]
 }
 
 # Create a sampling run over some cells
@@ -173,30 +212,56 @@ proc amber::sample::context {id estimator scale seed stream} {
 
 # Return a limit state g(z) = Qcrit(z) - Qspec for one pair of a cell
 # A strike that does not flip at qmax gives qmax - Qspec, a lower bound of g that only
-# its sign may be read from.
+# its sign may be read from. A lost strike counts as a Qcrit of 0. The state also tells
+# the Monte Carlo count which points were lost and which decks failed.
 proc amber::sample::state {id name pair qspec} {
     upvar #0 [namespace current]::run$id run
     if {$pair ni $run(pairs,$name)} {
         Fail "$name has no sampled strike [join $pair]"
     }
-    return [amber::limit::create "$name [join $pair] at [amber::units::format_fc $qspec] fC" \
+    set state [amber::limit::create "$name [join $pair] at [amber::units::format_fc $qspec] fC" \
         $run(variables,$name) [list amber::sample::Evaluate $id $name $pair $qspec]]
+    dict set state outcomes [list amber::sample::Outcomes $id $name $pair $qspec]
+    return $state
 }
 
 # Evaluate g at a list of points
 proc amber::sample::Evaluate {id name pair qspec points} {
     upvar #0 [namespace current]::run$id run
-    set qmax [dict get $run(spec) cells $name qmax]
     set values {}
-    foreach measured [measure $id $name $points] {
-        set qcrit [dict get $measured $pair]
-        if {$qcrit eq "none"} {
-            lappend values [expr {$qmax - $qspec}]
-        } else {
-            lappend values [expr {$qcrit - $qspec}]
+    foreach outcome [Outcomes $id $name $pair $qspec $points] {
+        lassign $outcome kind value
+        if {$kind eq "failed"} {
+            Fail "deck $value of $name failed, so g of [join $pair] has no value there: $run(failed,$value)"
         }
+        lappend values $value
     }
     return $values
+}
+
+# Return the kind and value of g at each point: measured and g, lost and g, or failed and the deck key
+proc amber::sample::Outcomes {id name pair qspec points} {
+    upvar #0 [namespace current]::run$id run
+    set qmax [dict get $run(spec) cells $name qmax]
+    set outcomes {}
+    foreach measured [measure $id $name $points] point $points {
+        set qcrit [dict get $measured $pair]
+        switch -- $qcrit {
+            none {
+                lappend outcomes [list measured [expr {$qmax - $qspec}]]
+            }
+            lost {
+                lappend outcomes [list lost [expr {0.0 - $qspec}]]
+            }
+            failed {
+                lappend outcomes [list failed $run(point,$name,$point)]
+            }
+            default {
+                lappend outcomes [list measured [expr {$qcrit - $qspec}]]
+            }
+        }
+    }
+    return $outcomes
 }
 
 # Measure every pair of a cell at a list of points, running only the decks not yet read
@@ -237,16 +302,30 @@ proc amber::sample::measure {id name points} {
         set started [clock milliseconds]
         set before $run(cached)
         puts stderr "$run(label): [llength $jobs] decks of $name to the pool"
-        set results [amber::pool::run $jobs {*}$options]
-        puts stderr [format "%s: %d decks of %s done, %d from the cache, in %.1f s" $run(label) [llength $jobs] $name \
-            [expr {$run(cached) - $before}] [expr {([clock milliseconds] - $started) / 1000.0}]]
+        set results [amber::pool::run $jobs -failed return {*}$options]
+        set failed 0
         foreach key $wanted result $results {
             if {[dict get $result key] ne $key} {
                 Fail "the pool returned deck [dict get $result key] for deck $key"
             }
+
+            # Keep a failed deck's reason, and mark its pairs so that no count takes them
+            if {[dict exists $result failed]} {
+                incr failed
+                set run(failed,$key) [dict get $result failed]
+                set run(result,$key) [dict create]
+                foreach pair $run(pairs,$name) {
+                    dict set run(result,$key) $pair failed
+                }
+                puts stderr "$run(label): deck $key of $name failed: [dict get $result failed]"
+                continue
+            }
             set run(result,$key) [values $result]
             set run(records,$key) [Records $result]
         }
+        puts stderr [format "%s: %d decks of %s done, %d from the cache, %d failed, in %.1f s" $run(label) \
+            [llength $jobs] $name [expr {$run(cached) - $before}] $failed \
+            [expr {([clock milliseconds] - $started) / 1000.0}]]
         incr run(decks,$name) [llength $jobs]
         incr run(ran,$name) [expr {[llength $jobs] - ($run(cached) - $before)}]
         if {$run(cached) - $before < [llength $jobs]} {
@@ -361,6 +440,8 @@ proc amber::sample::counts {id name} {
 }
 
 # Write the per-sample table of one cell
+# A Qcrit reads none, lost or failed where the deck printed no number, and the last column
+# counts the pairs that the sample lost.
 proc amber::sample::table {id name command} {
     upvar #0 [namespace current]::run$id run
     set pairs $run(pairs,$name)
@@ -368,6 +449,7 @@ proc amber::sample::table {id name command} {
     foreach pair $pairs {
         lappend header "qcrit_[join $pair _]_fC"
     }
+    lappend header lost
     set lines [list "# Samples of $name, written by $command" [join $header \t]]
     dict for {row entry} $run(rows,$name) {
         lassign $entry key point
@@ -376,13 +458,32 @@ proc amber::sample::table {id name command} {
             lappend line [format %.6f $value]
         }
         set measured $run(result,$key)
+        set lost 0
         foreach pair $pairs {
             set qcrit [dict get $measured $pair]
-            lappend line [expr {$qcrit eq "none" ? "none" : [amber::units::format_fc $qcrit]}]
+            if {$qcrit eq "lost"} {
+                incr lost
+            }
+            lappend line [expr {$qcrit in {none lost failed} ? $qcrit : [amber::units::format_fc $qcrit]}]
         }
+        lappend line $lost
         lappend lines [join $line \t]
     }
     return [join $lines \n]\n
+}
+
+# Return the key and reason of every failed deck among the rows of an estimator and scale
+proc amber::sample::failed_decks {id name estimator scale} {
+    upvar #0 [namespace current]::run$id run
+    set result {}
+    dict for {row entry} $run(rows,$name) {
+        set key [lindex $entry 0]
+        if {[lindex $row 0] eq $estimator && [lindex $row 1] == $scale && [info exists run(failed,$key)]
+                && ![dict exists $result $key]} {
+            dict set result $key $run(failed,$key)
+        }
+    }
+    return $result
 }
 
 # Return the Qcrit values of one pair over the rows of an estimator and scale
@@ -501,12 +602,15 @@ proc amber::sample::Budget {id command plan jobs} {
 }
 
 # Write the mean and sigma of amber_inv_1's Monte Carlo Qcrit for the signoff sampler bench
+# The decks that failed are left out, as the Monte Carlo count leaves them out.
 proc amber::sample::sampler_text {id} {
     set lines [list "* Monte Carlo Qcrit of amber_inv_1 in fC, written by bin/amber-upset mc"]
     foreach state {a0 a1} {
-        set values [column $id amber_inv_1 [list Y $state] mc 1]
-        if {"none" in $values} {
-            Fail "amber_inv_1 Y $state reads none in a Monte Carlo sample, so its mean is not defined"
+        set values [lsearch -all -inline -exact -not [column $id amber_inv_1 [list Y $state] mc 1] failed]
+        foreach word {none lost} {
+            if {$word in $values} {
+                Fail "amber_inv_1 Y $state reads $word in a Monte Carlo sample, so its mean is not defined"
+            }
         }
         lassign [amber::stats::moments [lmap value $values {expr {$value * 1e15}}]] mean sigma
         lappend lines ".param au_mc_amber_inv_1_y_${state}_mean = [format %.6g $mean]"
@@ -520,20 +624,43 @@ proc amber::sample::sampler_text {id} {
 proc amber::sample::Spread {id name pair} {
     set values [column $id $name $pair mc 1]
     set numbers [lmap value $values {
-        if {$value eq "none"} continue
+        if {$value in {none lost failed}} continue
         expr {$value * 1e15}
     }]
-    set none [expr {[llength $values] - [llength $numbers]}]
+    set words {}
+    foreach word {none lost failed} {
+        set found [llength [lsearch -all -exact $values $word]]
+        if {$found > 0} {
+            lappend words "$word in $found"
+        }
+    }
     if {[llength $numbers] < 2} {
-        return "Qcrit read none in $none of [llength $values] samples"
+        return "Qcrit read a number in [llength $numbers] of [llength $values] samples ([join $words {, }])"
     }
     lassign [amber::stats::moments $numbers] mean sigma
     set text [format "Qcrit mean %.4g fC, sigma %.4g fC, least %.4g fC" $mean $sigma \
         [tcl::mathfunc::min {*}$numbers]]
-    if {$none > 0} {
-        append text ", none in $none samples"
+    if {[llength $words] > 0} {
+        append text ", [join $words {, }] samples"
     }
     return $text
+}
+
+# Return the report lines that name the failed decks of each cell under an estimator and scale
+proc amber::sample::Failed {id plan estimator scale what} {
+    set lines {}
+    dict for {name strikes} $plan {
+        set failed [failed_decks $id $name $estimator $scale]
+        if {[dict size $failed] == 0} {
+            continue
+        }
+        set drawn [llength [column $id $name [lindex [pairs $id $name] 0] $estimator $scale]]
+        lappend lines "$name: [dict size $failed] of $drawn $what decks failed in ngspice and are not counted"
+        dict for {key reason} $failed {
+            lappend lines "  $key: [lindex [split $reason \n] 0]"
+        }
+    }
+    return $lines
 }
 
 # Run brute Monte Carlo on the cell decks and return the report
@@ -551,7 +678,7 @@ proc amber::sample::mc {args} {
     set lines [list [format "Monte Carlo on cell decks: %d samples per cell, seed %d, stream %d, bracket %s%% of nominal" \
         $count $seed $amber::mc::stream [format %g [expr {100.0 * [dict get $samples bracket]}]]]]
     lappend lines ""
-    set header [format "%-14s %-6s %-5s %-5s %8s %9s %10s  %s" cell strike state limit "Qspec fC" failures p \
+    set header [format "%-14s %-6s %-5s %-5s %8s %9s %5s %10s  %s" cell strike state limit "Qspec fC" failures lost p \
         "95% interval (Clopper-Pearson)"]
     lappend lines $header [string repeat - [string length $header]]
     set results {}
@@ -559,12 +686,21 @@ proc amber::sample::mc {args} {
         context $id mc 1 $seed $amber::mc::stream
         set result [amber::mc::run [state $id $name $pair $qspec] $count $seed]
         lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec]]
-        lappend lines [format "%-14s %-6s %-5s %-5s %8s %9s %10.4g  %.4g .. %.4g" $name {*}$pair $kind \
-            [amber::units::format_fc $qspec] "[dict get $result failures]/$count" \
-            [dict get $result p] [dict get $result lower] [dict get $result upper]]
+        set line [format "%-14s %-6s %-5s %-5s %8s %9s %5d" $name {*}$pair $kind [amber::units::format_fc $qspec] \
+            "[dict get $result failures]/[dict get $result count]" [dict get $result lost]]
+        if {[dict get $result count] == 0} {
+            append line "  not estimated, because every deck failed"
+        } else {
+            append line [format " %10.4g  %.4g .. %.4g" [dict get $result p] [dict get $result lower] [dict get $result upper]]
+        }
+        lappend lines $line
     }
 
-    # Describe the spread and the runs
+    # Name the failed decks, then describe the spread and the runs
+    set failed [Failed $id $plan mc 1 "Monte Carlo"]
+    if {[llength $failed] > 0} {
+        lappend lines "" {*}$failed
+    }
     lappend lines ""
     dict for {name strikes} $plan {
         foreach pair [pairs $id $name] {
@@ -625,20 +761,36 @@ proc amber::sample::sss {args} {
         set count [Count $options $samples $name]
         set state [state $id $name $pair $qspec]
         set counts {}
+        set lost {}
+        set left {}
         foreach scale $scales {
             context $id sss $scale $seed [amber::sss::stream_of $scale]
-            lappend counts [amber::mc::failures $state $count $scale $seed [amber::sss::stream_of $scale]]
+            set tally [amber::mc::tally $state $count $scale $seed [amber::sss::stream_of $scale]]
+            lappend counts [dict get $tally failures]
+            lappend lost [dict get $tally lost]
+            if {[llength [dict get $tally failed]] > 0} {
+                dict set left $scale [dict get $tally failed]
+            }
         }
-        set result [amber::sss::estimate $scales $counts $count $refits $seed]
+        set result [amber::sss::estimate $scales $counts $count $refits $seed -left $left -lost $lost]
         dict set result name "$name [join $pair] at $kind Qspec [amber::units::format_fc $qspec] fC"
         context $id mc 1 $seed $amber::mc::stream
         set brute [amber::mc::run $state [dict get $samples mc] $seed]
         lappend results [dict merge $result [dict create cell $name pair $pair limit $kind qspec $qspec \
             mc $brute]]
         lappend lines "" [amber::sss::report $result]
-        lappend lines [format "  %-22s %.4g .. %.4g (%d of %d failing, seed %d, stream %d)" \
-            "Monte Carlo 95%" [dict get $brute lower] [dict get $brute upper] \
-            [dict get $brute failures] [dict get $brute count] $seed [dict get $brute stream]]
+        if {[dict get $brute count] == 0} {
+            lappend lines [format "  %-22s not estimated, because every one of its %d decks failed" \
+                "Monte Carlo 95%" [dict get $brute drawn]]
+        } else {
+            lappend lines [format "  %-22s %.4g .. %.4g (%d of %d failing, %d lost, seed %d, stream %d)" \
+                "Monte Carlo 95%" [dict get $brute lower] [dict get $brute upper] \
+                [dict get $brute failures] [dict get $brute count] [dict get $brute lost] $seed [dict get $brute stream]]
+        }
+        if {[llength [dict get $brute failed]] > 0} {
+            lappend lines [format "  %-22s %d of %d, not counted: %s" "Monte Carlo failed" \
+                [llength [dict get $brute failed]] [dict get $brute drawn] [join [dict get $brute failed] {, }]]
+        }
     }
 
     return [Finish $id sss $plan $options $lines $results $started]

@@ -166,8 +166,20 @@ proc amber::sss::bootstrap {scales counts samples refits seed {confidence 0.95}}
 }
 
 # Estimate p from failure counts at each scale, with a bootstrap interval
-proc amber::sss::estimate {scales counts samples refits seed} {
+# -left is a dict of the scales left out of the fit, each with the keys of its failed decks, and
+# -lost the lost samples among the failures at each scale, which the report shows.
+proc amber::sss::estimate {scales counts samples refits seed args} {
     variable bootstrap_stream
+    set options [dict create -left {} -lost {}]
+    if {[llength $args] % 2 != 0} {
+        Fail "options must come in pairs, got \"$args\""
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            Fail "unknown option \"$option\", expected -left or -lost"
+        }
+        dict set options $option $value
+    }
     foreach {label value least} [list samples $samples 1 refits $refits 1] {
         if {![string is entier -strict $value] || $value < $least} {
             Fail "$label \"$value\" must be a whole number of at least $least"
@@ -179,9 +191,50 @@ proc amber::sss::estimate {scales counts samples refits seed} {
             Fail "failure count \"$count\" must be a whole number from 0 to $samples"
         }
     }
-    set rates [lmap count $counts {expr {double($count) / $samples}}]
-    set result [extrapolate $scales $rates]
+
+    # Check the lost counts and the scales left out
+    set lost [dict get $options -lost]
+    if {[llength $lost] > 0} {
+        Check $scales $lost "lost counts"
+        foreach count $counts value $lost {
+            if {![string is entier -strict $value] || $value < 0 || $value > $count} {
+                Fail "lost count \"$value\" must be a whole number from 0 to the $count failures of its scale"
+            }
+        }
+    }
+    set left [dict get $options -left]
+    if {[catch {dict size $left}]} {
+        Fail "the scales left out \"$left\" must be a dict of scale to failed decks"
+    }
+    dict for {scale keys} $left {
+        if {[lsearch -exact -real $scales $scale] < 0 || [llength $keys] == 0} {
+            Fail "scale \"$scale\" is left out with the failed decks \"$keys\", but it must be a sampled scale with at least one deck"
+        }
+    }
+
+    # Fit the scales that are not left out
+    set kept {}
+    set kept_counts {}
+    foreach scale $scales count $counts {
+        if {[lsearch -exact -real [dict keys $left] $scale] < 0} {
+            lappend kept $scale
+            lappend kept_counts $count
+        }
+    }
+    if {[llength $kept] == 0} {
+        set result [dict create status {not estimated} reason "every scale was left out for failed decks" \
+            scales {} rates {} used {} a {} b {} c {} p {}]
+    } else {
+        set result [extrapolate $kept [lmap count $kept_counts {expr {double($count) / $samples}}]]
+    }
+    if {[dict size $left] > 0 && [dict get $result status] ne "estimated" && [llength $kept] > 0} {
+        dict set result reason "[dict get $result reason], with scale [join [dict keys $left] {, }] left out for failed decks"
+    }
+    dict set result scales $scales
     dict set result counts $counts
+    dict set result fitted $kept
+    dict set result left $left
+    dict set result lost $lost
     dict set result samples $samples
     dict set result refits $refits
     dict set result seed $seed
@@ -193,7 +246,7 @@ proc amber::sss::estimate {scales counts samples refits seed} {
     }
 
     # Bound the estimate and judge the interval width
-    set interval [bootstrap $scales $counts $samples $refits $seed]
+    set interval [bootstrap $kept $kept_counts $samples $refits $seed]
     dict set result status {not estimated}
     if {[dict get $interval status] ne "estimated"} {
         dict set result reason [dict get $interval reason]
@@ -223,13 +276,29 @@ proc amber::sss::run {state scales samples refits seed} {
 }
 
 # Format an SSS result
+# A result with lost counts shows them beside the failures, and a scale left out names its failed decks.
 proc amber::sss::report {result} {
     set lines [list "Scaled-sigma sampling on [dict get $result name]"]
-    lappend lines [format "  %-6s %-9s %-9s %s" scale samples failures p(s)]
+    set lost [expr {[dict exists $result lost] ? [dict get $result lost] : {}}]
+    set left [expr {[dict exists $result left] ? [dict get $result left] : {}}]
+    if {[llength $lost] > 0} {
+        lappend lines [format "  %-6s %-9s %-9s %-6s %s" scale samples failures lost p(s)]
+    } else {
+        lappend lines [format "  %-6s %-9s %-9s %s" scale samples failures p(s)]
+    }
     set samples [dict get $result samples]
-    foreach scale [dict get $result scales] count [dict get $result counts] {
-        lappend lines [format "  %-6s %-9d %-9d %.5g" $scale $samples $count \
-            [expr {double($count) / $samples}]]
+    foreach scale [dict get $result scales] count [dict get $result counts] number $lost {
+        if {[dict exists $left $scale]} {
+            set keys [dict get $left $scale]
+            lappend lines [format "  %-6s left out of the fit, %d of %d decks failed: %s" $scale [llength $keys] $samples \
+                [join $keys {, }]]
+        } elseif {[llength $lost] > 0} {
+            lappend lines [format "  %-6s %-9d %-9d %-6d %.5g" $scale $samples $count $number \
+                [expr {double($count) / $samples}]]
+        } else {
+            lappend lines [format "  %-6s %-9d %-9d %.5g" $scale $samples $count \
+                [expr {double($count) / $samples}]]
+        }
     }
     lappend lines [Summary $result]
     if {[dict get $result lower] ne {}} {

@@ -273,7 +273,8 @@ proc amber::deck::check_nodes {cell state nodes vdd time {before "the strike"}} 
 # strikes is a list of dicts: state nodes polarity observe (as the spec gives them).
 # models is what amber::deck::models returns. With -nominal (a dict of strike and state pairs
 # to charges) the deck is a sample deck, whose bracket starts at -bracket times the nominal
-# Qcrit on either side and widens by doubling.
+# Qcrit on either side and widens by doubling. A sample strike whose state is not held before
+# the strike, or that flips at no charge, reads lost.
 proc amber::deck::qcrit {spec cell strikes models args} {
     set options [dict merge {-mismatch {} -nominal {} -bracket {} -resolution {} -centres {}} $args]
     set name [dict get $cell name]
@@ -338,6 +339,7 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         set pair [list [dict get $values STRIKE] [dict get $strike state]]
         lappend expect $pair
         if {$sample} {
+            dict set values CHECK_STATE [join [SampleCheck $cell $strike $vdd $tdelay] \n]
             lappend blocks [SampleBlock $name $pair $values [dict get $options -nominal] $fraction $qmax $resolution \
                 [dict get $options -centres]]
         } else {
@@ -519,6 +521,33 @@ proc amber::deck::Conditions {cell names levels one zero} {
     return [list $stop $last]
 }
 
+# Return the lines that mark a sample's strike lost when a checked node is off its stored level
+# The nominal deck prints an error line there instead. A sample prints the level and goes on to its
+# next strike, because mismatch alone can leave a cell unable to hold its state.
+proc amber::deck::SampleCheck {cell strike vdd tdelay} {
+    set state [dict get $strike state]
+    set levels [dict get $cell states $state holds]
+    set observe [dict get $strike observe]
+    set band [number [expr {0.1 * $vdd}]]
+
+    # Measure every loop node, and take the observed node from the run's own measurement
+    set lines {}
+    set measured {}
+    foreach node [lsearch -all -inline -exact -not [lindex [amber::cells::writes $cell $state] 1] $observe] {
+        lappend measured $node au_vhold
+    }
+    lappend measured $observe au_vpre
+    foreach {node vector} $measured {
+        if {$vector eq "au_vhold"} {
+            lappend lines "meas tran au_vhold find v([node $cell $node]) at=[number $tdelay]"
+        }
+        lappend lines "if abs($vector - [number [expr {[dict get $levels $node] * $vdd}]]) gt $band" \
+            "  echo lost: state $state is not held on [node $cell $node] before the strike at \$&$vector V" \
+            "  let au_lost = 1" "end"
+    }
+    return [lmap line $lines {string cat "    " $line}]
+}
+
 # Return the bisection block of one strike of a sample deck, bracketed around its nominal value
 # A pair with a predicted centre and half-width starts from that bracket instead.
 proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolution {centres {}}} {
@@ -543,9 +572,11 @@ proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolutio
         set around "the nominal"
     }
     dict set values RUN [fill sample_run.sp $values]
+
+    # Allow one lowering past the count, because the printed bottom can stop a rounding short of zero
     return [fill sample_strike.sp [dict merge $values [dict create \
         AROUND $around NOMINAL [number $nominal] LOW [number $low] HIGH [number $high] WIDTH [number $width] \
-        RISES $rises FALLS $falls RESOLUTION [number $resolution]]]]
+        RISES $rises FALLS [expr {$falls + 1}] RESOLUTION [number $resolution]]]]
 }
 
 # Return the starting bracket of a sample and the counts of its widening loops

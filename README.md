@@ -102,7 +102,7 @@ qmax must be at least twice the cell's Qspec, and the resolution at most a third
 | amber_dlatch_1 | transmission-gate latch, transparent with GATE high | loop M, MB | q0 (Q=0), q1 (Q=1), each with GATE=0 and D opposite to Q |
 | amber_dfrtp_1 | master-slave flip-flop, rising edge of CLK, RESET_B active low | master loop M, MB; slave loop S, SN | l0, l1 (CLK=0, the slave holds Q=0 or 1), h0, h1 (CLK=1, the master holds), each with RESET_B=1 and D opposite to Q |
 
-A storage cell also names its loops (`loop master {M MB}`) and its phases, each with the loops that it closes (`phase clk_low -closed slave`), and each of its states names its phase (`-phase clk_low`) and gives a level for every loop node and for Q. A loop that is closed at time 0 picks its state at the operating point whatever D is, so the deck writes every node of the loops that the state's phase closes through a switch (`S` element, 10 ohm on, 1e12 ohm off) from a source at the stored level. The switches open at half the strike delay (10 ps), and just before the strike the deck checks every loop node and Q against its stored level within 10% of the supply. A node that is off prints an ngspice error line that names it, and the job fails. The strike is observed on Q, because a flipped stored value is what loses data.
+A storage cell also names its loops (`loop master {M MB}`) and its phases, each with the loops that it closes (`phase clk_low -closed slave`), and each of its states names its phase (`-phase clk_low`) and gives a level for every loop node and for Q. A loop that is closed at time 0 picks its state at the operating point whatever D is, so the deck writes every node of the loops that the state's phase closes through a switch (`S` element, 10 ohm on, 1e12 ohm off) from a source at the stored level. The switches open at half the strike delay (10 ps), and just before the strike the deck checks every loop node and Q against its stored level within 10% of the supply. In a nominal deck a node that is off prints an ngspice error line that names it, and the job fails. A sample deck reads the strike `lost` instead (see Mismatch sampling). The strike is observed on Q, because a flipped stored value is what loses data.
 
 | Cell | Devices | Sizes (W/L in um) |
 |---|---|---|
@@ -263,16 +263,22 @@ A test case that fails stays in the suite as a listed miss, with a row `upset:mi
 
 Local mismatch enters a cell deck as one standard normal value for each device and mismatch parameter, written on the instance line (`XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mm_vth0=-0.14803`). The flattened models take `mm_vth0` of `nfet_01v8` and `pfet_01v8` as a subcircuit parameter in place of the kit's `AGAUSS(0,1.0,1)`, so a value of 0 gives the kit's tt models. The vector z of a cell holds these values in netlist order and is named by instance (`XMN0.mm_vth0`, `XMP0.mm_vth0`). Sample i of a cell takes values i n to i n + n - 1 of its stream, where n is the length of z, from the generator and streams of Failure probability (stream 1 for Monte Carlo, 100 + s for SSS at scale s).
 
-A sample deck holds one cell at one z and measures every (strike, state) of it in one `.control` block. Its bracket starts 10% of the nominal Qcrit on either side of it (`samples -bracket`). While the top of the bracket does not flip, the bottom moves up to it and the top doubles its distance from the nominal value, up to qmax. When the first top flips, the bottom doubles its distance downwards in the same way until it holds or reaches zero. The counts of both loops are set so that they reach qmax and zero. The bracket is then halved until it is no wider than the resolution, and Qcrit is its midpoint. A strike that does not flip at qmax prints `none`. Each strike prints `qcrit`, `bracket` (ends and halving steps) and `widen` (the doublings). With z = 0 the sample deck gives the nominal Qcrit within the 0.02 fC resolution (`tests/sample.test`, sample-zero-1).
+A sample deck holds one cell at one z and measures every (strike, state) of it in one `.control` block. Its bracket starts 10% of the nominal Qcrit on either side of it (`samples -bracket`). While the top of the bracket does not flip, the bottom moves up to it and the top doubles its distance from the nominal value, up to qmax. When the first top flips, the bottom doubles its distance downwards in the same way until it holds or reaches zero. The counts of both loops are set so that they reach qmax and zero, and a bottom that reaches zero is run there too. The bracket is then halved until it is no wider than the resolution, and Qcrit is its midpoint. A strike that does not flip at qmax prints `none`. Each strike prints `qcrit`, `bracket` (ends and halving steps) and `widen` (the doublings). With z = 0 the sample deck gives the nominal Qcrit within the 0.02 fC resolution (`tests/sample.test`, sample-zero-1).
 
-The limit state of a (strike, state) is g(z) = Qcrit(z) - Qspec, and `none` counts as no failure. Every strike is judged against its cell's Qspec, and a strike with a `proof` entry also against the proof point's Qspec. The analytic Monte Carlo and SSS code runs on this g, and a deck that is already read is not written again, so the strikes of a cell share their decks.
+Mismatch alone can leave a cell unable to hold its state. A strike of a sample deck is lost when the check before the strike finds a loop node or the observed node more than 10% of the supply off its stored level, or when it still flips at a bottom of zero, that is, at no charge. It prints `qcrit M q1 = lost` and `bracket M q1 = Q lost 0`, with Q the charge of the run that found it, and its `widen` count, and the deck goes on to its next strike. The log of the deck names the node and its level (`lost: state q1 is not held on xdut.M before the strike at 1.29427 V`) or says that the strike flips at no charge. In a nominal deck both stay as before. The check prints an error line that fails the job, and a strike that flips at every charge is bisected down to the resolution.
+
+The limit state of a (strike, state) is g(z) = Qcrit(z) - Qspec. A `none` counts as no failure, and a lost strike as a Qcrit of 0, which is a failure at every Qspec (g = -Qspec). Every strike is judged against its cell's Qspec, and a strike with a `proof` entry also against the proof point's Qspec. The analytic Monte Carlo and SSS code runs on this g, and a deck that is already read is not written again, so the strikes of a cell share their decks.
+
+A sample deck that fails in ngspice, with an error line or a missing or refused record, is counted neither way. The pool returns it with its reason instead of failing the command (`amber::pool::run -failed return`), its run folder stays in `build/run/KEY`, and it is run again on the next command because it never reaches the cache. Monte Carlo counts only the decks that ran, so N in its report is that count, and the report names the key and the reason of every deck that failed. An SSS scale with a failed deck is left out of the fit, and the report names the scale and the keys of its failed decks. The rules of Failure probability then apply to the scales that are left, so a fit with failures at fewer than three of them is not estimated, and the reason says which scale was left out. The worst-case point search and importance sampling cannot leave a point out, so a failed deck stops them with its key and reason.
 
 | Output | Contents |
 |---|---|
-| `build/mc/report.txt`, `build/sss/report.txt` | p, failure count and Clopper-Pearson interval of every strike and limit, the SSS fits with the Monte Carlo interval beside them, the Qcrit spread and the deck counts and times |
-| `build/mc/CELL.tsv`, `build/sss/CELL.tsv` | one row per sample: estimator, scale, seed, stream, index, deck key, z and Qcrit of every strike in fC |
-| `build/mc/sampler.spice` | mean and sigma of amber_inv_1's Monte Carlo Qcrit, read by the signoff sampler bench |
+| `build/mc/report.txt`, `build/sss/report.txt` | p, failure count, lost count and Clopper-Pearson interval of every strike and limit, the SSS fits with the Monte Carlo interval beside them, the failed decks, the Qcrit spread and the deck counts and times |
+| `build/mc/CELL.tsv`, `build/sss/CELL.tsv` | one row per sample: estimator, scale, seed, stream, index, deck key, z, Qcrit of every strike in fC (or `none`, `lost` or `failed`) and `lost`, the number of the sample's strikes that were lost |
+| `build/mc/sampler.spice` | mean and sigma of amber_inv_1's Monte Carlo Qcrit over the decks that ran, read by the signoff sampler bench |
 | `build/mc/nominal/`, `build/sss/nominal/` | the nominal Qcrit that starts the brackets |
+
+In the Monte Carlo report the `lost` column stands beside `failures`, whose count includes the lost samples, and in the SSS report each scale has a `lost` column beside its failures. A row of the SSS report reads `left out of the fit` where a deck of that scale failed.
 
 ### Proof points
 
@@ -304,6 +310,8 @@ The latch and the flip-flop carry one mismatch value for each of their 14 and 26
 | amber_dfrtp_1 MB h0 | 13.38 | 13.37 | 0.479 | 11.96 |
 | amber_dfrtp_1 M h1 | 8.928 | 8.914 | 0.3018 | 7.917 |
 | amber_dfrtp_1 MB h1 | 16.25 | 16.26 | 0.8602 | 14.19 |
+
+With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` found no lost sample among the 200 of the latch, and every Qcrit of its table was the same as before. `tests/lost.test` moves the mismatch value of the latch's feedback nfet XMN4 alone. In q1 its gate MB is at 0, so the pfet XMP4 holds F at 1, and F holds M through the feedback gate. A large negative value turns XMN4 on against that pfet. At -20 sigma M q1 reads 2.29 fC. At -22 sigma M passes the check before the strike, but both q1 strikes flip at no charge and read lost. At -40 sigma M stands at 1.29 V before the strike, below the 1.62 V that the 10% band allows, so both q1 strikes read lost and fail at every Qspec, and the nominal deck at the same point fails with the error line. The q0 strikes of those samples are measured as usual.
 
 ### Worst-case point on decks
 
