@@ -100,12 +100,18 @@ test lost-check-2 {a garbled lost record, or a lost Qcrit whose bracket does not
         lappend results [refusal [lreplace $lost_records $index $index $record]]
     }
     join $results \n
-} -result {value 'lots' is not a number, none or lost in line 'qcrit M q1 = lots'
+} -result {qcrit M q1 reads 'lots', which is neither a number nor none or lost
 value 'lots' is not a number, none or lost in line 'bracket M q1 = 7.48e-15 lots 0'
 value 'lost' is not a number in line 'bracket M q1 = lost lost 0'
 qcrit M q1 is 'lost' but its bracket ends at '7.5e-15'
 qcrit M q1 is 'lost' but its bracket ends at 'none'
 qcrit M q0 is '1.18e-14' but its bracket ends at 'lost'}
+
+test lost-check-3 {a nominal deck's records may read none but never lost} -body {
+    set records {{qcrit {M q1} lost} {bracket {M q1} {7.48e-15 lost 12}}}
+    list [catch {amber::qcrit::check {{M q1}} $records} message] $message \
+        [catch {amber::qcrit::check {{M q1}} {{qcrit {M q1} none} {bracket {M q1} {6e-14 none 0}}}}]
+} -result {1 {qcrit M q1 reads 'lost', which is neither a number nor none} 0}
 
 puts "lost.test: the latch under a mismatch that loses M"
 

@@ -42,8 +42,8 @@ proc amber::gradient::text {name step variables nominal measured command} {
             set plus [dict get [lindex $measured [expr {2 * $axis + 1}]] $pair]
             set row [list {*}$pair $variable]
             foreach charge [list $minus $value $plus] side {-h 0 +h} {
-                if {$charge eq "none"} {
-                    Fail "$name [join $pair] reads none at $side on $variable, so it has no gradient"
+                if {$charge in {none lost failed}} {
+                    Fail "$name [join $pair] reads $charge at $side on $variable, so it has no gradient"
                 }
                 lappend row [amber::units::format_fc $charge]
             }

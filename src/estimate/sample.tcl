@@ -70,7 +70,7 @@ proc amber::sample::check {expect records} {
         }
         dict set widen $keys [lindex $values 0]
     }
-    if {[catch {amber::qcrit::check $expect $rest} message]} {
+    if {[catch {amber::qcrit::check $expect $rest {none lost}} message]} {
         Reject $message
     }
     foreach pair $expect {

@@ -56,8 +56,10 @@ proc amber::search::monte_carlo {spec sampled name pair qspec} {
     amber::sample::context $sampled mc 1 $seed $amber::mc::stream
     set brute [amber::mc::run [amber::sample::state $sampled $name $pair $qspec] [dict get $spec samples mc] $seed]
     set values [amber::sample::column $sampled $name $pair mc 1]
-    if {"none" in $values} {
-        Fail "$name [join $pair] reads none in a Monte Carlo sample, so its sigma is not defined"
+    foreach word {none lost failed} {
+        if {$word in $values} {
+            Fail "$name [join $pair] reads $word in a Monte Carlo sample, so its sigma is not defined"
+        }
     }
     return [list $brute [lindex [amber::stats::moments $values] 1]]
 }

@@ -110,7 +110,7 @@ proc amber::levers::measure {spec cells points jobs {models {}}} {
 
 # Compare the Qcrit of two measurements of the same points
 # Returns the largest relative deviation of a number, where it lies, the count of pairs whose
-# none does not match, and the count of pairs whose bracket records differ.
+# none, lost or failed reading does not match, and the count of pairs whose bracket records differ.
 proc amber::levers::compare {reference other} {
     if {[lsort [dict keys $reference]] ne [lsort [dict keys $other]]} {
         Fail "the measurements hold other cells: [dict keys $reference] against [dict keys $other]"
@@ -135,7 +135,7 @@ proc amber::levers::compare {reference other} {
                 if {[dict get $record bracket] ne [dict get $row_other $pair bracket]} {
                     incr brackets
                 }
-                if {$value eq "none" || $value_other eq "none"} {
+                if {$value in {none lost failed} || $value_other in {none lost failed}} {
                     if {$value ne $value_other} {
                         incr nones
                     }

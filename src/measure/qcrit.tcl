@@ -15,7 +15,9 @@ proc amber::qcrit::Reject {reason} {
 }
 
 # Refuse pool records that do not answer the expected (strike, state) pairs
-proc amber::qcrit::check {expect records} {
+# words are the readings a qcrit line may give instead of a number: none in a nominal deck, and
+# also lost in a sample deck.
+proc amber::qcrit::check {expect records {words none}} {
     # Check the expected pairs
     if {[catch {llength $expect} size] || $size == 0} {
         Reject "no (strike, state) pair is expected"
@@ -70,6 +72,9 @@ proc amber::qcrit::check {expect records} {
         }
         set value [lindex [dict get $found qcrit $pair] 0]
         set high [lindex [dict get $found bracket $pair] 1]
+        if {$value ni $words && [catch {amber::pool::value $value}]} {
+            Reject "qcrit $pair reads '$value', which is neither a number nor [join $words { or }]"
+        }
         if {($value eq "none") != ($high eq "none")} {
             Reject "qcrit $pair is '$value' but its bracket ends at '$high'"
         }
