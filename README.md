@@ -78,7 +78,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
-| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), and the cells that `mc` and `sss` sample when `-cells` is not given (all struck cells and the proof cells when these are left out) |
+| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...} -sss_counts {CELL N ...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
 | `search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -difference central -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200` | worst-case point settings of the proof points, whose starts and seed are those of `samples` (see Worst-case point on decks) |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
@@ -289,8 +289,9 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 | amber_inv_1 Y a0 | 13.9 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 462 of 1000 refits were not estimated, the first with p above 1 (fit p = exp(a + c) = 0.75) | 14.48 fC, 0.3285 fC |
 | amber_inv_1 Y a1 | 22.8 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 18 of 1000 refits were not estimated, the first with p above 1 (fit p = 0.0096) | 24.97 fC, 1.151 fC |
 | amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 37 of 1000 refits were not estimated, the first with p above 1 (fit p = 0.022) | 14.25 fC, 0.5841 fC |
+| amber_dlatch_1 M q1 | 6.38 fC | 0.045 (9/200), 0.02078 .. 0.0837 | at 50 per scale: not estimated, 285 of 1000 refits were not estimated, the first with p above 1 (a = -1.768, b = 0.358, c = -0.02682) | 6.826 fC, 0.286 fC |
 
-The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of the main job of the CI run at commit 9d6269d (2 jobs, the shipped spec's 200 samples and 100 per scale, seed 1). At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on the proof cells. CI samples amber_inv_1, amber_nand2_1 and the latch (`samples -mc_cells`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). That run used the earlier spec's 0.5 ps step and fixed bracket, and it has not been repeated at the shipped settings. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
+The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of the main job of the CI run at commit 9d6269d (2 jobs, the shipped spec's 200 samples and 100 per scale, seed 1). At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on amber_inv_1 and amber_nand2_1. CI samples amber_inv_1, amber_nand2_1 and the latch (`samples -mc_cells`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). That run used the earlier spec's 0.5 ps step and fixed bracket, and it has not been repeated at the shipped settings. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
 ### Storage cells under mismatch
 
@@ -324,6 +325,9 @@ The stage takes the 200 Monte Carlo samples of the same cell through the cache, 
 | amber_inv_1 Y a0 at 13.9 fC | 1.923 | 0.02725 | XMP0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 0.985 | 71 |
 | amber_inv_1 Y a1 at 22.8 fC | 1.939 | 0.02625 | XMN0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 1.023 | 91 |
 | amber_nand2_1 Y b11 at 13.2 fC | 1.997 | 0.0229 | XMNA 85.0%, XMNB 15.0% | 0.01742 .. 0.07729 | 0.02174 +- 0.0023, 0.949 | 205 |
+| amber_dlatch_1 M q1 at 6.38 fC | 1.486 | 0.06867 | XMN5 64.2%, XMP3 11.7%, XMP4 10.0% | 0.02078 .. 0.0837 | 0.05499 +- 0.0059, 0.801 | 674 |
+
+The latch's proof point, M q1 at 6.38 fC, was placed the same way in its 200 latch samples (9 fail), and its row comes from `bin/amber-upset run -jobs 2` at commit 18b6a34, whose decks are those of CI. Its six starts all converged to one region at beta 1.486 in 674 single-strike decks, and the wcp stage took 374.6 s on 2 jobs for the four proof points. The design point from the gradient at the origin gives beta 1.317, 11% short of the search, because the latch's Qcrit bends along the worst direction. That is beyond the 5% that `tests/search.test` holds the other proof points to, so it stands as the listed miss `upset:miss:wcp_hand.amber_dlatch_1_m_q1`, while the same test still fails a swapped gradient sign at every proof point. SSS of the latch runs in CI at 50 samples a scale (`samples -sss_counts {amber_dlatch_1 50}`). At 5 fC M q1 failed once in 250 samples, at scale 6, which is too few scales for a fit.
 
 Every start converged to one region, but for the +XMNB start of amber_nand2_1 Y b11, which ran out of halvings at its fourth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand, and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC. In the tests stage of the CI run at commit 9d6269d the hand design points gave beta 1.928, 1.895 and 1.978 against the search's 1.923, 1.939 and 1.997, and the test fails on a gradient of swapped sign. At 14.8 fC the search gave beta -1.058 and p 0.8549, inside the Monte Carlo interval 0.7762 .. 0.8836 (167 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%, which is (1.96 / 0.2)^2 (1 - p) / p. For the p of the CI run's wcp stage that comparison is 271, 291 and 405 decks against 3428, 3563 and 4098.
 
