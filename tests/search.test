@@ -46,6 +46,16 @@ test search-limits-3 {a zero or garbled sigma fails} -body {
     list [failure {amber::search::limits $settings 0.0}] [failure {amber::search::limits $settings wide}]
 } -result {{{AMBER SEARCH} {the Monte Carlo sigma "0.0" of the strike must be a charge above 0}} {{AMBER SEARCH} {the Monte Carlo sigma "wide" of the strike must be a charge above 0}}}
 
+puts "search.test: the floor of the search resolution"
+
+test search-floor-1 {the floor is one unit in the sixth significant digit of Qspec, on either side of a decade} -body {
+    lmap qspec {5e-15 9.99999e-15 1e-14 1.00001e-14 13.9e-15 5e-16} {amber::search::floor $qspec}
+} -result {1e-20 1e-20 1e-19 1e-19 1e-19 1e-21}
+
+test search-floor-2 {a zero, negative or garbled Qspec fails} -body {
+    lmap qspec {0.0 -5e-15 5fC} {lindex [failure {amber::search::floor $qspec}] 1}
+} -result {{Qspec "0.0" must be a charge above 0 to set the floor of the search resolution} {Qspec "-5e-15" must be a charge above 0 to set the floor of the search resolution} {Qspec "5fC" must be a charge above 0 to set the floor of the search resolution}}
+
 puts "search.test: the proof points of a subset of cells"
 
 test search-subset-1 {a subset keeps the proof points of its own cells, and naming no cell keeps every proof point} -body {
@@ -132,6 +142,22 @@ test search-dominant-1 {the dominant devices at amber_nand2_1 Y b11 are both ser
     lsort -stride 2 $kinds
 } -result {XMNA sky130_fd_pr__nfet_01v8 XMNB sky130_fd_pr__nfet_01v8}
 
+test search-resolution-1 {every proof point ends within the rule's grid at the origin, between the floor and the spec's resolution} -body {
+    set rows {}
+    foreach point $points {
+        set result [dict get $point search]
+        set rule [amber::wcp::grid [dict get $settings tolerance] [amber::wcp::Norm [dict get $result gradient0]]]
+        set resolution [dict get $result resolution]
+        puts [format "  %s: rule at the origin %.4g fC, resolution %.4g fC from %.4g fC, floor %.4g fC, %s taking %d decks" \
+            [item_of $point] [expr {$rule * 1e15}] [expr {$resolution * 1e15}] [expr {[dict get $result grid] * 1e15}] \
+            [expr {[dict get $result floor] * 1e15}] [amber::wcp::Count [dict get $result refinements] refinement] \
+            [dict get $result refined]]
+        lappend rows [expr {$resolution <= $rule || [dict get $result floored]}] \
+            [expr {[dict get $result floor] <= $resolution && $resolution <= [dict get $settings resolution]}]
+    }
+    list $rows [llength [regexp -all -line -inline {^  search resolution +[0-9.e-]+ fC} [dict get $run report]]]
+} -result {{1 1 1 1 1 1} 3}
+
 puts "search.test: differences, a zero gradient and the iteration limit on amber_inv_1 and the proof decks"
 
 # Prepare the nominal Qcrit and plan of the proof cells
@@ -164,6 +190,39 @@ test search-difference-1 {central differences at h and 2h agree within 2% at eac
     }
     set rows
 } -result {1 1 1 1}
+
+test search-refine-1 {the run's hook refines down to the floor and never coarsens, and a refined run writes the point's deck again} -body {
+    set fine [amber::search::single $spec $cells $models $plan $nominal amber_inv_1 {Y a0} [dict get $settings resolution] wcp 2]
+    try {
+        set hook [list amber::search::Resolution $fine 1e-19]
+        set grids [list [{*}$hook] [{*}$hook 2.5e-19] [{*}$hook 1e-18] [{*}$hook 5e-20] [{*}$hook 5e-20]]
+        amber::sample::resolution $fine 5e-19
+        set state [amber::sample::state $fine amber_inv_1 {Y a0} 13.9e-15]
+        set decks {}
+        set values {}
+        foreach grid {5e-19 5e-19 1.25e-19} {
+            if {$grid != [amber::sample::resolution $fine]} {
+                amber::sample::resolution $fine $grid
+            }
+            lappend values [lindex [amber::limit::evaluate $state {{0.25 0.0}}] 0]
+            lappend decks [dict get [amber::sample::counts $fine amber_inv_1] decks]
+        }
+    } finally {
+        amber::sample::destroy $fine
+    }
+    puts [format "  grids %s, decks %s, g at (0.25, 0) %s fC" $grids $decks [lmap value $values {format %.6g [expr {$value * 1e15}]}]]
+    list $grids $decks [expr {abs([lindex $values 2] - [lindex $values 0]) <= 5e-19}]
+} -result {{5e-19 2.5e-19 2.5e-19 1e-19 1e-19} {1 1 2} 1}
+
+test search-refine-2 {a garbled resolution or two of them fail} -body {
+    set fine [amber::search::single $spec $cells $models $plan $nominal amber_inv_1 {Y a0} [dict get $settings resolution] wcp 2]
+    try {
+        list [failure {amber::sample::resolution $fine fine}] [failure {amber::sample::resolution $fine 0}] \
+            [failure {amber::sample::resolution $fine 1e-19 2e-19}] [amber::sample::resolution $fine]
+    } finally {
+        amber::sample::destroy $fine
+    }
+} -result {{{AMBER SAMPLE} {the resolution of a run must be a charge above 0, not "fine"}} {{AMBER SAMPLE} {the resolution of a run must be a charge above 0, not "0"}} {{AMBER SAMPLE} {a run takes one resolution, not 2}} 5e-19}
 
 test search-zero-1 {a step too small for the bisection gives a zero gradient and reads not estimated} -body {
     set result [amber::search::walk $spec $cells $models $plan $nominal amber_inv_1 {Y a0} 13.9e-15 2 {step 1e-9}]

@@ -285,6 +285,132 @@ test wcp-reach-1 {an axis start stops at the reach, and a steep axis starts wher
     set rows
 } -result {{{+x {3.0001 0.0000}} {-x {-3.0001 0.0000}} {+y {0.0000 8.0000}} {-y {0.0000 -8.0000}}} 3.000000 {{+x {3.0001 0.0000}} {-x {-3.0001 0.0000}} {+y {0.0000 300.0150}} {-y {0.0000 -300.0150}}} 3.000000}
 
+# Return g = 10 sqrt(a^2 + b^2) - (a z0 + b z1), a plane at distance 10 along (a, b)
+proc plane10 {a b points} {
+    set reach [expr {10.0 * sqrt($a * $a + $b * $b)}]
+    return [lmap point $points {expr {$reach - $a * [lindex $point 0] - $b * [lindex $point 1]}}]
+}
+
+test wcp-reach-2 {the reach widens to twice the linear distance at the origin, and a larger reach setting still wins} -body {
+    # A plane at distance 10 whose second axis slope is 0.2 would put that axis start at 51
+    set rows {}
+    foreach reach {6.0 19.99 20.01} {
+        set state [amber::limit::create plane {x y} {plane10 1.0 0.2}]
+        set result [amber::wcp::search $state [dict merge $settings [list reach $reach]]]
+        set starts [lmap entry [lmap index {1 3} {lindex [dict get $result starts] $index}] {
+            list [dict get $entry label] [lmap value [dict get $entry start] {format %.4f $value}]
+        }]
+        puts "plane 1 0.2 at 10, reach $reach: reach used [format %.4f [dict get $result reach]], axis starts $starts,\
+            beta [dict get $result beta]"
+        lappend rows [format %.4f [dict get $result reach]] $starts
+    }
+    set rows
+} -result {20.0000 {{+x {10.1980 0.0000}} {+y {0.0000 20.0000}}} 20.0000 {{+x {10.1980 0.0000}} {+y {0.0000 20.0000}}} 20.0100 {{+x {10.1980 0.0000}} {+y {0.0000 20.0100}}}}
+
+puts "wcp.test: grid of g"
+
+# Return g = beta |a| - a . z rounded to the grid in ::grid, as a bisection would
+proc gridded {beta slopes points} {
+    set norm [amber::wcp::Norm $slopes]
+    return [lmap point $points {
+        set g [expr {$beta * $norm - [amber::wcp::Dot $slopes $point]}]
+        expr {$::grid * round($g / $::grid)}
+    }]
+}
+
+# Report the grid in ::grid, or refine it but never below ::floor
+proc grid_hook {args} {
+    if {[llength $args] == 0} {
+        return $::grid
+    }
+    lappend ::asked [lindex $args 0]
+    set ::grid [expr {max(min([lindex $args 0], $::grid), $::floor)}]
+    return $::grid
+}
+
+# Return a grid that is not a number
+proc garbled_hook {args} {
+    return fine
+}
+
+# Build the gridded plane at beta 10 in 14 variables with slopes 1 to 14 over their length
+proc gridded_state {hook} {
+    set slopes {}
+    set variables {}
+    for {set index 1} {$index <= 14} {incr index} {
+        lappend slopes [expr {$index / sqrt(1015.0)}]
+        lappend variables z$index
+    }
+    return [amber::limit::create gridded $variables [list gridded 10.0 $slopes] $hook]
+}
+
+set cell_settings {starts 6 axes 2 step 0.5 iterations 20 halvings 8 difference central tolerance 0.01 angle 10 reach 6
+    seed 1 stream 2}
+
+test wcp-grid-1 {the rule's grid is 0.05 tol |grad g|, and a grid above it is halved until it is not} -body {
+    list [format %.4g [amber::wcp::grid 0.01 1.16e-16]] [amber::wcp::Finer 0.05 5e-4] \
+        [amber::wcp::Finer 5.0005e-4 5e-4] [amber::wcp::Finer 5e-4 5e-4] [amber::wcp::Finer 4.9995e-4 5e-4]
+} -result {5.8e-20 0.000390625 0.000250025 {} {}}
+
+test wcp-grid-2 {at a point whose rule asks for 5e-4, a grid just past it is refined and measured again, and one just inside is not} -body {
+    set rows {}
+    foreach current {5.005e-4 4.995e-4} {
+        set ::grid $current
+        set ::floor 0.0
+        set ::asked {}
+        set state [amber::limit::create plane {x y} {plane 0.6 0.8} grid_hook]
+        set tally {evaluations 0 batches 0 refinements 0 refined 0 floored 0}
+        lassign [amber::wcp::Gradient $state {1.0 0.5} 0.5 central tally] g gradient
+        set wanted [amber::wcp::grid 0.01 [amber::wcp::Norm $gradient]]
+        amber::wcp::Refine $state $::cell_settings {1.0 0.5} [list $g $gradient] tally
+        puts "grid $current against the rule's [format %.6g $wanted]: asked for {$::asked}, now $::grid,\
+            [amber::wcp::Count [dict get $tally refinements] refinement] taking [dict get $tally refined] of [dict get $tally evaluations] evaluations"
+        lappend rows [format %.6g $wanted] $::asked $::grid [dict get $tally refinements] [dict get $tally refined]
+    }
+    set rows
+} -result {0.0005 0.00025025 0.00025025 1 5 0.0005 {} 4.995e-4 0 0}
+
+test wcp-grid-3 {a plane at beta 10 in 14 variables on a bisection grid converges with the rule, and not on a grid 100 times coarser} -body {
+    set rows {}
+    foreach {label floor hook} {rule 0.0 grid_hook "no hook" 0.0 {} "floor 0.05" 0.05 grid_hook} {
+        set ::grid 0.05
+        set ::floor $floor
+        set ::asked {}
+        set state [gridded_state $hook]
+        set result [amber::wcp::search $state $::cell_settings]
+        set betas [lmap entry [dict get $result starts] {
+            expr {[dict get $entry status] eq "converged" ? [format %.5f [dict get $entry beta]] : "-"}
+        }]
+        puts "gridded plane, $label: [dict get $result status], beta [dict get $result beta], starts $betas,\
+            [dict get $result evaluations] evaluations, [dict get $result refined] of them after\
+            [amber::wcp::Count [dict get $result refinements] refinement], grid $::grid"
+        set converged [llength [lsearch -all -exact [lmap entry [dict get $result starts] {dict get $entry status}] converged]]
+        set within [expr {[dict get $result beta] ne {} && abs([dict get $result beta] - 10.0) <= 0.01}]
+        lappend rows $label [dict get $result status] $within $converged [dict get $result resolution] [dict get $result floored]
+    }
+    set rows
+} -result {rule estimated 1 6 0.000390625 0 {no hook} {not estimated} 0 0 {} 0 {floor 0.05} {not estimated} 0 0 0.05 1}
+
+test wcp-grid-4 {the report of a state with the hook gives its grid, and one without the hook gives none} -body {
+    set ::grid 0.05
+    set ::floor 0.0
+    set state [gridded_state grid_hook]
+    set text [amber::wcp::report [amber::wcp::search $state $::cell_settings] $state]
+    puts $text
+    set plain [amber::limit::create plane {x y} {plane 1.0 2.0}]
+    set other [amber::wcp::report [amber::wcp::search $plain $::settings] $plain]
+    list [regexp -line {^grid of g 0.0003906 at the end, from 0.05, 1 refinement taking 29 of the evaluations$} $text] \
+        [regexp -line {^origin .* beta 10\.?[0-9]*, grid 0.0003906 at the end$} $text] [regexp {grid} $other]
+} -result {1 1 0}
+
+test wcp-grid-5 {a hook that gives a word, a refinement without the hook or to a grid of 0, and a garbled hook fail} -body {
+    set state [amber::limit::create plane {x y} {plane 1.0 2.0} garbled_hook]
+    set plain [amber::limit::create plane {x y} {plane 1.0 2.0}]
+    list [failure {amber::wcp::search $state $::cell_settings}] [failure {amber::limit::refine $plain 1e-3}] \
+        [failure {amber::limit::refine [amber::limit::create plane {x y} {plane 1.0 2.0} grid_hook] 0}] \
+        [failure {amber::limit::create plane {x y} {plane 1.0 2.0} "grid_hook \{"}] [amber::limit::resolution $plain]
+} -result {{{AMBER LIMIT} {limit state plane gave a grid of "fine", which is not a number above 0}} {{AMBER LIMIT} {limit state plane has no resolution hook to refine}} {{AMBER LIMIT} {limit state plane cannot be refined to a grid of "0"}} {{AMBER LIMIT} {limit state plane has a resolution hook that is not a command}} {}}
+
 puts "wcp.test: least"
 
 test wcp-least-1 {the least of unequal values in either order} -body {

@@ -7,8 +7,10 @@ proc amber::limit::Fail {message} {
     return -code error -level 2 -errorcode {AMBER LIMIT} $message
 }
 
-# Build a limit state from its name, variable names and evaluator
-proc amber::limit::create {name variables evaluate} {
+# Build a limit state from its name, variable names, evaluator and optional resolution hook
+# The hook is called with no argument for the grid that g is evaluated on, and with a finer
+# grid to ask for it. It returns the grid it evaluates on from then on.
+proc amber::limit::create {name variables evaluate {resolution {}}} {
     if {[catch {llength $variables} count] || $count == 0} {
         Fail "limit state $name needs at least one variable"
     }
@@ -18,7 +20,14 @@ proc amber::limit::create {name variables evaluate} {
     if {[catch {llength $evaluate} words] || $words == 0} {
         Fail "limit state $name needs an evaluator command"
     }
-    return [dict create name $name variables $variables evaluate $evaluate]
+    if {[catch {llength $resolution}]} {
+        Fail "limit state $name has a resolution hook that is not a command"
+    }
+    set state [dict create name $name variables $variables evaluate $evaluate]
+    if {[llength $resolution] > 0} {
+        dict set state resolution $resolution
+    }
+    return $state
 }
 
 # Return the number of variables of a limit state
@@ -45,4 +54,31 @@ proc amber::limit::evaluate {state points} {
         }
     }
     return $values
+}
+
+# Return the grid that g of a limit state is evaluated on, or nothing for a state without the hook
+proc amber::limit::resolution {state} {
+    if {![dict exists $state resolution]} {
+        return {}
+    }
+    return [Grid $state [{*}[dict get $state resolution]]]
+}
+
+# Ask a limit state for a finer grid and return the grid it evaluates on from then on
+proc amber::limit::refine {state grid} {
+    if {![dict exists $state resolution]} {
+        Fail "limit state [dict get $state name] has no resolution hook to refine"
+    }
+    if {![amber::units::finite $grid] || $grid <= 0} {
+        Fail "limit state [dict get $state name] cannot be refined to a grid of \"$grid\""
+    }
+    return [Grid $state [{*}[dict get $state resolution] $grid]]
+}
+
+# Check a grid that a resolution hook returned
+proc amber::limit::Grid {state grid} {
+    if {![amber::units::finite $grid] || $grid <= 0} {
+        Fail "limit state [dict get $state name] gave a grid of \"$grid\", which is not a number above 0"
+    }
+    return $grid
 }

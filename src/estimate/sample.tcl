@@ -195,6 +195,24 @@ proc amber::sample::cell_variables {id name} {
     return $run(variables,$name)
 }
 
+# Return the bisection resolution of a run's decks, or set it first
+# Setting it drops the memo of points to decks, because those decks bisect to the old resolution.
+proc amber::sample::resolution {id args} {
+    upvar #0 [namespace current]::run$id run
+    if {[llength $args] > 1} {
+        Fail "a run takes one resolution, not [llength $args]"
+    }
+    if {[llength $args] == 1} {
+        set value [lindex $args 0]
+        if {![amber::units::finite $value] || $value <= 0} {
+            Fail "the resolution of a run must be a charge above 0, not \"$value\""
+        }
+        set run(resolution) [expr {double($value)}]
+        array unset run point,*
+    }
+    return $run(resolution)
+}
+
 # Return the sampled pairs of a cell in a run
 proc amber::sample::pairs {id name} {
     upvar #0 [namespace current]::run$id run

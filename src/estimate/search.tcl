@@ -50,6 +50,35 @@ proc amber::search::limits {settings sigma} {
     }
 }
 
+# Return the finest search resolution at a Qspec, one unit in its sixth significant digit
+# The decks echo Qcrit to six significant digits, so bisecting a Qcrit near Qspec below that
+# unit adds transients and changes no value that is read back.
+proc amber::search::floor {qspec} {
+    if {![amber::units::finite $qspec] || $qspec <= 0} {
+        Fail "Qspec \"$qspec\" must be a charge above 0 to set the floor of the search resolution"
+    }
+    set exponent [expr {int(floor(log10($qspec)))}]
+    if {double("1e[expr {$exponent + 1}]") <= $qspec} {
+        incr exponent
+    } elseif {double("1e$exponent") > $qspec} {
+        incr exponent -1
+    }
+    return [expr {double("1e[expr {$exponent - 5}]")}]
+}
+
+# Report the resolution of a search run, or refine it to a finer grid but not below the floor
+proc amber::search::Resolution {id floor args} {
+    set current [amber::sample::resolution $id]
+    if {[llength $args] == 0} {
+        return $current
+    }
+    set grid [expr {max([lindex $args 0], $floor)}]
+    if {$grid >= $current} {
+        return $current
+    }
+    return [amber::sample::resolution $id $grid]
+}
+
 # Return the Monte Carlo result and Qcrit sigma of a pair, read through the sampling decks
 proc amber::search::monte_carlo {spec sampled name pair qspec} {
     set seed [dict get $spec samples seed]
@@ -81,15 +110,20 @@ proc amber::search::single {spec cells models plan nominal name pair resolution 
         -bracket [dict get $spec samples bracket] -label $label -resolution $resolution]
 }
 
-# Search the worst-case point of a pair on single-strike decks at the search resolution
+# Search the worst-case point of a pair on single-strike decks from the search resolution
+# The search refines the resolution as it walks (amber::wcp::grid), down to the floor of Qspec.
 proc amber::search::walk {spec cells models plan nominal name pair qspec jobs {changes {}}} {
     set settings [dict merge [dict get $spec search] $changes]
     set seed [dict get $spec samples seed]
+    set floor [floor $qspec]
     set fine [single $spec $cells $models $plan $nominal $name $pair [dict get $settings resolution] wcp $jobs]
     try {
         amber::sample::context $fine wcp 1 $seed $amber::wcp::stream
-        set state [amber::sample::state $fine $name $pair $qspec]
+        set sampled [amber::sample::state $fine $name $pair $qspec]
+        set state [amber::limit::create [dict get $sampled name] [dict get $sampled variables] \
+            [dict get $sampled evaluate] [list amber::search::Resolution $fine $floor]]
         set result [amber::wcp::search $state [dict merge $settings [dict create seed $seed stream $amber::wcp::stream]]]
+        dict set result floor $floor
         dict set result decks [amber::sample::counts $fine $name]
     } finally {
         amber::sample::destroy $fine
@@ -135,6 +169,18 @@ proc amber::search::Describe {point} {
     set counts [dict get $result decks]
     set brute [dict get $point mc]
     lappend lines [format "  %-26s %d decks written, %d run" "search decks" [dict get $counts decks] [dict get $counts ran]]
+    set grid [format "  %-26s %s fC" "search resolution" [amber::units::format_fc [dict get $result resolution]]]
+    if {[dict get $result refinements] == 0} {
+        append grid ", not refined"
+    } else {
+        append grid [format " at the end, from %s fC, %s taking %d decks" [amber::units::format_fc [dict get $result grid]] \
+            [amber::wcp::Count [dict get $result refinements] refinement] [dict get $result refined]]
+    }
+    append grid [format ", floor %s fC" [amber::units::format_fc [dict get $result floor]]]
+    if {[dict get $result floored]} {
+        append grid ", held at the floor"
+    }
+    lappend lines $grid
     lappend lines [format "  %-26s %.4g .. %.4g (%d of %d failing), Qcrit sigma %.4g fC" "Monte Carlo 95%" \
         [dict get $brute lower] [dict get $brute upper] [dict get $brute failures] [dict get $brute count] \
         [expr {[dict get $point sigma] * 1e15}]]

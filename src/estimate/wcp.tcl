@@ -2,6 +2,7 @@
 
 namespace eval amber::wcp {
     variable stream 2
+    variable margin 2.0
 }
 
 # Throw a search error
@@ -105,6 +106,64 @@ proc amber::wcp::Gradient {state point step scheme tallyVar} {
     return [list $g $gradient]
 }
 
+# Return the coarsest grid of g that the merit line search resolves at a tolerance
+# A step of one tolerance at distance r lowers the merit by about r tol, and one grid step
+# moves c |g| by c grid with c = 2 r / |grad g|. Holding c grid to a tenth of r tol gives
+# a grid of 0.05 tol |grad g|, whatever the distance, so the grid follows the slope reached.
+proc amber::wcp::grid {tolerance norm} {
+    return [expr {0.05 * $tolerance * $norm}]
+}
+
+# Return the grid to ask for, the current one halved until it meets the rule, or nothing
+proc amber::wcp::Finer {current wanted} {
+    if {$current <= $wanted} {
+        return {}
+    }
+    set grid $current
+    while {$grid > $wanted} {
+        set grid [expr {$grid / 2.0}]
+    }
+    return $grid
+}
+
+# Refine the grid of g until it meets the rule at a point, and return g and its gradient on it
+# g and the gradient are measured again after every refinement, so the merit and the HL-RF
+# target never mix two grids. A state without the resolution hook is left as it is.
+proc amber::wcp::Refine {state settings point measured tallyVar} {
+    upvar 1 $tallyVar tally
+    set current [amber::limit::resolution $state]
+    if {$current eq {}} {
+        return $measured
+    }
+    lassign $measured g gradient
+    while {1} {
+        set norm [Norm $gradient]
+        if {$norm == 0 || ![amber::units::finite $norm]} {
+            break
+        }
+        set wanted [grid [dict get $settings tolerance] $norm]
+        set asked [Finer $current $wanted]
+        if {$asked eq {}} {
+            break
+        }
+
+        # Stop at the state's floor
+        set granted [amber::limit::refine $state $asked]
+        if {$granted >= $current} {
+            dict set tally floored 1
+            break
+        }
+
+        # Measure again on the finer grid
+        set current $granted
+        set before [dict get $tally evaluations]
+        lassign [Gradient $state $point [dict get $settings step] [dict get $settings difference] tally] g gradient
+        dict incr tally refinements
+        dict incr tally refined [expr {[dict get $tally evaluations] - $before}]
+    }
+    return [list $g $gradient]
+}
+
 # Return the merit 0.5 |z|^2 + c |g| of a point
 proc amber::wcp::Merit {point g weight} {
     return [expr {0.5 * [Dot $point $point] + $weight * abs($g)}]
@@ -113,7 +172,8 @@ proc amber::wcp::Merit {point g weight} {
 # Walk improved HL-RF steps from a start
 # Each step takes the HL-RF direction and a length found by halving on the merit, because plain
 # HL-RF steps cycle where beta times the boundary's curvature exceeds 1. FIRST holds g and the
-# gradient at the start when they are already known.
+# gradient at the start when they are already known. The grid of g is refined to the rule of
+# amber::wcp::grid at every point reached, before the step from it is tried.
 proc amber::wcp::Walk {state settings point first tallyVar} {
     upvar 1 $tallyVar tally
     set step [dict get $settings step]
@@ -129,6 +189,7 @@ proc amber::wcp::Walk {state settings point first tallyVar} {
         } else {
             lassign [Gradient $state $point $step $scheme tally] g gradient
         }
+        lassign [Refine $state $settings $point [list $g $gradient] tally] g gradient
 
         # Aim at the nearest point of the linearised boundary
         set squared [Dot $gradient $gradient]
@@ -275,24 +336,33 @@ proc amber::wcp::search {state settings} {
     set scheme [dict get $settings difference]
     set variables [dict get $state variables]
     set dimension [amber::limit::dimension $state]
-    set tally {evaluations 0 batches 0}
+    set tally {evaluations 0 batches 0 refinements 0 refined 0 floored 0}
+    set grid [amber::limit::resolution $state]
     set result [dict create status "not estimated" reason {} g0 {} gradient0 {} starts {} regions {} \
-        global {} beta {} p {} point {} dominant {} evaluations 0 batches 0 \
-        difference $scheme seed [dict get $settings seed] stream [dict get $settings stream]]
+        global {} beta {} p {} point {} dominant {} reach {} evaluations 0 batches 0 \
+        difference $scheme seed [dict get $settings seed] stream [dict get $settings stream] \
+        grid $grid resolution $grid refinements 0 refined 0 floored 0]
 
-    # Evaluate the origin and its gradient
+    # Evaluate the origin and its gradient on the grid that the rule asks for there
     set origin [lrepeat $dimension 0.0]
     lassign [Gradient $state $origin $step $scheme tally] g0 gradient0
+    lassign [Refine $state $settings $origin [list $g0 $gradient0] tally] g0 gradient0
     dict set result g0 $g0
     dict set result gradient0 $gradient0
     if {[Dot $gradient0 $gradient0] == 0} {
         dict set result reason "the gradient at the origin is zero in every variable"
-        return [dict merge $result $tally]
+        return [dict merge $result $tally [dict create resolution [amber::limit::resolution $state]]]
     }
 
     # Place the starts on the steepest axes, no further out than the reach
     # An axis that barely moves g would put its start where the linearised g is zero, far
-    # outside any cell's working range.
+    # outside any cell's working range. The reach is widened to twice the linear distance at
+    # the origin, because a g that flattens along the way (a Qcrit that saturates) puts beta
+    # well beyond that distance, and the steepest axis start must be able to lie beyond beta.
+    variable margin
+    set linear [expr {abs($g0) / [Norm $gradient0]}]
+    set reach [expr {max([dict get $settings reach], $margin * $linear)}]
+    dict set result reach $reach
     set plan [list [list origin origin $origin]]
     set slopes {}
     set index 0
@@ -305,8 +375,8 @@ proc amber::wcp::search {state settings} {
     set slopes [lsort -real -decreasing -index 1 $slopes]
     foreach slope [lrange $slopes 0 [dict get $settings axes]-1] {
         lassign $slope index size
-        set reach [expr {min(abs($g0) / $size, [dict get $settings reach])}]
-        foreach sign {+ -} distance [list $reach [expr {-$reach}]] {
+        set length [expr {min(abs($g0) / $size, $reach)}]
+        foreach sign {+ -} distance [list $length [expr {-$length}]] {
             lappend plan [list axis $sign[lindex $variables $index] [lreplace $origin $index $index $distance]]
         }
     }
@@ -327,6 +397,7 @@ proc amber::wcp::search {state settings} {
         lassign $entry kind label start
         set first [expr {$kind eq "origin" ? [list $g0 $gradient0] : {}}]
         set walk [Walk $state $settings $start $first tally]
+        dict set walk resolution [amber::limit::resolution $state]
         dict set walk distance {}
         dict set walk beta {}
         if {[dict get $walk status] eq "converged"} {
@@ -337,8 +408,10 @@ proc amber::wcp::search {state settings} {
         lappend starts [dict merge [dict create kind $kind label $label start $start] $walk]
     }
     dict set result starts $starts
-    dict set result evaluations [dict get $tally evaluations]
-    dict set result batches [dict get $tally batches]
+    dict set result resolution [amber::limit::resolution $state]
+    foreach key {evaluations batches refinements refined floored} {
+        dict set result $key [dict get $tally $key]
+    }
 
     # Group the converged starts
     set regions [Regions $starts $variables [dict get $settings angle] [dict get $settings tolerance]]
@@ -370,6 +443,11 @@ proc amber::wcp::Shares {dominant} {
     return [join $words ", "]
 }
 
+# Return a count and a noun, plural unless the count is 1
+proc amber::wcp::Count {count noun} {
+    return [expr {$count == 1 ? "1 $noun" : "$count ${noun}s"}]
+}
+
 # Return a plain-text report of a search
 proc amber::wcp::report {result state} {
     set lines [list "Worst-case point search of [dict get $state name], dimension [amber::limit::dimension $state]"]
@@ -380,6 +458,9 @@ proc amber::wcp::report {result state} {
             set outcome "beta [format %.6g [dict get $entry beta]]"
         } elseif {[dict get $entry reason] ne {}} {
             append outcome ", [dict get $entry reason]"
+        }
+        if {[dict get $entry resolution] ne {}} {
+            append outcome ", grid [format %.4g [dict get $entry resolution]] at the end"
         }
         lappend lines [format "%-12s %-7s %10d %6d %9d  %s" [dict get $entry label] [dict get $entry kind] \
             [dict get $entry iterations] [dict get $entry steps] [dict get $entry halvings] $outcome]
@@ -404,5 +485,20 @@ proc amber::wcp::report {result state} {
     }
     lappend lines "[dict get $result evaluations] g evaluations in [dict get $result batches] batches,\
         [dict get $result difference] differences, seed [dict get $result seed], stream [dict get $result stream]"
+
+    # Give the grid of a state with the resolution hook
+    if {[dict get $result grid] ne {}} {
+        set line [format "grid of g %.4g" [dict get $result resolution]]
+        if {[dict get $result refinements] == 0} {
+            append line ", not refined"
+        } else {
+            append line [format " at the end, from %.4g, %s taking %d of the evaluations" [dict get $result grid] \
+                [Count [dict get $result refinements] refinement] [dict get $result refined]]
+        }
+        if {[dict get $result floored]} {
+            append line ", held at the state's floor"
+        }
+        lappend lines $line
+    }
     return [join $lines \n]
 }

@@ -316,7 +316,11 @@ With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` foun
 
 ### Worst-case point on decks
 
-`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than `-reach` (6 sigma), because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moved Qcrit by 0.0007 fC per sigma in `tests/search.test` of the CI run at commit 9d6269d) and would put its start hundreds of sigma out, where the cell no longer holds its state.
+`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than the reach, because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moved Qcrit by 0.0007 fC per sigma in `tests/search.test` of the CI run at commit 9d6269d) and would put its start hundreds of sigma out, where the cell no longer holds its state. The reach is the larger of `-reach` (6 sigma) and twice the linear distance |g(0)| / |grad g(0)| at the origin. A Qcrit that saturates along the worst direction puts beta well beyond the linear distance, and the factor of 2 lets the axis starts lie beyond such a beta instead of stopping at 6 sigma. On the proof points twice the linear distance is below 4 sigma, so `-reach` holds there.
+
+The search resolution is refined as the walk moves out. A step of one tolerance at distance r lowers the merit by about r times the tolerance, and one grid step of g moves the merit by c times the grid, with c = 2r / |grad g| as in Failure probability. The grid must stay below a tenth of that fall, which is 0.05 times the tolerance times |grad g| at the point reached, so the distance enters only through the slope found there. When the rule asks for a finer grid than the decks bisect to, the resolution is halved until it meets the rule, and g and its gradient at that point are measured again on the new grid before the step from it is tried, so the merit never compares values from two grids. Later starts begin at the finest resolution reached. The resolution is never refined below one unit in the sixth significant digit of Qspec (0.00001 fC at 5 fC, 0.0001 fC at 13.2 to 22.8 fC), because ngspice echoes Qcrit to six significant digits and a finer bisection only adds transients. The floor also bounds the halvings of a deck at log2(qmax / floor), which is 23 at 5 fC with a qmax of 60 fC. The report gives the resolution at the end of each start and of the search, the number of refinements and the decks that the repeated gradients took, and it says when the floor held the resolution above the rule.
+
+Note that the rule bounds the merit noise of a step across the boundary. A step along the boundary lowers the merit by only about half its squared length, so near a design point far out the last steps can fall below the merit noise of any grid above the floor. The walk then runs out of halvings a few hundredths of a sigma from the design point, although its distance has already settled.
 
 The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. The wcp stage of the main job of the CI run at commit 9d6269d gave the figures below on the shipped spec (seed 1).
 
@@ -330,6 +334,14 @@ The stage takes the 200 Monte Carlo samples of the same cell through the cache, 
 The latch's proof point, M q1 at 6.38 fC, was placed the same way in its 200 latch samples (9 fail), and its row comes from `bin/amber-upset run -jobs 2` at commit 18b6a34, whose decks are those of CI. Its six starts all converged to one region at beta 1.486 in 674 single-strike decks, and the wcp stage took 374.6 s on 2 jobs for the four proof points. The design point from the gradient at the origin gives beta 1.317, 11% short of the search, because the latch's Qcrit bends along the worst direction. That is beyond the 5% that `tests/search.test` holds the other proof points to, so it stands as the listed miss `upset:miss:wcp_hand.amber_dlatch_1_m_q1`, while the same test still fails a swapped gradient sign at every proof point. SSS of the latch runs in CI at 50 samples a scale (`samples -sss_counts {amber_dlatch_1 50}`). At 5 fC M q1 failed once in 250 samples, at scale 6, which is too few scales for a fit.
 
 Every start converged to one region, but for the +XMNB start of amber_nand2_1 Y b11, which ran out of halvings at its fourth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand, and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC. In the tests stage of the CI run at commit 9d6269d the hand design points gave beta 1.928, 1.895 and 1.978 against the search's 1.923, 1.939 and 1.997, and the test fails on a gradient of swapped sign. At 14.8 fC the search gave beta -1.058 and p 0.8549, inside the Monte Carlo interval 0.7762 .. 0.8836 (167 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%, which is (1.96 / 0.2)^2 (1 - p) / p. For the p of the CI run's wcp stage that comparison is 271, 291 and 405 decks against 3428, 3563 and 4098.
+
+The figures of the CI run above predate the refinement of the search resolution. With it, `bin/amber-upset wcp -jobs 2` on the shipped spec (seed 1) gave the figures below, and every start converged.
+
+| Proof point | Search resolution | beta | p = Phi(-beta) | Importance sampling, ratio to the WCP p | Search decks, of them after refinement |
+|---|---|---|---|---|---|
+| amber_inv_1 Y a0 at 13.9 fC | 0.000125 fC | 1.923 | 0.02724 | 0.02685 +- 0.0029, 0.9855 | 75, 5 |
+| amber_inv_1 Y a1 at 22.8 fC | 0.0005 fC, not refined | 1.939 | 0.02625 | 0.02686 +- 0.0029, 1.023 | 91, 0 |
+| amber_nand2_1 Y b11 at 13.2 fC | 0.00025 fC | 1.997 | 0.02289 | 0.02172 +- 0.0023, 0.9489 | 225, 9 |
 
 ### Independent sampler in signoff
 
