@@ -156,7 +156,7 @@ test search-resolution-1 {every proof point ends within the rule's grid at the o
             [expr {[dict get $result floor] <= $resolution && $resolution <= [dict get $settings resolution]}]
     }
     list $rows [llength [regexp -all -line -inline {^  search resolution +[0-9.e-]+ fC} [dict get $run report]]]
-} -result {{1 1 1 1 1 1} 3}
+} -result {{1 1 1 1 1 1 1 1} 4}
 
 puts "search.test: differences, a zero gradient and the iteration limit on amber_inv_1 and the proof decks"
 

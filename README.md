@@ -83,7 +83,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -difference central -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200` | worst-case point settings of the proof points, whose starts and seed are those of `samples` (see Worst-case point on decks) |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
 | `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
-| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -difference central -tolerance 1e-6sigma -angle 10deg -reach 8sigma` | worst-case point settings of the path cases (`-difference` is `central` or `forward`, and central when left out; `-reach` is the farthest an axis start is placed) |
+| `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -difference central -tolerance 1e-6sigma -angle 10deg -reach 8sigma` | worst-case point settings of the path cases (`-difference` is `central` or `forward`, and central when left out; `-reach` is the farthest an axis start is placed, unless twice the linear distance at the origin, abs(g(0)) / abs(grad g(0)), lies farther) |
 | `liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps` | grid and measurement settings of the Liberty tables (see Liberty) |
 
 qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
@@ -252,10 +252,10 @@ These came from the commands shown, on the shipped spec (10^5 samples, 1000 boot
 | Monte Carlo | 0 failures, interval 0 .. 3.689e-5 | 0 failures, interval 0 .. 3.689e-5 | `bin/amber-upset mc --case NAME` |
 | SSS on the exact table | a = -2.079, b = 0.4771, c = -13.34, p = 2.017e-7 | a = 1.282, b = -0.4885, c = -20.58, p = 4.152e-9 | `bin/amber-upset sss --case NAME` |
 | SSS on samples | 2.228e-7, interval 1.167e-7 .. 4.085e-7 | 3.675e-9, interval 2.492e-9 .. 5.272e-9 | `bin/amber-upset sss --case NAME` |
-| WCP | beta 5, one region, 44 evaluations | beta 5, with regions at 6.25 on path1 and path9, 337 evaluations | `bin/amber-upset wcp --case NAME` |
+| WCP | beta 5, one region, 44 evaluations | beta 5, with regions at 6.25 on path1 and path9, 369 evaluations | `bin/amber-upset wcp --case NAME` |
 | importance sampling | 3.274e-7, 1.142 times the WCP p | 3.053e-7, 1.065 times the WCP p | `bin/amber-upset wcp --case NAME` |
 
-SSS is optimistic by a factor of about 70 on the ten-path case, on the exact table and on samples alike, because the further paths raise p at the large scales where they matter and the fit carries that curvature down to s = 1. `tests/sss_sampling.test` repeats the sampled fit for seeds 1 to 4 (ratios to the exact p from 0.0127 to 0.0150 on ten-path). On the ten-path case g is the limit minus a maximum, so it has a kink wherever two paths tie. At the origin all eleven paths tie, a central difference sees half of each path's slope, and the linearised step promises a fall of the merit that the maximum cannot give, so the origin start runs out of halvings at its first iteration. The -path0 start begins where paths 1 to 10 tie, keeps them tied along its two steps (it ends at z0 = -5.625 with 0.609 on each of them) and runs out of halvings the same way. The +path0 and -path1 starts find beta 5. With the plain HL-RF steps and forward differences used before, the origin start converged, the -path0 start crept towards the point where all ten fail at once until the 50-iteration limit stopped it, and the search took 725 evaluations against 337 now (28 against 44 on the one-path case, whose central differences cost one more evaluation an iteration).
+SSS is optimistic by a factor of about 70 on the ten-path case, on the exact table and on samples alike, because the further paths raise p at the large scales where they matter and the fit carries that curvature down to s = 1. `tests/sss_sampling.test` repeats the sampled fit for seeds 1 to 4 (ratios to the exact p from 0.0127 to 0.0150 on ten-path). On the ten-path case g is the limit minus a maximum, so it has a kink wherever two paths tie. At the origin all eleven paths tie, a central difference sees half of each path's slope, and the linearised step promises a fall of the merit that the maximum cannot give, so the origin start runs out of halvings at its first iteration. The -path0 start begins where paths 1 to 10 tie, keeps them tied along its two steps (it ends at z0 = -5.625 with 0.609 on each of them) and runs out of halvings the same way. The +path0 and -path1 starts find beta 5. With the plain HL-RF steps and forward differences used before, the origin start converged, the -path0 start crept towards the point where all ten fail at once until the 50-iteration limit stopped it, and the search took 725 evaluations against 369 now (the paths stage of the CI run at commit 65a1424) (28 against 44 on the one-path case, whose central differences cost one more evaluation an iteration).
 
 A test case that fails stays in the suite as a listed miss, with a row `upset:miss:CHECK.ITEM` in `signoff/pending`. The test fails when a miss occurs without its row and when a row stands without its miss. The one listed now is the reference document's ten-path value at s = 5, printed as 0.72454 where the recomputed 0.7245453 rounds to 0.72455.
 
@@ -322,26 +322,18 @@ The search resolution is refined as the walk moves out. A step of one tolerance 
 
 Note that the rule bounds the merit noise of a step across the boundary. A step along the boundary lowers the merit by only about half its squared length, so near a design point far out the last steps can fall below the merit noise of any grid above the floor. The walk then runs out of halvings a few hundredths of a sigma from the design point, although its distance has already settled.
 
-The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. The wcp stage of the main job of the CI run at commit 9d6269d gave the figures below on the shipped spec (seed 1).
+The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. The wcp stage of `bin/amber-upset run -jobs 6` at commit 06a5913, whose decks are those of CI, gave the figures below on the shipped spec (seed 1). It took 205.7 s on 6 jobs.
 
-| Proof point | beta | p = Phi(-beta) | Dominant devices | Monte Carlo 95% | Importance sampling, ratio to the WCP p | Search decks |
-|---|---|---|---|---|---|---|
-| amber_inv_1 Y a0 at 13.9 fC | 1.923 | 0.02725 | XMP0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 0.985 | 71 |
-| amber_inv_1 Y a1 at 22.8 fC | 1.939 | 0.02625 | XMN0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 1.023 | 91 |
-| amber_nand2_1 Y b11 at 13.2 fC | 1.997 | 0.0229 | XMNA 85.0%, XMNB 15.0% | 0.01742 .. 0.07729 | 0.02174 +- 0.0023, 0.949 | 205 |
-| amber_dlatch_1 M q1 at 6.38 fC | 1.486 | 0.06867 | XMN5 64.2%, XMP3 11.7%, XMP4 10.0% | 0.02078 .. 0.0837 | 0.05499 +- 0.0059, 0.801 | 674 |
+| Proof point | Search resolution | beta | p = Phi(-beta) | Dominant devices | Monte Carlo 95% | Importance sampling, ratio to the WCP p | Search decks, of them after refinement |
+|---|---|---|---|---|---|---|---|
+| amber_inv_1 Y a0 at 13.9 fC | 0.000125 fC | 1.923 | 0.02724 | XMP0 100% | 0.01742 .. 0.07729 | 0.02685 +- 0.0029, 0.9855 | 75, 5 |
+| amber_inv_1 Y a1 at 22.8 fC | 0.0005 fC, not refined | 1.939 | 0.02625 | XMN0 100% | 0.01742 .. 0.07729 | 0.02686 +- 0.0029, 1.023 | 91, 0 |
+| amber_nand2_1 Y b11 at 13.2 fC | 0.00025 fC | 1.997 | 0.02289 | XMNA 85.0%, XMNB 15.0% | 0.01742 .. 0.07729 | 0.02172 +- 0.0023, 0.9489 | 225, 9 |
+| amber_dlatch_1 M q1 at 6.38 fC | 6.25e-05 fC | 1.486 | 0.06864 | XMN5 64.3%, XMP3 11.7%, XMP4 10.0% | 0.02078 .. 0.0837 | 0.05495 +- 0.0059, 0.8006 | 761, 58 |
 
-The latch's proof point, M q1 at 6.38 fC, was placed the same way in its 200 latch samples (9 fail), and its row comes from `bin/amber-upset run -jobs 2` at commit 18b6a34, whose decks are those of CI. Its six starts all converged to one region at beta 1.486 in 674 single-strike decks, and the wcp stage took 374.6 s on 2 jobs for the four proof points. The design point from the gradient at the origin gives beta 1.317, 11% short of the search, because the latch's Qcrit bends along the worst direction. That is beyond the 5% that `tests/search.test` holds the other proof points to, so it stands as the listed miss `upset:miss:wcp_hand.amber_dlatch_1_m_q1`, while the same test still fails a swapped gradient sign at every proof point. SSS of the latch runs in CI at 50 samples a scale (`samples -sss_counts {amber_dlatch_1 50}`). At 5 fC M q1 failed once in 250 samples, at scale 6, which is too few scales for a fit.
+The latch's proof point, M q1 at 6.38 fC, was placed the same way in its 200 latch samples (9 fail), and its six starts all converged to one region at beta 1.486 in 761 single-strike decks, 58 of them after two refinements of the resolution to 6.25e-05 fC. The design point from the gradient at the origin gives beta 1.317, 11% short of the search, because the latch's Qcrit bends along the worst direction. That is beyond the 5% that `tests/search.test` holds the other proof points to, so it stands as the listed miss `upset:miss:wcp_hand.amber_dlatch_1_m_q1`, while the same test still fails a swapped gradient sign at every proof point. SSS of the latch runs in CI at 50 samples a scale (`samples -sss_counts {amber_dlatch_1 50}`). At 5 fC M q1 failed once in 250 samples, at scale 6, which is too few scales for a fit.
 
-Every start converged to one region, but for the +XMNB start of amber_nand2_1 Y b11, which ran out of halvings at its fourth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand, and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC. In the tests stage of the CI run at commit 9d6269d the hand design points gave beta 1.928, 1.895 and 1.978 against the search's 1.923, 1.939 and 1.997, and the test fails on a gradient of swapped sign. At 14.8 fC the search gave beta -1.058 and p 0.8549, inside the Monte Carlo interval 0.7762 .. 0.8836 (167 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%, which is (1.96 / 0.2)^2 (1 - p) / p. For the p of the CI run's wcp stage that comparison is 271, 291 and 405 decks against 3428, 3563 and 4098.
-
-The figures of the CI run above predate the refinement of the search resolution. With it, `bin/amber-upset wcp -jobs 2` on the shipped spec (seed 1) gave the figures below, and every start converged.
-
-| Proof point | Search resolution | beta | p = Phi(-beta) | Importance sampling, ratio to the WCP p | Search decks, of them after refinement |
-|---|---|---|---|---|---|
-| amber_inv_1 Y a0 at 13.9 fC | 0.000125 fC | 1.923 | 0.02724 | 0.02685 +- 0.0029, 0.9855 | 75, 5 |
-| amber_inv_1 Y a1 at 22.8 fC | 0.0005 fC, not refined | 1.939 | 0.02625 | 0.02686 +- 0.0029, 1.023 | 91, 0 |
-| amber_nand2_1 Y b11 at 13.2 fC | 0.00025 fC | 1.997 | 0.02289 | 0.02172 +- 0.0023, 0.9489 | 225, 9 |
+Every start converged to one region. Before the refinement the +XMNB start of amber_nand2_1 Y b11 ran out of halvings at its fourth iteration. `tests/search.test` holds these to the specification's figure (the WCP p inside the Monte Carlo interval) and to importance sampling within a factor of 1.5, and a miss would stand as a listed miss. It also compares central differences at h and 2h (within 0.1%), the design point that the gradient at the origin gives by hand, and amber_inv_1 Y a0 at a Qspec of 14.8 fC, above its nominal 14.48 fC. In the tests stage of the CI run at commit 9d6269d the hand design points gave beta 1.928, 1.895 and 1.978 against the search's 1.923, 1.939 and 1.997, and the test fails on a gradient of swapped sign. At 14.8 fC the search gave beta -1.058 and p 0.8549, inside the Monte Carlo interval 0.7762 .. 0.8836 (167 of 200 failing). `tclsh tools/wcp_benchmark.tcl` prints the decks of each search and importance sampling beside the Monte Carlo count that the same p needs for a 95% interval of ±20%, which is (1.96 / 0.2)^2 (1 - p) / p. For the p of the CI run's wcp stage that comparison is 271, 291 and 405 decks against 3428, 3563 and 4098.
 
 ### Independent sampler in signoff
 
