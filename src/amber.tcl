@@ -18,7 +18,7 @@ foreach amber_part {
     liberty/timing liberty/header measure/qcrit base/pending base/random
     base/stats liberty/grid measure/arcs measure/constraints liberty/liberty
     estimate/limit estimate/analytic estimate/mc estimate/sss estimate/sample
-    estimate/wcp estimate/importance estimate/gradient estimate/search measure/levers cli
+    estimate/wcp estimate/importance estimate/gradient estimate/search estimate/estimates measure/levers cli
 } {
     source [file join [file dirname [info script]] {*}[file split $amber_part].tcl]
 }

@@ -5,14 +5,15 @@ namespace eval amber::cli {
     variable usage {usage: amber-upset COMMAND ?options?
 
 commands:
-  run     every built stage in order: qcrit, liberty, mc, sss, wcp and the path cases
-  qcrit   nominal Qcrit of every strike in the spec
-  liberty Liberty tables of the spec's combinational and storage cells
-  mc      brute Monte Carlo on the spec's cell decks, or on a path case (-case)
-  sss     scaled-sigma sampling on the proof cells' decks, or on a path case (-case)
-  wcp     worst-case point and importance sampling on the proof points' decks, or on a path case (-case)
-  pending print signoff/pending; fails if an accuracy check stands on it
-  help    this text
+  run       every built stage in order: qcrit, liberty, mc, sss, wcp, the path cases and estimates
+  qcrit     nominal Qcrit of every strike in the spec
+  liberty   Liberty tables of the spec's combinational and storage cells
+  mc        brute Monte Carlo on the spec's cell decks, or on a path case (-case)
+  sss       scaled-sigma sampling on the proof cells' decks, or on a path case (-case)
+  wcp       worst-case point and importance sampling on the proof points' decks, or on a path case (-case)
+  estimates the table of estimates of every strike from the mc, sss and wcp results
+  pending   print signoff/pending; fails if an accuracy check stands on it
+  help      this text
 
 options (each may also be written with two dashes, as in --case):
   -spec FILE    spec file (default: spec/sky130A_tt.spec)
@@ -263,6 +264,13 @@ proc amber::cli::wcp {options} {
     return 0
 }
 
+# Write the table of estimates and print its report
+proc amber::cli::estimates {options} {
+    set result [amber::estimates::run {*}[dict filter $options key -spec -jobs -cells]]
+    puts [dict get $result report]
+    return 0
+}
+
 # Run the path cases of the spec with mc, sss and wcp
 proc amber::cli::paths {options} {
     set file [expr {[dict exists $options -spec] ? [dict get $options -spec] : [amber::spec::default_file]}]
@@ -281,7 +289,7 @@ proc amber::cli::paths {options} {
 
 # Run every built stage in order, stopping at the first that fails
 proc amber::cli::run {options} {
-    set stages {qcrit liberty mc sss wcp paths}
+    set stages {qcrit liberty mc sss wcp paths estimates}
     set shared [dict filter $options key -spec -jobs -cells]
     foreach stage $stages {
         puts "run: stage $stage started"
@@ -321,7 +329,7 @@ proc amber::cli::main {argv} {
     if {[catch {
         set options [options $words]
         switch -- $command {
-            run - qcrit - liberty {
+            run - qcrit - liberty - estimates {
                 foreach flag {-case -limit -seed -samples} {
                     if {[dict exists $options $flag]} {
                         return -code error -errorcode {AMBER USAGE} "$flag does not apply to $command"

@@ -70,7 +70,7 @@ test cli-13 {a run whose liberty stage fails names it and starts no later stage}
     list $status [lindex [dict get $detail -errorcode] end] [lmap line $stages {regsub { (in|after) [0-9.]+ s} $line {}}]
 } -cleanup {
     file delete -force $copy
-} -result {1 1 {{run: stage qcrit started} {run: stage qcrit passed} {run: stage liberty started} {run: stage liberty failed: spec spec/no_liberty.spec has no liberty entry} {run: stopped at stage liberty; not started: mc, sss, wcp, paths}}}
+} -result {1 1 {{run: stage qcrit started} {run: stage qcrit passed} {run: stage liberty started} {run: stage liberty failed: spec spec/no_liberty.spec has no liberty entry} {run: stopped at stage liberty; not started: mc, sss, wcp, paths, estimates}}}
 
 puts "cli: a subset of cells (a copy of the project, so that no report of the main job is replaced)"
 
@@ -112,7 +112,12 @@ test cli-15 {a subset that names a cell not in the spec fails naming it, in wcp 
         $run_code [string map [list $file FILE] [lmap line $stages {regsub { (in|after) [0-9.]+ s} $line {}}]]
 } -cleanup {
     file delete -force $copy
-} -result {2 {amber-upset: FILE: cell nokit_cell is not in the spec} 1 {{run: stage qcrit started} {run: stage qcrit failed: FILE: no strike of cell nokit_cell} {run: stopped at stage qcrit; not started: liberty, mc, sss, wcp, paths}}}
+} -result {2 {amber-upset: FILE: cell nokit_cell is not in the spec} 1 {{run: stage qcrit started} {run: stage qcrit failed: FILE: no strike of cell nokit_cell} {run: stopped at stage qcrit; not started: liberty, mc, sss, wcp, paths, estimates}}}
+
+test cli-16 {estimates on the main job's results exits 0 and ends with its stage time} -body {
+    lassign [cli estimates] code output
+    list $code [regexp {\nstage estimates: [0-9.]+ s$} $output] [lindex [cli estimates -case one-path] 0]
+} -result {0 1 2}
 
 puts "cli: path cases"
 

@@ -490,6 +490,16 @@ proc amber::sample::table {id name command} {
     return [join $lines \n]\n
 }
 
+# Return the deck keys of a cell's rows in a run, each once, in the order they were first read
+proc amber::sample::keys {id name} {
+    upvar #0 [namespace current]::run$id run
+    set result {}
+    dict for {row entry} $run(rows,$name) {
+        dict set result [lindex $entry 0] {}
+    }
+    return [dict keys $result]
+}
+
 # Return the key and reason of every failed deck among the rows of an estimator and scale
 proc amber::sample::failed_decks {id name estimator scale} {
     upvar #0 [namespace current]::run$id run
@@ -690,7 +700,7 @@ proc amber::sample::mc {args} {
     set count [expr {[dict get $options -samples] ne "" ? [dict get $options -samples] : [dict get $samples mc]}]
     set seed [expr {[dict get $options -seed] ne "" ? [dict get $options -seed] : [dict get $samples seed]}]
     set out [dict get $options -out]
-    file delete -force [file join $out report.txt] [file join $out sampler.spice]
+    file delete -force [file join $out report.txt] [file join $out sampler.spice] [file join $out results.tsv]
 
     # Sample every pair against each of its limits
     set lines [list [format "Monte Carlo on cell decks: %d samples per cell, seed %d, stream %d, bracket %s%% of nominal" \
@@ -768,7 +778,7 @@ proc amber::sample::sss {args} {
     set scales [dict get $samples sss_scales]
     set refits [dict get $samples bootstrap]
     set out [dict get $options -out]
-    file delete -force [file join $out report.txt]
+    file delete -force [file join $out report.txt] [file join $out results.tsv]
 
     # Sample every scale of every pair, with the Monte Carlo interval beside it
     set counted [join [lmap name [dict keys $plan] {format "%s %d" $name [Count $options $samples $name]}] {, }]
@@ -814,6 +824,97 @@ proc amber::sample::sss {args} {
     return [Finish $id sss $plan $options $lines $results $started]
 }
 
+# Return a path below the project root relative to the root, and any other path as it is
+proc amber::sample::relative {path} {
+    set root [file split [amber::path]]
+    set parts [file split [file normalize $path]]
+    if {[lrange $parts 0 [llength $root]-1] eq $root && [llength $parts] > [llength $root]} {
+        return [file join {*}[lrange $parts [llength $root] end]]
+    }
+    return $path
+}
+
+# Format a figure of a results file, or - where it has no value
+proc amber::sample::figure {value} {
+    if {$value eq {}} {
+        return -
+    }
+    return [format %.12g $value]
+}
+
+# Write a stage's results file, one tab-separated row for each judged limit
+# A tab or line end inside a value is written as a space, so that every row keeps its columns.
+proc amber::sample::write_results {path title columns rows} {
+    set lines [list "# $title" [join $columns \t]]
+    foreach row $rows {
+        lappend lines [join [lmap column $columns {
+            string map {\t " " \n " "} [dict get $row $column]
+        }] \t]
+    }
+    amber::qcrit::write_file $path [join $lines \n]\n
+}
+
+# Return the results row of a Monte Carlo result
+proc amber::sample::McRow {result table} {
+    set row [dict create cell [dict get $result cell] strike [lindex [dict get $result pair] 0] \
+        state [lindex [dict get $result pair] 1] limit [dict get $result limit] \
+        qspec_fC [amber::units::format_fc [dict get $result qspec]]]
+    foreach key {count drawn failures lost} {
+        dict set row $key [dict get $result $key]
+    }
+    dict set row failed [llength [dict get $result failed]]
+    foreach key {p lower upper} {
+        dict set row $key [figure [dict get $result $key]]
+    }
+    return [dict merge $row [dict create seed [dict get $result seed] stream [dict get $result stream] table $table]]
+}
+
+# Return the results row of an SSS result
+proc amber::sample::SssRow {result table} {
+    set row [dict create cell [dict get $result cell] strike [lindex [dict get $result pair] 0] \
+        state [lindex [dict get $result pair] 1] limit [dict get $result limit] \
+        qspec_fC [amber::units::format_fc [dict get $result qspec]] status [dict get $result status] \
+        reason [expr {[dict get $result reason] eq {} ? "-" : [dict get $result reason]}]]
+    foreach key {p lower upper} {
+        dict set row $key [figure [dict get $result $key]]
+    }
+    set left [dict keys [dict get $result left]]
+    dict set row scales [join [dict get $result scales]]
+    dict set row samples [dict get $result samples]
+    dict set row failures [join [dict get $result counts]]
+    dict set row lost [join [dict get $result lost]]
+    dict set row left [expr {[llength $left] == 0 ? "-" : [join $left]}]
+    foreach key {a b c} {
+        dict set row $key [figure [dict get $result $key]]
+    }
+    dict set row refits [dict get $result refits]
+    dict set row seed [dict get $result seed]
+    dict set row streams [join [lmap scale [dict get $result scales] {amber::sss::stream_of $scale}]]
+    dict set row bootstrap_stream [dict get $result stream]
+    dict set row table $table
+    return $row
+}
+
+# Write the results file of a sampling command
+proc amber::sample::Results {command out results} {
+    if {$command eq "mc"} {
+        set title "Monte Carlo results on cell decks, written by bin/amber-upset mc"
+        set columns {cell strike state limit qspec_fC count drawn failures lost failed p lower upper seed stream table}
+        set make McRow
+    } else {
+        set title "Scaled-sigma sampling results on cell decks, written by bin/amber-upset sss"
+        set columns {cell strike state limit qspec_fC status reason p lower upper scales samples failures lost left
+            a b c refits seed streams bootstrap_stream table}
+        set make SssRow
+    }
+    set rows [lmap result $results {
+        $make $result [relative [file join $out [dict get $result cell].tsv]]
+    }]
+    set path [file join $out results.tsv]
+    write_results $path $title $columns $rows
+    return $path
+}
+
 # Write the tables, the budget and the report of a sampling command, and drop its run
 proc amber::sample::Finish {id command plan options lines results started} {
     set out [dict get $options -out]
@@ -823,6 +924,7 @@ proc amber::sample::Finish {id command plan options lines results started} {
         amber::qcrit::write_file $table [table $id $name "bin/amber-upset $command"]
         lappend lines "$name: samples with their deck keys in $table"
     }
+    lappend lines "results of every judged limit in [Results $command $out $results]"
     lappend lines [Budget $id $command $plan [dict get $options -jobs]]
     lappend lines [format "stage %s: %.1f s" $command [expr {([clock milliseconds] - $started) / 1000.0}]]
     set text [join $lines \n]

@@ -125,6 +125,7 @@ proc amber::search::walk {spec cells models plan nominal name pair qspec jobs {c
         set result [amber::wcp::search $state [dict merge $settings [dict create seed $seed stream $amber::wcp::stream]]]
         dict set result floor $floor
         dict set result decks [amber::sample::counts $fine $name]
+        dict set result keys [amber::sample::keys $fine $name]
     } finally {
         amber::sample::destroy $fine
     }
@@ -154,6 +155,7 @@ proc amber::search::Point {spec cells models plan nominal sampled name pair qspe
             $seed $amber::importance::stream]
         dict set point importance $sampled_p
         dict set point importance_decks [amber::sample::counts $shifted $name]
+        dict set point importance_keys [amber::sample::keys $shifted $name]
     } finally {
         amber::sample::destroy $shifted
     }
@@ -199,6 +201,81 @@ proc amber::search::Describe {point} {
     return $lines
 }
 
+# Return the keys file of a proof point
+proc amber::search::keys_file {out name pair qspec} {
+    return [file join $out "${name}_[join $pair _]_[amber::units::format_fc $qspec]fC.keys"]
+}
+
+# Write the deck keys of a proof point, the search's first and then those of importance sampling
+proc amber::search::WriteKeys {path point} {
+    set keys [dict get $point search keys]
+    if {[dict exists $point importance_keys]} {
+        lappend keys {*}[dict get $point importance_keys]
+    }
+    amber::qcrit::write_file $path [join $keys \n]\n
+}
+
+# Return the results row of one proof point
+proc amber::search::Row {spec point path} {
+    set result [dict get $point search]
+    set brute [dict get $point mc]
+    set estimated [expr {[dict get $result status] eq "estimated"}]
+    set row [dict create cell [dict get $point cell] strike [lindex [dict get $point pair] 0] \
+        state [lindex [dict get $point pair] 1] limit proof qspec_fC [amber::units::format_fc [dict get $point qspec]] \
+        status [dict get $result status] reason [expr {$estimated ? "-" : [dict get $result reason]}] \
+        beta [amber::sample::figure [dict get $result beta]] p [amber::sample::figure [dict get $result p]] \
+        dominant [expr {[llength [dict get $result dominant]] == 0 ? "-" : [amber::wcp::Shares [dict get $result dominant]]}]]
+    set converged 0
+    foreach start [dict get $result starts] {
+        if {[dict get $start status] eq "converged"} {
+            incr converged
+        }
+    }
+    dict set row converged $converged
+    dict set row starts [llength [dict get $result starts]]
+    dict set row resolution_fC [amber::units::format_fc [dict get $result resolution]]
+    dict set row floor_fC [amber::units::format_fc [dict get $result floor]]
+    dict set row refinements [dict get $result refinements]
+    dict set row search_decks [llength [dict get $result keys]]
+
+    # Give importance sampling where the search was estimated
+    foreach key {is_p is_stderr is_failures is_count} {
+        dict set row $key -
+    }
+    dict set row importance_decks 0
+    if {[dict exists $point importance]} {
+        set sampled [dict get $point importance]
+        dict set row is_p [amber::sample::figure [dict get $sampled p]]
+        dict set row is_stderr [amber::sample::figure [dict get $sampled stderr]]
+        dict set row is_failures [dict get $sampled failures]
+        dict set row is_count [dict get $sampled count]
+        dict set row importance_decks [llength [dict get $point importance_keys]]
+    }
+    foreach key {failures count} {
+        dict set row mc_$key [dict get $brute $key]
+    }
+    foreach key {lower upper} {
+        dict set row mc_$key [amber::sample::figure [dict get $brute $key]]
+    }
+    dict set row sigma_fC [amber::units::format_fc [dict get $point sigma]]
+    dict set row seed [dict get $spec samples seed]
+    dict set row search_stream $amber::wcp::stream
+    dict set row importance_stream $amber::importance::stream
+    dict set row keys [amber::sample::relative $path]
+    return $row
+}
+
+# Write the results file of the search stage
+proc amber::search::Results {out rows} {
+    set path [file join $out results.tsv]
+    amber::sample::write_results $path "Worst-case point results on cell decks, written by bin/amber-upset wcp" {
+        cell strike state limit qspec_fC status reason beta p dominant converged starts resolution_fC floor_fC
+        refinements search_decks is_p is_stderr is_failures is_count importance_decks mc_failures mc_count
+        mc_lower mc_upper sigma_fC seed search_stream importance_stream keys
+    } $rows
+    return $path
+}
+
 # Search the worst-case point of every proof point and return the report
 proc amber::search::run {args} {
     variable factor
@@ -215,13 +292,16 @@ proc amber::search::run {args} {
     set names [lsort -unique [lmap target $targets {lindex $target 0}]]
     set idle [lmap name [dict get $options -cells] {expr {$name in $names ? [continue] : $name}}]
     set out [dict get $options -out]
-    file delete -force [file join $out report.txt]
+    file delete -force [file join $out report.txt] [file join $out results.tsv] \
+        {*}[glob -nocomplain -directory $out *.keys]
 
     # Pass a subset of cells that holds no proof point
     set heading "Worst-case point on cell decks"
     set skipped "no proof point of the spec lies in [join $idle {, }]"
     if {[llength $targets] == 0} {
+        set results [Results $out {}]
         set text [join [list "$heading: $skipped, so there is nothing to search" \
+            "results file without rows in $results" \
             [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]] \n]
         amber::qcrit::write_file [file join $out report.txt] $text\n
         return [dict create report $text points {}]
@@ -241,6 +321,7 @@ proc amber::search::run {args} {
         lappend lines $skipped
     }
     set points {}
+    set rows {}
     try {
         foreach target $targets {
             lassign $target name pair qspec
@@ -248,10 +329,17 @@ proc amber::search::run {args} {
             lappend points $point
             set state [amber::sample::state $sampled $name $pair $qspec]
             lappend lines "" [amber::wcp::report [dict get $point search] $state] {*}[Describe $point]
+
+            # Keep the deck keys and the results row
+            set path [keys_file $out $name $pair $qspec]
+            WriteKeys $path $point
+            lappend rows [Row $spec $point $path]
+            lappend lines [format "  %-26s %s" "deck keys" $path]
         }
     } finally {
         amber::sample::destroy $sampled
     }
+    lappend lines "" "results of every proof point in [Results $out $rows]"
     lappend lines "" [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
     set text [join $lines \n]
     amber::qcrit::write_file [file join $out report.txt] $text\n

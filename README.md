@@ -18,13 +18,13 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `wcp`, then `mc`, `sss` and `wcp` on each path case) on the cells and at the counts that the spec names, which are those that CI runs. It prints `run: stage NAME started` and `run: stage NAME passed in T s` around each stage. A stage that fails or exits non-zero stops the run with `run: stage NAME failed`, names the stages not started, and exits 1. The tests read the library, the Qcrit cache and the sample tables that the main job writes, so run it first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `wcp`, then `mc`, `sss` and `wcp` on each path case, and last `estimates`, the table of estimates of every strike) on the cells and at the counts that the spec names, which are those that CI runs. It prints `run: stage NAME started` and `run: stage NAME passed in T s` around each stage. A stage that fails or exits non-zero stops the run with `run: stage NAME failed`, names the stages not started, and exits 1. The tests read the library, the Qcrit cache and the sample tables that the main job writes, so run it first. The test runner ends with a line `N passed, N failed` and exits non-zero on any failure. `signoff run signoff/amber.toml` then replays the measured Qcrit with the benches in `benches/` and simulates the Liberty tables again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `bin/amber-upset run` | every built stage in order: nominal Qcrit, the Liberty library, Monte Carlo and SSS on the spec's sampled cells, the worst-case point of the proof points, and the path cases |
+| `bin/amber-upset run` | every built stage in order: nominal Qcrit, the Liberty library, Monte Carlo and SSS on the spec's sampled cells, the worst-case point of the proof points, the path cases and the table of estimates |
 | `bin/amber-upset qcrit` | nominal Qcrit of every strike in the spec, with the report and the replay values |
 | `bin/amber-upset liberty` | the Liberty library of the spec's combinational and storage cells, with its report |
 | `bin/amber-upset mc` | brute Monte Carlo on the decks of the spec's cells, one deck per sample (see Mismatch sampling) |
@@ -33,6 +33,7 @@ The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `
 | `bin/amber-upset sss -case NAME` | scaled-sigma sampling on a path case, with the fit of its exact table |
 | `bin/amber-upset wcp` | worst-case point search on the decks of every proof point, held to Monte Carlo and importance sampling (see Worst-case point on decks) |
 | `bin/amber-upset wcp -case NAME` | worst-case point search on a path case, held to importance sampling |
+| `bin/amber-upset estimates` | the table of estimates of every strike of the spec from the results files of `mc`, `sss` and `wcp` (see Table of estimates) |
 | `bin/amber-upset pending` | prints `signoff/pending` and fails if an accuracy check stands on it |
 
 | Option | Meaning |
@@ -47,7 +48,7 @@ The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `
 
 Every option can also be written with two dashes (`--case one-path`).
 
-With `-cells`, every stage of `run` but the path cases works on the named cells alone. `mc` and `sss` sample them in place of the spec's `-mc_cells` and `-sss_cells`, and `wcp` searches only the proof points that lie in them. A subset that holds no proof point passes `wcp` with a report line that says so, and a cell that is not in the spec stops the command with its name. Note that a run on a subset writes its Qcrit report, replay values, library and sampling reports in place of those of the whole spec, and `mc` removes `build/mc/sampler.spice` when amber_inv_1 is left out, so run the main job again before the tests and `signoff run`.
+With `-cells`, every stage of `run` but the path cases works on the named cells alone, and `estimates` writes the tables of those cells. `mc` and `sss` sample them in place of the spec's `-mc_cells` and `-sss_cells`, and `wcp` searches only the proof points that lie in them. A subset that holds no proof point passes `wcp` with a report line that says so, and a cell that is not in the spec stops the command with its name. Note that a run on a subset writes its Qcrit report, replay values, library and sampling reports in place of those of the whole spec, and `mc` removes `build/mc/sampler.spice` when amber_inv_1 is left out, so run the main job again before the tests and `signoff run`.
 
 The Tcl package `amber` lies in `src/`, one namespace to a file, and `src/pkgIndex.tcl` loads it through `src/amber.tcl`. The files are grouped by concern:
 
@@ -273,6 +274,7 @@ A sample deck that fails in ngspice, with an error line or a missing or refused 
 
 | Output | Contents |
 |---|---|
+| `build/mc/results.tsv`, `build/sss/results.tsv` | one row for each strike and limit that the stage judged, with the figures of the report to 12 significant digits, the seed, the streams and the sample table (see Table of estimates) |
 | `build/mc/report.txt`, `build/sss/report.txt` | p, failure count, lost count and Clopper-Pearson interval of every strike and limit, the SSS fits with the Monte Carlo interval beside them, the failed decks, the Qcrit spread and the deck counts and times |
 | `build/mc/CELL.tsv`, `build/sss/CELL.tsv` | one row per sample: estimator, scale, seed, stream, index, deck key, z, Qcrit of every strike in fC (or `none`, `lost` or `failed`) and `lost`, the number of the sample's strikes that were lost |
 | `build/mc/sampler.spice` | mean and sigma of amber_inv_1's Monte Carlo Qcrit over the decks that ran, read by the signoff sampler bench |
@@ -322,7 +324,7 @@ The search resolution is refined as the walk moves out. A step of one tolerance 
 
 Note that the rule bounds the merit noise of a step across the boundary. A step along the boundary lowers the merit by only about half its squared length, so near a design point far out the last steps can fall below the merit noise of any grid above the floor. The walk then runs out of halvings a few hundredths of a sigma from the design point, although its distance has already settled.
 
-The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`. The wcp stage of `bin/amber-upset run -jobs 6` at commit 06a5913, whose decks are those of CI, gave the figures below on the shipped spec (seed 1). It took 205.7 s on 6 jobs.
+The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`, `build/wcp/results.tsv` with one row for each proof point, and the deck keys of each proof point in `build/wcp/CELL_STRIKE_STATE_QSPECfC.keys` (`amber_dlatch_1_M_q1_6.38fC.keys`), one key a line, the search's decks first and then those of importance sampling, in the counts that the results row gives. The wcp stage of `bin/amber-upset run -jobs 6` at commit 06a5913, whose decks are those of CI, gave the figures below on the shipped spec (seed 1). It took 205.7 s on 6 jobs.
 
 | Proof point | Search resolution | beta | p = Phi(-beta) | Dominant devices | Monte Carlo 95% | Importance sampling, ratio to the WCP p | Search decks, of them after refinement |
 |---|---|---|---|---|---|---|---|
@@ -349,6 +351,44 @@ The bench `benches/sampler_amber_inv_1.sp` measures the size of the mismatch wit
 The measured column came from the signoff stage of the CI run of `.ci/run` at commit 9d6269d on a clean clone under `taskset -c 0,1` (`signoff run signoff/amber.toml`, report.json), after the mc stage of its main job at 200 samples with seed 1, whose mean and sigma are 14.48 fC and 0.3285 fC for a0 and 24.97 fC and 1.151 fC for a1.
 
 The bounds follow from the sampling noise of 200 samples. The mean of either side has a noise of 0.071 of its sigma and the standard deviation one of about 0.05 of itself, and the two sides add. The normalised mean therefore has a noise of about 0.10, and the normalised sigma a relative noise of about 0.075. The mean bounds lie about 3.5 noise deviations from 0, and the sigma bounds, a factor of 1.33 either side of 1, lie about 3.8 deviations away in the logarithm, so sampling alone rarely fails a row. A factor of 2 in one device type's mismatch scales the sigma of the strike that device decides by 2 and leaves the other strike alone. In a probe run on this machine (not committed), made at the earlier spec's 0.5 ps step and not repeated at 2 ps, the same 200 z vectors of the project's decks with the pfet entry times 2 or 1/2 put the a0 sigma at 0.509 or 2.030, and with the nfet entry times 2 or 1/2 put the a1 sigma at 0.543 or 2.175. Each is at least 4.6 noise deviations outside a bound. The normalised means moved by at most 0.1, because Qcrit is nearly linear in z over these spreads, so the mean rows catch a shift of the nominal models and not a scale error.
+
+## Table of estimates
+
+`bin/amber-upset estimates` gathers the estimates of every strike of the spec into one table per cell. It reads the spec, the nominal Qcrit through the cache (into `build/estimates/nominal/`), and the results files of the three sampling stages, `build/mc/results.tsv`, `build/sss/results.tsv` and `build/wcp/results.tsv`. It writes `build/estimates/CELL.tsv` for every cell of the spec, with one row for each strike at the cell's own Qspec (`limit` is `spec`) and one for each proof point at its proof Qspec (`limit` is `proof`), in the order of the spec. `build/estimates/report.txt` gives the same table as aligned text, one block per cell, and ends with the stage time (`stage estimates: 0.3 s`). Charges are in fC.
+
+An estimate shows p below Phi(-target) when its 95% upper bound lies below Phi(-target). The bound is the Clopper-Pearson upper end for Monte Carlo, the bootstrap upper end for SSS and p + 1.96 standard errors for importance sampling. The worst-case point has no interval, so its bound is Phi(-beta) itself. A bound equal to Phi(-target) does not show it. An estimate that was not made reads `not estimated` in the verdict columns, never `yes` or `no`. At 200 samples the Monte Carlo upper end is at least 0.01828, so Monte Carlo alone shows no target of the shipped spec (4, 5 and 6 sigma).
+
+| Column | Meaning | Source |
+|---|---|---|
+| `cell`, `strike`, `state` | the strike | spec |
+| `limit` | `spec` for the cell's own Qspec, `proof` for a proof point | spec |
+| `qspec_fC` | the Qspec of the row | spec |
+| `nominal_qcrit_fC` | nominal Qcrit, or `none` | Qcrit decks, through the cache |
+| `mc_failures`, `mc_count`, `mc_lost` | failing samples (lost ones included), samples whose decks ran, lost samples | mc results |
+| `mc_p`, `mc_lower`, `mc_upper` | Monte Carlo p and its 95% Clopper-Pearson interval | mc results |
+| `sss_p`, `sss_lower`, `sss_upper` | SSS p and its 95% bootstrap interval, or `not estimated:` and the reason | sss results |
+| `sss_scales`, `sss_failures`, `sss_lost` | the scales, and the failures and lost samples at each | sss results |
+| `wcp_beta`, `wcp_p` | beta of the global worst-case point and Phi(-beta) | wcp results |
+| `wcp_dominant` | the variables with more than 10% of beta^2, with their shares | wcp results |
+| `wcp_converged` | converged starts of all starts (`6 of 6`) | wcp results |
+| `wcp_resolution_fC` | the search resolution at the end of the search | wcp results |
+| `is_p`, `is_stderr` | importance sampling p and its standard error | wcp results |
+| `mc_below_Tsigma`, `sss_below_Tsigma`, `wcp_below_Tsigma`, `is_below_Tsigma` | for each of the spec's `sigma_targets` T, whether the estimate shows p below Phi(-T): `yes`, `no` or `not estimated` | the rule above |
+| `seed` | the seed of the estimates, or each stage's own where they differ | results files |
+| `mc_table`, `sss_table` | the sample tables of the cell | mc and sss results |
+| `wcp_keys` | the deck keys of the search and its importance sampling | wcp results |
+
+A limit that a stage did not judge in its last run reads `not estimated: not sampled in this run` in every column of Monte Carlo or SSS, and `not estimated: not searched in this run` in every column of the worst-case point and importance sampling. The wcp stage searches the proof points only, so every `spec` row reads so there. A cell that a stage judges (`samples -mc_cells` for `mc`, `-sss_cells` for `sss`, the cells of the proof points for `wcp`, or the cells of `-cells`) must have a row in its results file for every strike and limit at the spec's own Qspec. A missing row, a row at another Qspec, a missing results file, a missing column or a garbled row (a value count unlike the header's, or a value that is not a number where one belongs) is an error that names the stage and the file. Run the stage again to write its file.
+
+Each results file begins with a comment line that names its writer, then a header line of column names. Where a figure has no value (`p` of an SSS fit that was not estimated, importance sampling after a search that was not estimated), the file holds `-`.
+
+| File | Columns besides cell, strike, state, limit and qspec_fC |
+|---|---|
+| `build/mc/results.tsv` | count, drawn, failures, lost, failed (decks that failed in ngspice), p, lower, upper, seed, stream, table |
+| `build/sss/results.tsv` | status, reason, p, lower, upper, scales, samples (at each scale), failures, lost, left (the scales left out for failed decks), a, b, c, refits, seed, streams, bootstrap_stream, table |
+| `build/wcp/results.tsv` | status, reason, beta, p, dominant, converged, starts, resolution_fC, floor_fC, refinements, search_decks, is_p, is_stderr, is_failures, is_count, importance_decks, mc_failures, mc_count, mc_lower, mc_upper, sigma_fC, seed, search_stream, importance_stream, keys |
+
+`tests/estimates.test` builds small results files in a scratch folder and checks that two strikes with different figures keep their own rows in either order of the rows and of the cells, that upper bounds of Phi(-4) times 1.0001 and 0.9999 give `no` and `yes` for every estimate, and that a garbled row, a missing column and a missing file of each stage fail with the stage and the file. It also holds the main job's tables to one row per strike and proof point, and their Monte Carlo figures to the mc report and to a count by hand from the latch's sample table.
 
 ## Replay in signoff
 
