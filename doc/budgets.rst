@@ -47,17 +47,21 @@ Each budget of the plan is given below beside what was measured on this machine,
      - made once for each sampled cell and read through the cache after that
      - 4, 8 and 28 decks for amber_inv_1, amber_nand2_1 and amber_dlatch_1 in 0.5, 1.4 and 13.2 s; the flip-flop's 52 decks in 80.3 s, in the tests
      - the mc stage and the tests stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
-   * - worst-case point searches of the three proof points
+   * - worst-case point searches of the four proof points
      - starts x iterations x (2n + 1) single-strike decks
-     - 71, 91 and 205 search decks and 200 importance-sampling decks each, 142.5 s for the wcp stage
-     - the wcp stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 75, 91 and 225 search decks for the combinational proof points and 761 for amber_dlatch_1 M q1 (58 of them after two refinements of the resolution), and 200 importance-sampling decks each, 422.6 s for the wcp stage; 132.0 s with the three combinational proof points alone
+     - the wcp stage of the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine); the earlier figure from the CI run at 65a1424
+   * - SSS of the latch in CI
+     - 50 decks a scale
+     - 250 decks at scales 2 to 6 (200 more of scale 1 from the cache), 120.9 s in the pool on 2 jobs, 0.97 s a deck
+     - the sss stage of the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine)
    * - writing and keying a deck
      - under 5% of its ngspice time
      - 8.0 ms a deck against 0.652 s of ngspice, 1.22% (1.90% with the run object of 0.22 s). Before the manifest line it was 1510.8 ms against 0.929 s, 163%.
      - ``tclsh tools/deck_benchmark.tcl -jobs 3`` (50 sample decks of amber_inv_1 and amber_nand2_1); the earlier figure from the same script on the code before the manifest
    * - sampling decks in CI
      - 200 Monte Carlo decks for each listed cell, SSS on the proof cells at 50 to 200 per scale, 200 signoff sampler runs
-     - 600 Monte Carlo decks (200 for each of amber_inv_1, amber_nand2_1 and amber_dlatch_1), 1000 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1, with their 400 Monte Carlo decks read from the cache), 967 decks of the three worst-case point searches (367) and their importance sampling (600), the gradient decks of the three sampled cells (40), 200 sampler runs in signoff
+     - 600 Monte Carlo decks (200 for each of amber_inv_1, amber_nand2_1 and amber_dlatch_1), 1250 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1 and 50 for amber_dlatch_1, with their Monte Carlo decks read from the cache), 1952 decks of the four worst-case point searches (1152) and their importance sampling (800), the gradient decks of the three sampled cells (40), 200 sampler runs in signoff
      - the shipped spec's ``samples -mc 200 -sss_count 100 -mc_cells -sss_cells`` and ``search`` entries, run by ``bin/amber-upset run``
    * - Liberty stage
      - within the CI total
@@ -65,9 +69,9 @@ Each budget of the plan is given below beside what was measured on this machine,
      - the run stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
    * - stages of the main job
      - within the CI total
-     - qcrit 5.5 s, liberty 410.2 s, mc 149.1 s (of which 74.7 s the latch and 13.2 s its 28 gradient decks), sss 138.3 s, wcp 142.5 s, path cases 27.3 s, 873 s in all; before the levers qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
-     - the run stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``; the earlier figures from the CI run of step 5
+     - qcrit 5.5 s, liberty 398.8 s, mc 161.5 s (of which 85.6 s the latch and 12.4 s its 28 gradient decks), sss 285.8 s (120.9 s the latch), wcp 422.6 s, path cases 27.2 s, estimates under a second, 1301 s in all; with the deck cost levers alone (65a1424) 915 s, and before them qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
+     - the run stage of the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine); the earlier figures from the CI runs at 65a1424 and of step 5
    * - CI
-     - 32 minutes on 2 cores with the deck cost levers, which leaves room for the storage estimators and the DICE latch inside the 50 minutes planned
-     - 1549 s over all stages, about 26 minutes (install 4 s, run 873 s, tests 522 s with 817 passed, of which 261.5 s the lever proofs of ``tests/levers.test``, signoff 150 s); 2230 s before the levers
-     - the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 32 minutes on 2 cores with the deck cost levers, and 40 minutes with the latch's proof point and SSS, inside the 50 minutes planned
+     - 1381 s, about 23 minutes, with the levers (install 4 s, run 915 s, tests 348 s with 818 passed, signoff 114 s); 1917 s, about 32 minutes, with the latch's proof point and SSS (run 1301 s, tests 477 s with 848 passed, signoff 135 s); 2230 s before the levers
+     - the CI run of ``.ci/run`` at commit 65a1424 on a clean clone with an empty HOME under ``taskset -c 2,3``, and the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine)
