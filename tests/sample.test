@@ -141,6 +141,14 @@ test sample-seed-3 {the same seed gives the same deck keys as the Monte Carlo ru
         [expr {[lsort -unique $keys] eq [lsort $keys]}]
 } -result {1 1}
 
+test sample-picked-1 {each sampling stage picks the named cells, else the spec's list, else its default, and an unknown stage fails} -body {
+    set bare [dict replace $spec samples [dict replace [dict get $spec samples] mc_cells {} sss_cells {}]]
+    list [amber::sample::picked $spec mc {}] [amber::sample::picked $spec mc amber_nor2_1] \
+        [amber::sample::picked $bare mc {}] [amber::sample::picked $spec sss {}] [amber::sample::picked $bare sss {}] \
+        [amber::sample::picked $spec wcp {}] [amber::sample::picked $spec wcp {amber_inv_4 amber_nand2_1}] \
+        [catch {amber::sample::picked $spec nokit {}} message] $message
+} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} amber_nand2_1 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
+
 puts "sample.test: sample decks"
 
 test sample-bracket-1 {the widening counts reach qmax and zero exactly at their limits} -body {

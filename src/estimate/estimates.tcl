@@ -184,35 +184,6 @@ proc amber::estimates::Limits {spec name} {
     return $result
 }
 
-# Return the cells that a stage judges, as the stage itself picks them
-# With a list of cells, mc and sss sample exactly those, and wcp searches the proof points among them.
-proc amber::estimates::Judged {spec stage cells} {
-    switch -- $stage {
-        mc {
-            set picked [dict get $spec samples mc_cells]
-            if {[llength $picked] == 0} {
-                set picked [lsort -unique [lmap strike [dict get $spec strikes] {dict get $strike cell}]]
-            }
-        }
-        sss {
-            set picked [dict get $spec samples sss_cells]
-            if {[llength $picked] == 0} {
-                set picked [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
-            }
-        }
-        wcp {
-            set picked [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
-        }
-    }
-    if {[llength $cells] == 0} {
-        return $picked
-    }
-    if {$stage ne "wcp"} {
-        return $cells
-    }
-    return [lmap name $picked {expr {$name in $cells ? $name : [continue]}}]
-}
-
 # Find the results row of one limit, or empty where the stage did not judge it
 # A cell that the stage judges must have a row for every limit, at the spec's own Qspec.
 proc amber::estimates::Find {spec stage path rows judged name pair kind qspec} {
@@ -394,7 +365,7 @@ proc amber::estimates::table {spec cells nominal results} {
             set found [dict create]
             foreach stage {mc sss wcp} {
                 dict set found $stage [Find $spec $stage [dict get $results $stage] [dict get $read $stage] \
-                    [Judged $spec $stage $cells] $name $pair $kind $qspec]
+                    [amber::sample::picked $spec $stage $cells] $name $pair $kind $qspec]
             }
             if {![dict exists $nominal $name $pair]} {
                 Fail "no nominal Qcrit of $name [join $pair] was given to the table of estimates"

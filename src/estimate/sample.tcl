@@ -552,6 +552,39 @@ proc amber::sample::judged {spec plan} {
     return $result
 }
 
+# Return the cells that a sampling stage runs on: those named, else the spec's list, else its default
+# mc falls back on every struck cell and sss on the proof cells. wcp searches the proof cells, and
+# only those among the named cells when cells are named.
+proc amber::sample::picked {spec stage names} {
+    set proofs [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
+    switch -- $stage {
+        mc {
+            set listed [dict get $spec samples mc_cells]
+            set fallback [lsort -unique [lmap strike [dict get $spec strikes] {dict get $strike cell}]]
+        }
+        sss {
+            set listed [dict get $spec samples sss_cells]
+            set fallback $proofs
+        }
+        wcp {
+            if {[llength $names] == 0} {
+                return $proofs
+            }
+            return [lmap name $proofs {expr {$name in $names ? $name : [continue]}}]
+        }
+        default {
+            Fail "unknown sampling stage \"$stage\", expected mc, sss or wcp"
+        }
+    }
+    if {[llength $names] > 0} {
+        return $names
+    }
+    if {[llength $listed] > 0} {
+        return $listed
+    }
+    return $fallback
+}
+
 # Read the spec, measure the nominal Qcrit of the cells and create the run
 proc amber::sample::Prepare {command options names} {
     set spec [amber::spec::load [dict get $options -spec]]
@@ -562,12 +595,7 @@ proc amber::sample::Prepare {command options names} {
             Fail "[dict get $spec file]: the samples entry needs $what, for $command on cell decks"
         }
     }
-    if {[llength $names] == 0} {
-        set names [dict get $spec samples mc_cells]
-    }
-    if {[llength $names] == 0} {
-        set names [lsort -unique [lmap strike [dict get $spec strikes] {dict get $strike cell}]]
-    }
+    set names [picked $spec mc $names]
     set plan [amber::qcrit::plan $spec $cells $names]
 
     # Start every sample bracket from the nominal Qcrit
@@ -759,15 +787,9 @@ proc amber::sample::sss {args} {
     set options [Options sss $args]
     set started [clock milliseconds]
     set spec [amber::spec::load [dict get $options -spec]]
-    set names [dict get $options -cells]
+    set names [picked $spec sss [dict get $options -cells]]
     if {[llength $names] == 0} {
-        set names [dict get $spec samples sss_cells]
-    }
-    if {[llength $names] == 0} {
-        set names [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
-        if {[llength $names] == 0} {
-            Fail "[dict get $spec file]: neither samples -sss_cells nor a proof entry names a cell, so give -cells"
-        }
+        Fail "[dict get $spec file]: neither samples -sss_cells nor a proof entry names a cell, so give -cells"
     }
     set samples [dict get $spec samples]
     if {![dict exists $samples bootstrap]} {

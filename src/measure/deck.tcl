@@ -583,18 +583,7 @@ proc amber::deck::SampleBlock {name pair values nominals fraction qmax resolutio
 # The top doubles its distance from the nominal value until it reaches qmax, and the
 # bottom until it reaches zero, so both loops end within their counts.
 proc amber::deck::sample_bracket {nominal fraction qmax} {
-    set width [expr {$fraction * $nominal}]
-    set low [expr {$nominal - $width}]
-    set high [expr {min($nominal + $width, $qmax)}]
-    set rises 1
-    while {$nominal + $width * 2 ** ($rises - 1) < $qmax} {
-        incr rises
-    }
-    set falls 1
-    while {$nominal - $width * 2 ** ($falls - 1) > 0} {
-        incr falls
-    }
-    return [list $low $high $width $rises $falls]
+    return [predicted_bracket $nominal [expr {$fraction * $nominal}] $qmax]
 }
 
 
