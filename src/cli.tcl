@@ -10,7 +10,8 @@ commands:
   liberty   Liberty tables of the spec's combinational and storage cells
   mc        brute Monte Carlo on the spec's cell decks, or on a path case (-case)
   sss       scaled-sigma sampling on the proof cells' decks, or on a path case (-case)
-  wcp       worst-case point and importance sampling on the proof points' decks, or on a path case (-case)
+  wcp       worst-case point and importance sampling on the decks of the proof points and of the
+            searched cells' strikes at their own Qspec, or on a path case (-case)
   estimates the table of estimates of every strike from the mc, sss and wcp results
   pending   print signoff/pending; fails if an accuracy check stands on it
   help      this text
@@ -22,7 +23,7 @@ options (each may also be written with two dashes, as in --case):
   -case NAME    a path case of the spec (one-path, ten-path)
   -limit TIME   the path case's delay limit instead of the spec's (30ps)
   -seed N       seed instead of the spec's samples (or path_samples) seed
-  -samples N    Monte Carlo count, or count per scale for sss}
+  -samples N    Monte Carlo count, or count per scale for sss (run gives it to both)}
 }
 
 # Parse command options into a dict
@@ -291,11 +292,22 @@ proc amber::cli::paths {options} {
 proc amber::cli::run {options} {
     set stages {qcrit liberty mc sss wcp paths estimates}
     set shared [dict filter $options key -spec -jobs -cells]
+    set sampled [dict filter $options key -spec -jobs -cells -samples]
     foreach stage $stages {
         puts "run: stage $stage started"
         flush stdout
         set started [clock milliseconds]
-        set arguments [expr {$stage eq "paths" ? [dict filter $shared key -spec] : $shared}]
+        switch -- $stage {
+            paths {
+                set arguments [dict filter $shared key -spec]
+            }
+            mc - sss {
+                set arguments $sampled
+            }
+            default {
+                set arguments $shared
+            }
+        }
         set failed [catch {$stage $arguments} code detail]
         set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
         if {$failed} {
@@ -331,7 +343,7 @@ proc amber::cli::main {argv} {
         switch -- $command {
             run - qcrit - liberty - estimates {
                 foreach flag {-case -limit -seed -samples} {
-                    if {[dict exists $options $flag]} {
+                    if {[dict exists $options $flag] && !($command eq "run" && $flag eq "-samples")} {
                         return -code error -errorcode {AMBER USAGE} "$flag does not apply to $command"
                     }
                 }

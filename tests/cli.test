@@ -87,17 +87,19 @@ proc cli_in {copy args} {
     return [list [expr {$status ? [lindex [dict get $detail -errorcode] end] : 0}] $output]
 }
 
-test cli-14 {wcp on a subset with no proof point says so and exits 0 without a deck} -setup {
+test cli-14 {wcp on a spec with no proof point and no cell to search exits 2 naming the spec, without a deck} -setup {
     set copy [file join /tmp amber-subset-[pid]]
     file delete -force $copy
     copy_project $::amber_test_root $copy
 } -body {
-    lassign [cli_in $copy wcp -cells amber_inv_4 -jobs 1] code output
-    list $code [lindex [split $output \n] 0] [file exists [file join $copy build cache]] \
-        [string match "*nothing to search*" [amber::kit::read_text [file join $copy build wcp report.txt]]]
+    set file [file join $copy spec sky130A_tt.spec]
+    set lines [lmap line [split [amber::kit::read_text $file] \n] {expr {[string match "proof *" $line] ? [continue] : $line}}]
+    amber::kit::write_text $file [join $lines \n]
+    lassign [cli_in $copy wcp -jobs 1] code output
+    list $code [string map [list $file FILE] [lindex [split $output \n] 0]] [file exists [file join $copy build cache]]
 } -cleanup {
     file delete -force $copy
-} -result {0 {Worst-case point on cell decks: no proof point of the spec lies in amber_inv_4, so there is nothing to search} 0 1}
+} -result {2 {amber-upset: FILE: no proof entry, no cell of samples -wcp_cells and no cell of -cells has a strike, so wcp has nothing to search} 0}
 
 test cli-15 {a subset that names a cell not in the spec fails naming it, in wcp and in the main job} -setup {
     set copy [file join /tmp amber-subset-[pid]]

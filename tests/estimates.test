@@ -17,8 +17,8 @@ set columns {
     sss {cell strike state limit qspec_fC status reason p lower upper scales samples failures lost left
         a b c refits seed streams bootstrap_stream table}
     wcp {cell strike state limit qspec_fC status reason beta p dominant converged starts resolution_fC floor_fC
-        refinements search_decks is_p is_stderr is_failures is_count importance_decks mc_failures mc_count
-        mc_lower mc_upper sigma_fC seed search_stream importance_stream keys}
+        refinements search_decks is_p is_stderr is_failures is_count is_reason importance_decks mc_failures
+        mc_count mc_lower mc_upper sigma_fC seed search_stream importance_stream keys}
 }
 
 # Return a results row of a stage for one limit, with the given figures in place of the defaults
@@ -40,7 +40,7 @@ proc result_row {stage name pair kind qspec args} {
         wcp {
             set defaults {status estimated reason - beta 2 p 0.0227501319482 dominant {XMP0.mm_vth0 100.0%}
                 converged 6 starts 6 resolution_fC 0.0005 floor_fC 0.0001 refinements 0 search_decks 80
-                is_p 0.022 is_stderr 0.002 is_failures 90 is_count 200 importance_decks 200 mc_failures 8
+                is_p 0.022 is_stderr 0.002 is_failures 90 is_count 200 is_reason - importance_decks 200 mc_failures 8
                 mc_count 200 mc_lower 0.0174248089945 mc_upper 0.077291968226 sigma_fC 0.3 seed 1
                 search_stream 2 importance_stream 3}
             dict set row keys build/wcp/${name}_[join $pair _]_[amber::units::format_fc $qspec]fC.keys
@@ -64,13 +64,14 @@ proc write_results {path stage rows {drop {}} {replace {}}} {
 }
 
 # Return results rows of every limit of some cells, with figures of their own for some limits
-# figures is a dict of stage to a dict of "strike state limit" to the figures of that row.
-proc cell_rows {stage names figures} {
+# figures is a dict of stage to a dict of "strike state limit" to the figures of that row. Without
+# searched, wcp gives the proof points alone, as it does on a spec without samples -wcp_cells.
+proc cell_rows {stage names figures {searched 1}} {
     set rows {}
     foreach name $names {
         foreach limit [amber::estimates::Limits $::spec $name] {
             lassign $limit pair kind qspec
-            if {$stage eq "wcp" && $kind ne "proof"} {
+            if {$stage eq "wcp" && $kind ne "proof" && !$searched} {
                 continue
             }
             set own {}
@@ -84,10 +85,11 @@ proc cell_rows {stage names figures} {
 }
 
 # Write the three results files of some cells and return their paths
-proc write_cells {folder names figures} {
+proc write_cells {folder names figures {searched 1}} {
     set paths {}
     foreach stage {mc sss wcp} {
-        dict set paths $stage [write_results [file join $folder $stage.tsv] $stage [cell_rows $stage $names $figures]]
+        dict set paths $stage [write_results [file join $folder $stage.tsv] $stage \
+            [cell_rows $stage $names $figures $searched]]
     }
     return $paths
 }
@@ -202,13 +204,27 @@ test estimates-2.3 {an estimate that was not made reads not estimated, never yes
         [dict get $row sss_p] [dict get $row wcp_beta] [dict get $row is_p]
 } -result {{{not estimated} {not estimated} {not estimated} {not estimated}} {not estimated: every deck failed} {not estimated: failures at 0 of 5 scales, and the fit needs three} {not estimated: no start converged} {not estimated: the search was not estimated}}
 
+test estimates-2.4 {a search whose importance sampling was not made keeps its beta and gives the reason in the IS columns} -body {
+    set reason "deck 0123 of amber_inv_1 failed, so g of Y a0 has no value there: ngspice stopped"
+    set paths [write_cells [file join $folder unsampled] amber_inv_1 [list \
+        wcp [list {amber_inv_1 Y a0 proof} [list is_p - is_stderr - is_failures - is_count - is_reason $reason]]]]
+    set row [dict get [by_limit [amber::estimates::table $spec amber_inv_1 $nominal $paths] amber_inv_1] {Y a0 proof}]
+    set broken [write_cells [file join $folder unexplained] amber_inv_1 {
+        wcp {{amber_inv_1 Y a0 proof} {is_p - is_stderr - is_failures - is_count -}}
+    }]
+    list [dict get $row wcp_beta] [expr {[dict get $row is_p] eq "not estimated: $reason"}] \
+        [dict get $row is_below_4sigma] [dict get $row wcp_below_4sigma] \
+        [catch {amber::estimates::table $spec amber_inv_1 $nominal $broken} message] \
+        [string match "*column is_p has no value*" $message]
+} -result {2 1 {not estimated} no 1 1}
+
 puts "estimates: limits that a stage did not judge"
 
 test estimates-3.1 {a cell outside the stages' lists reads not sampled and not searched} -body {
     set narrow [dict replace $spec proofs [lrange [dict get $spec proofs] 0 1]]
     dict set narrow samples mc_cells amber_inv_1
     dict set narrow samples sss_cells amber_inv_1
-    set paths [write_cells [file join $folder narrow] amber_inv_1 {}]
+    set paths [write_cells [file join $folder narrow] amber_inv_1 {} 0]
     set table [amber::estimates::table $narrow {} $nominal $paths]
     set latch [dict get [by_limit $table amber_dlatch_1] {M q1 spec}]
     set inverter [dict get [by_limit $table amber_inv_1] {Y a0 spec}]
@@ -216,6 +232,24 @@ test estimates-3.1 {a cell outside the stages' lists reads not sampled and not s
     list [dict size $table] [dict get $latch mc_p] [dict get $latch sss_failures] [dict get $latch wcp_beta] \
         [dict get $latch mc_below_4sigma] [dict get $inverter wcp_keys] [dict get $inverter mc_count]
 } -result {7 {not estimated: not sampled in this run} {not estimated: not sampled in this run} {not estimated: not searched in this run} {not estimated} {not estimated: not searched in this run} 200}
+
+test estimates-3.4 {a cell of samples -wcp_cells needs a search row at its own Qspec, and a proof point needs its row too} -body {
+    set listed $spec
+    dict set listed samples mc_cells amber_inv_1
+    dict set listed samples sss_cells amber_inv_1
+    dict set listed samples wcp_cells amber_inv_1
+    set proofs [lrange [dict get $spec proofs] 0 1]
+    dict set listed proofs $proofs
+    set bare [write_cells [file join $folder listed_bare] amber_inv_1 {} 0]
+    set full [write_cells [file join $folder listed_full] amber_inv_1 {wcp {{amber_inv_1 Y a0 spec} {beta 24.5}}}]
+    set failed [catch {amber::estimates::table $listed {} $nominal $bare} message]
+    set row [dict get [by_limit [amber::estimates::table $listed {} $nominal $full] amber_inv_1] {Y a0 spec}]
+    set rows [lrange [cell_rows wcp amber_inv_1 {}] 0 end-1]
+    set short [dict replace $full wcp [write_results [file join $folder listed_short wcp.tsv] wcp $rows]]
+    set missing [catch {amber::estimates::table $listed {} $nominal $short} other]
+    list $failed [string match "*wcp results file * has no row of amber_inv_1 Y a0 at its spec Qspec 5 fC*" $message] \
+        [dict get $row wcp_beta] $missing [string match "*has no row of amber_inv_1 Y a1 at its proof Qspec 22.8 fC*" $other]
+} -result {1 1 24.5 1 1}
 
 test estimates-3.2 {a cell that a stage judges but whose row is missing fails naming the stage and the file} -body {
     set paths [write_cells [file join $folder short] amber_inv_1 {}]

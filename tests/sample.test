@@ -143,11 +143,25 @@ test sample-seed-3 {the same seed gives the same deck keys as the Monte Carlo ru
 
 test sample-picked-1 {each sampling stage picks the named cells, else the spec's list, else its default, and an unknown stage fails} -body {
     set bare [dict replace $spec samples [dict replace [dict get $spec samples] mc_cells {} sss_cells {}]]
+    set listed [dict replace $spec samples [dict replace [dict get $spec samples] wcp_cells amber_dlatch_1]]
     list [amber::sample::picked $spec mc {}] [amber::sample::picked $spec mc amber_nor2_1] \
         [amber::sample::picked $bare mc {}] [amber::sample::picked $spec sss {}] [amber::sample::picked $bare sss {}] \
-        [amber::sample::picked $spec wcp {}] [amber::sample::picked $spec wcp {amber_inv_4 amber_nand2_1}] \
+        [amber::sample::picked $spec wcp {}] [amber::sample::picked $listed wcp {}] \
+        [amber::sample::picked $listed wcp {amber_inv_4 amber_nand2_1}] \
         [catch {amber::sample::picked $spec nokit {}} message] $message
-} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} amber_nand2_1 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
+} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {} amber_dlatch_1 {amber_inv_4 amber_nand2_1} 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
+
+test sample-picked-2 {wcp judges the cell's own Qspec on its picked cells, and every proof point, or those of the named cells} -body {
+    set listed [dict replace $spec samples [dict replace [dict get $spec samples] wcp_cells amber_dlatch_1]]
+    set rows {}
+    foreach {use names name kind} {
+        spec {} amber_inv_1 spec  spec {} amber_inv_1 proof  listed {} amber_dlatch_1 spec  listed {} amber_inv_1 spec
+        spec amber_nand2_1 amber_inv_1 proof  spec amber_nand2_1 amber_nand2_1 proof  spec amber_nand2_1 amber_nand2_1 spec
+        spec {} amber_inv_1 nokit} {
+        lappend rows [amber::sample::judged [set $use] wcp $names $name $kind]
+    }
+    lappend rows [amber::sample::judged $spec mc {} amber_inv_1 spec] [amber::sample::judged $spec mc {} amber_nor2_1 proof]
+} -result {0 1 1 0 0 1 1 0 1 0}
 
 puts "sample.test: sample decks"
 

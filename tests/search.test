@@ -58,21 +58,28 @@ test search-floor-2 {a zero, negative or garbled Qspec fails} -body {
 
 puts "search.test: the proof points of a subset of cells"
 
-test search-subset-1 {a subset keeps the proof points of its own cells, and naming no cell keeps every proof point} -body {
-    list [lmap target [amber::search::targets $spec {amber_inv_4 amber_inv_1}] {lrange $target 0 1}] \
+test search-subset-1 {a subset searches every strike of its cells at the cell's own Qspec and their proof points, and naming no cell keeps every proof point} -body {
+    set listed [dict replace $spec samples [dict replace [dict get $spec samples] wcp_cells amber_nand2_1]]
+    list [lmap target [amber::search::targets $spec {amber_inv_4 amber_inv_1}] {
+            list [lindex $target 0] [lindex $target 1] [amber::units::format_fc [lindex $target 2]] [lindex $target 3]
+        }] \
         [lmap target [amber::search::targets $spec amber_nand2_1] {lrange $target 0 1}] \
-        [llength [amber::search::targets $spec {}]]
-} -result {{{amber_inv_1 {Y a0}} {amber_inv_1 {Y a1}}} {{amber_nand2_1 {Y b11}}} 4}
+        [lmap target [amber::search::targets $spec {}] {lindex $target 3}] \
+        [lmap target [amber::search::targets $listed {}] {list [lindex $target 1] [lindex $target 3]}]
+} -result {{{amber_inv_1 {Y a0} 5 spec} {amber_inv_1 {Y a1} 5 spec} {amber_inv_4 {Y a0} 20 spec} {amber_inv_4 {Y a1} 20 spec} {amber_inv_1 {Y a0} 13.9 proof} {amber_inv_1 {Y a1} 22.8 proof}} {{amber_nand2_1 {Y b00}} {amber_nand2_1 {Y b01}} {amber_nand2_1 {Y b10}} {amber_nand2_1 {Y b11}} {amber_nand2_1 {Y b11}}} {proof proof proof proof} {{{Y b00} spec} {{Y b01} spec} {{Y b10} spec} {{Y b11} spec} {{Y a0} proof} {{Y a1} proof} {{Y b11} proof} {{M q1} proof}}}
 
-test search-subset-2 {a subset with no proof point passes and says so, and a cell not in the spec fails naming it} -body {
+test search-subset-2 {a spec with no proof point and no cell to search fails before any deck, and a cell not in the spec fails naming it} -body {
     set out [scratch search-subset]
-    set subset [amber::search::run -cells amber_inv_4 -out $out -jobs 1]
-    puts "  [dict get $subset report]"
-    list [dict get $subset points] [lindex [split [dict get $subset report] \n] 0] \
-        [expr {[amber::kit::read_text [file join $out report.txt]] eq "[dict get $subset report]\n"}] \
+    set file [file join $out bare.spec]
+    set lines [lmap line [split [amber::kit::read_text [dict get $spec file]] \n] {
+        expr {[string match "proof *" $line] ? [continue] : $line}
+    }]
+    amber::kit::write_text $file [join $lines \n]
+    list [string map [list $file FILE] [failure {amber::search::run -spec $file -out $out -jobs 1}]] \
+        [file exists [file join $out cache]] \
         [string map [list [dict get $spec file] FILE] [failure {amber::search::targets $spec {amber_inv_1 nokit_cell}}]] \
         [string map [list [dict get $spec file] FILE] [failure {amber::search::run -cells nokit_cell -out $out}]]
-} -result {{} {Worst-case point on cell decks: no proof point of the spec lies in amber_inv_4, so there is nothing to search} 1 {{AMBER SEARCH} {FILE: cell nokit_cell is not in the spec}} {{AMBER SEARCH} {FILE: cell nokit_cell is not in the spec}}}
+} -result {{{AMBER SEARCH} {FILE: no proof entry, no cell of samples -wcp_cells and no cell of -cells has a strike, so wcp has nothing to search}} 0 {{AMBER SEARCH} {FILE: cell nokit_cell is not in the spec}} {{AMBER SEARCH} {FILE: cell nokit_cell is not in the spec}}}
 
 puts "search.test: the proof points, read through the cache that bin/amber-upset run fills"
 

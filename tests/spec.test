@@ -176,7 +176,7 @@ test spec-1.1 {the shipped spec loads with its values in SI units} -body {
     tt 1.8 25.0 5e-12 5e-11 2e-11 2e-12 {relative 0.03 absolute 1e-16} \
     {default 5e-15 cells {amber_inv_4 2e-14}} 2e-14 5e-15 \
     {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1} 6e-14 2.4e-13 2e-17 5e-11 \
-    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 predict 3.0 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_counts {amber_dlatch_1 50}}]
+    {4.0 5.0 6.0} 2.0 {mc 200 sss_scales {2 3 4 5 6} sss_count 100 wcp_starts 6 seed 1 bootstrap 1000 bracket 0.1 predict 3.0 mc_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} sss_cells {amber_inv_1 amber_nand2_1 amber_dlatch_1} wcp_cells {} sss_counts {amber_dlatch_1 50}}]
 
 test spec-1.2 {the shipped spec lists its strikes in file order} -body {
     set spec [amber::spec::load [amber::spec::default_file]]
@@ -352,7 +352,7 @@ test spec-5.5 {sample counts must be positive integers without units} -body {
         [variant_error mc_fraction {11 {samples -mc 2.5 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [variant_error mc_unit {11 {samples -mc 200x -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}}] \
         [dict get [variant_spec seed_zero {11 {samples -mc 1 -sss_scales {2} -sss_count 1 -wcp_starts 1 -seed 0}}] samples]
-} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0 mc_cells {} sss_cells {} sss_counts {}}}
+} -result {{{AMBER SPEC} {FILE:11: -mc 0 must be at least 1}} {{AMBER SPEC} {FILE:11: -mc "2.5" is not a count, expected a plain non-negative integer}} {{AMBER SPEC} {FILE:11: -mc "200x" is not a count, expected a plain non-negative integer}} {mc 1 sss_scales 2 sss_count 1 wcp_starts 1 seed 0 mc_cells {} sss_cells {} wcp_cells {} sss_counts {}}}
 
 test spec-5.6 {scales must be at least 2, unique and ascending} -body {
     list [variant_error scale_one {11 {samples -mc 200 -sss_scales {1 2} -sss_count 200 -wcp_starts 6 -seed 1}}] \
@@ -372,7 +372,7 @@ test spec-5.8 {the sample bracket lies strictly between 0% and 100% and the boot
         [variant_error bracket_bare [list 11 "$line -bracket 10"]] \
         [variant_error bootstrap_zero [list 11 "$line -bootstrap 0"]] \
         [dict get [variant_spec bracket_edges [list 11 "$line -bracket 99.9% -bootstrap 1"]] samples]
-} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999 mc_cells {} sss_cells {} sss_counts {}}}
+} -result {{{AMBER SPEC} {FILE:11: -bracket 0% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket 100% must lie above 0% and below 100%}} {{AMBER SPEC} {FILE:11: -bracket "10" has no unit, expected a fraction in %}} {{AMBER SPEC} {FILE:11: -bootstrap 0 must be at least 1}} {mc 200 sss_scales {2 3} sss_count 200 wcp_starts 6 seed 1 bootstrap 1 bracket 0.999 mc_cells {} sss_cells {} wcp_cells {} sss_counts {}}}
 
 test spec-5.10 {the sampled cells are struck cells of the spec, each named once} -body {
     set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}
@@ -382,6 +382,16 @@ test spec-5.10 {the sampled cells are struck cells of the spec, each named once}
         [variant_error sampled_empty [list 11 "$line -mc_cells {}"]] \
         [variant_error sampled_garbled [list 11 "$line -sss_cells amber-inv"]]
 } -result {amber_inv_1 {{AMBER SPEC} {FILE:11: samples -mc_cells names amber_nokit_1, which has no strike}} {{AMBER SPEC} {FILE:11: -sss_cells names amber_inv_1 twice}} {{AMBER SPEC} {FILE:11: -mc_cells "" must be a list of one or more cell names}} {{AMBER SPEC} {FILE:11: -sss_cells "amber-inv" is not a plain name of letters, digits and underscores}}}
+
+test spec-5.13 {the searched cells are struck cells of the spec, each named once, and none when left out} -body {
+    set line {samples -mc 200 -sss_scales {2 3} -sss_count 200 -wcp_starts 6 -seed 1}
+    list [dict get [variant_spec searched [list 11 "$line -wcp_cells {amber_inv_1}"]] samples wcp_cells] \
+        [dict get [variant_spec unsearched [list 11 $line]] samples wcp_cells] \
+        [variant_error searched_unknown [list 11 "$line -wcp_cells {amber_inv_1 amber_nokit_1}"]] \
+        [variant_error searched_twice [list 11 "$line -wcp_cells {amber_inv_1 amber_inv_1}"]] \
+        [variant_error searched_empty [list 11 "$line -wcp_cells {}"]] \
+        [variant_error searched_garbled [list 11 "$line -wcp_cells amber-inv"]]
+} -result {amber_inv_1 {} {{AMBER SPEC} {FILE:11: samples -wcp_cells names amber_nokit_1, which has no strike}} {{AMBER SPEC} {FILE:11: -wcp_cells names amber_inv_1 twice}} {{AMBER SPEC} {FILE:11: -wcp_cells "" must be a list of one or more cell names}} {{AMBER SPEC} {FILE:11: -wcp_cells "amber-inv" is not a plain name of letters, digits and underscores}}}
 
 test spec-5.9 {a proof point names a strike of the spec, at most once, with qmax at least twice its Qspec} -body {
     list [dict get [variant_spec proof_good {12 {proof amber_inv_1 -state a0 -node Y -qspec 20fC}}] proofs] \

@@ -411,6 +411,65 @@ test wcp-grid-5 {a hook that gives a word, a refinement without the hook or to a
         [failure {amber::limit::create plane {x y} {plane 1.0 2.0} "grid_hook \{"}] [amber::limit::resolution $plain]
 } -result {{{AMBER LIMIT} {limit state plane gave a grid of "fine", which is not a number above 0}} {{AMBER LIMIT} {limit state plane has no resolution hook to refine}} {{AMBER LIMIT} {limit state plane cannot be refined to a grid of "0"}} {{AMBER LIMIT} {limit state plane has a resolution hook that is not a command}} {}}
 
+puts "wcp.test: beta rule"
+
+# Return g = 10 - u + k |v|^2 / 2 on the grid in ::grid, with u along the slopes of gridded_state
+proc bowl {curvature points} {
+    set slopes {}
+    for {set index 1} {$index <= 14} {incr index} {
+        lappend slopes [expr {$index / sqrt(1015.0)}]
+    }
+    return [lmap point $points {
+        set u [amber::wcp::Dot $slopes $point]
+        set g [expr {10.0 - $u + 0.5 * $curvature * ([amber::wcp::Dot $point $point] - $u * $u)}]
+        expr {$::grid * round($g / $::grid)}
+    }]
+}
+
+test wcp-beta-1 {the beta rule holds a point at the tolerance and not just past it, in the gain, the offset and the grid} -body {
+    # The rule's grid at |grad g| 2 and tolerance 0.01 is 1e-3
+    set rows {}
+    foreach {g gain grid} {0.02 0.01 1e-3  0.0200001 0.01 1e-3  -0.02 0.01 1e-3  0.02 0.0100001 1e-3
+            0.02 -0.5 1e-3  0.02 0.01 1.0000001e-3  0.02 0.01 {}} {
+        lappend rows [amber::wcp::settled $g 2.0 $gain $grid 0.01]
+    }
+    set rows
+} -result {1 0 1 0 1 0 0}
+
+test wcp-beta-2 {a bowl at beta 10 in 14 variables on a bisection grid converges from every start, some of them on the beta rule where no halving lowers the merit} -body {
+    set ::grid 0.05
+    set ::floor 0.0
+    set state [amber::limit::create bowl [dict get [gridded_state {}] variables] {bowl 0.05} grid_hook]
+    set result [amber::wcp::search $state $::cell_settings]
+    puts [amber::wcp::report $result $state]
+    set rows {}
+    foreach entry [dict get $result starts] {
+        lappend rows [dict get $entry status] [dict get $entry rule] \
+            [expr {abs([amber::wcp::Norm [dict get $entry point]] - 10.0) <= 0.01}]
+    }
+    list [dict get $result status] [expr {abs([dict get $result beta] - 10.0) <= 0.01}] $rows
+} -result {estimated 1 {converged point 1 converged beta 1 converged point 1 converged point 1 converged beta 1 converged point 1}}
+
+# Return g of a plane at beta 3, with no value where z0 lies below -0.5
+proc holed {points} {
+    foreach point $points {
+        if {[lindex $point 0] < -0.5} {
+            return -code error -errorcode {AMBER LIMIT UNDEFINED} "no value at z0 = [lindex $point 0]"
+        }
+    }
+    return [plane 0.6 0.8 $points]
+}
+
+test wcp-undefined-1 {a start where g has no value ends as not converged with the evaluator's message, and no value at the origin is not estimated} -body {
+    set state [amber::limit::create holed {z0 z1} holed]
+    set result [amber::wcp::search $state $::settings]
+    set rows [lmap entry [dict get $result starts] {list [dict get $entry label] [dict get $entry status] [dict get $entry reason]}]
+    set none [amber::limit::create nowhere {z0 z1} {apply {points {return -code error -errorcode {AMBER LIMIT UNDEFINED} "deck 0123 failed"}}}]
+    set empty [amber::wcp::search $none $::settings]
+    list [dict get $result status] [format %.4f [dict get $result beta]] [lsearch -inline -index 0 $rows -z0] \
+        [llength [lsearch -all -index 1 $rows converged]] [dict get $empty status] [dict get $empty reason]
+} -result {estimated 3.0000 {-z0 {not converged} {no value at z0 = -5.000000000000551}} 5 {not estimated} {no gradient at the origin: deck 0123 failed}}
+
 puts "wcp.test: least"
 
 test wcp-least-1 {the least of unequal values in either order} -body {

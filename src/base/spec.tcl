@@ -406,7 +406,7 @@ proc amber::spec::read_disagree_factor {args} {
 proc amber::spec::read_samples {args} {
     variable reading
     Once samples
-    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells -sss_counts}]
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells -sss_counts -wcp_cells}]
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
@@ -435,7 +435,7 @@ proc amber::spec::read_samples {args} {
     }
 
     # Read the cells that each sampling command runs on
-    foreach key {mc_cells sss_cells} {
+    foreach key {mc_cells sss_cells wcp_cells} {
         dict set samples $key {}
         if {![dict exists $options -$key]} {
             continue
@@ -742,7 +742,7 @@ proc amber::spec::Finish {file last} {
             lappend problems [list [dict get $strike line] "strike names $cell, which has no cell entry"]
         }
     }
-    foreach key {mc_cells sss_cells} {
+    foreach key {mc_cells sss_cells wcp_cells} {
         foreach cell [dict get $reading spec samples $key] {
             set struck [lsearch -exact [lmap strike [dict get $reading strikes] {dict get $strike cell}] $cell]
             if {$struck < 0} {

@@ -18,7 +18,7 @@ namespace eval amber::estimates {
             cell text strike text state text limit limit qspec_fC number status status reason text
             beta figure p figure dominant text converged count starts count resolution_fC number
             floor_fC number refinements count search_decks count is_p figure is_stderr figure
-            is_failures whole is_count whole importance_decks count mc_failures count mc_count count
+            is_failures whole is_count whole is_reason text importance_decks count mc_failures count mc_count count
             mc_lower figure mc_upper figure sigma_fC number seed count search_stream count
             importance_stream count keys text
         }
@@ -158,7 +158,10 @@ proc amber::estimates::Consistent {stage what number row} {
         }
         wcp {
             if {[dict get $row status] eq "estimated"} {
-                set needed {beta p is_p is_stderr}
+                set needed {beta p}
+                if {[dict get $row is_reason] eq "-"} {
+                    lappend needed is_p is_stderr
+                }
             }
         }
     }
@@ -185,13 +188,12 @@ proc amber::estimates::Limits {spec name} {
 }
 
 # Find the results row of one limit, or empty where the stage did not judge it
-# A cell that the stage judges must have a row for every limit, at the spec's own Qspec.
+# A limit that the stage judges must have a row, at the Qspec that the spec gives it.
 proc amber::estimates::Find {spec stage path rows judged name pair kind qspec} {
     set key [list $name {*}$pair $kind]
     set what "the $stage results file $path"
-    set searched [expr {$stage ne "wcp" || $kind eq "proof"}]
     if {![dict exists $rows $key]} {
-        if {$name in $judged && $searched} {
+        if {$judged} {
             Fail "$what has no row of $name [join $pair] at its $kind Qspec [amber::units::format_fc $qspec] fC,\
                 which the $stage stage judges, so run that stage again"
         }
@@ -292,10 +294,16 @@ proc amber::estimates::Row {spec name pair kind qspec nominal found} {
             dict set row wcp_beta [format %.6g $beta]
             dict set row wcp_p [Figure $tail]
             dict set row wcp_dominant [dict get $wcp dominant]
-            dict set row is_p [Figure [dict get $wcp is_p]]
-            dict set row is_stderr [Figure [dict get $wcp is_stderr]]
             dict set bounds wcp $tail
-            dict set bounds is [expr {[dict get $wcp is_p] + $z * [dict get $wcp is_stderr]}]
+            if {[dict get $wcp is_reason] eq "-"} {
+                dict set row is_p [Figure [dict get $wcp is_p]]
+                dict set row is_stderr [Figure [dict get $wcp is_stderr]]
+                dict set bounds is [expr {[dict get $wcp is_p] + $z * [dict get $wcp is_stderr]}]
+            } else {
+                foreach column {is_p is_stderr} {
+                    dict set row $column "not estimated: [dict get $wcp is_reason]"
+                }
+            }
         } else {
             foreach column {wcp_beta wcp_p wcp_dominant} {
                 dict set row $column "not estimated: [dict get $wcp reason]"
@@ -365,7 +373,7 @@ proc amber::estimates::table {spec cells nominal results} {
             set found [dict create]
             foreach stage {mc sss wcp} {
                 dict set found $stage [Find $spec $stage [dict get $results $stage] [dict get $read $stage] \
-                    [amber::sample::picked $spec $stage $cells] $name $pair $kind $qspec]
+                    [amber::sample::judged $spec $stage $cells $name $kind] $name $pair $kind $qspec]
             }
             if {![dict exists $nominal $name $pair]} {
                 Fail "no nominal Qcrit of $name [join $pair] was given to the table of estimates"

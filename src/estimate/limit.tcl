@@ -36,6 +36,8 @@ proc amber::limit::dimension {state} {
 }
 
 # Evaluate g at a list of points and check every value
+# An evaluator that has no value at a point throws the error code {AMBER LIMIT UNDEFINED}, which
+# the search takes as the end of one walk and not of the whole search.
 proc amber::limit::evaluate {state points} {
     set name [dict get $state name]
     set dimension [dimension $state]

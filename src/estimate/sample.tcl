@@ -250,7 +250,8 @@ proc amber::sample::Evaluate {id name pair qspec points} {
     foreach outcome [Outcomes $id $name $pair $qspec $points] {
         lassign $outcome kind value
         if {$kind eq "failed"} {
-            Fail "deck $value of $name failed, so g of [join $pair] has no value there: $run(failed,$value)"
+            return -code error -errorcode {AMBER LIMIT UNDEFINED} \
+                "deck $value of $name failed, so g of [join $pair] has no value there: $run(failed,$value)"
         }
         lappend values $value
     }
@@ -553,8 +554,9 @@ proc amber::sample::judged {spec plan} {
 }
 
 # Return the cells that a sampling stage runs on: those named, else the spec's list, else its default
-# mc falls back on every struck cell and sss on the proof cells. wcp searches the proof cells, and
-# only those among the named cells when cells are named.
+# mc falls back on every struck cell and sss on the proof cells. For wcp these are the cells whose
+# strikes are searched at the cell's own Qspec, and none by default, because the proof points are
+# searched apart (amber::sample::judged).
 proc amber::sample::picked {spec stage names} {
     set proofs [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
     switch -- $stage {
@@ -567,10 +569,8 @@ proc amber::sample::picked {spec stage names} {
             set fallback $proofs
         }
         wcp {
-            if {[llength $names] == 0} {
-                return $proofs
-            }
-            return [lmap name $proofs {expr {$name in $names ? $name : [continue]}}]
+            set listed [dict get $spec samples wcp_cells]
+            set fallback {}
         }
         default {
             Fail "unknown sampling stage \"$stage\", expected mc, sss or wcp"
@@ -583,6 +583,19 @@ proc amber::sample::picked {spec stage names} {
         return $listed
     }
     return $fallback
+}
+
+# Tell whether a sampling stage judges one limit of a cell, the cell's own Qspec or a proof point
+# Every stage judges a proof point where it runs on the cell, and wcp searches every proof point
+# of the spec, or those of the named cells.
+proc amber::sample::judged {spec stage names name kind} {
+    if {$name in [picked $spec $stage $names]} {
+        return 1
+    }
+    if {$stage ne "wcp" || $kind ne "proof"} {
+        return 0
+    }
+    return [expr {[llength $names] == 0 || $name in $names}]
 }
 
 # Read the spec, measure the nominal Qcrit of the cells and create the run

@@ -9,7 +9,9 @@ proc amber::search::Fail {message} {
     return -code error -level 2 -errorcode {AMBER SEARCH} $message
 }
 
-# Return the proof points of a spec as cell, pair and Qspec, for some cells or all
+# Return the limits that wcp searches, as cell, pair, Qspec and limit kind
+# Every strike of the picked cells is searched at the cell's own Qspec, and then every proof
+# point of the spec, or those of the named cells.
 proc amber::search::targets {spec names} {
     foreach name $names {
         if {![dict exists $spec cells $name]} {
@@ -17,12 +19,20 @@ proc amber::search::targets {spec names} {
         }
     }
     set result {}
+    set picked [amber::sample::picked $spec wcp $names]
+    foreach strike [dict get $spec strikes] {
+        set cell [dict get $strike cell]
+        if {$cell in $picked} {
+            lappend result [list $cell [list [join [dict get $strike nodes] +] [dict get $strike state]] \
+                [amber::spec::qspec $spec $cell] spec]
+        }
+    }
     foreach proof [dict get $spec proofs] {
         set cell [dict get $proof cell]
-        if {[llength $names] > 0 && $cell ni $names} {
-            continue
+        if {[amber::sample::judged $spec wcp $names $cell proof]} {
+            lappend result [list $cell [list [join [dict get $proof nodes] +] [dict get $proof state]] \
+                [dict get $proof qspec] proof]
         }
-        lappend result [list $cell [list [join [dict get $proof nodes] +] [dict get $proof state]] [dict get $proof qspec]]
     }
     return $result
 }
@@ -132,17 +142,36 @@ proc amber::search::walk {spec cells models plan nominal name pair qspec jobs {c
     return $result
 }
 
-# Search one proof point and hold it to Monte Carlo and importance sampling
-proc amber::search::Point {spec cells models plan nominal sampled name pair qspec jobs} {
+# Return the result of a search that could not start, with its reason
+proc amber::search::Unsearched {settings seed qspec reason} {
+    set resolution [dict get $settings resolution]
+    return [dict create status "not estimated" reason $reason g0 {} gradient0 {} starts {} regions {} global {} \
+        beta {} p {} point {} dominant {} reach {} evaluations 0 batches 0 difference [dict get $settings difference] \
+        seed $seed stream $amber::wcp::stream grid $resolution resolution $resolution refinements 0 refined 0 \
+        floored 0 floor [floor $qspec] decks {decks 0 ran 0 milliseconds 0} keys {}]
+}
+
+# Search one limit of a strike and hold it to Monte Carlo and importance sampling
+proc amber::search::Point {spec cells models plan nominal sampled name pair qspec kind jobs} {
     variable factor
     set settings [dict get $spec search]
     set seed [dict get $spec samples seed]
     lassign [monte_carlo $spec $sampled $name $pair $qspec] brute sigma
-    set point [dict create cell $name pair $pair qspec $qspec mc $brute sigma $sigma]
-    limits $settings $sigma
+    set point [dict create cell $name pair $pair qspec $qspec limit $kind mc $brute sigma $sigma]
+    try {
+        limits $settings $sigma
+    } trap {AMBER SEARCH} {message} {
+        dict set point search [Unsearched $settings $seed $qspec $message]
+        return $point
+    }
     set result [walk $spec $cells $models $plan $nominal $name $pair $qspec $jobs]
     dict set point search $result
     if {[dict get $result status] ne "estimated"} {
+        return $point
+    }
+
+    if {[dict get $result p] <= 0} {
+        dict set point importance_reason "the WCP p underflows to 0, so importance sampling has nothing to hold"
         return $point
     }
 
@@ -154,10 +183,15 @@ proc amber::search::Point {spec cells models plan nominal sampled name pair qspe
         set sampled_p [amber::importance::estimate $state [dict get $result point] [dict get $settings importance] \
             $seed $amber::importance::stream]
         dict set point importance $sampled_p
+    } trap {AMBER LIMIT UNDEFINED} {message} {
+        dict set point importance_reason $message
+    } finally {
         dict set point importance_decks [amber::sample::counts $shifted $name]
         dict set point importance_keys [amber::sample::keys $shifted $name]
-    } finally {
         amber::sample::destroy $shifted
+    }
+    if {[dict exists $point importance_reason]} {
+        return $point
     }
     dict set point compared [amber::importance::compare [dict get $sampled_p p] [dict get $result p] $factor]
     dict set point inside [expr {[dict get $brute lower] <= [dict get $result p] && [dict get $result p] <= [dict get $brute upper]}]
@@ -188,6 +222,10 @@ proc amber::search::Describe {point} {
         [expr {[dict get $point sigma] * 1e15}]]
     if {[dict get $result status] ne "estimated"} {
         lappend lines "  importance sampling        not run, because the search was not estimated"
+        return $lines
+    }
+    if {[dict exists $point importance_reason]} {
+        lappend lines [format "  %-26s not estimated: %s" "importance sampling" [dict get $point importance_reason]]
         return $lines
     }
     lappend lines [format "  %-26s %s" "WCP p in Monte Carlo 95%" [expr {[dict get $point inside] ? "yes" : "no"}]]
@@ -221,7 +259,7 @@ proc amber::search::Row {spec point path} {
     set brute [dict get $point mc]
     set estimated [expr {[dict get $result status] eq "estimated"}]
     set row [dict create cell [dict get $point cell] strike [lindex [dict get $point pair] 0] \
-        state [lindex [dict get $point pair] 1] limit proof qspec_fC [amber::units::format_fc [dict get $point qspec]] \
+        state [lindex [dict get $point pair] 1] limit [dict get $point limit] qspec_fC [amber::units::format_fc [dict get $point qspec]] \
         status [dict get $result status] reason [expr {$estimated ? "-" : [dict get $result reason]}] \
         beta [amber::sample::figure [dict get $result beta]] p [amber::sample::figure [dict get $result p]] \
         dominant [expr {[llength [dict get $result dominant]] == 0 ? "-" : [amber::wcp::Shares [dict get $result dominant]]}]]
@@ -239,17 +277,22 @@ proc amber::search::Row {spec point path} {
     dict set row search_decks [llength [dict get $result keys]]
 
     # Give importance sampling where the search was estimated
-    foreach key {is_p is_stderr is_failures is_count} {
+    foreach key {is_p is_stderr is_failures is_count is_reason} {
         dict set row $key -
     }
+    if {[dict exists $point importance_reason]} {
+        dict set row is_reason [dict get $point importance_reason]
+    }
     dict set row importance_decks 0
+    if {[dict exists $point importance_keys]} {
+        dict set row importance_decks [llength [dict get $point importance_keys]]
+    }
     if {[dict exists $point importance]} {
         set sampled [dict get $point importance]
         dict set row is_p [amber::sample::figure [dict get $sampled p]]
         dict set row is_stderr [amber::sample::figure [dict get $sampled stderr]]
         dict set row is_failures [dict get $sampled failures]
         dict set row is_count [dict get $sampled count]
-        dict set row importance_decks [llength [dict get $point importance_keys]]
     }
     foreach key {failures count} {
         dict set row mc_$key [dict get $brute $key]
@@ -270,13 +313,13 @@ proc amber::search::Results {out rows} {
     set path [file join $out results.tsv]
     amber::sample::write_results $path "Worst-case point results on cell decks, written by bin/amber-upset wcp" {
         cell strike state limit qspec_fC status reason beta p dominant converged starts resolution_fC floor_fC
-        refinements search_decks is_p is_stderr is_failures is_count importance_decks mc_failures mc_count
+        refinements search_decks is_p is_stderr is_failures is_count is_reason importance_decks mc_failures mc_count
         mc_lower mc_upper sigma_fC seed search_stream importance_stream keys
     } $rows
     return $path
 }
 
-# Search the worst-case point of every proof point and return the report
+# Search the worst-case point of every limit that the stage judges and return the report
 proc amber::search::run {args} {
     variable factor
     set options [amber::sample::Options wcp $args]
@@ -286,26 +329,15 @@ proc amber::search::run {args} {
         Fail "[dict get $spec file]: the search entry is missing, so wcp cannot run on cell decks"
     }
     set targets [targets $spec [dict get $options -cells]]
-    if {[llength $targets] == 0 && [llength [dict get $options -cells]] == 0} {
-        Fail "[dict get $spec file]: the spec has no proof entry, so wcp has nothing to search"
+    if {[llength $targets] == 0} {
+        Fail "[dict get $spec file]: no proof entry, no cell of samples -wcp_cells and no cell of -cells\
+            has a strike, so wcp has nothing to search"
     }
     set names [lsort -unique [lmap target $targets {lindex $target 0}]]
-    set idle [lmap name [dict get $options -cells] {expr {$name in $names ? [continue] : $name}}]
     set out [dict get $options -out]
     file delete -force [file join $out report.txt] [file join $out results.tsv] \
         {*}[glob -nocomplain -directory $out *.keys]
-
-    # Pass a subset of cells that holds no proof point
     set heading "Worst-case point on cell decks"
-    set skipped "no proof point of the spec lies in [join $idle {, }]"
-    if {[llength $targets] == 0} {
-        set results [Results $out {}]
-        set text [join [list "$heading: $skipped, so there is nothing to search" \
-            "results file without rows in $results" \
-            [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]] \n]
-        amber::qcrit::write_file [file join $out report.txt] $text\n
-        return [dict create report $text points {}]
-    }
 
     # Read the nominal Qcrit and the Monte Carlo decks through the cache
     lassign [amber::sample::Prepare wcp $options $names] spec plan nominal sampled
@@ -317,15 +349,12 @@ proc amber::search::run {args} {
         [dict get $settings step] [dict get $settings difference] [amber::units::format_fc [dict get $settings resolution]] \
         [dict get $settings tolerance] [dict get $settings starts] [dict get $settings iterations] \
         [dict get $settings halvings] [dict get $spec samples seed]]]
-    if {[llength $idle] > 0} {
-        lappend lines $skipped
-    }
     set points {}
     set rows {}
     try {
         foreach target $targets {
-            lassign $target name pair qspec
-            set point [Point $spec $cells $models $plan $nominal $sampled $name $pair $qspec [dict get $options -jobs]]
+            lassign $target name pair qspec kind
+            set point [Point $spec $cells $models $plan $nominal $sampled $name $pair $qspec $kind [dict get $options -jobs]]
             lappend points $point
             set state [amber::sample::state $sampled $name $pair $qspec]
             lappend lines "" [amber::wcp::report [dict get $point search] $state] {*}[Describe $point]
@@ -339,7 +368,7 @@ proc amber::search::run {args} {
     } finally {
         amber::sample::destroy $sampled
     }
-    lappend lines "" "results of every proof point in [Results $out $rows]"
+    lappend lines "" "results of every search in [Results $out $rows]"
     lappend lines "" [format "stage wcp: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
     set text [join $lines \n]
     amber::qcrit::write_file [file join $out report.txt] $text\n

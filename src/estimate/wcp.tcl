@@ -164,6 +164,18 @@ proc amber::wcp::Refine {state settings point measured tallyVar} {
     return [list $g $gradient]
 }
 
+# Tell whether a point has converged in beta, where no halving of its step lowers the merit
+# Along the boundary the full step lowers 0.5 |z|^2 by only about half its squared length, which
+# the grid of g hides far from the origin, while beta changes by the gain |z| - |target| alone.
+# A point within the tolerance of the boundary whose gain is within the tolerance has converged in
+# beta, but only where g is read on a grid that meets the rule of amber::wcp::grid there.
+proc amber::wcp::settled {g norm gain grid tolerance} {
+    if {$grid eq {} || $grid > [grid $tolerance $norm]} {
+        return 0
+    }
+    return [expr {abs($g) / $norm <= $tolerance && $gain <= $tolerance}]
+}
+
 # Return the merit 0.5 |z|^2 + c |g| of a point
 proc amber::wcp::Merit {point g weight} {
     return [expr {0.5 * [Dot $point $point] + $weight * abs($g)}]
@@ -173,8 +185,21 @@ proc amber::wcp::Merit {point g weight} {
 # Each step takes the HL-RF direction and a length found by halving on the merit, because plain
 # HL-RF steps cycle where beta times the boundary's curvature exceeds 1. FIRST holds g and the
 # gradient at the start when they are already known. The grid of g is refined to the rule of
-# amber::wcp::grid at every point reached, before the step from it is tried.
+# amber::wcp::grid at every point reached, before the step from it is tried. A point where the
+# limit state has no value ends the walk as not converged.
 proc amber::wcp::Walk {state settings point first tallyVar} {
+    upvar 1 $tallyVar tally
+    set progress [dict create iterations 0 steps 0 halvings 0 point $point]
+    try {
+        return [Steps $state $settings $point $first tally progress]
+    } trap {AMBER LIMIT UNDEFINED} {message} {
+        return [dict merge $progress [dict create status "not converged" reason $message]]
+    }
+}
+
+# Walk the steps of amber::wcp::Walk, keeping the iteration, counts and point in PROGRESS
+proc amber::wcp::Steps {state settings point first tallyVar progressVar} {
+    upvar 1 $progressVar progress
     upvar 1 $tallyVar tally
     set step [dict get $settings step]
     set scheme [dict get $settings difference]
@@ -184,6 +209,7 @@ proc amber::wcp::Walk {state settings point first tallyVar} {
     set steps 0
     set halved 0
     for {set iteration 1} {$iteration <= $iterations} {incr iteration} {
+        set progress [dict create iterations $iteration steps $steps halvings $halved point $point]
         if {$iteration == 1 && $first ne {}} {
             lassign $first g gradient
         } else {
@@ -217,7 +243,7 @@ proc amber::wcp::Walk {state settings point first tallyVar} {
                     reason "end point is [format %.3g $offset] sigma off the boundary on a fresh evaluation" \
                     iterations $iteration steps $steps halvings $halved point $point]
             }
-            return [dict create status converged reason {} iterations $iteration steps $steps \
+            return [dict create status converged reason {} rule point iterations $iteration steps $steps \
                 halvings $halved point $point]
         }
 
@@ -238,6 +264,12 @@ proc amber::wcp::Walk {state settings point first tallyVar} {
                 set fraction [expr {$fraction / 2.0}]
                 incr halved
             }
+        }
+        # Stop on beta where the merit no longer sees the step
+        set gain [expr {[Norm $point] - [Norm $target]}]
+        if {!$accepted && [settled $g $norm $gain [amber::limit::resolution $state] $tolerance]} {
+            return [dict create status converged reason {} rule beta iterations $iteration steps $steps \
+                halvings $halved point $point]
         }
         if {!$accepted} {
             return [dict create status "not converged" \
@@ -345,8 +377,13 @@ proc amber::wcp::search {state settings} {
 
     # Evaluate the origin and its gradient on the grid that the rule asks for there
     set origin [lrepeat $dimension 0.0]
-    lassign [Gradient $state $origin $step $scheme tally] g0 gradient0
-    lassign [Refine $state $settings $origin [list $g0 $gradient0] tally] g0 gradient0
+    try {
+        lassign [Gradient $state $origin $step $scheme tally] g0 gradient0
+        lassign [Refine $state $settings $origin [list $g0 $gradient0] tally] g0 gradient0
+    } trap {AMBER LIMIT UNDEFINED} {message} {
+        dict set result reason "no gradient at the origin: $message"
+        return [dict merge $result $tally [dict create resolution [amber::limit::resolution $state]]]
+    }
     dict set result g0 $g0
     dict set result gradient0 $gradient0
     if {[Dot $gradient0 $gradient0] == 0} {
@@ -456,6 +493,9 @@ proc amber::wcp::report {result state} {
         set outcome [dict get $entry status]
         if {$outcome eq "converged"} {
             set outcome "beta [format %.6g [dict get $entry beta]]"
+            if {[dict get $entry rule] eq "beta"} {
+                append outcome " on the beta rule"
+            }
         } elseif {[dict get $entry reason] ne {}} {
             append outcome ", [dict get $entry reason]"
         }

@@ -31,7 +31,7 @@ The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `
 | `bin/amber-upset sss` | scaled-sigma sampling on the decks of the proof cells, with the Monte Carlo interval beside each fit |
 | `bin/amber-upset mc -case NAME` | brute Monte Carlo on a path case of the spec |
 | `bin/amber-upset sss -case NAME` | scaled-sigma sampling on a path case, with the fit of its exact table |
-| `bin/amber-upset wcp` | worst-case point search on the decks of every proof point, held to Monte Carlo and importance sampling (see Worst-case point on decks) |
+| `bin/amber-upset wcp` | worst-case point search on the decks of every proof point and of every strike of the searched cells at their own Qspec, held to Monte Carlo and importance sampling (see Worst-case point on decks) |
 | `bin/amber-upset wcp -case NAME` | worst-case point search on a path case, held to importance sampling |
 | `bin/amber-upset estimates` | the table of estimates of every strike of the spec from the results files of `mc`, `sss` and `wcp` (see Table of estimates) |
 | `bin/amber-upset pending` | prints `signoff/pending` and fails if an accuracy check stands on it |
@@ -44,11 +44,11 @@ The main job runs every built stage in order (`qcrit`, `liberty`, `mc`, `sss`, `
 | `-case NAME` | the path case of `mc`, `sss` and `wcp` (`one-path`, `ten-path`) |
 | `-limit TIME` | a delay limit instead of the path case's own (`30ps`) |
 | `-seed N` | a seed instead of the spec's `samples -seed` (cells) or `path_samples -seed` (path cases) |
-| `-samples N` | the Monte Carlo count, or the count per scale of `sss` |
+| `-samples N` | the Monte Carlo count, or the count per scale of `sss`, and both for `run` |
 
 Every option can also be written with two dashes (`--case one-path`).
 
-With `-cells`, every stage of `run` but the path cases works on the named cells alone, and `estimates` writes the tables of those cells. `mc` and `sss` sample them in place of the spec's `-mc_cells` and `-sss_cells`, and `wcp` searches only the proof points that lie in them. A subset that holds no proof point passes `wcp` with a report line that says so, and a cell that is not in the spec stops the command with its name. Note that a run on a subset writes its Qcrit report, replay values, library and sampling reports in place of those of the whole spec, and `mc` removes `build/mc/sampler.spice` when amber_inv_1 is left out, so run the main job again before the tests and `signoff run`.
+With `-cells`, every stage of `run` but the path cases works on the named cells alone, and `estimates` writes the tables of those cells. `mc`, `sss` and `wcp` take them in place of the spec's `-mc_cells`, `-sss_cells` and `-wcp_cells`, so `wcp` searches every strike of the named cells at the cell's own Qspec, together with the proof points that lie in them. A cell that is not in the spec stops the command with its name. Note that a run on a subset writes its Qcrit report, replay values, library and sampling reports in place of those of the whole spec, and `mc` removes `build/mc/sampler.spice` when amber_inv_1 is left out, so run the main job again before the tests and `signoff run`.
 
 The Tcl package `amber` lies in `src/`, one namespace to a file, and `src/pkgIndex.tcl` loads it through `src/amber.tcl`. The files are grouped by concern:
 
@@ -79,7 +79,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
-| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...} -sss_counts {CELL N ...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out) |
+| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...} -sss_counts {CELL N ...} -wcp_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out), and the cells whose strikes `wcp` searches at their own Qspec besides the proof points (none when left out, as in the shipped spec) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
 | `search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -difference central -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200` | worst-case point settings of the proof points, whose starts and seed are those of `samples` (see Worst-case point on decks) |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
@@ -318,13 +318,13 @@ With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` foun
 
 ### Worst-case point on decks
 
-`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than the reach, because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moved Qcrit by 0.0007 fC per sigma in `tests/search.test` of the CI run at commit 9d6269d) and would put its start hundreds of sigma out, where the cell no longer holds its state. The reach is the larger of `-reach` (6 sigma) and twice the linear distance |g(0)| / |grad g(0)| at the origin. A Qcrit that saturates along the worst direction puts beta well beyond the linear distance, and the factor of 2 lets the axis starts lie beyond such a beta instead of stopping at 6 sigma. On the proof points twice the linear distance is below 4 sigma, so `-reach` holds there.
+`bin/amber-upset wcp` runs the search of Failure probability on g(z) = Qcrit(z) - Qspec at every proof point, and at the cell's own Qspec on every strike of the cells that `samples -wcp_cells` or `-cells` names. A search deck holds the cell at one z and only the strike being searched, so each evaluation is one single-strike sample deck, and the 2n + 1 decks of a central-difference gradient go to the pool at once. The decks bisect to the spec's `search -resolution` of 0.0005 fC instead of the cell's 0.02 fC, because the difference of two bisected values is off by up to a grid step over 2h. The search refuses a resolution above 1% of h times the strike's Monte Carlo sigma and a tolerance below half a grid step over that sigma. The tolerance of 0.01 sigma also stays above the wobble that the grid gives the HL-RF target (beta times the grid step over 2h and the gradient's length, 0.003 sigma on amber_inv_1 Y a0). An axis start is placed where the linearised g is zero but no further out than the reach, because the device that does not decide a strike has nearly no slope (the nfet of amber_inv_1 Y a0 moved Qcrit by 0.0007 fC per sigma in `tests/search.test` of the CI run at commit 9d6269d) and would put its start hundreds of sigma out, where the cell no longer holds its state. The reach is the larger of `-reach` (6 sigma) and twice the linear distance |g(0)| / |grad g(0)| at the origin. A Qcrit that saturates along the worst direction puts beta well beyond the linear distance, and the factor of 2 lets the axis starts lie beyond such a beta instead of stopping at 6 sigma. On the proof points twice the linear distance is below 4 sigma, so `-reach` holds there.
 
 The search resolution is refined as the walk moves out. A step of one tolerance at distance r lowers the merit by about r times the tolerance, and one grid step of g moves the merit by c times the grid, with c = 2r / |grad g| as in Failure probability. The grid must stay below a tenth of that fall, which is 0.05 times the tolerance times |grad g| at the point reached, so the distance enters only through the slope found there. When the rule asks for a finer grid than the decks bisect to, the resolution is halved until it meets the rule, and g and its gradient at that point are measured again on the new grid before the step from it is tried, so the merit never compares values from two grids. Later starts begin at the finest resolution reached. The resolution is never refined below one unit in the sixth significant digit of Qspec (0.00001 fC at 5 fC, 0.0001 fC at 13.2 to 22.8 fC), because ngspice echoes Qcrit to six significant digits and a finer bisection only adds transients. The floor also bounds the halvings of a deck at log2(qmax / floor), which is 23 at 5 fC with a qmax of 60 fC. The report gives the resolution at the end of each start and of the search, the number of refinements and the decks that the repeated gradients took, and it says when the floor held the resolution above the rule.
 
-Note that the rule bounds the merit noise of a step across the boundary. A step along the boundary lowers the merit by only about half its squared length, so near a design point far out the last steps can fall below the merit noise of any grid above the floor. The walk then runs out of halvings a few hundredths of a sigma from the design point, although its distance has already settled.
+Note that the rule bounds the merit noise of a step across the boundary. A step along the boundary lowers the merit by only about half its squared length, so near a design point far out the last steps fall below the merit noise of any grid above the floor, and no halving of them lowers the merit. Beta itself changes by only |z| - |target| there, the gain of the linearised step. A walk whose step no halving accepts has therefore converged on the beta rule when its point lies within the tolerance of the boundary, its gain is at most the tolerance, and g is read there on a grid that meets the rule above. The report marks such a start `on the beta rule`. `tests/wcp.test` holds the rule at its three limits (wcp-beta-1) and searches a bowl-shaped boundary at beta 10 in 14 variables on a bisection grid, where two of the six starts end on the beta rule and all six lie within 0.01 of beta 10 (wcp-beta-2). A deck that fails in ngspice ends its walk as not converged with the deck's key, and a failure at the origin leaves the search not estimated, so one deck never stops the stage. Importance sampling with a failed deck is not estimated and gives the reason.
 
-The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`, `build/wcp/results.tsv` with one row for each proof point, and the deck keys of each proof point in `build/wcp/CELL_STRIKE_STATE_QSPECfC.keys` (`amber_dlatch_1_M_q1_6.38fC.keys`), one key a line, the search's decks first and then those of importance sampling, in the counts that the results row gives. The wcp stage of `bin/amber-upset run -jobs 6` at commit 06a5913, whose decks are those of CI, gave the figures below on the shipped spec (seed 1). It took 205.7 s on 6 jobs.
+The stage takes the 200 Monte Carlo samples of the same cell through the cache, so each search is held to the Monte Carlo interval and sigma of its strike, and then draws 200 single-strike decks from a normal centred at the worst-case point, at the cell's own resolution, for the importance-sampling estimate. It writes `build/wcp/report.txt`, `build/wcp/results.tsv` with one row for each search, and the deck keys of each search in `build/wcp/CELL_STRIKE_STATE_QSPECfC.keys` (`amber_dlatch_1_M_q1_6.38fC.keys`), one key a line, the search's decks first and then those of importance sampling, in the counts that the results row gives. The wcp stage of `bin/amber-upset run -jobs 6` at commit 06a5913, whose decks are those of CI, gave the figures below on the shipped spec (seed 1). It took 205.7 s on 6 jobs.
 
 | Proof point | Search resolution | beta | p = Phi(-beta) | Dominant devices | Monte Carlo 95% | Importance sampling, ratio to the WCP p | Search decks, of them after refinement |
 |---|---|---|---|---|---|---|---|
@@ -378,7 +378,7 @@ An estimate shows p below Phi(-target) when its 95% upper bound lies below Phi(-
 | `mc_table`, `sss_table` | the sample tables of the cell | mc and sss results |
 | `wcp_keys` | the deck keys of the search and its importance sampling | wcp results |
 
-A limit that a stage did not judge in its last run reads `not estimated: not sampled in this run` in every column of Monte Carlo or SSS, and `not estimated: not searched in this run` in every column of the worst-case point and importance sampling. The wcp stage searches the proof points only, so every `spec` row reads so there. A cell that a stage judges (`samples -mc_cells` for `mc`, `-sss_cells` for `sss`, the cells of the proof points for `wcp`, or the cells of `-cells`) must have a row in its results file for every strike and limit at the spec's own Qspec. A missing row, a row at another Qspec, a missing results file, a missing column or a garbled row (a value count unlike the header's, or a value that is not a number where one belongs) is an error that names the stage and the file. Run the stage again to write its file.
+A limit that a stage did not judge in its last run reads `not estimated: not sampled in this run` in every column of Monte Carlo or SSS, and `not estimated: not searched in this run` in every column of the worst-case point and importance sampling. The shipped spec names no `-wcp_cells`, so in the main job every `spec` row reads so there. A cell that a stage judges (`samples -mc_cells` for `mc`, `-sss_cells` for `sss`, `-wcp_cells` for `wcp`, or the cells of `-cells`) must have a row in its results file for every strike and limit at the spec's own Qspec, and `wcp` must have a row for every proof point of the spec, or of the cells of `-cells`. A missing row, a row at another Qspec, a missing results file, a missing column or a garbled row (a value count unlike the header's, or a value that is not a number where one belongs) is an error that names the stage and the file. Run the stage again to write its file.
 
 Each results file begins with a comment line that names its writer, then a header line of column names. Where a figure has no value (`p` of an SSS fit that was not estimated, importance sampling after a search that was not estimated), the file holds `-`.
 
@@ -386,7 +386,7 @@ Each results file begins with a comment line that names its writer, then a heade
 |---|---|
 | `build/mc/results.tsv` | count, drawn, failures, lost, failed (decks that failed in ngspice), p, lower, upper, seed, stream, table |
 | `build/sss/results.tsv` | status, reason, p, lower, upper, scales, samples (at each scale), failures, lost, left (the scales left out for failed decks), a, b, c, refits, seed, streams, bootstrap_stream, table |
-| `build/wcp/results.tsv` | status, reason, beta, p, dominant, converged, starts, resolution_fC, floor_fC, refinements, search_decks, is_p, is_stderr, is_failures, is_count, importance_decks, mc_failures, mc_count, mc_lower, mc_upper, sigma_fC, seed, search_stream, importance_stream, keys |
+| `build/wcp/results.tsv` | status, reason, beta, p, dominant, converged, starts, resolution_fC, floor_fC, refinements, search_decks, is_p, is_stderr, is_failures, is_count, is_reason (why importance sampling was not estimated after a search that was), importance_decks, mc_failures, mc_count, mc_lower, mc_upper, sigma_fC, seed, search_stream, importance_stream, keys |
 
 `tests/estimates.test` builds small results files in a scratch folder and checks that two strikes with different figures keep their own rows in either order of the rows and of the cells, that upper bounds of Phi(-4) times 1.0001 and 0.9999 give `no` and `yes` for every estimate, and that a garbled row, a missing column and a missing file of each stage fail with the stage and the file. It also holds the main job's tables to one row per strike and proof point, and their Monte Carlo figures to the mc report and to a count by hand from the latch's sample table.
 
