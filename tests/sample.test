@@ -158,9 +158,9 @@ test sample-picked-2 {wcp judges the cell's own Qspec on its picked cells, and e
         spec {} amber_inv_1 spec  spec {} amber_inv_1 proof  listed {} amber_dlatch_1 spec  listed {} amber_inv_1 spec
         spec amber_nand2_1 amber_inv_1 proof  spec amber_nand2_1 amber_nand2_1 proof  spec amber_nand2_1 amber_nand2_1 spec
         spec {} amber_inv_1 nokit} {
-        lappend rows [amber::sample::judged [set $use] wcp $names $name $kind]
+        lappend rows [amber::sample::covers [set $use] wcp $names $name $kind]
     }
-    lappend rows [amber::sample::judged $spec mc {} amber_inv_1 spec] [amber::sample::judged $spec mc {} amber_nor2_1 proof]
+    lappend rows [amber::sample::covers $spec mc {} amber_inv_1 spec] [amber::sample::covers $spec mc {} amber_nor2_1 proof]
 } -result {0 1 1 0 0 1 1 0 1 0}
 
 puts "sample.test: sample decks"

@@ -373,7 +373,7 @@ proc amber::estimates::table {spec cells nominal results} {
             set found [dict create]
             foreach stage {mc sss wcp} {
                 dict set found $stage [Find $spec $stage [dict get $results $stage] [dict get $read $stage] \
-                    [amber::sample::judged $spec $stage $cells $name $kind] $name $pair $kind $qspec]
+                    [amber::sample::covers $spec $stage $cells $name $kind] $name $pair $kind $qspec]
             }
             if {![dict exists $nominal $name $pair]} {
                 Fail "no nominal Qcrit of $name [join $pair] was given to the table of estimates"

@@ -556,7 +556,7 @@ proc amber::sample::judged {spec plan} {
 # Return the cells that a sampling stage runs on: those named, else the spec's list, else its default
 # mc falls back on every struck cell and sss on the proof cells. For wcp these are the cells whose
 # strikes are searched at the cell's own Qspec, and none by default, because the proof points are
-# searched apart (amber::sample::judged).
+# searched apart (amber::sample::covers).
 proc amber::sample::picked {spec stage names} {
     set proofs [lsort -unique [lmap proof [dict get $spec proofs] {dict get $proof cell}]]
     switch -- $stage {
@@ -588,7 +588,7 @@ proc amber::sample::picked {spec stage names} {
 # Tell whether a sampling stage judges one limit of a cell, the cell's own Qspec or a proof point
 # Every stage judges a proof point where it runs on the cell, and wcp searches every proof point
 # of the spec, or those of the named cells.
-proc amber::sample::judged {spec stage names name kind} {
+proc amber::sample::covers {spec stage names name kind} {
     if {$name in [picked $spec $stage $names]} {
         return 1
     }

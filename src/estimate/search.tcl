@@ -29,7 +29,7 @@ proc amber::search::targets {spec names} {
     }
     foreach proof [dict get $spec proofs] {
         set cell [dict get $proof cell]
-        if {[amber::sample::judged $spec wcp $names $cell proof]} {
+        if {[amber::sample::covers $spec wcp $names $cell proof]} {
             lappend result [list $cell [list [join [dict get $proof nodes] +] [dict get $proof state]] \
                 [dict get $proof qspec] proof]
         }
