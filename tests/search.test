@@ -46,6 +46,19 @@ test search-limits-3 {a zero or garbled sigma fails} -body {
     list [failure {amber::search::limits $settings 0.0}] [failure {amber::search::limits $settings wide}]
 } -result {{{AMBER SEARCH} {the Monte Carlo sigma "0.0" of the strike must be a charge above 0}} {{AMBER SEARCH} {the Monte Carlo sigma "wide" of the strike must be a charge above 0}}}
 
+test search-limits-4 {a strike whose sigma the resolution does not meet keeps its row, not estimated with the reason and no deck} -body {
+    set settings [dict get $spec search]
+    set reason [lindex [failure {amber::search::limits $settings 0.05e-15}] 1]
+    set point [dict create cell amber_dfrtp_1 pair {SN l1} qspec 5e-15 limit spec sigma 0.05e-15 \
+        mc {failures 0 count 200 lower 0.0 upper 0.0182753} search [amber::search::Unsearched $settings 1 5e-15 $reason]]
+    set row [amber::search::Row $spec $point [file join [scratch search-unsearched] keys]]
+    set lines [amber::search::Describe $point]
+    set report [amber::wcp::report [dict get $point search] {name "amber_dfrtp_1 SN l1" variables {}}]
+    list [dict get $row status] [expr {[dict get $row reason] eq $reason}] [dict get $row search_decks] [dict get $row converged] \
+        [dict get $row limit] [string match "*search resolution 0.0005 fC is above 1% of the step*" $reason] \
+        [lindex $lines end] [regexp -line {^global: not estimated, search resolution} $report]
+} -result {{not estimated} 1 0 0 spec 1 {  importance sampling        not run, because the search was not estimated} 1}
+
 puts "search.test: the floor of the search resolution"
 
 test search-floor-1 {the floor is one unit in the sixth significant digit of Qspec, on either side of a decade} -body {
