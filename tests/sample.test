@@ -281,6 +281,72 @@ test sample-sense-1 {amber_inv_1 Y a0 follows the pfet and Y a1 the nfet, and am
         [expr {[dict get $nand XMNA.mm_vth0] < -0.1 && [dict get $nand XMNB.mm_vth0] < -0.02}]
 } -result {1 1 1}
 
+puts "sample.test: bracket widening at scale 6"
+
+# Points of the latch within 4 sigma at scale 6 (|z_i| <= 24), found by a probe of its sample deck
+# along XMN4.mm_vth0 alone (M q1 lost from -21.8 on) and on a grid of XMN3 and XMN4
+set scale_low {0 0 0 0 0 0 0 0 -21.5 0 0 0 0 0}
+set scale_high {0 0 0 0 0 0 -16 0 22 0 0 0 0 0}
+
+# Write the latch's sample deck and its full bisection deck at a point
+proc latch_decks {point} {
+    set cell [dict get $::cells amber_dlatch_1]
+    set strikes [dict get [amber::qcrit::plan $::spec $::cells amber_dlatch_1] amber_dlatch_1]
+    set variables [amber::sample::variables $cell [amber::kit::mismatch_params [lindex $::models 1]]]
+    set mismatch [amber::sample::mismatch $variables $point]
+    set nominal [dict get [nominal amber_dlatch_1] amber_dlatch_1]
+    set sample [amber::deck::qcrit $::spec $cell $strikes $::fields -mismatch $mismatch \
+        -nominal $nominal -bracket [dict get $::spec samples bracket]]
+    set full [amber::deck::qcrit $::spec $cell $strikes $::fields -mismatch $mismatch]
+    return [list $nominal $sample $full]
+}
+
+test sample-scale-1 {at a scale-6 point of the latch, M q1 lies below 0.2 of its nominal Qcrit, its bracket bottom reaches 0, and a full bisection agrees} -body {
+    lassign [latch_decks $scale_low] nominal sample full
+    set dir [scratch sample-scale-low]
+    lassign [amber::pool::run [list $sample $full] -jobs 2 -cache [file join $dir cache] -runs [file join $dir run]] \
+        sampled bisected
+    set pair {M q1}
+    set value [dict get [amber::sample::values $sampled] $pair]
+    lassign [dict get [amber::pool::records $sampled bracket] $pair] low high steps
+    set widen [lindex [dict get [amber::pool::records $sampled widen] $pair] 0]
+    set second [amber::pool::value [lindex [dict get [amber::pool::records $bisected qcrit] $pair] 0]]
+    puts "  M q1 at the low point: [amber::units::format_fc $value] fC against a nominal\
+        [amber::units::format_fc [dict get $nominal $pair]] fC, bracket $low $high $steps, widen $widen,\
+        full bisection [amber::units::format_fc $second] fC"
+
+    # Count the lowerings that take the bottom to 0 and the last bottom above it
+    set qmax [dict get $spec cells amber_dlatch_1 qmax]
+    lassign [amber::deck::sample_bracket [dict get $nominal $pair] [dict get $spec samples bracket] $qmax] \
+        bottom top half rises falls
+    set last [expr {[dict get $nominal $pair] - $half * 2 ** ($falls - 2)}]
+
+    # Check that the halved bracket is one step of [0, last] halved as often, so that its bisection began at 0
+    set step [expr {$last / 2 ** $steps}]
+    set resolution [dict get $spec cells amber_dlatch_1 resolution]
+    list [expr {$value > 0 && $value < 0.2 * [dict get $nominal $pair]}] [expr {$widen == $falls - 1}] \
+        [expr {abs($low / $step - round($low / $step)) <= 1e-3 && abs(($high - $low) / $step - 1) <= 1e-3}] \
+        [expr {abs($value - $second) <= $resolution}]
+} -result {1 1 1 1}
+
+test sample-scale-2 {at a scale-6 point of the latch, MB q1 does not flip by qmax, so it reads none with its bracket top at qmax, and no strike is lost} -body {
+    lassign [latch_decks $scale_high] nominal sample
+    set dir [scratch sample-scale-high]
+    set sampled [lindex [amber::pool::run [list $sample] -jobs 1 -cache [file join $dir cache] -runs [file join $dir run]] 0]
+    set values [amber::sample::values $sampled]
+    set pair {MB q1}
+    lassign [dict get [amber::pool::records $sampled bracket] $pair] top reading steps
+    set widen [lindex [dict get [amber::pool::records $sampled widen] $pair] 0]
+    puts "  at the high point: [join [lmap {name value} $values {
+        string cat [join $name] " " [expr {[string is double -strict $value] ? "[amber::units::format_fc $value] fC" : $value}]
+    }] {, }], MB q1 bracket $top $reading $steps, widen $widen"
+    set qmax [dict get $spec cells amber_dlatch_1 qmax]
+    lassign [amber::deck::sample_bracket [dict get $nominal $pair] [dict get $spec samples bracket] $qmax] \
+        bottom first half rises falls
+    list [dict get $values $pair] $reading [expr {$top == $qmax}] [expr {$widen == $rises - 1}] \
+        [lsearch -exact [dict values $values] lost]
+} -result {none none 1 1 -1}
+
 puts "sample.test: sample records"
 
 set good_records {

@@ -264,7 +264,7 @@ A test case that fails stays in the suite as a listed miss, with a row `upset:mi
 
 Local mismatch enters a cell deck as one standard normal value for each device and mismatch parameter, written on the instance line (`XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mm_vth0=-0.14803`). The flattened models take `mm_vth0` of `nfet_01v8` and `pfet_01v8` as a subcircuit parameter in place of the kit's `AGAUSS(0,1.0,1)`, so a value of 0 gives the kit's tt models. The vector z of a cell holds these values in netlist order and is named by instance (`XMN0.mm_vth0`, `XMP0.mm_vth0`). Sample i of a cell takes values i n to i n + n - 1 of its stream, where n is the length of z, from the generator and streams of Failure probability (stream 1 for Monte Carlo, 100 + s for SSS at scale s).
 
-A sample deck holds one cell at one z and measures every (strike, state) of it in one `.control` block. Its bracket starts 10% of the nominal Qcrit on either side of it (`samples -bracket`). While the top of the bracket does not flip, the bottom moves up to it and the top doubles its distance from the nominal value, up to qmax. When the first top flips, the bottom doubles its distance downwards in the same way until it holds or reaches zero. The counts of both loops are set so that they reach qmax and zero, and a bottom that reaches zero is run there too. The bracket is then halved until it is no wider than the resolution, and Qcrit is its midpoint. A strike that does not flip at qmax prints `none`. Each strike prints `qcrit`, `bracket` (ends and halving steps) and `widen` (the doublings). With z = 0 the sample deck gives the nominal Qcrit within the 0.02 fC resolution (`tests/sample.test`, sample-zero-1).
+A sample deck holds one cell at one z and measures every (strike, state) of it in one `.control` block. Its bracket starts 10% of the nominal Qcrit on either side of it (`samples -bracket`). While the top of the bracket does not flip, the bottom moves up to it and the top doubles its distance from the nominal value, up to qmax. When the first top flips, the bottom doubles its distance downwards in the same way until it holds or reaches zero. The counts of both loops are set so that they reach qmax and zero, and a bottom that reaches zero is run there too. The bracket is then halved until it is no wider than the resolution, and Qcrit is its midpoint. A strike that does not flip at qmax prints `none`. Each strike prints `qcrit`, `bracket` (ends and halving steps) and `widen` (the doublings). With z = 0 the sample deck gives the nominal Qcrit within the 0.02 fC resolution (`tests/sample.test`, sample-zero-1). The latch's sample deck reaches both ends of the bracket at points within 4 standard deviations of the SSS stage at scale 6 (`tests/sample.test`, sample-scale-1 and -2). With XMN4.mm_vth0 at -21.5 the bottom of M q1 is lowered to zero and M q1 reads 0.707 fC, below 0.2 of its nominal 6.804 fC (0.710 fC from a full bisection), and with XMN3.mm_vth0 at -16 and XMN4.mm_vth0 at 22 the top of MB q1 reaches qmax, where MB q1 reads `none` and no strike of the deck is lost.
 
 Mismatch alone can leave a cell unable to hold its state. A strike of a sample deck is lost when the check before the strike finds a loop node or the observed node more than 10% of the supply off its stored level, or when it still flips at a bottom of zero, that is, at no charge. It prints `qcrit M q1 = lost` and `bracket M q1 = Q lost 0`, with Q the charge of the run that found it, and its `widen` count, and the deck goes on to its next strike. The log of the deck names the node and its level (`lost: state q1 is not held on xdut.M before the strike at 1.29427 V`) or says that the strike flips at no charge. In a nominal deck both stay as before. The check prints an error line that fails the job, and a strike that flips at every charge is bisected down to the resolution.
 
