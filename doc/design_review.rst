@@ -170,5 +170,5 @@ The findings below came from the design review of the plan and from a second rev
    * - V2
      - The least latch strike at 5 fC lies about 10.6 sigma away, where a search's starts ended without converging, but 5.6 by its linear model at the origin (a probe of the search at 5 fC outside CI), because its Qcrit saturates along the worst direction. There the merit weight is about 183 per fC, one bisection grid step of 0.0006 fC is worth 0.1 in merit, and the search stopped 0.2 to 0.5 sigma short of its target.
      - high
-     - The search resolution is refined as the walk moves out, to 0.05 times the tolerance times the slope reached, so that a grid step stays below a tenth of the merit fall that the tolerance stands for, down to a floor of one unit in the sixth digit of Qspec. The axis starts reach twice the linear distance at the origin when that is farther than ``-reach``. CI carries a storage proof point at a few percent (amber_dlatch_1 M q1 at 6.38 fC) and SSS of the latch at 50 a scale. A sample that loses its state reads ``lost`` and counts as a failure apart, and a deck that fails in ngspice is never counted. At 5 fC the refinement brings the latch's six end points within 0.08 sigma of each other, but the walk still runs out of halvings there, because a step along the boundary lowers the merit by less than one grid step is worth above the floor. The searches at the cells' own Qspec and the reference run that fills the table of estimates stand on ``upset:build:deck_wcp`` and ``upset:build:reference_estimates``.
-     - ``tests/wcp.test`` (a plane at beta 10 in 14 variables on a grid 100 times coarser than the rule: converged with the rule, not estimated without it; the rule by hand just past and just inside its limit), ``tests/search.test`` (search-resolution-1, the four proof points), ``tests/lost.test``
+     - The search resolution is refined as the walk moves out, to 0.05 times the tolerance times the slope reached, so that a grid step stays below a tenth of the merit fall that the tolerance stands for, down to a floor of one unit in the sixth digit of Qspec. The axis starts reach twice the linear distance at the origin when that is farther than ``-reach``. CI carries a storage proof point at a few percent (amber_dlatch_1 M q1 at 6.38 fC) and SSS of the latch at 50 a scale. A sample that loses its state reads ``lost`` and counts as a failure apart, and a deck that fails in ngspice is never counted. A step along the boundary lowers the merit by only half its squared length, which no grid above the floor resolves that far out, so a walk whose step no halving accepts has converged on the beta rule when its point lies within the tolerance of the boundary, its linearised gain in beta is at most the tolerance, and its grid meets the rule there. With it the six starts of the latch's M q1 at 5 fC all converged, to beta 10.642 within 0.0006 of each other (a probe of that search at commit 88d1116 outside CI, 2482 evaluations, 346 s on 6 jobs). ``samples -wcp_cells`` and ``-cells`` name the cells whose strikes are searched at their own Qspec, and a deck that fails in ngspice ends one walk instead of the stage.
+     - ``tests/wcp.test`` (a plane at beta 10 in 14 variables on a grid 100 times coarser than the rule: converged with the rule, not estimated without it; the rule by hand just past and just inside its limit; the beta rule at its three limits and a bowl at beta 10 in 14 variables where two starts end on it, wcp-beta-1 and -2; a start without a value, wcp-undefined-1), ``tests/search.test`` (search-resolution-1, search-subset-1, search-limits-4, the four proof points), ``tests/estimates.test`` (estimates-2.4, -3.4), ``tests/lost.test``

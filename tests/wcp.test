@@ -529,7 +529,7 @@ test wcp-limit-1 {the origin start converges with exactly n iterations and not w
         [dict get $last status] [expr {[dict get $last iterations] == $count - 1}] \
         [expr {abs([lindex [dict get $last point] 0] - 5.0) <= 1e-9}] [dict get $last beta] \
         [dict get $fewer status] [dict get $fewer reason] [dict get $fewer beta]
-} -result {1 converged 1 {not converged} 1 1 {} {not estimated} {no start converged} {}}
+} -result {1 converged 1 {not converged} 1 1 {} {not estimated} {no start converged, and the starts ended 5 sigma from the origin} {}}
 
 test wcp-limit-2 {an end point off the boundary on its fresh evaluation is not accepted} -body {
     set state [amber::limit::create shifted z0 shifted]

@@ -453,7 +453,12 @@ proc amber::wcp::search {state settings} {
     # Group the converged starts
     set regions [Regions $starts $variables [dict get $settings angle] [dict get $settings tolerance]]
     if {[llength $regions] == 0} {
-        dict set result reason "no start converged"
+        set reached [lsort -real [lmap entry $starts {Norm [dict get $entry point]}]]
+        set span [format %.4g [lindex $reached 0]]
+        if {[format %.4g [lindex $reached end]] ne $span} {
+            append span [format " to %.4g" [lindex $reached end]]
+        }
+        dict set result reason "no start converged, and the starts ended $span sigma from the origin"
         return $result
     }
     dict set result regions $regions
