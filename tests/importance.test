@@ -101,6 +101,38 @@ print(repr(float(weighted.mean())), repr(float(weighted.std(ddof=1) / np.sqrt(le
         [dict get $estimate count] [dict get $estimate seed] [dict get $estimate stream]
 } -result {1 1 1 1 50 7 3}
 
+# Return g = 36 - z0 at every point
+proc far_plane {points} {
+    return [lmap point $points {expr {36.0 - [lindex $point 0]}}]
+}
+
+test importance-check-3 {at beta 36, where the squares of the weights underflow, p and the standard error agree with numpy scaled by the largest weight} -body {
+    set count 200
+    set centre {36.0 0.0}
+    set state [amber::limit::create far_plane {z0 z1} far_plane]
+    set estimate [amber::importance::estimate $state $centre $count 1 3]
+    set random [amber::random::stream 1 3]
+    set normals [amber::random::normals random [expr {2 * $count}]]
+    set numbers [python_check {
+import sys
+import numpy as np
+from scipy.stats import norm
+centre = np.array([36.0, 0.0])
+z = centre + np.array([float(value) for value in sys.argv[1:]]).reshape(-1, 2)
+failing = 36.0 - z[:, 0] < 0
+exponents = -z @ centre + centre @ centre / 2
+largest = exponents[failing].max()
+scaled = np.where(failing, np.exp(exponents - largest), 0.0)
+scale = np.exp(largest)
+print(repr(float(scaled.mean() * scale)), repr(float(scaled.std(ddof=1) / np.sqrt(len(scaled)) * scale)), repr(float(norm.sf(36.0))))
+} {*}$normals]
+    lassign $numbers p stderr tail
+    puts "far plane: p [dict get $estimate p] against $p (Q(36) $tail), stderr [dict get $estimate stderr] against $stderr"
+    list [expr {abs([dict get $estimate p] / $p - 1.0) <= 1e-9}] [expr {[dict get $estimate stderr] > 0}] \
+        [expr {abs([dict get $estimate stderr] / $stderr - 1.0) <= 1e-9}] \
+        [expr {abs([dict get $estimate p] - $tail) <= 4 * [dict get $estimate stderr]}]
+} -result {1 1 1 1}
+
 puts "importance.test: compare"
 
 test importance-compare-1 {unequal values in either order, just inside and just past the factor} -body {

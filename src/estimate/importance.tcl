@@ -40,32 +40,37 @@ proc amber::importance::estimate {state centre count seed stream} {
     set values [amber::limit::evaluate $state $points]
 
     # Weight the failing samples by the density ratio
+    # The weights are taken relative to the largest, because far out their squares underflow
+    # (a weight near Phi(-36) squares to below the least double), and the scale is put back last.
     set half 0.0
     foreach shift $centre {
         set half [expr {$half + $shift * $shift / 2.0}]
     }
-    set weights {}
+    set exponents {}
     set failures 0
     foreach value $values point $points {
         if {$value >= 0} {
-            lappend weights 0.0
+            lappend exponents {}
             continue
         }
         set exponent $half
         foreach shift $centre coordinate $point {
             set exponent [expr {$exponent - $shift * $coordinate}]
         }
-        set weight [expr {exp($exponent)}]
-        if {![amber::units::finite $weight]} {
-            Fail "weight of sample {$point} is not a finite number"
+        if {![amber::units::finite $exponent]} {
+            Fail "weight exponent of sample {$point} is not a finite number"
         }
-        lappend weights $weight
+        lappend exponents $exponent
         incr failures
     }
+    set largest [expr {$failures > 0 ? [tcl::mathfunc::max {*}[lsearch -all -inline -not -exact $exponents {}]] : 0.0}]
+    set weights [lmap exponent $exponents {expr {$exponent eq {} ? 0.0 : exp($exponent - $largest)}}]
 
     # Take the mean and its standard error
-    lassign [amber::stats::moments $weights] p deviation
-    set stderr [expr {$deviation / sqrt($count)}]
+    lassign [amber::stats::moments $weights] mean deviation
+    set scale [expr {exp($largest)}]
+    set p [expr {$mean * $scale}]
+    set stderr [expr {$deviation / sqrt($count) * $scale}]
     if {![amber::units::finite $p] || ![amber::units::finite $stderr]} {
         Fail "estimate $p with standard error $stderr is not finite"
     }
