@@ -297,7 +297,7 @@ The Monte Carlo figures came from the mc stage and the SSS figures from the sss 
 
 ### Storage cells under mismatch
 
-The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells. The latch rows below and the nominal Qcrit of every row came from the main job of the CI run at commit 9d6269d (mc and qcrit stages, seed 1), where the 200 latch sample decks took 74.7 s in the pool on 2 jobs (0.75 s a deck). The flip-flop was sampled once outside CI with `bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4` (seed 1, 200 samples, 20.87 s per deck on 4 jobs). That run used the earlier spec's 0.5 ps step and fixed bracket without the early stop, and its mean, sigma and least have not been repeated at the shipped settings. No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
+The latch and the flip-flop carry one mismatch value for each of their 14 and 26 devices. CI samples the latch at 200 samples with the proof cells. The latch rows below and the nominal Qcrit of every row came from the main job of the CI run at commit 9d6269d (mc and qcrit stages, seed 1), where the 200 latch sample decks took 74.7 s in the pool on 2 jobs (0.75 s a deck). The flip-flop rows came from the mc stage of the reference run at commit 6453261 (see Reference run), at the shipped settings with seed 1 and 200 samples, 1.64 s a deck on 6 jobs. An earlier run at the spec's former 0.5 ps step and fixed bracket took 20.87 s a deck and gave means and sigmas within 0.03 fC of these. No strike of either cell failed at the 5 fC Qspec, so every p is 0 with the Clopper-Pearson interval 0 .. 0.01828.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) |
 |---|---|---|---|---|
@@ -305,14 +305,14 @@ The latch and the flip-flop carry one mismatch value for each of their 14 and 26
 | amber_dlatch_1 MB q0 | 14.82 | 14.82 | 0.3112 | 13.84 |
 | amber_dlatch_1 M q1 | 6.804 | 6.826 | 0.2860 | 6.253 |
 | amber_dlatch_1 MB q1 | 19.83 | 19.82 | 1.360 | 16.00 |
-| amber_dfrtp_1 S l0 | 8.284 | 8.301 | 0.3109 | 7.695 |
-| amber_dfrtp_1 SN l0 | 16.94 | 16.92 | 1.267 | 13.85 |
-| amber_dfrtp_1 S l1 | 11.95 | 11.93 | 0.7199 | 9.547 |
-| amber_dfrtp_1 SN l1 | 12.03 | 12.06 | 0.2556 | 11.35 |
-| amber_dfrtp_1 M h0 | 11.95 | 11.96 | 0.7048 | 9.958 |
-| amber_dfrtp_1 MB h0 | 13.38 | 13.37 | 0.479 | 11.96 |
-| amber_dfrtp_1 M h1 | 8.928 | 8.914 | 0.3018 | 7.917 |
-| amber_dfrtp_1 MB h1 | 16.25 | 16.26 | 0.8602 | 14.19 |
+| amber_dfrtp_1 S l0 | 8.284 | 8.303 | 0.3105 | 7.691 |
+| amber_dfrtp_1 SN l0 | 16.94 | 16.92 | 1.268 | 13.85 |
+| amber_dfrtp_1 S l1 | 11.95 | 11.93 | 0.7205 | 9.564 |
+| amber_dfrtp_1 SN l1 | 12.03 | 12.06 | 0.2559 | 11.36 |
+| amber_dfrtp_1 M h0 | 11.95 | 11.96 | 0.705 | 9.956 |
+| amber_dfrtp_1 MB h0 | 13.38 | 13.38 | 0.4789 | 11.96 |
+| amber_dfrtp_1 M h1 | 8.928 | 8.916 | 0.3013 | 7.917 |
+| amber_dfrtp_1 MB h1 | 16.25 | 16.27 | 0.8602 | 14.19 |
 
 With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` found no lost sample among the 200 of the latch, and every Qcrit of its table was the same as before. `tests/lost.test` moves the mismatch value of the latch's feedback nfet XMN4 alone. In q1 its gate MB is at 0, so the pfet XMP4 holds F at 1, and F holds M through the feedback gate. A large negative value turns XMN4 on against that pfet. At -20 sigma M q1 reads 2.29 fC. At -22 sigma M passes the check before the strike, but both q1 strikes flip at no charge and read lost. At -40 sigma M stands at 1.29 V before the strike, below the 1.62 V that the 10% band allows, so both q1 strikes read lost and fail at every Qspec, and the nominal deck at the same point fails with the error line. The q0 strikes of those samples are measured as usual.
 
@@ -387,6 +387,37 @@ Each results file begins with a comment line that names its writer, then a heade
 | `build/mc/results.tsv` | count, drawn, failures, lost, failed (decks that failed in ngspice), p, lower, upper, seed, stream, table |
 | `build/sss/results.tsv` | status, reason, p, lower, upper, scales, samples (at each scale), failures, lost, left (the scales left out for failed decks), a, b, c, refits, seed, streams, bootstrap_stream, table |
 | `build/wcp/results.tsv` | status, reason, beta, p, dominant, converged, starts, resolution_fC, floor_fC, refinements, search_decks, is_p, is_stderr, is_failures, is_count, is_reason (why importance sampling was not estimated after a search that was), importance_decks, mc_failures, mc_count, mc_lower, mc_upper, sigma_fC, seed, search_stream, importance_stream, keys |
+
+### Reference run
+
+The reference run samples every strike of the latch and the flip-flop at the 5 fC Qspec with Monte Carlo at 200 samples, SSS at 200 samples a scale, the search from six starts and importance sampling at 200 samples, all with seed 1. It is one command, run outside CI:
+
+```
+bin/amber-upset run -cells amber_dlatch_1,amber_dfrtp_1 -samples 200 -jobs 6
+```
+
+At commit 6453261 on 6 cores its mc stage took 55.2 s (the flip-flop's 200 decks at 1.64 s a deck, the latch's from the cache) and its sss stage 578.6 s (1000 new flip-flop decks at 2.89 s and 750 latch decks at 0.63 s). Its wcp stage searched the latch's four strikes and ran their importance sampling in 862 s of pool time, and was then stopped during the flip-flop's first strike, S l0. The latch's rows below were read back through the cache by `bin/amber-upset wcp -cells amber_dlatch_1 -jobs 6` and `bin/amber-upset estimates -cells amber_dlatch_1` at commit 3539c10, which runs the same decks and takes the importance weights relative to the largest (see Failure probability). No strike failed in its 200 Monte Carlo samples, so every Monte Carlo p is 0 with the interval 0 .. 0.01828, and SSS was not estimated on any strike, because no strike failed at three or more scales.
+
+| Strike at 5 fC | Nominal Qcrit (fC) | SSS failures at scales 2 to 6 | beta | Phi(-beta) | Converged starts | Importance sampling, ratio to Phi(-beta) | Dominant devices |
+|---|---|---|---|---|---|---|---|
+| amber_dlatch_1 M q0 | 11.81 | 0, 0, 0, 3, 8 | 11.60 | 2.112e-31 | 6 of 6 (two regions, 11.60 and 12.41) | 2.629e-31 +- 7.1e-32, 1.245 | XMN5 84.8%, XMN3 10.3% |
+| amber_dlatch_1 MB q0 | 14.82 | 0, 0, 0, 0, 0 | 36.76 | 4.840e-296 | 4 of 6 | 6.888e-297 +- 3.3e-297, 0.1423 | XMP3 78.2%, XMP4 17.9% |
+| amber_dlatch_1 M q1 | 6.804 | 0, 0, 0, 0, 7 | 10.64 | 9.511e-27 | 6 of 6, all on the beta rule | 5.218e-27 +- 1.6e-27, 0.5486 | XMP5 47.7%, XMP4 14.2%, XMP3 12.8%, XMN5 10.5% |
+| amber_dlatch_1 MB q1 | 19.83 | 0, 0, 0, 0, 1 | 13.57 | 3.145e-42 | 6 of 6 | 5.528e-42 +- 1.3e-42, 1.758 | XMN3 81.9%, XMN4 18.0% |
+| amber_dfrtp_1 S l0 | 8.284 | 0, 0, 0, 0, 0 | not searched | | | | |
+| amber_dfrtp_1 SN l0 | 16.94 | 0, 0, 1, 2, 4 | not searched | | | | |
+| amber_dfrtp_1 S l1 | 11.95 | 0, 0, 0, 3, 8 | not searched | | | | |
+| amber_dfrtp_1 SN l1 | 12.03 | 0, 0, 0, 0, 0 | not searched | | | | |
+| amber_dfrtp_1 M h0 | 11.95 | 0, 0, 1, 5, 10 | not searched | | | | |
+| amber_dfrtp_1 MB h0 | 13.38 | 0, 0, 0, 0, 0 | not searched | | | | |
+| amber_dfrtp_1 M h1 | 8.928 | 0, 0, 0, 0, 1 | not searched | | | | |
+| amber_dfrtp_1 MB h1 | 16.25 | 0, 0, 0, 0, 4 | not searched | | | | |
+
+The table at the latch's proof point, M q1 at 6.38 fC, is that of CI. At 200 samples a scale its SSS saw 41, 61, 66, 71 and 59 failures and was not estimated, because one of the 1000 refits had a p above 1.
+
+The worst-case points lie 10.6 to 36.8 sigma out, where the latch's Qcrit saturates along the worst direction, so importance sampling centred there differs from Phi(-beta) by more than the factor of 1.5 that the proof points are held to on three of the four strikes. M q0 has a second region, 0.8 sigma farther, which XMN4 and XMN3 decide. On MB q0 one start reached the iteration limit and one began where g has no slope in any variable, and the four others converged to one point. Note that these distances are far beyond the range in which the kit's mismatch model was fitted, so they rank the strikes rather than predict a rate.
+
+The flip-flop's searches were not finished. Its first strike, S l0, was completed by a probe (not committed) that ran the same search with the iterations logged, reading the reference run's decks through the cache and running the rest. Its six starts took 6756 evaluations of about 1.2 s each, 1730 s of pool time on 6 jobs in the reference run before it was stopped, and none converged. Every start reached the boundary at 20.4 to 20.6 sigma and then walked along it, and at the iteration limit of 20 the starts ended 20.02 to 20.08 sigma from the origin, still falling by about 0.01 sigma an iteration. The linearised gain was 0.03 to 0.06 sigma at the last step, above the 0.01 sigma tolerance, so neither stop rule held. The eight searches need about 3.5 hours on 6 jobs, and they stand on `upset:build:deck_wcp`.
 
 `tests/estimates.test` builds small results files in a scratch folder and checks that two strikes with different figures keep their own rows in either order of the rows and of the cells, that upper bounds of Phi(-4) times 1.0001 and 0.9999 give `no` and `yes` for every estimate, and that a garbled row, a missing column and a missing file of each stage fail with the stage and the file. It also holds the main job's tables to one row per strike and proof point, and their Monte Carlo figures to the mc report and to a count by hand from the latch's sample table.
 
