@@ -151,3 +151,49 @@ cell amber_dfrtp_1 {
     strike h1 M -expect flip
     strike h1 MB -expect flip
 }
+
+cell amber_dice_1 {
+    netlist amber_dice_1.sp
+    kind latch
+    inputs {D GATE}
+    outputs Q
+    drive 1
+    storage {X1 X2 X3 X4 Q}
+    register latch -enable GATE -data_in D
+    loop dice {X1 X2 X3 X4}
+    phase gate_low -closed dice
+    phase gate_high -closed {}
+    state q0 -inputs {D 1 GATE 0} -holds {X1 0 X2 1 X3 0 X4 1 Q 0} -phase gate_low
+    state q1 -inputs {D 0 GATE 0} -holds {X1 1 X2 0 X3 1 X4 0 Q 1} -phase gate_low
+    state t0 -inputs {D 0 GATE 1} -holds {X1 0 X2 1 X3 0 X4 1 Q 0} -phase gate_high
+    state t1 -inputs {D 1 GATE 1} -holds {X1 1 X2 0 X3 1 X4 0 Q 1} -phase gate_high
+    arc GATE rise -state q0 -type rising_edge
+    arc GATE rise -state q1 -type rising_edge
+    arc D rise -state t0 -type combinational
+    arc D fall -state t1 -type combinational
+    constraint setup_falling D rise -related GATE -state t0
+    constraint setup_falling D fall -related GATE -state t1
+    constraint hold_falling D rise -related GATE -state t0
+    constraint hold_falling D fall -related GATE -state t1
+    pulse GATE high -state q0
+    strike q0 X1 -expect hold
+    strike q0 X2 -expect hold
+    strike q0 X3 -expect hold
+    strike q0 X4 -expect hold
+    strike q0 {X1 X2} -expect flip
+    strike q0 {X2 X3} -expect hold
+    strike q0 {X3 X4} -expect flip
+    strike q0 {X4 X1} -expect hold
+    strike q0 {X1 X3} -expect flip
+    strike q0 {X2 X4} -expect flip
+    strike q1 X1 -expect hold
+    strike q1 X2 -expect hold
+    strike q1 X3 -expect hold
+    strike q1 X4 -expect hold
+    strike q1 {X1 X2} -expect hold
+    strike q1 {X2 X3} -expect flip
+    strike q1 {X3 X4} -expect hold
+    strike q1 {X4 X1} -expect flip
+    strike q1 {X1 X3} -expect flip
+    strike q1 {X2 X4} -expect flip
+}

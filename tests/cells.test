@@ -50,19 +50,19 @@ proc pick {entries fields} {
 
 puts "cells.test: the shipped list"
 
-test cells-shipped-1 {the shipped list holds seven cells in file order} -body {
+test cells-shipped-1 {the shipped list holds eight cells in file order} -body {
     dict keys [amber::cells::load]
-} -result {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1}
+} -result {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1 amber_dice_1}
 
 test cells-shipped-2 {ports follow the kit order of inputs, rails and outputs} -body {
     set cells [amber::cells::load]
     lmap name [dict keys $cells] {dict get $cells $name ports}
-} -result {{A VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y} {D GATE VGND VNB VPB VPWR Q} {CLK D RESET_B VGND VNB VPB VPWR Q}}
+} -result {{A VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y} {D GATE VGND VNB VPB VPWR Q} {CLK D RESET_B VGND VNB VPB VPWR Q} {D GATE VGND VNB VPB VPWR Q}}
 
-test cells-shipped-3 {device counts are 2, 8, 4, 4, 4, 14 and 26} -body {
+test cells-shipped-3 {device counts are 2, 8, 4, 4, 4, 14, 26 and 24} -body {
     set cells [amber::cells::load]
     lmap name [dict keys $cells] {llength [dict get $cells $name devices]}
-} -result {2 8 4 4 4 14 26}
+} -result {2 8 4 4 4 14 26 24}
 
 test cells-shipped-4 {device counts agree with a count of instance lines by Python} -body {
     set cells [amber::cells::load]
@@ -94,7 +94,7 @@ test cells-shipped-8 {cell lines, kinds and storage nodes} -body {
     lmap name [dict keys $cells] {
         list [dict get $cells $name line] [dict get $cells $name kind] [dict get $cells $name storage]
     }
-} -result {{3 inverter Y} {17 inverter Y} {31 nand2 Y} {49 nor2 Y} {67 buffer {N Y}} {83 latch {M MB Q}} {113 flip-flop {M MB S SN Q}}}
+} -result {{3 inverter Y} {17 inverter Y} {31 nand2 Y} {49 nor2 Y} {67 buffer {N Y}} {83 latch {M MB Q}} {113 flip-flop {M MB S SN Q}} {155 latch {X1 X2 X3 X4 Q}}}
 
 test cells-shipped-9 {the default file is the shipped list} -body {
     expr {[amber::cells::load] eq [amber::cells::load [amber::cells::default_file]]}

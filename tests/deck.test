@@ -165,7 +165,7 @@ values = [float(text) for text in sys.argv[1:]]
 print(" ".join(str(math.ceil(math.log2(values[i] / values[i + 1]))) for i in range(0, len(values), 2)))
 } {*}$arguments]
     list $ours [expr {$ours eq $theirs}]
-} -result {{12 14 12 13 12 12 12} 1}
+} -result {{12 14 12 13 12 12 12 12} 1}
 
 test deck-steps-5 {a resolution equal to qmax fails} -body {
     amber::deck::steps 60e-15 60e-15

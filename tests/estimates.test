@@ -231,7 +231,7 @@ test estimates-3.1 {a cell outside the stages' lists reads not sampled and not s
     puts "  [dict size $table] cells, latch M q1: [dict get $latch mc_p]; [dict get $latch wcp_beta]"
     list [dict size $table] [dict get $latch mc_p] [dict get $latch sss_failures] [dict get $latch wcp_beta] \
         [dict get $latch mc_below_4sigma] [dict get $inverter wcp_keys] [dict get $inverter mc_count]
-} -result {7 {not estimated: not sampled in this run} {not estimated: not sampled in this run} {not estimated: not searched in this run} {not estimated} {not estimated: not searched in this run} 200}
+} -result {8 {not estimated: not sampled in this run} {not estimated: not sampled in this run} {not estimated: not searched in this run} {not estimated} {not estimated: not searched in this run} 200}
 
 test estimates-3.4 {a cell of samples -wcp_cells needs a search row at its own Qspec, and a proof point needs its row too} -body {
     set listed $spec

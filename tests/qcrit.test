@@ -31,12 +31,13 @@ proc line_of {file pattern} {
     return [expr {[lsearch -regexp $lines $pattern] + 1}]
 }
 
-# Return a measured result dict for one strike of amber_inv_1
-proc fake_result {value low high steps {charge ""}} {
+# Return a measured result dict for one strike of amber_inv_1, with further records of a hold strike
+proc fake_result {value low high steps {charge ""} {more {}}} {
     set records [list [list qcrit {Y a0} [list $value]] [list bracket {Y a0} [list $low $high $steps]]]
     if {$charge ne ""} {
         lappend records [list charge {Y a0} [list $charge]]
     }
+    lappend records {*}$more
     return [dict create key k0 records $records done [llength $records]]
 }
 
@@ -58,7 +59,7 @@ test qcrit-plan-1 {the shipped spec joins with the cell list} -body {
         }
     }
     list [dict keys $plan] [llength [dict get $plan amber_nand2_1]] [lsort -unique $expects]
-} -result {{amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1} 4 flip}
+} -result {{amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1 amber_dice_1} 4 {flip hold}}
 
 test qcrit-plan-2 {a sink strike on a node that stores 0 fails at the spec line} -body {
     set file [spec_variant sink_on_zero {{-state a1 -node Y -polarity source} {strike amber_inv_1 -state a1 -node Y -polarity sink -observe Y}}]
@@ -115,9 +116,10 @@ test qcrit-judge-2 {none on a strike that must flip is an error} -body {
 } -result {{must flip but reads none (no flip at qmax 60 fC)}}
 
 test qcrit-judge-3 {none on a strike that must hold passes and a flip fails} -body {
-    set hold [dict replace $strike_a0 expect hold]
-    list [dict get [amber::qcrit::judge $spec amber_inv_1 $hold [fake_result none 60e-15 none 0]] errors] \
-        [dict get [amber::qcrit::judge $spec amber_inv_1 $hold [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.48e-15]] errors]
+    set hold [dict replace $strike_a0 expect hold levels {Y 1} loop {}]
+    set crossed {{extreme {Y a0 Y} 0.2}}
+    list [dict get [amber::qcrit::judge $spec amber_inv_1 $hold [fake_result none 60e-15 none 0 "" $crossed]] errors] \
+        [dict get [amber::qcrit::judge $spec amber_inv_1 $hold [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.48e-15 $crossed]] errors]
 } -result {{} {{must hold but flips at 14.48 fC}}}
 
 test qcrit-judge-4 {Qcrit just above qmax/2 is an error and just below is not} -body {
@@ -297,6 +299,85 @@ test qcrit-check-2 {value counts other than one on qcrit and charge and three on
 test qcrit-check-3 {a record of another name is refused} -body {
     amber::qcrit::check {{Y a0} {Y a1}} [lines_records [linsert $good_lines 0 {span Y a0 = 1}]]
 } -returnCodes error -result {unexpected line 'span Y a0 = 1'}
+
+puts "qcrit: hold strikes at qmax"
+
+# A DICE hold strike on the pair X1+X2 in q1, with its state's levels and loop as the plan gives them
+set hold_pair [dict create cell amber_dice_1 state q1 nodes {X1 X2} polarity {sink source} observe Q expect hold \
+    levels {X1 1 X2 0 X3 1 X4 0 Q 1} loop {X1 X2 X3 X4} line 1]
+set settled {X1 1.8 X2 0 X3 1.8 X4 0}
+
+test qcrit-hold-1 {a struck node just short of VDD/2 is an error and just past it is not, at either stored level} -body {
+    list [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair {X1 0.8999 X2 0.9001} $settled] \
+        [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair {X1 0.9001 X2 0.9001} $settled] \
+        [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair {X1 0.8999 X2 0.8999} $settled]
+} -result {{} {{at qmax 60 fC X1 reaches only 0.900 V and never crosses VDD/2 (0.900 V), so the hold strike proves nothing}} {{at qmax 60 fC X2 reaches only 0.900 V and never crosses VDD/2 (0.900 V), so the hold strike proves nothing}}}
+
+test qcrit-hold-2 {a loop node just outside 10% of the supply at the end of the window is an error and just inside is not} -body {
+    set crossed {X1 -0.87 X2 2.84}
+    list [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair $crossed {X1 1.6201 X2 0.1799 X3 1.8 X4 0}] \
+        [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair $crossed {X1 1.6199 X2 0 X3 1.8 X4 0}] \
+        [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair $crossed {X1 1.8 X2 0 X3 1.8 X4 0.1801}]
+} -result {{} {{after the strike at qmax 60 fC X1 ends the window at 1.620 V, more than 10% of the supply from its stored 1.800 V}} {{after the strike at qmax 60 fC X4 ends the window at 0.180 V, more than 10% of the supply from its stored 0.000 V}}}
+
+test qcrit-hold-3 {a missing figure or a strike without its state's levels is an error} -body {
+    list [amber::qcrit::hold_errors $spec amber_dice_1 $hold_pair {X2 2.84} {X1 1.8 X2 0 X4 0}] \
+        [amber::qcrit::hold_errors $spec amber_dice_1 [dict remove $hold_pair levels] {X1 -0.87 X2 2.84} $settled]
+} -result {{{no extreme level of X1 was printed for the run at qmax} {no level of X3 at the end of the window was printed for the run at qmax}} {{the hold strike carries no levels of its state to judge its run at qmax by}}}
+
+# Return pool records of one DICE hold strike from lines as ngspice echoes them
+proc hold_records {lines} {
+    lmap line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set at [lsearch -exact $words =]
+        list [lindex $words 0] [lrange $words 1 $at-1] [lrange $words $at+1 end]
+    }
+}
+
+set hold_lines {{qcrit X1+X2 q1 = none} {bracket X1+X2 q1 = 6e-14 none 0} {extreme X1+X2 q1 X1 = -0.87}
+    {extreme X1+X2 q1 X2 = 2.84} {final X1+X2 q1 X1 = 1.8} {final X1+X2 q1 X2 = 0} {final X1+X2 q1 X3 = 1.8}
+    {final X1+X2 q1 X4 = 0}}
+set hold_expect {{X1+X2 q1} {struck {X1 X2} loop {X1 X2 X3 X4}}}
+
+test qcrit-hold-4 {a hold strike's records pass whole, and a missing, garbled or stray figure is refused} -body {
+    set results [list [amber::qcrit::check_holds {{X1+X2 q1}} $hold_expect [hold_records $hold_lines]]]
+    foreach {index line} {
+        2 {}
+        7 {}
+        3 {extreme X1+X2 q1 X2 = none}
+        3 {extreme X1+X2 q1 X2 = lost}
+        3 {extreme X1+X2 q1 X2 = 2.84 2.85}
+        3 {extreme X1+X2 q1 X3 = 2.84}
+        4 {final X2+X3 q1 X1 = 1.8}
+        4 {final X1+X2 q1 = 1.8}
+        0 {qcrit X1+X2 q1 = garbled}
+    } {
+        set lines [expr {$line eq "" ? [lreplace $hold_lines $index $index] : [lreplace $hold_lines $index $index $line]}]
+        lappend results [list [catch {amber::qcrit::check_holds {{X1+X2 q1}} $hold_expect [hold_records $lines]} message] $message]
+    }
+    join $results \n
+} -result {
+1 {no extreme line for X1+X2 q1 on X1}
+1 {no final line for X1+X2 q1 on X4}
+1 {line 'extreme X1+X2 q1 X2 = none' does not hold one level}
+1 {line 'extreme X1+X2 q1 X2 = lost' does not hold one level}
+1 {line 'extreme X1+X2 q1 X2 = 2.84 2.85' does not hold one level}
+1 {line 'extreme X1+X2 q1 X3 = 2.84' names a node that the hold strike does not measure}
+1 {unexpected line 'final X2+X3 q1 X1 = 1.8'}
+1 {unexpected line 'final X1+X2 q1 = 1.8'}
+1 {qcrit X1+X2 q1 reads 'garbled', which is neither a number nor none}}
+
+test qcrit-hold-5 {the report lists the hold figures only when a strike must hold, and the replay values skip none but give qmax} -body {
+    set result [dict create key k1 records [hold_records $hold_lines] done [llength $hold_lines]]
+    set row [amber::qcrit::judge $spec amber_dice_1 $hold_pair $result]
+    set flip [amber::qcrit::judge $spec amber_inv_1 $strike_a0 [fake_result 14.48e-15 14.47e-15 14.49e-15 12 14.481e-15]]
+    set text [amber::qcrit::report $spec [list $flip $row]]
+    set replay [amber::qcrit::replay_text $spec [list $flip $row]]
+    list [dict get $row errors] [lindex [split $text \n] end] \
+        [string match "*Hold strikes*" [amber::qcrit::report $spec [list $flip]]] \
+        [regexp -line {^\.param q_amber_dice_1} $replay] [regexp -line {^\.param au_qmax_amber_dice_1 = 60$} $replay] \
+        [regexp -line {^\.param au_qmax_amber_inv_1} $replay]
+} -result {{} {amber_dice_1   X1+X2  q1          60  X1 -0.870, X2 2.840    X1 1.800, X2 0.000, X3 1.800, X4 0.000} 0 0 1 0}
 
 test qcrit-run-7 {a spec that cannot be read leaves the last replay values in place} -body {
     set out [scratch qcrit-keep]

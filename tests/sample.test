@@ -149,7 +149,7 @@ test sample-picked-1 {each sampling stage picks the named cells, else the spec's
         [amber::sample::picked $spec wcp {}] [amber::sample::picked $listed wcp {}] \
         [amber::sample::picked $listed wcp {amber_inv_4 amber_nand2_1}] \
         [catch {amber::sample::picked $spec nokit {}} message] $message
-} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {} amber_dlatch_1 {amber_inv_4 amber_nand2_1} 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
+} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dice_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {} amber_dlatch_1 {amber_inv_4 amber_nand2_1} 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
 
 test sample-picked-2 {wcp judges the cell's own Qspec on its picked cells, and every proof point, or those of the named cells} -body {
     set listed [dict replace $spec samples [dict replace [dict get $spec samples] wcp_cells amber_dlatch_1]]

@@ -340,6 +340,30 @@ proc amber::spec::Nodes {text} {
     return $text
 }
 
+# Check the polarity of a strike, one word for every node or one word for each node in node order
+proc amber::spec::Polarity {text nodes} {
+    if {[catch {llength $text} count] || $count < 1 || [llength [lsearch -all -inline -not -regexp $text {^(sink|source)$}]] > 0} {
+        Error "-polarity \"$text\" must be sink or source"
+    }
+    if {$count > 1 && $count != [llength $nodes]} {
+        Error "-polarity \"$text\" names $count polarities, but -node \"$nodes\" names [llength $nodes] node(s)"
+    }
+    return [list {*}$text]
+}
+
+# Return the polarity of each struck node of a strike, in node order
+proc amber::spec::polarities {strike} {
+    set nodes [dict get $strike nodes]
+    set polarity [dict get $strike polarity]
+    if {[llength $polarity] == 1} {
+        return [lrepeat [llength $nodes] $polarity]
+    }
+    if {[llength $polarity] != [llength $nodes]} {
+        return -code error -errorcode {AMBER SPEC} "strike on [join $nodes +] names [llength $polarity] polarities for [llength $nodes] nodes"
+    }
+    return $polarity
+}
+
 # Read a strike entry
 proc amber::spec::read_strike {args} {
     variable reading
@@ -350,10 +374,7 @@ proc amber::spec::read_strike {args} {
     set observe [Name -observe [dict get $options -observe]]
 
     set text [Nodes [dict get $options -node]]
-    set polarity [dict get $options -polarity]
-    if {$polarity ni {sink source}} {
-        Error "-polarity \"$polarity\" must be sink or source"
-    }
+    set polarity [Polarity [dict get $options -polarity] $text]
 
     # Refuse a repeated strike
     set key [list $cell $state [lsort $text]]

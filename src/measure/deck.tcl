@@ -334,6 +334,7 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         tdelay $tdelay tstop $tstop tran_stop $tran_stop qmax $qmax steps $steps]
     set blocks {}
     set expect {}
+    set holds {}
     foreach strike $strikes {
         set values [StrikeValues $spec $cell $strike $timing]
         set pair [list [dict get $values STRIKE] [dict get $strike state]]
@@ -344,6 +345,11 @@ proc amber::deck::qcrit {spec cell strikes models args} {
                 [dict get $options -centres]]
         } else {
             lappend blocks [fill qcrit_strike.sp $values]
+            if {[dict exists $strike expect] && [dict get $strike expect] eq "hold"} {
+                lassign [HoldValues $cell $strike $values $tdelay $tstop] fields measured
+                lappend blocks [fill qcrit_hold.sp $fields]
+                dict set holds $pair $measured
+            }
         }
     }
 
@@ -358,8 +364,47 @@ proc amber::deck::qcrit {spec cell strikes models args} {
         return [dict create deck $text label $name records {qcrit bracket widen} \
             check [list amber::sample::check $expect] expect $expect steps $steps]
     }
+    if {[dict size $holds] > 0} {
+        return [dict create deck $text label $name records {qcrit bracket charge extreme final} \
+            check [list amber::qcrit::check_holds $expect $holds] expect $expect steps $steps]
+    }
     return [dict create deck $text label $name records {qcrit bracket charge} \
         check [list amber::qcrit::check $expect] expect $expect steps $steps]
+}
+
+# Return the template fields of a hold strike's run at qmax and the nodes that it measures
+# The run has no early stop, so the loop nodes are read at the end of the window. It prints the
+# extreme level of each struck node after the strike's start and the level of every loop node at
+# the end of the window, one record each.
+proc amber::deck::HoldValues {cell strike values tdelay tstop} {
+    set state [dict get $strike state]
+    set levels [dict get $cell states $state holds]
+    set loop [lindex [amber::cells::writes $cell $state] 1]
+    set label "[dict get $values STRIKE] $state"
+    set lines {}
+    foreach node [dict get $strike nodes] {
+        set kind [expr {[dict get $levels $node] ? "min" : "max"}]
+        lappend lines "meas tran au_extreme $kind v([node $cell $node]) from=[number $tdelay] to=[number $tstop]" \
+            "echo extreme $label $node = \$&au_extreme"
+    }
+    foreach node $loop {
+        lappend lines "meas tran au_final find v([node $cell $node]) at=[number $tstop]" \
+            "echo final $label $node = \$&au_final"
+    }
+    set fields [dict create]
+    foreach key {STRIKE STATE SET_INPUTS QMAX TAU_SPAN TSTEP TRAN_STOP TDELAY OBSERVE CLEAR_AMPLITUDE} {
+        dict set fields $key [dict get $values $key]
+    }
+
+    # Take the bisection block's lines out of its loop's indentation
+    foreach key {SET_AMPLITUDE CHECK_STATE} {
+        set text [dict get $values $key]
+        regexp {^ *} $text indent
+        dict set fields $key [regsub -all -line "^$indent" $text ""]
+    }
+    dict set fields MEASURE [join $lines \n]
+    dict set fields RECORDS [expr {[llength [dict get $strike nodes]] + [llength $loop]}]
+    return [list $fields [dict create struck [dict get $strike nodes] loop $loop]]
 }
 
 # Return the current source and sense lines of every struck node
@@ -394,13 +439,13 @@ proc amber::deck::StrikeValues {spec cell strike timing} {
     }
     lappend set_inputs {*}[write_state $cell $state $vdd $on $off]
 
-    # Drive every struck node with the same amplitude
-    set sign [expr {[dict get $strike polarity] eq "sink" ? 1 : -1}]
+    # Drive every struck node with the same amplitude, each with the sign of its own polarity
+    set signs [lmap polarity [amber::spec::polarities $strike] {expr {$polarity eq "sink" ? 1 : -1}}]
     set init {}
     set set_amplitude {}
     set clear {}
     set index 0
-    foreach node [dict get $strike nodes] {
+    foreach node [dict get $strike nodes] sign $signs {
         incr index
         set source [source_name [node $cell $node]]
         lappend init "let au_amp$index = 0"
@@ -440,7 +485,7 @@ proc amber::deck::StrikeValues {spec cell strike timing} {
         HALF [number [expr {$vdd / 2.0}]] \
         CHARGE_STOP [number [expr {$tdelay + 20.0 * $fall}]] \
         SENSE [sense_name [node $cell [lindex [dict get $strike nodes] 0]]] \
-        SENSE_SIGN $sign \
+        SENSE_SIGN [lindex $signs 0] \
         CLEAR_AMPLITUDE [join $clear \n]]
 }
 

@@ -88,6 +88,44 @@ proc amber::qcrit::check {expect records {words none}} {
     }
 }
 
+# Refuse pool records of a deck with hold strikes that do not answer every strike and hold figure
+# holds is a dict of (strike, state) pair to its struck nodes and loop nodes. Each hold strike prints
+# the extreme level of every struck node and the level of every loop node at the end of the window.
+proc amber::qcrit::check_holds {expect holds records} {
+    set rest {}
+    set found {}
+    foreach record $records {
+        lassign $record name keys values
+        if {$name ni {extreme final}} {
+            lappend rest $record
+            continue
+        }
+        set line [join [list $name {*}$keys = {*}$values]]
+        set pair [lrange $keys 0 1]
+        if {[llength $keys] != 3 || ![dict exists $holds $pair]} {
+            Reject "unexpected line '$line'"
+        }
+        set group [expr {$name eq "extreme" ? "struck" : "loop"}]
+        if {[lindex $keys 2] ni [dict get $holds $pair $group]} {
+            Reject "line '$line' names a node that the hold strike does not measure"
+        }
+        if {[llength $values] != 1 || [catch {amber::pool::value [lindex $values 0]} value] || $value eq "none"} {
+            Reject "line '$line' does not hold one level"
+        }
+        dict set found $name $pair [lindex $keys 2] $value
+    }
+    check $expect $rest
+    dict for {pair entry} $holds {
+        foreach {name group} {extreme struck final loop} {
+            foreach node [dict get $entry $group] {
+                if {![dict exists $found $name $pair $node]} {
+                    Reject "no $name line for $pair on $node"
+                }
+            }
+        }
+    }
+}
+
 # Join the spec's strikes with the cell list
 # Returns a dict of cell name to a list of strikes with their expectation.
 proc amber::qcrit::plan {spec cells {only {}}} {
@@ -115,9 +153,11 @@ proc amber::qcrit::plan {spec cells {only {}}} {
             fail "$where: strike on [join $nodes +] in state $state is not in the cell list of $name"
         }
 
-        # Check the polarity against the stored level
-        set polarity [dict get $strike polarity]
-        foreach node $nodes {
+        # Check each node's polarity against its stored level
+        if {[catch {amber::spec::polarities $strike} polarities]} {
+            fail "$where: $polarities"
+        }
+        foreach node $nodes polarity $polarities {
             set level [dict get $cell states $state holds $node]
             set wanted [expr {$level ? "sink" : "source"}]
             if {$polarity ne $wanted} {
@@ -129,6 +169,8 @@ proc amber::qcrit::plan {spec cells {only {}}} {
             fail "$where: observed node $observe has no stored level in state $state of $name"
         }
         dict set strike expect [dict get $listed expect]
+        dict set strike levels [dict get $cell states $state holds]
+        dict set strike loop [lindex [amber::cells::writes $cell $state] 1]
         dict lappend plan $name $strike
     }
     foreach name $only {
@@ -157,8 +199,22 @@ proc amber::qcrit::judge {spec name strike result} {
     set charges [amber::pool::records $result charge]
     set row [dict create cell $name strike [lindex $pair 0] state [lindex $pair 1] \
         expect [dict get $strike expect] qcrit $value low $low high $high steps $steps \
-        charge "" key [dict get $result key] errors {}]
+        charge "" key [dict get $result key] errors {} extreme {} final {}]
     set errors {}
+
+    # Judge a hold strike's run at qmax whether or not it flipped
+    if {[dict get $strike expect] eq "hold"} {
+        foreach record {extreme final} {
+            set figures {}
+            dict for {keys values} [amber::pool::records $result $record] {
+                if {[lrange $keys 0 1] eq $pair} {
+                    dict set figures [lindex $keys 2] [amber::pool::value [lindex $values 0]]
+                }
+            }
+            dict set row $record $figures
+        }
+        lappend errors {*}[hold_errors $spec $name $strike [dict get $row extreme] [dict get $row final]]
+    }
 
     if {$value eq "none"} {
         if {[dict get $strike expect] eq "flip"} {
@@ -188,6 +244,54 @@ proc amber::qcrit::judge {spec name strike result} {
     }
     dict set row errors $errors
     return $row
+}
+
+# Return the errors of a hold strike's run at qmax
+# Every struck node must cross VDD/2 away from its stored level, or the strike proves nothing, and
+# every loop node must end the window within 10% of the supply of its stored level.
+proc amber::qcrit::hold_errors {spec name strike extreme final} {
+    set vdd [dict get $spec corner supply]
+    set qmax [amber::units::format_fc [dict get $spec cells $name qmax]]
+    set half [expr {$vdd / 2.0}]
+    foreach key {levels loop} {
+        if {![dict exists $strike $key]} {
+            return [list "the hold strike carries no $key of its state to judge its run at qmax by"]
+        }
+    }
+    set levels [dict get $strike levels]
+    set errors {}
+    foreach node [dict get $strike nodes] {
+        if {![dict exists $extreme $node]} {
+            lappend errors "no extreme level of $node was printed for the run at qmax"
+            continue
+        }
+        set level [dict get $extreme $node]
+        set crossed [expr {[dict get $levels $node] ? $level < $half : $level > $half}]
+        if {!$crossed} {
+            lappend errors "at qmax $qmax fC $node reaches only [Volts $level] V and never crosses VDD/2 ([Volts $half] V), so the hold strike proves nothing"
+        }
+    }
+    foreach node [dict get $strike loop] {
+        if {![dict exists $final $node]} {
+            lappend errors "no level of $node at the end of the window was printed for the run at qmax"
+            continue
+        }
+        set stored [expr {[dict get $levels $node] * $vdd}]
+        set level [dict get $final $node]
+        if {abs($level - $stored) > 0.1 * $vdd} {
+            lappend errors "after the strike at qmax $qmax fC $node ends the window at [Volts $level] V, more than 10% of the supply from its stored [Volts $stored] V"
+        }
+    }
+    return $errors
+}
+
+# Format a level in volts for the report
+proc amber::qcrit::Volts {value} {
+    set text [format %.3f $value]
+    if {$text eq "-0.000"} {
+        return 0.000
+    }
+    return $text
 }
 
 # Return the relative difference of the integrated charge from Qcrit
@@ -231,11 +335,38 @@ proc amber::qcrit::report {spec rows} {
             lappend errors "ERROR [dict get $row cell] [dict get $row strike] [dict get $row state]: $error"
         }
     }
+    lappend lines {*}[HoldReport $spec $rows]
     if {[llength $errors] > 0} {
         lappend lines ""
         lappend lines {*}$errors
     }
     return [join $lines \n]
+}
+
+# Format the figures of the hold strikes' runs at qmax, or nothing when no strike must hold
+proc amber::qcrit::HoldReport {spec rows} {
+    set lines {}
+    foreach row $rows {
+        if {[dict get $row expect] ne "hold"} {
+            continue
+        }
+        if {[llength $lines] == 0} {
+            lappend lines "" "Hold strikes at qmax: extreme level of each struck node, and every loop node at the end of the window"
+            set header [format "%-14s %-6s %-5s %8s  %-22s %s" cell strike state "qmax fC" "extreme V" "end of window V"]
+            lappend lines $header [string repeat - [string length $header]]
+        }
+        set extreme {}
+        dict for {node level} [dict get $row extreme] {
+            lappend extreme "$node [Volts $level]"
+        }
+        set final {}
+        dict for {node level} [dict get $row final] {
+            lappend final "$node [Volts $level]"
+        }
+        lappend lines [format "%-14s %-6s %-5s %8s  %-22s %s" [dict get $row cell] [dict get $row strike] [dict get $row state] \
+            [amber::units::format_fc [dict get $spec cells [dict get $row cell] qmax]] [join $extreme ", "] [join $final ", "]]
+    }
+    return $lines
 }
 
 # Write the replay values for the signoff benches
@@ -248,7 +379,19 @@ proc amber::qcrit::replay_text {spec rows} {
     dict for {name limits} [dict get $spec cells] {
         lappend lines ".param au_window_[string tolower $name] = [amber::deck::number [dict get $limits window]]"
     }
+
+    # Give a cell with hold strikes its qmax, the charge at which they are replayed
+    set held {}
     foreach row $rows {
+        if {[dict get $row expect] eq "hold" && [dict get $row cell] ni $held} {
+            lappend held [dict get $row cell]
+            lappend lines ".param au_qmax_[string tolower [dict get $row cell]] = [amber::units::format_fc [dict get $spec cells [dict get $row cell] qmax]]"
+        }
+    }
+    foreach row $rows {
+        if {[dict get $row qcrit] eq "none"} {
+            continue
+        }
         set name [string tolower "q_[dict get $row cell]_[string map {+ _} [dict get $row strike]]_[dict get $row state]"]
         lappend lines ".param $name = [amber::units::format_fc [dict get $row qcrit]]"
     }
