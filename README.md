@@ -77,7 +77,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `replay -relative 3% -absolute 0.1fC` | the replay tolerance, the larger of the two |
 | `qspec 5fC ?-cell NAME?` | the charge limit, with optional per-cell values |
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
-| `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair |
+| `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair, whose `-polarity` is one word for both nodes or one word for each node in node order (`-node {X4 X1} -polarity {source sink}`) |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
 | `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...} -sss_counts {CELL N ...} -wcp_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out), and the cells whose strikes `wcp` searches at their own Qspec besides the proof points (none when left out, as in the shipped spec) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
@@ -91,7 +91,7 @@ qmax must be at least twice the cell's Qspec, and the resolution at most a third
 
 ## Cell list
 
-`cells/cells.tcl` names each cell, its netlist, pins, storage nodes, states and strikes, and for a combinational cell its Liberty function of each output (`function Y !(A&B)`, with `!`, `&`, `|`, `^` and parentheses) and its drive strength (`drive 4`). A state gives the input levels and the level that each storage node must hold before the strike. Each strike is marked `flip` (it must flip below qmax) or `hold` (it must never flip). The spec's polarity must move the struck node away from its stored level: `sink` for a node at 1 and `source` for a node at 0.
+`cells/cells.tcl` names each cell, its netlist, pins, storage nodes, states and strikes, and for a combinational cell its Liberty function of each output (`function Y !(A&B)`, with `!`, `&`, `|`, `^` and parentheses) and its drive strength (`drive 4`). A state gives the input levels and the level that each storage node must hold before the strike. Each strike is marked `flip` (it must flip below qmax) or `hold` (it must never flip). The spec's polarity must move each struck node away from its own stored level: `sink` for a node at 1 and `source` for a node at 0. A pair whose nodes store different levels therefore gives one polarity for each node.
 
 | Cell | Kind | Storage node | States |
 |---|---|---|---|
@@ -102,12 +102,14 @@ qmax must be at least twice the cell's Qspec, and the resolution at most a third
 | amber_buf_1 | buffer, 0.42/0.65 um into 0.65/1.0 um | N (inner), Y | a0 (N=1, Y=0), a1 |
 | amber_dlatch_1 | transmission-gate latch, transparent with GATE high | loop M, MB | q0 (Q=0), q1 (Q=1), each with GATE=0 and D opposite to Q |
 | amber_dfrtp_1 | master-slave flip-flop, rising edge of CLK, RESET_B active low | master loop M, MB; slave loop S, SN | l0, l1 (CLK=0, the slave holds Q=0 or 1), h0, h1 (CLK=1, the master holds), each with RESET_B=1 and D opposite to Q |
+| amber_dice_1 | DICE latch, transparent with GATE high | loop X1, X2, X3, X4, struck singly and in pairs | q0 (Q=0), q1 (Q=1), each with GATE=0 and D opposite to Q |
 
 A storage cell also names its loops (`loop master {M MB}`) and its phases, each with the loops that it closes (`phase clk_low -closed slave`), and each of its states names its phase (`-phase clk_low`) and gives a level for every loop node and for Q. A loop that is closed at time 0 picks its state at the operating point whatever D is, so the deck writes every node of the loops that the state's phase closes through a switch (`S` element, 10 ohm on, 1e12 ohm off) from a source at the stored level. The switches open at half the strike delay (10 ps), and just before the strike the deck checks every loop node and Q against its stored level within 10% of the supply. In a nominal deck a node that is off prints an ngspice error line that names it, and the job fails. A sample deck reads the strike `lost` instead (see Mismatch sampling). The strike is observed on Q, because a flipped stored value is what loses data.
 
 | Cell | Devices | Sizes (W/L in um) |
 |---|---|---|
 | amber_dlatch_1 | 14 | GATE inverters 0.42/0.15 and 0.64/0.15; D transmission gate and feedback transmission gate 0.42/0.15; forward inverter M to MB 0.42/0.15 and 0.64/0.15; feedback inverter 0.42/0.15 both; output inverter 0.65/0.15 and 1.0/0.15 |
+| amber_dice_1 | 24 | GATE inverters and the D inverter 0.42/0.15 and 0.64/0.15; the four transmission gates and the eight loop devices 0.42/0.15; output inverter 0.65/0.15 and 1.0/0.15 (see DICE latch) |
 | amber_dfrtp_1 | 26 | CLK inverters 0.42/0.15 and 0.64/0.15; the four transmission gates 0.42/0.15; the NAND2 of M and RESET_B and of SN and RESET_B 0.42/0.15; master feedback inverter 0.42/0.15; slave forward inverter S to SN 0.42/0.15 and 0.64/0.15; output inverter 0.65/0.15 and 1.0/0.15 |
 
 The latch passes D to M while GATE is high, MB is the inverse of M, and a feedback inverter and a transmission gate close the loop while GATE is low, so Q = !MB follows M. In the flip-flop the master passes D to M while CLK is low, and MB = !(M & RESET_B). The slave passes MB to S while CLK is high and closes through SN = !S and !(SN & RESET_B) while CLK is low. Q = !S, so Q takes D at the rising edge, and RESET_B low forces MB and S high and Q low in either phase.
@@ -117,6 +119,8 @@ The latch passes D to M while GATE is high, MB is the inverse of M, and a feedba
 One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node, and on a storage cell every loop node, holds its stored level within 10% of the supply. A storage cell's transient runs one time step past the window, because the switch breakpoints leave its last time point a rounding short of the stop, where the end measurement would fail.
 
 After the bisection the deck runs the strike once more at Qcrit to 20 fall time constants and integrates the current through a 0 V sense source. That integral is a second calculation of the charge, and a difference of more than 1% from Qcrit is an error in the report.
+
+A strike that the cell list marks `hold` must read `none`, and a value is an error (`must hold but flips at`). A `none` alone would also pass a strike that never reached its node, so the deck runs every hold strike once more at qmax, without the early stop, to the end of the window. It prints the extreme level of each struck node after the strike's start (`extreme X1+X2 q1 X1 = -0.872`) and the level of every loop node at the end of the window (`final X1+X2 q1 X3 = 1.8`), one record each. A struck node that never crosses VDD/2 away from its level is an error that names the strike, because such a strike proves nothing, and so is a loop node that ends the window more than 10% of the supply from its level. The report lists these figures under its table. `replay.spice` leaves out the strikes that read `none` and gives each cell with a hold strike its qmax (`.param au_qmax_amber_dice_1 = 60`), the charge at which a hold strike is replayed.
 
 ## Deck cost
 
@@ -217,6 +221,74 @@ The qcrit stage of the main job of the CI run of `.ci/run` at commit 9d6269d, on
 A high output (a0, b00, b01, b10) is held by the pull-up, and a low output (a1, b11) by the pull-down. The two parallel pull-ups of the NAND in b00 give it more than twice the Qcrit of b01 and b10, and the NOR mirrors it. Its series pull-up gives the lowest Qcrit of the combinational cells (n00), while both pull-downs on in n11 give more than twice that of n01 and n10. The inner node of the buffer is held by its smaller first stage. Through the kit's own `.lib ... tt` the a0 strike of amber_inv_1 gave the same 14.48 fC (`tests/qcrit.test`, in the tests stage of the same CI run).
 
 The lowest Qcrit of each storage loop is a sink on the transmission-gate node at 1, which only the 0.42 um feedback pfet holds through its transmission gate: M in q1 of the latch (6.80 fC), and S in l0 and M in h1 of the flip-flop. Both storage cells use a window of 500 ps. A loop left near its switching point by a charge just above Qcrit needs time to resolve, and the time grows as the excess charge shrinks (the design review of step 5 reports a probe on the kit's dlxtp_1 that took 380 ps at 0.0015 fC above Qcrit). The bisection stops on a grid of 0.015 fC, ten times coarser than that probe, so 500 ps leaves room, and the transients stay short enough for the latch's Monte Carlo in CI. `tests/storage.test` checks the choice: a strike at Qcrit(1 + d) leaves Q flipped at four times the window, and one at Qcrit(1 - d) leaves Q within 10% of its rail at the end of the window. It also writes the state of one strike in each phase through the cells' own inputs (GATE falling, RESET_B rising with CLK low, a rising CLK edge) instead of the switches, and requires the same Qcrit within the 0.02 fC resolution. In the tests stage of the CI run at commit 9d6269d the two strikes of the flip-flop came out the same to the last digit, and M q0 of the latch one bisection step lower through its inputs (11.7993 against 11.8140 fC).
+
+## DICE latch
+
+The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port order) stores one bit on four loop nodes X1 to X4 in a ring. Each node Xi is pulled up by a pfet whose gate is the node before it and pulled down by an nfet whose gate is the node after it, with X4 before X1. X1 and X3 hold one level and X2 and X4 the other, so each node is restored by devices that two other nodes drive, and no single node can turn off its own restoring device. While GATE is high, four transmission gates write D into X1 and X3 and its inverse DB into X2 and X4. Q is an inverter of X2, so Q = D with X1 = X3 = D, and Q follows D while GATE is high. With GATE low the ring holds the bit. Every nfet has its bulk on VNB and every pfet on VPB.
+
+| Device | Type | Drain | Gate | Source | W/L (um) | Part |
+|---|---|---|---|---|---|---|
+| XMN0 | nfet | GN | GATE | VGND | 0.42/0.15 | GATE inverter, GN = !GATE |
+| XMP0 | pfet | GN | GATE | VPWR | 0.64/0.15 | GATE inverter |
+| XMN1 | nfet | GP | GN | VGND | 0.42/0.15 | second GATE inverter, GP = GATE |
+| XMP1 | pfet | GP | GN | VPWR | 0.64/0.15 | second GATE inverter |
+| XMN2 | nfet | DB | D | VGND | 0.42/0.15 | D inverter, DB = !D |
+| XMP2 | pfet | DB | D | VPWR | 0.64/0.15 | D inverter |
+| XMN3 | nfet | D | GP | X1 | 0.42/0.15 | transmission gate D to X1 |
+| XMP3 | pfet | D | GN | X1 | 0.42/0.15 | transmission gate D to X1 |
+| XMN4 | nfet | DB | GP | X2 | 0.42/0.15 | transmission gate DB to X2 |
+| XMP4 | pfet | DB | GN | X2 | 0.42/0.15 | transmission gate DB to X2 |
+| XMN5 | nfet | D | GP | X3 | 0.42/0.15 | transmission gate D to X3 |
+| XMP5 | pfet | D | GN | X3 | 0.42/0.15 | transmission gate D to X3 |
+| XMN6 | nfet | DB | GP | X4 | 0.42/0.15 | transmission gate DB to X4 |
+| XMP6 | pfet | DB | GN | X4 | 0.42/0.15 | transmission gate DB to X4 |
+| XMN7 | nfet | X1 | X2 | VGND | 0.42/0.15 | pull-down of X1 |
+| XMP7 | pfet | X1 | X4 | VPWR | 0.42/0.15 | pull-up of X1 |
+| XMN8 | nfet | X2 | X3 | VGND | 0.42/0.15 | pull-down of X2 |
+| XMP8 | pfet | X2 | X1 | VPWR | 0.42/0.15 | pull-up of X2 |
+| XMN9 | nfet | X3 | X4 | VGND | 0.42/0.15 | pull-down of X3 |
+| XMP9 | pfet | X3 | X2 | VPWR | 0.42/0.15 | pull-up of X3 |
+| XMN10 | nfet | X4 | X1 | VGND | 0.42/0.15 | pull-down of X4 |
+| XMP10 | pfet | X4 | X3 | VPWR | 0.42/0.15 | pull-up of X4 |
+| XMN11 | nfet | Q | X2 | VGND | 0.65/0.15 | output inverter |
+| XMP11 | pfet | Q | X2 | VPWR | 1.0/0.15 | output inverter |
+
+The sizes follow the latch: its GATE inverters, its forward inverter for the D inverter, its 0.42 um transmission gates and feedback inverter for the gates and the ring, and its output inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 500ps -qmax 60fC -resolution 0.02fC`. The window is the latch's. A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
+
+Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit 4a5b170 (deck a35aa9c49458, ngspice-45, the shipped spec). The cell list marks each strike from that run.
+
+| Strike | q0 Qcrit (fC) | q1 Qcrit (fC) |
+|---|---|---|
+| X1, X2, X3, X4 alone | hold | hold |
+| X1+X2 | 6.17432 | hold |
+| X2+X3 | hold | 5.31006 |
+| X3+X4 | 4.66553 | hold |
+| X4+X1 | hold | 4.66553 |
+| X1+X3 | 15.6372 | 7.97607 |
+| X2+X4 | 9.1626 | 16.9556 |
+
+Every flip strike took 12 bisection steps to a bracket of 0.0146 fC, and its integrated charge lies within 0.1% of its Qcrit. The hold strikes gave these levels at qmax:
+
+| Strike | State | Extreme of the struck nodes (V) | Loop nodes at the end of the window (V) |
+|---|---|---|---|
+| X1 | q0 | X1 2.919 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
+| X2 | q0 | X2 -0.893 | X1 0.000, X2 1.798, X3 0.000, X4 1.800 |
+| X3 | q0 | X3 2.901 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
+| X4 | q0 | X4 -0.933 | X1 0.000, X2 1.800, X3 0.000, X4 1.799 |
+| X2+X3 | q0 | X2 -0.843, X3 2.870 | X1 0.000, X2 1.798, X3 0.000, X4 1.800 |
+| X4+X1 | q0 | X4 -0.872, X1 2.921 | X1 0.000, X2 1.800, X3 0.000, X4 1.799 |
+| X1 | q1 | X1 -0.934 | X1 1.799, X2 0.000, X3 1.800, X4 0.000 |
+| X2 | q1 | X2 2.830 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
+| X3 | q1 | X3 -0.937 | X1 1.800, X2 0.000, X3 1.799, X4 0.000 |
+| X4 | q1 | X4 2.892 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
+| X1+X2 | q1 | X1 -0.872, X2 2.838 | X1 1.799, X2 0.000, X3 1.800, X4 0.000 |
+| X3+X4 | q1 | X3 -0.874, X4 2.896 | X1 1.800, X2 0.000, X3 1.799, X4 0.000 |
+
+The pairs that flip first are the adjacent pairs whose two nodes each turn off the other's restoring device. In q1, X4 rising turns off XMP7, the pull-up that restores X1, and X1 falling turns off XMN10, the pull-down that restores X4, so neither struck node is pulled back, and the nodes that they drive (XMP8 on X2, XMN9 on X3) then follow. X2+X3 does the same through XMP9 and XMN8. In q0 the levels are swapped, and X3+X4 and X1+X2 take that role. In the other two adjacent pairs (X1+X2 and X3+X4 in q1) each struck node keeps its restoring device, because an unstruck node drives it (X4 holds XMP7 on for X1, and X3 holds XMN8 on for X2). The strike turns off the restoring devices of the unstruck nodes instead, but nothing drives those nodes away, so they keep their levels and pull the struck nodes back, as after a single-node strike. X2 is the only loop node with a further load, the gates of the output inverter, and of the two adjacent pairs that flip, the one with X2 needs more charge in both states. A same-level pair keeps its own restoring devices at first and flips through the two unstruck nodes, which it drives towards the other level while it turns off their restoring devices. The same-level pairs at 1, whose nodes the pfets hold, flip at 7.98 fC (X1+X3 in q1) and 9.16 fC (X2+X4 in q0), and those at 0, whose nodes the nfets of the same width hold, at 15.64 fC and 16.96 fC.
+
+`tests/dice.test` checks the ring, the transmission gates and the output inverter in the netlist, every mark of the cell list against the nominal run and the hold figures above. A pair with one source reversed (X4+X1 in q1 with its first source, X3+X4 in q0 with its second) reads `none` at 60 fC and fails as a flip strike. The hold strikes X1 and X1+X2 of q1 at a qmax of 1 fC are errors that name each strike and each node (X1 reaches 1.693 V, X2 0.030 V). X1 and X4 of q1 written 10 mV past the 10% band fail their jobs naming the node, and 10 mV inside pass. The least pair of each state, written through D and GATE edges instead of the switches, gave 4.6655 fC for both, the switch-written value. These figures came from the tests stage of `tclsh tests/all.tcl` at the same commit.
+
+The Liberty stage takes the DICE latch as a latch but does not write it yet. It runs the cell's arcs, constraints and input capacitance and then stops at the first hold strike (`Qcrit of amber_dice_1 X1 q0 reads none, so it has no attribute`), so the main job stops at its liberty stage and the later stages do not start. Until the library writes the cell, run those stages on their own (`bin/amber-upset mc`, `sss`, `wcp` and `estimates`).
 
 ## Failure probability
 
