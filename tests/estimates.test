@@ -332,12 +332,16 @@ proc main_table {name} {
     }]
 }
 
-test estimates-5.1 {every cell has one row for each strike and each proof point} -body {
+test estimates-5.1 {every cell has one row for each strike that flips and each proof point, and none for a hold strike} -body {
     set found {}
+    set held 0
     dict for {name limits} [dict get $spec cells] {
         set wanted {}
         foreach strike [dict get $spec strikes] {
-            if {[dict get $strike cell] eq $name} {
+            set pair [list [join [dict get $strike nodes] +] [dict get $strike state]]
+            if {[dict get $strike cell] eq $name && [dict get $nominal $name $pair] eq "none"} {
+                incr held
+            } elseif {[dict get $strike cell] eq $name} {
                 lappend wanted "[join [dict get $strike nodes] +] [dict get $strike state] spec"
             }
         }
@@ -353,8 +357,8 @@ test estimates-5.1 {every cell has one row for each strike and each proof point}
         puts "  $name: [llength $rows] rows, [llength $wanted] wanted"
         lappend found $matched
     }
-    lsort -unique $found
-} -result 1
+    list [lsort -unique $found] $held
+} -result {1 12}
 
 test estimates-5.2 {the Monte Carlo figures of the proof points agree with the mc report} -body {
     set report [amber::kit::read_text [amber::path build mc report.txt]]

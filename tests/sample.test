@@ -149,7 +149,7 @@ test sample-picked-1 {each sampling stage picks the named cells, else the spec's
         [amber::sample::picked $spec wcp {}] [amber::sample::picked $listed wcp {}] \
         [amber::sample::picked $listed wcp {amber_inv_4 amber_nand2_1}] \
         [catch {amber::sample::picked $spec nokit {}} message] $message
-} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dice_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {} amber_dlatch_1 {amber_inv_4 amber_nand2_1} 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
+} -result {{amber_inv_1 amber_nand2_1 amber_dlatch_1 amber_dice_1} amber_nor2_1 {amber_buf_1 amber_dfrtp_1 amber_dice_1 amber_dlatch_1 amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1} {amber_inv_1 amber_nand2_1 amber_dlatch_1} {amber_dlatch_1 amber_inv_1 amber_nand2_1} {} amber_dlatch_1 {amber_inv_4 amber_nand2_1} 1 {unknown sampling stage "nokit", expected mc, sss or wcp}}
 
 test sample-picked-2 {wcp judges the cell's own Qspec on its picked cells, and every proof point, or those of the named cells} -body {
     set listed [dict replace $spec samples [dict replace [dict get $spec samples] wcp_cells amber_dlatch_1]]
@@ -162,6 +162,20 @@ test sample-picked-2 {wcp judges the cell's own Qspec on its picked cells, and e
     }
     lappend rows [amber::sample::covers $spec mc {} amber_inv_1 spec] [amber::sample::covers $spec mc {} amber_nor2_1 proof]
 } -result {0 1 1 0 0 1 1 0 1 0}
+
+test sample-sampled-1 {the sampling stages leave out hold strikes, and mc takes the listed state of the DICE latch unless cells are named} -body {
+    set plan [amber::qcrit::plan $spec $cells amber_dice_1]
+    set rows {}
+    foreach {command names} {mc {} mc amber_dice_1 sss {} wcp amber_dice_1} {
+        set kept [dict get [amber::sample::Sampled $spec $command $plan $names] amber_dice_1]
+        lappend rows [lmap strike $kept {string cat [join [dict get $strike nodes] +] " " [dict get $strike state]}]
+    }
+    set held [dict create amber_dice_1 [lsearch -all -inline -index 1 -exact [lmap strike [dict get $plan amber_dice_1] {
+        list $strike [dict get $strike expect]}] hold]]
+    list {*}$rows [dict size [amber::sample::Sampled $spec mc [dict create amber_dice_1 [lmap pair [dict get $held amber_dice_1] {lindex $pair 0}]] {}]] \
+        [amber::sample::covers $spec mc {} amber_dice_1 spec q0] [amber::sample::covers $spec mc {} amber_dice_1 spec q1] \
+        [amber::sample::covers $spec mc amber_dice_1 amber_dice_1 spec q0] [amber::sample::covers $spec sss {} amber_dice_1 spec q0]
+} -result {{{X2+X3 q1} {X4+X1 q1} {X1+X3 q1} {X2+X4 q1}} {{X1+X2 q0} {X3+X4 q0} {X1+X3 q0} {X2+X4 q0} {X2+X3 q1} {X4+X1 q1} {X1+X3 q1} {X2+X4 q1}} {{X1+X2 q0} {X3+X4 q0} {X1+X3 q0} {X2+X4 q0} {X2+X3 q1} {X4+X1 q1} {X1+X3 q1} {X2+X4 q1}} {{X1+X2 q0} {X3+X4 q0} {X1+X3 q0} {X2+X4 q0} {X2+X3 q1} {X4+X1 q1} {X1+X3 q1} {X2+X4 q1}} 0 0 1 1 0}
 
 puts "sample.test: sample decks"
 

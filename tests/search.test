@@ -81,6 +81,13 @@ test search-subset-1 {a subset searches every strike of its cells at the cell's 
         [lmap target [amber::search::targets $listed {}] {list [lindex $target 1] [lindex $target 3]}]
 } -result {{{amber_inv_1 {Y a0} 5 spec} {amber_inv_1 {Y a1} 5 spec} {amber_inv_4 {Y a0} 20 spec} {amber_inv_4 {Y a1} 20 spec} {amber_inv_1 {Y a0} 13.9 proof} {amber_inv_1 {Y a1} 22.8 proof}} {{amber_nand2_1 {Y b00}} {amber_nand2_1 {Y b01}} {amber_nand2_1 {Y b10}} {amber_nand2_1 {Y b11}} {amber_nand2_1 {Y b11}}} {proof proof proof proof} {{{Y b00} spec} {{Y b01} spec} {{Y b10} spec} {{Y b11} spec} {{Y a0} proof} {{Y a1} proof} {{Y b11} proof} {{M q1} proof}}}
 
+test search-subset-3 {wcp leaves out the strikes that the cell list marks hold} -body {
+    set cells [amber::cells::load ""]
+    set all [amber::search::targets $spec amber_dice_1]
+    set flips [amber::search::targets $spec amber_dice_1 $cells]
+    list [llength $all] [lmap target $flips {join [lindex $target 1] " "}]
+} -result {20 {{X1+X2 q0} {X3+X4 q0} {X1+X3 q0} {X2+X4 q0} {X2+X3 q1} {X4+X1 q1} {X1+X3 q1} {X2+X4 q1}}}
+
 test search-subset-2 {a spec with no proof point and no cell to search fails before any deck, and a cell not in the spec fails naming it} -body {
     set out [scratch search-subset]
     set file [file join $out bare.spec]

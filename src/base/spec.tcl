@@ -427,7 +427,7 @@ proc amber::spec::read_disagree_factor {args} {
 proc amber::spec::read_samples {args} {
     variable reading
     Once samples
-    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells -sss_counts -wcp_cells}]
+    set options [Options samples $args {-mc -sss_scales -sss_count -wcp_starts -seed} {-bootstrap -bracket -predict -mc_cells -sss_cells -sss_counts -wcp_cells -mc_states}]
     set mc [Count -mc [dict get $options -mc] 1]
     set count [Count -sss_count [dict get $options -sss_count] 1]
     set starts [Count -wcp_starts [dict get $options -wcp_starts] 1]
@@ -487,6 +487,26 @@ proc amber::spec::read_samples {args} {
                 Error "-sss_counts names $name, which -sss_cells does not list"
             }
             dict set samples sss_counts $name [Count "-sss_counts $name" $value 1]
+        }
+    }
+
+    # Read the states that mc samples of a listed cell
+    dict set samples mc_states {}
+    if {[dict exists $options -mc_states]} {
+        set text [dict get $options -mc_states]
+        if {[catch {llength $text} count] || $count == 0 || $count % 2 != 0} {
+            Error "-mc_states \"$text\" must be pairs of a cell name and a state"
+        }
+        foreach {name state} $text {
+            Name -mc_states $name
+            Name "-mc_states $name" $state
+            if {$name ni [dict get $samples mc_cells]} {
+                Error "-mc_states names $name, which -mc_cells does not list"
+            }
+            if {[dict exists $samples mc_states $name] && $state in [dict get $samples mc_states $name]} {
+                Error "-mc_states names $name $state twice"
+            }
+            dict lappend samples mc_states $name $state
         }
     }
     dict set reading spec samples $samples
@@ -761,6 +781,19 @@ proc amber::spec::Finish {file last} {
         set cell [dict get $strike cell]
         if {![dict exists $cells $cell]} {
             lappend problems [list [dict get $strike line] "strike names $cell, which has no cell entry"]
+        }
+    }
+    dict for {cell states} [dict get $reading spec samples mc_states] {
+        foreach state $states {
+            set struck 0
+            foreach strike [dict get $reading strikes] {
+                if {[dict get $strike cell] eq $cell && [dict get $strike state] eq $state} {
+                    set struck 1
+                }
+            }
+            if {!$struck} {
+                lappend problems [list [dict get $reading samples_line] "samples -mc_states names $cell $state, which has no strike"]
+            }
         }
     }
     foreach key {mc_cells sss_cells wcp_cells} {

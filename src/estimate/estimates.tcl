@@ -370,13 +370,18 @@ proc amber::estimates::table {spec cells nominal results} {
         set rows {}
         foreach limit [Limits $spec $name] {
             lassign $limit pair kind qspec
+            if {![dict exists $nominal $name $pair]} {
+                Fail "no nominal Qcrit of $name [join $pair] was given to the table of estimates"
+            }
+
+            # Leave out a hold strike, which the qcrit stage proves at qmax
+            if {[dict get $nominal $name $pair] eq "none"} {
+                continue
+            }
             set found [dict create]
             foreach stage {mc sss wcp} {
                 dict set found $stage [Find $spec $stage [dict get $results $stage] [dict get $read $stage] \
-                    [amber::sample::covers $spec $stage $cells $name $kind] $name $pair $kind $qspec]
-            }
-            if {![dict exists $nominal $name $pair]} {
-                Fail "no nominal Qcrit of $name [join $pair] was given to the table of estimates"
+                    [amber::sample::covers $spec $stage $cells $name $kind [lindex $pair 1]] $name $pair $kind $qspec]
             }
             lappend rows [Row $spec $name $pair $kind $qspec [dict get $nominal $name $pair] $found]
         }

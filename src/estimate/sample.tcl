@@ -587,8 +587,14 @@ proc amber::sample::picked {spec stage names} {
 
 # Tell whether a sampling stage judges one limit of a cell, the cell's own Qspec or a proof point
 # Every stage judges a proof point where it runs on the cell, and wcp searches every proof point
-# of the spec, or those of the named cells.
-proc amber::sample::covers {spec stage names name kind} {
+# of the spec, or those of the named cells. mc judges only the states of samples -mc_states of a
+# listed cell when a state is given.
+proc amber::sample::covers {spec stage names name kind {state {}}} {
+    set states [dict get $spec samples mc_states]
+    if {$stage eq "mc" && [llength $names] == 0 && $state ne {} && [dict exists $states $name]
+            && $state ni [dict get $states $name]} {
+        return 0
+    }
     if {$name in [picked $spec $stage $names]} {
         return 1
     }
@@ -596,6 +602,31 @@ proc amber::sample::covers {spec stage names name kind} {
         return 0
     }
     return [expr {[llength $names] == 0 || $name in $names}]
+}
+
+# Return the strikes of a plan that a sampling stage runs
+# A hold strike has no Qcrit below qmax to sample, so it is left out, and mc takes only the
+# states that samples -mc_states names of a listed cell, unless the cells are named.
+proc amber::sample::Sampled {spec command plan names} {
+    set states [dict get $spec samples mc_states]
+    set result [dict create]
+    dict for {name strikes} $plan {
+        set kept {}
+        foreach strike $strikes {
+            if {[dict get $strike expect] eq "hold"} {
+                continue
+            }
+            if {$command eq "mc" && [llength $names] == 0 && [dict exists $states $name]
+                    && [dict get $strike state] ni [dict get $states $name]} {
+                continue
+            }
+            lappend kept $strike
+        }
+        if {[llength $kept] > 0} {
+            dict set result $name $kept
+        }
+    }
+    return $result
 }
 
 # Read the spec, measure the nominal Qcrit of the cells and create the run
@@ -609,7 +640,7 @@ proc amber::sample::Prepare {command options names} {
         }
     }
     set names [picked $spec mc $names]
-    set plan [amber::qcrit::plan $spec $cells $names]
+    set plan [Sampled $spec $command [amber::qcrit::plan $spec $cells $names] [dict get $options -cells]]
 
     # Start every sample bracket from the nominal Qcrit
     set out [dict get $options -out]
@@ -623,7 +654,16 @@ proc amber::sample::Prepare {command options names} {
         Fail "the nominal Qcrit of [join [dict keys $plan] {, }] has [dict get $measured errors] error(s):\n[dict get $measured report]"
     }
     set nominal {}
+    set wanted {}
+    dict for {name strikes} $plan {
+        foreach strike $strikes {
+            lappend wanted [list $name [join [dict get $strike nodes] +] [dict get $strike state]]
+        }
+    }
     foreach row [dict get $measured rows] {
+        if {[list [dict get $row cell] [dict get $row strike] [dict get $row state]] ni $wanted} {
+            continue
+        }
         if {[dict get $row qcrit] eq "none"} {
             Fail "[dict get $row cell] [dict get $row strike] [dict get $row state] reads none at nominal, so a sample bracket has no start"
         }

@@ -11,8 +11,9 @@ proc amber::search::Fail {message} {
 
 # Return the limits that wcp searches, as cell, pair, Qspec and limit kind
 # Every strike of the picked cells is searched at the cell's own Qspec, and then every proof
-# point of the spec, or those of the named cells.
-proc amber::search::targets {spec names} {
+# point of the spec, or those of the named cells. A strike that the cell list marks hold is left
+# out, because it has no Qcrit below qmax.
+proc amber::search::targets {spec names {cells {}}} {
     foreach name $names {
         if {![dict exists $spec cells $name]} {
             Fail "[dict get $spec file]: cell $name is not in the spec"
@@ -22,7 +23,7 @@ proc amber::search::targets {spec names} {
     set picked [amber::sample::picked $spec wcp $names]
     foreach strike [dict get $spec strikes] {
         set cell [dict get $strike cell]
-        if {$cell in $picked} {
+        if {$cell in $picked && ![Holds $cells $strike]} {
             lappend result [list $cell [list [join [dict get $strike nodes] +] [dict get $strike state]] \
                 [amber::spec::qspec $spec $cell] spec]
         }
@@ -35,6 +36,21 @@ proc amber::search::targets {spec names} {
         }
     }
     return $result
+}
+
+# Tell whether the cell list marks a strike of the spec as one that must hold
+proc amber::search::Holds {cells strike} {
+    set name [dict get $strike cell]
+    if {![dict exists $cells $name]} {
+        return 0
+    }
+    foreach entry [dict get $cells $name strikes] {
+        if {[dict get $entry state] eq [dict get $strike state]
+                && [lsort [dict get $entry nodes]] eq [lsort [dict get $strike nodes]]} {
+            return [expr {[dict get $entry expect] eq "hold"}]
+        }
+    }
+    return 0
 }
 
 # Check the search resolution and tolerance against a strike's Monte Carlo sigma
@@ -328,7 +344,7 @@ proc amber::search::run {args} {
     if {[dict size [dict get $spec search]] == 0} {
         Fail "[dict get $spec file]: the search entry is missing, so wcp cannot run on cell decks"
     }
-    set targets [targets $spec [dict get $options -cells]]
+    set targets [targets $spec [dict get $options -cells] [amber::cells::load [dict get $options -cellfile]]]
     if {[llength $targets] == 0} {
         Fail "[dict get $spec file]: no proof entry, no cell of samples -wcp_cells and no cell of -cells\
             has a strike, so wcp has nothing to search"
