@@ -162,6 +162,11 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - Each iteration takes the HL-RF step d, tests convergence on the full step, and then takes the length t (1, then halved up to the spec's ``-halvings`` count) at which m(z + t d) <= m(z) + 0.5 t (z . d - c abs(g)), with m(z) = 0.5 abs(z)^2 + c abs(g(z)) and c = 2 max(abs(z), abs(z_HLRF)) / abs(grad g). Halvings that run out read "not converged" at the last point. The gradient is a central difference unless the spec's ``-difference`` says forward, and the evaluation count includes the line search.
      - ``tests/wcp.test`` (wcp-curved-1 on a turned parabola at beta 3 and curvature 0.8, where plain HL-RF reaches its limit from five of six starts; wcp-curved-2 for halvings that run out; wcp-one-8 for the first step from the origin; wcp-one-7 for the hand count of evaluations)
+   * - V1
+     - No single strike of the DICE latch has more than one failure region, so a search that keeps its first converged start gives the same answer as the full search, and the planted first-minimum fault could not fail on a value. The plan's reason for the same-level pairs was also wrong. The pairs that flip first are the adjacent ones whose nodes turn off each other's restoring devices.
+     - high
+     - The cell list carries every single node and every pair of nodes in both states, twenty strikes, each marked ``flip`` or ``hold`` from the nominal run, with one polarity for each node of a pair so that each source moves its own node away from its level. At commit 4a5b170 the adjacent pairs X3+X4 in q0 and X4+X1 in q1 flip first, at 4.666 fC, then X1+X2 in q0 (6.17 fC) and X2+X3 in q1 (5.31 fC), and every single node and the other adjacent pairs hold at qmax. CI samples q1, whose two adjacent pairs are the modes that the cell state of one limit state will join. That limit state, its regions and the fault stand on ``upset:build:fault_dice_first_minimum``.
+     - ``tests/dice.test`` (every mark against the nominal run, a pair with one source reversed, the least pairs written through D and GATE), ``tests/spec.test`` (one polarity a node), ``tests/sample.test`` (sample-sampled-1, the sampled strikes of the DICE latch)
    * - V3
      - With central differences a search costs 2n + 1 decks an iteration plus its line search, so the latch's SSS and proof point and the DICE latch, added at the deck cost of step 5, would take CI to about 165 minutes on 2 cores.
      - high

@@ -79,7 +79,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair, whose `-polarity` is one word for both nodes or one word for each node in node order (`-node {X4 X1} -polarity {source sink}`) |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
-| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -sss_cells {...} -sss_counts {CELL N ...} -wcp_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out), and the cells whose strikes `wcp` searches at their own Qspec besides the proof points (none when left out, as in the shipped spec) |
+| `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -mc_states {CELL STATE ...} -sss_cells {...} -sss_counts {CELL N ...} -wcp_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with the only states that `mc` takes of a cell that `-mc_states` names, an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out), and the cells whose strikes `wcp` searches at their own Qspec besides the proof points (none when left out, as in the shipped spec) |
 | `proof CELL -state S -node N -qspec 13.9fC` | a proof point, a strike's own Qspec where p is a few percent |
 | `search -axes 2 -step 0.5sigma -iterations 20 -halvings 8 -difference central -tolerance 0.01sigma -angle 10deg -reach 6sigma -resolution 0.0005fC -importance 200` | worst-case point settings of the proof points, whose starts and seed are those of `samples` (see Worst-case point on decks) |
 | `path_case NAME -mean 20ps -sigma 5ps -limit 45ps ?-more 10 -more_sigma 4ps?` | an analytic path case: one critical path and optional further paths of the same mean |
@@ -386,6 +386,17 @@ The latch and the flip-flop carry one mismatch value for each of their 14 and 26
 | amber_dfrtp_1 M h1 | 8.928 | 8.916 | 0.3013 | 7.917 |
 | amber_dfrtp_1 MB h1 | 16.25 | 16.27 | 0.8602 | 14.19 |
 
+The DICE latch carries one mismatch value for each of its 24 devices. CI samples it at 200 samples in state q1 alone (`samples -mc_cells {... amber_dice_1} -mc_states {amber_dice_1 q1}`), on the four strikes of q1 that flip, because a hold strike has no Qcrit below qmax to sample. Both states have the same least pair Qcrit (4.666 fC), and q1 is taken because its second pair, X2+X3 at 5.31 fC, lies nearer its least than that of q0 (X1+X2 at 6.17 fC), so both of its modes show at a Qspec of a few percent. Without `-cells` the mc stage takes only the named states of a cell of `-mc_states`, and `bin/amber-upset mc -cells amber_dice_1` samples every flip strike of both states. The figures below came from `bin/amber-upset mc -jobs 2` under `taskset -c 4,5` at commit ce27a86 (seed 1), where the 200 DICE decks took 114.8 s in the pool on 2 jobs (1.15 s a deck). The least pair of q1 lies below the 5 fC Qspec at nominal, so X4+X1 fails in nearly every sample.
+
+| Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) | Failures at 5 fC, 95% interval |
+|---|---|---|---|---|---|
+| amber_dice_1 X2+X3 q1 | 5.310 | 5.299 | 0.1934 | 4.790 | 11/200, 0.02777 .. 0.09628 |
+| amber_dice_1 X4+X1 q1 | 4.666 | 4.656 | 0.1920 | 4.046 | 195/200, 0.9426 .. 0.9918 |
+| amber_dice_1 X1+X3 q1 | 7.976 | 7.972 | 0.1563 | 7.495 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X2+X4 q1 | 16.96 | 16.90 | 0.8686 | 14.15 | 0/200, 0 .. 0.01828 |
+
+The state q0 has not been sampled yet. It stands on `upset:build:deck_monte_carlo` with the command above.
+
 With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` found no lost sample among the 200 of the latch, and every Qcrit of its table was the same as before. `tests/lost.test` moves the mismatch value of the latch's feedback nfet XMN4 alone. In q1 its gate MB is at 0, so the pfet XMP4 holds F at 1, and F holds M through the feedback gate. A large negative value turns XMN4 on against that pfet. At -20 sigma M q1 reads 2.29 fC. At -22 sigma M passes the check before the strike, but both q1 strikes flip at no charge and read lost. At -40 sigma M stands at 1.29 V before the strike, below the 1.62 V that the 10% band allows, so both q1 strikes read lost and fail at every Qspec, and the nominal deck at the same point fails with the error line. The q0 strikes of those samples are measured as usual.
 
 ### Worst-case point on decks
@@ -426,7 +437,7 @@ The bounds follow from the sampling noise of 200 samples. The mean of either sid
 
 ## Table of estimates
 
-`bin/amber-upset estimates` gathers the estimates of every strike of the spec into one table per cell. It reads the spec, the nominal Qcrit through the cache (into `build/estimates/nominal/`), and the results files of the three sampling stages, `build/mc/results.tsv`, `build/sss/results.tsv` and `build/wcp/results.tsv`. It writes `build/estimates/CELL.tsv` for every cell of the spec, with one row for each strike at the cell's own Qspec (`limit` is `spec`) and one for each proof point at its proof Qspec (`limit` is `proof`), in the order of the spec. `build/estimates/report.txt` gives the same table as aligned text, one block per cell, and ends with the stage time (`stage estimates: 0.3 s`). Charges are in fC.
+`bin/amber-upset estimates` gathers the estimates of every strike of the spec into one table per cell. It reads the spec, the nominal Qcrit through the cache (into `build/estimates/nominal/`), and the results files of the three sampling stages, `build/mc/results.tsv`, `build/sss/results.tsv` and `build/wcp/results.tsv`. It writes `build/estimates/CELL.tsv` for every cell of the spec, with one row for each strike that flips at the cell's own Qspec (`limit` is `spec`) and one for each proof point at its proof Qspec (`limit` is `proof`), in the order of the spec. A hold strike of the DICE latch has no row, because it reads `none` at nominal and the qcrit stage proves it at qmax instead. `build/estimates/report.txt` gives the same table as aligned text, one block per cell, and ends with the stage time (`stage estimates: 0.3 s`). Charges are in fC.
 
 An estimate shows p below Phi(-target) when its 95% upper bound lies below Phi(-target). The bound is the Clopper-Pearson upper end for Monte Carlo, the bootstrap upper end for SSS and p + 1.96 standard errors for importance sampling. The worst-case point has no interval, so its bound is Phi(-beta) itself. A bound equal to Phi(-target) does not show it. An estimate that was not made reads `not estimated` in the verdict columns, never `yes` or `no`. At 200 samples the Monte Carlo upper end is at least 0.01828, so Monte Carlo alone shows no target of the shipped spec (4, 5 and 6 sigma).
 
