@@ -395,7 +395,14 @@ The DICE latch carries one mismatch value for each of its 24 devices. CI samples
 | amber_dice_1 X1+X3 q1 | 7.976 | 7.972 | 0.1563 | 7.495 | 0/200, 0 .. 0.01828 |
 | amber_dice_1 X2+X4 q1 | 16.96 | 16.90 | 0.8686 | 14.15 | 0/200, 0 .. 0.01828 |
 
-The state q0 has not been sampled yet. It stands on `upset:build:deck_monte_carlo` with the command above.
+State q0 was sampled once outside CI with `bin/amber-upset mc -cells amber_dice_1 -jobs 2` under `taskset -c 4,5` at commit 65be60a (seed 1), whose deck carries the eight flip strikes of both states (163.1 s in the pool on 2 jobs, 1.63 s a deck). Its q1 rows were the same as those above in every figure.
+
+| Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) | Failures at 5 fC, 95% interval |
+|---|---|---|---|---|---|
+| amber_dice_1 X1+X2 q0 | 6.174 | 6.158 | 0.3316 | 5.239 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X3+X4 q0 | 4.666 | 4.636 | 0.2131 | 4.075 | 192/200, 0.9227 .. 0.9826 |
+| amber_dice_1 X1+X3 q0 | 15.64 | 15.52 | 0.8057 | 13.71 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X2+X4 q0 | 9.163 | 9.152 | 0.2040 | 8.561 | 0/200, 0 .. 0.01828 |
 
 With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` found no lost sample among the 200 of the latch, and every Qcrit of its table was the same as before. `tests/lost.test` moves the mismatch value of the latch's feedback nfet XMN4 alone. In q1 its gate MB is at 0, so the pfet XMP4 holds F at 1, and F holds M through the feedback gate. A large negative value turns XMN4 on against that pfet. At -20 sigma M q1 reads 2.29 fC. At -22 sigma M passes the check before the strike, but both q1 strikes flip at no charge and read lost. At -40 sigma M stands at 1.29 V before the strike, below the 1.62 V that the 10% band allows, so both q1 strikes read lost and fail at every Qspec, and the nominal deck at the same point fails with the error line. The q0 strikes of those samples are measured as usual.
 
