@@ -486,7 +486,7 @@ The reference run samples every strike of the latch and the flip-flop at the 5 f
 bin/amber-upset run -cells amber_dlatch_1,amber_dfrtp_1 -samples 200 -jobs 6
 ```
 
-At commit 6453261 on 6 cores its mc stage took 55.2 s (the flip-flop's 200 decks at 1.64 s a deck, the latch's from the cache) and its sss stage 578.6 s (1000 new flip-flop decks at 2.89 s and 750 latch decks at 0.63 s). Its wcp stage searched the latch's four strikes and ran their importance sampling in 862 s of pool time, and was then stopped during the flip-flop's first strike, S l0. The latch's rows below were read back through the cache by `bin/amber-upset wcp -cells amber_dlatch_1 -jobs 6` and `bin/amber-upset estimates -cells amber_dlatch_1` at commit 3539c10, which runs the same decks and takes the importance weights relative to the largest (see Failure probability). No strike failed in its 200 Monte Carlo samples, so every Monte Carlo p is 0 with the interval 0 .. 0.01828, and SSS was not estimated on any strike, because no strike failed at three or more scales.
+At commit 6453261 on 6 cores its mc stage took 55.2 s (the flip-flop's 200 decks at 1.64 s a deck, the latch's from the cache) and its sss stage 578.6 s (1000 new flip-flop decks at 2.89 s and 750 latch decks at 0.63 s). Its wcp stage searched the latch's four strikes and ran their importance sampling in 862 s of pool time, then searched the flip-flop's S l0 (1432 s) and SN l0 (230 s, converged, with its importance sampling), and was stopped during its third strike, S l1, so its report and results file were not written. The latch's rows below were read back through the cache by `bin/amber-upset wcp -cells amber_dlatch_1 -jobs 6` and `bin/amber-upset estimates -cells amber_dlatch_1` at commit 3539c10, which runs the same decks and takes the importance weights relative to the largest (see Failure probability). No strike failed in its 200 Monte Carlo samples, so every Monte Carlo p is 0 with the interval 0 .. 0.01828, and SSS was not estimated on any strike, because no strike failed at three or more scales.
 
 | Strike at 5 fC | Nominal Qcrit (fC) | SSS failures at scales 2 to 6 | beta | Phi(-beta) | Converged starts | Importance sampling, ratio to Phi(-beta) | Dominant devices |
 |---|---|---|---|---|---|---|---|
@@ -507,7 +507,7 @@ The table at the latch's proof point, M q1 at 6.38 fC, is that of CI. At 200 sam
 
 The worst-case points lie 10.6 to 36.8 sigma out, where the latch's Qcrit saturates along the worst direction, so importance sampling centred there differs from Phi(-beta) by more than the factor of 1.5 that the proof points are held to on three of the four strikes. M q0 has a second region, 0.8 sigma farther, which XMN4 and XMN3 decide. On MB q0 one start reached the iteration limit and one began where g has no slope in any variable, and the four others converged to one point. Note that these distances are far beyond the range in which the kit's mismatch model was fitted, so they rank the strikes rather than predict a rate.
 
-The flip-flop's searches were not finished. Its first strike, S l0, was completed by a probe (not committed) that ran the same search with the iterations logged, reading the reference run's decks through the cache and running the rest. Its six starts took 6756 evaluations of about 1.2 s each, 1730 s of pool time on 6 jobs in the reference run before it was stopped, and none converged. Every start reached the boundary at 20.4 to 20.6 sigma and then walked along it, and at the iteration limit of 20 the starts ended 20.02 to 20.08 sigma from the origin, still falling by about 0.01 sigma an iteration. The linearised gain was 0.03 to 0.06 sigma at the last step, above the 0.01 sigma tolerance, so neither stop rule held. The eight searches need about 3.5 hours on 6 jobs, and they stand on `upset:build:deck_wcp`.
+The flip-flop's searches were not finished. Its first strike, S l0, was repeated by a probe (not committed) that ran the same search with the iterations logged, reading every deck of the reference run through the cache. Its six starts took 6756 evaluations, 1432 s of pool time on 6 jobs in the reference run, and none converged. Every start reached the boundary at 20.4 to 20.6 sigma and then walked along it, and at the iteration limit of 20 the starts ended 20.02 to 20.08 sigma from the origin, still falling by about 0.01 sigma an iteration. The linearised gain was 0.03 to 0.06 sigma at the last step, above the 0.01 sigma tolerance, so neither stop rule held. The eight searches need about 3.5 hours on 6 jobs, and they stand on `upset:build:deck_wcp`.
 
 `tests/estimates.test` builds small results files in a scratch folder and checks that two strikes with different figures keep their own rows in either order of the rows and of the cells, that upper bounds of Phi(-4) times 1.0001 and 0.9999 give `no` and `yes` for every estimate, and that a garbled row, a missing column and a missing file of each stage fail with the stage and the file. It also holds the main job's tables to one row per strike and proof point, and their Monte Carlo figures to the mc report and to a count by hand from the latch's sample table.
 
