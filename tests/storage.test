@@ -370,17 +370,23 @@ test storage-second-1 {a state written through GATE, RESET_B or a CLK edge gives
 puts "storage.test: the window, through the replay benches at the decks' own step"
 
 # Run a replay bench with plain ngspice at a window and return its printed figures
-# The bench's $ROOT becomes a scratch folder with the main job's replay values, the window replaced.
-proc replay_figures {name window} {
+# The bench's $ROOT becomes a scratch folder with the main job's replay values, the window replaced,
+# and each pattern of changes replaced in those values on exactly one line.
+proc replay_figures {name window {changes {}}} {
     set source [amber::path build qcrit replay.spice]
     if {![file isfile $source]} {
         error "$source is missing; run bin/amber-upset run first"
     }
-    set root [scratch storage-window-$name-[format %g [expr {$window * 1e12}]]]
+    set root [scratch storage-window-$name-[format %g [expr {$window * 1e12}]]-[incr ::replay_runs]]
     file mkdir [file join $root build qcrit]
     set replay [amber::kit::read_text $source]
     if {![regsub -line "^\\.param au_window_$name = .*\$" $replay ".param au_window_$name = $window" replay]} {
         error "$source has no window of $name"
+    }
+    foreach {pattern replacement} $changes {
+        if {[regsub -all -line $pattern $replay $replacement replay] != 1} {
+            error "$source has not exactly one line that matches $pattern"
+        }
     }
     amber::kit::write_text [file join $root build qcrit replay.spice] $replay
     set text [amber::kit::read_text [amber::path benches replay_$name.sp]]
@@ -399,10 +405,10 @@ proc replay_figures {name window} {
         cd $here
     }
     set figures {}
-    foreach {line figure value} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $output] {
+    foreach {line figure value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $output] {
         dict set figures $figure $value
     }
-    if {[regexp -line {^Error} $output] || [dict size $figures] == 0} {
+    if {[regexp -nocase -line {^Error} $output] || [dict size $figures] == 0} {
         error "the replay bench of $name failed:\n$output"
     }
     return $figures
@@ -426,6 +432,187 @@ test storage-window-1 {at Qcrit(1 + d) Q is still flipped at four times the wind
     }
     set results
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+puts "storage.test: the DICE replay bench against its signoff rows (nine bench runs)"
+
+# Return the DICE latch's nominal rows, read through the cache that the main job fills
+proc dice_nominal {} {
+    if {![info exists ::dice_nominal]} {
+        set ::dice_nominal [dict get [amber::qcrit::run -only amber_dice_1 -out [scratch storage-dice-nominal] -jobs 2] rows]
+    }
+    return $::dice_nominal
+}
+
+# Return the figure key of a nominal row (X4+X1 in q1 is x4_x1_q1)
+proc dice_key {row} {
+    return [string tolower "[string map {+ _} [dict get $row strike]]_[dict get $row state]"]
+}
+
+# Return the [[spec]] rows of a bench in signoff/amber.toml as a dict of name to figure, bound and limit
+proc bench_rows {bench} {
+    set text [amber::kit::read_text [amber::path signoff amber.toml]]
+    set rows {}
+    foreach block [lrange [split [string map [list "\n\[\[" \x01] $text] \x01] 1 end] {
+        if {![string match "spec\]\]*" $block] || ![regexp -line "^figure = \"$bench\\.(\\w+)\"\$" $block -> figure]} {
+            continue
+        }
+        set bounds [regexp -all -inline -line {^(min|max) = (\S+)$} $block]
+        if {![regexp -line {^name = "(\w+)"$} $block -> name] || [llength $bounds] != 3
+                || ![string is double -strict [lindex $bounds 2]]} {
+            error "a row of $bench has no name or not exactly one numeric bound:\n$block"
+        }
+        dict set rows $name [lrange $bounds 1 2]
+        dict lappend rows $name $figure
+    }
+    return $rows
+}
+
+# Judge rows on a bench's figures and return the names of the rows that fail
+# A row whose figure was not printed, or is not a number, fails.
+proc failing_rows {rows figures} {
+    set failing {}
+    dict for {name row} $rows {
+        lassign $row bound limit figure
+        if {![dict exists $figures $figure] || ![string is double -strict [dict get $figures $figure]]} {
+            lappend failing $name
+            continue
+        }
+        set value [dict get $figures $figure]
+        if {$bound eq "min" ? $value < $limit : $value > $limit} {
+            lappend failing $name
+        }
+    }
+    return $failing
+}
+
+set dice_bench replay_amber_dice_1
+set dice_window [dict get $spec cells amber_dice_1 window]
+
+test storage-dice-1 {every DICE strike has its rows: two a flip strike, and a crossing on each struck node and a recovery on each loop node a hold strike} -body {
+    set wanted {}
+    foreach row [dice_nominal] {
+        set key [dice_key $row]
+        if {[dict get $row expect] eq "flip"} {
+            dict set wanted qcrit_amber_dice_1_${key}_below [list max 0.5 ${key}_lo_flipped]
+            dict set wanted qcrit_amber_dice_1_${key}_above [list min 0.5 ${key}_hi_flipped]
+            continue
+        }
+        foreach node [split [dict get $row strike] +] {
+            set node [string tolower $node]
+            dict set wanted qcrit_amber_dice_1_${key}_${node}_crossing [list min 0 ${key}_${node}_crossing]
+        }
+        foreach node {x1 x2 x3 x4} {
+            dict set wanted qcrit_amber_dice_1_${key}_${node}_recovery [list max 0.1 ${key}_${node}_offset]
+        }
+    }
+    set rows [bench_rows $dice_bench]
+    set differ {}
+    foreach name [lsort -unique [concat [dict keys $wanted] [dict keys $rows]]] {
+        set have [expr {[dict exists $rows $name] ? [dict get $rows $name] : "none"}]
+        set want [expr {[dict exists $wanted $name] ? [dict get $wanted $name] : "none"}]
+        if {$have ne $want && !([llength $have] == 3 && [llength $want] == 3
+                && [lindex $have 0] eq [lindex $want 0] && [lindex $have 1] == [lindex $want 1] && [lindex $have 2] eq [lindex $want 2])} {
+            lappend differ "$name: rows $have, wanted $want"
+        }
+    }
+    puts "  [dict size $rows] rows of $dice_bench, [dict size $wanted] wanted"
+    list [dict size $rows] $differ
+} -result {80 {}}
+
+test storage-dice-2 {at the decks' own step every DICE row passes, and each hold figure matches the qcrit stage's records} -body {
+    set vdd [dict get $spec corner supply]
+    set figures [replay_figures amber_dice_1 $dice_window]
+    set apart {}
+    foreach row [dice_nominal] {
+        if {[dict get $row expect] ne "hold"} {
+            continue
+        }
+        set key [dice_key $row]
+        set levels [dict get $cells amber_dice_1 states [dict get $row state] holds]
+        set shown {}
+        dict for {node extreme} [dict get $row extreme] {
+            set beyond [expr {[dict get $levels $node] ? $vdd / 2.0 - $extreme : $extreme - $vdd / 2.0}]
+            set figure [dict get $figures ${key}_[string tolower $node]_crossing]
+            lappend shown [format "%s crossing %.3f V (records %.3f V)" $node $figure $beyond]
+            if {abs($figure - $beyond) > 0.05} {
+                lappend apart "$key $node crossing"
+            }
+        }
+        dict for {node final} [dict get $row final] {
+            set offset [expr {abs($final - [dict get $levels $node] * $vdd) / $vdd}]
+            set figure [dict get $figures ${key}_[string tolower $node]_offset]
+            if {abs($figure - $offset) > 0.005} {
+                lappend apart "$key $node offset"
+            }
+        }
+        puts "  [dict get $row strike] [dict get $row state]: [join $shown {, }]"
+    }
+    list [failing_rows [bench_rows $dice_bench] $figures] $apart
+} -result {{} {}}
+
+test storage-dice-3 {with the hold strikes at 1 fC every crossing row fails and no other row} -body {
+    set figures [replay_figures amber_dice_1 $dice_window {{^\.param au_qmax_amber_dice_1 = .*$} {.param au_qmax_amber_dice_1 = 1}}]
+    set failing [failing_rows [bench_rows $dice_bench] $figures]
+    foreach name [lsearch -all -inline $failing *_crossing] {
+        puts [format "  %s: %.3f V" $name [dict get $figures [string map {qcrit_amber_dice_1_ {}} $name]]]
+    }
+    list [llength $failing] [llength [lsearch -all -inline -not $failing *_crossing]]
+} -result {16 0}
+
+test storage-dice-4 {with the window cut to 30 ps the recovery row of every struck node fails} -body {
+    set figures [replay_figures amber_dice_1 30e-12]
+    set failing [failing_rows [bench_rows $dice_bench] $figures]
+    set kept {}
+    foreach row [dice_nominal] {
+        if {[dict get $row expect] ne "hold"} {
+            continue
+        }
+        foreach node [split [dict get $row strike] +] {
+            set name qcrit_amber_dice_1_[dice_key $row]_[string tolower $node]_recovery
+            if {$name ni $failing} {
+                lappend kept $name
+            }
+        }
+    }
+    puts "  [llength $failing] rows fail: [join $failing {, }]"
+    set kept
+} -result {}
+
+test storage-dice-5 {a missing or garbled replay value fails the bench, and a Qcrit written with a unit fails its flip row} -body {
+    set results {}
+    foreach {label changes} {
+        {no qmax} {{^\.param au_qmax_amber_dice_1 = .*\n} {}}
+        {qmax sixty} {{^(\.param au_qmax_amber_dice_1 =) .*$} {\1 sixty}}
+        {no Qcrit of X4+X1 q1} {{^\.param q_amber_dice_1_x4_x1_q1 = .*\n} {}}
+    } {
+        set outcome [expr {[catch {replay_figures amber_dice_1 $dice_window $changes} message] ? "failed" : "ran"}]
+        puts "  $label: $outcome"
+        lappend results [list $outcome [string match "the replay bench of amber_dice_1 failed:*" $message]]
+    }
+    set figures [replay_figures amber_dice_1 $dice_window {{^(\.param q_amber_dice_1_x4_x1_q1 = \S+)$} {\1f}}]
+    set failing [failing_rows [bench_rows $dice_bench] $figures]
+    puts "  X4+X1 q1 written in fC with an f suffix: [join $failing {, }]"
+    lappend results $failing
+} -result {{failed 1} {failed 1} {failed 1} qcrit_amber_dice_1_x4_x1_q1_above}
+
+test storage-window-2 {on the DICE latch, at Qcrit(1 + d) Q is still flipped at four times the window, and at Qcrit(1 - d) Q is within 10% of its rail at the window} -body {
+    set vdd [dict get $spec corner supply]
+    set short [replay_figures amber_dice_1 $dice_window]
+    set long [replay_figures amber_dice_1 [expr {4 * $dice_window}]]
+    set results {}
+    foreach row [dice_nominal] {
+        if {[dict get $row expect] ne "flip"} {
+            continue
+        }
+        set key [dice_key $row]
+        set rail [expr {[dict get $cells amber_dice_1 states [dict get $row state] holds Q] * $vdd}]
+        set low [dict get $short v_${key}_lo]
+        puts [format "  amber_dice_1 %s: Q %.4g V at the window after Qcrit(1 - d), flipped %s at four windows after Qcrit(1 + d)" \
+            $key $low [dict get $long ${key}_hi_flipped]]
+        lappend results [expr {abs($low - $rail) <= 0.1 * $vdd && [dict get $long ${key}_hi_flipped] == 1}]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
 
 puts "storage.test: a strike that reads none at qmax"
 
