@@ -515,6 +515,47 @@ The flip-flop's searches were not finished. Its first strike, S l0, was repeated
 
 Each cell has a bench of its own in `benches/`, written apart from the deck writer, that reads `build/qcrit/replay.spice` and applies every strike at Qcrit(1 - d) to one copy of the cell and at Qcrit(1 + d) to another, with d = max(3%, 0.1 fC / Qcrit) and a 0.1 ps step. Its `[[spec]]` rows in `signoff/amber.toml` require that the lower charge leaves the node at its stored level and that the higher charge flips it. signoff loads its own model set-up and the cell netlists for these runs. A missing value stops the bench with an ngspice error, which fails its rows.
 
+The bench of the DICE latch (`benches/replay_amber_dice_1.sp`) holds GATE low and writes all four loop nodes of each copy with `.ic`. It replays each flip strike in the same way, with both sources of a pair carrying the same charge, each with the polarity of its own node. Each hold strike is applied once at the cell's qmax (`au_qmax_amber_dice_1`, 60 fC) and gives two kinds of figure.
+
+| Figure | Definition | Row |
+|---|---|---|
+| crossing of each struck node (`x2_x3_q0_x2_crossing`) | how far the node's extreme after the strike's start lies beyond VDD/2, away from its level, in V | at least 0 |
+| recovery of each loop node (`x2_x3_q0_x1_offset`) | the node's distance from its level at the end of the window, as a share of the supply | at most 0.1 |
+
+The cell therefore has 80 rows: two for each of its 8 flip strikes, and for each of its 12 hold strikes a crossing row for each struck node and a recovery row for each loop node. `signoff run signoff/amber.toml --only spec -j 2` under `taskset -c 2,3` at commit 39acaff, with the cell's `[[cell]]` entry added so that signoff loads its netlist, passed all 140 rows of its spec check in 66 s. d is 3% on every flip strike, and the DICE rows gave the figures below.
+
+| Flip strike | State | Qcrit (fC) | Flipped at Qcrit(1 - d) | Flipped at Qcrit(1 + d) |
+|---|---|---|---|---|
+| X1+X2 | q0 | 6.17432 | 0 | 1 |
+| X3+X4 | q0 | 4.66553 | 0 | 1 |
+| X1+X3 | q0 | 15.6372 | 0 | 1 |
+| X2+X4 | q0 | 9.1626 | 0 | 1 |
+| X2+X3 | q1 | 5.31006 | 0 | 1 |
+| X4+X1 | q1 | 4.66553 | 0 | 1 |
+| X1+X3 | q1 | 7.97607 | 0 | 1 |
+| X2+X4 | q1 | 16.9556 | 0 | 1 |
+
+| Hold strike | State | Crossing (V) | Recovery of X1, X2, X3, X4 |
+|---|---|---|---|
+| X1 | q0 | X1 2.001 | 8.5e-05, 2.4e-05, 2.9e-07, 3.1e-06 |
+| X2 | q0 | X2 1.787 | 3.2e-05, 9.7e-04, 7.3e-06, 3.2e-06 |
+| X3 | q0 | X3 1.987 | 9.2e-07, 1.8e-05, 8.4e-05, 1.3e-05 |
+| X4 | q0 | X4 1.804 | 3.1e-06, 2.6e-06, 1.3e-05, 4.5e-04 |
+| X2+X3 | q0 | X2 1.749, X3 1.970 | 3.0e-05, 9.4e-04, 9.1e-05, 1.6e-05 |
+| X4+X1 | q0 | X4 1.787, X1 2.043 | 8.8e-05, 2.6e-05, 1.3e-05, 4.5e-04 |
+| X1 | q1 | X1 1.805 | 4.5e-04, 3.4e-06, 1.2e-06, 1.3e-05 |
+| X2 | q1 | X2 1.929 | 3.4e-06, 9.4e-05, 1.5e-05, 2.4e-07 |
+| X3 | q1 | X3 1.808 | 1.2e-06, 1.5e-05, 4.5e-04, 3.1e-06 |
+| X4 | q1 | X4 1.976 | 1.3e-05, 2.4e-07, 3.0e-06, 8.4e-05 |
+| X1+X2 | q1 | X1 1.767, X2 1.957 | 4.5e-04, 9.7e-05, 1.6e-05, 1.3e-05 |
+| X3+X4 | q1 | X3 1.787, X4 2.015 | 1.4e-05, 1.5e-05, 4.5e-04, 8.7e-05 |
+
+The least crossing is 1.749 V (X2 of X2+X3 in q0), and the largest recovery figure is 9.7e-04 (X2 after the X2 strike in q0), about a hundredth of its bound.
+
+`tests/storage.test` runs the same bench with plain ngspice at the decks' 2 ps step. It requires exactly these 80 rows for the strikes of the cell list, every row to pass, and each hold figure to lie within 0.05 V (crossing) or 0.005 of the supply (recovery) of the qcrit stage's records. With the hold strikes at 1 fC exactly the 16 crossing rows fail, and with the window cut to 30 ps the recovery row of every struck node fails. Replay values without qmax, with qmax written as a word or without the Qcrit of X4+X1 in q1 stop the bench with an ngspice error. A Qcrit written with an `f` suffix, which ngspice reads as 1e-15 of the value, fails that strike's row at Qcrit(1 + d) and no other.
+
+At four times the window (2 ns), X2+X3 in q1 does not stay flipped after Qcrit(1 + d), and storage-window-2 fails on that strike. At 500 ps its ring stands at X1 1.40 V, X2 1.01 V, X3 0.39 V and X4 0.14 V. X2 lies just past VDD/2, so Q reads 0.047 V and the strike counts as a flip at the window. The ring then moves back, and by 1 ns Q is within 10% of its stored level again. The bench at four windows with signoff's 0.1 ps step gave the same levels within 0.02 V. The other seven flip strikes were still flipped at 2 ns.
+
 ## Liberty
 
 `bin/amber-upset liberty` writes `build/liberty/amber_tt_025C_1v80.lib`, one library of every spec cell that has a function or a register group, and `build/liberty/report.txt`. A copy of the library is committed as `liberty/amber_tt_025C_1v80.lib`, and signoff's `rebuilt` check holds it to the one just built. You read it in OpenSTA as any other library:
