@@ -134,7 +134,7 @@ test dice-weak-1 {a single-node and a pair hold strike at 1 fC are errors that n
         }
     }
     set text [join $kept \n]
-    regsub -line {^cell amber_dice_1 .*$} $text "cell amber_dice_1 -window 500ps -qmax 1fC -resolution 0.02fC\nqspec 0.5fC -cell amber_dice_1" text
+    regsub -line {^cell amber_dice_1 .*$} $text "cell amber_dice_1 -window 1000ps -qmax 1fC -resolution 0.02fC\nqspec 0.5fC -cell amber_dice_1" text
     amber::kit::write_text [file join $dir weak.spec] $text
     set result [amber::qcrit::run -spec [file join $dir weak.spec] -only amber_dice_1 -out $dir -jobs 2]
     puts [dict get $result report]
