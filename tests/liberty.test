@@ -228,21 +228,21 @@ test liberty-area-1 {area is one 0.46 um site per transistor of the fuller row p
 } -result {{amber_inv_1 2.5024 2.5024} {amber_inv_4 6.2560 6.2560} {amber_nand2_1 3.7536 3.7536} {amber_nor2_1 3.7536 3.7536} {amber_buf_1 3.7536 3.7536}}
 
 # The written library
-test liberty-file-1 {the written library names its generator first and holds the seven cells} -body {
+test liberty-file-1 {the written library names its generator first and holds the eight cells} -body {
     set text [library_text]
     list [string match "/\\* Written by bin/amber-upset liberty*" $text] \
-        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1|nor2_1|buf_1|dlatch_1|dfrtp_1)"\)} $text] \
+        [regexp -all {\n    cell \("amber_(inv_1|inv_4|nand2_1|nor2_1|buf_1|dlatch_1|dfrtp_1|dice_1)"\)} $text] \
         [regexp -all {\n    cell \(} $text]
-} -result {1 7 7}
+} -result {1 8 8}
 
 test liberty-file-2 {functions and timing senses are written as the cell list gives them} -body {
     set text [library_text]
     list [regexp -all {function : "!A";} $text] [regexp -all {function : "!\(A&B\)";} $text] \
         [regexp -all {function : "!\(A\|B\)";} $text] [regexp -all {function : "A";} $text] \
         [regexp -all {timing_sense : "negative_unate";} $text] [regexp -all {timing_sense : "positive_unate";} $text]
-} -result {2 1 1 1 6 3}
+} -result {2 1 1 1 6 4}
 
-test liberty-file-5 {the latch and the flip-flop carry their register groups, clock pins and edge, clear and transparent arcs} -body {
+test liberty-file-5 {the two latches and the flip-flop carry their register groups, clock pins and edge, clear and transparent arcs} -body {
     set text [library_text]
     list [regexp -all {ff \("IQ","IQN"\) \{\s*next_state : "D";\s*clocked_on : "CLK";\s*clear : "!RESET_B";\s*\}} $text] \
         [regexp -all {latch \("IQ","IQN"\) \{\s*enable : "GATE";\s*data_in : "D";\s*\}} $text] \
@@ -250,7 +250,7 @@ test liberty-file-5 {the latch and the flip-flop carry their register groups, cl
         [regexp -all {related_pin : "(CLK|GATE)";\s*timing_type : "rising_edge";} $text] \
         [regexp -all {related_pin : "RESET_B";\s*timing_sense : "positive_unate";\s*timing_type : "clear";\s*cell_fall} $text] \
         [regexp -all {related_pin : "D";\s*timing_sense : "positive_unate";\s*timing_type : "combinational";} $text]
-} -result {1 1 2 2 2 1 1}
+} -result {1 2 3 3 3 1 2}
 
 test liberty-file-3 {every table's index increases and every value row has one entry per load} -body {
     set text [library_text]
@@ -272,7 +272,7 @@ test liberty-file-3 {every table's index increases and every value row has one e
         incr tables
     }
     set tables
-} -result 52
+} -result 64
 
 test liberty-file-6 {the storage cells carry their constraint groups on a transition template, and their pulse widths as min_pulse_width tables on a one-axis template} -body {
     set text [library_text]
@@ -295,7 +295,7 @@ test liberty-file-6 {the storage cells carry their constraint groups on a transi
         [lsort $pulses] \
         [regexp -all {lu_table_template \("amber_constraint_3"\) \{\s*variable_1 : "related_pin_transition";\s*index_1 \("1, 2, 3"\);\s*\}} $text] \
         [regexp -all {min_pulse_width_(high|low)} $text]
-} -result {4 2 6 4 1 3 {fall_constraint fall_constraint rise_constraint rise_constraint} 1 0}
+} -result {6 2 8 6 1 4 {fall_constraint fall_constraint rise_constraint rise_constraint rise_constraint} 1 0}
 
 # Return a pulse width as the constraint stage measures it
 proc pulse_item {pin edge widths} {
@@ -351,23 +351,33 @@ proc library_qcrits {text} {
     return $result
 }
 
-test liberty-qcrit-1 {every strike's Qcrit attribute equals the Qcrit report's printed value, and the least is the least} -body {
+test liberty-qcrit-1 {every flip strike's Qcrit attribute equals the Qcrit report's printed value, the least is the least, and no hold strike has one} -body {
     set path [amber::path build qcrit report.txt]
     if {![file isfile $path]} {
         error "$path is missing; run bin/amber-upset run first"
     }
     set written [library_qcrits [library_text]]
     set compared 0
+    set holds 0
     set misses {}
     set least {}
     foreach line [split [amber::kit::read_text $path] \n] {
-        if {![regexp {^(amber_\w+)\s+(\S+)\s+(\S+)\s+flip\s+(\S+)\s} $line -> cell strike state value]} {
+        if {![regexp {^(amber_\w+)\s+(\S+)\s+(\S+)\s+(flip|hold)\s+(\S+)\s} $line -> cell strike state expect value]} {
             continue
         }
         if {![dict exists $written $cell]} {
             continue
         }
         set attribute [string tolower "amber_qcrit_[string map {+ _} $strike]_${state}_fc"]
+
+        # Check that a hold strike wrote nothing
+        if {$expect eq "hold"} {
+            if {[dict exists $written $cell $attribute]} {
+                lappend misses "$cell $attribute"
+            }
+            incr holds
+            continue
+        }
         if {![dict exists $written $cell $attribute] || [dict get $written $cell $attribute] ne $value} {
             lappend misses "$cell $attribute"
         }
@@ -382,13 +392,13 @@ test liberty-qcrit-1 {every strike's Qcrit attribute equals the Qcrit report's p
         }
     }
     set attributes [llength [concat {*}[dict values $written]]]
-    puts "  $compared strikes compared, [dict size $least] cells, misses: $misses"
-    list $compared [expr {$attributes / 2}] $misses [regexp -all {define \("amber_qcrit_\w+", "cell", "float"\);} [library_text]]
-} -result {28 35 {} 25}
+    puts "  $compared flip strikes compared, $holds hold strikes without an attribute, [dict size $least] cells, misses: $misses"
+    list $compared $holds [expr {$attributes / 2}] $misses [regexp -all {define \("amber_qcrit_\w+", "cell", "float"\);} [library_text]]
+} -result {36 12 44 {} 33}
 
 # Build a Qcrit row as amber::qcrit::run returns it
-proc qcrit_row {cell strike state qcrit {errors {}}} {
-    return [dict create cell $cell strike $strike state $state qcrit $qcrit errors $errors]
+proc qcrit_row {cell strike state qcrit {expect flip} {errors {}}} {
+    return [dict create cell $cell strike $strike state $state expect $expect qcrit $qcrit errors $errors]
 }
 
 test liberty-qcrit-2 {the least Qcrit of a cell is picked in either order, and a pair of nodes names both} -body {
@@ -398,9 +408,41 @@ test liberty-qcrit-2 {the least Qcrit of a cell is picked in either order, and a
     list [dict get $first amber_buf_1 least] [dict get $second amber_buf_1 least] [dict keys [dict get $pair amber_dice_1 strikes]]
 } -result {1.1e-14 1.1e-14 amber_qcrit_a_b_q0_fc}
 
+test liberty-qcrit-4 {the least of two unequal pair Qcrits is picked in either order, and a hold strike between them writes nothing} -body {
+    set low [qcrit_row amber_dice_1 X4+X1 q1 4.66553e-15]
+    set high [qcrit_row amber_dice_1 X2+X3 q1 5.31006e-15]
+    set hold [qcrit_row amber_dice_1 X1+X2 q1 none hold]
+    lmap rows [list [list $low $hold $high] [list $high $hold $low]] {
+        set entry [dict get [amber::liberty::qcrit_attributes $rows] amber_dice_1]
+        list [dict get $entry least] [lsort [dict keys [dict get $entry strikes]]]
+    }
+} -result {{4.66553e-15 {amber_qcrit_x2_x3_q1_fc amber_qcrit_x4_x1_q1_fc}} {4.66553e-15 {amber_qcrit_x2_x3_q1_fc amber_qcrit_x4_x1_q1_fc}}}
+
 test liberty-qcrit-3 {a strike that reads none or carries an error stops the library} -body {
     list [catch {amber::liberty::qcrit_attributes [list [qcrit_row amber_inv_1 Y a0 none]]} message] $message \
-        [catch {amber::liberty::qcrit_attributes [list [qcrit_row amber_inv_1 Y a1 3e-14 {{Qcrit 30 fC is above qmax/2 (30 fC)}}]]} message] $message
+        [catch {amber::liberty::qcrit_attributes [list [qcrit_row amber_inv_1 Y a1 3e-14 flip {{Qcrit 30 fC is above qmax/2 (30 fC)}}]]} message] $message
 } -result {1 {Qcrit of amber_inv_1 Y a0 reads none, so it has no attribute} 1 {Qcrit of amber_inv_1 Y a1 has an error: Qcrit 30 fC is above qmax/2 (30 fC)}}
+
+test liberty-qcrit-5 {a flip pair strike that reads none stops the library and names the strike, with or without the Qcrit run's error} -body {
+    set hold [qcrit_row amber_dice_1 X1 q1 none hold]
+    set flip [qcrit_row amber_dice_1 X4+X1 q1 4.66553e-15]
+    list [catch {amber::liberty::qcrit_attributes [list $flip $hold [qcrit_row amber_dice_1 X2+X3 q1 none]]} message] $message \
+        [catch {amber::liberty::qcrit_attributes [list $hold [qcrit_row amber_dice_1 X2+X3 q1 none flip \
+            {{must flip but reads none (no flip at qmax 60 fC)}}] $flip]} message] $message
+} -result {1 {Qcrit of amber_dice_1 X2+X3 q1 reads none, so it has no attribute} 1 {Qcrit of amber_dice_1 X2+X3 q1 has an error: must flip but reads none (no flip at qmax 60 fC)}}
+
+test liberty-qcrit-6 {a hold strike with a value, a missing or unknown mark, a cell of hold strikes only, an unreadable name and a name given twice are refused} -body {
+    set flip [qcrit_row amber_dice_1 X4+X1 q1 4.66553e-15]
+    set unmarked [dict remove [qcrit_row amber_dice_1 X2+X3 q1 5.31006e-15] expect]
+    lmap rows [list \
+        [list $flip [qcrit_row amber_dice_1 X1 q1 3e-14 hold]] \
+        [list $flip $unmarked] \
+        [list $flip [qcrit_row amber_dice_1 X2+X3 q1 5.31006e-15 maybe]] \
+        [list [qcrit_row amber_dice_1 X1 q1 none hold] [qcrit_row amber_dice_1 X2 q1 none hold]] \
+        [list [qcrit_row amber_dice_1 X4-X1 q1 4.66553e-15]] \
+        [list $flip [qcrit_row amber_dice_1 x4_x1 q1 5e-15]]] {
+        list [catch {amber::liberty::qcrit_attributes $rows} message] $message
+    }
+} -result {{1 {Qcrit of amber_dice_1 X1 q1 reads 3e-14 though the strike must hold}} {1 {Qcrit of amber_dice_1 X2+X3 q1 is marked neither flip nor hold}} {1 {Qcrit of amber_dice_1 X2+X3 q1 is marked neither flip nor hold}} {1 {amber_dice_1 has no flip strike, so amber_qcrit_min_fc has no value}} {1 {Qcrit of amber_dice_1 X4-X1 q1 gives the attribute name amber_qcrit_x4-x1_q1_fc, which Liberty cannot read}} {1 {Qcrit of amber_dice_1 x4_x1 q1 gives the attribute amber_qcrit_x4_x1_q1_fc a second time}}}
 
 cleanupTests

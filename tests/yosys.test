@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set small [file join $::amber_test_root tests cases yosys small.v]
 set hand [file join $::amber_test_root tests cases timing hand_tt_025C_1v80.lib]
 set library [file join $::amber_test_root build liberty amber_tt_025C_1v80.lib]
-set allowed {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1}
+set allowed {amber_inv_1 amber_inv_4 amber_nand2_1 amber_nor2_1 amber_buf_1 amber_dlatch_1 amber_dfrtp_1 amber_dice_1}
 
 # Run a script that must fail and return its error code and message
 proc failure {script} {
@@ -121,7 +121,7 @@ test yosys-stat-1 {amber cells are counted by type} -body {
 test yosys-stat-2 {a cell of another type fails, whether listed first or last} -body {
     list [failure {mapped_cells [stat_text 3 {amber_inv_1 2 {$_NOT_} 1}]}] \
         [failure {mapped_cells [stat_text 3 {pad_buf 1 amber_nand2_1 2}]}]
-} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1, amber_dlatch_1, amber_dfrtp_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1, amber_dlatch_1, amber_dfrtp_1}}}
+} -result {{NONE {the design is mapped to 1 of $_NOT_, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1, amber_dlatch_1, amber_dfrtp_1, amber_dice_1}} {NONE {the design is mapped to 1 of pad_buf, which is none of amber_inv_1, amber_inv_4, amber_nand2_1, amber_nor2_1, amber_buf_1, amber_dlatch_1, amber_dfrtp_1, amber_dice_1}}}
 
 test yosys-stat-3 {no cell at all fails} -body {
     failure {mapped_cells [stat_text 0 {}]}
@@ -190,11 +190,24 @@ test yosys-map-2 {a flip-flop with asynchronous reset maps through dfflibmap ont
     list [dict get $counts amber_dfrtp_1] [expr {[dict size $counts] > 1}]
 } -result {1 1}
 
-test yosys-map-3 {a latch maps through dfflibmap onto amber_dlatch_1, and its logic onto amber cells} -body {
+# Both latches match the design's latch with three pins and a non-inverted output, and dfflibmap takes the smaller area
+test yosys-map-3 {a latch maps through dfflibmap onto amber_dlatch_1, not the larger amber_dice_1, and its logic onto amber cells} -body {
     set counts [map_design latched [file join $::amber_test_root tests cases yosys latched.v] amber_latched $library 1]
     puts "  latched.v: $counts"
-    list [dict get $counts amber_dlatch_1] [expr {[dict size $counts] > 1}]
-} -result {1 1}
+    list [dict get $counts amber_dlatch_1] [dict exists $counts amber_dice_1] [expr {[dict size $counts] > 1}]
+} -result {1 0 1}
+
+test yosys-map-6 {with the DICE latch's area written below the latch's, the same latch maps onto amber_dice_1} -body {
+    set text [slurp $library]
+    if {![regsub {(\n    cell \("amber_dice_1"\) \{\s*area : )[0-9.]+;} $text {\15;} smaller]} {
+        error "the library has no area of amber_dice_1 to change"
+    }
+    set path [file join [scratch yosys-lib-small-dice] small_dice.lib]
+    spill $path $smaller
+    set counts [map_design small_dice [file join $::amber_test_root tests cases yosys latched.v] amber_latched $path 1]
+    puts "  latched.v with amber_dice_1 at 5 um2: $counts"
+    list [dict get $counts amber_dice_1] [dict exists $counts amber_dlatch_1]
+} -result {1 0}
 
 test yosys-map-4 {the flip-flop design without its register step leaves a Yosys flip-flop, which fails} -body {
     failure {map_design unmapped [file join $::amber_test_root tests cases yosys registered.v] amber_registered $library 0}

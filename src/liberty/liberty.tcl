@@ -87,20 +87,47 @@ proc amber::liberty::Indent {lines {depth 1}} {
 }
 
 # Return the Qcrit attributes of the cells, the least first, from the rows of a Qcrit run
-# A strike that reads none or has an error gives no attribute, so it stops the library.
+# A hold strike has no Qcrit below qmax, so it writes no attribute and takes no part in the least.
+# A flip strike that reads none or any strike with an error stops the library, because it has no value to write.
 proc amber::liberty::qcrit_attributes {rows} {
     set result {}
+    set struck {}
     foreach row $rows {
         set name [dict get $row cell]
         set label "$name [dict get $row strike] [dict get $row state]"
+        dict set struck $name 1
         if {[llength [dict get $row errors]] > 0} {
             Fail "Qcrit of $label has an error: [join [dict get $row errors] {; }]"
+        }
+        if {![dict exists $row expect] || [dict get $row expect] ni {flip hold}} {
+            Fail "Qcrit of $label is marked neither flip nor hold"
+        }
+
+        # Skip a hold strike, which must read none
+        if {[dict get $row expect] eq "hold"} {
+            if {[dict get $row qcrit] ne "none"} {
+                Fail "Qcrit of $label reads [dict get $row qcrit] though the strike must hold"
+            }
+            continue
         }
         if {[dict get $row qcrit] eq "none"} {
             Fail "Qcrit of $label reads none, so it has no attribute"
         }
+
+        # Name a pair strike after both of its nodes
         set attribute [string tolower "amber_qcrit_[string map {+ _} [dict get $row strike]]_[dict get $row state]_fc"]
+        if {![regexp {^[a-z0-9_]+$} $attribute]} {
+            Fail "Qcrit of $label gives the attribute name $attribute, which Liberty cannot read"
+        }
+        if {[dict exists $result $name strikes $attribute]} {
+            Fail "Qcrit of $label gives the attribute $attribute a second time"
+        }
         dict set result $name strikes $attribute [dict get $row qcrit]
+    }
+    foreach name [dict keys $struck] {
+        if {![dict exists $result $name]} {
+            Fail "$name has no flip strike, so amber_qcrit_min_fc has no value"
+        }
     }
     dict for {name entry} $result {
         dict set result $name least [tcl::mathfunc::min {*}[dict values [dict get $entry strikes]]]
