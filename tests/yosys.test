@@ -67,8 +67,9 @@ proc map_small {name library} {
 }
 
 # Map a design onto a library, its registers first with dfflibmap, and return its cell counts by type
+# A cell named in excluded is kept from dfflibmap with -dont_use.
 # Yosys runs with TERM=xterm and TMPDIR=/tmp because its ABC hangs under a dumb terminal or a long TMPDIR.
-proc map_design {name verilog top library registers} {
+proc map_design {name verilog top library registers {excluded {}}} {
     if {![file isfile $library]} {
         error "Liberty file $library does not exist"
     }
@@ -79,7 +80,7 @@ proc map_design {name verilog top library registers} {
     set stat [file join $dir stat.json]
     set steps [list "read_verilog $verilog" "synth -top $top"]
     if {$registers} {
-        lappend steps "dfflibmap -liberty $library"
+        lappend steps "dfflibmap[join [lmap cell $excluded {format " -dont_use %s" $cell}] {}] -liberty $library"
     }
     lappend steps "abc -liberty $library" "tee -q -o $stat stat -json -liberty $library"
     if {[catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -l [file join $dir yosys.log] -p [join $steps "; "] 2>@1} output]} {
@@ -197,17 +198,19 @@ test yosys-map-3 {a latch maps through dfflibmap onto amber_dlatch_1, not the la
     list [dict get $counts amber_dlatch_1] [dict exists $counts amber_dice_1] [expr {[dict size $counts] > 1}]
 } -result {1 0 1}
 
-test yosys-map-6 {with the DICE latch's area written below the latch's, the same latch maps onto amber_dice_1} -body {
+test yosys-map-6 {the same latch maps onto amber_dice_1 with its area written below the latch's, or with amber_dlatch_1 kept from dfflibmap} -body {
     set text [slurp $library]
     if {![regsub {(\n    cell \("amber_dice_1"\) \{\s*area : )[0-9.]+;} $text {\15;} smaller]} {
         error "the library has no area of amber_dice_1 to change"
     }
     set path [file join [scratch yosys-lib-small-dice] small_dice.lib]
     spill $path $smaller
-    set counts [map_design small_dice [file join $::amber_test_root tests cases yosys latched.v] amber_latched $path 1]
-    puts "  latched.v with amber_dice_1 at 5 um2: $counts"
-    list [dict get $counts amber_dice_1] [dict exists $counts amber_dlatch_1]
-} -result {1 0}
+    set latched [file join $::amber_test_root tests cases yosys latched.v]
+    set small [map_design small_dice $latched amber_latched $path 1]
+    set kept [map_design dont_use $latched amber_latched $library 1 amber_dlatch_1]
+    puts "  latched.v with amber_dice_1 at 5 um2: $small; with -dont_use amber_dlatch_1: $kept"
+    lmap counts [list $small $kept] {list [dict get $counts amber_dice_1] [dict exists $counts amber_dlatch_1]}
+} -result {{1 0} {1 0}}
 
 test yosys-map-4 {the flip-flop design without its register step leaves a Yosys flip-flop, which fails} -body {
     failure {map_design unmapped [file join $::amber_test_root tests cases yosys registered.v] amber_registered $library 0}

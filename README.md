@@ -288,7 +288,7 @@ The pairs that flip first are the adjacent pairs whose two nodes each turn off t
 
 `tests/dice.test` checks the ring, the transmission gates and the output inverter in the netlist, every mark of the cell list against the nominal run and the hold figures above. A pair with one source reversed (X4+X1 in q1 with its first source, X3+X4 in q0 with its second) reads `none` at 60 fC and fails as a flip strike. The hold strikes X1 and X1+X2 of q1 at a qmax of 1 fC are errors that name each strike and each node (X1 reaches 1.693 V, X2 0.030 V). X1 and X4 of q1 written 10 mV past the 10% band fail their jobs naming the node, and 10 mV inside pass. The least pair of each state, written through D and GATE edges instead of the switches, gave 4.6655 fC for both, the switch-written value. These figures came from the tests stage of `tclsh tests/all.tcl` at the same commit.
 
-The Liberty stage takes the DICE latch as a latch but does not write it yet. It runs the cell's arcs, constraints and input capacitance and then stops at the first hold strike (`Qcrit of amber_dice_1 X1 q0 reads none, so it has no attribute`), so the main job stops at its liberty stage and the later stages do not start. Until the library writes the cell, run those stages on their own (`bin/amber-upset mc`, `sss`, `wcp` and `estimates`).
+The library writes the DICE latch as a latch, with a Qcrit attribute for each flip strike and none for a hold strike (see DICE latch in the Liberty section).
 
 ## Failure probability
 
@@ -566,7 +566,14 @@ At four times the window (2 ns), X2+X3 in q1 does not stay flipped after Qcrit(1
 
 `sta/time_chain.tcl` does that for the timed-path check below, and `sta/read_liberty.tcl` reads each file alone. The cells carry `pg_pin` groups for VGND, VNB, VPB and VPWR, whose voltages come from the header's `voltage_map`.
 
-Every cell also carries its nominal Qcrit from the Qcrit decks (read through the cache by the Liberty stage), in fC and to the digits of the Qcrit report: `amber_qcrit_min_fc`, the least over the cell's strikes, and one attribute for each strike named after its node and state (`amber_qcrit_y_b10_fc`, `amber_qcrit_n_a0_fc`). The library declares each name once with `define ("amber_qcrit_min_fc", "cell", "float");`. A strike that reads `none` or carries an error in the Qcrit report stops the Liberty stage, because it has no value to write. `tests/liberty.test` reads every attribute back and compares it with the report.
+Every cell also carries its nominal Qcrit from the Qcrit decks (read through the cache by the Liberty stage), in fC and to the digits of the Qcrit report. Each strike that the cell list marks `flip` has one attribute named after its node and state (`amber_qcrit_y_b10_fc`, `amber_qcrit_n_a0_fc`), and a pair strike is named after both of its nodes in the spec's order (`amber_qcrit_x4_x1_q1_fc` for X4+X1 in q1). `amber_qcrit_min_fc` is the least over the flip strikes. A strike marked `hold` writes no attribute and takes no part in the least, because it does not flip up to qmax and the report gives its Qcrit as `none`. The library declares each name once with `define ("amber_qcrit_min_fc", "cell", "float");`. The Liberty stage stops, because it has no value to write or the value is wrong, on any of these:
+
+- a flip strike that reads `none`, or a hold strike that reads a value
+- a strike with an error in the Qcrit report, or with no `flip` or `hold` mark
+- a cell that has strikes but no flip strike
+- two strikes whose names give the same attribute, or a name with a character other than a letter, a digit or `_`
+
+`tests/liberty.test` reads every attribute back and compares it with the report, and checks that no hold strike has one.
 
 ### Header
 
@@ -592,11 +599,12 @@ The grid starts as 7 geometric transitions from 10 ps to 1.5 ns by 7 geometric l
 
 ### Storage cells
 
-The latch and the flip-flop carry Liberty's own groups, which the cell list gives (`register latch -enable GATE -data_in D`, `register ff -next_state D -clocked_on CLK -clear !RESET_B`):
+The latch, the DICE latch and the flip-flop carry Liberty's own groups, which the cell list gives (`register latch -enable GATE -data_in D`, `register ff -next_state D -clocked_on CLK -clear !RESET_B`):
 
 | Cell | Group | Q | Arcs | Constraints |
 |---|---|---|---|---|
 | amber_dlatch_1 | `latch ("IQ","IQN")`, `enable : "GATE"`, `data_in : "D"` | `function : "IQ"` | GATE to Q `rising_edge` (from q0 and q1), D to Q `combinational`, `positive_unate` (from t0 and t1, GATE high) | `setup_falling` and `hold_falling` of D against GATE, `min_pulse_width` of GATE high |
+| amber_dice_1 | `latch ("IQ","IQN")`, `enable : "GATE"`, `data_in : "D"` | `function : "IQ"` | as amber_dlatch_1, from the same states | as amber_dlatch_1 |
 | amber_dfrtp_1 | `ff ("IQ","IQN")`, `next_state : "D"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | `function : "IQ"` | CLK to Q `rising_edge` (from l0 and l1), RESET_B to Q `clear`, `positive_unate`, Q falling (from h1) | `setup_rising` and `hold_rising` of D, `recovery_rising` and `removal_rising` of RESET_B, all against CLK, `min_pulse_width` of CLK high and low and of RESET_B low |
 
 CLK and GATE are marked `clock : true`. Each arc is listed in the cell list with the state it starts from (`arc CLK rise -state l0 -type rising_edge`), so its deck writes that state through the switches of the Qcrit decks, opened at 25 ps, and checks every loop node and Q at 50 ps, before the input edge. Q therefore starts at the rail opposite to where the arc ends. The arcs use the grid and refinement of the combinational arcs, and each transient may run 1 ns longer, because the clock-to-Q time is not bounded by the drive. The clear arc is timed with CLK high, where RESET_B reaches Q through the master and the open slave. signoff's arcs check reported that side state as the slowest when the arc was first timed with CLK low (275.3 ps against 248.1 ps at 0.5 fF).
@@ -674,6 +682,32 @@ Input capacitance comes from a deck that swings each input at 100 ps with the ot
 
 For the clear arc signoff simulates every side state that Liberty allows and gives a range (316.9 to 350.1 ps between points), and the table, timed with CLK high, is held to the slowest. The stage ran 69 decks (the arc decks, 14 constraint decks and the capacitance decks) and 11355 arc transients, in 410.2 s in the run stage of the CI run at commit 9d6269d on 2 cores (`taskset -c 0,1`). The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4, 1.39 fF for amber_buf_1, 2.76 fF for D and 1.37 fF for GATE of the latch, and 1.37 fF for CLK, 2.12 fF for D and 2.00 fF for RESET_B of the flip-flop. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
 
+### DICE latch
+
+The DICE latch is written from its own entry of the cell list, which gives the latch's states, arcs, constraints and pulse, so its cell group has the same form as amber_dlatch_1's. It holds the `latch ("IQ","IQN")` group with `enable : "GATE"` and `data_in : "D"`, Q with `function : "IQ"`, a GATE to Q `rising_edge` arc and a D to Q `combinational`, `positive_unate` arc, `setup_falling` and `hold_falling` tables of D against GATE, the `min_pulse_width` of GATE high as a `rise_constraint`, and the capacitances of D and GATE. Its area is 13 sites (16.2656 um2), because each row holds 12 transistors.
+
+The figures below came from the liberty stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit b9e781b, which read every deck from the cache. The cell's ten Liberty decks (four arcs, the input capacitance, four constraints and the pulse width) took 114.4 s on the 2 cores when they first ran, in the same command at commit c910c60. The signoff columns came from `signoff run signoff/amber.toml` at commit b9e781b (report.json, arcs items), where the liberty, logic and arcs checks passed every item of the cell.
+
+| Arc | Grid | Added points | Worst midpoint delay, slew | signoff worst point | signoff error |
+|---|---|---|---|---|---|
+| amber_dice_1 GATE to Q rise | 7 x 7 | 0 + 0 | 0.91, 0.21 | delay between points | -2.18 ps (0.50%) |
+| amber_dice_1 GATE to Q fall | 7 x 7 | 0 + 0 | 0.96, 0.25 | delay between points | -1.60 ps (0.28%) |
+| amber_dice_1 D to Q rise | 7 x 7 | 0 + 0 | 0.66, 0.56 | delay on the grid | -4.49 ps (0.41%) |
+| amber_dice_1 D to Q fall | 7 x 7 | 0 + 0 | 0.61, 0.47 | slew between points | -1.37 ps (0.26%) |
+
+| Constraint | Range over the 3 x 3 grid | signoff's point (constrained, related transition) | Table, works at, disturbed at |
+|---|---|---|---|
+| setup_falling, D rise | -14.45 to 212.9 ps | D 70.71 ps, GATE 10 ps | 51.17, 55.02, 35.82 ps |
+| setup_falling, D fall | -109.4 to 197.3 ps | D 10 ps, GATE 70.71 ps | -29.69, -25.83, -42.53 ps |
+| hold_falling, D rise | -207.8 to 89.84 ps | D 70.71 ps, GATE 10 ps | -41.8, -37.94, -54.64 ps |
+| hold_falling, D fall | -190.6 to 137.9 ps | D 10 ps, GATE 70.71 ps | 46.09, 49.95, 32.27 ps |
+
+The pulse width of GATE high is 61.46 ps at a 10 ps transition, 86.89 ps at 70.71 ps and 415.6 ps at 500 ps, and signoff found that the cell works at 65.31 ps and is disturbed at 43.02 ps at the 10 ps point. GATE has 1.373 fF on both edges. D has 21.99 fF on its rise and 12.39 fF on its fall (`capacitance : 0.0171898`), far more than the 2.76 fF of the latch's D. signoff's charge over swing in ngspice read 1.896 to 16.77 fF for D, and the item passed its factor of 1.35.
+
+The cell carries eight Qcrit attributes, one for each flip strike, with the values of the table in the DICE latch section (`amber_qcrit_x3_x4_q0_fc : 4.66553`, `amber_qcrit_x2_x4_q1_fc : 16.9556`). `amber_qcrit_min_fc` is 4.66553, which X3+X4 in q0 and X4+X1 in q1 share. The twelve hold strikes write no attribute.
+
+OpenSTA reads the library with the cell and prints no warning (`tests/timing.test`, timing-liberty-1), and signoff's liberty check found the cell's pins, tables and senses in agreement with its netlist and function.
+
 ### Timed path and mapping
 
 `tests/timing.test` times a chain amber_inv_1, amber_nand2_1 (B tied to 1), amber_inv_4 in OpenSTA with a 100 ps input transition and a 20 fF load, and runs the same chain once in ngspice with the same driver waveform and load. The path delays must agree within 10% on both edges, and the test also checks that comparing one edge of OpenSTA with the other edge of ngspice fails. The ngspice run uses the Liberty step of 1 ps. In the tests stage of the CI run at commit 9d6269d it gave 152.06 ps in OpenSTA against 148.14 ps in ngspice for a rising input (2.65%) and 183.10 ps against 179.01 ps for a falling input (2.28%).
@@ -682,7 +716,7 @@ For the clear arc signoff simulates every side state that Liberty allows and giv
 
 `tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop, the same CI run gave 281.92 ps in OpenSTA against 273.81 ps in ngspice (at the 1 ps Liberty step) for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.84% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
 
-`tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
+`tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. `dfflibmap` finds both amber_dlatch_1 and amber_dice_1 to match the design's latch (three pins, Q not inverted) and takes the cell of the smaller area, amber_dlatch_1 at 10.0096 um2 against 16.2656 um2. With the DICE latch's area written as 5 um2 in a copy of the library, the same design maps onto amber_dice_1, so the pick follows the area. To map a latch onto the DICE latch, you keep the other latch from `dfflibmap` with `-dont_use amber_dlatch_1`, which `tests/yosys.test` also runs. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
 
 ## Open items
 
