@@ -75,8 +75,8 @@ The findings below came from the design review of the plan and from a second rev
    * - S3
      - A DICE strike that must not flip also passes when the strike does nothing (wrong polarity or wrong node).
      - high
-     - The spec's polarity is checked against the stored level of each struck node. A must-not-flip strike will also have to cross VDD/2 at qmax and recover, and the bench will replay that charge.
-     - polarity: ``tests/qcrit.test``. Crossing and replay: ``upset:build:dice_must_not_flip_crossing``
+     - The spec's polarity is checked against the stored level of each struck node, one polarity a node for a pair. A hold strike is run at qmax, where each struck node must cross VDD/2 away from its level and every loop node must be back within 10% of its level at the end of the window, and a struck node that never crosses is an error naming the strike. The DICE bench in signoff replays every hold strike at qmax with a crossing row for each struck node and a recovery row for each loop node.
+     - polarity: ``tests/qcrit.test``, ``tests/spec.test``. Crossing and recovery: ``tests/dice.test`` (a hold strike at a qmax of 1 fC is an error naming it), ``tests/storage.test`` (the DICE bench's 80 rows, failing at 1 fC and with a 30 ps window), the DICE rows of ``signoff/amber.toml``
    * - T1
      - WCP differences on a bisected Qcrit. The bisection reports Qcrit on a grid of qmax/4096 (0.015 fC for amber_inv_1), and the slopes are about 0.3 fC per unit z, so at h = 0.05 a gradient can be zero in every component, at h = 0.5 the hand beta misses by 5%, and a stop tolerance tighter than one grid step never triggers.
      - high

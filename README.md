@@ -253,38 +253,38 @@ The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port 
 | XMN11 | nfet | Q | X2 | VGND | 0.65/0.15 | output inverter |
 | XMP11 | pfet | Q | X2 | VPWR | 1.0/0.15 | output inverter |
 
-The sizes follow the latch: its GATE inverters, its forward inverter for the D inverter, its 0.42 um transmission gates and feedback inverter for the gates and the ring, and its output inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 500ps -qmax 60fC -resolution 0.02fC`. The window is the latch's. A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
+The sizes follow the latch: its GATE inverters, its forward inverter for the D inverter, its 0.42 um transmission gates and feedback inverter for the gates and the ring, and its output inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 1000ps -qmax 60fC -resolution 0.02fC`. The window is twice the latch's, because at 500 ps the slow return of one pair strike read as a flip (see Replay in signoff). A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
 
-Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit 4a5b170 (deck a35aa9c49458, ngspice-45, the shipped spec). The cell list marks each strike from that run.
+Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 4` under `taskset -c 0-3` at commit 0fc7066 (deck 09722f1bfced, ngspice-45, the shipped spec with the 1 ns window). The cell list marks each strike from the first such run at 500 ps (commit 4a5b170), and every mark holds at 1 ns.
 
 | Strike | q0 Qcrit (fC) | q1 Qcrit (fC) |
 |---|---|---|
 | X1, X2, X3, X4 alone | hold | hold |
-| X1+X2 | 6.17432 | hold |
-| X2+X3 | hold | 5.31006 |
+| X1+X2 | 6.18896 | hold |
+| X2+X3 | hold | 5.48584 |
 | X3+X4 | 4.66553 | hold |
 | X4+X1 | hold | 4.66553 |
 | X1+X3 | 15.6372 | 7.97607 |
-| X2+X4 | 9.1626 | 16.9556 |
+| X2+X4 | 9.20654 | 16.9556 |
 
 Every flip strike took 12 bisection steps to a bracket of 0.0146 fC, and its integrated charge lies within 0.1% of its Qcrit. The hold strikes gave these levels at qmax:
 
 | Strike | State | Extreme of the struck nodes (V) | Loop nodes at the end of the window (V) |
 |---|---|---|---|
 | X1 | q0 | X1 2.919 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
-| X2 | q0 | X2 -0.893 | X1 0.000, X2 1.798, X3 0.000, X4 1.800 |
+| X2 | q0 | X2 -0.893 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
 | X3 | q0 | X3 2.901 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
-| X4 | q0 | X4 -0.933 | X1 0.000, X2 1.800, X3 0.000, X4 1.799 |
-| X2+X3 | q0 | X2 -0.843, X3 2.870 | X1 0.000, X2 1.798, X3 0.000, X4 1.800 |
-| X4+X1 | q0 | X4 -0.872, X1 2.921 | X1 0.000, X2 1.800, X3 0.000, X4 1.799 |
-| X1 | q1 | X1 -0.934 | X1 1.799, X2 0.000, X3 1.800, X4 0.000 |
+| X4 | q0 | X4 -0.933 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
+| X2+X3 | q0 | X2 -0.843, X3 2.870 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
+| X4+X1 | q0 | X4 -0.872, X1 2.921 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
+| X1 | q1 | X1 -0.934 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
 | X2 | q1 | X2 2.830 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
-| X3 | q1 | X3 -0.937 | X1 1.800, X2 0.000, X3 1.799, X4 0.000 |
+| X3 | q1 | X3 -0.937 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
 | X4 | q1 | X4 2.892 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
-| X1+X2 | q1 | X1 -0.872, X2 2.838 | X1 1.799, X2 0.000, X3 1.800, X4 0.000 |
-| X3+X4 | q1 | X3 -0.874, X4 2.896 | X1 1.800, X2 0.000, X3 1.799, X4 0.000 |
+| X1+X2 | q1 | X1 -0.872, X2 2.838 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
+| X3+X4 | q1 | X3 -0.874, X4 2.896 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
 
-The pairs that flip first are the adjacent pairs whose two nodes each turn off the other's restoring device. In q1, X4 rising turns off XMP7, the pull-up that restores X1, and X1 falling turns off XMN10, the pull-down that restores X4, so neither struck node is pulled back, and the nodes that they drive (XMP8 on X2, XMN9 on X3) then follow. X2+X3 does the same through XMP9 and XMN8. In q0 the levels are swapped, and X3+X4 and X1+X2 take that role. In the other two adjacent pairs (X1+X2 and X3+X4 in q1) each struck node keeps its restoring device, because an unstruck node drives it (X4 holds XMP7 on for X1, and X3 holds XMN8 on for X2). The strike turns off the restoring devices of the unstruck nodes instead, but nothing drives those nodes away, so they keep their levels and pull the struck nodes back, as after a single-node strike. X2 is the only loop node with a further load, the gates of the output inverter, and of the two adjacent pairs that flip, the one with X2 needs more charge in both states. A same-level pair keeps its own restoring devices at first and flips through the two unstruck nodes, which it drives towards the other level while it turns off their restoring devices. The same-level pairs at 1, whose nodes the pfets hold, flip at 7.98 fC (X1+X3 in q1) and 9.16 fC (X2+X4 in q0), and those at 0, whose nodes the nfets of the same width hold, at 15.64 fC and 16.96 fC.
+The pairs that flip first are the adjacent pairs whose two nodes each turn off the other's restoring device. In q1, X4 rising turns off XMP7, the pull-up that restores X1, and X1 falling turns off XMN10, the pull-down that restores X4, so neither struck node is pulled back, and the nodes that they drive (XMP8 on X2, XMN9 on X3) then follow. X2+X3 does the same through XMP9 and XMN8. In q0 the levels are swapped, and X3+X4 and X1+X2 take that role. In the other two adjacent pairs (X1+X2 and X3+X4 in q1) each struck node keeps its restoring device, because an unstruck node drives it (X4 holds XMP7 on for X1, and X3 holds XMN8 on for X2). The strike turns off the restoring devices of the unstruck nodes instead, but nothing drives those nodes away, so they keep their levels and pull the struck nodes back, as after a single-node strike. X2 is the only loop node with a further load, the gates of the output inverter, and of the two adjacent pairs that flip, the one with X2 needs more charge in both states. A same-level pair keeps its own restoring devices at first and flips through the two unstruck nodes, which it drives towards the other level while it turns off their restoring devices. The same-level pairs at 1, whose nodes the pfets hold, flip at 7.98 fC (X1+X3 in q1) and 9.21 fC (X2+X4 in q0), and those at 0, whose nodes the nfets of the same width hold, at 15.64 fC and 16.96 fC.
 
 `tests/dice.test` checks the ring, the transmission gates and the output inverter in the netlist, every mark of the cell list against the nominal run and the hold figures above. A pair with one source reversed (X4+X1 in q1 with its first source, X3+X4 in q0 with its second) reads `none` at 60 fC and fails as a flip strike. The hold strikes X1 and X1+X2 of q1 at a qmax of 1 fC are errors that name each strike and each node (X1 reaches 1.693 V, X2 0.030 V). X1 and X4 of q1 written 10 mV past the 10% band fail their jobs naming the node, and 10 mV inside pass. The least pair of each state, written through D and GATE edges instead of the switches, gave 4.6655 fC for both, the switch-written value. These figures came from the tests stage of `tclsh tests/all.tcl` at the same commit.
 
@@ -386,23 +386,23 @@ The latch and the flip-flop carry one mismatch value for each of their 14 and 26
 | amber_dfrtp_1 M h1 | 8.928 | 8.916 | 0.3013 | 7.917 |
 | amber_dfrtp_1 MB h1 | 16.25 | 16.27 | 0.8602 | 14.19 |
 
-The DICE latch carries one mismatch value for each of its 24 devices. CI samples it at 200 samples in state q1 alone (`samples -mc_cells {... amber_dice_1} -mc_states {amber_dice_1 q1}`), on the four strikes of q1 that flip, because a hold strike has no Qcrit below qmax to sample. Both states have the same least pair Qcrit (4.666 fC), and q1 is taken because its second pair, X2+X3 at 5.31 fC, lies nearer its least than that of q0 (X1+X2 at 6.17 fC), so both of its modes show at a Qspec of a few percent. Without `-cells` the mc stage takes only the named states of a cell of `-mc_states`, and `bin/amber-upset mc -cells amber_dice_1` samples every flip strike of both states. The figures below came from `bin/amber-upset mc -jobs 2` under `taskset -c 4,5` at commit ce27a86 (seed 1), where the 200 DICE decks took 114.8 s in the pool on 2 jobs (1.15 s a deck). The least pair of q1 lies below the 5 fC Qspec at nominal, so X4+X1 fails in nearly every sample.
+The DICE latch carries one mismatch value for each of its 24 devices. CI samples it at 200 samples in state q1 alone (`samples -mc_cells {... amber_dice_1} -mc_states {amber_dice_1 q1}`), on the four strikes of q1 that flip, because a hold strike has no Qcrit below qmax to sample. Both states have the same least pair Qcrit (4.666 fC), and q1 is taken because its second pair, X2+X3 at 5.49 fC, lies nearer its least than that of q0 (X1+X2 at 6.19 fC), so both of its modes show at a Qspec of a few percent. Without `-cells` the mc stage takes only the named states of a cell of `-mc_states`, and `bin/amber-upset mc -cells amber_dice_1` samples every flip strike of both states. The figures below came from `bin/amber-upset mc -jobs 2` under `taskset -c 2,3` at commit a690ad6 (seed 1), where the 200 DICE decks took 103.7 s in the pool on 2 jobs (1.04 s a deck). The least pair of q1 lies below the 5 fC Qspec at nominal, so X4+X1 fails in nearly every sample.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) | Failures at 5 fC, 95% interval |
 |---|---|---|---|---|---|
-| amber_dice_1 X2+X3 q1 | 5.310 | 5.299 | 0.1934 | 4.790 | 11/200, 0.02777 .. 0.09628 |
-| amber_dice_1 X4+X1 q1 | 4.666 | 4.656 | 0.1920 | 4.046 | 195/200, 0.9426 .. 0.9918 |
+| amber_dice_1 X2+X3 q1 | 5.486 | 5.444 | 0.1773 | 4.992 | 1/200, 0.0001266 .. 0.02754 |
+| amber_dice_1 X4+X1 q1 | 4.666 | 4.654 | 0.1938 | 4.031 | 195/200, 0.9426 .. 0.9918 |
 | amber_dice_1 X1+X3 q1 | 7.976 | 7.972 | 0.1563 | 7.495 | 0/200, 0 .. 0.01828 |
 | amber_dice_1 X2+X4 q1 | 16.96 | 16.90 | 0.8686 | 14.15 | 0/200, 0 .. 0.01828 |
 
-State q0 was sampled once outside CI with `bin/amber-upset mc -cells amber_dice_1 -jobs 2` under `taskset -c 4,5` at commit 65be60a (seed 1), whose deck carries the eight flip strikes of both states (163.1 s in the pool on 2 jobs, 1.63 s a deck). Its q1 rows were the same as those above in every figure.
+State q0 was sampled once outside CI with `bin/amber-upset mc -cells amber_dice_1 -jobs 2` under `taskset -c 2,3` at commit a690ad6 (seed 1), whose deck carries the eight flip strikes of both states (172.1 s in the pool on 2 jobs, 1.72 s a deck). Its q1 rows were the same as those above in every figure.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) | Failures at 5 fC, 95% interval |
 |---|---|---|---|---|---|
-| amber_dice_1 X1+X2 q0 | 6.174 | 6.158 | 0.3316 | 5.239 | 0/200, 0 .. 0.01828 |
-| amber_dice_1 X3+X4 q0 | 4.666 | 4.636 | 0.2131 | 4.075 | 192/200, 0.9227 .. 0.9826 |
+| amber_dice_1 X1+X2 q0 | 6.189 | 6.171 | 0.3313 | 5.251 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X3+X4 q0 | 4.666 | 4.635 | 0.2135 | 4.075 | 192/200, 0.9227 .. 0.9826 |
 | amber_dice_1 X1+X3 q0 | 15.64 | 15.52 | 0.8057 | 13.71 | 0/200, 0 .. 0.01828 |
-| amber_dice_1 X2+X4 q0 | 9.163 | 9.152 | 0.2040 | 8.561 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X2+X4 q0 | 9.207 | 9.200 | 0.1878 | 8.641 | 0/200, 0 .. 0.01828 |
 
 With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` found no lost sample among the 200 of the latch, and every Qcrit of its table was the same as before. `tests/lost.test` moves the mismatch value of the latch's feedback nfet XMN4 alone. In q1 its gate MB is at 0, so the pfet XMP4 holds F at 1, and F holds M through the feedback gate. A large negative value turns XMN4 on against that pfet. At -20 sigma M q1 reads 2.29 fC. At -22 sigma M passes the check before the strike, but both q1 strikes flip at no charge and read lost. At -40 sigma M stands at 1.29 V before the strike, below the 1.62 V that the 10% band allows, so both q1 strikes read lost and fail at every Qspec, and the nominal deck at the same point fails with the error line. The q0 strikes of those samples are measured as usual.
 
@@ -522,39 +522,39 @@ The bench of the DICE latch (`benches/replay_amber_dice_1.sp`) holds GATE low an
 | crossing of each struck node (`x2_x3_q0_x2_crossing`) | how far the node's extreme after the strike's start lies beyond VDD/2, away from its level, in V | at least 0 |
 | recovery of each loop node (`x2_x3_q0_x1_offset`) | the node's distance from its level at the end of the window, as a share of the supply | at most 0.1 |
 
-The cell therefore has 80 rows: two for each of its 8 flip strikes, and for each of its 12 hold strikes a crossing row for each struck node and a recovery row for each loop node. `signoff run signoff/amber.toml --only spec -j 2` under `taskset -c 2,3` at commit 39acaff, with the cell's `[[cell]]` entry added so that signoff loads its netlist, passed all 140 rows of its spec check in 66 s. d is 3% on every flip strike, and the DICE rows gave the figures below.
+The cell therefore has 80 rows: two for each of its 8 flip strikes, and for each of its 12 hold strikes a crossing row for each struck node and a recovery row for each loop node. `signoff run signoff/amber.toml` under `taskset -c 0-3` at commit 107d36a passed all 140 rows of its spec check in 59 s. d is 3% on every flip strike, and the DICE rows gave the figures below.
 
 | Flip strike | State | Qcrit (fC) | Flipped at Qcrit(1 - d) | Flipped at Qcrit(1 + d) |
 |---|---|---|---|---|
-| X1+X2 | q0 | 6.17432 | 0 | 1 |
+| X1+X2 | q0 | 6.18896 | 0 | 1 |
 | X3+X4 | q0 | 4.66553 | 0 | 1 |
 | X1+X3 | q0 | 15.6372 | 0 | 1 |
-| X2+X4 | q0 | 9.1626 | 0 | 1 |
-| X2+X3 | q1 | 5.31006 | 0 | 1 |
+| X2+X4 | q0 | 9.20654 | 0 | 1 |
+| X2+X3 | q1 | 5.48584 | 0 | 1 |
 | X4+X1 | q1 | 4.66553 | 0 | 1 |
 | X1+X3 | q1 | 7.97607 | 0 | 1 |
 | X2+X4 | q1 | 16.9556 | 0 | 1 |
 
 | Hold strike | State | Crossing (V) | Recovery of X1, X2, X3, X4 |
 |---|---|---|---|
-| X1 | q0 | X1 2.001 | 8.5e-05, 2.4e-05, 2.9e-07, 3.1e-06 |
-| X2 | q0 | X2 1.787 | 3.2e-05, 9.7e-04, 7.3e-06, 3.2e-06 |
-| X3 | q0 | X3 1.987 | 9.2e-07, 1.8e-05, 8.4e-05, 1.3e-05 |
-| X4 | q0 | X4 1.804 | 3.1e-06, 2.6e-06, 1.3e-05, 4.5e-04 |
-| X2+X3 | q0 | X2 1.749, X3 1.970 | 3.0e-05, 9.4e-04, 9.1e-05, 1.6e-05 |
-| X4+X1 | q0 | X4 1.787, X1 2.043 | 8.8e-05, 2.6e-05, 1.3e-05, 4.5e-04 |
-| X1 | q1 | X1 1.805 | 4.5e-04, 3.4e-06, 1.2e-06, 1.3e-05 |
-| X2 | q1 | X2 1.929 | 3.4e-06, 9.4e-05, 1.5e-05, 2.4e-07 |
-| X3 | q1 | X3 1.808 | 1.2e-06, 1.5e-05, 4.5e-04, 3.1e-06 |
-| X4 | q1 | X4 1.976 | 1.3e-05, 2.4e-07, 3.0e-06, 8.4e-05 |
-| X1+X2 | q1 | X1 1.767, X2 1.957 | 4.5e-04, 9.7e-05, 1.6e-05, 1.3e-05 |
-| X3+X4 | q1 | X3 1.787, X4 2.015 | 1.4e-05, 1.5e-05, 4.5e-04, 8.7e-05 |
+| X1 | q0 | X1 2.001 | 4.1e-08, 7.8e-08, 3.7e-08, 7.7e-08 |
+| X2 | q0 | X2 1.787 | 3.8e-08, 1.1e-07, 3.7e-08, 7.7e-08 |
+| X3 | q0 | X3 1.987 | 3.7e-08, 7.7e-08, 4.1e-08, 7.7e-08 |
+| X4 | q0 | X4 1.804 | 3.7e-08, 7.7e-08, 3.7e-08, 9.7e-08 |
+| X2+X3 | q0 | X2 1.749, X3 1.970 | 3.8e-08, 1.1e-07, 4.1e-08, 7.7e-08 |
+| X4+X1 | q0 | X4 1.787, X1 2.043 | 4.1e-08, 7.8e-08, 3.7e-08, 9.7e-08 |
+| X1 | q1 | X1 1.805 | 9.7e-08, 3.7e-08, 7.7e-08, 3.7e-08 |
+| X2 | q1 | X2 1.929 | 7.7e-08, 4.1e-08, 7.7e-08, 3.7e-08 |
+| X3 | q1 | X3 1.808 | 7.7e-08, 3.8e-08, 9.7e-08, 3.7e-08 |
+| X4 | q1 | X4 1.976 | 7.7e-08, 3.7e-08, 7.7e-08, 4.1e-08 |
+| X1+X2 | q1 | X1 1.767, X2 1.957 | 9.7e-08, 4.1e-08, 7.7e-08, 3.7e-08 |
+| X3+X4 | q1 | X3 1.787, X4 2.015 | 7.7e-08, 3.8e-08, 9.7e-08, 4.1e-08 |
 
-The least crossing is 1.749 V (X2 of X2+X3 in q0), and the largest recovery figure is 9.7e-04 (X2 after the X2 strike in q0), about a hundredth of its bound.
+The least crossing is 1.749 V (X2 of X2+X3 in q0), and the largest recovery figure is 1.1e-07 (X2 after X2+X3 in q0). With the 500 ps window that the cell first had, the largest was 9.7e-04.
 
 `tests/storage.test` runs the same bench with plain ngspice at the decks' 2 ps step. It requires exactly these 80 rows for the strikes of the cell list, every row to pass, and each hold figure to lie within 0.05 V (crossing) or 0.005 of the supply (recovery) of the qcrit stage's records. With the hold strikes at 1 fC exactly the 16 crossing rows fail, and with the window cut to 30 ps the recovery row of every struck node fails. Replay values without qmax, with qmax written as a word or without the Qcrit of X4+X1 in q1 stop the bench with an ngspice error. A Qcrit written with an `f` suffix, which ngspice reads as 1e-15 of the value, fails that strike's row at Qcrit(1 + d) and no other.
 
-At four times the window (2 ns), X2+X3 in q1 does not stay flipped after Qcrit(1 + d), and storage-window-2 fails on that strike. At 500 ps its ring stands at X1 1.40 V, X2 1.01 V, X3 0.39 V and X4 0.14 V. X2 lies just past VDD/2, so Q reads 0.047 V and the strike counts as a flip at the window. The ring then moves back, and by 1 ns Q is within 10% of its stored level again. The bench at four windows with signoff's 0.1 ps step gave the same levels within 0.02 V. The other seven flip strikes were still flipped at 2 ns.
+With the cell's first window of 500 ps, X2+X3 in q1 did not stay flipped after Qcrit(1 + d) at four times the window, and storage-window-2 failed on that strike (the tests stage at commit 9183ba7). At 500 ps its ring stood at X1 1.40 V, X2 1.01 V, X3 0.39 V and X4 0.14 V. X2 lay just past VDD/2, so Q read 0.047 V and the strike counted as a flip, but the ring then moved back, and by 1 ns Q was within 10% of its stored level again. The Qcrit of 5.31 fC was therefore a slow return read at the window. The qcrit stage of the DICE latch alone at 500 ps, 1 ns and 2 ns windows (`bin/amber-upset qcrit -cells amber_dice_1` on spec copies at commit 26f6c52) gave X2+X3 in q1 5.31006, 5.48584 and 5.50049 fC, X1+X2 in q0 6.17432, 6.18896 and 6.18896 fC and X2+X4 in q0 9.1626, 9.20654 and 9.20654 fC, and every other strike the same at all three. The spec now strikes the DICE latch over a 1 ns window, at which every Qcrit lies within the 0.02 fC resolution of its value at 2 ns, and storage-window-2 passes on every flip strike at 4 ns. The early stop keeps the cost down, because a hold or a flip is decided long before the window ends, and the DICE Qcrit decks took 3.7 s at 1 ns against 4.1 s at 2 ns.
 
 ## Liberty
 
@@ -686,7 +686,7 @@ For the clear arc signoff simulates every side state that Liberty allows and giv
 
 The DICE latch is written from its own entry of the cell list, which gives the latch's states, arcs, constraints and pulse, so its cell group has the same form as amber_dlatch_1's. It holds the `latch ("IQ","IQN")` group with `enable : "GATE"` and `data_in : "D"`, Q with `function : "IQ"`, a GATE to Q `rising_edge` arc and a D to Q `combinational`, `positive_unate` arc, `setup_falling` and `hold_falling` tables of D against GATE, the `min_pulse_width` of GATE high as a `rise_constraint`, and the capacitances of D and GATE. Its area is 13 sites (16.2656 um2), because each row holds 12 transistors.
 
-The figures below came from the liberty stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit b9e781b, which read every deck from the cache. The cell's ten Liberty decks (four arcs, the input capacitance, four constraints and the pulse width) took 114.4 s on the 2 cores when they first ran, in the same command at commit c910c60. The signoff columns came from `signoff run signoff/amber.toml` at commit b9e781b (report.json, arcs items), where the liberty, logic and arcs checks passed every item of the cell.
+The figures below came from the liberty stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit f6473ae, which read every deck from the cache. The cell's ten Liberty decks (four arcs, the input capacitance, four constraints and the pulse width) took 114.4 s on the 2 cores when they first ran, in the same command at commit c910c60. The signoff columns came from `signoff run signoff/amber.toml` at commit f6473ae (report.json, arcs items), where the liberty, logic and arcs checks passed every item of the cell.
 
 | Arc | Grid | Added points | Worst midpoint delay, slew | signoff worst point | signoff error |
 |---|---|---|---|---|---|
