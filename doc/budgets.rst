@@ -43,6 +43,10 @@ Each budget of the plan is given below beside what was measured on this machine,
      - about 50 s
      - 2.77 s against 13.86 s without the levers (5.00 times), 7.9 transients a strike against 9.2; 20.87 s in step 5 with 200 decks on 4 jobs
      - ``taskset -c 0 tclsh tools/lever_benchmark.tcl`` at 3e721a6, one job; the step 5 figure from ``bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4`` outside CI
+   * - sample deck of amber_dice_1 (four pair strikes of q1, 1 ns window)
+     - a count within 50 to 200 in CI, on one state
+     - 0.83 s in the mc stage of CI, 200 decks on 2 jobs, and its 48 gradient decks in 20.2 s; both states' eight strikes 1.72 s a deck outside CI
+     - the mc stage of the CI run of ``.ci/run`` at commit b078714 on a clean clone with an empty HOME under ``taskset -c 0,1``; ``bin/amber-upset mc -cells amber_dice_1 -jobs 2`` at commit a690ad6
    * - gradient decks of the predicted bracket
      - made once for each sampled cell and read through the cache after that
      - 4, 8 and 28 decks for amber_inv_1, amber_nand2_1 and amber_dlatch_1 in 0.5, 1.4 and 13.2 s; the flip-flop's 52 decks in 80.3 s, in the tests
@@ -73,9 +77,9 @@ Each budget of the plan is given below beside what was measured on this machine,
      - the run stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
    * - stages of the main job
      - within the CI total
-     - qcrit 5.5 s, liberty 398.8 s, mc 161.5 s (of which 85.6 s the latch and 12.4 s its 28 gradient decks), sss 285.8 s (120.9 s the latch), wcp 422.6 s, path cases 27.2 s, estimates under a second, 1301 s in all; with the deck cost levers alone (65a1424) 915 s, and before them qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
-     - the run stage of the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine); the earlier figures from the CI runs at 65a1424 and of step 5
+     - qcrit 6.9 s, liberty 364.6 s, mc 197.0 s (of which 83.0 s the DICE latch's 200 decks and 20.2 s its 48 gradient decks), sss 151.0 s, wcp 243.7 s, path cases 13.2 s, estimates 0.2 s, 977 s in all; at 93dfba9, before the DICE latch, 1301 s with a second CI run on the machine; with the deck cost levers alone (65a1424) 915 s, and before them qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
+     - the run stage of the CI run of ``.ci/run`` at commit b078714 on a clean clone with an empty HOME under ``taskset -c 0,1``; the earlier figures from the CI runs at 93dfba9, 65a1424 and of step 5
    * - CI
-     - 32 minutes on 2 cores with the deck cost levers, and 40 minutes with the latch's proof point and SSS, inside the 50 minutes planned
-     - 1381 s, about 23 minutes, with the levers (install 4 s, run 915 s, tests 348 s with 818 passed, signoff 114 s); 1917 s, about 32 minutes, with the latch's proof point and SSS (run 1301 s, tests 477 s with 848 passed, signoff 135 s); 2230 s before the levers
-     - the CI run of ``.ci/run`` at commit 65a1424 on a clean clone with an empty HOME under ``taskset -c 2,3``, and the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine)
+     - 32 minutes on 2 cores with the deck cost levers, 40 minutes with the latch's proof point and SSS, and 46 minutes with the DICE latch, inside the 50 minutes planned
+     - 1436 s, about 24 minutes, with the DICE latch (install 3 s, run 977 s, tests 291 s with 905 passed, signoff 165 s); 1381 s with the levers alone (run 915 s, tests 348 s with 818 passed, signoff 114 s); 1917 s with the latch's proof point and SSS (run 1301 s, tests 477 s with 848 passed, signoff 135 s); 2230 s before the levers
+     - the CI run of ``.ci/run`` at commit b078714 on a clean clone with an empty HOME under ``taskset -c 0,1`` (a search outside CI ran on the other six cores), and the CI runs at commits 65a1424 and 93dfba9 under ``taskset -c 2,3``
