@@ -303,7 +303,7 @@ The estimators share one limit state g(z) of a vector z of independent standard 
 
 Each WCP iteration takes the HL-RF step d from z towards the nearest point z_HLRF of the linearised boundary. When d and g over the gradient's length are both within the tolerance, the full step ends the walk, and its end point must lie on the boundary on a fresh evaluation. Otherwise the step length t starts at 1 and is halved up to `-halvings` times until the merit m(z) = 0.5 |z|^2 + c |g(z)|, with c = 2 max(|z|, |z_HLRF|) / |grad g|, satisfies m(z + t d) <= m(z) + 0.5 t (z . d - c |g|). Plain HL-RF steps cycle where beta times the curvature of the boundary exceeds 1, and the line search is what makes the walk converge there. The weight c stays positive at the origin, so the first step from the origin is taken whole. The gradient is a central difference of step `-step` (2n + 1 evaluations an iteration for n variables), or a forward one (n + 1) with `-difference forward`. The report gives each start's iterations, accepted steps and halvings, and the evaluation count includes the line search.
 
-An estimate is a value or "not estimated" with its reason, never a Tcl error. The SSS fit takes the c column as (u/s)^2, with u the power of two at or below the least scale, and multiplies c back by u^2, so scales far from 1 (1e-90) stay in the range of a double and the shipped scales fit to the last digit as with 1/s^2. SSS is not estimated with failures at fewer than three scales, a fit that is singular or not finite at s = 1, a p above 1 or one that underflows to 0, a refit of the bootstrap that is itself not estimated, or an interval wider than two decades. A WCP start that reaches the iteration limit, runs out of halvings, or whose end point lies off the boundary on a fresh evaluation, is reported as not converged with its last point and gives no beta. A search in which no start converged is not estimated, and its reason gives the distances from the origin at which its starts ended. When g(0) < 0 the nominal point already fails, beta is negative and p is above one half. `bin/amber-upset wcp` exits 1 when importance sampling and the WCP p differ by more than a factor of 1.5.
+An estimate is a value or "not estimated" with its reason, never a Tcl error. The SSS fit takes the c column as (u/s)^2, with u the power of two at or below the least scale, and multiplies c back by u^2, so scales far from 1 (1e-90) stay in the range of a double and the shipped scales fit to the last digit as with 1/s^2. SSS is not estimated with failures at fewer than three scales, a fit that is singular or not finite at s = 1, a p above 1 or one that underflows to 0, a refit of the bootstrap that is itself not estimated, or an interval wider than two decades. A WCP start that reaches the iteration limit, runs out of halvings, or whose end point lies off the boundary on a fresh evaluation, is reported as not converged with its last point and gives no beta. A search in which no start converged is not estimated, and its reason gives the distances from the origin at which its starts ended. When g(0) < 0 the nominal point already fails, beta is negative and p is above one half. Importance sampling takes its weights relative to the largest and puts the scale back last, because far out the squares of the weights underflow (a weight near Phi(-36) squares to below the least double) and the standard error would read 0. `tests/importance.test` (importance-check-3) holds p and the standard error at beta 36 to numpy on the same samples. `bin/amber-upset wcp` exits 1 when importance sampling and the WCP p differ by more than a factor of 1.5.
 
 The samples come from the project's own generator, so a seed gives the same z on every machine. It is MRG32k3a, whose six state words are taken from SplitMix64 started at seed * 2^32 + stream, and normal values are made from pairs of uniforms by Box-Muller. Each use draws from its own stream:
 
