@@ -61,8 +61,8 @@ Each budget of the plan is given below beside what was measured on this machine,
      - the sss stage of the CI run of ``.ci/run`` at commit 93dfba9 on a clean clone with an empty HOME under ``taskset -c 2,3`` (a second CI run shared the machine)
    * - reference run of the table of estimates
      - outside CI
-     - mc 55.2 s (200 flip-flop decks at 1.64 s), sss 578.6 s (1000 flip-flop decks at 2.89 s, 750 latch decks at 0.63 s), the latch's four searches and their importance sampling in 862 s of pool time (1614, 2874, 2413 and 1144 search decks); the flip-flop's S l0 6756 evaluations in 1432 s without converging and SN l0 with its importance sampling in 230 s, so the eight flip-flop searches need up to about 3.5 hours on 6 jobs
-     - ``bin/amber-upset run -cells amber_dlatch_1,amber_dfrtp_1 -samples 200 -jobs 6`` at commit 6453261 on 6 cores, stopped during the flip-flop's third search before its wcp stage wrote its results
+     - mc 55.2 s (200 flip-flop decks at 1.64 s), sss 578.6 s (1000 flip-flop decks at 2.89 s, 750 latch decks at 0.63 s), the latch's four searches and their importance sampling in 862 s of pool time (1614, 2874, 2413 and 1144 search decks); the flip-flop's S l0 6756 evaluations in 1432 s without converging and SN l0 with its importance sampling in 230 s, and its other six strikes 2837 s on 6 jobs, about 2.5 hours of wall time in all
+     - ``bin/amber-upset run -cells amber_dlatch_1,amber_dfrtp_1 -samples 200 -jobs 6`` at commit 6453261 on 6 cores, stopped during the flip-flop's third search, then ``bin/amber-upset wcp -cells amber_dfrtp_1 -jobs 6`` at commit 3539c10 through the same cache
    * - writing and keying a deck
      - under 5% of its ngspice time
      - 8.0 ms a deck against 0.652 s of ngspice, 1.22% (1.90% with the run object of 0.22 s). Before the manifest line it was 1510.8 ms against 0.929 s, 163%.

@@ -46,12 +46,12 @@ The findings below came from the design review of the plan and from a second rev
      - Random WCP starts miss the critical path in the ten-path case.
      - high
      - Starts at the origin, then both signs of the most sensitive axes, then seeded random starts. A seed that misses beta = 5 stays in as a listed miss.
-     - ``tests/wcp.test`` (wcp-ten-2, seeds 1 to 10, no miss). On decks, ``tests/search.test`` (search-proof-1, every start of the three proof searches from the origin, both signs of each device axis and one seeded random start). On the storage cells: ``upset:build:deck_wcp``
+     - ``tests/wcp.test`` (wcp-ten-2, seeds 1 to 10, no miss). On decks, ``tests/search.test`` (search-proof-1, every start of the three proof searches from the origin, both signs of each device axis and one seeded random start). On the storage cells: the reference run of the table of estimates, every start of all twelve searches. DICE: ``upset:build:deck_wcp``
    * - R8
      - A WCP search on DICE re-runs whole-cell decks and does not fit in CI.
      - high
      - A search deck carries only the strike being searched.
-     - the search decks of the proof points, each a single-strike deck (the wcp stage of ``bin/amber-upset run`` prints their counts). DICE: ``upset:build:deck_wcp``, ``upset:build:cell_amber_dice_1``
+     - the search decks of the proof points, each a single-strike deck (the wcp stage of ``bin/amber-upset run`` prints their counts). DICE: ``upset:build:deck_wcp``
    * - R9
      - The Monte Carlo interval alone cannot catch a WCP value that is off by a factor of 2.
      - high
@@ -175,5 +175,5 @@ The findings below came from the design review of the plan and from a second rev
    * - V2
      - The least latch strike at 5 fC lies about 10.6 sigma away, where a search's starts ended without converging, but 5.6 by its linear model at the origin (a probe of the search at 5 fC outside CI), because its Qcrit saturates along the worst direction. There the merit weight is about 183 per fC, one bisection grid step of 0.0006 fC is worth 0.1 in merit, and the search stopped 0.2 to 0.5 sigma short of its target.
      - high
-     - The search resolution is refined as the walk moves out, to 0.05 times the tolerance times the slope reached, so that a grid step stays below a tenth of the merit fall that the tolerance stands for, down to a floor of one unit in the sixth digit of Qspec. The axis starts reach twice the linear distance at the origin when that is farther than ``-reach``. CI carries a storage proof point at a few percent (amber_dlatch_1 M q1 at 6.38 fC) and SSS of the latch at 50 a scale. A sample that loses its state reads ``lost`` and counts as a failure apart, and a deck that fails in ngspice is never counted. A step along the boundary lowers the merit by only half its squared length, which no grid above the floor resolves that far out, so a walk whose step no halving accepts has converged on the beta rule when its point lies within the tolerance of the boundary, its linearised gain in beta is at most the tolerance, and its grid meets the rule there. With it the six starts of the latch's M q1 at 5 fC all converged, to beta 10.642 within 0.0006 of each other (a probe of that search at commit 88d1116 outside CI, 2482 evaluations, 346 s on 6 jobs). ``samples -wcp_cells`` and ``-cells`` name the cells whose strikes are searched at their own Qspec, and a deck that fails in ngspice ends one walk instead of the stage.
+     - The search resolution is refined as the walk moves out, to 0.05 times the tolerance times the slope reached, so that a grid step stays below a tenth of the merit fall that the tolerance stands for, down to a floor of one unit in the sixth digit of Qspec. The axis starts reach twice the linear distance at the origin when that is farther than ``-reach``. CI carries a storage proof point at a few percent (amber_dlatch_1 M q1 at 6.38 fC) and SSS of the latch at 50 a scale. A sample that loses its state reads ``lost`` and counts as a failure apart, and a deck that fails in ngspice is never counted. A step along the boundary lowers the merit by only half its squared length, which no grid above the floor resolves that far out, so a walk whose step no halving accepts has converged on the beta rule when its point lies within the tolerance of the boundary, its linearised gain in beta is at most the tolerance, and its grid meets the rule there. With it the six starts of the latch's M q1 at 5 fC all converged, to beta 10.642 within 0.0006 of each other (a probe of that search at commit 88d1116 outside CI, 2482 evaluations, 346 s on 6 jobs). ``samples -wcp_cells`` and ``-cells`` name the cells whose strikes are searched at their own Qspec, and a deck that fails in ngspice ends one walk instead of the stage. In the reference run ten of the twelve strikes of the latch and the flip-flop converged at 5 fC, at 10.6 to 36.8 sigma. The flip-flop's S l0 and M h1 walked along the boundary to the iteration limit at 20.0 and 15.2 sigma with a linearised gain still above the tolerance, and stay in the table of estimates with that reason and distance.
      - ``tests/wcp.test`` (a plane at beta 10 in 14 variables on a grid 100 times coarser than the rule: converged with the rule, not estimated without it; the rule by hand just past and just inside its limit; the beta rule at its three limits and a bowl at beta 10 in 14 variables where two starts end on it, wcp-beta-1 and -2; a start without a value, wcp-undefined-1), ``tests/search.test`` (search-resolution-1, search-subset-1, search-limits-4, the four proof points), ``tests/estimates.test`` (estimates-2.4, -3.4), ``tests/lost.test``

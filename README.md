@@ -486,7 +486,7 @@ The reference run samples every strike of the latch and the flip-flop at the 5 f
 bin/amber-upset run -cells amber_dlatch_1,amber_dfrtp_1 -samples 200 -jobs 6
 ```
 
-At commit 6453261 on 6 cores its mc stage took 55.2 s (the flip-flop's 200 decks at 1.64 s a deck, the latch's from the cache) and its sss stage 578.6 s (1000 new flip-flop decks at 2.89 s and 750 latch decks at 0.63 s). Its wcp stage searched the latch's four strikes and ran their importance sampling in 862 s of pool time, then searched the flip-flop's S l0 (1432 s) and SN l0 (230 s, converged, with its importance sampling), and was stopped during its third strike, S l1, so its report and results file were not written. The latch's rows below were read back through the cache by `bin/amber-upset wcp -cells amber_dlatch_1 -jobs 6` and `bin/amber-upset estimates -cells amber_dlatch_1` at commit 3539c10, which runs the same decks and takes the importance weights relative to the largest (see Failure probability). No strike failed in its 200 Monte Carlo samples, so every Monte Carlo p is 0 with the interval 0 .. 0.01828, and SSS was not estimated on any strike, because no strike failed at three or more scales.
+At commit 6453261 on 6 cores its mc stage took 55.2 s (the flip-flop's 200 decks at 1.64 s a deck, the latch's from the cache) and its sss stage 578.6 s (1000 new flip-flop decks at 2.89 s and 750 latch decks at 0.63 s). Its wcp stage searched the latch's four strikes and ran their importance sampling in 862 s of pool time, then the flip-flop's S l0 (1432 s) and SN l0 (230 s), and was stopped during its third strike, S l1, before it wrote its results. The rest was run at commit 3539c10, which runs the same decks and takes the importance weights relative to the largest (see Failure probability). `bin/amber-upset wcp -cells amber_dfrtp_1 -jobs 6` read the stopped run's decks through the cache and searched the flip-flop's other strikes in 2837 s (after a first attempt on 4 jobs, whose decks it also read), and then `bin/amber-upset wcp -cells amber_dlatch_1,amber_dfrtp_1 -jobs 6` (221 s, every deck from the cache) and `bin/amber-upset estimates -cells amber_dlatch_1,amber_dfrtp_1` wrote the table. The runs took about 2.5 hours of wall time on 6 cores in all. No strike failed in its 200 Monte Carlo samples, so every Monte Carlo p is 0 with the interval 0 .. 0.01828, and SSS was not estimated on any strike, mostly because no strike failed at three or more scales.
 
 | Strike at 5 fC | Nominal Qcrit (fC) | SSS failures at scales 2 to 6 | beta | Phi(-beta) | Converged starts | Importance sampling, ratio to Phi(-beta) | Dominant devices |
 |---|---|---|---|---|---|---|---|
@@ -494,20 +494,20 @@ At commit 6453261 on 6 cores its mc stage took 55.2 s (the flip-flop's 200 decks
 | amber_dlatch_1 MB q0 | 14.82 | 0, 0, 0, 0, 0 | 36.76 | 4.840e-296 | 4 of 6 | 6.888e-297 +- 3.3e-297, 0.1423 | XMP3 78.2%, XMP4 17.9% |
 | amber_dlatch_1 M q1 | 6.804 | 0, 0, 0, 0, 7 | 10.64 | 9.511e-27 | 6 of 6, all on the beta rule | 5.218e-27 +- 1.6e-27, 0.5486 | XMP5 47.7%, XMP4 14.2%, XMP3 12.8%, XMN5 10.5% |
 | amber_dlatch_1 MB q1 | 19.83 | 0, 0, 0, 0, 1 | 13.57 | 3.145e-42 | 6 of 6 | 5.528e-42 +- 1.3e-42, 1.758 | XMN3 81.9%, XMN4 18.0% |
-| amber_dfrtp_1 S l0 | 8.284 | 0, 0, 0, 0, 0 | not searched | | | | |
-| amber_dfrtp_1 SN l0 | 16.94 | 0, 0, 1, 2, 4 | not searched | | | | |
-| amber_dfrtp_1 S l1 | 11.95 | 0, 0, 0, 3, 8 | not searched | | | | |
-| amber_dfrtp_1 SN l1 | 12.03 | 0, 0, 0, 0, 0 | not searched | | | | |
-| amber_dfrtp_1 M h0 | 11.95 | 0, 0, 1, 5, 10 | not searched | | | | |
-| amber_dfrtp_1 MB h0 | 13.38 | 0, 0, 0, 0, 0 | not searched | | | | |
-| amber_dfrtp_1 M h1 | 8.928 | 0, 0, 0, 0, 1 | not searched | | | | |
-| amber_dfrtp_1 MB h1 | 16.25 | 0, 0, 0, 0, 4 | not searched | | | | |
+| amber_dfrtp_1 S l0 | 8.284 | 0, 0, 0, 0, 0 | not estimated: no start converged, the starts ended 20.02 to 20.08 sigma out | | 0 of 6 | not run | |
+| amber_dfrtp_1 SN l0 | 16.94 | 0, 0, 1, 2, 4 (fit p 909, above 1) | 11.63 | 1.377e-31 | 6 of 6 | 1.652e-31 +- 4.4e-32, 1.199 | XMN8 94.5% |
+| amber_dfrtp_1 S l1 | 11.95 | 0, 0, 0, 3, 8 | 13.17 | 6.482e-40 | 6 of 6 (two regions, 13.17 and 13.94) | 1.200e-39 +- 3.3e-40, 1.851 | XMN8 56.7%, XMN9 42.2% |
+| amber_dfrtp_1 SN l1 | 12.03 | 0, 0, 0, 0, 0 | 29.47 | 3.112e-191 | 5 of 6 | 1.673e-191 +- 7.6e-192, 0.5376 | XMP8 92.3% |
+| amber_dfrtp_1 M h0 | 11.95 | 0, 0, 1, 5, 10 | 11.60 | 2.120e-31 | 6 of 6 (two regions, 11.60 and 12.24) | 2.005e-31 +- 5.0e-32, 0.9455 | XMN6 79.1%, XMN3 12.3% |
+| amber_dfrtp_1 MB h0 | 13.38 | 0, 0, 0, 0, 0 | 31.86 | 4.918e-223 | 2 of 6 | 3.977e-224 +- 1.8e-224, 0.08087 | XMP3 67.2%, XMP7 20.8% |
+| amber_dfrtp_1 M h1 | 8.928 | 0, 0, 0, 1, 1 | not estimated: no start converged, the starts ended 15.18 to 15.22 sigma out | | 0 of 6 | not run | |
+| amber_dfrtp_1 MB h1 | 16.25 | 0, 0, 0, 0, 4 | 14.90 | 1.588e-50 | 5 of 6 (two regions, 14.90 and 18.19) | 2.615e-50 +- 6.8e-51, 1.647 | XMN5 50.6%, XMN3 49.0% |
 
 The table at the latch's proof point, M q1 at 6.38 fC, is that of CI. At 200 samples a scale its SSS saw 41, 61, 66, 71 and 59 failures and was not estimated, because one of the 1000 refits had a p above 1.
 
-The worst-case points lie 10.6 to 36.8 sigma out, where the latch's Qcrit saturates along the worst direction, so importance sampling centred there differs from Phi(-beta) by more than the factor of 1.5 that the proof points are held to on three of the four strikes. M q0 has a second region, 0.8 sigma farther, which XMN4 and XMN3 decide. On MB q0 one start reached the iteration limit and one began where g has no slope in any variable, and the four others converged to one point. Note that these distances are far beyond the range in which the kit's mismatch model was fitted, so they rank the strikes rather than predict a rate.
+The worst-case points lie 10.6 to 36.8 sigma out, where the storage cells' Qcrit saturates along the worst direction, so importance sampling centred there differs from Phi(-beta) by more than the factor of 1.5 that the proof points are held to on seven of the ten estimated strikes. Four strikes have a second region between 0.6 and 3.3 sigma farther out. On the latch's MB q0 one start reached the iteration limit and one began where g has no slope in any variable, on the flip-flop's SN l1 and MB h1 one start began so, and on MB h0 four starts reached the iteration limit. The other starts converged. Note that these distances are far beyond the range in which the kit's mismatch model was fitted, so they rank the strikes rather than predict a rate.
 
-The flip-flop's searches were not finished. Its first strike, S l0, was repeated by a probe (not committed) that ran the same search with the iterations logged, reading every deck of the reference run through the cache. Its six starts took 6756 evaluations, 1432 s of pool time on 6 jobs in the reference run, and none converged. Every start reached the boundary at 20.4 to 20.6 sigma and then walked along it, and at the iteration limit of 20 the starts ended 20.02 to 20.08 sigma from the origin, still falling by about 0.01 sigma an iteration. The linearised gain was 0.03 to 0.06 sigma at the last step, above the 0.01 sigma tolerance, so neither stop rule held. The eight searches need about 3.5 hours on 6 jobs, and they stand on `upset:build:deck_wcp`.
+Two flip-flop searches did not converge. On S l0 every start reached the boundary at 20.4 to 20.6 sigma and then walked along it, and at the iteration limit of 20 the starts ended 20.02 to 20.08 sigma from the origin, still falling by about 0.01 sigma an iteration (a probe, not committed, logged the iterations of this search through the reference run's cache). The linearised gain was 0.03 to 0.06 sigma at the last step, above the 0.01 sigma tolerance, so neither stop rule held. M h1 ended the same way at 15.18 to 15.22 sigma. Both stay in the table with that reason and distance.
 
 `tests/estimates.test` builds small results files in a scratch folder and checks that two strikes with different figures keep their own rows in either order of the rows and of the cells, that upper bounds of Phi(-4) times 1.0001 and 0.9999 give `no` and `yes` for every estimate, and that a garbled row, a missing column and a missing file of each stage fail with the stage and the file. It also holds the main job's tables to one row per strike and proof point, and their Monte Carlo figures to the mc report and to a count by hand from the latch's sample table.
 
