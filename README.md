@@ -255,7 +255,7 @@ The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port 
 
 The sizes follow the latch: its GATE inverters, its forward inverter for the D inverter, its 0.42 um transmission gates and feedback inverter for the gates and the ring, and its output inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 1000ps -qmax 60fC -resolution 0.02fC`. The window is twice the latch's, because at 500 ps the slow return of one pair strike read as a flip (see Replay in signoff). A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
 
-Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 4` under `taskset -c 0-3` at commit 0fc7066 (deck 09722f1bfced, ngspice-45, the shipped spec with the 1 ns window). The cell list marks each strike from the first such run at 500 ps (commit 4a5b170), and every mark holds at 1 ns.
+Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 4` under `taskset -c 0-3` at commit 0fc7066 (deck 09722f1bfced, ngspice-45, the shipped spec with the 1 ns window). The cell list marks each strike from the first such run at 500 ps (commit 69ccf72), and every mark holds at 1 ns.
 
 | Strike | q0 Qcrit (fC) | q1 Qcrit (fC) |
 |---|---|---|
