@@ -165,7 +165,7 @@ The findings below came from the design review of the plan and from a second rev
    * - V1
      - No single strike of the DICE latch has more than one failure region, so a search that keeps its first converged start gives the same answer as the full search, and the planted first-minimum fault could not fail on a value. The plan's reason for the same-level pairs was also wrong. The pairs that flip first are the adjacent ones whose nodes turn off each other's restoring devices.
      - high
-     - The cell list carries every single node and every pair of nodes in both states, twenty strikes, each marked ``flip`` or ``hold`` from the nominal run, with one polarity for each node of a pair so that each source moves its own node away from its level. At commit 69ccf72 the adjacent pairs X3+X4 in q0 and X4+X1 in q1 flip first, at 4.666 fC, then X1+X2 in q0 (6.17 fC) and X2+X3 in q1 (5.31 fC), and every single node and the other adjacent pairs hold at qmax. CI samples q1, whose two adjacent pairs are the modes that the cell state of one limit state will join. That limit state, its regions and the fault stand on ``upset:build:fault_dice_first_minimum``.
+     - The cell list carries every single node and every pair of nodes in both states, twenty strikes, each marked ``flip`` or ``hold`` from the nominal run, with one polarity for each node of a pair so that each source moves its own node away from its level. At commit 0fc7066, with the DICE latch's 1 ns window, the adjacent pairs X3+X4 in q0 and X4+X1 in q1 flip first, at 4.666 fC, then X1+X2 in q0 (6.19 fC) and X2+X3 in q1 (5.49 fC), and every single node and the other adjacent pairs hold at qmax. CI samples q1, whose two adjacent pairs are the modes that the cell state of one limit state will join. That limit state, its regions and the fault stand on ``upset:build:fault_dice_first_minimum``.
      - ``tests/dice.test`` (every mark against the nominal run, a pair with one source reversed, the least pairs written through D and GATE), ``tests/spec.test`` (one polarity a node), ``tests/sample.test`` (sample-sampled-1, the sampled strikes of the DICE latch)
    * - V3
      - With central differences a search costs 2n + 1 decks an iteration plus its line search, so the latch's SSS and proof point and the DICE latch, added at the deck cost of step 5, would take CI to about 165 minutes on 2 cores.
