@@ -69,7 +69,7 @@ Each budget of the plan is given below beside what was measured on this machine,
      - ``tclsh tools/deck_benchmark.tcl -jobs 3`` (50 sample decks of amber_inv_1 and amber_nand2_1); the earlier figure from the same script on the code before the manifest
    * - sampling decks in CI
      - 200 Monte Carlo decks for each listed cell, SSS on the proof cells at 50 to 200 per scale, 200 signoff sampler runs
-     - 600 Monte Carlo decks (200 for each of amber_inv_1, amber_nand2_1 and amber_dlatch_1), 1250 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1 and 50 for amber_dlatch_1, with their Monte Carlo decks read from the cache), 1952 decks of the four worst-case point searches (1152) and their importance sampling (800), the gradient decks of the three sampled cells (40), 200 sampler runs in signoff
+     - 800 Monte Carlo decks (200 for each of amber_inv_1, amber_nand2_1, amber_dlatch_1 and the DICE latch's state q1), 1250 SSS decks (100 at each of five scales for amber_inv_1 and amber_nand2_1 and 50 for amber_dlatch_1, with their Monte Carlo decks read from the cache), 1952 decks of the four worst-case point searches (1152) and their importance sampling (800), the gradient decks of the four sampled cells (88), 200 sampler runs in signoff
      - the shipped spec's ``samples -mc 200 -sss_count 100 -mc_cells -sss_cells`` and ``search`` entries, run by ``bin/amber-upset run``
    * - Liberty stage
      - within the CI total

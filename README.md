@@ -365,7 +365,7 @@ The proof points are set where p is a few percent, so 200 Monte Carlo samples se
 | amber_nand2_1 Y b11 | 13.2 fC | 0.04 (8/200), 0.01742 .. 0.07729 | not estimated: 37 of 1000 refits were not estimated, the first with p above 1 (fit p = 0.022) | 14.25 fC, 0.5841 fC |
 | amber_dlatch_1 M q1 | 6.38 fC | 0.045 (9/200), 0.02078 .. 0.0837 | at 50 per scale: not estimated, 285 of 1000 refits were not estimated, the first with p above 1 (a = -1.768, b = 0.358, c = -0.02682) | 6.826 fC, 0.286 fC |
 
-The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of the main job of the CI run at commit 9d6269d (2 jobs, the shipped spec's 200 samples and 100 per scale, seed 1). At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on amber_inv_1 and amber_nand2_1. CI samples amber_inv_1, amber_nand2_1 and the latch (`samples -mc_cells`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). That run used the earlier spec's 0.5 ps step and fixed bracket, and it has not been repeated at the shipped settings. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
+The Monte Carlo figures came from the mc stage and the SSS figures from the sss stage of the main job of the CI run at commit 9d6269d (2 jobs, the shipped spec's 200 samples and 100 per scale, seed 1). At the cells' own Qspec (5 fC) no strike of the proof cells failed in 200 samples, which bounds p below 0.01828, and SSS found no failure at any scale up to 6 on amber_inv_1 and amber_nand2_1. CI samples amber_inv_1, amber_nand2_1, the latch and the DICE latch's state q1 (`samples -mc_cells` and `-mc_states`). The other three combinational cells were sampled the same way outside CI by `bin/amber-upset mc -cells amber_inv_4,amber_nor2_1,amber_buf_1 -jobs 4` (200 samples each, seed 1), where no strike failed either at its Qspec (5 fC, 20 fC for amber_inv_4). That run used the earlier spec's 0.5 ps step and fixed bracket, and it has not been repeated at the shipped settings. SSS is built for rare failures, and at a p of a few percent its fit over scales 2 to 6 does not hold at s = 1, so "not estimated" is the expected answer here. The time of one sample deck of each cell and the deck counts of CI are given in `doc/budgets.rst`.
 
 ### Storage cells under mismatch
 
