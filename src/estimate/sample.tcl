@@ -590,9 +590,7 @@ proc amber::sample::picked {spec stage names} {
 # of the spec, or those of the named cells. mc judges only the states of samples -mc_states of a
 # listed cell when a state is given.
 proc amber::sample::covers {spec stage names name kind {state {}}} {
-    set states [dict get $spec samples mc_states]
-    if {$stage eq "mc" && [llength $names] == 0 && $state ne {} && [dict exists $states $name]
-            && $state ni [dict get $states $name]} {
+    if {$state ne {} && [Unlisted $spec $stage $names $name $state]} {
         return 0
     }
     if {$name in [picked $spec $stage $names]} {
@@ -604,20 +602,23 @@ proc amber::sample::covers {spec stage names name kind {state {}}} {
     return [expr {[llength $names] == 0 || $name in $names}]
 }
 
+# Tell whether mc leaves out a state of a cell, one that samples -mc_states does not name
+# The named states hold only when no cells are named on the command line.
+proc amber::sample::Unlisted {spec stage names name state} {
+    set states [dict get $spec samples mc_states]
+    return [expr {$stage eq "mc" && [llength $names] == 0 && [dict exists $states $name]
+        && $state ni [dict get $states $name]}]
+}
+
 # Return the strikes of a plan that a sampling stage runs
 # A hold strike has no Qcrit below qmax to sample, so it is left out, and mc takes only the
 # states that samples -mc_states names of a listed cell, unless the cells are named.
 proc amber::sample::Sampled {spec command plan names} {
-    set states [dict get $spec samples mc_states]
     set result [dict create]
     dict for {name strikes} $plan {
         set kept {}
         foreach strike $strikes {
-            if {[dict get $strike expect] eq "hold"} {
-                continue
-            }
-            if {$command eq "mc" && [llength $names] == 0 && [dict exists $states $name]
-                    && [dict get $strike state] ni [dict get $states $name]} {
+            if {[dict get $strike expect] eq "hold" || [Unlisted $spec $command $names $name [dict get $strike state]]} {
                 continue
             }
             lappend kept $strike

@@ -44,13 +44,8 @@ proc amber::search::Holds {cells strike} {
     if {![dict exists $cells $name]} {
         return 0
     }
-    foreach entry [dict get $cells $name strikes] {
-        if {[dict get $entry state] eq [dict get $strike state]
-                && [lsort [dict get $entry nodes]] eq [lsort [dict get $strike nodes]]} {
-            return [expr {[dict get $entry expect] eq "hold"}]
-        }
-    }
-    return 0
+    set entry [amber::qcrit::listed [dict get $cells $name] [dict get $strike state] [dict get $strike nodes]]
+    return [expr {$entry ne {} && [dict get $entry expect] eq "hold"}]
 }
 
 # Check the search resolution and tolerance against a strike's Monte Carlo sigma

@@ -126,6 +126,17 @@ proc amber::qcrit::check_holds {expect holds records} {
     }
 }
 
+# Return the cell list's entry of a strike on some nodes in a state, or nothing
+proc amber::qcrit::listed {cell state nodes} {
+    set found {}
+    foreach entry [dict get $cell strikes] {
+        if {[dict get $entry state] eq $state && [lsort [dict get $entry nodes]] eq [lsort $nodes]} {
+            set found $entry
+        }
+    }
+    return $found
+}
+
 # Join the spec's strikes with the cell list
 # Returns a dict of cell name to a list of strikes with their expectation.
 proc amber::qcrit::plan {spec cells {only {}}} {
@@ -143,12 +154,7 @@ proc amber::qcrit::plan {spec cells {only {}}} {
         set cell [dict get $cells $name]
         set state [dict get $strike state]
         set nodes [dict get $strike nodes]
-        set listed {}
-        foreach entry [dict get $cell strikes] {
-            if {[dict get $entry state] eq $state && [lsort [dict get $entry nodes]] eq [lsort $nodes]} {
-                set listed $entry
-            }
-        }
+        set listed [listed $cell $state $nodes]
         if {$listed eq ""} {
             fail "$where: strike on [join $nodes +] in state $state is not in the cell list of $name"
         }
@@ -355,14 +361,8 @@ proc amber::qcrit::HoldReport {spec rows} {
             set header [format "%-14s %-6s %-5s %8s  %-22s %s" cell strike state "qmax fC" "extreme V" "end of window V"]
             lappend lines $header [string repeat - [string length $header]]
         }
-        set extreme {}
-        dict for {node level} [dict get $row extreme] {
-            lappend extreme "$node [Volts $level]"
-        }
-        set final {}
-        dict for {node level} [dict get $row final] {
-            lappend final "$node [Volts $level]"
-        }
+        set extreme [lmap {node level} [dict get $row extreme] {string cat $node " " [Volts $level]}]
+        set final [lmap {node level} [dict get $row final] {string cat $node " " [Volts $level]}]
         lappend lines [format "%-14s %-6s %-5s %8s  %-22s %s" [dict get $row cell] [dict get $row strike] [dict get $row state] \
             [amber::units::format_fc [dict get $spec cells [dict get $row cell] qmax]] [join $extreme ", "] [join $final ", "]]
     }
