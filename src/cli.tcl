@@ -342,8 +342,9 @@ proc amber::cli::main {argv} {
         set options [options $words]
         switch -- $command {
             run - qcrit - liberty - estimates {
-                foreach flag {-case -limit -seed -samples} {
-                    if {[dict exists $options $flag] && !($command eq "run" && $flag eq "-samples")} {
+                set refused [expr {$command eq "run" ? {-case -limit -seed} : {-case -limit -seed -samples}}]
+                foreach flag $refused {
+                    if {[dict exists $options $flag]} {
                         return -code error -errorcode {AMBER USAGE} "$flag does not apply to $command"
                     }
                 }

@@ -87,6 +87,15 @@ proc cli_in {copy args} {
     return [list [expr {$status ? [lindex [dict get $detail -errorcode] end] : 0}] $output]
 }
 
+test cli-17 {run takes -samples and refuses -seed, and qcrit, liberty and estimates refuse -samples, before any deck} -body {
+    set rows {}
+    foreach words {{run -seed 3} {qcrit -samples 50} {liberty -samples 50} {estimates -samples 50}} {
+        lassign [cli {*}$words] code output
+        lappend rows $code [lindex [split $output \n] 0]
+    }
+    list {*}$rows [dict get [amber::cli::options {-samples 200 -cells amber_dlatch_1}] -samples]
+} -result {2 {amber-upset: -seed does not apply to run} 2 {amber-upset: -samples does not apply to qcrit} 2 {amber-upset: -samples does not apply to liberty} 2 {amber-upset: -samples does not apply to estimates} 200}
+
 test cli-14 {wcp on a spec with no proof point and no cell to search exits 2 naming the spec, without a deck} -setup {
     set copy [file join /tmp amber-subset-[pid]]
     file delete -force $copy
