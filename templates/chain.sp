@@ -1,4 +1,4 @@
-* amber-upset timed path deck for amber_chain
+* amber-upset timed path deck for @DESIGN@
 *cell @CELLS@
 *models @MODELS_KIND@ @SECTION@
 *ngspice @NGSPICE@

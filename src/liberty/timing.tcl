@@ -17,13 +17,46 @@ namespace eval amber::timing {
     variable window 1e-9
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-    # Three inversions turn the edge at in over at out, and at q over at d
+    # Every timed path turns the edge at in over at out, and the register path at q over at d
     variable output_edge {rise fall fall rise}
-    variable stages {
-        stage1 amber_inv_1 {A in Y first}
-        stage2 amber_nand2_1 {A first B au_vpwr Y second}
-        stage3 amber_inv_4 {A second Y out}
+
+    # Stages of each timed path, the latch paths with GATE held high
+    variable paths {
+        chain {
+            stage1 amber_inv_1 {A in Y first}
+            stage2 amber_nand2_1 {A first B au_vpwr Y second}
+            stage3 amber_inv_4 {A second Y out}
+        }
+        dice {
+            stage1 amber_inv_1 {A in Y data}
+            stage2 amber_dice_1 {D data GATE au_vpwr Q out}
+        }
+        dlatch {
+            stage1 amber_inv_1 {A in Y data}
+            stage2 amber_dlatch_1 {D data GATE au_vpwr Q out}
+        }
     }
+
+    # Arrival of the edge at in after the opening edge of GATE in OpenSTA, well inside the open half period
+    variable latch_delay 1e-9
+
+    # Write check of a latch driven by a library cell: each event's edges of D and GATE, 1 ns apart,
+    # and the levels that D and Q must show 4.9 ns after the event starts
+    variable write_events {
+        open_rise {D rise} {D 1 Q 1}
+        open_fall {D fall} {D 0 Q 0}
+        closed_rise {GATE fall D rise} {D 1 Q 0}
+        opens_on_1 {GATE rise} {D 1 Q 1}
+        closed_fall {GATE fall D fall} {D 0 Q 1}
+        opens_on_0 {GATE rise} {D 0 Q 0}
+    }
+    variable write_start 1e-9
+    variable write_period 5e-9
+    variable write_spacing 1e-9
+    variable write_read 4.9e-9
+
+    # A level check needs no fine step, only edges that the step resolves
+    variable write_step 5e-12
 
     # The launch flip-flop's reset is driven so that its state can be written through its own inputs
     variable register_stages {
@@ -205,18 +238,52 @@ proc amber::timing::Libraries {libs design} {
     }
 }
 
-# Time the chain in OpenSTA
+# Split -path off the options of a run and return the path's name, its stages and the other options
+proc amber::timing::Path {arguments} {
+    variable paths
+    if {[llength $arguments] % 2 != 0} {
+        Fail "options must come in pairs, got '$arguments'"
+    }
+    set name chain
+    set rest {}
+    foreach {option value} $arguments {
+        if {$option eq "-path"} {
+            set name $value
+        } else {
+            lappend rest $option $value
+        }
+    }
+    if {![dict exists $paths $name]} {
+        Fail "unknown timed path '$name', expected [join [dict keys $paths] { or }]"
+    }
+    return [list $name [dict get $paths $name] $rest]
+}
+
+# Return the design name of a timed path
+proc amber::timing::Design {name} {
+    return [expr {$name eq "chain" ? "amber_chain" : "amber_${name}_path"}]
+}
+
+# Time a path in OpenSTA, the chain unless -path names another
 # Returns a dict: rise and fall delays in seconds from an edge at in to the arrival at out.
 proc amber::timing::sta {libs args} {
-    set options [Options $args]
-    Libraries $libs chain
+    variable latch_delay
+    lassign [Path $args] name stages arguments
+    set options [Options $arguments]
+    Libraries $libs [expr {$name eq "chain" ? "chain" : "$name path"}]
 
     # Pass the settings in the library units of ns and pF
     set settings [dict create \
         AMBER_LIBERTY $libs \
         AMBER_TRANSITION [format %.6g [expr {[dict get $options -transition] * 1e9}]] \
         AMBER_LOAD [format %.6g [expr {[dict get $options -load] * 1e12}]]]
-    lassign [Run time_chain.tcl $settings] text status
+    set script time_chain.tcl
+    if {$name ne "chain"} {
+        set script time_latch_path.tcl
+        dict set settings AMBER_DESIGN [Design $name]
+        dict set settings AMBER_DELAY [format %.6g [expr {$latch_delay * 1e9}]]
+    }
+    lassign [Run $script $settings] text status
     return [parse $text $status]
 }
 
@@ -310,14 +377,14 @@ proc amber::timing::Common {spec models} {
         [dict create TSTEP [amber::deck::number [dict get $spec liberty timestep]]]]
 }
 
-# Write the ngspice deck of the chain and return its pool job
+# Write the ngspice deck of a timed path, the chain unless -path names another, and return its pool job
 # models is what amber::deck::models returns.
 proc amber::timing::chain_deck {spec models header args} {
     variable settle
     variable window
-    variable stages
     variable output_edge
-    set options [Options $args]
+    lassign [Path $args] name stages arguments
+    set options [Options $arguments]
     set vdd [dict get $spec corner supply]
     set cells [amber::cells::load]
 
@@ -338,14 +405,16 @@ proc amber::timing::chain_deck {spec models header args} {
             [expr {[amber::header::threshold $header output [dict get $output_edge $edge]] * $vdd}]]
     }
 
+    set design [Design $name]
     set text [amber::deck::fill chain.sp [dict merge $values [Common $spec $models] [dict create \
+        DESIGN $design \
         CELLS [join $names] \
         NETLISTS [join $netlists \n] \
         STAGES [join $instances \n] \
         LOAD [amber::deck::number [dict get $options -load]] \
         SETTLE [amber::deck::number $settle] \
         TSTOP [amber::deck::number [expr {$settle + $length + $window}]]]]]
-    return [dict create deck $text label amber_chain records {path} \
+    return [dict create deck $text label $design records {path} \
         check amber::timing::check_records]
 }
 
@@ -550,4 +619,166 @@ proc amber::timing::nearer {sta spice} {
         Fail [join $failures \n]
     }
     return $result
+}
+
+# Write the deck of a latch whose D a library cell drives, and return its pool job
+# The driver's input moves D and a source moves GATE through the events of write_events, from GATE
+# high and D low. -mismatch is a dict of cell name to what amber::deck::netlist_text takes.
+proc amber::timing::write_deck {spec models header driver latch args} {
+    variable write_events
+    variable write_start
+    variable write_period
+    variable write_spacing
+    variable write_read
+    variable write_step
+    set options [dict create -transition 50e-12 -load 5e-15 -mismatch {}]
+    if {[llength $args] % 2 != 0} {
+        Fail "options must come in pairs, got '$args'"
+    }
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            Fail "unknown option '$name', expected -transition, -load or -mismatch"
+        }
+        dict set options $name [expr {$name eq "-mismatch" ? $value : [Positive $name $value]}]
+    }
+    set vdd [dict get $spec corner supply]
+    set cells [amber::cells::load]
+
+    # Find the driver's input level that gives each level of D
+    if {![dict exists $cells $driver]} {
+        Fail "cell $driver is not in the cell list"
+    }
+    set drive [dict get $cells $driver]
+    if {[llength [dict get $drive inputs]] != 1 || [dict size [dict get $drive functions]] != 1} {
+        Fail "$driver is not a cell of one input and one output"
+    }
+    set input [lindex [dict get $drive inputs] 0]
+    set output [lindex [dict keys [dict get $drive functions]] 0]
+    set inverting [expr {[amber::cells::evaluate $drive $output [list $input 0]] == 1}]
+
+    # Place the driver and the latch
+    lassign [Place $cells [list driver $driver [list $input in $output data] \
+        latch $latch {D data GATE gate Q q}]] names netlists instances
+    set netlists {}
+    foreach name $names {
+        set mismatch [expr {[dict exists $options -mismatch $name] ? [dict get $options -mismatch $name] : {}}]
+        lappend netlists [amber::deck::netlist_text [dict get $cells $name] $mismatch]
+    }
+
+    # Schedule the edges and the reads of every event
+    set edges {D {} GATE {}}
+    set reads {}
+    set start $write_start
+    foreach {event moves levels} $write_events {
+        set time $start
+        foreach {pin edge} $moves {
+            if {$pin eq "D" && $inverting} {
+                set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+            }
+            dict lappend edges $pin [list $time $edge]
+            set time [expr {$time + $write_spacing}]
+        }
+        set at [amber::deck::number [expr {$start + $write_read}]]
+        lappend reads "meas tran au_vd find v(data) at=$at" "meas tran au_vq find v(q) at=$at" \
+            "echo level $event = \$&au_vd \$&au_vq"
+        set start [expr {$start + $write_period}]
+    }
+    set transition [dict get $options -transition]
+    lassign [Train $header $transition $vdd [dict get $edges D]] input_wave
+    lassign [Train $header $transition $vdd [dict get $edges GATE]] gate_wave
+
+    set text [amber::deck::fill latch_write.sp [dict merge [amber::deck::corner_fields $spec $models] [dict create \
+        DRIVER $driver \
+        LATCH $latch \
+        CELLS [join $names] \
+        NETLISTS [join $netlists \n] \
+        STAGES [join $instances \n] \
+        INPUT_WAVE $input_wave \
+        GATE_WAVE $gate_wave \
+        LOAD [amber::deck::number [dict get $options -load]] \
+        TSTEP [amber::deck::number $write_step] \
+        TSTOP [amber::deck::number [expr {$start}]] \
+        READS [join $reads \n] \
+        COUNT [expr {[llength $write_events] / 3}]]]]
+    return [dict create deck $text label "$driver into $latch" records {level} \
+        check amber::timing::check_levels]
+}
+
+# Return the names of the write check's events
+proc amber::timing::WriteEvents {} {
+    variable write_events
+    return [lmap {event moves levels} $write_events {set event}]
+}
+
+# Refuse level records that miss, repeat or garble an event of the write check
+proc amber::timing::check_levels {records} {
+    variable number
+    set events [WriteEvents]
+    set seen {}
+    foreach record $records {
+        lassign $record kind keys values
+        if {$kind ne "level" || [llength $record] != 3 || [llength $keys] != 1
+                || [lindex $keys 0] ni $events || [llength $values] != 2} {
+            Fail "'$record' is not a level record of a write event"
+        }
+        set event [lindex $keys 0]
+        if {[dict exists $seen $event]} {
+            Fail "the levels of $event are printed twice"
+        }
+        foreach value $values {
+            if {![regexp "^${number}\$" $value] || ![amber::units::finite $value]} {
+                Fail "the levels of $event read '$value', not a voltage"
+            }
+        }
+        dict set seen $event 1
+    }
+    foreach event $events {
+        if {![dict exists $seen $event]} {
+            Fail "no levels of $event were printed"
+        }
+    }
+}
+
+# Read the levels of a write check's pool result
+# Returns a dict by event of D and Q in volts.
+proc amber::timing::write_levels {entry} {
+    set records [amber::pool::records $entry level]
+    set levels {}
+    foreach event [WriteEvents] {
+        if {![dict exists $records [list $event]]} {
+            Fail "the result [dict get $entry key] has no levels of $event"
+        }
+        lassign [dict get $records [list $event]] data q
+        dict set levels $event [dict create D [amber::pool::value $data] Q [amber::pool::value $q]]
+    }
+    return $levels
+}
+
+# Judge the levels of a write check against each event's D and Q within 10% of the supply
+# Returns one line for each event that misses, none when the latch was written every time.
+proc amber::timing::write_misses {levels vdd} {
+    variable write_events
+    variable number
+    set misses {}
+    foreach {event moves wanted} $write_events {
+        if {[catch {dict get $levels $event} read]} {
+            Fail "the levels of $event are missing"
+        }
+        set wrong {}
+        foreach pin {D Q} {
+            if {[catch {dict get $read $pin} value] || ![regexp "^${number}\$" $value]
+                    || ![amber::units::finite $value]} {
+                Fail "the $pin level of $event is not a voltage"
+            }
+            set target [expr {[dict get $wanted $pin] * $vdd}]
+            if {abs($value - $target) > 0.1 * $vdd} {
+                lappend wrong [format "%s at %.3f V" $pin $value]
+            }
+        }
+        if {[llength $wrong] > 0} {
+            lappend misses [format "%s: %s, where D must be at %.3g V and Q at %.3g V" $event [join $wrong {, }] \
+                [expr {[dict get $wanted D] * $vdd}] [expr {[dict get $wanted Q] * $vdd}]]
+        }
+    }
+    return $misses
 }
