@@ -177,3 +177,8 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - The search resolution is refined as the walk moves out, to 0.05 times the tolerance times the slope reached, so that a grid step stays below a tenth of the merit fall that the tolerance stands for, down to a floor of one unit in the sixth digit of Qspec. The axis starts reach twice the linear distance at the origin when that is farther than ``-reach``. CI carries a storage proof point at a few percent (amber_dlatch_1 M q1 at 6.38 fC) and SSS of the latch at 50 a scale. A sample that loses its state reads ``lost`` and counts as a failure apart, and a deck that fails in ngspice is never counted. A step along the boundary lowers the merit by only half its squared length, which no grid above the floor resolves that far out, so a walk whose step no halving accepts has converged on the beta rule when its point lies within the tolerance of the boundary, its linearised gain in beta is at most the tolerance, and its grid meets the rule there. With it the six starts of the latch's M q1 at 5 fC all converged, to beta 10.642 within 0.0006 of each other (a probe of that search at commit 88d1116 outside CI, 2482 evaluations, 346 s on 6 jobs). ``samples -wcp_cells`` and ``-cells`` name the cells whose strikes are searched at their own Qspec, and a deck that fails in ngspice ends one walk instead of the stage. In the reference run ten of the twelve strikes of the latch and the flip-flop converged at 5 fC, at 10.6 to 36.8 sigma. The flip-flop's S l0 and M h1 walked along the boundary to the iteration limit at 20.0 and 15.2 sigma with a linearised gain still above the tolerance, and stay in the table of estimates with that reason and distance.
      - ``tests/wcp.test`` (a plane at beta 10 in 14 variables on a grid 100 times coarser than the rule: converged with the rule, not estimated without it; the rule by hand just past and just inside its limit; the beta rule at its three limits and a bowl at beta 10 in 14 variables where two starts end on it, wcp-beta-1 and -2; a start without a value, wcp-undefined-1), ``tests/search.test`` (search-resolution-1, search-subset-1, search-limits-4, the four proof points), ``tests/estimates.test`` (estimates-2.4, -3.4), ``tests/lost.test``
+   * - V4
+     - amber_dice_1 fed D straight into its ring's transmission gates, so x1 drivers stalled D near 0.5 V and never wrote it.
+     - high
+     - D is buffered inside the cell by two 1.0/2.0 um inverters.
+     - ``tests/drive.test``

@@ -59,10 +59,10 @@ test cells-shipped-2 {ports follow the kit order of inputs, rails and outputs} -
     lmap name [dict keys $cells] {dict get $cells $name ports}
 } -result {{A VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y} {D GATE VGND VNB VPB VPWR Q} {CLK D RESET_B VGND VNB VPB VPWR Q} {D GATE VGND VNB VPB VPWR Q}}
 
-test cells-shipped-3 {device counts are 2, 8, 4, 4, 4, 14, 26 and 24} -body {
+test cells-shipped-3 {device counts are 2, 8, 4, 4, 4, 14, 26 and 26} -body {
     set cells [amber::cells::load]
     lmap name [dict keys $cells] {llength [dict get $cells $name devices]}
-} -result {2 8 4 4 4 14 26 24}
+} -result {2 8 4 4 4 14 26 26}
 
 test cells-shipped-4 {device counts agree with a count of instance lines by Python} -body {
     set cells [amber::cells::load]

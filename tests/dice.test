@@ -28,7 +28,7 @@ proc nominal_rows {} {
 
 puts "dice.test: the netlist and the cell list"
 
-test dice-netlist-1 {each loop node is pulled up by the node before it and down by the node after it, the gates write D and its inverse, and Q inverts X2} -body {
+test dice-netlist-1 {each loop node is pulled up by the node before it and down by the node after it, the gates write D buffered and inverted, and Q inverts X2} -body {
     set found {}
     foreach device [dict get $dice devices] {
         lassign [dict get $device pins] drain gate source
@@ -37,21 +37,21 @@ test dice-netlist-1 {each loop node is pulled up by the node before it and down 
     }
     set missing {}
     set ring {X1 X2 X3 X4}
-    foreach node $ring before [list X4 X1 X2 X3] after [list X2 X3 X4 X1] data {D DB D DB} {
+    foreach node $ring before [list X4 X1 X2 X3] after [list X2 X3 X4 X1] data {DP DN DP DN} {
         foreach wanted [list [list p $node $before VPWR] [list n $node $after VGND] [list n $data GP $node] [list p $data GN $node]] {
             if {$wanted ni $found} {
                 lappend missing $wanted
             }
         }
     }
-    foreach wanted {{n GN GATE VGND} {p GN GATE VPWR} {n GP GN VGND} {p GP GN VPWR} {n DB D VGND} {p DB D VPWR} {n Q X2 VGND} {p Q X2 VPWR}} {
+    foreach wanted {{n GN GATE VGND} {p GN GATE VPWR} {n GP GN VGND} {p GP GN VPWR} {n DN D VGND} {p DN D VPWR} {n DP DN VGND} {p DP DN VPWR} {n Q X2 VGND} {p Q X2 VPWR}} {
         if {$wanted ni $found} {
             lappend missing $wanted
         }
     }
     set types [lsort -unique [lmap device [dict get $dice devices] {dict get $device model}]]
     list [llength $found] $missing $types [dict get $dice ports]
-} -result {24 {} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {D GATE VGND VNB VPB VPWR Q}}
+} -result {26 {} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {D GATE VGND VNB VPB VPWR Q}}
 
 test dice-list-1 {both states list every single node and every pair once, with D opposite to Q and GATE low} -body {
     set rows {}

@@ -37,11 +37,13 @@ proc write_results {name jobs} {
     return [amber::pool::run $jobs -cache $dir/cache -runs $dir/runs]
 }
 
-# Return the largest distance of D from its wanted rail over the events of a write check
+# Return the largest distance of D or Q from its wanted rail over the events of a write check
 proc farthest {levels} {
     set largest 0.0
     foreach {event moves wanted} $::amber::timing::write_events {
-        set largest [expr {max($largest, abs([dict get $levels $event D] - [dict get $wanted D] * $::vdd))}]
+        foreach pin {D Q} {
+            set largest [expr {max($largest, abs([dict get $levels $event $pin] - [dict get $wanted $pin] * $::vdd))}]
+        }
     }
     return $largest
 }
@@ -182,7 +184,7 @@ test drive-mismatch-1 {amber_inv_1 writes amber_dice_1 in each of 100 local-mism
         }
         incr index
     }
-    puts "  [expr {100 - [llength $found] / 2}] of 100 samples written, D at most [format %.3f [lindex $worst 0]] V from its rail (sample [lindex $worst 1])"
+    puts "  [expr {100 - [llength $found] / 2}] of 100 samples written, D and Q at most [format %.4f [lindex $worst 0]] V from their rails (sample [lindex $worst 1])"
     listed_misses drive_mismatch $found
 } -result {{} {}}
 

@@ -109,7 +109,7 @@ A storage cell also names its loops (`loop master {M MB}`) and its phases, each 
 | Cell | Devices | Sizes (W/L in um) |
 |---|---|---|
 | amber_dlatch_1 | 14 | GATE inverters 0.42/0.15 and 0.64/0.15; D transmission gate and feedback transmission gate 0.42/0.15; forward inverter M to MB 0.42/0.15 and 0.64/0.15; feedback inverter 0.42/0.15 both; output inverter 0.65/0.15 and 1.0/0.15 |
-| amber_dice_1 | 24 | GATE inverters and the D inverter 0.42/0.15 and 0.64/0.15; the four transmission gates and the eight loop devices 0.42/0.15; output inverter 0.65/0.15 and 1.0/0.15 (see DICE latch) |
+| amber_dice_1 | 26 | GATE inverters 0.42/0.15 and 0.64/0.15; the two D inverters 1.0/0.15 and 2.0/0.15; the four transmission gates and the eight loop devices 0.42/0.15; output inverter 0.65/0.15 and 1.0/0.15 (see DICE latch) |
 | amber_dfrtp_1 | 26 | CLK inverters 0.42/0.15 and 0.64/0.15; the four transmission gates 0.42/0.15; the NAND2 of M and RESET_B and of SN and RESET_B 0.42/0.15; master feedback inverter 0.42/0.15; slave forward inverter S to SN 0.42/0.15 and 0.64/0.15; output inverter 0.65/0.15 and 1.0/0.15 |
 
 The latch passes D to M while GATE is high, MB is the inverse of M, and a feedback inverter and a transmission gate close the loop while GATE is low, so Q = !MB follows M. In the flip-flop the master passes D to M while CLK is low, and MB = !(M & RESET_B). The slave passes MB to S while CLK is high and closes through SN = !S and !(SN & RESET_B) while CLK is low. Q = !S, so Q takes D at the rising edge, and RESET_B low forces MB and S high and Q low in either phase.
@@ -224,7 +224,7 @@ The lowest Qcrit of each storage loop is a sink on the transmission-gate node at
 
 ## DICE latch
 
-The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port order) stores one bit on four loop nodes X1 to X4 in a ring. Each node Xi is pulled up by a pfet whose gate is the node before it and pulled down by an nfet whose gate is the node after it, with X4 before X1. X1 and X3 hold one level and X2 and X4 the other, so each node is restored by devices that two other nodes drive, and no single node can turn off its own restoring device. While GATE is high, four transmission gates write D into X1 and X3 and its inverse DB into X2 and X4. Q is an inverter of X2, so Q = D with X1 = X3 = D, and Q follows D while GATE is high. With GATE low the ring holds the bit. Every nfet has its bulk on VNB and every pfet on VPB.
+The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port order) stores one bit on four loop nodes X1 to X4 in a ring. Each node Xi is pulled up by a pfet whose gate is the node before it and pulled down by an nfet whose gate is the node after it, with X4 before X1. X1 and X3 hold one level and X2 and X4 the other, so each node is restored by devices that two other nodes drive, and no single node can turn off its own restoring device. D is buffered inside the cell: an inverter makes DN = !D and a second one DP = D. While GATE is high, four transmission gates write DP into X1 and X3 and DN into X2 and X4. Q is an inverter of X2, so Q = D with X1 = X3 = D, and Q follows D while GATE is high. With GATE low the ring holds the bit. Every nfet has its bulk on VNB and every pfet on VPB.
 
 | Device | Type | Drain | Gate | Source | W/L (um) | Part |
 |---|---|---|---|---|---|---|
@@ -232,16 +232,16 @@ The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port 
 | XMP0 | pfet | GN | GATE | VPWR | 0.64/0.15 | GATE inverter |
 | XMN1 | nfet | GP | GN | VGND | 0.42/0.15 | second GATE inverter, GP = GATE |
 | XMP1 | pfet | GP | GN | VPWR | 0.64/0.15 | second GATE inverter |
-| XMN2 | nfet | DB | D | VGND | 0.42/0.15 | D inverter, DB = !D |
-| XMP2 | pfet | DB | D | VPWR | 0.64/0.15 | D inverter |
-| XMN3 | nfet | D | GP | X1 | 0.42/0.15 | transmission gate D to X1 |
-| XMP3 | pfet | D | GN | X1 | 0.42/0.15 | transmission gate D to X1 |
-| XMN4 | nfet | DB | GP | X2 | 0.42/0.15 | transmission gate DB to X2 |
-| XMP4 | pfet | DB | GN | X2 | 0.42/0.15 | transmission gate DB to X2 |
-| XMN5 | nfet | D | GP | X3 | 0.42/0.15 | transmission gate D to X3 |
-| XMP5 | pfet | D | GN | X3 | 0.42/0.15 | transmission gate D to X3 |
-| XMN6 | nfet | DB | GP | X4 | 0.42/0.15 | transmission gate DB to X4 |
-| XMP6 | pfet | DB | GN | X4 | 0.42/0.15 | transmission gate DB to X4 |
+| XMN2 | nfet | DN | D | VGND | 1.0/0.15 | D inverter, DN = !D |
+| XMP2 | pfet | DN | D | VPWR | 2.0/0.15 | D inverter |
+| XMN3 | nfet | DP | GP | X1 | 0.42/0.15 | transmission gate DP to X1 |
+| XMP3 | pfet | DP | GN | X1 | 0.42/0.15 | transmission gate DP to X1 |
+| XMN4 | nfet | DN | GP | X2 | 0.42/0.15 | transmission gate DN to X2 |
+| XMP4 | pfet | DN | GN | X2 | 0.42/0.15 | transmission gate DN to X2 |
+| XMN5 | nfet | DP | GP | X3 | 0.42/0.15 | transmission gate DP to X3 |
+| XMP5 | pfet | DP | GN | X3 | 0.42/0.15 | transmission gate DP to X3 |
+| XMN6 | nfet | DN | GP | X4 | 0.42/0.15 | transmission gate DN to X4 |
+| XMP6 | pfet | DN | GN | X4 | 0.42/0.15 | transmission gate DN to X4 |
 | XMN7 | nfet | X1 | X2 | VGND | 0.42/0.15 | pull-down of X1 |
 | XMP7 | pfet | X1 | X4 | VPWR | 0.42/0.15 | pull-up of X1 |
 | XMN8 | nfet | X2 | X3 | VGND | 0.42/0.15 | pull-down of X2 |
@@ -252,8 +252,10 @@ The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port 
 | XMP10 | pfet | X4 | X3 | VPWR | 0.42/0.15 | pull-up of X4 |
 | XMN11 | nfet | Q | X2 | VGND | 0.65/0.15 | output inverter |
 | XMP11 | pfet | Q | X2 | VPWR | 1.0/0.15 | output inverter |
+| XMN12 | nfet | DP | DN | VGND | 1.0/0.15 | second D inverter, DP = D |
+| XMP12 | pfet | DP | DN | VPWR | 2.0/0.15 | second D inverter |
 
-The sizes follow the latch: its GATE inverters, its forward inverter for the D inverter, its 0.42 um transmission gates and feedback inverter for the gates and the ring, and its output inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 1000ps -qmax 60fC -resolution 0.02fC`. The window is twice the latch's, because at 500 ps the slow return of one pair strike read as a flip (see Replay in signoff). A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
+The GATE inverters, the 0.42 um transmission gates and ring devices and the output inverter follow the latch. The two D inverters are wide because a write overpowers the ring through the transmission gates: until X2 and X4 move, the restoring devices of the old state (XMN7 and XMN9 for a rising D) stay fully on and draw current from DP and DN. `tests/drive.test` holds the cell to being written from amber_inv_1 and amber_buf_1 (see Latches driven by library cells). D itself sees only the gates of the first inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 1000ps -qmax 60fC -resolution 0.02fC`. The window is twice the latch's, because at 500 ps the slow return of one pair strike read as a flip (see Replay in signoff). A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
 
 Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 4` under `taskset -c 0-3` at commit 0fc7066 (deck 09722f1bfced, ngspice-45, the shipped spec with the 1 ns window). The cell list marks each strike from the first such run at 500 ps (commit 69ccf72), and every mark holds at 1 ns.
 
