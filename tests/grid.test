@@ -124,6 +124,34 @@ test grid-bilinear-3 {a point one double outside the index or not a number fails
         [failure {amber::grid::bilinear $::hand_xs $::hand_ys $::hand_table abc 1e-15}]
 } -result {{{AMBER GRID} {input transition 7.000000000000002e-11 lies outside the index, which runs from 1e-11 to 7e-11}} {{AMBER GRID} {input transition 9.999999999999998e-12 lies outside the index, which runs from 1e-11 to 7e-11}} {{AMBER GRID} {load 6.0000000000000005e-15 lies outside the index, which runs from 0 to 6e-15}} {{AMBER GRID} {load -1e-30 lies outside the index, which runs from 0 to 6e-15}} {{AMBER GRID} {input transition "abc" is not a finite number}}}
 
+test grid-lookup-1 {lookup reads a table as bilinear inside and along its end intervals past both ends of both indexes, by hand} -body {
+    # Fractions t along x and u along y from the nearest end interval, corners in ps
+    # (6e-11, 3e-15)   inside the last intervals                                         35.4375
+    # (9e-11, 8e-15)   t 1.5 u 1.5 on {15 21 / 26 35}, columns 1 and 2: -0.5*39 + 1.5*60.5 = 71.25
+    # (5e-12, -1e-15)  t -0.25 u -0.5 on {10 14 / 15 21}: 1.25*8 - 0.25*12           = 7
+    # (9e-11, 1e-15)   t 1.5 u 0.5 on {15 21 / 26 35}: -0.5*18 + 1.5*30.5               = 36.75
+    # (2e-11, 7e-15)   t 0.5 u 1.25 on {14 23 / 21 33}: 0.5*25.25 + 0.5*36               = 30.625
+    set results {}
+    foreach {x y expected} {6e-11 3e-15 35.4375e-12 9e-11 8e-15 71.25e-12 5e-12 -1e-15 7e-12
+            9e-11 1e-15 36.75e-12 2e-11 7e-15 30.625e-12} {
+        set value [amber::grid::lookup $::hand_xs $::hand_ys $::hand_table $x $y]
+        puts "  ($x, $y): $value, by hand $expected"
+        lappend results [near $value $expected 1e-12]
+    }
+    set results
+} -result {1 1 1 1 1}
+
+test grid-lookup-2 {linear reads a one-axis table inside, in its last interval and past both ends, by hand, and refuses a garbled one} -body {
+    set values {10e-12 14e-12 23e-12}
+    list [lmap x {2e-11 5e-11 9e-11 0.0} expected {12e-12 18.5e-12 27.5e-12 8e-12} {
+            near [amber::grid::linear $::hand_xs $values $x] $expected 1e-12
+        }] \
+        [lindex [failure {amber::grid::linear $::hand_xs {10e-12 14e-12} 2e-11}] 1] \
+        [lindex [failure {amber::grid::linear $::hand_xs {10e-12 14e-12 NaN} 2e-11}] 1] \
+        [lindex [failure {amber::grid::linear $::hand_xs $values abc}] 1] \
+        [lindex [failure {amber::grid::lookup $::hand_xs $::hand_ys $::hand_table 2e-11 Inf}] 1]
+} -result {{1 1 1 1} {2 values for an index of 3} {table entry is not a finite number: NaN} {index "abc" is not a finite number} {load "Inf" is not a finite number}}
+
 test grid-bilinear-4 {a table one row short, a row one entry short or a non-finite entry fails} -body {
     set short [lrange $::hand_table 0 1]
     set narrow [lreplace $::hand_table 1 1 {15e-12 21e-12}]

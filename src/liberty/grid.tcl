@@ -150,6 +150,47 @@ proc amber::grid::bilinear {xs ys table x y} {
     return [Interpolate $xs $ys $table $x $y]
 }
 
+# Return the end interval of an index nearest a value and the fraction along it, past 0 or 1 outside the index
+proc amber::grid::Reach {name index value} {
+    if {![amber::units::finite $value]} {
+        Fail "$name \"$value\" is not a finite number"
+    }
+    set interval 0
+    while {$interval < [llength $index] - 2 && $value >= [lindex $index $interval+1]} {
+        incr interval
+    }
+    set low [lindex $index $interval]
+    set high [lindex $index $interval+1]
+    return [list $interval [expr {($value - $low) / (double($high) - $low)}]]
+}
+
+# Return the value of TABLE at X and Y as a table_lookup reader takes it, bilinear inside the
+# index and extended linearly along the end intervals outside it
+proc amber::grid::lookup {xs ys table x y} {
+    CheckTable $xs $ys $table
+    lassign [Reach "input transition" $xs $x] row t
+    lassign [Reach load $ys $y] column u
+    set low [lindex $table $row]
+    set high [lindex $table $row+1]
+    return [expr {(1 - $t) * ((1 - $u) * [lindex $low $column] + $u * [lindex $low $column+1])
+        + $t * ((1 - $u) * [lindex $high $column] + $u * [lindex $high $column+1])}]
+}
+
+# Return the value of a one-axis table at X, linear inside the index and along its end intervals outside it
+proc amber::grid::linear {xs values x} {
+    check_axis index $xs transition
+    if {[Length values $values] != [llength $xs]} {
+        Fail "[llength $values] values for an index of [llength $xs]"
+    }
+    foreach value $values {
+        if {![amber::units::finite $value]} {
+            Fail "table entry is not a finite number: $value"
+        }
+    }
+    lassign [Reach index $xs $x] interval t
+    return [expr {(1 - $t) * [lindex $values $interval] + $t * [lindex $values $interval+1]}]
+}
+
 # Return the rounded midpoints of the intervals of an index
 proc amber::grid::Middles {name index} {
     set middles {}

@@ -406,3 +406,73 @@ proc amber::constraints::characterise {spec models header cells args} {
     }
     return $result
 }
+
+# Return the transitions of an axis that neither its grid nor a halving of its intervals holds
+# Returns the midpoints of the first and last intervals with the last transition, and the points a third
+# along the first interval and two thirds along the last.
+proc amber::constraints::Unseen {axis last} {
+    if {[llength $axis] < 2} {
+        Fail "an axis of [llength $axis] transitions has no interval"
+    }
+    lassign [lrange $axis 0 1] first second
+    lassign [lrange $axis end-1 end] before end
+    set middles [lsort -real -unique [list [amber::deck::number [expr {($first + $second) / 2.0}]] \
+        [amber::deck::number [expr {($before + $end) / 2.0}]] [amber::deck::number $last]]]
+    set thirds [lsort -real -unique [list [amber::deck::number [expr {$first + ($second - $first) / 3.0}]] \
+        [amber::deck::number [expr {$before + 2.0 * ($end - $before) / 3.0}]]]]
+    return [list $middles $thirds]
+}
+
+# Return the points of a table that its grid never held, for a check against direct runs
+# A one-axis table of a pulse width takes its points along xs alone. A point whose every
+# coordinate is a grid transition is left out.
+proc amber::constraints::unseen {last xs {ys {}}} {
+    lassign [Unseen $xs $last] xmiddles xthirds
+    if {[llength $ys] == 0} {
+        return [lmap x [lsort -real -unique [concat $xmiddles $xthirds]] {
+            if {[lsearch -exact -real $xs $x] >= 0} continue
+            set x
+        }]
+    }
+    lassign [Unseen $ys $last] ymiddles ythirds
+    set points {}
+    foreach {xvalues yvalues} [list $xmiddles $ymiddles $xthirds $ythirds] {
+        foreach x $xvalues {
+            foreach y $yvalues {
+                if {[lsearch -exact -real $xs $x] >= 0 && [lsearch -exact -real $ys $y] >= 0} {
+                    continue
+                }
+                if {[list $x $y] ni $points} {
+                    lappend points [list $x $y]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Compare a table with direct values at points, each within the larger of a share of the direct value and an absolute bound
+# A table is read as a table_lookup reader takes it, linearly past its ends. points are {x y} pairs, or
+# single transitions for a one-axis table. Returns one dict for each point with the table and direct
+# values, the error of the table and its bound, and whether it misses.
+proc amber::constraints::compare {xs ys table points direct relative absolute} {
+    if {[llength $points] != [llength $direct]} {
+        Fail "[llength $points] points but [llength $direct] direct values"
+    }
+    set rows {}
+    foreach point $points value $direct {
+        if {![amber::units::finite $value]} {
+            Fail "the direct value at $point is not a finite number: $value"
+        }
+        if {[llength $ys] == 0} {
+            set read [amber::grid::linear $xs $table $point]
+        } else {
+            set read [amber::grid::lookup $xs $ys $table {*}$point]
+        }
+        set error [expr {$read - $value}]
+        set bound [expr {max($relative * abs($value), $absolute)}]
+        lappend rows [dict create point $point table $read direct $value error $error bound $bound \
+            miss [expr {abs($error) > $bound}]]
+    }
+    return $rows
+}
