@@ -182,3 +182,8 @@ The findings below came from the design review of the plan and from a second rev
      - high
      - D is buffered inside the cell by two 1.0/2.0 um inverters.
      - ``tests/drive.test``
+   * - V5
+     - Constraint tables stopped at 500 ps on 3 x 3 grids and missed 5% or 2 ps off them; D of amber_dfrtp_1 was measured with RESET_B asserted.
+     - high
+     - Refined grids reach 1.5 ns; D takes CLK low, RESET_B high.
+     - ``tests/unseen.test``

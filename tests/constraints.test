@@ -142,14 +142,15 @@ DIR/cells.tcl:13: constraint and pulse entries belong to a cell with a register 
 
 puts "constraints.test: deck text"
 
-test constraints-deck-1 {a setup deck bisects from -400 ps to 400 ps in 11 steps of a 0.5 ps resolution, and states its criterion} -body {
+test constraints-deck-1 {a setup deck at 10 ps bisects over 400 ps and half its 16.7 ps ramp on either side in 11 steps of a 0.5 ps resolution, with a 5 ps largest step and each run ending 500 ps after its later ramp, and states its criterion} -body {
     set deck [dict get [amber::constraints::deck $spec $models $header [dict get $cells amber_dfrtp_1] \
         [entry_of amber_dfrtp_1 setup_rising D rise] {{1e-11 1e-11}}] deck]
     list [regexp -line {^\*criterion least separation at which Q takes 1 with its delay at most 10% above that at the longest$} $deck] \
-        [regexp -line {^let au_lo = -4e-10$} $deck] [regexp -line {^let au_hi = 4e-10$} $deck] [regexp -line {^repeat 11$} $deck] \
+        [regexp -line {^let au_lo = -4\.08333e-10$} $deck] [regexp -line {^let au_hi = 4\.08333e-10$} $deck] [regexp -line {^repeat 11$} $deck] \
         [regexp -all -line {^  let au_t = \S+ - au_sep$} $deck] \
+        [regexp -all -line {^  tran 1e-12 \$&au_run 0 5e-12$} $deck] [regexp -all -line {^  let au_stop = au_stop \+ 5e-10$} $deck] \
         [regexp -line {^    meas tran au_delay trig v\(CLK\) val=0\.9 rise=1 targ v\(Q\) val=0\.9 rise=1$} $deck]
-} -result {1 1 1 1 3 1}
+} -result {1 1 1 1 3 3 3 1}
 
 test constraints-deck-2 {a pulse deck moves the second edge of a series source, and a removal deck judges Q's level from the first edge} -body {
     set pulse [dict get [amber::constraints::deck $spec $models $header [dict get $cells amber_dfrtp_1] \
@@ -170,7 +171,7 @@ test constraints-deck-3 {a deck with no point, a point given twice or a replay w
         [failure {amber::constraints::deck $spec $models $header $cell $entry {{1e-11 1e-11}} -separations {{2e-11 2e-11} 1e-11}}]
 } -result {{{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: no point to run}} {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: point 1e-11 1e-11 is given twice}} {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: no separation to replay at point 1e-11 1e-11}}}
 
-test constraints-deck-4 {a pulse bracket reaches 400 ps past the separation at which a 10 ps or a 500 ps pulse first reaches its far rail} -body {
+test constraints-deck-4 {a pulse bracket reaches 400 ps past the separation at which a 10 ps or a 500 ps pulse first reaches its far rail, and a setup bracket 400 ps past half the longer ramp} -body {
     set cell [dict get $cells amber_dfrtp_1]
     set pulse [dict get [amber::constraints::deck $spec $models $header $cell \
         [entry_of amber_dfrtp_1 pulse CLK low] {{1e-11 1e-11} {5e-10 5e-10}}] deck]
@@ -178,7 +179,57 @@ test constraints-deck-4 {a pulse bracket reaches 400 ps past the separation at w
         [entry_of amber_dfrtp_1 setup_rising D rise] {{5e-10 5e-10}}] deck]
     list [regexp -all -inline -line {^let au_hi = \S+$} $pulse] [regexp -all -inline -line {^repeat \d+$} $pulse] \
         [regexp -all -inline -line {^let au_hi = \S+$} $setup]
-} -result {{{let au_hi = 4.16667e-10} {let au_hi = 1.23333e-09}} {{repeat 10} {repeat 12}} {{let au_hi = 4e-10}}}
+} -result {{{let au_hi = 4.16667e-10} {let au_hi = 1.23333e-09}} {{repeat 10} {repeat 12}} {{let au_hi = 8.16667e-10}}}
+
+test constraints-deck-5 {a bracket that a midpoint test found runs its top for the reference, then both of its ends, and halves within it; one above the top fails} -body {
+    set cell [dict get $cells amber_dfrtp_1]
+    set entry [entry_of amber_dfrtp_1 setup_rising D rise]
+    set deck [dict get [amber::constraints::deck $spec $models $header $cell $entry {{1e-11 1e-11} {7e-11 7e-11}} \
+        -brackets {{1e-11 1e-11} {8e-12 1.2e-11}}] deck]
+    list [regexp -all -line {^let au_sep = 4\.08333e-10$} $deck] [regexp -all -inline -line {^let au_(?:lo|hi) = \S+$} $deck] \
+        [regexp -all -inline -line {^repeat \d+$} $deck] [regexp -all -line {^let au_sep = au_hi$} $deck] \
+        [failure {amber::constraints::deck $spec $models $header $cell $entry {{1e-11 1e-11}} -brackets {{1e-11 1e-11} {8e-12 5e-10}}}]
+} -result {1 {{let au_lo = 8e-12} {let au_hi = 1.2e-11} {let au_lo = -4.58333e-10} {let au_hi = 4.58333e-10}} {{repeat 3} {repeat 11}} 1 {{AMBER CONSTRAINTS} {amber_dfrtp_1 setup_rising D rise against CLK: bracket 8e-12 .. 5e-10 at point 1e-11 1e-11 does not lie below the top 4.08333e-10}}}
+
+test constraints-window-1 {a table value stands for direct values within 5% of them or 2 ps, on either sign, by hand} -body {
+    # 100 ps: 100/1.05 and 100/0.95; 10 ps: 8 and 12 ps; 0: -2 and 2 ps; -30 ps: -32 and -28 ps; -100 ps: -100/0.95 and -100/1.05
+    lmap value {100e-12 10e-12 0.0 -30e-12 -100e-12} {
+        lmap bound [amber::constraints::window $value 0.05 2e-12] {format %.4f [expr {$bound * 1e12}]}
+    }
+} -result {{95.2381 105.2632} {8.0000 12.0000} {-2.0000 2.0000} {-32.0000 -28.0000} {-105.2632 -95.2381}}
+
+test constraints-chunks-1 {points go to decks of four, the last one short, or of a size given} -body {
+    list [amber::constraints::Chunks {a b c d e f g h i}] [amber::constraints::Chunks {a b c} 12] [amber::constraints::Chunks {}]
+} -result {{{a b c d} {e f g h} i} {{a b c}} {}}
+
+# Build a pulse width state of three transitions whose two midpoints missed their tests, with their bisected values
+proc pulse_state {first second} {
+    set state [dict create xs {1e-11 2e-11 4e-11} ys {} added {x 0 y 0} rounds 0 done 0 measured {} tested {}]
+    foreach x {1e-11 2e-11 4e-11} value {10e-12 20e-12 40e-12} {
+        dict set state measured [amber::constraints::key $x $x] $value
+    }
+    foreach x {1.5e-11 3e-11} value {15e-12 30e-12} direct [list $first $second] {
+        dict set state measured [amber::constraints::key $x $x] $direct
+        dict set state tested [amber::constraints::key $x $x] [dict create point $x value $value within 0]
+    }
+    return $state
+}
+
+test constraints-split-1 {the worst missed midpoint is the larger error over its bound in either order, a midpoint within its bound is no miss, and each miss splits its interval} -body {
+    set settings {relative 0.05 absolute 2e-12 added 8}
+    set rows {}
+    foreach {first second} {20e-12 33e-12 18e-12 35e-12 16.9e-12 30e-12} {
+        set state [amber::constraints::Split [pulse_state $first $second] $settings]
+        lappend rows [list [dict get $state worst point] [format %.2f [dict get $state worst ratio]] \
+            [llength [dict get $state misses]] [dict get $state xs] [dict get $state done]]
+    }
+    set rows
+} -result {{1.5e-11 2.50 2 {1e-11 1.5e-11 2e-11 3e-11 4e-11} 0} {3e-11 2.50 2 {1e-11 1.5e-11 2e-11 3e-11 4e-11} 0} {1.5e-11 0.95 0 {1e-11 2e-11 4e-11} 1}}
+
+test constraints-split-2 {a miss past the limit of added points stays missing and ends the table} -body {
+    set state [amber::constraints::Split [dict merge [pulse_state 20e-12 33e-12] {added {x 8 y 0}}] {relative 0.05 absolute 2e-12 added 8}]
+    list [dict get $state done] [llength [dict get $state misses]] [dict get $state xs]
+} -result {1 2 {1e-11 2e-11 4e-11}}
 
 test constraints-check-1 {records that miss a point, give two values, name another point or read none are refused} -body {
     set keys {{1e-11 1e-11} {5e-10 1e-11}}
@@ -193,12 +244,18 @@ test constraints-check-1 {records that miss a point, give two values, name anoth
 
 puts "constraints.test: the characterised values, read through the cache that bin/amber-upset run fills"
 
-set measured [amber::constraints::characterise $spec $models $header $storage -jobs 2]
+# Characterise the latch and the flip-flop once, through the cache
+proc measured {} {
+    if {![info exists ::measured]} {
+        set ::measured [amber::constraints::characterise $::spec $::models $::header $::storage -jobs 2]
+    }
+    return $::measured
+}
 
 test constraints-corners-1 {at the four corners of every table and every point of each pulse table the criterion is met at the tabled value and missed two resolutions below it} -body {
     set decks {}
     set wanted {}
-    dict for {name items} $measured {
+    dict for {name items} [measured] {
         foreach item $items {
             set entry [dict get $item entry]
             set cell [dict get $cells $name]
@@ -241,14 +298,15 @@ test constraints-corners-1 {at the four corners of every table and every point o
             incr checked
         }
     }
-    list $checked [listed_misses constraint_corner $found]
-} -result {52 {{} {}}}
+    puts "  $checked points replayed"
+    listed_misses constraint_corner $found
+} -result {{} {}}
 
 test constraints-liberty-1 {each high pulse is written as rise_constraint and each low pulse as fall_constraint of its pin, and the swapped sense fails} -body {
     set results {}
     foreach sense {written swapped} {
         set matched 0
-        dict for {name items} $measured {
+        dict for {name items} [measured] {
             foreach item $items {
                 set entry [dict get $item entry]
                 if {[dict get $entry kind] ne "pulse"} {
@@ -287,7 +345,7 @@ test constraints-sweep-1 {a setup and a removal value of the flip-flop agree wit
     set rows {}
     foreach {kind pin} {setup_rising D removal_rising RESET_B} {
         set entry [entry_of amber_dfrtp_1 $kind $pin rise]
-        foreach candidate [dict get $measured amber_dfrtp_1] {
+        foreach candidate [dict get [measured] amber_dfrtp_1] {
             if {[dict get $candidate label] eq [amber::constraints::label $entry]} {
                 set item $candidate
             }
@@ -320,15 +378,20 @@ test constraints-sweep-1 {a setup and a removal value of the flip-flop agree wit
 
 test constraints-pool-1 {every constraint deck visits a separation where the cell fails and still passes the pool with no error line} -body {
     set bad {}
-    dict for {name items} $measured {
+    set decks 0
+    dict for {name items} [measured] {
         foreach item $items {
-            set log [amber::kit::read_text [amber::path build cache [dict get $item key] out.log]]
-            if {[regexp -line -nocase {^\s*error} $log]} {
-                lappend bad [dict get $item label]
+            foreach key [dict get $item decks] {
+                set log [amber::kit::read_text [amber::path build cache $key out.log]]
+                if {[regexp -line -nocase {^\s*error} $log]} {
+                    lappend bad [dict get $item label]
+                }
+                incr decks
             }
         }
     }
-    list [llength [concat {*}[dict values $measured]]] $bad
+    puts "  $decks decks of [llength [concat {*}[dict values [measured]]]] tables read"
+    list [llength [concat {*}[dict values [measured]]]] $bad
 } -result {14 {}}
 
 cleanupTests

@@ -184,7 +184,7 @@ test drive-mismatch-1 {amber_inv_1 writes amber_dice_1 in each of 100 local-mism
         }
         incr index
     }
-    puts "  [expr {100 - [llength $found] / 2}] of 100 samples written, D and Q at most [format %.4f [lindex $worst 0]] V from their rails (sample [lindex $worst 1])"
+    puts "  [expr {100 - [llength $found] / 2}] of 100 samples written, D and Q at most [format %.3g [lindex $worst 0]] V from their rails (sample [lindex $worst 1])"
     listed_misses drive_mismatch $found
 } -result {{} {}}
 

@@ -18,7 +18,7 @@ proc run_jobs {name jobs} {
 proc test_cell {name text function} {
     return [dict create name $name ports {A VGND VNB VPB VPWR Y} inputs A outputs Y drive 1 \
         text $text functions [dict create Y [dict create text $function line 0]] devices {} \
-        loops {} phases {} states {} register {} arcs {}]
+        loops {} phases {} states {} register {} arcs {} constraints {}]
 }
 
 # Read the library that the Liberty stage wrote
@@ -152,6 +152,18 @@ test liberty-measure-7 {input capacitance of 5 fF to ground plus a 0.5 fF load b
     lmap edge {rise fall} {format %.4f [expr {[dict get $values A $edge] * 1e15}]}
 } -result {5.5000 5.5000}
 
+test liberty-measure-7b {D of the flip-flop, which has no delay arc, swings with CLK low and RESET_B high, the state of its setup} -body {
+    set deck [dict get [amber::arcs::pin_deck $spec $models $kit_header [dict get $cells amber_dfrtp_1]] deck]
+    set blocks {}
+    foreach edge {rise fall} {
+        if {![regexp "\\* pin D $edge\n(.*?)\nalter @vau_in_d" $deck -> block]} {
+            error "the deck has no block of D $edge"
+        }
+        lappend blocks [lsort [split $block \n]]
+    }
+    set blocks
+} -result {{{alter @vau_in_clk[pwl] = [ 0 0 1 0 ]} {alter @vau_in_reset_b[pwl] = [ 0 1.8 1 1.8 ]}} {{alter @vau_in_clk[pwl] = [ 0 0 1 0 ]} {alter @vau_in_reset_b[pwl] = [ 0 1.8 1 1.8 ]}}}
+
 test liberty-measure-8 {a buffer's fast output under a slow input reads within 1% of a run with a 0.25 ps step} -body {
     set cell [dict get $cells amber_buf_1]
     set arc [lindex [amber::arcs::arcs $cell] 0]
@@ -272,14 +284,14 @@ test liberty-file-3 {every table's index increases and every value row has one e
         incr tables
     }
     set tables
-} -result 64
+} -result 63
 
-test liberty-file-6 {the storage cells carry their constraint groups on a transition template, and their pulse widths as min_pulse_width tables on a one-axis template} -body {
+test liberty-file-6 {the storage cells carry their constraint groups on transition templates that the library declares, and their pulse widths as min_pulse_width tables on a one-axis template} -body {
     set text [library_text]
 
     # Check each pulse width table's index and its count of values
     set pulses {}
-    foreach {- name index values} [regexp -all -inline {((?:rise|fall)_constraint) \("amber_constraint_3"\) \{\s*index_1 \("([^"]*)"\);\s*values \("([^"]*)"\);\s*\}} $text] {
+    foreach {- name index values} [regexp -all -inline {((?:rise|fall)_constraint) \("amber_constraint_5"\) \{\s*index_1 \("([^"]*)"\);\s*values \("([^"]*)"\);\s*\}} $text] {
         set xs [split [string map {" " ""} $index] ,]
         amber::grid::check_axis index_1 $xs transition
         if {[llength [split $values ,]] != [llength $xs]} {
@@ -287,15 +299,25 @@ test liberty-file-6 {the storage cells carry their constraint groups on a transi
         }
         lappend pulses $name
     }
+
+    # Check that every constraint table names a template of its own shape
+    set undeclared {}
+    foreach {- name rows columns index1 index2} [regexp -all -inline {((?:rise|fall)_constraint) \("amber_constraint_(\d+)_(\d+)"\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);} $text] {
+        set template "lu_table_template (\"amber_constraint_${rows}_$columns\") \{\n        variable_1 : \"constrained_pin_transition\";\n        variable_2 : \"related_pin_transition\";"
+        if {[llength [split $index1 ,]] != $rows || [llength [split $index2 ,]] != $columns
+                || [string first $template $text] < 0} {
+            lappend undeclared "$name amber_constraint_${rows}_$columns"
+        }
+    }
     list [regexp -all {timing_type : "(setup|hold)_(rising|falling)";} $text] \
         [regexp -all {timing_type : "(recovery|removal)_rising";} $text] \
-        [regexp -all {rise_constraint \("amber_constraint_3_3"\)} $text] [regexp -all {fall_constraint \("amber_constraint_3_3"\)} $text] \
-        [regexp -all {variable_1 : "constrained_pin_transition";\s*variable_2 : "related_pin_transition";} $text] \
+        [regexp -all {rise_constraint \("amber_constraint_\d+_\d+"\)} $text] [regexp -all {fall_constraint \("amber_constraint_\d+_\d+"\)} $text] \
+        $undeclared \
         [regexp -all {related_pin : "(GATE|CLK|RESET_B)";\s*related_output_pin : "Q";\s*timing_type : "min_pulse_width";} $text] \
         [lsort $pulses] \
-        [regexp -all {lu_table_template \("amber_constraint_3"\) \{\s*variable_1 : "related_pin_transition";\s*index_1 \("1, 2, 3"\);\s*\}} $text] \
+        [regexp -all {lu_table_template \("amber_constraint_5"\) \{\s*variable_1 : "related_pin_transition";\s*index_1 \("1, 2, 3, 4, 5"\);\s*\}} $text] \
         [regexp -all {min_pulse_width_(high|low)} $text]
-} -result {6 2 8 6 1 4 {fall_constraint fall_constraint rise_constraint rise_constraint rise_constraint} 1 0}
+} -result {6 2 7 6 {} 4 {fall_constraint fall_constraint rise_constraint rise_constraint rise_constraint} 1 0}
 
 # Return a pulse width as the constraint stage measures it
 proc pulse_item {pin edge widths} {

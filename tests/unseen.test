@@ -63,7 +63,8 @@ proc seconds {text} {
 }
 
 # Read the table of a constraint entry from the written library
-# Returns the constrained transitions, the related ones (none for a pulse width) and the values, in seconds.
+# Returns the constrained transitions, the related ones (none for a pulse width) and the values, in
+# seconds, or nothing when the library leaves the table out.
 proc written_table {entry} {
     if {![file isfile $::library]} {
         error "no library at $::library: run bin/amber-upset liberty first"
@@ -86,8 +87,11 @@ proc written_table {entry} {
             lappend groups $group
         }
     }
-    if {[llength $groups] != 1} {
+    if {[llength $groups] > 1} {
         error "[dict get $entry cell] $pin has [llength $groups] $type groups related to $related"
+    }
+    if {[llength $groups] == 0 || [llength [liberty_groups [lindex $groups 0] "$name ("]] == 0} {
+        return {}
     }
     set table [liberty_group [lindex $groups 0] "$name ("]
     if {$type eq "min_pulse_width"} {
@@ -147,8 +151,57 @@ test unseen-compare-3 {a missing direct value, one that is not a number or a gar
 puts "unseen.test: every constraint table of the storage cells against bisection where it holds no value"
 
 set direct {}
+set left_out {}
 
-# Bisect every constraint table of the storage cells at its unseen points once, one deck a table
+# Run bisection decks of a few points each and return the value of each point, or the reason its deck failed
+# A point with a bracket is bisected within it, and where an end of that bracket answers wrongly its
+# deck fails, so its points run again over the full bracket.
+proc bisect {jobs} {
+    set dir [scratch unseen-direct]
+    set values {}
+    foreach {cell entry runs brackets} $jobs {
+        for {set first 0} {$first < [llength $runs]} {incr first 4} {
+            set chunk [lrange $runs $first [expr {$first + 3}]]
+            set narrow [dict filter $brackets script {key bracket} {expr {[list {*}$key] in $chunk}}]
+            set job [amber::constraints::deck $::spec $::models $::header $cell $entry $chunk]
+            lappend wide $job
+            if {[catch {amber::constraints::deck $::spec $::models $::header $cell $entry $chunk -brackets $narrow} narrowed]} {
+                set narrowed $job
+            }
+            lappend decks $narrowed
+            lappend chunks [list [dict get $entry cell] [amber::constraints::label $entry] $chunk]
+        }
+    }
+    set again {}
+    foreach chunk $chunks entry [amber::pool::run $decks -cache $dir/cache -runs $dir/runs -failed return] job $wide {
+        if {[dict exists $entry failed]} {
+            lappend again $chunk $job
+            continue
+        }
+        lassign $chunk - label points
+        foreach point $points {
+            dict set values $label [amber::constraints::key {*}$point] \
+                [amber::pool::value [lindex [dict get [amber::pool::records $entry constraint] [amber::constraints::key {*}$point]] 0]]
+        }
+    }
+    if {[llength $again] > 0} {
+        puts "  [expr {[llength $again] / 2}] decks ran again over the full bracket"
+        foreach {chunk job} $again entry [amber::pool::run [dict values $again] -cache $dir/cache -runs $dir/runs -failed return] {
+            lassign $chunk - label points
+            foreach point $points {
+                if {[dict exists $entry failed]} {
+                    dict set values $label [amber::constraints::key {*}$point] [list failed [dict get $entry failed]]
+                } else {
+                    dict set values $label [amber::constraints::key {*}$point] \
+                        [amber::pool::value [lindex [dict get [amber::pool::records $entry constraint] [amber::constraints::key {*}$point]] 0]]
+                }
+            }
+        }
+    }
+    return $values
+}
+
+# Bisect every constraint table of the storage cells at its unseen points once
 proc direct_values {} {
     if {$::direct ne ""} {
         return $::direct
@@ -159,31 +212,48 @@ proc direct_values {} {
         set cell [dict get $::cells $name]
         foreach entry [dict get $cell constraints] {
             set entry [dict merge $entry [dict create cell $name]]
-            lassign [written_table $entry] xs ys table
+            set written [written_table $entry]
+            if {[llength $written] == 0} {
+                lappend ::left_out [amber::constraints::label $entry]
+                continue
+            }
+            lassign $written xs ys table
             set points [amber::constraints::unseen $::last $xs $ys]
-            set runs [lmap point $points {expr {[llength $ys] == 0 ? [list $point $point] : $point}}]
+            set runs {}
+            set brackets {}
+            foreach point $points {
+                if {[llength $ys] == 0} {
+                    set run [list $point $point]
+                    set value [amber::grid::linear $xs $table $point]
+                } else {
+                    set run $point
+                    set value [amber::grid::lookup $xs $ys $table {*}$point]
+                }
+                lappend runs $run
+                dict set brackets [amber::constraints::key {*}$run] [amber::constraints::window $value $::relative $::absolute]
+            }
             lappend items [dict create entry $entry xs $xs ys $ys table $table points $points runs $runs]
-            lappend jobs [amber::constraints::deck $::spec $::models $::header $cell $entry $runs]
+            lappend jobs $cell $entry $runs $brackets
         }
     }
-    set dir [scratch unseen-direct]
-    foreach item $items entry [amber::pool::run $jobs -cache $dir/cache -runs $dir/runs -failed return] {
-        if {[dict exists $entry failed]} {
-            dict set item failed [dict get $entry failed]
-            lappend ::direct $item
-            continue
+    set values [bisect $jobs]
+    foreach item $items {
+        set label [amber::constraints::label [dict get $item entry]]
+        set measured {}
+        foreach run [dict get $item runs] {
+            set value [dict get $values $label [amber::constraints::key {*}$run]]
+            if {[lindex $value 0] eq "failed"} {
+                dict set item failed [lindex $value 1]
+            }
+            lappend measured $value
         }
-        set values [amber::pool::records $entry constraint]
-        set measured [lmap run [dict get $item runs] {
-            amber::pool::value [lindex [dict get $values [amber::constraints::key {*}$run]] 0]
-        }]
         dict set item direct $measured
         lappend ::direct $item
     }
     return $::direct
 }
 
-test unseen-tables-1 {every setup, hold, recovery, removal and pulse width table lies within 5% or 2 ps of bisection where it holds no value} -body {
+test unseen-tables-1 {every setup, hold, recovery, removal and pulse width table of the library lies within 5% or 2 ps of bisection where it holds no value} -body {
     set misses {}
     set count 0
     set worst {0 {}}
@@ -214,6 +284,15 @@ test unseen-tables-1 {every setup, hold, recovery, removal and pulse width table
     puts "  [expr {$count - [llength $misses]}] of $count points within the bound, the worst at [format %.2f [lindex $worst 0]] of it: [lindex $worst 1]"
     set misses
 } -result {}
+
+test unseen-left-1 {every table that the library leaves out for midpoints that still miss stands on the pending list} -body {
+    direct_values
+    set found {}
+    foreach label $::left_out {
+        dict set found [string tolower [string map {" " _} [lrange $label 0 3]]] "$label is left out of the library"
+    }
+    listed_misses constraint_midpoints $found
+} -result {{} {}}
 
 puts "unseen.test: D of amber_dfrtp_1 with CLK low and RESET_B high (one deck)"
 

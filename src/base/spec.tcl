@@ -697,7 +697,7 @@ proc amber::spec::read_liberty {args} {
 proc amber::spec::read_constraint {args} {
     variable reading
     set line [Once constraint]
-    set options [Options constraint $args {-transition -points -span -resolution -window}]
+    set options [Options constraint $args {-transition -points -added -relative -absolute -span -resolution -window -step}]
     set text [dict get $options -transition]
     if {[catch {llength $text} count] || $count != 2} {
         Error "-transition \"$text\" must be a first and a last value"
@@ -707,14 +707,21 @@ proc amber::spec::read_constraint {args} {
         Error "-transition \"$text\" must rise from the first value to the last"
     }
     set points [Count -points [dict get $options -points] 2]
+    set added [Count -added [dict get $options -added]]
+    set relative [Positive -relative [dict get $options -relative] fraction]
+    set absolute [Positive -absolute [dict get $options -absolute] time]
     set span [Positive -span [dict get $options -span] time]
     set resolution [Positive -resolution [dict get $options -resolution] time]
     if {$resolution >= $span} {
         Error "-resolution [dict get $options -resolution] must be below the span [dict get $options -span]"
     }
+    if {$absolute <= $resolution} {
+        Error "-absolute [dict get $options -absolute] must be above the resolution [dict get $options -resolution]"
+    }
     set window [Positive -window [dict get $options -window] time]
-    dict set reading spec constraint [dict create transition $range points $points span $span \
-        resolution $resolution window $window line $line]
+    set step [Positive -step [dict get $options -step] time]
+    dict set reading spec constraint [dict create transition $range points $points added $added \
+        relative $relative absolute $absolute span $span resolution $resolution window $window step $step line $line]
     return
 }
 

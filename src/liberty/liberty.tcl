@@ -469,8 +469,16 @@ proc amber::liberty::run {args} {
         dict set pins [dict get $cell name] [dict get $entry key]
     }
 
-    # Bisect the constraints of the storage cells
+    # Bisect the constraints of the storage cells, and leave out a table whose midpoints still miss
+    # after its added points
     set constraints [amber::constraints::characterise $spec $models $header $cells {*}$pool]
+    set kept {}
+    dict for {name items} $constraints {
+        dict set kept $name [lmap item $items {
+            if {[llength [dict get $item misses]] > 0} continue
+            set item
+        }]
+    }
 
     # Take the nominal Qcrit of every strike of the cells through the cache
     set qcrit_options [list -spec $spec_file -only [lmap cell $cells {dict get $cell name}] -out [file join $out qcrit] \
@@ -484,7 +492,7 @@ proc amber::liberty::run {args} {
     file mkdir $out
     set path [file join $out $library.lib]
     set generator "Written by bin/amber-upset liberty from the project's own ngspice runs; header fields from [file tail $header_file]"
-    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator $qcrits $constraints]
+    amber::qcrit::write_file $path [text $header $cells $arcs $capacitances $generator $qcrits $kept]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set report [report $spec $header_file $cells $arcs $capacitances $pins $seconds $constraints]
     amber::qcrit::write_file [file join $out report.txt] $report\n
@@ -532,19 +540,33 @@ proc amber::liberty::report {spec header_file cells arcs capacitances pins secon
         incr decks
         incr transients [expr {2 * [llength [dict get $cell inputs]]}]
     }
+    if {[dict size $constraints] > 0} {
+        set settings [dict get $spec constraint]
+        lappend lines "" [format "constraints: grid %d geometric from %g ps to %g ps on each axis, refined where a midpoint misses %g%% or %g ps, at most %d added points per axis" \
+            [dict get $settings points] [expr {[lindex [dict get $settings transition] 0] * 1e12}] \
+            [expr {[lindex [dict get $settings transition] 1] * 1e12}] [expr {[dict get $settings relative] * 100}] \
+            [expr {[dict get $settings absolute] * 1e12}] [dict get $settings added]]
+    }
     dict for {name items} $constraints {
         foreach item $items {
-            if {[dict get $item entry kind] eq "pulse"} {
-                set text [join [lmap width [dict get $item table] transition [dict get $item xs] {
-                    format "%.4g ps at %.4g ps" [expr {$width * 1e12}] [expr {$transition * 1e12}]
-                }] ", "]
-            } else {
-                set values [concat {*}[dict get $item table]]
-                set text [format "%.4g .. %.4g ps over %d points" [expr {[tcl::mathfunc::min {*}$values] * 1e12}] \
-                    [expr {[tcl::mathfunc::max {*}$values] * 1e12}] [llength $values]]
+            set values [concat {*}[dict get $item table]]
+            set grid [expr {[dict get $item entry kind] eq "pulse" ? [llength [dict get $item xs]]
+                : "[llength [dict get $item xs]]x[llength [dict get $item ys]]"}]
+            set worst [dict get $item worst ratio]
+            set text [format "%.4g .. %.4g ps, grid %s, added %d+%d, %d rounds, %d bisections, %d midpoint tests, %s, %d missing" \
+                [expr {[tcl::mathfunc::min {*}$values] * 1e12}] [expr {[tcl::mathfunc::max {*}$values] * 1e12}] $grid \
+                [dict get $item added x] [dict get $item added y] [dict get $item rounds] [dict get $item bisections] \
+                [dict get $item tests] [expr {$worst > 0 ? [format "worst missed midpoint %.2f of bound" $worst] : "every midpoint within"}] \
+                [llength [dict get $item misses]]]
+            if {[llength [dict get $item misses]] > 0} {
+                set worst [dict get $item worst]
+                append text [format ", left out of the library (the worst at %s: table %.4g ps, bisected %.4g ps)" \
+                    [join [lmap value [dict get $worst point] {format %.4g [expr {$value * 1e12}]}] " / "] \
+                    [expr {([dict get $worst direct] + [dict get $worst error]) * 1e12}] [expr {[dict get $worst direct] * 1e12}]]
             }
-            lappend lines [format "%-52s %s (deck %s)" [dict get $item label] $text [string range [dict get $item key] 0 11]]
-            incr decks
+            lappend lines [format "%-52s %s (%d decks, last %s)" [dict get $item label] $text [llength [dict get $item decks]] \
+                [string range [dict get $item key] 0 11]]
+            incr decks [llength [dict get $item decks]]
         }
     }
     lappend lines ""

@@ -277,10 +277,17 @@ proc amber::arcs::pin_deck {spec models header cell} {
         lappend loads "Cau_load_[string tolower $output] $output 0 [amber::deck::number $load]"
     }
 
-    # Swing each input with the others at its arc's side state
+    # Swing each input with the others at its arc's side state, and an input without a delay arc
+    # (D of a flip-flop) at the state of its first constraint, in which the cell samples it
     set sides {}
     foreach arc [arcs $cell] {
         dict set sides [dict get $arc pin] [dict get $arc side]
+    }
+    foreach entry [dict get $cell constraints] {
+        set pin [dict get $entry pin]
+        if {![dict exists $sides $pin]} {
+            dict set sides $pin [dict remove [dict get $cell states [dict get $entry state] inputs] $pin]
+        }
     }
     set blocks {}
     set keys {}

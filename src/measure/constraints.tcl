@@ -5,6 +5,10 @@ namespace eval amber::constraints {
     variable push 0.1
     variable band 0.1
 
+    # Most points of one bisection deck and of one deck of midpoint tests
+    variable chunk 4
+    variable tests_chunk 12
+
     # Related edge, sign of the separation and criterion of each kind
     # A separation grows in the safe direction, so the least passing one is the constraint.
     variable kinds {
@@ -68,16 +72,16 @@ proc amber::constraints::Fixed {points cross at vdd} {
     return $pairs
 }
 
-# Write the control lines that place a ramp's threshold crossing at au_t, and its PWL pairs
-proc amber::constraints::Moving {points cross vdd} {
+# Write the control lines that place a ramp's threshold crossing at a time variable, and its PWL pairs
+proc amber::constraints::Moving {points cross vdd {at au_t} {prefix au_p}} {
     set lets {}
     set pairs {}
     set index 0
     foreach point $points {
         lassign $point time fraction
         incr index
-        lappend lets "  let au_p$index = au_t + [amber::deck::number [expr {$time - $cross}]]"
-        lappend pairs "\$&au_p$index" [amber::deck::number [expr {$fraction * $vdd}]]
+        lappend lets "  let $prefix$index = $at + [amber::deck::number [expr {$time - $cross}]]"
+        lappend pairs "\$&$prefix$index" [amber::deck::number [expr {$fraction * $vdd}]]
     }
     return [list $lets $pairs]
 }
@@ -109,8 +113,8 @@ proc amber::constraints::Criterion {kind span resolution} {
 }
 
 # Place a pulse with its first edge fixed and its second edge at au_t
-# Returns the alter line of the fixed edge, the control lines of the moved one, the top of the bracket,
-# the end of the run and the start of a level judgement.
+# Returns the alter line of the fixed edge, the control lines of the moved one, which end the run at
+# au_stop, the top of the bracket and the start of a level judgement.
 proc amber::constraints::Pulse {header levels entry slew vdd span window} {
     variable settle
     set pin [dict get $entry pin]
@@ -127,34 +131,50 @@ proc amber::constraints::Pulse {header levels entry slew vdd span window} {
     set delta [lmap point $second_points {list [lindex $point 0] [expr {[lindex $point 1] - ($edge eq "high" ? 1.0 : 0.0)}]}]
     lassign [Moving $delta $second_cross $vdd] lets pairs
     set moves [concat [list "  let au_t = [amber::deck::number $origin] + au_sep"] $lets \
-        [list "  alter @vau_pulse\[pwl\] = \[ 0 0 [join $pairs] \]"]]
+        [list "  alter @vau_pulse\[pwl\] = \[ 0 0 [join $pairs] \]" \
+            "  let au_stop = au_t + [amber::deck::number [expr {$second_length - $second_cross + $window}]]"]]
 
     # Put the top of the bracket the span past the separation at which the pin first reaches its
     # far rail, because the top must pass and a slow pulse narrower than its ramp peaks short of the rail
     set top [expr {$first_length - $first_cross + $second_cross + $span}]
-    return [dict create fixed $fixed moves $moves top $top end [expr {$origin + $top + $second_length + $window}] from {}]
+    return [dict create fixed $fixed moves $moves top $top from {}]
 }
 
-# Place the related edge fixed and the constrained edge at au_t, moved by the separation
-# Returns what Pulse returns.
+# Place the related edge at au_r and the constrained edge at au_t, the separation apart
+# Each run starts the earlier ramp just after the state is written and ends the window after the later
+# one, so a long bracket does not lengthen every run. Returns what Pulse returns.
 proc amber::constraints::Edges {header levels entry constrained_slew related_slew vdd span window} {
     variable settle
     variable kinds
     set rule [dict get $kinds [dict get $entry kind]]
+    set sign [dict get $rule sign]
     set pin [dict get $entry pin]
     set related [dict get $entry related]
     lassign [Ramp $header $related_slew [dict get $rule related]] related_points related_cross related_length
     lassign [Ramp $header $constrained_slew [dict get $entry edge]] constrained_points constrained_cross constrained_length
-    set origin [expr {$settle + 10e-12 + $span + max($constrained_cross, $related_cross)}]
-    set related_start [expr {[dict get $levels inputs $related] * $vdd}]
-    set fixed "alter @vau_in_[string tolower $related]\[pwl\] = \[ 0 [amber::deck::number $related_start] [join [Fixed $related_points $related_cross $origin $vdd]] \]"
-    set constrained_start [expr {[dict get $levels inputs $pin] * $vdd}]
+
+    # Reach past half the longer ramp, because a constraint grows with the transitions
+    set span [expr {$span + max($constrained_length, $related_length) / 2.0}]
+
+    # Place the related crossing so that neither ramp starts before the first edge may
+    set first [expr {$settle + 10e-12}]
+    set moves [list "  let au_r = [amber::deck::number [expr {$first + $related_cross}]]" \
+        "  let au_c = [amber::deck::number [expr {$first + $constrained_cross}]] [expr {$sign eq "-" ? "+" : "-"}] au_sep" \
+        "  if au_c gt au_r" "    let au_r = au_c" "  end" "  let au_t = au_r $sign au_sep"]
+    lassign [Moving $related_points $related_cross $vdd au_r au_q] related_lets related_pairs
     lassign [Moving $constrained_points $constrained_cross $vdd] lets pairs
-    set moves [concat [list "  let au_t = [amber::deck::number $origin] [dict get $rule sign] au_sep"] $lets \
-        [list "  alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 [amber::deck::number $constrained_start] [join $pairs] \]"]]
-    set end [expr {$origin + $span + $constrained_length + $related_length + $window}]
+    set related_start [amber::deck::number [expr {[dict get $levels inputs $related] * $vdd}]]
+    set constrained_start [amber::deck::number [expr {[dict get $levels inputs $pin] * $vdd}]]
+    lappend moves {*}$related_lets \
+        "  alter @vau_in_[string tolower $related]\[pwl\] = \[ 0 $related_start [join $related_pairs] \]" \
+        {*}$lets "  alter @vau_in_[string tolower $pin]\[pwl\] = \[ 0 $constrained_start [join $pairs] \]"
+
+    # End the window after the later ramp
+    lappend moves "  let au_stop = au_r + [amber::deck::number [expr {$related_length - $related_cross}]]" \
+        "  let au_c = au_t + [amber::deck::number [expr {$constrained_length - $constrained_cross}]]" \
+        "  if au_c gt au_stop" "    let au_stop = au_c" "  end" "  let au_stop = au_stop + [amber::deck::number $window]"
     set from [expr {![dict exists $rule from] ? "" : [dict get $rule from] eq "start" ? [amber::deck::number $settle] : "\$&au_t"}]
-    return [dict create fixed $fixed moves $moves top $span end $end from $from]
+    return [dict create fixed {} moves $moves top $span low [expr {-$span}] from $from]
 }
 
 # Write the lines that judge one run and set au_pass
@@ -164,10 +184,9 @@ proc amber::constraints::Judge {header entry criterion output final placed vdd} 
     variable kinds
     set judge [dict get $criterion judge]
     set trigger [dict get $criterion trigger]
-    set end [dict get $placed end]
     set out_level [amber::deck::number [expr {$final * $vdd}]]
     set within [amber::deck::number [expr {$band * $vdd}]]
-    set lines [list "  meas tran au_qend find v($output) at=[amber::deck::number $end]" "  let au_pass = 0"]
+    set lines [list "  meas tran au_qend find v($output) at=\$&au_stop" "  let au_pass = 0"]
 
     # Capture by level alone
     if {$judge eq "capture" && $trigger eq "none"} {
@@ -190,25 +209,27 @@ proc amber::constraints::Judge {header entry criterion output final placed vdd} 
 
     # Stay within the band from the start of the judgement to the end
     set extreme [expr {$final ? "min" : "max"}]
-    lappend lines "  meas tran au_qext $extreme v($output) from=[dict get $placed from] to=[amber::deck::number $end]" \
+    lappend lines "  meas tran au_qext $extreme v($output) from=[dict get $placed from] to=\$&au_stop" \
         "  if abs(au_qext - $out_level) lt $within" "    let au_pass = 1" "  end"
     return $lines
 }
 
-# Write the control lines of one run
-# The transient runs one step past the end, because a switch breakpoint can leave the last time
-# point a rounding short of the stop.
-proc amber::constraints::Run {placed check judge step} {
-    set stop [expr {[dict get $placed end] + $step}]
-    set tran "  tran [amber::deck::number $step] [amber::deck::number $stop] 0 [amber::deck::number $step]"
-    return [join [concat [dict get $placed moves] [list $tran] $check $judge [list "  destroy all"]] \n]
+# Write the control lines of one run, which ends at au_stop
+# The transient runs past the end to the next whole step but one, because a switch breakpoint can
+# leave the last time point a rounding short of the stop.
+proc amber::constraints::Run {placed check judge step tmax} {
+    set tran [list "  let au_run = (floor(au_stop / [amber::deck::number $step]) + 2) * [amber::deck::number $step]" \
+        "  tran [amber::deck::number $step] \$&au_run 0 [amber::deck::number $tmax]"]
+    return [join [concat [dict get $placed moves] $tran $check $judge [list "  destroy all"]] \n]
 }
 
 # Write the deck of one constraint at a list of {constrained related} transition points
 # models is what amber::deck::models returns. With -separations, a dict of point key to a list of
 # separations, the deck runs those separations and prints whether each passes instead of bisecting.
+# -brackets, a dict of point key to a failing and a passing separation, narrows the bisection there.
+# -step gives the largest transient step in place of the spec's.
 proc amber::constraints::deck {spec models header cell entry points args} {
-    set options [dict merge {-separations {}} $args]
+    set options [dict merge {-separations {} -brackets {} -step {}} $args]
     set replay [expr {[dict size [dict get $options -separations]] > 0}]
     variable settle
     variable push
@@ -219,6 +240,7 @@ proc amber::constraints::deck {spec models header cell entry points args} {
     set window [dict get $settings window]
     set resolution [dict get $settings resolution]
     set step [dict get $spec liberty timestep]
+    set tmax [expr {[dict get $options -step] eq "" ? [dict get $settings step] : [dict get $options -step]}]
     set kind [dict get $entry kind]
     set state [dict get $entry state]
     set output [lindex [dict get $cell outputs] 0]
@@ -239,7 +261,6 @@ proc amber::constraints::deck {spec models header cell entry points args} {
     # Choose the criterion
     set criterion [Criterion $kind $span $resolution]
     set judge [dict get $criterion judge]
-    set low [dict get $criterion low]
     set final [expr {$judge eq "capture" ? 1 - $start : $start}]
 
     set blocks {}
@@ -259,9 +280,10 @@ proc amber::constraints::deck {spec models header cell entry points args} {
         } else {
             set placed [Edges $header $levels $entry $constrained_slew $related_slew $vdd $span $window]
         }
-        set run [Run $placed $check [Judge $header $entry $criterion $output $final $placed $vdd] $step]
+        set run [Run $placed $check [Judge $header $entry $criterion $output $final $placed $vdd] $step $tmax]
         set top [dict get $placed top]
-        set fields [dict create KEY $key LABEL $label SET_RELATED [dict get $placed fixed] HI [amber::deck::number $top] RUN $run]
+        set low [expr {[dict exists $placed low] ? [dict get $placed low] : [dict get $criterion low]}]
+        set fields [dict create KEY $key LABEL $label SET_RELATED [dict get $placed fixed] RUN $run]
 
         # Replay the given separations, or bisect
         if {$replay} {
@@ -274,11 +296,25 @@ proc amber::constraints::deck {spec models header cell entry points args} {
                 lappend runs "let au_sep = $text" $run "echo pass $key $text = \$&au_pass" "let au_done = au_done + 1"
                 lappend expect [list {*}$key $text]
             }
-            lappend blocks [amber::deck::fill constraint_replay.sp [dict merge $fields [dict create SEPARATIONS [join $runs \n]]]]
+            lappend blocks [amber::deck::fill constraint_replay.sp [dict merge $fields [dict create \
+                TOP [amber::deck::number $top] SEPARATIONS [join $runs \n]]]]
         } else {
-            set steps [expr {int(ceil(log(($top - $low) / $resolution) / log(2)))}]
+            # A bracket that a midpoint test has found runs within it, after the top gives the reference
+            set high {}
+            set hi $top
+            if {[dict exists $options -brackets $key]} {
+                lassign [dict get $options -brackets $key] low hi
+                if {!($low < $hi && $hi <= $top)} {
+                    Fail "$label: bracket [amber::deck::number $low] .. [amber::deck::number $hi] at point $key does not lie below the top [amber::deck::number $top]"
+                }
+                set high [join [list "let au_sep = au_hi" $run "if au_pass eq 0" \
+                    "  echo error: $label at $key does not pass at the top of its bracket" "end"] \n]
+            }
+            set steps [expr {max(1, int(ceil(log(($hi - $low) / $resolution) / log(2) - 1e-9)))}]
             lappend blocks [amber::deck::fill constraint_point.sp [dict merge $fields [dict create \
-                LO [amber::deck::number $low] STEPS $steps RESOLUTION [amber::deck::number $resolution]]]]
+                TOP [amber::deck::number $top] HIGH $high \
+                LO [amber::deck::number $low] HI [amber::deck::number $hi] STEPS $steps \
+                RESOLUTION [amber::deck::number $resolution]]]]
         }
     }
 
@@ -334,10 +370,16 @@ proc amber::constraints::check_replay {keys records} {
     Expect pass "a separation" $keys $records {apply {{value} {expr {$value in {0 1 0.0 1.0}}}}} "not 0 or 1"
 }
 
-# Characterise every constraint of the cells on the spec's grid
-# Returns a dict of cell name to a list of dicts: the entry, its axes and its table, which for a pulse
-# is one width at each transition of xs.
+# Characterise every constraint of the cells on a refined grid
+# Each table starts on the spec's geometric grid. A round bisects its new grid points, then runs each
+# midpoint (along each axis and at each cell's centre, along the one axis of a pulse width) at the
+# table's value plus and minus the bound: a midpoint that works above and is disturbed below lies
+# within the bound. A midpoint that misses is bisected, and its interval is split, worst first, up to
+# the spec's count of added points on each axis. Returns a dict of cell name to a list of dicts: the
+# entry, its axes and its table (one width at each transition of xs for a pulse), the worst midpoint
+# as a share of its bound, the midpoints left missing, the rounds and the deck keys.
 proc amber::constraints::characterise {spec models header cells args} {
+    variable tests_chunk
     set options [dict merge {-jobs {} -progress {}} $args]
     set entries {}
     foreach cell $cells {
@@ -354,57 +396,323 @@ proc amber::constraints::characterise {spec models header cells args} {
     set settings [dict get $spec constraint]
     lassign [dict get $settings transition] first last
     set axis [amber::grid::geometric $first $last [dict get $settings points]]
-
-    # Run one deck for each table, a pulse at each transition of the pulsed pin
-    set jobs {}
-    foreach item $entries {
-        lassign $item cell entry
-        set points {}
-        if {[dict get $entry kind] eq "pulse"} {
-            foreach transition $axis {
-                lappend points [list $transition $transition]
-            }
-        } else {
-            foreach constrained $axis {
-                foreach related $axis {
-                    lappend points [list $constrained $related]
-                }
-            }
-        }
-        lappend jobs [deck $spec $models $header $cell $entry $points]
-    }
     set pool {}
     foreach option {-jobs -progress} {
         if {[dict get $options $option] ne ""} {
             lappend pool $option [dict get $options $option]
         }
     }
-    set result {}
-    foreach item $entries job $jobs finished [amber::pool::run $jobs {*}$pool] {
+
+    # Start every table on the spec's grid, a pulse width on its pin's transitions alone
+    set states {}
+    foreach item $entries {
         lassign $item cell entry
-        set values [amber::pool::records $finished constraint]
-        set measured [dict create entry $entry key [dict get $finished key] label [dict get $job label]]
-        if {[dict get $entry kind] eq "pulse"} {
-            dict set measured xs $axis
-            dict set measured table [lmap transition $axis {
-                amber::pool::value [lindex [dict get $values [key $transition $transition]] 0]
-            }]
-        } else {
-            set table {}
-            foreach constrained $axis {
-                set row {}
-                foreach related $axis {
-                    lappend row [amber::pool::value [lindex [dict get $values [key $constrained $related]] 0]]
-                }
-                lappend table $row
-            }
-            dict set measured xs $axis
-            dict set measured ys $axis
-            dict set measured table $table
+        set ys [expr {[dict get $entry kind] eq "pulse" ? {} : $axis}]
+        lappend states [dict create cell $cell entry $entry xs $axis ys $ys measured {} tested {} \
+            added {x 0 y 0} done 0 rounds 0 decks {} bisections 0 tests 0 misses {} worst {ratio 0.0}]
+    }
+
+    while 1 {
+        set active [lsearch -all [lmap state $states {dict get $state done}] 0]
+        if {[llength $active] == 0} {
+            break
         }
-        dict lappend result [dict get $cell name] $measured
+
+        # Bisect the new grid points
+        set states [Bisect $spec $models $header $states $active Grid $pool]
+
+        # Run the midpoints above and below the table's value
+        set jobs {}
+        set tests {}
+        foreach index $active {
+            set state [lindex $states $index]
+            set separations {}
+            set predictions {}
+            foreach point [Middles [dict get $state xs] [dict get $state ys]] {
+                set key [key {*}[Run_point $state $point]]
+                set value [Read $state $point]
+                if {[dict exists $state tested $key] && [dict get $state tested $key value] == $value} {
+                    continue
+                }
+                lassign [window $value [dict get $settings relative] [dict get $settings absolute]] low high
+                dict set separations $key [list $high $low]
+                dict set predictions $key [dict create point $point value $value low $low high $high]
+            }
+            set runs [lmap key [dict keys $separations] {list [lindex $key 0] [lindex $key 1]}]
+            foreach chunk [Chunks $runs $tests_chunk] {
+                set part [dict filter $separations script {key pair} {expr {[list {*}$key] in $chunk}}]
+                lappend jobs [Job $spec $models $header [dict get $state cell] [dict get $state entry] $chunk \
+                    -separations $part]
+                lappend tests [list $index $part $predictions]
+            }
+        }
+        foreach test $tests entry [Pool $spec $jobs $pool] {
+            lassign $test index separations predictions
+            set state [lindex $states $index]
+            set flags [amber::pool::records $entry pass]
+            dict lappend state decks [dict get $entry key]
+            dict for {key pair} $separations {
+                lassign $pair above below
+                set works [expr {int([amber::pool::value [lindex [dict get $flags [list {*}$key [amber::deck::number $above]]] 0]])}]
+                set disturbed [expr {!int([amber::pool::value [lindex [dict get $flags [list {*}$key [amber::deck::number $below]]] 0]])}]
+                dict incr state tests
+                dict set state tested $key [dict merge [dict get $predictions $key] \
+                    [dict create within [expr {$works && $disturbed}]]]
+            }
+            lset states $index $state
+        }
+
+        # Bisect the midpoints that miss, then split their intervals
+        set states [Bisect $spec $models $header $states $active Missed $pool]
+        foreach index $active {
+            lset states $index [Split [lindex $states $index] $settings]
+        }
+    }
+
+    set result {}
+    foreach state $states {
+        set entry [dict get $state entry]
+        set measured [dict create entry $entry label [label $entry] key [lindex [dict get $state decks] end] \
+            decks [dict get $state decks] rounds [dict get $state rounds] bisections [dict get $state bisections] \
+            tests [dict get $state tests] \
+            added [dict get $state added] worst [dict get $state worst] misses [dict get $state misses] \
+            xs [dict get $state xs]]
+        if {[dict get $entry kind] eq "pulse"} {
+            dict set measured table [lmap x [dict get $state xs] {Read $state $x}]
+        } else {
+            dict set measured ys [dict get $state ys]
+            dict set measured table [lmap x [dict get $state xs] {
+                lmap y [dict get $state ys] {Read $state [list $x $y]}
+            }]
+        }
+        dict lappend result [dict get $entry cell] $measured
     }
     return $result
+}
+
+# Return the {constrained related} transitions that a deck runs for a point of a table
+proc amber::constraints::Run_point {state point} {
+    if {[llength [dict get $state ys]] == 0} {
+        return [list $point $point]
+    }
+    return $point
+}
+
+# Return the value of a table at a grid point or, between grid points, its interpolated value
+proc amber::constraints::Read {state point} {
+    set measured [dict get $state measured]
+    set key [key {*}[Run_point $state $point]]
+    if {[dict exists $measured $key]} {
+        return [dict get $measured $key]
+    }
+    set xs [dict get $state xs]
+    set ys [dict get $state ys]
+    if {[llength $ys] == 0} {
+        return [amber::grid::linear $xs [lmap x $xs {dict get $measured [key $x $x]}] $point]
+    }
+    set table [lmap x $xs {lmap y $ys {dict get $measured [key $x $y]}}]
+    return [amber::grid::lookup $xs $ys $table {*}$point]
+}
+
+# Return the grid points of a table, each {x y}, or each x for a pulse width
+proc amber::constraints::Grid {state} {
+    set xs [dict get $state xs]
+    set ys [dict get $state ys]
+    if {[llength $ys] == 0} {
+        return $xs
+    }
+    set points {}
+    foreach x $xs {
+        foreach y $ys {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+# Return the midpoints that missed their test and have no bisected value
+proc amber::constraints::Missed {state} {
+    set points {}
+    dict for {key test} [dict get $state tested] {
+        if {![dict get $test within]} {
+            lappend points [dict get $test point]
+        }
+    }
+    return $points
+}
+
+# Return the midpoints of a table: along each axis on every grid line and at every cell's centre
+proc amber::constraints::Middles {xs ys} {
+    if {[llength $ys] == 0} {
+        return [lmap low [lrange $xs 0 end-1] high [lrange $xs 1 end] {
+            amber::deck::number [expr {($low + $high) / 2.0}]
+        }]
+    }
+    return [lmap point [amber::grid::midpoints $xs $ys] {list [dict get $point x] [dict get $point y]}]
+}
+
+# Run constraint decks and run each one that fails again at the step of the Liberty decks
+# A transient at the larger step can stop with ngspice's "Timestep too small" where the finer one
+# does not, so a failed deck is measured again rather than left without a value. Each job carries
+# the arguments that wrote it.
+proc amber::constraints::Pool {spec jobs pool} {
+    set results [amber::pool::run $jobs {*}$pool -failed return]
+    set again {}
+    set places {}
+    foreach job $jobs entry $results place [lsearch -all $results *] {
+        if {[dict exists $entry failed]} {
+            lappend again [deck {*}[dict get $job arguments] -step [dict get $spec liberty timestep]]
+            lappend places $place
+            puts stderr "constraints: [dict get $job label] failed ([dict get $entry failed]), so it runs again at the Liberty step"
+        }
+    }
+    if {[llength $again] > 0} {
+        foreach place $places entry [amber::pool::run $again {*}$pool] {
+            lset results $place $entry
+        }
+    }
+    return $results
+}
+
+# Write a deck and keep the arguments that wrote it in its job
+proc amber::constraints::Job {spec models header cell entry points args} {
+    set job [deck $spec $models $header $cell $entry $points {*}$args]
+    dict set job arguments [list $spec $models $header $cell $entry $points {*}$args]
+    return $job
+}
+
+# Return the least and the greatest direct value that a table value stands for within the larger of a
+# share of the direct value and an absolute bound
+# A midpoint whose cell works at the greatest and is disturbed at the least therefore meets the bound.
+proc amber::constraints::window {value relative absolute} {
+    if {$value >= 0} {
+        return [list [expr {min($value - $absolute, $value / (1.0 + $relative))}] \
+            [expr {max($value + $absolute, $value / (1.0 - $relative))}]]
+    }
+    return [list [expr {min($value - $absolute, $value / (1.0 - $relative))}] \
+        [expr {max($value + $absolute, $value / (1.0 + $relative))}]]
+}
+
+# Split the points of a table into decks of a few points, so that every job of the pool stays busy
+# while the larger tables of a round finish
+proc amber::constraints::Chunks {points {size {}}} {
+    variable chunk
+    if {$size eq ""} {
+        set size $chunk
+    }
+    set chunks {}
+    for {set first 0} {$first < [llength $points]} {incr first $size} {
+        lappend chunks [lrange $points $first [expr {$first + $size - 1}]]
+    }
+    return $chunks
+}
+
+# Bisect the points that a chooser names and that have no value yet, a few to a deck
+proc amber::constraints::Bisect {spec models header states active chooser pool} {
+    set jobs {}
+    set owners {}
+    foreach index $active {
+        set state [lindex $states $index]
+        set runs {}
+        set brackets {}
+        foreach point [$chooser $state] {
+            set run [Run_point $state $point]
+            set key [key {*}$run]
+            if {[dict exists $state measured $key] || $run in $runs} {
+                continue
+            }
+            lappend runs $run
+
+            # A midpoint that met its test already lies within its bound of the value tested
+            if {[dict exists $state tested $key] && [dict get $state tested $key within]} {
+                dict set brackets $key [list [dict get $state tested $key low] [dict get $state tested $key high]]
+            }
+        }
+        foreach chunk [Chunks $runs] {
+            lappend jobs [Job $spec $models $header [dict get $state cell] [dict get $state entry] $chunk -brackets $brackets]
+            lappend owners [list $index $chunk]
+        }
+    }
+    foreach owner $owners entry [Pool $spec $jobs $pool] {
+        lassign $owner index runs
+        set state [lindex $states $index]
+        set values [amber::pool::records $entry constraint]
+        foreach run $runs {
+            set key [key {*}$run]
+            dict set state measured $key [amber::pool::value [lindex [dict get $values $key] 0]]
+        }
+        dict lappend state decks [dict get $entry key]
+        dict incr state bisections [llength $runs]
+        lset states $index $state
+    }
+    return $states
+}
+
+# Judge the midpoints of a round and split the intervals of those that miss
+proc amber::constraints::Split {state settings} {
+    dict incr state rounds
+    set xs [dict get $state xs]
+    set ys [dict get $state ys]
+    set pulse [expr {[llength $ys] == 0}]
+
+    # Compare every midpoint with the table, bisected where its test missed
+    set misses {}
+    set worst [dict create ratio 0.0]
+    foreach point [Middles $xs $ys] {
+        set run [Run_point $state $point]
+        set test [dict get $state tested [key {*}$run]]
+        if {[dict get $test within]} {
+            continue
+        }
+        set direct [dict get $state measured [key {*}$run]]
+        set error [expr {[dict get $test value] - $direct}]
+        set bound [expr {max([dict get $settings relative] * abs($direct), [dict get $settings absolute])}]
+        set ratio [expr {abs($error) / $bound}]
+        if {$ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio error $error direct $direct point $point]
+        }
+        if {$ratio <= 1.0} {
+            continue
+        }
+        if {$pulse} {
+            set x $point
+            set y [lindex $ys 0]
+        } else {
+            lassign $point x y
+        }
+        set xi [expr {[lsearch -exact -real $xs $x] >= 0 ? {} : [Interval $xs $x]}]
+        set yi [expr {$pulse || [lsearch -exact -real $ys $y] >= 0 ? {} : [Interval $ys $y]}]
+        lappend misses [dict create x $x y [expr {$pulse ? 0.0 : $y}] xi $xi yi $yi error $error bound $bound]
+    }
+    dict set state worst $worst
+    dict set state misses $misses
+    if {[llength $misses] == 0} {
+        dict set state done 1
+        return $state
+    }
+
+    # Split along the one axis of a pulse width as along x of a table with one load
+    set split [amber::grid::refine $xs [expr {$pulse ? {0.0 1.0} : $ys}] $misses [dict get $state added] [dict get $settings added]]
+    if {[llength [dict get $split split]] == 0} {
+        dict set state done 1
+        dict set state misses [dict get $split left]
+        return $state
+    }
+    dict set state xs [dict get $split xs]
+    if {!$pulse} {
+        dict set state ys [dict get $split ys]
+    }
+    dict set state added [dict get $split added]
+    return $state
+}
+
+# Return the interval of an axis that holds a transition between its grid values
+proc amber::constraints::Interval {axis value} {
+    set interval 0
+    while {$interval < [llength $axis] - 2 && $value >= [lindex $axis $interval+1]} {
+        incr interval
+    }
+    return $interval
 }
 
 # Return the transitions of an axis that neither its grid nor a halving of its intervals holds

@@ -76,7 +76,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `early_stop -flip 90% -hold 10% -settle 100ps` | when a storage cell's transient may stop with its outcome decided (see Deck cost); without it every transient runs to the end of the window |
 | `replay -relative 3% -absolute 0.1fC` | the replay tolerance, the larger of the two |
 | `qspec 5fC ?-cell NAME?` | the charge limit, with optional per-cell values |
-| `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, highest charge tried and bisection stop of one cell |
+| `cell NAME -window 50ps -qmax 60fC -resolution 0.02fC` | window, counted from the strike's start (the pulse's `-delay`), highest charge tried and bisection stop of one cell |
 | `strike CELL -state S -node N -polarity sink -observe N` | one strike; `-node` may be a pair, whose `-polarity` is one word for both nodes or one word for each node in node order (`-node {X4 X1} -polarity {source sink}`) |
 | `sigma_targets`, `disagree_factor` | settings of the findings on the cells |
 | `samples -mc 200 -sss_scales {2 3 4 5 6} -sss_count 100 -wcp_starts 6 -seed 1 -bootstrap 1000 -bracket 10% -predict 3x -mc_cells {...} -mc_states {CELL STATE ...} -sss_cells {...} -sss_counts {CELL N ...} -wcp_cells {...}` | sample counts, seed, SSS refits, the starting bracket of a sample deck as a share of the nominal Qcrit on either side, the half-width of a predicted bracket in residuals (see Deck cost), the cells that `mc` and `sss` sample when `-cells` is not given, with the only states that `mc` takes of a cell that `-mc_states` names, an SSS count of their own for the cells that `-sss_counts` names (all struck cells and the proof cells when these are left out), and the cells whose strikes `wcp` searches at their own Qspec besides the proof points (none when left out, as in the shipped spec) |
@@ -116,7 +116,7 @@ The latch passes D to M while GATE is high, MB is the inverse of M, and a feedba
 
 ## Measurement
 
-One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node, and on a storage cell every loop node, holds its stored level within 10% of the supply. A storage cell's transient runs one time step past the window, because the switch breakpoints leave its last time point a rounding short of the stop, where the end measurement would fail.
+One deck holds one cell and every (strike, state) of it. Its `.control` block sets the inputs with `alter`, drives the strike source `EXP(0 I td tau_r td tau_f)`, which carries I(tau_f - tau_r), and bisects the charge. A strike flips when the observed node is across VDD/2 from its stored level at the end of the window, which starts with the strike. The first run is at qmax. No flip there is printed as `none`, which means Qcrit lies above qmax. Otherwise the bracket [0, qmax] is halved ceil(log2(qmax/resolution)) times and Qcrit is its midpoint. Before the strike the deck checks that the observed node, and on a storage cell every loop node, holds its stored level within 10% of the supply. A storage cell's transient runs one time step past the window, because the switch breakpoints leave its last time point a rounding short of the stop, where the end measurement would fail.
 
 After the bisection the deck runs the strike once more at Qcrit to 20 fall time constants and integrates the current through a 0 V sense source. That integral is a second calculation of the charge, and a difference of more than 1% from Qcrit is an error in the report.
 
@@ -257,7 +257,7 @@ The DICE latch `amber_dice_1` (pins D, GATE, Q, positive gate, the latch's port 
 
 The GATE inverters, the 0.42 um transmission gates and ring devices and the output inverter follow the latch. The two D inverters are wide because a write overpowers the ring through the transmission gates: until X2 and X4 move, the restoring devices of the old state (XMN7 and XMN9 for a rising D) stay fully on and draw current from DP and DN. `tests/drive.test` holds the cell to being written from amber_inv_1 and amber_buf_1 (see Latches driven by library cells). D itself sees only the gates of the first inverter. The cell list gives the states q0 (X1 = X3 = 0, X2 = X4 = 1, Q = 0, D = 1) and q1 (the opposite levels, D = 0), both with GATE low, and the transparent states t0 and t1 (GATE high) from which the D to Q arcs and the constraints start, as for the latch. A state writes all four loop nodes through switches and checks each of them and Q within 10% of the supply before the strike. The spec's entry is `cell amber_dice_1 -window 1000ps -qmax 60fC -resolution 0.02fC`. The window is twice the latch's, because at 500 ps the slow return of one pair strike read as a flip (see Replay in signoff). A qmax of 60 fC keeps the largest flip Qcrit (X2+X4 in q1, 16.96 fC) below qmax/2 (30 fC), which the sample decks need, and is twelve times the 5 fC Qspec, well above the twice that the spec asks for. At 60 fC every hold strike also drives each of its struck nodes past the opposite rail (to between -0.94 and 2.92 V), far past VDD/2.
 
-Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of `bin/amber-upset run -jobs 4` under `taskset -c 0-3` at commit 0fc7066 (deck 09722f1bfced, ngspice-45, the shipped spec with the 1 ns window). The cell list marks each strike from the first such run at 500 ps (commit 69ccf72), and every mark holds at 1 ns.
+Each state is struck on every single node and every pair, ten strikes a state. Both sources of a pair start together and carry the same charge, each with the polarity that moves its own node away from its level (`-node {X4 X1} -polarity {source sink}` in q1), so a pair deposits twice the Qcrit that is quoted. The values below came from the qcrit stage of the CI run of `.ci/run` at commit 2b41d05 (deck 068a9d3133c9, ngspice-45, the shipped spec with the 1 ns window). The cell list marks each strike from the first such run at 500 ps (commit 69ccf72), and every mark holds at 1 ns.
 
 | Strike | q0 Qcrit (fC) | q1 Qcrit (fC) |
 |---|---|---|
@@ -278,7 +278,7 @@ Every flip strike took 12 bisection steps to a bracket of 0.0146 fC, and its int
 | X3 | q0 | X3 2.901 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
 | X4 | q0 | X4 -0.933 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
 | X2+X3 | q0 | X2 -0.843, X3 2.870 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
-| X4+X1 | q0 | X4 -0.872, X1 2.921 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
+| X4+X1 | q0 | X4 -0.871, X1 2.921 | X1 0.000, X2 1.800, X3 0.000, X4 1.800 |
 | X1 | q1 | X1 -0.934 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
 | X2 | q1 | X2 2.830 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
 | X3 | q1 | X3 -0.937 | X1 1.800, X2 0.000, X3 1.800, X4 0.000 |
@@ -288,7 +288,7 @@ Every flip strike took 12 bisection steps to a bracket of 0.0146 fC, and its int
 
 The pairs that flip first are the adjacent pairs whose two nodes each turn off the other's restoring device. In q1, X4 rising turns off XMP7, the pull-up that restores X1, and X1 falling turns off XMN10, the pull-down that restores X4, so neither struck node is pulled back, and the nodes that they drive (XMP8 on X2, XMN9 on X3) then follow. X2+X3 does the same through XMP9 and XMN8. In q0 the levels are swapped, and X3+X4 and X1+X2 take that role. In the other two adjacent pairs (X1+X2 and X3+X4 in q1) each struck node keeps its restoring device, because an unstruck node drives it (X4 holds XMP7 on for X1, and X3 holds XMN8 on for X2). The strike turns off the restoring devices of the unstruck nodes instead, but nothing drives those nodes away, so they keep their levels and pull the struck nodes back, as after a single-node strike. X2 is the only loop node with a further load, the gates of the output inverter, and of the two adjacent pairs that flip, the one with X2 needs more charge in both states. A same-level pair keeps its own restoring devices at first and flips through the two unstruck nodes, which it drives towards the other level while it turns off their restoring devices. The same-level pairs at 1, whose nodes the pfets hold, flip at 7.98 fC (X1+X3 in q1) and 9.21 fC (X2+X4 in q0), and those at 0, whose nodes the nfets of the same width hold, at 15.64 fC and 16.96 fC.
 
-`tests/dice.test` checks the ring, the transmission gates and the output inverter in the netlist, every mark of the cell list against the nominal run and the hold figures above. A pair with one source reversed (X4+X1 in q1 with its first source, X3+X4 in q0 with its second) reads `none` at 60 fC and fails as a flip strike. The hold strikes X1 and X1+X2 of q1 at a qmax of 1 fC are errors that name each strike and each node (X1 reaches 1.693 V, X2 0.030 V). X1 and X4 of q1 written 10 mV past the 10% band fail their jobs naming the node, and 10 mV inside pass. The least pair of each state, written through D and GATE edges instead of the switches, gave 4.6655 fC for both, the switch-written value. These figures came from the tests stage of `tclsh tests/all.tcl` at the same commit.
+`tests/dice.test` checks the ring, the transmission gates and the output inverter in the netlist, every mark of the cell list against the nominal run and the hold figures above. A pair with one source reversed (X4+X1 in q1 with its first source, X3+X4 in q0 with its second) reads `none` at 60 fC and fails as a flip strike. The hold strikes X1 and X1+X2 of q1 at a qmax of 1 fC are errors that name each strike and each node (X1 reaches 1.693 V, X2 0.030 V). X1 and X4 of q1 written 10 mV past the 10% band fail their jobs naming the node, and 10 mV inside pass. The least pair of each state, written through D and GATE edges instead of the switches, gave 4.6655 fC for both, the switch-written value. These figures came from the tests stage of the same CI run.
 
 The library writes the DICE latch as a latch, with a Qcrit attribute for each flip strike and none for a hold strike (see DICE latch in the Liberty section).
 
@@ -314,6 +314,7 @@ The samples come from the project's own generator, so a seed gives the same z on
 | 1 | Monte Carlo |
 | 2 | random WCP starts |
 | 3 | importance sampling |
+| 4 | mismatch of the write check's samples (`tests/drive.test`) |
 | 99 | SSS bootstrap redraws |
 | 100 + s | SSS samples at scale s |
 
@@ -388,23 +389,23 @@ The latch and the flip-flop carry one mismatch value for each of their 14 and 26
 | amber_dfrtp_1 M h1 | 8.928 | 8.916 | 0.3013 | 7.917 |
 | amber_dfrtp_1 MB h1 | 16.25 | 16.27 | 0.8602 | 14.19 |
 
-The DICE latch carries one mismatch value for each of its 24 devices. CI samples it at 200 samples in state q1 alone (`samples -mc_cells {... amber_dice_1} -mc_states {amber_dice_1 q1}`), on the four strikes of q1 that flip, because a hold strike has no Qcrit below qmax to sample. Both states have the same least pair Qcrit (4.666 fC), and q1 is taken because its second pair, X2+X3 at 5.49 fC, lies nearer its least than that of q0 (X1+X2 at 6.19 fC), so both of its modes show at a Qspec of a few percent. Without `-cells` the mc stage takes only the named states of a cell of `-mc_states`, and `bin/amber-upset mc -cells amber_dice_1` samples every flip strike of both states. The figures below came from `bin/amber-upset mc -jobs 2` under `taskset -c 2,3` at commit a690ad6 (seed 1), where the 200 DICE decks took 103.7 s in the pool on 2 jobs (1.04 s a deck). The least pair of q1 lies below the 5 fC Qspec at nominal, so X4+X1 fails in nearly every sample.
+The DICE latch carries one mismatch value for each of its 26 devices. CI samples it at 200 samples in state q1 alone (`samples -mc_cells {... amber_dice_1} -mc_states {amber_dice_1 q1}`), on the four strikes of q1 that flip, because a hold strike has no Qcrit below qmax to sample. Both states have the same least pair Qcrit (4.666 fC), and q1 is taken because its second pair, X2+X3 at 5.49 fC, lies nearer its least than that of q0 (X1+X2 at 6.19 fC), so both of its modes show at a Qspec of a few percent. Without `-cells` the mc stage takes only the named states of a cell of `-mc_states`, and `bin/amber-upset mc -cells amber_dice_1` samples every flip strike of both states. The figures below came from the mc stage of the CI run of `.ci/run` at commit 2b41d05 on a clean clone with an empty HOME under `taskset -c 0,1` (seed 1), where the 200 DICE decks took 105.7 s in the pool on 2 jobs (1.06 s a deck). The least pair of q1 lies below the 5 fC Qspec at nominal, so X4+X1 fails in nearly every sample.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) | Failures at 5 fC, 95% interval |
 |---|---|---|---|---|---|
-| amber_dice_1 X2+X3 q1 | 5.486 | 5.444 | 0.1773 | 4.992 | 1/200, 0.0001266 .. 0.02754 |
-| amber_dice_1 X4+X1 q1 | 4.666 | 4.654 | 0.1938 | 4.031 | 195/200, 0.9426 .. 0.9918 |
-| amber_dice_1 X1+X3 q1 | 7.976 | 7.972 | 0.1563 | 7.495 | 0/200, 0 .. 0.01828 |
-| amber_dice_1 X2+X4 q1 | 16.96 | 16.90 | 0.8686 | 14.15 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X2+X3 q1 | 5.486 | 5.454 | 0.1792 | 4.997 | 1/200, 0.0001266 .. 0.02754 |
+| amber_dice_1 X4+X1 q1 | 4.666 | 4.680 | 0.2235 | 4.031 | 186/200, 0.8853 .. 0.9612 |
+| amber_dice_1 X1+X3 q1 | 7.976 | 7.962 | 0.1541 | 7.566 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X2+X4 q1 | 16.96 | 17.01 | 0.8539 | 15.00 | 0/200, 0 .. 0.01828 |
 
-State q0 was sampled once outside CI with `bin/amber-upset mc -cells amber_dice_1 -jobs 2` under `taskset -c 2,3` at commit a690ad6 (seed 1), whose deck carries the eight flip strikes of both states (172.1 s in the pool on 2 jobs, 1.72 s a deck). Its q1 rows were the same as those above in every figure.
+State q0 was sampled outside CI with `bin/amber-upset mc -cells amber_dice_1 -jobs 6` under `taskset -c 2-7` at commit 2b41d05 (seed 1), in a clone of its own, whose deck carries the eight flip strikes of both states (62.4 s in the pool on 6 jobs, 1.87 s a deck). Its q1 rows were the same as those above in every figure.
 
 | Strike | Nominal Qcrit (fC) | Qcrit mean (fC) | Qcrit sigma (fC) | Least of 200 (fC) | Failures at 5 fC, 95% interval |
 |---|---|---|---|---|---|
-| amber_dice_1 X1+X2 q0 | 6.189 | 6.171 | 0.3313 | 5.251 | 0/200, 0 .. 0.01828 |
-| amber_dice_1 X3+X4 q0 | 4.666 | 4.635 | 0.2135 | 4.075 | 192/200, 0.9227 .. 0.9826 |
-| amber_dice_1 X1+X3 q0 | 15.64 | 15.52 | 0.8057 | 13.71 | 0/200, 0 .. 0.01828 |
-| amber_dice_1 X2+X4 q0 | 9.207 | 9.200 | 0.1878 | 8.641 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X1+X2 q0 | 6.189 | 6.195 | 0.3460 | 5.290 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X3+X4 q0 | 4.666 | 4.631 | 0.2131 | 4.017 | 193/200, 0.9292 .. 0.9858 |
+| amber_dice_1 X1+X3 q0 | 15.64 | 15.50 | 0.8230 | 13.45 | 0/200, 0 .. 0.01828 |
+| amber_dice_1 X2+X4 q0 | 9.207 | 9.234 | 0.1782 | 8.747 | 0/200, 0 .. 0.01828 |
 
 With the lost rules in place, the mc stage of `bin/amber-upset run -jobs 2` found no lost sample among the 200 of the latch, and every Qcrit of its table was the same as before. `tests/lost.test` moves the mismatch value of the latch's feedback nfet XMN4 alone. In q1 its gate MB is at 0, so the pfet XMP4 holds F at 1, and F holds M through the feedback gate. A large negative value turns XMN4 on against that pfet. At -20 sigma M q1 reads 2.29 fC. At -22 sigma M passes the check before the strike, but both q1 strikes flip at no charge and read lost. At -40 sigma M stands at 1.29 V before the strike, below the 1.62 V that the 10% band allows, so both q1 strikes read lost and fail at every Qspec, and the nominal deck at the same point fails with the error line. The q0 strikes of those samples are measured as usual.
 
@@ -611,18 +612,31 @@ The latch, the DICE latch and the flip-flop carry Liberty's own groups, which th
 
 CLK and GATE are marked `clock : true`. Each arc is listed in the cell list with the state it starts from (`arc CLK rise -state l0 -type rising_edge`), so its deck writes that state through the switches of the Qcrit decks, opened at 25 ps, and checks every loop node and Q at 50 ps, before the input edge. Q therefore starts at the rail opposite to where the arc ends. The arcs use the grid and refinement of the combinational arcs, and each transient may run 1 ns longer, because the clock-to-Q time is not bounded by the drive. The clear arc is timed with CLK high, where RESET_B reaches Q through the master and the open slave. signoff's arcs check reported that side state as the slowest when the arc was first timed with CLK low (275.3 ps against 248.1 ps at 0.5 fF).
 
-Each constraint is found by bisection inside one deck's control script, one deck for each table, on a grid of 3 geometric transitions from 10 ps to 500 ps of the constrained pin by 3 of the related pin (the spec's `constraint -transition {10ps 500ps} -points 3 -span 400ps -resolution 0.5ps -window 500ps`). The separation runs from the related pin's input threshold crossing to the constrained pin's, positive where it is safe, and the bracket is -400 ps to 400 ps. The deck first runs the top of the bracket, which must pass and gives the reference delay, then the bottom, which must fail, and then halves the bracket to 0.5 ps and reports its passing end. Capture is decided with a level measurement of Q at a fixed time, and a delay is measured only after that check has passed, so no run prints an ngspice error line. A pulse width is bisected the same way at each of the 3 transitions of the pulsed pin, with the pulse made of a fixed edge and a moved one in two sources in series, so that narrow pulses stay well formed. Its bracket runs from 0.5 ps to 400 ps past the separation at which the pin first reaches its far rail, which is one ramp length (833 ps at a 500 ps transition). A top of 400 ps would not do there, because a 400 ps pulse with 500 ps edges peaks at 48% of the supply and never crosses the input threshold.
+Each constraint is found by bisection inside a deck's control script, four points to a deck, and its table is refined as the delay tables are. A table starts on 5 geometric transitions from 10 ps to 1.5 ns of the constrained pin by 5 of the related pin, the range of the delay tables, and a pulse width on 5 transitions of its pin. Every round then runs each midpoint (along each axis on every grid line and at each cell's centre) at the least and the greatest value that the table's own value there stands for within 5% or 2 ps, whichever is larger. A midpoint whose cell works at the greatest and is disturbed at the least meets the bound, and its point, once a grid line passes through it, is bisected within that window only. A midpoint that misses is bisected over the whole bracket, and its interval joins its axis, worst first, up to 8 added points on each axis. A table whose midpoints still miss after that is left out of the library, and the report says so. These settings are the spec's `constraint` entry:
+
+| Option | Meaning |
+|---|---|
+| `-transition {10ps 1.5ns}` | first and last transition of each axis of the starting grid |
+| `-points 5` | points of each starting axis |
+| `-added 8` | most added points on each axis |
+| `-relative 5% -absolute 2ps` | the midpoint test |
+| `-span 400ps` | the bracket of a separation beyond half the longer of the two ramps, on either side |
+| `-resolution 0.5ps` | the bisection stop |
+| `-window 500ps` | the time after the later ramp at which Q is judged |
+| `-step 5ps` | the largest transient step of the constraint decks (the least is the Liberty decks' 1 ps) |
+
+The separation runs from the related pin's input threshold crossing to the constrained pin's, positive where it is safe, and the bracket runs from -400 ps to 400 ps plus half the longer of the two ramps (408 ps on either side at 10 ps, 1.65 ns at 1.5 ns). Each run starts the earlier ramp 10 ps after the state check and ends the window after the later ramp ends, so a wide bracket does not lengthen every run. The deck first runs the top of the bracket, which must pass and gives the reference delay, then the bottom, which must fail, and then halves the bracket to 0.5 ps and reports its passing end. Capture is decided with a level measurement of Q at the end of the run, and a delay is measured only after that check has passed, so no run prints an ngspice error line. A deck whose transient stops with ngspice's "Timestep too small" at the 5 ps step runs again at 1 ps. A pulse width is bisected the same way at each transition of the pulsed pin, with the pulse made of a fixed edge and a moved one in two sources in series, so that narrow pulses stay well formed. Its bracket runs from 0.5 ps to 400 ps past the separation at which the pin first reaches its far rail, which is one ramp length (2.5 ns at a 1.5 ns transition). A top of 400 ps would not do there, because a pulse shorter than its ramp peaks short of the far rail and may never cross the input threshold.
 
 | Constraint | Least separation at which |
 |---|---|
-| flip-flop setup, recovery | Q takes the new value within 10% of its rail 500 ps after the later edge, with a CLK-to-Q delay at most 10% above its value at the top of the bracket |
+| flip-flop setup, recovery | Q takes the new value within 10% of its rail 500 ps after the later ramp ends, with a CLK-to-Q delay at most 10% above its value at the top of the bracket |
 | flip-flop hold | Q takes the value that D held before it moved, with a CLK-to-Q delay at most 10% above its value at the top of the bracket |
 | flip-flop removal | Q stays within 10% of ground from 50 ps to the end, through the clock edge and the release of RESET_B |
 | latch setup | Q takes the new D, with a D-to-Q delay at most 10% above its value at the top of the bracket |
 | latch hold | Q stays within 10% of its rail from the moment D moves to the end |
 | pulse width | Q takes and keeps the value written by the pulse |
 
-Each pulse width is written in the kit's form, as a `timing ()` group of the pulsed pin with `timing_type : "min_pulse_width"`, `related_pin` the pin itself and `related_output_pin : "Q"`. A high pulse is the group's `rise_constraint` and a low pulse its `fall_constraint`, each a table over the pin's own transition on the one-axis template `amber_constraint_3` (`variable_1 : "related_pin_transition"`), so the group of CLK holds both.
+Each pulse width is written in the kit's form, as a `timing ()` group of the pulsed pin with `timing_type : "min_pulse_width"`, `related_pin` the pin itself and `related_output_pin : "Q"`. A high pulse is the group's `rise_constraint` and a low pulse its `fall_constraint`, each a table over the pin's own transition on a one-axis template (`amber_constraint_5`, `variable_1 : "related_pin_transition"`), so the group of CLK holds both.
 
 The constraints came out as below (`bin/amber-upset run` in `.ci/run`, liberty report), and signoff's arcs check ran each setup, hold, recovery and removal at one grid point, where the cell must work at a little above the tabled value and be disturbed below it.
 
@@ -652,7 +666,7 @@ At 500 ps every width is shorter than the 833 ps ramp, so the pin peaks at 50% t
 
 `tests/constraints.test` replays every setup, hold, recovery and removal table at its four corners and every pulse width table at its 3 transitions, in decks that run one separation each. The criterion must be met at the tabled value and missed two resolutions (1 ps) below it. It reads the pulse tables back from the written library, where each high pulse must be the `rise_constraint` and each low pulse the `fall_constraint` of its pin, and the same reading with the sense swapped must match none of the four. It also sweeps the flip-flop's setup and removal at the middle grid point in 1 ps steps, where the least passing separation came within one step of the bisected value (12 ps against 11.72 ps, and 25 ps against 24.22 ps).
 
-Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
+Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state, or, for an input without a delay arc, at the state of its first constraint, in which the cell samples it (CLK low and RESET_B high for D of amber_dfrtp_1), and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
 
 ### Results
 
@@ -686,7 +700,7 @@ For the clear arc signoff simulates every side state that Liberty allows and giv
 
 ### DICE latch
 
-The DICE latch is written from its own entry of the cell list, which gives the latch's states, arcs, constraints and pulse, so its cell group has the same form as amber_dlatch_1's. It holds the `latch ("IQ","IQN")` group with `enable : "GATE"` and `data_in : "D"`, Q with `function : "IQ"`, a GATE to Q `rising_edge` arc and a D to Q `combinational`, `positive_unate` arc, `setup_falling` and `hold_falling` tables of D against GATE, the `min_pulse_width` of GATE high as a `rise_constraint`, and the capacitances of D and GATE. Its area is 13 sites (16.2656 um2), because each row holds 12 transistors.
+The DICE latch is written from its own entry of the cell list, which gives the latch's states, arcs, constraints and pulse, so its cell group has the same form as amber_dlatch_1's. It holds the `latch ("IQ","IQN")` group with `enable : "GATE"` and `data_in : "D"`, Q with `function : "IQ"`, a GATE to Q `rising_edge` arc and a D to Q `combinational`, `positive_unate` arc, `setup_falling` and `hold_falling` tables of D against GATE, the `min_pulse_width` of GATE high as a `rise_constraint`, and the capacitances of D and GATE. Its area is 14 sites (17.5168 um2), because each row holds 13 transistors.
 
 The figures below came from the liberty stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit f6473ae, which read every deck from the cache. The cell's ten Liberty decks (four arcs, the input capacitance, four constraints and the pulse width) took 114.4 s on the 2 cores when they first ran, in the same command at commit c910c60. The signoff columns came from `signoff run signoff/amber.toml` at commit f6473ae (report.json, arcs items), where the liberty, logic and arcs checks passed every item of the cell.
 
@@ -718,7 +732,35 @@ OpenSTA reads the library with the cell and prints no warning (`tests/timing.tes
 
 `tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop, the same CI run gave 281.92 ps in OpenSTA against 273.81 ps in ngspice (at the 1 ps Liberty step) for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.84% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
 
-`tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. `dfflibmap` finds both amber_dlatch_1 and amber_dice_1 to match the design's latch (three pins, Q not inverted) and takes the cell of the smaller area, amber_dlatch_1 at 10.0096 um2 against 16.2656 um2. With the DICE latch's area written as 5 um2 in a copy of the library, the same design maps onto amber_dice_1, so the pick follows the area. To map a latch onto the DICE latch, you keep the other latch from `dfflibmap` with `-dont_use amber_dlatch_1`, which `tests/yosys.test` also runs. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
+`tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. `dfflibmap` finds both amber_dlatch_1 and amber_dice_1 to match the design's latch (three pins, Q not inverted) and takes the cell of the smaller area, amber_dlatch_1 at 10.0096 um2 against 17.5168 um2. With the DICE latch's area written as 5 um2 in a copy of the library, the same design maps onto amber_dice_1, so the pick follows the area. To map a latch onto the DICE latch, you keep the other latch from `dfflibmap` with `-dont_use amber_dlatch_1`, which `tests/yosys.test` also runs. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
+
+### Latches driven by library cells
+
+A latch in a design takes D from another cell, not from an ideal source, so `tests/drive.test` drives D of amber_dice_1 and of amber_dlatch_1 from amber_inv_1 and from amber_buf_1 at the spec's corner (`amber::timing::write_deck`, `templates/latch_write.sp`). The driver's input moves with the kit's driver waveform at a 50 ps transition, Q carries 5 fF, and one transient runs six events 5 ns apart, from GATE high and D low. D and Q are read 4.9 ns after each event starts, and each must lie within 10% of the supply of its rail.
+
+| Event | Edges | D | Q |
+|---|---|---|---|
+| `open_rise` | D rises with GATE high | 1 | 1 |
+| `open_fall` | D falls with GATE high | 0 | 0 |
+| `closed_rise` | GATE falls, and D rises 1 ns later | 1 | 0 |
+| `opens_on_1` | GATE rises onto D at 1 | 1 | 1 |
+| `closed_fall` | GATE falls, and D falls 1 ns later | 0 | 1 |
+| `opens_on_0` | GATE rises onto D at 0 | 0 | 0 |
+
+In the tests stage of the CI run at commit 2b41d05 every level of the four driver and latch pairs lay on its rail to the printed 1 mV. The same test writes amber_dice_1 from amber_inv_1 in 100 local-mismatch samples of both cells (seed 1, stream 4 of the generator of Failure probability), and every sample was written.
+
+The test also times amber_inv_1 into D of each latch, with GATE held high and 5 fF on Q, in ngspice (`amber::timing::chain_deck -path dice` or `-path dlatch`) and in OpenSTA (`sta/latch_path.v`, `sta/time_latch_path.tcl`). OpenSTA times D to Q of a latch only as time borrowed while the latch is open, so the script clocks GATE with a 20 ns period, lets the edge at in arrive 1 ns after GATE rises, and takes that 1 ns off the arrival at out. The path through each latch must agree within the specification's 10% on both edges, and each OpenSTA edge must lie nearer its own ngspice edge. The same CI run gave:
+
+| Path | Input transition | Edge at in | OpenSTA (ps) | ngspice (ps) | Error |
+|---|---|---|---|---|---|
+| amber_inv_1 into amber_dice_1 | 40 ps | rise | 214.33 | 214.95 | 0.29% |
+| | | fall | 163.67 | 167.29 | 2.17% |
+| | 400 ps | rise | 288.38 | 281.47 | 2.45% |
+| | | fall | 264.39 | 262.78 | 0.61% |
+| amber_inv_1 into amber_dlatch_1 | 40 ps | rise | 126.90 | 122.56 | 3.55% |
+| | | fall | 143.89 | 143.37 | 0.36% |
+| | 400 ps | rise | 180.74 | 170.92 | 5.75% |
+| | | fall | 233.12 | 219.22 | 6.34% |
 
 ## Open items
 
