@@ -45,8 +45,8 @@ Each budget of the plan is given below beside what was measured on this machine,
      - ``taskset -c 0 tclsh tools/lever_benchmark.tcl`` at 3e721a6, one job; the step 5 figure from ``bin/amber-upset mc -cells amber_dfrtp_1 -jobs 4`` outside CI
    * - sample deck of amber_dice_1 (four pair strikes of q1, 1 ns window)
      - a count within 50 to 200 in CI, on one state
-     - 0.83 s in the mc stage of CI, 200 decks on 2 jobs, and its 48 gradient decks in 20.2 s; both states' eight strikes 1.72 s a deck outside CI
-     - the mc stage of the CI run of ``.ci/run`` at commit b078714 on a clean clone with an empty HOME under ``taskset -c 0,1``; ``bin/amber-upset mc -cells amber_dice_1 -jobs 2`` at commit a690ad6
+     - 0.97 s in the mc stage of CI, 200 decks on 2 jobs, and its 52 gradient decks in 29.6 s; both states' eight strikes 1.87 s a deck outside CI
+     - the mc stage of the CI run of ``.ci/run`` at commit 3e09475 on a clean clone with an empty HOME under ``taskset -c 0,1``; ``bin/amber-upset mc -cells amber_dice_1 -jobs 6`` at commit 2b41d05 under ``taskset -c 2-7``
    * - gradient decks of the predicted bracket
      - made once for each sampled cell and read through the cache after that
      - 4, 8 and 28 decks for amber_inv_1, amber_nand2_1 and amber_dlatch_1 in 0.5, 1.4 and 13.2 s; the flip-flop's 52 decks in 80.3 s, in the tests
@@ -73,13 +73,13 @@ Each budget of the plan is given below beside what was measured on this machine,
      - the shipped spec's ``samples -mc 200 -sss_count 100 -mc_cells -sss_cells`` and ``search`` entries, run by ``bin/amber-upset run``
    * - Liberty stage
      - within the CI total
-     - 410.2 s, with the pulse widths at three transitions each
-     - the run stage of the CI run of ``.ci/run`` at commit 9d6269d on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 1020.0 s for 898 decks, 838 of them constraint decks on grids refined to 1.5 ns; 382.1 s with 3 x 3 constraint grids to 500 ps
+     - the run stage of the CI run of ``.ci/run`` at commit 3e09475 on a clean clone with an empty HOME under ``taskset -c 0,1``; the earlier figure from the CI run at commit 2b41d05, while other runs used the other six cores
    * - stages of the main job
      - within the CI total
-     - qcrit 6.9 s, liberty 364.6 s, mc 197.0 s (of which 83.0 s the DICE latch's 200 decks and 20.2 s its 48 gradient decks), sss 151.0 s, wcp 243.7 s, path cases 13.2 s, estimates 0.2 s, 977 s in all; at 93dfba9, before the DICE latch, 1301 s with a second CI run on the machine; with the deck cost levers alone (65a1424) 915 s, and before them qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
-     - the run stage of the CI run of ``.ci/run`` at commit b078714 on a clean clone with an empty HOME under ``taskset -c 0,1``; the earlier figures from the CI runs at 93dfba9, 65a1424 and of step 5
+     - qcrit 9.1 s, liberty 1020.0 s, mc 237.2 s (of which 96.9 s the DICE latch's 200 decks and 29.6 s its 52 gradient decks), sss 233.6 s, wcp 347.3 s, path cases 26.2 s, estimates 0.2 s, 1874 s in all; at b078714, with 3 x 3 constraint grids and the DICE latch's D unbuffered, 977 s; at 93dfba9, before the DICE latch, 1301 s with a second CI run on the machine; with the deck cost levers alone (65a1424) 915 s, and before them qcrit 32.4 s, mc 617.1 s (506.0 s the latch), sss 252.7 s, wcp 205.8 s
+     - the run stage of the CI run of ``.ci/run`` at commit 3e09475 on a clean clone with an empty HOME under ``taskset -c 0,1``; the earlier figures from the CI runs at b078714, 93dfba9, 65a1424 and of step 5
    * - CI
      - 32 minutes on 2 cores with the deck cost levers, 40 minutes with the latch's proof point and SSS, and 46 minutes with the DICE latch, inside the 50 minutes planned
-     - 1436 s, about 24 minutes, with the DICE latch (install 3 s, run 977 s, tests 291 s with 905 passed, signoff 165 s); 1381 s with the levers alone (run 915 s, tests 348 s with 818 passed, signoff 114 s); 1917 s with the latch's proof point and SSS (run 1301 s, tests 477 s with 848 passed, signoff 135 s); 2230 s before the levers
-     - the CI run of ``.ci/run`` at commit b078714 on a clean clone with an empty HOME under ``taskset -c 0,1`` (a search outside CI ran on the other six cores), and the CI runs at commits 65a1424 and 93dfba9 under ``taskset -c 2,3``
+     - 2632 s, about 44 minutes, with the constraint grids refined to 1.5 ns and the write checks (install 4 s, run 1874 s, tests 516 s with 935 passed, signoff 238 s); 1436 s, about 24 minutes, with the DICE latch (install 3 s, run 977 s, tests 291 s with 905 passed, signoff 165 s); 1381 s with the levers alone (run 915 s, tests 348 s with 818 passed, signoff 114 s); 1917 s with the latch's proof point and SSS (run 1301 s, tests 477 s with 848 passed, signoff 135 s); 2230 s before the levers
+     - the CI run of ``.ci/run`` at commit 3e09475 on a clean clone with an empty HOME under ``taskset -c 0,1``, the CI run at commit b078714 under ``taskset -c 0,1`` (a search outside CI ran on the other six cores), and the CI runs at commits 65a1424 and 93dfba9 under ``taskset -c 2,3``

@@ -145,7 +145,7 @@ The findings below came from the design review of the plan and from a second rev
    * - U2
      - A 10% push-out of the clock-to-output delay is undefined for the latch's setup and hold and for the flip-flop's removal, because Q follows D before GATE falls or never moves at all, and hold values can be negative.
      - high
-     - The criteria are stated on the level of Q where no edge exists (latch hold, removal) and on the D-to-Q delay for latch setup, and every bracket runs from -400 ps to 400 ps of separation, so negative values are found (the latch's hold of D rising reaches -103.9 ps).
+     - The criteria are stated on the level of Q where no edge exists (latch hold, removal) and on the D-to-Q delay for latch setup, and every bracket reaches 400 ps past half the longer ramp on either side of zero separation, so negative values are found (the latch's hold of D rising reaches -131.3 ps).
      - ``tests/constraints.test`` (constraints-corners-1, every table at its four corners met at the value and missed 1 ps below it; constraints-sweep-1), signoff's arcs check, which runs each setup, hold, recovery and removal at one grid point
    * - U3
      - A loop closed at time 0 ignores D, because the operating point picks its state by itself, so half the storage strikes would start from the wrong state.
@@ -156,7 +156,7 @@ The findings below came from the design review of the plan and from a second rev
      - A constraint bisection always visits a separation at which the cell does not capture, and a trigger-target measurement there prints an ngspice error line, which fails the job in the pool.
      - medium
      - Capture is decided with a level measurement of Q at a fixed time, and the delay is measured only after that check passes. The pool keeps failing on error lines.
-     - ``tests/constraints.test`` (constraints-pool-1, the logs of all 14 constraint decks, each of which runs the failing bottom of its bracket, hold no error line)
+     - ``tests/constraints.test`` (constraints-pool-1, the logs of every constraint deck of the latch and the flip-flop, 660 decks of 14 tables, in which each bisection runs the failing bottom of its bracket, hold no error line)
    * - U1
      - Plain HL-RF steps cycle where beta times the principal curvature of the boundary exceeds 1. On a parabolic boundary at beta 3 with curvature 0.8 no start of the search converged within 50 iterations. A line search whose merit weight is taken from abs(z) alone cannot leave the origin, and forward differences stall it near the design point.
      - high

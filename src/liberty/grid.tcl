@@ -116,13 +116,14 @@ proc amber::grid::CheckTable {xs ys table} {
 }
 
 # Return the interval of an index that holds a value and the fraction along it
-proc amber::grid::Locate {name index value} {
+# With -reach, a value outside the index takes the nearest end interval and a fraction past 0 or 1.
+proc amber::grid::Locate {name index value {reach ""}} {
     if {![amber::units::finite $value]} {
         Fail "$name \"$value\" is not a finite number"
     }
     set first [lindex $index 0]
     set last [lindex $index end]
-    if {$value < $first || $value > $last} {
+    if {$reach ne "-reach" && ($value < $first || $value > $last)} {
         Fail "$name $value lies outside the index, which runs from $first to $last"
     }
     set interval 0
@@ -134,10 +135,11 @@ proc amber::grid::Locate {name index value} {
     return [list $interval [expr {($value - $low) / (double($high) - $low)}]]
 }
 
-# Interpolate a checked table
-proc amber::grid::Interpolate {xs ys table x y} {
-    lassign [Locate "input transition" $xs $x] row t
-    lassign [Locate load $ys $y] column u
+# Interpolate a checked table, bilinear inside the index and, with -reach, linearly along the end
+# intervals outside it
+proc amber::grid::Interpolate {xs ys table x y {reach ""}} {
+    lassign [Locate "input transition" $xs $x $reach] row t
+    lassign [Locate load $ys $y $reach] column u
     set low [lindex $table $row]
     set high [lindex $table $row+1]
     return [expr {(1 - $t) * ((1 - $u) * [lindex $low $column] + $u * [lindex $low $column+1])
@@ -150,30 +152,11 @@ proc amber::grid::bilinear {xs ys table x y} {
     return [Interpolate $xs $ys $table $x $y]
 }
 
-# Return the end interval of an index nearest a value and the fraction along it, past 0 or 1 outside the index
-proc amber::grid::Reach {name index value} {
-    if {![amber::units::finite $value]} {
-        Fail "$name \"$value\" is not a finite number"
-    }
-    set interval 0
-    while {$interval < [llength $index] - 2 && $value >= [lindex $index $interval+1]} {
-        incr interval
-    }
-    set low [lindex $index $interval]
-    set high [lindex $index $interval+1]
-    return [list $interval [expr {($value - $low) / (double($high) - $low)}]]
-}
-
 # Return the value of TABLE at X and Y as a table_lookup reader takes it, bilinear inside the
 # index and extended linearly along the end intervals outside it
 proc amber::grid::lookup {xs ys table x y} {
     CheckTable $xs $ys $table
-    lassign [Reach "input transition" $xs $x] row t
-    lassign [Reach load $ys $y] column u
-    set low [lindex $table $row]
-    set high [lindex $table $row+1]
-    return [expr {(1 - $t) * ((1 - $u) * [lindex $low $column] + $u * [lindex $low $column+1])
-        + $t * ((1 - $u) * [lindex $high $column] + $u * [lindex $high $column+1])}]
+    return [Interpolate $xs $ys $table $x $y -reach]
 }
 
 # Return the value of a one-axis table at X, linear inside the index and along its end intervals outside it
@@ -187,7 +170,7 @@ proc amber::grid::linear {xs values x} {
             Fail "table entry is not a finite number: $value"
         }
     }
-    lassign [Reach index $xs $x] interval t
+    lassign [Locate index $xs $x -reach] interval t
     return [expr {(1 - $t) * [lindex $values $interval] + $t * [lindex $values $interval+1]}]
 }
 

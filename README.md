@@ -86,6 +86,7 @@ The spec file is a Tcl script that is read in a safe interpreter knowing only th
 | `path_samples -mc N -sss_scales {2 3 4 5 6} -sss_count N -bootstrap N -importance N -seed N` | sample counts and seed of the path cases |
 | `path_search -starts 6 -axes 2 -step 0.001sigma -iterations 50 -halvings 10 -difference central -tolerance 1e-6sigma -angle 10deg -reach 8sigma` | worst-case point settings of the path cases (`-difference` is `central` or `forward`, and central when left out; `-reach` is the farthest an axis start is placed, unless twice the linear distance at the origin, abs(g(0)) / abs(grad g(0)), lies farther) |
 | `liberty -transition {10ps 1.5ns} -load {0.5fF 180fF} -points 7 -added 12 -relative 2% -absolute 1ps -timestep 1ps -pin_transition 100ps` | grid and measurement settings of the Liberty tables (see Liberty) |
+| `constraint -transition {10ps 1.5ns} -points 5 -added 8 -relative 5% -absolute 2ps -span 400ps -resolution 0.5ps -window 500ps -step 5ps` | grid, refinement and bisection settings of the storage cells' constraint tables (see Storage cells under Liberty) |
 
 qmax must be at least twice the cell's Qspec, and the resolution at most a third of the absolute replay tolerance (the smallest that the tolerance can be). A measured Qcrit above qmax/2 is reported as an error, so widen qmax rather than trust a bracket that is nearly full.
 
@@ -333,7 +334,7 @@ These came from the commands shown, on the shipped spec (10^5 samples, 1000 boot
 
 SSS is optimistic by a factor of about 70 on the ten-path case, on the exact table and on samples alike, because the further paths raise p at the large scales where they matter and the fit carries that curvature down to s = 1. `tests/sss_sampling.test` repeats the sampled fit for seeds 1 to 4 (ratios to the exact p from 0.0127 to 0.0150 on ten-path). On the ten-path case g is the limit minus a maximum, so it has a kink wherever two paths tie. At the origin all eleven paths tie, a central difference sees half of each path's slope, and the linearised step promises a fall of the merit that the maximum cannot give, so the origin start runs out of halvings at its first iteration. The -path0 start begins where paths 1 to 10 tie, keeps them tied along its two steps (it ends at z0 = -5.625 with 0.609 on each of them) and runs out of halvings the same way. The +path0 and -path1 starts find beta 5. With the plain HL-RF steps and forward differences used before, the origin start converged, the -path0 start crept towards the point where all ten fail at once until the 50-iteration limit stopped it, and the search took 725 evaluations against 369 now (the paths stage of the CI run at commit 65a1424) (28 against 44 on the one-path case, whose central differences cost one more evaluation an iteration).
 
-A test case that fails stays in the suite as a listed miss, with a row `upset:miss:CHECK.ITEM` in `signoff/pending`. The test fails when a miss occurs without its row and when a row stands without its miss. The one listed now is the reference document's ten-path value at s = 5, printed as 0.72454 where the recomputed 0.7245453 rounds to 0.72455.
+A test case that fails stays in the suite as a listed miss, with a row `upset:miss:CHECK.ITEM` in `signoff/pending`. The test fails when a miss occurs without its row and when a row stands without its miss. Three are listed now: the reference document's ten-path value at s = 5, printed as 0.72454 where the recomputed 0.7245453 rounds to 0.72455, the latch's hand design point (see Worst-case point on decks), and amber_dlatch_1's setup_falling table of a rising D, whose midpoints still miss after its added points (see Storage cells under Liberty).
 
 ## Mismatch sampling
 
@@ -638,33 +639,39 @@ The separation runs from the related pin's input threshold crossing to the const
 
 Each pulse width is written in the kit's form, as a `timing ()` group of the pulsed pin with `timing_type : "min_pulse_width"`, `related_pin` the pin itself and `related_output_pin : "Q"`. A high pulse is the group's `rise_constraint` and a low pulse its `fall_constraint`, each a table over the pin's own transition on a one-axis template (`amber_constraint_5`, `variable_1 : "related_pin_transition"`), so the group of CLK holds both.
 
-The constraints came out as below (`bin/amber-upset run` in `.ci/run`, liberty report), and signoff's arcs check ran each setup, hold, recovery and removal at one grid point, where the cell must work at a little above the tabled value and be disturbed below it.
+The constraints came out as below (the liberty report of `bin/amber-upset liberty -jobs 6` at commit 3e09475), and `signoff run signoff/amber.toml` at the same commit ran each setup, hold, recovery and removal table at one grid point of its choice, where the cell must work at a little above the tabled value and be disturbed below it. Every item passed.
 
-| Constraint | Range over the 3 x 3 grid | signoff's point (constrained, related transition) | Table, works at, disturbed at |
-|---|---|---|---|
-| latch setup_falling, D rise | 3.9 to 115.2 ps | D 70.71 ps, GATE 10 ps | 38.28, 41.7, 26.8 ps |
-| latch setup_falling, D fall | -103.9 to 116.0 ps | D 70.71 ps, GATE 10 ps | 23.05, 26.47, 11.65 ps |
-| latch hold_falling, D rise | -103.9 to 45.3 ps | D 70.71 ps, GATE 10 ps | -33.98, -30.56, -45.38 ps |
-| latch hold_falling, D fall | -106.2 to 119.9 ps | D 10 ps, GATE 70.71 ps | 39.06, 42.48, 27.34 ps |
-| flip-flop setup_rising, D rise | -69.5 to 137.5 ps | D 70.71 ps, CLK 10 ps | 34.77, 39.62, 18.57 ps |
-| flip-flop setup_rising, D fall | -27.7 to 178.1 ps | D 10 ps, CLK 70.71 ps | -0.78, 4.08, -16.98 ps |
-| flip-flop hold_rising, D fall | -87.9 to 34.4 ps | D 70.71 ps, CLK 10 ps | -14.84, -9.99, -31.04 ps |
-| flip-flop hold_rising, D rise | 13.7 to 95.3 ps | D 10 ps, CLK 70.71 ps | 41.8, 46.66, 25.6 ps |
-| flip-flop recovery_rising, RESET_B rise | -93.0 to 96.9 ps | RESET_B 10 ps, CLK 70.71 ps | -26.56, -21.7, -42.76 ps |
-| flip-flop removal_rising, RESET_B rise | -46.5 to 103.1 ps | RESET_B 10 ps, CLK 70.71 ps | 39.06, 43.92, 22.87 ps |
+| Constraint | Range | Grid, added points | signoff's point (constrained, related transition) | Table, works at, disturbed at |
+|---|---|---|---|---|
+| latch setup_falling, D rise | left out of the library (see below) | 13 x 13, 8 + 8 | | |
+| latch setup_falling, D fall | -180.9 to 220.8 ps | 10 x 10, 5 + 5 | D 696.5 ps, GATE 199 ps | 81.29, 85.35, 23.25 ps |
+| latch hold_falling, D rise | -131.3 to 98.7 ps | 13 x 7, 8 + 2 | D 964.3 ps, GATE 122.5 ps | -87.27, -82.91, -167.6 ps |
+| latch hold_falling, D fall | -209.5 to 204.2 ps | 9 x 9, 4 + 4 | D 275.5 ps, GATE 964.3 ps | 83.5, 87.68, 3.141 ps |
+| flip-flop setup_rising, D rise | -107.2 to 204.6 ps | 10 x 10, 5 + 5 | D 964.3 ps, CLK 696.5 ps | 100.6, 105.6, 20.21 ps |
+| flip-flop setup_rising, D fall | -32.61 to 361.4 ps | 9 x 9, 4 + 4 | D 428.6 ps, CLK 35 ps | 150.9, 158.4, 105.6 ps |
+| flip-flop hold_rising, D fall | -243.3 to 37.03 ps | 10 x 7, 5 + 2 | D 964.3 ps, CLK 964.3 ps | -164.8, -156.6, -245.2 ps |
+| flip-flop hold_rising, D rise | -15.71 to 153.9 ps | 12 x 9, 7 + 4 | D 696.5 ps, CLK 35 ps | 62.15, 67.01, 4.111 ps |
+| flip-flop recovery_rising, RESET_B rise | -140.2 to 407.7 ps | 12 x 13, 7 + 8 | RESET_B 428.6 ps, CLK 78.74 ps | 50.69, 55.55, 14.97 ps |
+| flip-flop removal_rising, RESET_B rise | -82.58 to 149 ps | 8 x 8, 3 + 3 | RESET_B 122.5 ps, CLK 275.5 ps | 54.42, 59.28, 31.46 ps |
 
-The pulse widths below come from `bin/amber-upset liberty -jobs 2` on the shipped spec (liberty report and written tables). `signoff run signoff/amber.toml --only arcs,liberty` simulated each of them at the 10 ps point in the same way as the other constraints, and all passed. Its arcs check lists no entry type as not simulated, and its note now reads "compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance".
+amber_dlatch_1's setup_falling of a rising D does not settle. With D and GATE transitions of about 0.7 to 1.5 ns the D-to-Q delay stays close to its 10% push-out limit over a wide range of separations. At D 964 ps and GATE 1366 ps the cell passed from 45 to 60 ps and again from 110 ps, with the delay within 1.2 ps of the limit from 40 to 110 ps, so the bisected setup jumps between two boundaries and no grid meets the bound across the jump. After its 8 added points on each axis 8 midpoints still missed, the worst at D 1031 ps and GATE 1333 ps (table 70.44 ps, bisected 39.83 ps), so the table is left out of the library and stands on `signoff/pending` with that figure.
 
-| Pulse width | Table | 10 ps | 70.71 ps | 500 ps | signoff at 10 ps, works at, disturbed at |
-|---|---|---|---|---|---|
-| latch GATE high | `rise_constraint` | 54.55 ps | 83.10 ps | 415.26 ps | 57.97, 38.19 ps |
-| flip-flop CLK high | `rise_constraint` | 65.93 ps | 87.15 ps | 414.65 ps | 70.79, 46.15 ps |
-| flip-flop CLK low | `fall_constraint` | 73.25 ps | 102.30 ps | 450.17 ps | 78.11, 51.27 ps |
-| flip-flop RESET_B low | `fall_constraint` | 117.55 ps | 156.87 ps | 513.68 ps | 123.4, 82.28 ps |
+The pulse widths below come from the same library. signoff simulated each of them at the 10 ps point in the same way as the other constraints, and all passed. Its arcs check lists no entry type as not simulated, and its note reads "compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance". No pulse table gained a point, because every midpoint met its bound.
 
-At 500 ps every width is shorter than the 833 ps ramp, so the pin peaks at 50% to 62% of the supply (the width over the ramp length) and does not reach its far rail.
+| Pulse width | Table | 10 ps | 35 ps | 122.5 ps | 428.6 ps | 1.5 ns | signoff at 10 ps, works at, disturbed at |
+|---|---|---|---|---|---|---|---|
+| latch GATE high | `rise_constraint` | 54.56 ps | 60.42 ps | 121.64 ps | 359.19 ps | 1208.51 ps | 57.98, 38.19 ps |
+| flip-flop CLK high | `rise_constraint` | 65.94 ps | 68.46 ps | 124.00 ps | 359.19 ps | 1203.91 ps | 70.8, 46.16 ps |
+| flip-flop CLK low | `fall_constraint` | 73.25 ps | 79.64 ps | 141.98 ps | 390.19 ps | 1305.14 ps | 78.11, 51.28 ps |
+| flip-flop RESET_B low | `fall_constraint` | 117.55 ps | 131.50 ps | 197.98 ps | 453.83 ps | 1379.47 ps | 123.4, 82.28 ps |
 
-`tests/constraints.test` replays every setup, hold, recovery and removal table at its four corners and every pulse width table at its 3 transitions, in decks that run one separation each. The criterion must be met at the tabled value and missed two resolutions (1 ps) below it. It reads the pulse tables back from the written library, where each high pulse must be the `rise_constraint` and each low pulse the `fall_constraint` of its pin, and the same reading with the sense swapped must match none of the four. It also sweeps the flip-flop's setup and removal at the middle grid point in 1 ps steps, where the least passing separation came within one step of the bisected value (12 ps against 11.72 ps, and 25 ps against 24.22 ps).
+At 1.5 ns every width is shorter than the 2.5 ns ramp, so the pin peaks short of its far rail (the width over the ramp length, 48% to 55% of the supply).
+
+`tests/unseen.test` holds every table of the library to bisection where the table holds no value, as OpenSTA reads it (bilinear, and linear along the end intervals beyond the index). On each axis it takes the midpoints of the first and last intervals and the last delay transition, 1.5 ns, and the points a third along the first interval and two thirds along the last, which no halving of an interval reaches. Each point is bisected first within the window that the table's value stands for and, where an end of that window answers wrongly, over the whole bracket, and must lie within 5% or 2 ps of the table. It also requires a pending row for each table that the library leaves out, and drives D of amber_dfrtp_1 with CLK low and RESET_B high in a deck of its own, whose charge over swing must lie within 5% of the library's capacitance on each edge. In the tests stage of the CI run at commit 3e09475 all 194 points lay within the bound, the worst at 0.75 of it (amber_dfrtp_1 hold_rising D fall at D 22.5 ps and CLK 1232 ps, table 30.12 ps against 31.63 ps bisected), and D read 2.497 fF rising and 2.496 fF falling, as the library gives.
+
+`tests/constraints.test` replays every setup, hold, recovery and removal table at its four corners and every pulse width table at each of its transitions, in decks that run one separation each. The criterion must be met at the tabled value and missed two resolutions (1 ps) below it, so the tabled value is reported on a 10 fs grid at or above the passing end of its bisection. It reads the pulse tables back from the written library, where each high pulse must be the `rise_constraint` and each low pulse the `fall_constraint` of its pin, and the same reading with the sense swapped must match none of the four. It also sweeps the flip-flop's setup and removal at the second grid point of each axis in 1 ps steps, where the least passing separation came within one step of the bisected value (5 ps against 4.54 ps, and 20 ps against 20.12 ps, in the same tests stage).
+
+The largest step of the constraint decks is 5 ps. `tclsh tools/constraint_step_study.tcl -jobs 6` at commit 3e09475 bisected every table on a grid of 10 ps, 122.5 ps and 1.5 ns at 1 ps and at 5 ps (141 points) and wrote `build/constraint_step/report.txt`. The largest change was 2.01 ps on amber_dlatch_1's left-out setup of a rising D and 1.21 ps on any other table (the flip-flop's hold of a falling D at D 1.5 ns and CLK 10 ps), six points moved by more than the 0.5 ps resolution, and the 5 ps decks took 20.6 s against 94.8 s on 6 jobs.
 
 Input capacitance comes from a deck that swings each input at 100 ps with the other inputs at its arc's side state, or, for an input without a delay arc, at the state of its first constraint, in which the cell samples it (CLK low and RESET_B high for D of amber_dfrtp_1), and 0.5 fF on the output, and integrates the current of the input's source. `rise_capacitance` and `fall_capacitance` are that charge over the supply on each edge, and `capacitance` is their mean. The area of a cell is one 0.46 um site for each transistor of the fuller of its two rows, plus one, times the 2.72 um row height (amber_inv_1 2.5024 um2, amber_inv_4 6.256 um2, the other three 3.7536 um2). Each output's `max_capacitance` is the last load of its tables.
 
@@ -696,29 +703,29 @@ Input capacitance comes from a deck that swings each input at 100 ps with the ot
 | amber_dfrtp_1 CLK to Q fall | 7 x 7 | 0 + 0 | 0.94, 0.87 | slew between points | -0.66 ps (1.49%) |
 | amber_dfrtp_1 RESET_B to Q fall | 8 x 11 | 1 + 4 | 0.86, 0.45 | delay between points | -5.8 ps (1.66%) against the slowest side state |
 
-For the clear arc signoff simulates every side state that Liberty allows and gives a range (316.9 to 350.1 ps between points), and the table, timed with CLK high, is held to the slowest. The stage ran 69 decks (the arc decks, 14 constraint decks and the capacitance decks) and 11355 arc transients, in 410.2 s in the run stage of the CI run at commit 9d6269d on 2 cores (`taskset -c 0,1`). The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4, 1.39 fF for amber_buf_1, 2.76 fF for D and 1.37 fF for GATE of the latch, and 1.37 fF for CLK, 2.12 fF for D and 2.00 fF for RESET_B of the flip-flop. signoff compares these within a factor of 1.35 only, and `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges).
+For the clear arc signoff simulates every side state that Liberty allows and gives a range (316.9 to 350.1 ps between points), and the table, timed with CLK high, is held to the slowest. The stage ran 898 decks (52 arc decks, 8 capacitance decks and 838 constraint decks) and 12035 transients of the arc and capacitance decks, in 1020.0 s in the run stage of the CI run at commit 3e09475 on 2 cores (`taskset -c 0,1`). The input capacitances were 2.14 fF for the inputs of amber_inv_1 and the NAND and NOR (2.09 to 2.14 fF), 8.57 fF for amber_inv_4, 1.39 fF for amber_buf_1, 2.76 fF for D and 1.37 fF for GATE of the latch, and 1.37 fF for CLK, 2.50 fF for D and 2.00 fF for RESET_B of the flip-flop. signoff compares these within a factor of 1.35 only, `tests/liberty.test` holds the method to a hand value (5 fF to ground and 0.5 fF behind 1 kohm read 5.5 fF on both edges), and `tests/unseen.test` holds D of the flip-flop to a deck of its own within 5%.
 
 ### DICE latch
 
 The DICE latch is written from its own entry of the cell list, which gives the latch's states, arcs, constraints and pulse, so its cell group has the same form as amber_dlatch_1's. It holds the `latch ("IQ","IQN")` group with `enable : "GATE"` and `data_in : "D"`, Q with `function : "IQ"`, a GATE to Q `rising_edge` arc and a D to Q `combinational`, `positive_unate` arc, `setup_falling` and `hold_falling` tables of D against GATE, the `min_pulse_width` of GATE high as a `rise_constraint`, and the capacitances of D and GATE. Its area is 14 sites (17.5168 um2), because each row holds 13 transistors.
 
-The figures below came from the liberty stage of `bin/amber-upset run -jobs 2` under `taskset -c 0,1` at commit f6473ae, which read every deck from the cache. The cell's ten Liberty decks (four arcs, the input capacitance, four constraints and the pulse width) took 114.4 s on the 2 cores when they first ran, in the same command at commit c910c60. The signoff columns came from `signoff run signoff/amber.toml` at commit f6473ae (report.json, arcs items), where the liberty, logic and arcs checks passed every item of the cell.
+The figures below came from the liberty report of `bin/amber-upset liberty -jobs 6` at commit 3e09475, and the signoff columns from `signoff run signoff/amber.toml` at the same commit (report.json, arcs items), where the liberty, logic and arcs checks passed every item of the cell. The signoff error is that of the item furthest from its 5%-or-2-ps bound.
 
 | Arc | Grid | Added points | Worst midpoint delay, slew | signoff worst point | signoff error |
 |---|---|---|---|---|---|
-| amber_dice_1 GATE to Q rise | 7 x 7 | 0 + 0 | 0.91, 0.21 | delay between points | -2.18 ps (0.50%) |
-| amber_dice_1 GATE to Q fall | 7 x 7 | 0 + 0 | 0.96, 0.25 | delay between points | -1.60 ps (0.28%) |
-| amber_dice_1 D to Q rise | 7 x 7 | 0 + 0 | 0.66, 0.56 | delay on the grid | -4.49 ps (0.41%) |
-| amber_dice_1 D to Q fall | 7 x 7 | 0 + 0 | 0.61, 0.47 | slew between points | -1.37 ps (0.26%) |
+| amber_dice_1 GATE to Q rise | 7 x 7 | 0 + 0 | 0.97, 0.23 | delay between points | -2.53 ps (0.59%) |
+| amber_dice_1 GATE to Q fall | 7 x 7 | 0 + 0 | 0.95, 0.27 | delay between points | -1.51 ps (0.27%) |
+| amber_dice_1 D to Q rise | 7 x 7 | 0 + 0 | 0.65, 0.55 | slew between points | +0.21 ps (0.36%) |
+| amber_dice_1 D to Q fall | 7 x 7 | 0 + 0 | 0.23, 0.28 | slew on the grid | -0.27 ps (0.24%) |
 
-| Constraint | Range over the 3 x 3 grid | signoff's point (constrained, related transition) | Table, works at, disturbed at |
-|---|---|---|---|
-| setup_falling, D rise | -14.45 to 212.9 ps | D 70.71 ps, GATE 10 ps | 51.17, 55.02, 35.82 ps |
-| setup_falling, D fall | -109.4 to 197.3 ps | D 10 ps, GATE 70.71 ps | -29.69, -25.83, -42.53 ps |
-| hold_falling, D rise | -207.8 to 89.84 ps | D 70.71 ps, GATE 10 ps | -41.8, -37.94, -54.64 ps |
-| hold_falling, D fall | -190.6 to 137.9 ps | D 10 ps, GATE 70.71 ps | 46.09, 49.95, 32.27 ps |
+| Constraint | Range | Grid, added points | signoff's point (constrained, related transition) | Table, works at, disturbed at |
+|---|---|---|---|---|
+| setup_falling, D rise | -189.3 to 362.6 ps | 8 x 9, 3 + 4 | D 275.5 ps, GATE 35 ps | 93.18, 97.84, 65.23 ps |
+| setup_falling, D fall | -106.3 to 1007 ps | 8 x 9, 3 + 4 | D 428.6 ps, GATE 10 ps | 335.7, 352.5, 235 ps |
+| hold_falling, D rise | -357.3 to 205.8 ps | 8 x 9, 3 + 4 | D 275.5 ps, GATE 10 ps | -98.04, -93.14, -127.5 ps |
+| hold_falling, D fall | -1006 to 141 ps | 7 x 10, 2 + 5 | D 428.6 ps, GATE 275.5 ps | -250.4, -237.9, -325.5 ps |
 
-The pulse width of GATE high is 61.46 ps at a 10 ps transition, 86.89 ps at 70.71 ps and 415.6 ps at 500 ps, and signoff found that the cell works at 65.31 ps and is disturbed at 43.02 ps at the 10 ps point. GATE has 1.373 fF on both edges. D has 21.99 fF on its rise and 12.39 fF on its fall (`capacitance : 0.0171898`), far more than the 2.76 fF of the latch's D. signoff's charge over swing in ngspice read 1.896 to 16.77 fF for D, and the item passed its factor of 1.35.
+The pulse width of GATE high is 50.90 ps at a 10 ps transition, 59.97 ps at 35 ps, 122.23 ps at 122.5 ps, 358.65 ps at 428.6 ps and 1204.26 ps at 1.5 ns, and signoff found that the cell works at 55.52 ps and is disturbed at 35.49 ps at the 10 ps point. GATE has 1.373 fF on both edges. D has 3.783 fF on both edges, the gates of the first D inverter, against 2.76 fF for the latch's D, and signoff's charge over swing in ngspice read 3.779 to 3.783 fF.
 
 The cell carries eight Qcrit attributes, one for each flip strike, with the values of the table in the DICE latch section (`amber_qcrit_x3_x4_q0_fc : 4.66553`, `amber_qcrit_x2_x4_q1_fc : 16.9556`). `amber_qcrit_min_fc` is 4.66553, which X3+X4 in q0 and X4+X1 in q1 share. The twelve hold strikes write no attribute.
 
@@ -730,7 +737,7 @@ OpenSTA reads the library with the cell and prints no warning (`tests/timing.tes
 
 `tests/yosys.test` maps a small design (`tests/cases/yosys/small.v`) with `abc -liberty` onto the library and requires every mapped cell to be an amber cell. ABC's `read_lib` refuses a library of fewer than three function classes, and its default mapper crashes without a buffer, which is one reason the library holds amber_nor2_1 and amber_buf_1 beside the inverters and the NAND. The small design maps to one amber_inv_1, three amber_nand2_1 and one amber_nor2_1.
 
-`tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop, the same CI run gave 281.92 ps in OpenSTA against 273.81 ps in ngspice (at the 1 ps Liberty step) for a rising Q (2.96%) and 326.11 ps against 312.70 ps for a falling Q (4.29%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.84% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-10.72 ps for D rising at a 20.51 ps transition, -0.92 ps for D falling at 14.40 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 12 ps away, so a swapped edge would be caught.
+`tests/timing.test` also times a register path: CLK of one amber_dfrtp_1 through its Q, amber_inv_1, amber_nand2_1 (B tied to 1) and amber_inv_4 to D of a second amber_dfrtp_1 (`sta/register.v`, `sta/time_register.tcl`), with a propagated clock of 10 ns and a 100 ps clock transition. The same chain runs once in ngspice (`templates/register_chain.sp`), where RESET_B low then high writes Q = 0, a first clock edge launches a rising Q and a second one a falling Q, and each launch state is checked before its edge. From the clock edge to D of the second flip-flop, the tests stage of the CI run at commit 3e09475 gave 282.83 ps in OpenSTA against 273.81 ps in ngspice (at the 1 ps Liberty step) for a rising Q (3.29%) and 327.31 ps against 312.70 ps for a falling Q (4.67%), within the specification's 10%. The two edges arrive close together, and OpenSTA's rising arrival lies only 9.55% from ngspice's falling one, so the 10% bound alone would let a swapped edge through there. Each OpenSTA edge must therefore also lie nearer its own ngspice edge than the other one by more than 1 fs, the resolution that both tools print, and a tie fails. With the two OpenSTA edges swapped in the data, that check fails on both edges. The same OpenSTA run reports the setup check at the second flip-flop: the setup that OpenSTA applied (-14.51 ps for D rising at a 21.39 ps transition, -3.57 ps for D falling at 14.99 ps, both against a 100 ps clock) equals the bilinear value of the written `setup_rising` table within 0.001 ps, and the other edge's table is about 13 ps away, so a swapped edge would be caught.
 
 `tests/yosys.test` maps two small sequential designs through `dfflibmap -liberty` and then `abc -liberty`. A flip-flop with an active-low asynchronous reset behind some logic (`tests/cases/yosys/registered.v`) maps to one amber_dfrtp_1 and two amber_nand2_1, and a latch behind a NAND (`tests/cases/yosys/latched.v`) to one amber_dlatch_1 and one amber_nand2_1. This Yosys maps the latch through the library's `latch` group. `dfflibmap` finds both amber_dlatch_1 and amber_dice_1 to match the design's latch (three pins, Q not inverted) and takes the cell of the smaller area, amber_dlatch_1 at 10.0096 um2 against 17.5168 um2. With the DICE latch's area written as 5 um2 in a copy of the library, the same design maps onto amber_dice_1, so the pick follows the area. To map a latch onto the DICE latch, you keep the other latch from `dfflibmap` with `-dont_use amber_dlatch_1`, which `tests/yosys.test` also runs. Without the ff group the mapping fails with Yosys's own message that the flip-flop "cannot be legalized: dffs with async set or reset are not supported".
 
