@@ -526,7 +526,7 @@ The bench of the DICE latch (`benches/replay_amber_dice_1.sp`) holds GATE low an
 | crossing of each struck node (`x2_x3_q0_x2_crossing`) | how far the node's extreme after the strike's start lies beyond VDD/2, away from its level, in V | at least 0 |
 | recovery of each loop node (`x2_x3_q0_x1_offset`) | the node's distance from its level at the end of the window, as a share of the supply | at most 0.1 |
 
-The cell therefore has 80 rows: two for each of its 8 flip strikes, and for each of its 12 hold strikes a crossing row for each struck node and a recovery row for each loop node. `signoff run signoff/amber.toml` under `taskset -c 0-3` at commit 107d36a passed all 140 rows of its spec check in 59 s. d is 3% on every flip strike, and the DICE rows gave the figures below.
+The cell therefore has 80 rows: two for each of its 8 flip strikes, and for each of its 12 hold strikes a crossing row for each struck node and a recovery row for each loop node. The signoff stage of the CI run at commit 3e09475 passed all 140 rows of its spec check in 93 s. d is 3% on every flip strike, and the DICE rows gave the figures below.
 
 | Flip strike | State | Qcrit (fC) | Flipped at Qcrit(1 - d) | Flipped at Qcrit(1 + d) |
 |---|---|---|---|---|
@@ -551,7 +551,7 @@ The cell therefore has 80 rows: two for each of its 8 flip strikes, and for each
 | X2 | q1 | X2 1.929 | 7.7e-08, 4.1e-08, 7.7e-08, 3.7e-08 |
 | X3 | q1 | X3 1.808 | 7.7e-08, 3.8e-08, 9.7e-08, 3.7e-08 |
 | X4 | q1 | X4 1.976 | 7.7e-08, 3.7e-08, 7.7e-08, 4.1e-08 |
-| X1+X2 | q1 | X1 1.767, X2 1.957 | 9.7e-08, 4.1e-08, 7.7e-08, 3.7e-08 |
+| X1+X2 | q1 | X1 1.768, X2 1.957 | 9.7e-08, 4.1e-08, 7.7e-08, 3.7e-08 |
 | X3+X4 | q1 | X3 1.787, X4 2.015 | 7.7e-08, 3.8e-08, 9.7e-08, 4.1e-08 |
 
 The least crossing is 1.749 V (X2 of X2+X3 in q0), and the largest recovery figure is 1.1e-07 (X2 after X2+X3 in q0). With the 500 ps window that the cell first had, the largest was 9.7e-04.
