@@ -156,7 +156,7 @@ The findings below came from the design review of the plan and from a second rev
      - A constraint bisection always visits a separation at which the cell does not capture, and a trigger-target measurement there prints an ngspice error line, which fails the job in the pool.
      - medium
      - Capture is decided with a level measurement of Q at a fixed time, and the delay is measured only after that check passes. The pool keeps failing on error lines.
-     - ``tests/constraints.test`` (constraints-pool-1, the logs of every constraint deck of the latch and the flip-flop, 660 decks of 14 tables, in which each bisection runs the failing bottom of its bracket, hold no error line)
+     - ``tests/constraints.test`` (constraints-pool-1, the logs of every constraint deck of the latch and the flip-flop, 306 decks of 14 tables, in which each bisection runs the failing bottom of its bracket, hold no error line)
    * - U1
      - Plain HL-RF steps cycle where beta times the principal curvature of the boundary exceeds 1. On a parabolic boundary at beta 3 with curvature 0.8 no start of the search converged within 50 iterations. A line search whose merit weight is taken from abs(z) alone cannot leave the origin, and forward differences stall it near the design point.
      - high

@@ -198,9 +198,9 @@ test constraints-window-1 {a table value stands for direct values within 5% of t
     }
 } -result {{95.2381 105.2632} {8.0000 12.0000} {-2.0000 2.0000} {-32.0000 -28.0000} {-105.2632 -95.2381}}
 
-test constraints-chunks-1 {points go to decks of four, the last one short, or of a size given} -body {
-    list [amber::constraints::Chunks {a b c d e f g h i}] [amber::constraints::Chunks {a b c} 12] [amber::constraints::Chunks {}]
-} -result {{{a b c d} {e f g h} i} {{a b c}} {}}
+test constraints-chunks-1 {points go to decks of eight, the last one short, or of a size given} -body {
+    list [amber::constraints::Chunks {a b c d e f g h i}] [amber::constraints::Chunks {a b c d e} 2] [amber::constraints::Chunks {}]
+} -result {{{a b c d e f g h} i} {{a b} {c d} e} {}}
 
 # Build a pulse width state of three transitions whose two midpoints missed their tests, with their bisected values
 proc pulse_state {first second} {

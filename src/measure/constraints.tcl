@@ -6,8 +6,8 @@ namespace eval amber::constraints {
     variable band 0.1
 
     # Most points of one bisection deck and of one deck of midpoint tests
-    variable chunk 4
-    variable tests_chunk 12
+    variable chunk 8
+    variable tests_chunk 36
 
     # Related edge, sign of the separation and criterion of each kind
     # A separation grows in the safe direction, so the least passing one is the constraint.

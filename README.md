@@ -613,7 +613,7 @@ The latch, the DICE latch and the flip-flop carry Liberty's own groups, which th
 
 CLK and GATE are marked `clock : true`. Each arc is listed in the cell list with the state it starts from (`arc CLK rise -state l0 -type rising_edge`), so its deck writes that state through the switches of the Qcrit decks, opened at 25 ps, and checks every loop node and Q at 50 ps, before the input edge. Q therefore starts at the rail opposite to where the arc ends. The arcs use the grid and refinement of the combinational arcs, and each transient may run 1 ns longer, because the clock-to-Q time is not bounded by the drive. The clear arc is timed with CLK high, where RESET_B reaches Q through the master and the open slave. signoff's arcs check reported that side state as the slowest when the arc was first timed with CLK low (275.3 ps against 248.1 ps at 0.5 fF).
 
-Each constraint is found by bisection inside a deck's control script, four points to a deck, and its table is refined as the delay tables are. A table starts on 5 geometric transitions from 10 ps to 1.5 ns of the constrained pin by 5 of the related pin, the range of the delay tables, and a pulse width on 5 transitions of its pin. Every round then runs each midpoint (along each axis on every grid line and at each cell's centre) at the least and the greatest value that the table's own value there stands for within 5% or 2 ps, whichever is larger. A midpoint whose cell works at the greatest and is disturbed at the least meets the bound, and its point, once a grid line passes through it, is bisected within that window only. A midpoint that misses is bisected over the whole bracket, and its interval joins its axis, worst first, up to 8 added points on each axis. A table whose midpoints still miss after that is left out of the library, and the report says so. These settings are the spec's `constraint` entry:
+Each constraint is found by bisection inside a deck's control script, eight points to a deck, and its table is refined as the delay tables are. A table starts on 5 geometric transitions from 10 ps to 1.5 ns of the constrained pin by 5 of the related pin, the range of the delay tables, and a pulse width on 5 transitions of its pin. Every round then runs each midpoint (along each axis on every grid line and at each cell's centre) at the least and the greatest value that the table's own value there stands for within 5% or 2 ps, whichever is larger. A midpoint whose cell works at the greatest and is disturbed at the least meets the bound, and its point, once a grid line passes through it, is bisected within that window only. A midpoint that misses is bisected over the whole bracket, and its interval joins its axis, worst first, up to 8 added points on each axis. A table whose midpoints still miss after that is left out of the library, and the report says so. These settings are the spec's `constraint` entry:
 
 | Option | Meaning |
 |---|---|
